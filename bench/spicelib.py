@@ -1,0 +1,195 @@
+# ==========================================================================================
+# spicelib.py  ngspice runs at one corner, in or out of signoff
+# ==========================================================================================
+"""Every bench builds its decks through this module.
+
+Under signoff the corner, header and cell netlist come from the SIGNOFF_* variables. Run
+by hand or from make, the same header is written here from the locked corner table, so a
+design run and a sign-off run simulate the same text.
+"""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ammratioring.limits.toml"
+CELLS = ["bias", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "div2", "pdiv", "buf", "win",
+         "sring_ctl", "sring_ref", "sdiv8"]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run whose results can't be used."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rspread: float
+    cspread: float
+
+    def __str__(self):
+        return f"{self.name} {self.process} {self.vdd:g} V {self.temp:g} C"
+
+
+# ------------------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------------------
+
+def corner(name=None, temp=None, vdd=None):
+    """The corner of this run: signoff's when it runs us, else a locked corner by name."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        environ = os.environ
+        found = Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                       float(environ["SIGNOFF_TEMP"]), float(environ["SIGNOFF_RSPREAD"]),
+                       float(environ["SIGNOFF_CSPREAD"]))
+    else:
+        table = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+        name = name or "tt"
+        if name not in table:
+            raise SimulationError(f"no corner {name!r}; the locked corners are {', '.join(table)}")
+        entry = table[name]
+        found = Corner(name, entry["process"], entry["vdd"], entry["temp"], entry["params"]["rspread"],
+                       entry["params"]["cspread"])
+    if temp is not None or vdd is not None:
+        found = dataclasses.replace(found, temp=found.temp if temp is None else float(temp),
+                                    vdd=found.vdd if vdd is None else float(vdd))
+    return found
+
+
+def under_signoff():
+    return "SIGNOFF_HEADER" in os.environ
+
+
+# ------------------------------------------------------------------------------------------
+# Header and cells
+# ------------------------------------------------------------------------------------------
+
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+
+def header_text(point):
+    """Models, temperature and parameters, as signoff writes them."""
+    lines = [f".include {kit()}/models/ngspice/7nm_{point.process.upper()}.pm",
+             ".option seed=1",
+             f".temp {point.temp:g}",
+             f".param vdd={point.vdd:g}",
+             f".param rspread={point.rspread:g}",
+             f".param cspread={point.cspread:g}",
+             f'.include "{ROOT / "netlist" / "wire.sp"}"']
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(names=CELLS):
+    return "".join((ROOT / "netlist" / f"{name}.sp").read_text() + "\n" for name in names)
+
+
+def spiceinit(folder):
+    text = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                      f"osdi {kit()}/models/osdi/bsimcmg.osdi"]) + "\n"
+    (folder / ".spiceinit").write_text(text)
+
+
+class Workspace:
+    """One run folder with its header and cell netlist, for any number of decks."""
+
+    def __init__(self, folder, point=None, cells=CELLS):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.point = point or corner()
+        if under_signoff():
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.environment = dict(os.environ)
+            if self.point.temp != float(os.environ["SIGNOFF_TEMP"]) or self.point.vdd != float(os.environ["SIGNOFF_VDD"]):
+                self.header = self.folder / "header_moved.spice"
+                self.header.write_text(header_text(self.point))
+        else:
+            self.header = self.folder / "header.spice"
+            self.header.write_text(header_text(self.point))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(cells_text(cells))
+            spiceinit(self.folder)
+            self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(self.folder)}
+        self.environment["OMP_NUM_THREADS"] = "1"
+
+    def deck(self, name, title, body, top=False):
+        """A deck file: title, header, cells, the top level if asked, the body and .end."""
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if top:
+            lines.append(f'.include "{ROOT / "netlist" / "pll_top.sp"}"')
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+        return path
+
+    def simulate(self, name, title, body, top=False):
+        """Run one deck in batch mode. Returns the log text, or raises SimulationError."""
+        path = self.deck(name, title, body, top)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
+                                  stdout=stream, stderr=subprocess.STDOUT, check=False)
+        text = log.read_text(errors="replace")
+        check_log(text, done.returncode, log)
+        return text
+
+
+# ------------------------------------------------------------------------------------------
+# Log and results
+# ------------------------------------------------------------------------------------------
+
+_FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                    r"Too (few|many) parameters for subcircuit|singular matrix", re.M)
+
+
+def check_log(text, returncode, where):
+    """An aborted ASAP7 run can exit 0, so the log is read as well as the code."""
+    bad = [line.strip() for line in text.split("\n") if _FATAL.search(line)]
+    if returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {returncode}"
+        raise SimulationError(f"ngspice failed: {reason} (see {where})")
+
+
+def measures(text, *names):
+    """The values printed as 'name = number' by .meas or echo; a missing one raises."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text) or \
+            re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s", text)
+        if not match:
+            raise SimulationError(f"no value for {name} in the log")
+        found[name] = float(match[-1])
+    return found
+
+
+def read_wrdata(path, columns):
+    """A wrdata file of several vectors as {name: array}, with 'time' first.
+
+    wrdata writes a time and a value column for each vector; the shared time is kept once.
+    """
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no waveform in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path} has {data.shape[1]} columns, {2 * len(columns)} expected")
+    found = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        found[name] = data[:, 2 * index + 1]
+    return found
+
+
+def figure(name, value):
+    """Print one figure as signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)
