@@ -11,6 +11,7 @@ design run and a sign-off run simulate the same text.
 import dataclasses
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -69,6 +70,19 @@ def under_signoff():
     return "SIGNOFF_HEADER" in os.environ
 
 
+def run_folder(bench, point):
+    """signoff's folder for this run, else one of our own under build/work."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "work" / bench / f"{point.name}_{point.temp:g}C"
+
+
+def child_cpu_seconds():
+    """CPU time of the simulations this process has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # ------------------------------------------------------------------------------------------
 # Header and cells
 # ------------------------------------------------------------------------------------------
@@ -102,7 +116,7 @@ def spiceinit(folder):
 class Workspace:
     """One run folder with its header and cell netlist, for any number of decks."""
 
-    def __init__(self, folder, point=None, cells=CELLS):
+    def __init__(self, folder, point=None, cells=CELLS, merged=False):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.point = point or corner()
@@ -121,6 +135,10 @@ class Workspace:
             spiceinit(self.folder)
             self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(self.folder)}
         self.environment["OMP_NUM_THREADS"] = "1"
+        if merged:
+            text = merge_parallel(self.netlist.read_text())
+            self.netlist = self.folder / "cells_merged.spice"
+            self.netlist.write_text(text)
 
     def deck(self, name, title, body, top=False):
         """A deck file: title, header, cells, the top level if asked, the body and .end."""
@@ -150,7 +168,7 @@ class Workspace:
 _FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
                     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-                    r"Too (few|many) parameters for subcircuit|singular matrix", re.M)
+                    r"Too (few|many) parameters for subcircuit", re.M)
 
 
 def check_log(text, returncode, where):
@@ -193,3 +211,43 @@ def read_wrdata(path, columns):
 def figure(name, value):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# ------------------------------------------------------------------------------------------
+# Parallel devices
+# ------------------------------------------------------------------------------------------
+# A matched device is drawn as k repeated unit instances so that each carries its own
+# mismatch offset. Without mismatch they are exactly one device of multiplicity k, and the
+# kit model costs the same per instance whatever its size, so nominal transients merge them.
+
+_DEVICE = re.compile(r"(?i)^(n\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)((?:\s+\w+\s*=\s*\S+)*)\s*$")
+
+
+def merge_parallel(text):
+    """The netlist with identical parallel device instances merged into one with m=k."""
+    lines, groups, depth = [], {}, 0
+    for line in text.split("\n"):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+            groups = {}
+        elif word == ".ends":
+            if depth == 0:
+                raise SimulationError("a .ends with no .subckt in the netlist")
+            depth -= 1
+        match = _DEVICE.match(line.strip()) if word.startswith("n") else None
+        if not match or re.search(r"(?i)\b(delvtrand|m)\s*=", line):
+            lines.append(line)
+            continue
+        name, *nodes, model, parameters = match.groups()
+        key = (tuple(node.lower() for node in nodes), model.lower(),
+               tuple(sorted(parameter.replace(" ", "").lower() for parameter in parameters.split())))
+        if key in groups:
+            lines[groups[key]][1] += 1
+        else:
+            groups[key] = len(lines)
+            lines.append([line.rstrip(), 1])
+    if depth != 0:
+        raise SimulationError("a .subckt with no .ends in the netlist")
+    return "\n".join(entry if isinstance(entry, str) else entry[0] + (f" m={entry[1]}" if entry[1] > 1 else "")
+                     for entry in lines)

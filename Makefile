@@ -1,0 +1,63 @@
+# ==========================================================================================
+# Makefile  set-up, benches, sweeps and sign-off of ammratioring
+# ==========================================================================================
+PYTHON  ?= python3
+CORNER  ?= tt
+TEMP    ?=
+N       ?= 24
+CONFIG  := signoff/ammratioring.toml
+STAMP   := build/.requirements
+
+temp_flag := $(if $(TEMP),--temp $(TEMP),)
+
+.PHONY: main setup test loop ring preset sensor-fit behavioural blocks signoff plots clean
+
+# ------------------------------------------------------------------------------------------
+# Set-up and the two everyday commands
+# ------------------------------------------------------------------------------------------
+$(STAMP): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
+	touch $@
+
+setup: $(STAMP)
+
+main: $(STAMP)
+	$(PYTHON) bench/loop.py --corner $(CORNER) --n $(N)
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------------------
+# Sign-off benches, one corner at a time
+# ------------------------------------------------------------------------------------------
+loop: $(STAMP)
+	$(PYTHON) bench/loop.py --corner $(CORNER) $(temp_flag) --n $(N)
+
+ring: $(STAMP)
+	$(PYTHON) bench/ring.py --corner $(CORNER) $(temp_flag)
+
+preset: $(STAMP)
+	$(PYTHON) bench/preset.py --corner $(CORNER) $(temp_flag)
+
+# ------------------------------------------------------------------------------------------
+# Generators and longer runs (results recorded in doc/)
+# ------------------------------------------------------------------------------------------
+sensor-fit: $(STAMP)
+	$(PYTHON) -m model.mapper fit
+
+behavioural: $(STAMP)
+	$(PYTHON) -m model.behavioural
+
+blocks: $(STAMP)
+	for cell in bias cp lpf ldo pfd buf win div2 pdiv sdiv8; do \
+	  $(PYTHON) bench/blocks/$$cell.py --corner $(CORNER) $(temp_flag) || exit 1; done
+
+plots: $(STAMP)
+	$(PYTHON) doc/plots.py
+
+signoff: $(STAMP)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

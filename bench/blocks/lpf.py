@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# lpf.py  loop filter testbench: preset settling, release step, gear
+# ==========================================================================================
+"""Block testbench of lpf at one corner: python3 bench/blocks/lpf.py [--corner ss] [--temp T]."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from bench import spicelib  # noqa: E402
+
+PRESET_RATIO = 0.642857
+LADDER_OHM = 10e3
+PRE_RISE = 200e-9
+PRE_FALL = 3.0e-6
+EDGE = 20e-12
+STOP = 3.2e-6
+SETTLE_BAND = 1e-3
+STEP_WINDOW = 100e-9
+PROBE_HZ = 10e6
+
+SETTLE_MAX_NS = 2000.0
+STEP_MAX_MV = 1.0
+
+
+# ------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------
+
+# VCTRL carries the gates of the regulator's input pair (16 units) and the window comparators.
+VCTRL_LOAD = "\n".join(f"Nload{index}  vdd  vctrl  0  0  nmos_lvt l=40n nfin=4" for index in range(20))
+
+SUPPLY = """
+Vdd     vdd    0      {vdd}
+Ven     en     0      {vdd}
+Xbias   vdd 0 en ibp ibn bias
+"""
+
+
+def preset_body():
+    """PRE asserted with the filter empty, then released.
+
+    A bench switch holds VCTRL at 0 V through the operating point (C1 charges through R, so
+    both nodes start empty) and opens before PRE rises. An .ic on the filter nodes instead
+    makes trap and gear stop with a time step too small at the PRE edge.
+    """
+    return f"""
+{SUPPLY}
+* filter clear, opened at 50 ns
+Vclr    clrs   0      pwl(0 0 50n 0 {50e-9 + 20e-12} {{vdd}})
+Nclp    clr    clrs   vdd    vdd   pmos_lvt l=20n nfin=4
+Ncln    clr    clrs   0      0     nmos_lvt l=20n nfin=4
+Nclear  vctrl  clr    0      0     nmos_lvt l=20n nfin=16
+Cclr    clr    0      {{cwire}}
+
+* PRE from kit inverters
+Vpre    pres   0      pwl(0 0 {PRE_RISE} 0 {PRE_RISE + EDGE} {{vdd}} {PRE_FALL} {{vdd}} {PRE_FALL + EDGE} 0)
+Npp1    prei   pres   vdd    vdd   pmos_lvt l=20n nfin=8
+Npn1    prei   pres   0      0     nmos_lvt l=20n nfin=8
+Npp2    pre    prei   vdd    vdd   pmos_lvt l=20n nfin=8
+Npn2    pre    prei   0      0     nmos_lvt l=20n nfin=8
+Cprei   prei   0      {{cwire}}
+
+* VPRESET from the ladder tap
+Vtap    tap    0      {{{PRESET_RATIO}*vdd}}
+Rtap    tap    vpre   {LADDER_OHM:g}
+
+Vgear   gear   0      0
+Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
+{VCTRL_LOAD}
+
+.options method=trap
+.tran 0.5n {STOP} 0 1n
+.control
+run
+wrdata lpf_preset.txt v(vctrl) v(xlpf.nc1) v(vpre) v(pre)
+.endc
+"""
+
+
+def gear_body(gear):
+    """Impedance at VCTRL at 10 MHz, where C1 is nearly a short and C2 nearly open."""
+    level = "{vdd}" if gear else "0"
+    return f"""
+{SUPPLY}
+Vpre    pre    0      0
+Vgear   gear   0      {level}
+Vtap    vpre   0      {{{PRESET_RATIO}*vdd}}
+Vhold   hold   0      {{{PRESET_RATIO}*vdd}}
+Rhold   hold   vctrl  1e12
+Iprobe  0      vctrl  dc 0 ac 1
+Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
+.control
+op
+ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+print zr zi
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------------------
+
+def crossing(time, voltage, level, after):
+    """First time after a time when a waveform crosses a level."""
+    above = voltage > level
+    index = np.nonzero((above[:-1] != above[1:]) & (time[:-1] >= after))[0]
+    if not len(index):
+        raise spicelib.SimulationError(f"no crossing of {level:.3f} V after {after * 1e9:.0f} ns")
+    i = index[0]
+    return time[i] + (level - voltage[i]) / (voltage[i + 1] - voltage[i]) * (time[i + 1] - time[i])
+
+
+def settle_time(time, error, start, stop):
+    """Time from start until the error stays inside the band up to stop."""
+    window = (time >= start) & (time < stop)
+    outside = np.nonzero(window & (np.abs(error) > SETTLE_BAND))[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if time[last] >= time[window][-2]:
+        raise spicelib.SimulationError("filter never settles inside 1 mV of VPRESET")
+    return time[last + 1] - start
+
+
+def series_resistance(text, point):
+    """R of the R + C1 branch from the impedance at VCTRL, with C1 and C2 taken out."""
+    values = spicelib.measures(text, "zr", "zi")
+    omega = 2 * np.pi * PROBE_HZ
+    impedance = complex(values["zr"], values["zi"])
+    branch = 1 / (1 / impedance - 1j * omega * 10e-12 * point.cspread)
+    return (branch - 1 / (1j * omega * 400e-12 * point.cspread)).real
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--temp", type=float)
+    arguments = parser.parse_args()
+    point = spicelib.corner(arguments.corner, temp=arguments.temp)
+    folder = Path(__file__).resolve().parents[2] / "build" / "work" / "bias_cp_lpf" / f"lpf_{point.name}_{point.temp:g}"
+    workspace = spicelib.Workspace(folder, point, cells=["bias", "lpf"])
+
+    # preset from empty and release
+    workspace.simulate("lpf_preset", f"lpf preset at {point}", preset_body())
+    wave = spicelib.read_wrdata(folder / "lpf_preset.txt", ["vctrl", "nc1", "vpre", "pre"])
+    time = wave["time"]
+    if time[-1] < STOP - 1e-9:
+        raise spicelib.SimulationError(f"preset run stopped at {time[-1] * 1e9:.1f} ns")
+    start = crossing(time, wave["pre"], 0.5 * point.vdd, 0.5 * PRE_RISE)
+    release = crossing(time, wave["pre"], 0.5 * point.vdd, start + 1e-9)
+    target = np.interp(release - 10e-9, time, wave["vpre"])
+    settle = max(settle_time(time, wave["vctrl"] - target, start, release),
+                 settle_time(time, wave["nc1"] - target, start, release))
+    before = np.interp(release - 1e-9, time, wave["vctrl"])
+    after = (time > release) & (time < release + STEP_WINDOW)
+    excursion = wave["vctrl"][after] - before
+    step = excursion[np.argmax(np.abs(excursion))]
+    final_step = np.interp(release + STEP_WINDOW, time, wave["vctrl"]) - before
+    error = np.interp(release - 1e-9, time, wave["vctrl"]) - target
+
+    # effective R with and without gear
+    r_normal = series_resistance(workspace.simulate("lpf_r", f"lpf R at {point}", gear_body(False)), point)
+    r_gear = series_resistance(workspace.simulate("lpf_rgear", f"lpf R in gear at {point}", gear_body(True)), point)
+
+    spicelib.figure("preset_settle_ns", settle * 1e9)
+    spicelib.figure("preset_error_mv", error * 1e3)
+    spicelib.figure("release_step_mv", step * 1e3)
+    spicelib.figure("release_final_mv", final_step * 1e3)
+    spicelib.figure("r_ohm", r_normal)
+    spicelib.figure("r_gear_ohm", r_gear)
+    spicelib.figure("r_gear_ratio", r_gear / r_normal)
+    spicelib.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+    failures = []
+    if settle * 1e9 > SETTLE_MAX_NS:
+        failures.append(f"preset settles in {settle * 1e9:.0f} ns")
+    if abs(step) * 1e3 > STEP_MAX_MV:
+        failures.append(f"release step of {step * 1e3:.2f} mV")
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# win.py  window testbench: ladder taps, comparator trip points
+# ==========================================================================================
+"""Block testbench of win at one corner: python3 bench/blocks/win.py [--corner ss] [--temp T]."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from bench import spicelib  # noqa: E402
+from model import plan  # noqa: E402
+
+SPAN = 0.032
+STEPS = 6
+RISE = 0.1e-9
+STOP = 1.2e-9
+SIGMA_VT = 0.015
+SEEDS = tuple(range(1, 9))
+TRIP_LIMIT_MV = 16.0
+
+
+# ------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------
+
+def deck_body(vctrl_lo, vctrl_hi):
+    """One clock edge on two copies of the cell, each with its own VCTRL."""
+    return f"""
+* supplies
+Vdda    vdda   0      {{vdd}}
+Vddb    vddb   0      {{vdd}}
+
+* fref/8 clock edge through kit inverters
+Vck     cks    0      pwl(0 0 {RISE * 1e12:.0f}p 0 {RISE * 1e12 + 20:.0f}p {{vdd}})
+Ncp1    cki    cks    vdda   vdda  pmos_lvt l=20n nfin=2
+Ncn1    cki    cks    0      0     nmos_lvt l=20n nfin=2
+Ncp2    ck     cki    vdda   vdda  pmos_lvt l=20n nfin=4
+Ncn2    ck     cki    0      0     nmos_lvt l=20n nfin=4
+Ccki    cki    0      {{cwire}}
+
+* control voltages through the filter's series resistor
+Vlo     slo    0      {vctrl_lo:.6f}
+Rlo     slo    vclo   {{600*rspread}}
+Clo     vclo   0      {{10p*cspread}}
+Vhi     shi    0      {vctrl_hi:.6f}
+Rhi     shi    vchi   {{600*rspread}}
+Chi     vchi   0      {{10p*cspread}}
+
+Xwina   vdda 0 ck vclo vloa vpreseta vhia wlo wnc1 win
+Xwinb   vddb 0 ck vchi vlob vpresetb vhib wnc2 whi win
+
+* preset buffer and regulator inputs on VPRESET, logic inputs on the flags
+Nlpre1  vdda   vpreseta 0    0     nmos_lvt l=40n nfin=4
+Nlpre2  vdda   vpreseta 0    0     nmos_lvt l=40n nfin=4
+Nllo_p  wlob   wlo    vdda   vdda  pmos_lvt l=20n nfin=2
+Nllo_n  wlob   wlo    0      0     nmos_lvt l=20n nfin=2
+Nlhi_p  whib   whi    vddb   vddb  pmos_lvt l=20n nfin=2
+Nlhi_n  whib   whi    0      0     nmos_lvt l=20n nfin=2
+Cwlob   wlob   0      {{cwire}}
+Cwhib   whib   0      {{cwire}}
+
+.options method=trap
+.tran 1p {STOP * 1e12:.0f}p 0 1p
+.meas tran wlo_end find v(wlo) at={STOP * 1e12 - 20:.0f}p
+.meas tran whi_end find v(whi) at={STOP * 1e12 - 20:.0f}p
+.meas tran vlo_tap find v(vloa) at=10p
+.meas tran vpreset_tap find v(vpreseta) at=10p
+.meas tran vhi_tap find v(vhia) at=10p
+.meas tran ladder_current find i(Vddb) at=10p
+"""
+
+
+def with_mismatch(text, seed):
+    """The cell netlist with a drawn threshold offset on every device of win."""
+    generator = np.random.default_rng(seed)
+    lines = text.split("\n")
+    inside = False
+    for index, line in enumerate(lines):
+        if re.match(r"(?i)\s*\.subckt\s+win\s", line):
+            inside = True
+        elif re.match(r"(?i)\s*\.ends", line):
+            inside = False
+        elif inside and re.match(r"(?i)\s*N", line):
+            lines[index] = f"{line} delvtrand={generator.normal(0, SIGMA_VT):.6f}"
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------------------
+
+def trips(workspace, vdd, name):
+    """Both trip points by bisection, one clock edge a step.
+
+    A decision is one edge from the reset state, so each step is a short run. The ASAP7
+    devices need a time step near 1 ps, which rules out a slow ramp at the real 32 ns period.
+    """
+    low = {"lo": plan.VLO_RATIO * vdd - SPAN, "hi": plan.VHI_RATIO * vdd - SPAN}
+    high = {"lo": plan.VLO_RATIO * vdd + SPAN, "hi": plan.VHI_RATIO * vdd + SPAN}
+    taps = None
+    for step in range(STEPS):
+        middle = {side: (low[side] + high[side]) / 2 for side in low}
+        log = workspace.simulate(f"{name}_step{step}", f"win testbench at {workspace.point}",
+                                 deck_body(middle["lo"], middle["hi"]))
+        found = spicelib.measures(log, "wlo_end", "whi_end", "vlo_tap", "vpreset_tap", "vhi_tap",
+                                  "ladder_current")
+        taps = taps or found
+        for flag in ("wlo_end", "whi_end"):
+            if 0.1 * vdd < found[flag] < 0.9 * vdd:
+                raise spicelib.SimulationError(f"{flag} at {found[flag]:.3f} V, no decision within the run")
+
+        # WLO high means VCTRL is below the trip, WHI high means above
+        if found["wlo_end"] > vdd / 2:
+            low["lo"] = middle["lo"]
+        else:
+            high["lo"] = middle["lo"]
+        if found["whi_end"] > vdd / 2:
+            high["hi"] = middle["hi"]
+        else:
+            low["hi"] = middle["hi"]
+    result = {side: (low[side] + high[side]) / 2 for side in low}
+    for side, ratio in (("lo", plan.VLO_RATIO), ("hi", plan.VHI_RATIO)):
+        if abs(result[side] - ratio * vdd) > SPAN * (1 - 0.5 ** (STEPS - 1)):
+            raise spicelib.SimulationError(f"{side} trip outside the search span of +-{SPAN * 1e3:g} mV")
+    return result, taps
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    arguments = parser.parse_args()
+    point = spicelib.corner(arguments.corner, temp=arguments.temp, vdd=arguments.vdd)
+    folder = spicelib.run_folder("pfd_buf_win", point) / f"win_{point.vdd:g}V"
+    workspace = spicelib.Workspace(folder, point, cells=["win"])
+    vdd = point.vdd
+    target_lo = plan.VLO_RATIO * vdd
+    target_hi = plan.VHI_RATIO * vdd
+
+    # nominal
+    trip, found = trips(workspace, vdd, "win")
+    taps = {name: found[f"{name}_tap"] for name in ("vlo", "vpreset", "vhi")}
+    ladder_current = -found["ladder_current"]
+
+    # mismatch, one fixed seed a search
+    nominal_netlist = workspace.netlist
+    text = nominal_netlist.read_text()
+    errors_lo, errors_hi = [], []
+    for seed in SEEDS[:arguments.seeds]:
+        workspace.netlist = folder / f"cells_seed{seed}.spice"
+        workspace.netlist.write_text(with_mismatch(text, seed))
+        seed_trip, _ = trips(workspace, vdd, f"win_seed{seed}")
+        errors_lo.append(seed_trip["lo"] - target_lo)
+        errors_hi.append(seed_trip["hi"] - target_hi)
+    workspace.netlist = nominal_netlist
+    spread_lo = 3 * np.sqrt(np.mean(np.square(errors_lo))) if errors_lo else float("nan")
+    spread_hi = 3 * np.sqrt(np.mean(np.square(errors_hi))) if errors_hi else float("nan")
+
+    spicelib.figure("vlo", taps["vlo"])
+    spicelib.figure("vpreset", taps["vpreset"])
+    spicelib.figure("vhi", taps["vhi"])
+    spicelib.figure("trip_lo_mv", (trip["lo"] - target_lo) * 1e3)
+    spicelib.figure("trip_hi_mv", (trip["hi"] - target_hi) * 1e3)
+    spicelib.figure("trip_lo_3sigma_mv", spread_lo * 1e3)
+    spicelib.figure("trip_hi_3sigma_mv", spread_hi * 1e3)
+    if errors_lo:
+        spicelib.figure("trip_worst_seed_mv", max(np.abs(errors_lo + errors_hi)) * 1e3)
+    spicelib.figure("ladder_ua", ladder_current * 1e6)
+
+    failures = []
+    for name, value in (("vlo", plan.VLO_RATIO), ("vpreset", plan.VPRESET_RATIO), ("vhi", plan.VHI_RATIO)):
+        if abs(taps[name] - value * vdd) > 1e-3:
+            failures.append(f"{name} at {taps[name]:.4f} V, {value * vdd:.4f} V wanted")
+    for name, spread in (("low", spread_lo), ("high", spread_hi)):
+        if spread * 1e3 > TRIP_LIMIT_MV:
+            failures.append(f"{name} trip error 3 sigma {spread * 1e3:.1f} mV over {TRIP_LIMIT_MV:g} mV")
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# ring.py  ring oscillator tuning table over band codes
+# ==========================================================================================
+"""Sign-off bench ring: python3 bench/ring.py --corner tt [--temp T].
+
+The preset bench imports tuning() and ideal_code() from here.
+"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import spicelib  # noqa: E402
+from model import measure, plan  # noqa: E402
+
+STEP = 2e-12
+EDGE = 20e-12
+RAMP = 50e-12
+START = 0.3e-9
+WARMUP = 8.0e-9
+SETTLE_CYCLES = 1.0
+CYCLES = 3.0
+MIN_PERIODS = 2
+FINE_STEP = 1e-12
+SUPPLY_OHM = 1.0
+DECAP_F = 20e-12
+TARGET_LOW_HZ = plan.target_hz(min(plan.N_VALUES))
+TARGET_HIGH_HZ = plan.target_hz(max(plan.N_VALUES))
+
+
+# ------------------------------------------------------------------------------------------
+# Loads
+# ------------------------------------------------------------------------------------------
+
+def present(name):
+    return (spicelib.ROOT / "netlist" / f"{name}.sp").exists()
+
+
+def cells():
+    return ["vco", "lsh"] + [name for name in ("div2", "buf") if present(name)]
+
+
+def load_text():
+    """The divider and output buffer on the restorer, or copies of their inputs where missing."""
+    lines = []
+    if present("div2"):
+        lines += ["Xdiv2   vdd 0 ckv vdd q2 q2b div2",
+                  "Cq2     q2     0      {cwire}",
+                  "Cq2b    q2b    0      {cwire}"]
+    else:
+        lines += ["Ndivp   ckd    ckv    vdd    vdd   pmos_lvt l=20n nfin=4",
+                  "Ndivn   ckd    ckv    0      0     nmos_lvt l=20n nfin=5",
+                  "Cckd    ckd    0      {cwire}"]
+    if present("buf"):
+        lines += ["Xbuf    vdd 0 ckv ckout buf",
+                  "* converter sampling switches and their clock wire",
+                  "Vcm     cm     0      {vdd/2}"]
+        lines += [f"Nsw{index}    cm     ckout  cm     0     nmos_lvt l=20n nfin=16" for index in range(8)]
+        lines += ["Cckw    ckout  0      20f"]
+    else:
+        lines += ["Nbufp   ckb    ckv    vdd    vdd   pmos_lvt l=20n nfin=4",
+                  "Nbufn   ckb    ckv    0      0     nmos_lvt l=20n nfin=4",
+                  "Cckb    ckb    0      {cwire}"]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------
+
+def period_estimate(vreg, code):
+    """A generous period for sizing each code's time slot, never used as a result.
+
+    It bounds the slowest corner at each VREG: ss at -40 C below VPRESET and at 125 C
+    above it. Code 31 is up to 4.75 times slower than code 0 (ff, -40 C, VLO).
+    """
+    ratio = 0.4275 / max(vreg, 0.25)
+    fastest = max(160e-12 * ratio ** 3.8, 150e-12 * ratio ** 2.2)
+    return fastest * (1.0 + 3.0 * code / 31)
+
+
+def schedule(vreg, codes):
+    """Start and end of every code's slot, after the warm-up of the restorer's coupling."""
+    slots = []
+    start = WARMUP
+    for code in codes:
+        length = (SETTLE_CYCLES + CYCLES) * period_estimate(vreg, code)
+        slots.append((start, start + length))
+        start += length
+    return slots
+
+
+def bit_source(bit, codes, slots, vdd):
+    """PWL of one band bit through the code sequence, with finite edges."""
+    points = [(0.0, (codes[0] >> bit) & 1)]
+    for code, (start, _) in zip(codes[1:], slots[1:]):
+        level = (code >> bit) & 1
+        if level != points[-1][1]:
+            points.append((start - EDGE, points[-1][1]))
+            points.append((start, level))
+    text = " ".join(f"{time * 1e12:.3f}p {level * vdd:g}" for time, level in points)
+    return f"Vb{bit}s    b{bit}s    0      pwl({text})\nRb{bit}     b{bit}s    b{bit}     100"
+
+
+def deck_body(vreg, vdd, codes, slots, wave, step=STEP):
+    bits = "\n".join(bit_source(bit, codes, slots, vdd) for bit in range(plan.BAND_BITS))
+    stop = slots[-1][1]
+    return f"""
+* supplies ramped from zero, VREG through a small resistance and the regulator's decap
+Vdd     vdd    0      pwl(0 0 {RAMP * 1e12:g}p {{vdd}})
+Vsup    sup    0      pwl(0 0 {RAMP * 1e12:g}p {vreg:.6f})
+Rsup    sup    vreg   {SUPPLY_OHM:g}
+Cdec    vreg   0      {DECAP_F:g}
+
+* enable and band bits
+Vens    ens    0      pwl(0 0 {START * 1e12:.1f}p 0 {(START + EDGE) * 1e12:.1f}p {{vdd}})
+Ren     ens    en     100
+{bits}
+
+Xvco    vreg 0 en b0 b1 b2 b3 b4 p0 p1 p2 vco
+Xlsh    vdd 0 vreg p0 ckv lsh
+
+* loads
+{load_text()}
+
+* wire load
+Cp0     p0     0      {{cwire}}
+Cp1     p1     0      {{cwire}}
+Cp2     p2     0      {{cwire}}
+Cckv    ckv    0      {{cwire}}
+
+.options method=trap
+.tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p uic
+.control
+run
+wrdata {wave} v(ckv) i(vsup)
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------------------
+
+def slot_figures(time, output, current, threshold, slot):
+    """Frequency, mean VREG current and duty in one code's slot, after its settling."""
+    start, stop = slot
+    length = stop - start
+    rises = measure.edge_times(time, output, threshold, "rise")
+    falls = measure.edge_times(time, output, threshold, "fall")
+    settle = start + length * SETTLE_CYCLES / (SETTLE_CYCLES + CYCLES)
+    rises = rises[(rises > settle) & (rises < stop)]
+    if rises.size < MIN_PERIODS + 1:
+        raise spicelib.SimulationError(
+            f"{rises.size} rising edges in the slot at {start * 1e9:.3f} ns, {MIN_PERIODS + 1} needed")
+    frequency = measure.frequency(rises)
+
+    # whole cycles between the first and last rising edge
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    mean_current = np.trapezoid(current[inside], time[inside]) / (rises[-1] - rises[0])
+    period = 1 / frequency
+    highs = [fall - rise for rise in rises[:-1] for fall in falls[(falls > rise) & (falls < rise + period)]]
+    duty = float(np.mean(highs)) / period
+    return frequency, -mean_current, duty
+
+
+def sweep(workspace, vreg, codes, name):
+    """Frequency, VREG current and output duty of every code at one VREG, one transient."""
+    vdd = workspace.point.vdd
+    codes = list(codes)
+    slots = schedule(vreg, codes)
+    wave = f"{name}_wave.txt"
+    title = f"ring tuning at VREG {vreg:.4f} V, {workspace.point}"
+    try:
+        workspace.simulate(name, title, deck_body(vreg, vdd, codes, slots, wave))
+    except spicelib.SimulationError as error:
+        # The kit model now and then stalls the step control on a slow edge at the restorer
+        # input. The deck is run once more with a 1 ps step, and a second failure is final.
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"note: {name} stalled ({error}), rerun with a {FINE_STEP * 1e12:g} ps step")
+        workspace.simulate(name, title, deck_body(vreg, vdd, codes, slots, wave, FINE_STEP))
+    data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current"])
+    figures = [slot_figures(data["time"], data["out"], data["current"], vdd / 2, slot) for slot in slots]
+    return np.array(figures)
+
+
+def tuning(workspace, vreg_volts, codes):
+    """Frequency in Hz of every code at every VREG, as an array [vreg][code].
+
+    The workspace must hold vco and lsh, and div2 and buf when their netlists exist.
+    """
+    codes = list(codes)
+    table = [sweep(workspace, vreg, codes, f"ring_{index}")[:, 0] for index, vreg in enumerate(vreg_volts)]
+    return np.array(table)
+
+
+def ideal_code(table_at_vpreset, target_hz):
+    """The code whose frequency at VPRESET is nearest the target."""
+    table = np.asarray(table_at_vpreset, dtype=float)
+    return int(np.argmin(np.abs(table - target_hz)))
+
+
+# ------------------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------------------
+
+def overlap_min_pct(low, high):
+    """Least overlap of adjacent bands that reach the target range, percent of the smaller span."""
+    reaching = (high >= TARGET_LOW_HZ) & (low <= TARGET_HIGH_HZ)
+    overlaps = []
+    for code in range(low.size - 1):
+        if not (reaching[code] or reaching[code + 1]):
+            continue
+        shared = min(high[code], high[code + 1]) - max(low[code], low[code + 1])
+        span = min(high[code] - low[code], high[code + 1] - low[code + 1])
+        overlaps.append(100 * shared / span)
+    if not overlaps:
+        raise spicelib.SimulationError("no band reaches the target range")
+    return min(overlaps)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    arguments = parser.parse_args()
+
+    point = spicelib.corner(arguments.corner, temp=arguments.temp)
+    folder = spicelib.run_folder("vco_ring", point)
+    workspace = spicelib.Workspace(folder, point, cells=cells())
+    for name in ("div2", "buf"):
+        if not present(name):
+            print(f"note: netlist/{name}.sp missing, the restorer drives a copy of its input instead")
+
+    low, preset, high = plan.window(point.vdd)[0], plan.vpreset(point.vdd), plan.window(point.vdd)[1]
+    codes = list(plan.CODES)
+    try:
+        results = [sweep(workspace, vreg, codes, f"ring_{name}")
+                   for vreg, name in ((low, "vlo"), (preset, "vpreset"), (high, "vhi"))]
+    except (spicelib.SimulationError, measure.MeasurementError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    table = np.array([result[:, 0] for result in results])
+
+    with open(folder / "ring_tuning.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["code", "f_vlo_hz", "f_vpreset_hz", "f_vhi_hz", "duty_vpreset", "i_vreg_vpreset_a"])
+        for code in codes:
+            writer.writerow([code, f"{table[0, code]:.6e}", f"{table[1, code]:.6e}", f"{table[2, code]:.6e}",
+                             f"{results[1][code, 2]:.4f}", f"{results[1][code, 1]:.6e}"])
+
+    steps = 100 * (table[1, :-1] / table[1, 1:] - 1)
+    nearest = ideal_code(table[1], TARGET_HIGH_HZ)
+    kvco = (table[2, nearest] - table[0, nearest]) / (high - low) / table[1, nearest]
+
+    spicelib.figure("fmin_ghz", table[1].min() / 1e9)
+    spicelib.figure("fmax_ghz", table[1].max() / 1e9)
+    spicelib.figure("overlap_min_pct", overlap_min_pct(table[0], table[2]))
+    spicelib.figure("step_min_pct", steps.min())
+    spicelib.figure("step_max_pct", steps.max())
+    spicelib.figure("kvco_per_v", kvco)
+    spicelib.figure("fmin_window_ghz", table[0].min() / 1e9)
+    spicelib.figure("fmax_window_ghz", table[2].max() / 1e9)
+    spicelib.figure("ring_current_ma", results[1][nearest, 1] * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+.. ==========================================================================================
+.. design_failures.rst  design failures met, with cause and fix
+.. ==========================================================================================
+
+==================================
+ammratioring design failures
+==================================
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by block and kept
+in the order they were met. Figures are from schematic (transistor) ngspice runs unless
+marked as model.
+
+1 Simulation and kit
+====================
+
+1.1 The whole loop is too slow to settle on transistors
+   The first whole-loop transient (about 1300 devices) took 14 ms of CPU per Newton
+   iteration, 63 ms per time point, so one microsecond at 50 points a VCO cycle would take
+   hours. The kit model costs about 10 us per device and iteration here, roughly ten
+   times the planning figure. Fix: identical repeated units are merged into one instance
+   with m=k in nominal transients (exact without mismatch, covered by a unit test), the
+   switched-off sensor is left out of the locked run, and the loop is judged by the two
+   runs that the specification allows (settling with a behavioural ring and dividers,
+   then ten reference cycles on transistors started in lock).
+
+1.2 No operating point with the capacitor bank and the sampling-switch load
+   Gate-only devices (bank capacitors, sampling-switch gates) leave nodes with no DC path,
+   and gmin and source stepping failed. Fix: rshunt of 10 GOhm in the loop decks, which
+   leaks 45 pA from the filter.
+
+1.3 Transient stalls at fast edges with a large maximum step
+   With a maximum step of 5 ps or more, a deck holding the regulator and a fast edge
+   stopped with "Timestep too small" at the edge (trouble node xbias.enb, fbin or a
+   driver node). gmin, reltol, abstol, vntol, pivtol, KLU, gear and rshunt did not help.
+   Replacing the regulator's pmos_slvt loads by lvt cured a small deck but not the whole
+   one. Fix: a maximum step of 2.5 ps in the settling run and 2 ps or less in the block
+   benches, with one rerun at half the step where a bench allows it.
+
+2 Oscillator and level restorer
+===============================
+
+2.1 Enable switch on the output side of a stage
+   It slowed the ring by about 8 % and left a node set only by leakage when stopped. Fix:
+   a footer switch under stage 1.
+
+2.2 Bank on/off ratio too low
+   At L = 120 nm (ratio 11) code 0 at ss -40 °C reached only 6.07 GHz. Fix: L = 160 nm
+   (ratio 14), 7.0 GHz.
+
+2.3 Code slots too short at hot corners
+   The first per-code time slot gave too few edges at ss and ff 125 °C above VPRESET. Fix:
+   a slot bound taken over all corners.
+
+2.4 Extra edges from the level restorer at low frequency
+   An Rf·Cc of 0.8 ns let the self-biased node settle to its trip point between slow
+   edges, giving 20 extra edges in 5 cycles at 300 MHz. Fix: 1 MOhm and 5 fF (5 ns).
+
+3 Regulator
+===========
+
+3.1 No gate drive from a five-transistor amplifier
+   Its output can't go below the tail node (about 0.25 V), so the pass device had no
+   drive at 2 mA and the error was -163 mV at ss. Fix: an NMOS driver into a PMOS diode
+   mirrored 1:8 to the pass device.
+
+3.2 Pass device sized from the wrong drain voltage
+   Fix: characterised again at 0.12 V, 480 fins.
+
+3.3 Tail switch noise and drop
+   A transmission gate on the tail gates added 3.4 nV/√Hz, and a source-side tail switch
+   dropped 24 mV (half the current of every IBN copy at 125 °C). Fix: the tail is switched
+   at its drain and its gates are filtered (1 MOhm, 20 pF).
+
+3.4 Input device in triode
+   With slvt inputs the tail sat 0.1 V below VREF, so one input went into triode above
+   VREF = 0.45 V at ss. Fix: lvt inputs and wider pmos_slvt loads.
+
+3.5 Light-load error at ss 125 °C
+   Pass-device leakage lifted VREG 40 mV above VREF at 20 µA. A 50 µA minimum load halves
+   this, and 19 mV remains (open).
+
+4 Bias, charge pump and filter
+==============================
+
+4.1 Gear mismatch without a gear replica
+   With the replica copying normal gear only, UP/DN mismatch in gear reached 18 % at ss and
+   VCTRL 0.51 V. Fix: gear units in the replica branch, 1.2 %.
+
+4.2 Preset buffer offset
+   Plain mirrors at unequal drain voltages gave up to 4 mV. Fix: a self-biased cascode and
+   resistor-shifted mirrors, -1.0 to +0.8 mV over five points.
+
+4.3 Leaking slvt switches at 125 °C
+   The gear and preset switches put about 3.5 kOhm across R. Fix: lvt switches; R still
+   reads about 3 % low at ss 125 °C (open).
+
+4.4 Weak bench drivers on PRE
+   Two-fin inverters made the run stop at the PRE edge. Fix: 8-fin drivers in the bench
+   and in the cell.
+
+4.5 lpf transient stops at the PRE edge at ss and ff (open)
+   The preset transient stops with "Timestep too small" when PRE falls at ss and ff. The
+   figures at ss come from an earlier bench version; the cause is not found.
+
+5 Dividers
+==========
+
+5.1 Node names equal to port names
+   Flop nodes s0..s5 were shorted to S0..S3 because ngspice names ignore case. Fix:
+   renamed o0..o5.
+
+5.2 Floating node in div2 reset
+   Node A floated with CK high in reset, and the operating point went to NaN at ss
+   -40 °C. Fix: the RSTB PMOS pulls A to VDD.
+
+5.3 pdiv device count
+   The first pdiv had 132 devices at 3.3 ms of CPU a time point. Fix: flops chained
+   through their output stages, reset only where needed, 117 devices.
+
+6 Measurement code
+==================
+
+6.1 Phase error indexed by REF edge
+   Indexing REF times by the error array shifted the held window when leading REF edges
+   had no FB partner. Fix: paired_phase_error returns the REF times with the errors.
+
+6.2 Step responses in seconds overflowed (model)
+   Fix: time scaled to ns in the loop model's step responses.

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# plots.py  datasheet plots from the ring and loop runs
+# ==========================================================================================
+"""Writes doc/tuning_tt.png and doc/lock_tt.png from the runs of make ring and make loop at
+the typical corner. The PNG files are generated and committed with this script."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import spicelib  # noqa: E402
+from model import measure, plan  # noqa: E402
+
+RING = ROOT / "build" / "work" / "ring" / "tt_27C" / "ring_tuning.csv"
+LOOP = ROOT / "build" / "work" / "loop" / "tt_27C"
+
+
+def tuning():
+    table = np.genfromtxt(RING, delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    vdd = 0.70
+    volts = [plan.VLO_RATIO * vdd, plan.VPRESET_RATIO * vdd, plan.VHI_RATIO * vdd]
+    for code in range(0, 32, 1):
+        row = table[table["code"] == code][0]
+        axis.plot(volts, [row["f_vlo_hz"] / 1e9, row["f_vpreset_hz"] / 1e9, row["f_vhi_hz"] / 1e9],
+                  color=plt.cm.viridis(code / 31), linewidth=0.8)
+    axis.axhspan(3.5, 6.0, color="0.9", zorder=0)
+    axis.axvline(volts[1], color="0.5", linestyle=":")
+    axis.set_xlabel("VREG (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Ring tuning, codes 0 to 31, tt 27 °C (ring bench, schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tuning_tt.png")
+
+
+def lock():
+    settle = spicelib.read_wrdata(LOOP / "settling" / "settling.txt", ["ref", "fb", "vctrl", "nc1", "vreg"])
+    half = 0.35
+    ref = measure.edge_times(settle["time"], settle["ref"], half)
+    fb = measure.edge_times(settle["time"], settle["fb"], half)
+    times, errors = measure.paired_phase_error(ref[ref > 19e-9], fb, 1 / plan.FREF_HZ)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(settle["time"] * 1e9, settle["vctrl"], linewidth=0.8)
+    top.set_ylabel("VCTRL (V)")
+    top.set_title("Lock from the preset, N = 24, tt 27 °C (loop bench settling run:\n"
+                  "transistor pump, filter and regulator, behavioural ring and dividers)", fontsize=9)
+    bottom.plot(times * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
+    bottom.axhspan(-10, 10, color="0.9", zorder=0)
+    bottom.set_ylim(-100, 1100)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("FB - REF (ps)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    tuning()
+    lock()

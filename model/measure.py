@@ -1,0 +1,256 @@
+# ==========================================================================================
+# measure.py  edge times, TIE, spur and count ratio
+# ==========================================================================================
+"""Measurements on ngspice waveforms and edge trains, shared by the benches and the model."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform or edge train that gives no valid figure."""
+
+
+@dataclasses.dataclass(frozen=True)
+class CountRatio:
+    nr: int
+    ratio: float
+    start: float
+    stop: float
+
+
+# ------------------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------------------
+def _numeric(values, name):
+    try:
+        array = np.asarray(values)
+    except Exception as error:
+        raise MeasurementError(f"{name}: not an array ({error})") from error
+    if array.dtype.kind not in "iuf":
+        raise MeasurementError(f"{name}: not numeric (dtype {array.dtype})")
+    array = array.astype(float)
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected one dimension, got {array.ndim}")
+    if array.size == 0:
+        raise MeasurementError(f"{name}: empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: NaN or infinite value")
+    return array
+
+
+def _scalar(value, name, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not a number ({value!r})") from error
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name}: not finite")
+    if positive and number <= 0.0:
+        raise MeasurementError(f"{name}: must be positive, got {number:g}")
+    return number
+
+
+def _edges(values, name, minimum=1):
+    edges = _numeric(values, name)
+    if edges.size < minimum:
+        raise MeasurementError(f"{name}: {edges.size} edges, need at least {minimum}")
+    if np.any(np.diff(edges) <= 0.0):
+        raise MeasurementError(f"{name}: edge times not strictly increasing")
+    return edges
+
+
+# ------------------------------------------------------------------------------------------
+# Edge times
+# ------------------------------------------------------------------------------------------
+def edge_times(time, voltage, threshold, edge="rise"):
+    """Threshold crossings, interpolated linearly between samples."""
+    time = _numeric(time, "time")
+    voltage = _numeric(voltage, "voltage")
+    threshold = _scalar(threshold, "threshold")
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if time.size != voltage.size:
+        raise MeasurementError(f"time has {time.size} samples, voltage {voltage.size}")
+
+    # ngspice can write a breakpoint twice, so a repeated time point is dropped
+    step = np.diff(time)
+    if np.any(step < 0.0):
+        raise MeasurementError("time decreases")
+    keep = np.concatenate(([True], step > 0.0))
+    time = time[keep]
+    voltage = voltage[keep]
+    if time.size < 2:
+        raise MeasurementError("fewer than two distinct time points")
+
+    # crossings
+    offset = voltage - threshold
+    before = offset[:-1]
+    after = offset[1:]
+    if edge == "rise":
+        index = np.flatnonzero((before < 0.0) & (after >= 0.0))
+    else:
+        index = np.flatnonzero((before > 0.0) & (after <= 0.0))
+    if index.size == 0:
+        raise MeasurementError(f"no {edge} edge through {threshold:g}")
+
+    fraction = -before[index] / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(edges):
+    """Mean frequency of an edge train."""
+    edges = _edges(edges, "edges", minimum=2)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ------------------------------------------------------------------------------------------
+# Count ratio
+# ------------------------------------------------------------------------------------------
+def count_ratio(control_edges, reference_edges, control_count=64):
+    """Reference edges counted over control_count control periods."""
+    if isinstance(control_count, bool) or not isinstance(control_count, (int, np.integer)):
+        raise MeasurementError(f"control_count must be an integer, got {control_count!r}")
+    if control_count < 1:
+        raise MeasurementError(f"control_count must be positive, got {control_count}")
+    control = _edges(control_edges, "control edges")
+    reference = _edges(reference_edges, "reference edges")
+    if control.size < control_count + 1:
+        raise MeasurementError(
+            f"{control.size} control edges, a window of {control_count} needs {control_count + 1}")
+
+    start = float(control[0])
+    stop = float(control[control_count])
+    nr = int(np.count_nonzero((reference >= start) & (reference < stop)))
+    if nr == 0:
+        raise MeasurementError("no reference edge in the count window")
+    return CountRatio(nr=nr, ratio=control_count / nr, start=start, stop=stop)
+
+
+# ------------------------------------------------------------------------------------------
+# Timing error
+# ------------------------------------------------------------------------------------------
+def tie(edges, period):
+    """Time interval error against an ideal grid of the given period, zero mean."""
+    edges = _edges(edges, "edges", minimum=2)
+    period = _scalar(period, "period", positive=True)
+
+    # index each edge from its own interval so that a slow drift is not read as a skip
+    steps = np.rint(np.diff(edges) / period)
+    bad = np.flatnonzero(steps != 1.0)
+    if bad.size:
+        first = int(bad[0])
+        kind = "missing" if steps[first] > 1.0 else "extra"
+        raise MeasurementError(
+            f"{kind} edge near {edges[first + 1]:.6g} s (interval {steps[first]:g} periods)")
+
+    index = np.arange(edges.size)
+    deviation = edges - index * period
+    return deviation - deviation.mean()
+
+
+def phase_error(ref_edges, fb_edges, period=None):
+    """FB edge minus its REF edge for every paired REF edge, positive when FB lags."""
+    return paired_phase_error(ref_edges, fb_edges, period)[1]
+
+
+def paired_phase_error(ref_edges, fb_edges, period=None):
+    """REF edge times and their phase errors, unpaired REF edges at the ends dropped.
+
+    Use the returned times rather than indexing the REF edges with the errors, because
+    leading REF edges without an FB partner shift the index.
+    """
+    reference = _edges(ref_edges, "REF edges", minimum=2 if period is None else 1)
+    feedback = _edges(fb_edges, "FB edges")
+    if period is None:
+        period = float(np.median(np.diff(reference)))
+    period = _scalar(period, "period", positive=True)
+
+    # nearest FB edge for every REF edge
+    after = np.clip(np.searchsorted(feedback, reference), 0, feedback.size - 1)
+    before = np.clip(after - 1, 0, feedback.size - 1)
+    late = feedback[after] - reference
+    early = feedback[before] - reference
+    error = np.where(np.abs(early) < np.abs(late), early, late)
+    partner = np.where(np.abs(early) < np.abs(late), before, after)
+    paired = np.abs(error) < 0.5 * period
+
+    found = np.flatnonzero(paired)
+    if found.size == 0:
+        raise MeasurementError("no FB edge within half a reference period of any REF edge")
+    first, last = found[0], found[-1]
+    if not np.all(paired[first:last + 1]):
+        gap = first + int(np.flatnonzero(~paired[first:last + 1])[0])
+        raise MeasurementError(f"REF edge at {reference[gap]:.6g} s has no FB edge")
+    if np.any(np.diff(partner[first:last + 1]) == 0):
+        raise MeasurementError("one FB edge paired with two REF edges")
+    return reference[first:last + 1], error[first:last + 1]
+
+
+def settling_time(times, values, tolerance):
+    """First time after which every |value| stays within the tolerance."""
+    times = _numeric(times, "times")
+    values = _numeric(values, "values")
+    tolerance = _scalar(tolerance, "tolerance", positive=True)
+    if times.size != values.size:
+        raise MeasurementError(f"times has {times.size} samples, values {values.size}")
+    outside = np.flatnonzero(np.abs(values) >= tolerance)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == values.size - 1:
+        raise MeasurementError("value still outside the tolerance at the last sample")
+    return float(times[outside[-1] + 1])
+
+
+# ------------------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------------------
+def ref_spur_dbc(edges, period, fref):
+    """Reference sideband in dBc from the phase modulation of an edge train at fref."""
+    period = _scalar(period, "period", positive=True)
+    fref = _scalar(fref, "fref", positive=True)
+    edges_per_reference = 1.0 / (fref * period)
+    if edges_per_reference < 3.0:
+        raise MeasurementError(
+            f"{edges_per_reference:.3g} edges a reference period is too few to resolve fref")
+    error = tie(edges, period)
+
+    # last whole number of reference periods
+    periods = int(math.floor(error.size / edges_per_reference + 1e-9))
+    while periods >= 2:
+        count = int(round(periods * edges_per_reference))
+        if abs(count - periods * edges_per_reference) <= 1e-6 * count:
+            break
+        periods -= 1
+    if periods < 2:
+        raise MeasurementError("fewer than 2 whole reference periods of edges")
+    error = error[-count:]
+
+    # tone at fref on the ideal grid, narrowband FM sideband
+    phase = 2.0 * math.pi * error / period
+    grid = np.arange(count) * period
+    beta = abs(2.0 / count * np.sum(phase * np.exp(-2j * math.pi * fref * grid)))
+    if beta == 0.0:
+        return -math.inf
+    return 20.0 * math.log10(beta / 2.0)
+
+
+# ------------------------------------------------------------------------------------------
+# Small helpers
+# ------------------------------------------------------------------------------------------
+def peak_to_peak(values):
+    values = _numeric(values, "values")
+    return float(values.max() - values.min())
+
+
+def rms(values):
+    values = _numeric(values, "values")
+    return float(np.sqrt(np.mean(values * values)))
+
+
+def worst(values):
+    """Value of largest magnitude, sign kept."""
+    values = _numeric(values, "values")
+    return float(values[np.argmax(np.abs(values))])

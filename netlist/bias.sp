@@ -1,0 +1,69 @@
+* ==========================================================================================
+* bias.sp  reference current from VDD over a filter resistor
+* ==========================================================================================
+.subckt bias VDD VSS EN IBP IBN
+
+* enable inverter
+Nenbp enb EN VDD VDD pmos_lvt l=20n nfin=4
+Nenbn enb EN VSS VSS nmos_lvt l=20n nfin=4
+
+* ratio divider, 0.45 VDD
+* 1 Mohm total keeps the switch's 2 kohm at 0.2 % of the ratio
+Nsdiv divtop enb VDD VDD pmos_lvt l=20n nfin=4
+Rtop divtop vref {550k*rspread}
+Rbot vref VSS {450k*rspread}
+
+* amplifier tail bias
+* Taken from its own resistor, so the loop has no zero-current state and needs no start-up.
+Nstail rbtop enb VDD VDD pmos_lvt l=20n nfin=2
+Rtail rbtop tbias {200k*rspread}
+Ntbias tbias tbias VSS VSS nmos_lvt l=40n nfin=4
+Ntboff tbias enb VSS VSS nmos_lvt l=20n nfin=2
+
+* error amplifier
+* slvt input pair: 0.3 V common mode leaves the tail about 0.12 V
+Ntail tail tbias VSS VSS nmos_lvt l=40n nfin=4
+Ninp1 load x tail VSS nmos_slvt l=40n nfin=4
+Ninp2 load x tail VSS nmos_slvt l=40n nfin=4
+Ninp3 load x tail VSS nmos_slvt l=40n nfin=4
+Ninp4 load x tail VSS nmos_slvt l=40n nfin=4
+Ninm1 gate vref tail VSS nmos_slvt l=40n nfin=4
+Ninm2 gate vref tail VSS nmos_slvt l=40n nfin=4
+Ninm3 gate vref tail VSS nmos_slvt l=40n nfin=4
+Ninm4 gate vref tail VSS nmos_slvt l=40n nfin=4
+Nld1 load load VDD VDD pmos_lvt l=40n nfin=4
+Nld2 load load VDD VDD pmos_lvt l=40n nfin=4
+Nlo1 gate load VDD VDD pmos_lvt l=40n nfin=4
+Nlo2 gate load VDD VDD pmos_lvt l=40n nfin=4
+* dominant pole, to VDD so the gate follows the supply
+Cc gate VDD {0.3p*cspread}
+Ngoff gate EN VDD VDD pmos_lvt l=20n nfin=2
+
+* reference branch, 0.45 VDD across Rref gives 10 uA at tt
+Nref1 x gate VDD VDD pmos_lvt l=40n nfin=4
+Nref2 x gate VDD VDD pmos_lvt l=40n nfin=4
+Rref x VSS {31.5k*rspread}
+
+* copy into the IBN diode
+* Vref near the diode's Vgs keeps the two PMOS pairs at equal Vds.
+Ncpy1 IBN gate VDD VDD pmos_lvt l=40n nfin=4
+Ncpy2 IBN gate VDD VDD pmos_lvt l=40n nfin=4
+Nibn IBN IBN VSS VSS nmos_lvt l=40n nfin=4
+Nibnoff IBN enb VSS VSS nmos_lvt l=20n nfin=2
+
+* IBP diode
+Nsink IBP IBN VSS VSS nmos_lvt l=40n nfin=4
+Nibp IBP IBP VDD VDD pmos_lvt l=40n nfin=4
+Nibpoff IBP EN VDD VDD pmos_lvt l=20n nfin=2
+
+* wire load
+Cw1 enb VSS {cwire}
+Cw2 divtop VSS {cwire}
+Cw3 vref VSS {cwire}
+Cw4 rbtop VSS {cwire}
+Cw5 tbias VSS {cwire}
+Cw6 tail VSS {cwire}
+Cw7 load VSS {cwire}
+Cw8 gate VSS {cwire}
+Cw9 x VSS {cwire}
+.ends bias

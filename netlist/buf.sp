@@ -1,0 +1,21 @@
+* ==========================================================================================
+* buf.sp  clock buffer into the sampling switches
+* ==========================================================================================
+.subckt buf VDD VSS IN OUT
+
+* taper of three
+* The first stage is kept at two fins because it loads the level shifter next to the ring.
+Nb1_p   s1     IN     VDD    VDD   pmos_lvt l=20n nfin=2
+Nb1_n   s1     IN     VSS    VSS   nmos_lvt l=20n nfin=2
+Nb2_p   s2     s1     VDD    VDD   pmos_lvt l=20n nfin=6
+Nb2_n   s2     s1     VSS    VSS   nmos_lvt l=20n nfin=6
+Nb3_p   s3     s2     VDD    VDD   pmos_lvt l=20n nfin=20
+Nb3_n   s3     s2     VSS    VSS   nmos_lvt l=20n nfin=18
+Nb4_p   OUT    s3     VDD    VDD   pmos_lvt l=20n nfin=64
+Nb4_n   OUT    s3     VSS    VSS   nmos_lvt l=20n nfin=54
+
+* wire load
+Cw1     s1     VSS    {cwire}
+Cw2     s2     VSS    {cwire}
+Cw3     s3     VSS    {cwire}
+.ends buf

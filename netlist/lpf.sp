@@ -1,0 +1,134 @@
+* ==========================================================================================
+* lpf.sp  loop filter with gear switch and preset buffer
+* ==========================================================================================
+.subckt lpf VDD VSS VCTRL PRE GEAR VPRESET IBN
+
+* ------------------------------------------------------------------------------------------
+* Filter
+* ------------------------------------------------------------------------------------------
+R1  VCTRL nc1 {600*rspread}
+C1  nc1   VSS {400p*cspread}
+C2  VCTRL VSS {10p*cspread}
+
+* gear path, an equal resistor in parallel
+* 4 x 128 lvt fins a side: about 30 ohm at ss, so R in gear stays within 3 % of R/2.
+* slvt would halve that but leaks a few kohm across R when off at 125 C.
+Rg  VCTRL ng  {600*rspread}
+Ngp1 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
+Ngp2 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
+Ngp3 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
+Ngp4 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
+Ngn1 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
+Ngn2 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
+Ngn3 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
+Ngn4 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
+Ngbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=8
+Ngbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=8
+
+* ------------------------------------------------------------------------------------------
+* Preset control
+* ------------------------------------------------------------------------------------------
+* The buffer is turned off two inverters after the switches open, so its output
+* never moves while still connected to the filter.
+Np1p preb  PRE   VDD VDD pmos_lvt l=20n nfin=8
+Np1n preb  PRE   VSS VSS nmos_lvt l=20n nfin=8
+Np2p pred  preb  VDD VDD pmos_lvt l=20n nfin=2
+Np2n pred  preb  VSS VSS nmos_lvt l=20n nfin=2
+Np3p predb pred  VDD VDD pmos_lvt l=20n nfin=2
+Np3n predb pred  VSS VSS nmos_lvt l=20n nfin=2
+
+* preset switches
+Nsc1p vpb preb nc1 VDD pmos_lvt l=20n nfin=64
+Nsc1n vpb PRE  nc1 VSS nmos_lvt l=20n nfin=64
+Nsc2p vpb preb VCTRL VDD pmos_lvt l=20n nfin=16
+Nsc2n vpb PRE  VCTRL VSS nmos_lvt l=20n nfin=16
+
+* ------------------------------------------------------------------------------------------
+* Preset buffer
+* ------------------------------------------------------------------------------------------
+* Symmetric OTA with 10x output mirrors, compensated by the filter itself.
+* 30 uA tail gives up to 300 uA of slew current into C1.
+Nt1 tsw IBN VSS VSS nmos_lvt l=40n nfin=4
+Nt2 tsw IBN VSS VSS nmos_lvt l=40n nfin=4
+Nt3 tsw IBN VSS VSS nmos_lvt l=40n nfin=4
+Ntsw ptail pred tsw VSS nmos_lvt l=20n nfin=8
+
+* input pair, 8 units a side
+Nip1 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip2 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip3 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip4 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip5 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip6 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip7 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nip8 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
+Nim1 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim2 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim3 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim4 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim5 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim6 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim7 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nim8 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+
+* PMOS mirrors
+* Each diode's gate sits 50 to 90 mV below its drain, so the diode runs at the Vsd of the
+* device it feeds and the buffer keeps its systematic offset under 1 mV.
+Nlp  bpp bppg VDD VDD pmos_lvt l=40n nfin=8
+Rlp  bpp bppg {3.5k*rspread}
+Nlm  bpm bpmg VDD VDD pmos_lvt l=40n nfin=8
+Rlm  bpm bpmg {6k*rspread}
+Nop1 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop2 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop3 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop4 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop5 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop6 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop7 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop8 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop9 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop10 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+
+* NMOS mirror, self-biased cascode
+Ncm  bnt bpmg VDD VDD pmos_lvt l=40n nfin=8
+Rnm  bnt bnm {10k*rspread}
+Ndc  bnm bnt bns VSS nmos_lvt l=20n nfin=4
+Ndm  bns bnm VSS VSS nmos_lvt l=40n nfin=4
+Noc  vpb bnt bno VSS nmos_lvt l=20n nfin=40
+Non1 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non2 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non3 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non4 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non5 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non6 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non7 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non8 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non9 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non10 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+
+* off state
+Nofp bppg pred  VDD VDD pmos_lvt l=20n nfin=2
+Nofm bpmg pred  VDD VDD pmos_lvt l=20n nfin=2
+Nofn bnm  predb VSS VSS nmos_lvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------------------
+Cw1  nc1   VSS {cwire}
+Cw2  ng    VSS {cwire}
+Cw3  gearb VSS {cwire}
+Cw4  preb  VSS {cwire}
+Cw5  pred  VSS {cwire}
+Cw6  predb VSS {cwire}
+Cw7  vpb   VSS {cwire}
+Cw8  tsw   VSS {cwire}
+Cw9  ptail VSS {cwire}
+Cw10 bpp   VSS {cwire}
+Cw11 bpm   VSS {cwire}
+Cw12 bnm   VSS {cwire}
+Cw13 bppg  VSS {cwire}
+Cw14 bpmg  VSS {cwire}
+Cw15 bnt   VSS {cwire}
+Cw16 bns   VSS {cwire}
+Cw17 bno   VSS {cwire}
+.ends lpf

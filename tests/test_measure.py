@@ -1,0 +1,258 @@
+# ==========================================================================================
+# test_measure.py  edge, TIE, phase, spur and count checks
+# ==========================================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 250e6
+TREF = 1.0 / FREF
+
+
+def sine(frequency, cycles, points_per_cycle=1000, amplitude=1.0):
+    time = np.arange(cycles * points_per_cycle + 1) / (points_per_cycle * frequency)
+    return time, amplitude * np.sin(2.0 * math.pi * frequency * time)
+
+
+def modulated_edges(n, beta, count, phase=0.3, start=1e-9):
+    period = TREF / n
+    grid = np.arange(count) * period
+    return start + grid + beta / (2.0 * math.pi) * period * np.sin(2.0 * math.pi * FREF * grid + phase)
+
+
+# ------------------------------------------------------------------------------------------
+# Edge times
+# ------------------------------------------------------------------------------------------
+def test_edges_of_a_sine_at_zero():
+    time, voltage = sine(1e9, 5)
+    rise = measure.edge_times(time, voltage, 0.0, "rise")
+    fall = measure.edge_times(time, voltage, 0.0, "fall")
+    np.testing.assert_allclose(rise, [1e-9, 2e-9, 3e-9, 4e-9], atol=1e-15)
+    np.testing.assert_allclose(fall, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9], atol=1e-15)
+
+
+def test_rise_and_fall_differ_above_the_midpoint():
+    time, voltage = sine(1e9, 3)
+    rise = measure.edge_times(time, voltage, 0.5, "rise")
+    fall = measure.edge_times(time, voltage, 0.5, "fall")
+    np.testing.assert_allclose(rise, np.arange(3) * 1e-9 + 1e-9 / 12, atol=1e-14)
+    np.testing.assert_allclose(fall, np.arange(3) * 1e-9 + 5e-9 / 12, atol=1e-14)
+
+
+def test_repeated_time_point_is_dropped():
+    data = np.loadtxt(CASES / "measure_repeated_time.csv", delimiter=",", comments="#")
+    rise = measure.edge_times(data[:, 0], data[:, 1], 0.45, "rise")
+    fall = measure.edge_times(data[:, 0], data[:, 1], 0.45, "fall")
+    np.testing.assert_allclose(rise, [1.375e-9], atol=1e-18)
+    np.testing.assert_allclose(fall, [2.375e-9], atol=1e-18)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    (["0", "1", "2"], [0.0, 1.0, 0.0]),
+    ("0 1 2", [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], None),
+    ([0.0, 1.0, 2.0], [0.0, 0.2, 0.1]),
+])
+def test_edge_times_rejects_bad_input(time, voltage):
+    with pytest.raises(MeasurementError):
+        measure.edge_times(time, voltage, 0.5, "rise")
+
+
+def test_edge_times_rejects_bad_edge_name_and_threshold():
+    time, voltage = sine(1e9, 2)
+    with pytest.raises(MeasurementError):
+        measure.edge_times(time, voltage, 0.0, "rising")
+    with pytest.raises(MeasurementError):
+        measure.edge_times(time, voltage, math.nan, "rise")
+
+
+# ------------------------------------------------------------------------------------------
+# Count ratio
+# ------------------------------------------------------------------------------------------
+def test_count_ratio_gives_exact_nr():
+    control_period = 2e-9
+    reference_period = 64 * control_period / 300
+    control = 0.3e-9 + np.arange(80) * control_period
+    reference = 0.3e-9 + (np.arange(400) + 0.5) * reference_period
+    result = measure.count_ratio(control, reference)
+    assert result.nr == 300
+    assert result.ratio == pytest.approx(64 / 300, rel=1e-12)
+    assert result.start == pytest.approx(0.3e-9)
+    assert result.stop == pytest.approx(0.3e-9 + 64 * control_period)
+
+
+def test_count_ratio_is_not_symmetric():
+    slow = np.arange(200) * 3e-9
+    fast = np.arange(200) * 1e-9 + 0.5e-9
+    assert measure.count_ratio(slow, fast, 16).nr == 48
+    assert measure.count_ratio(fast, slow, 16).nr == 5
+
+
+def test_count_ratio_counts_an_edge_at_start_but_not_at_stop():
+    control = np.arange(10) * 1e-9
+    reference = np.array([0.0, 4e-9, 8e-9])
+    assert measure.count_ratio(control, reference, 8).nr == 2
+
+
+def test_count_ratio_rejects_short_or_empty_windows():
+    control = np.arange(64) * 1e-9
+    with pytest.raises(MeasurementError):
+        measure.count_ratio(control, np.arange(500) * 0.1e-9)
+    with pytest.raises(MeasurementError):
+        measure.count_ratio(np.arange(65) * 1e-9, [100e-9, 101e-9])
+    with pytest.raises(MeasurementError):
+        measure.count_ratio(np.arange(65) * 1e-9, [])
+    with pytest.raises(MeasurementError):
+        measure.count_ratio(np.arange(65) * 1e-9, [1e-9, math.nan])
+    with pytest.raises(MeasurementError):
+        measure.count_ratio(np.arange(65)[::-1] * 1e-9, [1e-9])
+
+
+# ------------------------------------------------------------------------------------------
+# TIE
+# ------------------------------------------------------------------------------------------
+def test_tie_of_one_late_edge():
+    period = 0.25e-9
+    edges = 5e-9 + np.arange(10) * period
+    edges[3] += 2e-12
+    error = measure.tie(edges, period)
+    assert error.mean() == pytest.approx(0.0, abs=1e-20)
+    assert error[3] == pytest.approx(2e-12 * 0.9, abs=1e-18)
+    assert error[0] == pytest.approx(-2e-13, abs=1e-18)
+    assert measure.peak_to_peak(error) == pytest.approx(2e-12, abs=1e-18)
+
+
+def test_tie_of_sinusoidal_jitter():
+    period = TREF / 16
+    edges = modulated_edges(16, 0.05, 16 * 20)
+    amplitude = 0.05 / (2.0 * math.pi) * period
+    assert measure.peak_to_peak(measure.tie(edges, period)) == pytest.approx(2 * amplitude, rel=0.02)
+
+
+def test_tie_rejects_missing_and_extra_edges():
+    period = 1e-9
+    edges = np.arange(20) * period
+    with pytest.raises(MeasurementError, match="missing"):
+        measure.tie(np.delete(edges, 7), period)
+    with pytest.raises(MeasurementError, match="extra"):
+        measure.tie(np.sort(np.append(edges, 7.3e-9)), period)
+    with pytest.raises(MeasurementError):
+        measure.tie(edges, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.tie(edges[:1], period)
+    with pytest.raises(MeasurementError):
+        measure.tie("edges", period)
+
+
+# ------------------------------------------------------------------------------------------
+# Phase error
+# ------------------------------------------------------------------------------------------
+def test_lagging_fb_gives_positive_phase_error():
+    reference = np.arange(20) * TREF
+    assert np.allclose(measure.phase_error(reference, reference + 20e-12), 20e-12, atol=1e-18)
+    assert np.allclose(measure.phase_error(reference, reference - 35e-12), -35e-12, atol=1e-18)
+
+
+def test_phase_error_follows_a_decaying_step():
+    reference = np.arange(30) * TREF
+    lag = 1e-9 * np.exp(-np.arange(30) / 5.0)
+    error = measure.phase_error(reference, reference + lag)
+    np.testing.assert_allclose(error, lag, atol=1e-18)
+
+
+def test_phase_error_drops_unpaired_ends_only():
+    reference = np.arange(20) * TREF
+    feedback = reference[4:15] + 10e-12
+    error = measure.phase_error(reference, feedback)
+    assert error.size == 11
+    assert np.allclose(error, 10e-12, atol=1e-18)
+    times, paired = measure.paired_phase_error(reference, feedback)
+    np.testing.assert_array_equal(times, reference[4:15])
+    np.testing.assert_array_equal(paired, error)
+    with pytest.raises(MeasurementError):
+        measure.phase_error(reference, np.delete(feedback, 5))
+
+
+def test_phase_error_rejects_bad_input():
+    reference = np.arange(10) * TREF
+    with pytest.raises(MeasurementError):
+        measure.phase_error(reference, [])
+    with pytest.raises(MeasurementError):
+        measure.phase_error(reference, reference[::2] + 10e-12)
+    with pytest.raises(MeasurementError):
+        measure.phase_error(reference, [1e-9, math.nan])
+    with pytest.raises(MeasurementError):
+        measure.phase_error([1e-9], reference)
+
+
+# ------------------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("n", [14, 24])
+@pytest.mark.parametrize("beta", [0.02, 0.04])
+def test_spur_of_known_modulation(n, beta):
+    edges = modulated_edges(n, beta, n * 12 + 5)
+    spur = measure.ref_spur_dbc(edges, TREF / n, FREF)
+    assert spur == pytest.approx(20.0 * math.log10(beta / 2.0), abs=0.2)
+
+
+def test_spur_ignores_other_harmonics():
+    n = 16
+    period = TREF / n
+    grid = np.arange(n * 10) * period
+    edges = modulated_edges(n, 0.01, n * 10)
+    edges += 0.1 / (2.0 * math.pi) * period * np.cos(2.0 * math.pi * 2.0 * FREF * grid)
+    spur = measure.ref_spur_dbc(edges, period, FREF)
+    assert spur == pytest.approx(20.0 * math.log10(0.005), abs=0.2)
+
+
+def test_spur_of_a_clean_train_is_very_low():
+    edges = np.arange(16 * 8) * TREF / 16
+    assert measure.ref_spur_dbc(edges, TREF / 16, FREF) < -150
+
+
+def test_spur_needs_two_reference_periods():
+    edges = modulated_edges(16, 0.02, 31)
+    with pytest.raises(MeasurementError):
+        measure.ref_spur_dbc(edges, TREF / 16, FREF)
+    with pytest.raises(MeasurementError):
+        measure.ref_spur_dbc(edges, TREF / 16, 0.0)
+
+
+# ------------------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------------------
+def test_peak_to_peak_and_worst_in_both_orders():
+    values = [1.0, 5.0, -2.0]
+    assert measure.peak_to_peak(values) == 7.0
+    assert measure.peak_to_peak(values[::-1]) == 7.0
+    assert measure.worst([1.0, -5.0, 3.0]) == -5.0
+    assert measure.worst([3.0, -5.0, 1.0]) == -5.0
+    assert measure.worst([-1.0, 5.0, -3.0]) == 5.0
+    with pytest.raises(MeasurementError):
+        measure.peak_to_peak([])
+    with pytest.raises(MeasurementError):
+        measure.peak_to_peak([1.0, math.nan])
+
+
+def test_settling_time():
+    times = np.arange(10) * 1e-9
+    values = np.array([5.0, -4.0, 3.0, -2.0, 1.5, 0.5, -0.5, 0.2, 0.1, 0.0])
+    assert measure.settling_time(times, values, 1.0) == pytest.approx(5e-9)
+    assert measure.settling_time(times, -values, 1.0) == pytest.approx(5e-9)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(times, values[::-1], 1.0)
+
+
+def test_frequency_of_an_edge_train():
+    assert measure.frequency(np.arange(11) * 0.2e-9) == pytest.approx(5e9)
