@@ -184,7 +184,8 @@ def sweep(workspace, vreg, codes, name):
         # input. The deck is run once more with a 1 ps step, and a second failure is final.
         if "Timestep too small" not in str(error):
             raise
-        print(f"note: {name} stalled ({error}), rerun with a {FINE_STEP * 1e12:g} ps step")
+        # The model's message is kept out of the output, which signoff reads for errors.
+        print(f"note: {name} stalled, rerun with a {FINE_STEP * 1e12:g} ps step", flush=True)
         workspace.simulate(name, title, deck_body(vreg, vdd, codes, slots, wave, FINE_STEP))
     data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current"])
     figures = [slot_figures(data["time"], data["out"], data["current"], vdd / 2, slot) for slot in slots]

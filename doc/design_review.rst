@@ -33,7 +33,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        with a counted settling of six time constants at ss and cspread 1.2.
      - lpf block bench from VCTRL = 0 V (preset_settle_ns); RTL case with REF running from
        reset; model from C1 = 0 V and from 0.50 V.
-     - lpf bench run; RTL and model open
+     - lpf bench at tt: 1231 ns from 0 V to within 1 mV; ss open (bench stalls); RTL and model open
    * - R2
      - high
      - A window comparator offset of 64 mV (3 sigma) against a 50 mV half-window trips WHI at
@@ -42,7 +42,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        ±57 mV at 0.665 V.
      - win bench with ±3 sigma threshold offsets at 0.665 and 0.735 V; RTL and model case
        with offset thresholds.
-     - win cell built; mismatch runs open
+     - win cell built with repeated input units; mismatch runs open
    * - R3
      - high
      - A regulator offset of 45 mV with a -4.5 % preset puts VCTRL below VLO, and the band
@@ -51,7 +51,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        the window budget.
      - preset and model benches with ±3 sigma on both regulators' pairs at ss -40 °C and
        ff 125 °C, N 14 and 24.
-     - ldo cell built; mismatch runs open
+     - ldo input pair of 24 units a side; mismatch runs open
    * - R4
      - high
      - At ss 125 °C and N = 24 acquisition peaks near 6.8 GHz, pdiv sees 3.4 GHz and loses a
@@ -60,14 +60,14 @@ test does not exist yet and the item stands in ``signoff/pending``.
        released together on a REF edge, loss of lock restarts from calibration.
      - div2 and pdiv benches at ss -40 and 125 °C; loop at ss with the peak VCO frequency
        logged; RTL loss-of-lock case.
-     - divider benches run; loop at ss and RTL open
+     - div2 and pdiv divide to the top of their bench lists (20 and 10 GHz) at ss -40 and 125 °C; loop at ss and RTL open
    * - R5
      - high
      - With C2 = C1/15 no damping keeps peaking under 1.5 dB at ff -40 °C with R and C at 0.8.
      - C1/C2 near 40 and damping near 1.8 at tt (Icp·R 32 mV, R·C1 240 ns).
      - Behavioural loop run (``make behavioural``); model bench over N, temperature, VCTRL
        ±30 mV and the four R and C spread combinations; unit test of the peaking measure.
-     - behavioural run and peaking test in; model bench open
+     - behavioural run (model): 7.8 to 14.9 MHz, peaking at most 1.29 dB; model bench open
    * - R6
      - high
      - Random jitter at ss reaches 4.3 to 4.9 ps with an 8 nV/√Hz regulator and a 2 kΩ
@@ -76,7 +76,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        3.5 nV/√Hz.
      - Noise bench at ss at both temperature ends with every contributor; unit test with an
        injected resistor noise.
-     - ldo noise from its block bench; noise bench open
+     - ldo block bench: 1.2 to 2.5 nV/√Hz at tt, ss and ff; noise bench open
    * - R7
      - high
      - At ss the slow closed-loop pole makes a 4.5 % preset error take 1.04 to 1.13 µs and
@@ -85,7 +85,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        sampled at a counted 250 ns.
      - Model lock sweep at ss over start phase and preset ±1 code; loop at ss from a preset
        one code off.
-     - gear built in cp and lpf and used by the loop bench; model sweep open
+     - gear built in cp and lpf; loop settling run at tt locks in 498 ns; model sweep open
    * - R8
      - high
      - A 3:1 binary bank has 2.2 % steps near code 31, so a 2.7 % estimate error lands the
@@ -93,7 +93,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
      - Bank steps of 2 to 5 %, modelling error at most 1.5 % and quantisation at most 0.5 %.
      - preset bench prints the code error at every corner, temperature end and N; ring bench
        prints its smallest and largest code step.
-     - ring and preset benches in
+     - ring bench prints steps of 2.3 to 7.6 % at tt (over the 5 % aim at low codes); preset bench in
    * - R9
      - high
      - REF stops while locked; the lock detector runs on REF, so LOCK stays high while VCTRL
@@ -118,7 +118,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
      - The model takes Kvco/f from the ring bench at VPRESET and ±30 mV for every corner and
        temperature.
      - Model bench prints the least and greatest bandwidth with the point that sets each.
-     - ring bench prints kvco_per_v; model bench open
+     - ring bench: Kvco/f 5.8 per volt at tt, 7.7 at ss -40 °C; model bench open
 
 2 Second review of the plan
 ===========================

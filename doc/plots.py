@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from bench import spicelib  # noqa: E402
 from model import measure, plan  # noqa: E402
 
-RING = ROOT / "build" / "work" / "ring" / "tt_27C" / "ring_tuning.csv"
+RING = ROOT / "build" / "work" / "vco_ring" / "tt_27C" / "ring_tuning.csv"
 LOOP = ROOT / "build" / "work" / "loop" / "tt_27C"
 
 

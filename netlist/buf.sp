@@ -5,6 +5,8 @@
 
 * taper of three
 * The first stage is kept at two fins because it loads the level shifter next to the ring.
+* The last stage drives about 26 fF (eight 16-fin switch gates and the clock wire), and its
+* PMOS is wider to keep the rise under 20 ps at ss.
 Nb1_p   s1     IN     VDD    VDD   pmos_lvt l=20n nfin=2
 Nb1_n   s1     IN     VSS    VSS   nmos_lvt l=20n nfin=2
 Nb2_p   s2     s1     VDD    VDD   pmos_lvt l=20n nfin=6

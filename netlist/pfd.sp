@@ -19,7 +19,8 @@ Nup_n3  up_b   xu     VSS    VSS   nmos_lvt l=20n nfin=2
 Nup_k   yu     wu     VSS    VSS   nmos_lvt l=40n nfin=1
 
 * UP outputs
-* UPB goes through an always-on pass gate, so it has the same two-stage delay as UP
+* UPB goes through an always-on pass gate, so it has the same two-stage delay as UP.
+* The 4-fin output stages drive the pump's 4-fin switch gates.
 Nup_p4  wu     yu     VDD    VDD   pmos_lvt l=20n nfin=2
 Nup_n4  wu     yu     VSS    VSS   nmos_lvt l=20n nfin=2
 Nup_p5  ui     wu     VDD    VDD   pmos_lvt l=20n nfin=2
@@ -58,6 +59,8 @@ Ndn_n7  DNB    wdt    VSS    VSS   nmos_lvt l=20n nfin=4
 * Reset path
 * ------------------------------------------------------------------------------------------
 * both asserted, active low
+* The reset is taken from WU and WD, two stages ahead of the outputs, so the loop through
+* the flops sets the overlap (45 ps at ss) with no extra delay cells.
 Nrs_p1  bothb  wu     VDD    VDD   pmos_lvt l=20n nfin=2
 Nrs_p2  bothb  wd     VDD    VDD   pmos_lvt l=20n nfin=2
 Nrs_n1  bothb  wu     rs_a   VSS   nmos_lvt l=20n nfin=2

@@ -87,6 +87,8 @@ Nlo_b28 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
 * A narrow long tail moves the pair toward weak inversion, which raises the gain ahead
 * of the latch.
 Nlo_t   lo_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1
+* The tail node is pulled to VDD in reset because a floating tail stops the operating point.
+Nlo_pt  lo_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1
 Nlo_pa  lo_fm  CK     VDD    VDD   pmos_lvt l=20n nfin=2
 Nlo_pb  lo_fp  CK     VDD    VDD   pmos_lvt l=20n nfin=2
 
@@ -108,13 +110,14 @@ Nlo_ib3 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2
 Nlo_ib4 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2
 
 * set-reset hold
-* The QB side pulls up harder, so the operating point has one solution with the flag low.
+* QB pulls up harder than the flag, so the operating point settles with the flag low
+* (a symmetric latch lands on its metastable point at ff -40 C).
 Nlo_qp1 lo_qa  lo_n   VDD    VDD   pmos_lvt l=20n nfin=1
 Nlo_qp2 WLO    lo_qb  lo_qa  VDD   pmos_lvt l=20n nfin=1
 Nlo_qn1 WLO    lo_n   VSS    VSS   nmos_lvt l=20n nfin=1
 Nlo_qn2 WLO    lo_qb  VSS    VSS   nmos_lvt l=20n nfin=1
 Nlo_qp3 lo_qc  lo_y   VDD    VDD   pmos_lvt l=20n nfin=1
-Nlo_qp4 lo_qb  WLO    lo_qc  VDD   pmos_lvt l=20n nfin=2
+Nlo_qp4 lo_qb  WLO    lo_qc  VDD   pmos_lvt l=20n nfin=4
 Nlo_qn3 lo_qb  lo_y   VSS    VSS   nmos_lvt l=20n nfin=1
 Nlo_qn4 lo_qb  WLO    VSS    VSS   nmos_lvt l=20n nfin=1
 
@@ -184,6 +187,8 @@ Nhi_b28 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
 * A narrow long tail moves the pair toward weak inversion, which raises the gain ahead
 * of the latch.
 Nhi_t   hi_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1
+* The tail node is pulled to VDD in reset because a floating tail stops the operating point.
+Nhi_pt  hi_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1
 Nhi_pa  hi_fm  CK     VDD    VDD   pmos_lvt l=20n nfin=2
 Nhi_pb  hi_fp  CK     VDD    VDD   pmos_lvt l=20n nfin=2
 
@@ -205,13 +210,14 @@ Nhi_ib3 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2
 Nhi_ib4 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2
 
 * set-reset hold
-* The QB side pulls up harder, so the operating point has one solution with the flag low.
+* QB pulls up harder than the flag, so the operating point settles with the flag low
+* (a symmetric latch lands on its metastable point at ff -40 C).
 Nhi_qp1 hi_qa  hi_n   VDD    VDD   pmos_lvt l=20n nfin=1
 Nhi_qp2 WHI    hi_qb  hi_qa  VDD   pmos_lvt l=20n nfin=1
 Nhi_qn1 WHI    hi_n   VSS    VSS   nmos_lvt l=20n nfin=1
 Nhi_qn2 WHI    hi_qb  VSS    VSS   nmos_lvt l=20n nfin=1
 Nhi_qp3 hi_qc  hi_y   VDD    VDD   pmos_lvt l=20n nfin=1
-Nhi_qp4 hi_qb  WHI    hi_qc  VDD   pmos_lvt l=20n nfin=2
+Nhi_qp4 hi_qb  WHI    hi_qc  VDD   pmos_lvt l=20n nfin=4
 Nhi_qn3 hi_qb  hi_y   VSS    VSS   nmos_lvt l=20n nfin=1
 Nhi_qn4 hi_qb  WHI    VSS    VSS   nmos_lvt l=20n nfin=1
 

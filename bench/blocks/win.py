@@ -72,7 +72,7 @@ Cwhib   whib   0      {{cwire}}
 .meas tran vlo_tap find v(vloa) at=10p
 .meas tran vpreset_tap find v(vpreseta) at=10p
 .meas tran vhi_tap find v(vhia) at=10p
-.meas tran ladder_current find i(Vddb) at=10p
+.meas tran ladder_current find i(Vddb) at={STOP * 1e12 - 20:.0f}p
 """
 
 
