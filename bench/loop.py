@@ -50,8 +50,8 @@ LOCKED_CELLS = ["bias", "win", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "buf", "
 VCO_START = 0.5e-9
 DIVIDER_RELEASE = 2e-9
 PROBE_CYCLES = 3
-PROBES = 3
-FREQUENCY_TOLERANCE = 2e-4
+PROBES = 4
+FREQUENCY_TOLERANCE = 6e-5
 LOCKED_SETTLE_CYCLES = 3
 STEP_SCALES = (1.0, 0.85, 0.7)
 
@@ -118,23 +118,6 @@ def reference_source(delay):
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
         "rrefsrc refsrc refin 50",
         "xrefdrv refin ref vddb 0 drive"])
-
-
-def simulate(workspace, name, title, build, top=False):
-    """Run a deck built for a step scale, once more at two smaller scales if the kit model stalls.
-
-    The model now and then stops Newton at an edge at any step ("Timestep too small"). A
-    slightly finer time grid steps past the point where it stalled, so a stalled run is
-    repeated, at most twice, and a third stall is final.
-    """
-    for scale in STEP_SCALES:
-        try:
-            return workspace.simulate(name, title, build(scale), top=top)
-        except spicelib.SimulationError as error:
-            if "Timestep too small" not in str(error) or scale == STEP_SCALES[-1]:
-                raise
-            # The model's message is kept out of the output, which signoff reads for errors.
-            print(f"note: {name} stalled at step scale {scale:g}, run again finer", flush=True)
 
 
 def window_edges(wave, name, threshold, start=0.0):
@@ -231,7 +214,7 @@ def settling(point, folder, fit, n, settle):
             ".control", "run", "wrdata settling.txt v(ref) v(fb) v(vctrl) v(xlpf.nc1) v(vreg)", ".endc",
         ])
 
-    simulate(workspace, "settling", f"ammratioring settling, behavioural ring, {point}", deck)
+    workspace.simulate_finer("settling", f"ammratioring settling, behavioural ring, {point}", deck, STEP_SCALES)
     return spicelib.read_wrdata(workspace.folder / "settling.txt", ["ref", "fb", "vctrl", "nc1", "vreg"]), release
 
 
@@ -299,7 +282,7 @@ def locked_deck(point, code, n, state, ref_delay, cpen_at, stop, fine_from, scal
 
 
 def locked_wave(workspace, name, build):
-    simulate(workspace, name, f"ammratioring locked loop, {workspace.point}", build, top=True)
+    workspace.simulate_finer(name, f"ammratioring locked loop, {workspace.point}", build, STEP_SCALES, top=True)
     return spicelib.read_wrdata(workspace.folder / "locked.txt", ["ref", "fb", "ckout", "vctrl", "idd"])
 
 

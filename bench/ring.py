@@ -177,16 +177,9 @@ def sweep(workspace, vreg, codes, name):
     slots = schedule(vreg, codes)
     wave = f"{name}_wave.txt"
     title = f"ring tuning at VREG {vreg:.4f} V, {workspace.point}"
-    try:
-        workspace.simulate(name, title, deck_body(vreg, vdd, codes, slots, wave))
-    except spicelib.SimulationError as error:
-        # The kit model now and then stalls the step control on a slow edge at the restorer
-        # input. The deck is run once more with a 1 ps step, and a second failure is final.
-        if "Timestep too small" not in str(error):
-            raise
-        # The model's message is kept out of the output, which signoff reads for errors.
-        print(f"note: {name} stalled, rerun with a {FINE_STEP * 1e12:g} ps step", flush=True)
-        workspace.simulate(name, title, deck_body(vreg, vdd, codes, slots, wave, FINE_STEP))
+    # The kit model now and then stalls the step control on a slow edge at the restorer input,
+    # so a stalled run is repeated once with a 1 ps step.
+    workspace.simulate_finer(name, title, lambda step: deck_body(vreg, vdd, codes, slots, wave, step), (STEP, FINE_STEP))
     data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current"])
     figures = [slot_figures(data["time"], data["out"], data["current"], vdd / 2, slot) for slot in slots]
     return np.array(figures)

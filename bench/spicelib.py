@@ -160,6 +160,22 @@ class Workspace:
         check_log(text, done.returncode, log)
         return text
 
+    def simulate_finer(self, name, title, build, steps, top=False):
+        """Run a deck built for each step in turn until one gets past the kit model's stalls.
+
+        The model now and then stops Newton at a fast edge whatever the step ("Timestep too
+        small"). A finer time grid steps past the point where it stalled, so a stalled run is
+        repeated at the next step of the list, and a stall at the last one is final.
+        """
+        for step in steps:
+            try:
+                return self.simulate(name, title, build(step), top)
+            except SimulationError as error:
+                if "Timestep too small" not in str(error) or step == steps[-1]:
+                    raise
+                # The model's message stays out of the output, which signoff reads for errors.
+                print(f"note: {name} stalled at step {step:g}, run again finer", flush=True)
+
 
 # ------------------------------------------------------------------------------------------
 # Log and results

@@ -3,8 +3,10 @@
 # plots.py  datasheet plots from the ring and loop runs
 # ==========================================================================================
 """Writes doc/tuning_tt.png and doc/lock_tt.png from the runs of make ring and make loop at
-the typical corner. The PNG files are generated and committed with this script."""
+the typical corner, or from the CSV and settling folder given. The PNG files are generated
+and committed with this script."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -17,15 +19,15 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import spicelib  # noqa: E402
+from bench import loop, spicelib  # noqa: E402
 from model import measure, plan  # noqa: E402
 
 RING = ROOT / "build" / "work" / "vco_ring" / "tt_27C" / "ring_tuning.csv"
-LOOP = ROOT / "build" / "work" / "loop" / "tt_27C"
+SETTLING = ROOT / "build" / "work" / "loop" / "tt_27C" / "settling"
 
 
-def tuning():
-    table = np.genfromtxt(RING, delimiter=",", names=True)
+def tuning(path, run):
+    table = np.genfromtxt(path, delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     vdd = 0.70
     volts = [plan.VLO_RATIO * vdd, plan.VPRESET_RATIO * vdd, plan.VHI_RATIO * vdd]
@@ -37,22 +39,22 @@ def tuning():
     axis.axvline(volts[1], color="0.5", linestyle=":")
     axis.set_xlabel("VREG (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Ring tuning, codes 0 to 31, tt 27 °C (ring bench, schematic)", fontsize=9)
+    axis.set_title(f"Ring tuning, codes 0 to 31, tt 27 °C\n(schematic, {run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "tuning_tt.png")
 
 
-def lock():
-    settle = spicelib.read_wrdata(LOOP / "settling" / "settling.txt", ["ref", "fb", "vctrl", "nc1", "vreg"])
+def lock(folder, run):
+    settle = spicelib.read_wrdata(Path(folder) / "settling.txt", ["ref", "fb", "vctrl", "nc1", "vreg"])
     half = 0.35
     ref = measure.edge_times(settle["time"], settle["ref"], half)
     fb = measure.edge_times(settle["time"], settle["fb"], half)
-    times, errors = measure.paired_phase_error(ref[ref > 19e-9], fb, 1 / plan.FREF_HZ)
+    times, errors = measure.paired_phase_error(ref[ref > loop.settle_release()], fb, 1 / plan.FREF_HZ)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(settle["time"] * 1e9, settle["vctrl"], linewidth=0.8)
     top.set_ylabel("VCTRL (V)")
-    top.set_title("Lock from the preset, N = 24, tt 27 °C (loop bench settling run:\n"
-                  "transistor pump, filter and regulator, behavioural ring and dividers)", fontsize=9)
+    top.set_title("Lock from the preset, N = 24, tt 27 °C, loop bench settling run\n"
+                  f"(transistor pump, filter, regulator; behavioural ring and dividers; {run})", fontsize=8)
     bottom.plot(times * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
     bottom.axhspan(-10, 10, color="0.9", zorder=0)
     bottom.set_ylim(-100, 1100)
@@ -63,5 +65,10 @@ def lock():
 
 
 if __name__ == "__main__":
-    tuning()
-    lock()
+    parser = argparse.ArgumentParser(description="datasheet plots")
+    parser.add_argument("--ring", default=RING)
+    parser.add_argument("--settling", default=SETTLING)
+    parser.add_argument("--run", default="make ring and make loop, CORNER=tt")
+    arguments = parser.parse_args()
+    tuning(arguments.ring, arguments.run)
+    lock(arguments.settling, arguments.run)

@@ -26,22 +26,6 @@ EDGE = 15e-12
 STEP_LIMITS = (2e-12, 1e-12, 0.5e-12)
 
 
-# ------------------------------------------------------------------------------------------
-# Simulation
-# ------------------------------------------------------------------------------------------
-
-def simulate(workspace, title, body):
-    """Run one deck, repeating it with a smaller maximum step after 'timestep too small'.
-
-    At a clock edge an ASAP7 run can stop with a collapsed timestep when the maximum step is
-    near the edge time (seen at ff -40 C with 5 ps), so each step limit is tried in turn.
-    """
-    for limit in STEP_LIMITS:
-        try:
-            return workspace.simulate("div2", title, body(limit))
-        except spicelib.SimulationError as error:
-            if "Timestep too small" not in str(error) or limit == STEP_LIMITS[-1]:
-                raise
 
 
 # ------------------------------------------------------------------------------------------
@@ -146,8 +130,8 @@ def main():
     fmax = 0.0
     nominal = None
     for ghz in FREQUENCIES_GHZ:
-        simulate(workspace, f"div2 testbench at {point}, {ghz:g} GHz",
-                 lambda limit: deck_body(ghz * 1e9, limit))
+        workspace.simulate_finer("div2", f"div2 testbench at {point}, {ghz:g} GHz",
+                                 lambda limit: deck_body(ghz * 1e9, limit), STEP_LIMITS)
         wave = spicelib.read_wrdata(folder / "div2_wave.txt", ["ck", "q", "qb", "rstb", "idd"])
         reasons, delay, power = check(wave, ghz * 1e9, point.vdd)
         if ghz == NOMINAL_GHZ and not reasons:

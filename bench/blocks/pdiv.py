@@ -26,24 +26,6 @@ RESET_CYCLES = {0: 2.3, 1: 2.75}
 PERIODS = 3
 EDGE = 15e-12
 STEP_LIMITS = (2e-12, 1e-12, 0.5e-12)
-
-
-# ------------------------------------------------------------------------------------------
-# Simulation
-# ------------------------------------------------------------------------------------------
-
-def simulate(workspace, title, body):
-    """Run one deck, repeating it with a smaller maximum step after 'timestep too small'.
-
-    At a clock edge an ASAP7 run can stop with a collapsed timestep when the maximum step is
-    near the edge time (seen at ff -40 C with 5 ps), so each step limit is tried in turn.
-    """
-    for limit in STEP_LIMITS:
-        try:
-            return workspace.simulate("pdiv", title, body(limit))
-        except spicelib.SimulationError as error:
-            if "Timestep too small" not in str(error) or limit == STEP_LIMITS[-1]:
-                raise
 MIN_PHASE_CYCLES = 2
 
 
@@ -150,8 +132,8 @@ def main():
     failures = []
 
     def run(ratio, ghz):
-        simulate(workspace, f"pdiv testbench at {point}, P = {ratio}, {ghz:g} GHz",
-                 lambda limit: deck_body(ratio, ghz * 1e9, limit))
+        workspace.simulate_finer("pdiv", f"pdiv testbench at {point}, P = {ratio}, {ghz:g} GHz",
+                                 lambda limit: deck_body(ratio, ghz * 1e9, limit), STEP_LIMITS)
         wave = spicelib.read_wrdata(folder / "pdiv_wave.txt", ["ck", "fb", "idd"])
         return measure_run(wave, ratio, ghz * 1e9, point.vdd)
 

@@ -25,22 +25,6 @@ EDGE = 15e-12
 STEP_LIMITS = (2e-12, 1e-12, 0.5e-12)
 
 
-# ------------------------------------------------------------------------------------------
-# Simulation
-# ------------------------------------------------------------------------------------------
-
-def simulate(workspace, title, body):
-    """Run one deck, repeating it with a smaller maximum step after 'timestep too small'.
-
-    At a clock edge an ASAP7 run can stop with a collapsed timestep when the maximum step is
-    near the edge time (seen at ff -40 C with 5 ps), so each step limit is tried in turn.
-    """
-    for limit in STEP_LIMITS:
-        try:
-            return workspace.simulate("sdiv8", title, body(limit))
-        except spicelib.SimulationError as error:
-            if "Timestep too small" not in str(error) or limit == STEP_LIMITS[-1]:
-                raise
 
 
 # ------------------------------------------------------------------------------------------
@@ -128,8 +112,8 @@ def main():
     fmax = 0.0
     ratio = 0.0
     for ghz in FREQUENCIES_GHZ:
-        simulate(workspace, f"sdiv8 testbench at {point}, {ghz:g} GHz",
-                 lambda limit: deck_body(ghz * 1e9, limit))
+        workspace.simulate_finer("sdiv8", f"sdiv8 testbench at {point}, {ghz:g} GHz",
+                                 lambda limit: deck_body(ghz * 1e9, limit), STEP_LIMITS)
         wave = spicelib.read_wrdata(folder / "sdiv8_wave.txt", ["ck", "q"])
         measured, reasons = measure_run(wave, ghz * 1e9, point.vdd)
         if ghz == FREQUENCIES_GHZ[0]:
