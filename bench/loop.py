@@ -52,7 +52,7 @@ DIVIDER_RELEASE = 2e-9
 PROBE_CYCLES = 3
 PROBES = 4
 FREQUENCY_TOLERANCE = 6e-5
-LOCKED_SETTLE_CYCLES = 3
+LOCKED_SETTLE_CYCLES = 1
 STEP_SCALES = (1.0, 0.85, 0.7)
 
 # ------------------------------------------------------------------------------------------
@@ -257,11 +257,10 @@ def settling_figures(wave, release, vdd):
 TOP_PINS = "vdd 0 en vcoen ref b0 b1 b2 b3 b4 s0 s1 s2 s3 pre gear cpen divrstb wck ckout fb wlo whi vpreset ibn"
 
 
-def locked_deck(point, code, n, state, ref_delay, cpen_at, stop, fine_from, scale=1.0):
+def locked_deck(point, code, n, state, ref_delay, cpen_at, stop, scale=1.0):
+    """The whole core on transistors at a 200th of a VCO cycle."""
     step = 1 / plan.target_hz(n) / 200 * scale
     cpen = rising("cpen", cpen_at) if cpen_at is not None else static("cpen", 0)
-    fine = (f"vfine fine 0 pulse(0 1 {fine_from:.6e} {step:.4e} {step:.4e} {step:.4e} {4 * step:.4e})\n"
-            "rfine fine 0 1k") if fine_from is not None else ""
     return "\n".join([
         DRIVERS, SAMPLING_LOAD,
         f"xcore {TOP_PINS} pll_core",
@@ -270,11 +269,9 @@ def locked_deck(point, code, n, state, ref_delay, cpen_at, stop, fine_from, scal
         rising("vcoen", VCO_START), rising("divrstb", DIVIDER_RELEASE), cpen,
         static("pre", 0), static("gear", 0), static("wck", 0),
         reference_source(ref_delay),
-        # Breakpoints of this source hold the step to a 200th of a VCO cycle at the end.
-        fine,
         f".ic v(xcore.vctrl)={state['vctrl']:.6f} v(xcore.xlpf.nc1)={state['nc1']:.6f} "
         f"v(xcore.vreg)={state['vreg']:.6f}",
-        f".tran {step:.4e} {stop:.6e} 0 {step * 4:.4e}",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         OPTIONS,
         ".save v(ref) v(fb) v(ckout) v(xcore.vctrl) i(vdd)",
         ".control", "run", "wrdata locked.txt v(ref) v(fb) v(ckout) v(xcore.vctrl) i(vdd)", ".endc",
@@ -289,8 +286,10 @@ def locked_wave(workspace, name, build):
 def probe(workspace, code, n, state):
     """Loop open, ring and dividers running: FB edges and the ring's frequency."""
     stop = DIVIDER_RELEASE + (PROBE_CYCLES + 0.5) * TREF
+
+    # the locked run's own step, so that its FB edges fall where the probe saw them
     def deck(scale):
-        return locked_deck(workspace.point, code, n, state, REF_DELAY, None, stop, None, scale)
+        return locked_deck(workspace.point, code, n, state, REF_DELAY, None, stop, scale)
 
     wave = locked_wave(workspace, "probe", deck)
     half = workspace.point.vdd / 2
@@ -319,14 +318,16 @@ def locked(point, folder, code, n, fit, settled):
     else:
         raise measure.MeasurementError(f"the ring is {error * 1e6:+.0f} ppm off after {PROBES} probes")
 
-    # REF edges placed where the settled loop had them against FB
+    # REF edges placed where the settled loop had them against FB. The last FB edge of the
+    # probe is taken, because the first FB period still holds the ring's start-up.
     offset = settled["static_offset_ps"] * 1e-12
-    ref_delay = REF_DELAY + ((fb[0] - offset - ref[0]) % TREF)
-    cpen_at = fb[1] + TREF / 2
+    ref_delay = REF_DELAY + ((fb[-1] - offset - ref[0]) % TREF)
+    cpen_at = fb[-1] + TREF / 2
     fine_from = cpen_at + LOCKED_SETTLE_CYCLES * TREF
     stop = fine_from + (HELD_CYCLES + 0.5) * TREF
+
     def deck(scale):
-        return locked_deck(point, code, n, state, ref_delay, cpen_at, stop, fine_from, scale)
+        return locked_deck(point, code, n, state, ref_delay, cpen_at, stop, scale)
 
     return locked_wave(workspace, "locked", deck), cpen_at, fine_from, state
 
