@@ -260,7 +260,7 @@ TOP_PINS = "vdd 0 en vcoen ref b0 b1 b2 b3 b4 s0 s1 s2 s3 pre gear cpen divrstb 
 def locked_deck(point, code, n, state, ref_delay, cpen_at, stop, scale=1.0):
     """The whole core on transistors at a 200th of a VCO cycle."""
     step = 1 / plan.target_hz(n) / 200 * scale
-    cpen = rising("cpen", cpen_at) if cpen_at is not None else static("cpen", 0)
+    cpen = static("cpen", cpen_at is not None)
     return "\n".join([
         DRIVERS, SAMPLING_LOAD,
         f"xcore {TOP_PINS} pll_core",
@@ -319,11 +319,14 @@ def locked(point, folder, code, n, fit, settled):
         raise measure.MeasurementError(f"the ring is {error * 1e6:+.0f} ppm off after {PROBES} probes")
 
     # REF edges placed where the settled loop had them against FB. The last FB edge of the
-    # probe is taken, because the first FB period still holds the ring's start-up.
+    # probe is taken, because the first FB period still holds the ring's start-up. The pump
+    # and PFD are enabled from the operating point on, since the pump's enable transient
+    # would throw the loop out of lock. The first REF edge meets the first FB edge, so the
+    # loop is closed in lock from the dividers' release.
     offset = settled["static_offset_ps"] * 1e-12
     ref_delay = REF_DELAY + ((fb[-1] - offset - ref[0]) % TREF)
-    cpen_at = fb[-1] + TREF / 2
-    fine_from = cpen_at + LOCKED_SETTLE_CYCLES * TREF
+    cpen_at = 0.0
+    fine_from = fb[-1] + TREF / 2 + LOCKED_SETTLE_CYCLES * TREF
     stop = fine_from + (HELD_CYCLES + 0.5) * TREF
 
     def deck(scale):

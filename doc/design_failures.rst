@@ -36,6 +36,17 @@ marked as model.
    one. Fix: a maximum step of 2.5 ps in the settling run and 2 ps or less in the block
    benches, with one rerun at half the step where a bench allows it.
 
+1.4 Locked run started out of lock
+   The first locked run aligned REF to the first FB edge after the dividers' release and
+   trimmed the ring to 200 ppm. The first FB period still held the ring's start-up (15 ps
+   short), and the residual frequency error added about 1 ps a cycle, so the held error
+   reached 24 ps (tt). Fix: REF is aligned to the last FB edge of a probe run at the locked
+   run's own step, and the ring is trimmed to 60 ppm by up to four probes.
+
+1.5 Breakpoints as a step limit
+   A pulse source whose corners forced a 200th of a VCO cycle gave five time points a
+   step, 228,000 points for 62 ns. Fix: the locked run uses the maximum step alone.
+
 2 Oscillator and level restorer
 ===============================
 
