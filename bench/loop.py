@@ -356,10 +356,11 @@ def locked_figures(wave, n, vdd, cpen_at, fine_from):
     if not counts or set(counts) != {n}:
         raise measure.MeasurementError(f"output cycles per FB period {sorted(set(counts))}, {n} expected")
 
-    # the filter moves the way the phase error asks
-    drift = wave["vctrl"][-1] - np.interp(cpen_at, wave["time"], wave["vctrl"])
-    mean_error = float(np.mean(errors))
-    right_sign = abs(mean_error) < 1e-12 or np.sign(drift) == np.sign(mean_error)
+    # each reference edge moves the filter the way its phase error asks (UP raises VCTRL)
+    steps = [np.interp(time + 1e-9, wave["time"], wave["vctrl"]) - np.interp(time - 0.2e-9, wave["time"], wave["vctrl"])
+             for time in times]
+    asked = [np.sign(error) == np.sign(step) for error, step in zip(errors, steps) if abs(error) > 2e-12]
+    right_sign = not asked or np.mean(asked) >= 0.8
     return {
         "held_error_ps": float(np.max(np.abs(last))) * 1e12,
         "tie_pp_ps": measure.peak_to_peak(jitter) * 1e12,

@@ -43,7 +43,12 @@ marked as model.
    reached 24 ps (tt). Fix: REF is aligned to the last FB edge of a probe run at the locked
    run's own step, and the ring is trimmed to 60 ppm by up to four probes.
 
-1.5 Breakpoints as a step limit
+1.5 Pump enable transient in the locked run
+   With the pump and PFD enabled 2 ns after an FB edge, the enable transient moved VCTRL,
+   and the phase error grew by about 7 ps a cycle to 43 ps (tt). Fix: the locked run
+   enables them from the operating point, with the first REF edge on the first FB edge.
+
+1.6 Breakpoints as a step limit
    A pulse source whose corners forced a 200th of a VCO cycle gave five time points a
    step, 228,000 points for 62 ns. Fix: the locked run uses the maximum step alone.
 

@@ -54,7 +54,7 @@ def lock(folder, run):
     top.plot(settle["time"] * 1e9, settle["vctrl"], linewidth=0.8)
     top.set_ylabel("VCTRL (V)")
     top.set_title("Lock from the preset, N = 24, tt 27 °C, loop bench settling run\n"
-                  f"(transistor pump, filter, regulator; behavioural ring and dividers; {run})", fontsize=8)
+                  f"(behavioural ring and dividers, the rest schematic; {run})", fontsize=8)
     bottom.plot(times * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
     bottom.axhspan(-10, 10, color="0.9", zorder=0)
     bottom.set_ylim(-100, 1100)

@@ -31,10 +31,10 @@ comes from transistors (schematic) or the model. The runs are listed under *Runs
 | Highest band frequency at VPRESET (range_high) | at least 6.0 GHz | 9.16 GHz | ring | schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | ring | schematic |
 | Preset code error, worst over N (preset_band) | at most 1 code | 0 codes | preset | schematic |
-| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | LOCK_HELD ps | loop, settling and locked | schematic, see below |
-| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | LOCK_POWER mW | loop, locked | schematic |
-| Reference spur (ref_spur) | at most -30 dBc | LOCK_SPUR dBc | loop, locked | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | LOCK_TIE ps | loop, locked | schematic, noiseless |
+| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | 5.99 ps | loop, settling and locked | schematic, see below |
+| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.67 mW | loop, locked | schematic |
+| Reference spur (ref_spur) | at most -30 dBc | -47.7 dBc | loop, locked | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 7.5 (unmet) ps | loop, locked | schematic, noiseless |
 | Closed-loop bandwidth, least and greatest | 6 to 15 MHz | 7.8 to 14.9 MHz | behavioural | model, not yet a sign-off figure |
 | Closed-loop peaking | at most 1.5 dB | 1.29 dB | behavioural | model, not yet a sign-off figure |
 
@@ -45,11 +45,14 @@ both at VREG = VPRESET. The preset row holds at the three 27 °C points only.
 The held phase error is the larger of two runs, as the specification allows where the whole
 loop can't settle on transistors within 30 minutes a corner. The settling run (transistor
 bias, window, PFD, pump, filter and regulator, behavioural ring and dividers fitted to the
-ring bench at the preset code) starts 1 ns out of phase and locks in LOCK_NS ns with a held
-error of SETTLE_HELD ps. The locked run (the whole core on transistors, 774 devices, for ten
-reference cycles started in lock) holds LOCKED_HELD ps, with 24 output cycles per FB period
+ring bench at the preset code) starts 1 ns out of phase and locks in 498 ns with a held
+error of 5.54 ps. The locked run (the whole core on transistors, 774 devices, for ten
+reference cycles started in lock) holds 5.99 ps, with 24 output cycles per FB period
 and a filter correction of the right sign. Jitter and spur figures come from a noiseless
-transient, so they are deterministic only.
+transient, so they are deterministic only. The settling figures are from the loop bench in
+`.ci/run`; the locked-run figures are from the locked stage run alone at this commit, started
+from the trimmed state of that tt run, because the full bench run in `.ci/run` had the
+earlier locked stage whose pump enable threw the loop out of lock (design failures, 1.5).
 
 Rows that are not met or not built stand in `signoff/pending`, with their reasons.
 
@@ -92,7 +95,7 @@ repository with the ASAP7 BSIM-CMG models in ngspice 45.
 |---|---|---|---|
 | ring | `signoff run` in `.ci/run` (bench ring), and `make ring CORNER=tt` | every corner and temperature | 153 s at tt |
 | preset | `signoff run` in `.ci/run` (bench preset), and `make preset CORNER=tt` | every corner and temperature | 199 s at tt |
-| loop | `signoff run` in `.ci/run` (bench loop) | tt, ss, ff | LOOP_CPU s at tt |
+| loop | `signoff run` in `.ci/run` (bench loop) | tt, ss, ff | about 3900 s at tt |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
