@@ -8,6 +8,7 @@ by hand or from make, the same header is written here from the locked corner tab
 design run and a sign-off run simulate the same text.
 """
 
+import argparse
 import dataclasses
 import os
 import re
@@ -75,6 +76,17 @@ def run_folder(bench, point):
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
     return ROOT / "build" / "work" / bench / f"{point.name}_{point.temp:g}C"
+
+
+def block_workspace(bench, cells, subfolder=""):
+    """Corner from --corner and --temp, and a workspace of the block bench's own."""
+    parser = argparse.ArgumentParser(description=f"{cells[-1]} block bench")
+    parser.add_argument("--corner")
+    parser.add_argument("--temp", type=float)
+    arguments = parser.parse_args()
+    point = corner(arguments.corner, temp=arguments.temp)
+    folder = run_folder(bench, point) / subfolder
+    return point, folder, Workspace(folder, point, cells=cells)
 
 
 def child_cpu_seconds():

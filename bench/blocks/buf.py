@@ -4,7 +4,6 @@
 # ==========================================================================================
 """Block testbench of buf at one corner: python3 bench/blocks/buf.py [--corner ss] [--temp T]."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -97,13 +96,7 @@ def transition(time, voltage, vdd, edge, after):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = spicelib.run_folder("pfd_buf_win", point) / "buf"
-    workspace = spicelib.Workspace(folder, point, cells=["buf"])
+    point, folder, workspace = spicelib.block_workspace("pfd_buf_win", ["buf"], "buf")
     vdd = point.vdd
     period = 1 / FREQUENCY
 

@@ -4,7 +4,6 @@
 # ==========================================================================================
 """Block testbench of div2 at one corner: python3 bench/blocks/div2.py [--corner ss] [--temp T]."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -24,8 +23,6 @@ CYCLES = 20
 SETTLE_CYCLES = 4
 EDGE = 15e-12
 STEP_LIMITS = (2e-12, 1e-12, 0.5e-12)
-
-
 
 
 # ------------------------------------------------------------------------------------------
@@ -117,13 +114,7 @@ def check(wave, frequency, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = spicelib.run_folder("dividers", point)
-    workspace = spicelib.Workspace(folder, point, cells=["div2"])
+    point, folder, workspace = spicelib.block_workspace("dividers", ["div2"])
 
     # frequency steps, stopping at the first that fails
     failures = []

@@ -4,7 +4,6 @@
 # ==========================================================================================
 """Block testbench of pdiv at one corner: python3 bench/blocks/pdiv.py [--corner ss] [--temp T]."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -122,13 +121,7 @@ def measure_run(wave, ratio, frequency, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = spicelib.run_folder("dividers", point)
-    workspace = spicelib.Workspace(folder, point, cells=["pdiv"])
+    point, folder, workspace = spicelib.block_workspace("dividers", ["pdiv"])
     failures = []
 
     def run(ratio, ghz):

@@ -4,7 +4,6 @@
 # ==========================================================================================
 """Block testbench of pfd at one corner: python3 bench/blocks/pfd.py [--corner ss] [--temp T]."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -101,13 +100,7 @@ def area(time, voltage, start, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = spicelib.run_folder("pfd_buf_win", point) / "pfd"
-    workspace = spicelib.Workspace(folder, point, cells=["pfd"])
+    point, folder, workspace = spicelib.block_workspace("pfd_buf_win", ["pfd"], "pfd")
     vdd = point.vdd
     stop = FIRST_EDGE + len(ERRORS_PS) * TREF
 

@@ -4,7 +4,6 @@
 # ==========================================================================================
 """Block testbench of sdiv8 at one corner: python3 bench/blocks/sdiv8.py [--corner ss] [--temp T]."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -23,8 +22,6 @@ RESET_CYCLES = 2.3
 PERIODS = 2
 EDGE = 15e-12
 STEP_LIMITS = (2e-12, 1e-12, 0.5e-12)
-
-
 
 
 # ------------------------------------------------------------------------------------------
@@ -99,13 +96,7 @@ def measure_run(wave, frequency, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = spicelib.run_folder("dividers", point)
-    workspace = spicelib.Workspace(folder, point, cells=["sdiv8"])
+    point, folder, workspace = spicelib.block_workspace("dividers", ["sdiv8"])
     failures = []
 
     # frequency steps, stopping at the first that fails
