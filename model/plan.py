@@ -47,3 +47,16 @@ def window(vdd):
 
 def target_hz(n):
     return n * FREF_HZ
+
+# ------------------------------------------------------------------------------------------
+# Sequencer counts
+# ------------------------------------------------------------------------------------------
+# The logic's parameters are generated from these, and the sampled model times its steps
+# with the same numbers. Counts on SCKC are sized at the fastest sensor clock.
+ENABLE_WAIT_SCKC         = 128
+PRESET_SETTLE_SCKC       = 256
+REF_EDGES_BEFORE_RELEASE = 16
+GEAR_REF_CYCLES          = 75
+CHECK_REF_CYCLES         = 62
+MISSING_REF_FB           = 4
+LOCK_WINDOW_REF          = 32
