@@ -153,8 +153,9 @@ def damping(loop):
 GRID = np.logspace(3, 10, 3501)
 
 
-def peaking_db(loop, frequency=GRID):
-    magnitude = lambda f: -abs(closed_loop_response(loop, f))
+def response_peaking_db(response, frequency=GRID):
+    """Largest gain in dB of a closed-loop response, refined around the grid's peak."""
+    magnitude = lambda f: -abs(response(f))
     values = -magnitude(frequency)
     best = int(np.argmax(values))
     if 0 < best < frequency.size - 1:
@@ -168,14 +169,22 @@ def peaking_db(loop, frequency=GRID):
     return 20.0 * math.log10(max(peak, 1.0))
 
 
-def bandwidth_hz(loop, frequency=GRID):
-    """Highest frequency where the closed loop is still within 3 dB of its DC gain."""
-    level = lambda f: abs(closed_loop_response(loop, f)) - 1.0 / math.sqrt(2.0)
+def response_bandwidth_hz(response, frequency=GRID):
+    """Highest frequency where a closed-loop response is still within 3 dB of unity."""
+    level = lambda f: abs(response(f)) - 1.0 / math.sqrt(2.0)
     above = np.flatnonzero(level(frequency) >= 0.0)
     if above.size == 0 or above[-1] == frequency.size - 1:
         raise measure.MeasurementError("no -3 dB point on the frequency grid")
     low, high = frequency[above[-1]], frequency[above[-1] + 1]
     return scipy.optimize.brentq(level, low, high, xtol=1e-6, rtol=1e-12)
+
+
+def peaking_db(loop, frequency=GRID):
+    return response_peaking_db(lambda f: closed_loop_response(loop, f), frequency)
+
+
+def bandwidth_hz(loop, frequency=GRID):
+    return response_bandwidth_hz(lambda f: closed_loop_response(loop, f), frequency)
 
 
 def phase_margin_deg(loop, frequency=GRID):

@@ -1,0 +1,195 @@
+# ==========================================================================================
+# test_sampled.py  sampled loop model on known loops
+# ==========================================================================================
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model import behavioural, measure, plan, sampled
+
+TREF = sampled.TREF_S
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return sampled.nominal("tt", 27)
+
+
+def second_order(zeta, bandwidth_scale=0.0005, n=16):
+    """A loop of R and C1 only (C2 and the VREG pole pushed far out), natural frequency
+    bandwidth_scale times the reference."""
+    base = sampled.nominal("tt", 27)
+    omega = 2.0 * math.pi * bandwidth_scale * plan.FREF_HZ
+    icp, c1 = 54e-6, 400e-12
+    gain = omega ** 2 * n * c1 / icp
+    ring = {0: sampled.RingCurve(base.vpreset, (gain, plan.target_hz(n)))}
+    return dataclasses.replace(base, icp_up=icp, icp_dn=icp, icp_up_gear=icp, icp_dn_gear=icp, c1=c1,
+                               c2=c1 * 1e-6, r=2.0 * zeta / (c1 * omega), r_gear=zeta / (c1 * omega),
+                               ldo_pole_hz=1e12, divider_delay=0.0, ring=ring), omega
+
+
+# ------------------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("zeta", [0.7, 1.0, 1.8])
+def test_second_order_loop_against_closed_form(zeta):
+    parameters, omega = second_order(zeta)
+    bandwidth, peaking = sampled.loop_figures(parameters, 16, 0, parameters.vpreset)
+
+    ratio = np.logspace(-2, 2, 400001)
+    power = (1 + 4 * zeta ** 2 * ratio ** 2) / ((1 - ratio ** 2) ** 2 + 4 * zeta ** 2 * ratio ** 2)
+    a = 1 + 2 * zeta ** 2
+    expected = omega * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+    assert peaking == pytest.approx(10 * math.log10(power.max()), abs=0.02)
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+
+
+def test_discretised_loop_follows_continuous_loop_at_low_bandwidth(typical):
+    slow = dataclasses.replace(typical, icp_up=typical.icp_up / 20, icp_dn=typical.icp_dn / 20,
+                               divider_delay=0.0)
+    n = 16
+    code = sampled.codes_in_use(slow, n)[1]
+    bandwidth, peaking = sampled.loop_figures(slow, n, code, slow.vpreset)
+    loop = behavioural.Loop(icp=slow.icp_up, r=slow.r, c1=slow.c1, c2=slow.c2,
+                            kvco=slow.ring[code].gain(slow.vreg(slow.vpreset)) * slow.ldo_gain, n=n,
+                            vreg_pole_hz=slow.ldo_pole_hz, delay=0.0)
+    assert bandwidth == pytest.approx(behavioural.bandwidth_hz(loop), rel=0.005)
+    assert peaking == pytest.approx(behavioural.peaking_db(loop), abs=0.05)
+
+
+def test_time_steps_follow_the_sampled_equations(typical):
+    # a small step keeps the PFD linear, so the plant's phase error must decay as the
+    # continuous loop's does, read half a period later as in the behavioural transient
+    n = 16
+    code = sampled.codes_in_use(typical, n)[1]
+    vctrl = sampled.locked_vctrl(typical, n, code)
+    errors = sampled.phase_step_response(typical, n, code, vctrl, 20e-12, 60)
+    assert errors[0] == pytest.approx(-20e-12, abs=0.3e-12)
+    kvco = typical.ring[code].gain(typical.vreg(vctrl)) * typical.ldo_gain
+    loop = behavioural.Loop(icp=typical.icp_up, r=typical.r, c1=typical.c1, c2=typical.c2, kvco=kvco, n=n,
+                            vreg_pole_hz=typical.ldo_pole_hz, delay=typical.divider_delay)
+    times = (np.arange(60) + 0.5) * TREF
+    linear = -behavioural.linear_step_error(loop, times, step=20e-12)
+    picks = [3, 8, 15, 30]
+    np.testing.assert_allclose(errors[picks], linear[picks], atol=0.6e-12)
+
+
+def test_double_pump_current_raises_bandwidth(typical):
+    doubled = dataclasses.replace(typical, icp_up=2 * typical.icp_up, icp_dn=2 * typical.icp_dn)
+    code = sampled.codes_in_use(typical, 24)[1]
+    base = sampled.loop_figures(typical, 24, code, typical.vpreset)[0]
+    assert sampled.loop_figures(doubled, 24, code, typical.vpreset)[0] > 1.6 * base
+
+
+def test_nominal_loop_within_budget(typical):
+    bandwidths, peakings = sampled.bandwidth_sweep(typical, n_values=(14, 24))
+    assert 7.5e6 < sampled.worst(bandwidths, highest=False).value
+    assert sampled.worst(bandwidths).value < 13e6
+    assert sampled.worst(peakings).value < 1.25
+
+
+# ------------------------------------------------------------------------------------------
+# Worst case
+# ------------------------------------------------------------------------------------------
+def test_worst_picks_either_order():
+    high, low = sampled.Case(12.5, "ff -40"), sampled.Case(7.5, "ss 125")
+    for cases in ([high, low], [low, high]):
+        assert sampled.worst(cases).where == "ff -40"
+        assert sampled.worst(cases, highest=False).where == "ss 125"
+
+
+def test_worst_of_infinite_lock_is_the_failure():
+    cases = [sampled.Case(math.inf, "ERR"), sampled.Case(600.0, "locked")]
+    assert sampled.worst(cases).where == "ERR"
+    assert sampled.worst(cases[::-1]).where == "ERR"
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(measure.MeasurementError):
+        sampled.worst([])
+    with pytest.raises(measure.MeasurementError):
+        sampled.worst([sampled.Case(float("nan"), "bad"), sampled.Case(1.0, "good")])
+
+
+# ------------------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------------------
+def test_garbled_parameter_fails(typical):
+    with pytest.raises(sampled.ParameterError):
+        dataclasses.replace(typical, icp_up="54u")
+    with pytest.raises(sampled.ParameterError):
+        dataclasses.replace(typical, c1=float("nan"))
+    with pytest.raises(sampled.ParameterError):
+        dataclasses.replace(typical, r=-600.0)
+    with pytest.raises(sampled.ParameterError):
+        dataclasses.replace(typical, ring={})
+
+
+def test_missing_parameter_fails(typical):
+    fields = {field.name: getattr(typical, field.name) for field in dataclasses.fields(typical)}
+    del fields["ldo_pole_hz"]
+    with pytest.raises(TypeError):
+        sampled.Parameters(**fields)
+
+
+def test_unknown_offset_and_code_fail(typical):
+    with pytest.raises(sampled.ParameterError):
+        sampled.acquire(typical, 24, 5, offsets={"comparator": 0.016})
+    with pytest.raises(sampled.ParameterError):
+        sampled.Plant(typical, 24, 40, typical.vpreset)
+
+
+def test_nominal_icp_follows_supply_and_resistor_spread():
+    slow, fast = sampled.nominal("ss", 125), sampled.nominal("ff", -40)
+    assert slow.icp_up == pytest.approx(plan.ICP_A * 0.665 / 0.70 / 1.2)
+    assert fast.icp_up == pytest.approx(plan.ICP_A * 0.735 / 0.70 / 0.8)
+    assert fast.r == pytest.approx(0.8 * plan.R_OHM)
+
+
+# ------------------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------------------
+def test_plant_divides_by_n(typical):
+    code = sampled.codes_in_use(typical, 20)[1]
+    plant = sampled.Plant(typical, 20, code, typical.vpreset)
+    edges = plant.run(20 * TREF, ref_edges=[], cpen=False, gear=False, pre=True, code=code, n=20, divrstb=True)
+    period = 20 / plant.frequency_hz
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, period), rel=1e-9)
+    assert edges[0] == pytest.approx(period + typical.divider_delay, rel=1e-9)
+
+
+def test_plant_holds_divider_and_preset(typical):
+    code = sampled.codes_in_use(typical, 24)[1]
+    plant = sampled.Plant(typical, 24, code, typical.vpreset + 0.02)
+    edges = plant.run(10 * TREF, ref_edges=np.arange(10) * TREF, cpen=True, gear=False, pre=True, code=code,
+                      n=24, divrstb=False)
+    assert edges == []
+    assert plant.vctrl == pytest.approx(typical.vpreset)
+    assert plant.window() == (False, False)
+
+
+def test_pump_moves_vctrl_the_right_way(typical):
+    code = sampled.codes_in_use(typical, 24)[1]
+    plant = sampled.Plant(typical, 24, code, typical.vpreset)
+    plant.run(TREF, ref_edges=[0.0], cpen=True, gear=False, pre=False, code=code, n=24, divrstb=False)
+    assert plant.vctrl > typical.vpreset
+    charge = (plant.state[0] - typical.vpreset) * typical.c1 + (plant.vctrl - typical.vpreset) * typical.c2
+    assert charge == pytest.approx(typical.icp_up * TREF, rel=0.02)
+
+
+def test_acquire_from_one_code_off_locks_within_limit(typical):
+    ideal = sampled.codes_in_use(typical, 24)[1]
+    result = sampled.acquire(typical, 24, ideal + 1, 0.45 * TREF)
+    assert result.locked and not result.error
+    assert 300 < result.lock_ns < 1200
+    assert result.codes == (ideal + 1,)
+
+
+def test_acquire_takes_the_band_step(typical):
+    ideal = sampled.codes_in_use(typical, 14)[1]
+    far = sampled.step_code(typical, 14, ideal)
+    assert far, "no preset code puts VCTRL beyond the window"
+    result = sampled.acquire(typical, 14, far[0])
+    assert len(result.codes) == 2 and abs(result.codes[1] - ideal) < abs(far[0] - ideal)
