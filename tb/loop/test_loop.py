@@ -1,0 +1,757 @@
+# ==========================================================================================
+# test_loop.py  pll_ctrl closed around the sampled loop model
+# ==========================================================================================
+import json
+import os
+import traceback
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer, ValueChange
+
+from model import mapper, plan, sampled
+from points import CASES, REF_PERIOD_PS, REF_RISE_PS, fit_point, out_of_range
+from records import LOCK_EDGES, Record
+
+# ------------------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------------------
+RESET_PS = 100_000
+IDLE_BATCH = 64
+FB_HIGH_PS = 1000
+LOCK_ERROR_S = 10e-12
+LOCK_WINDOWS_ALLOWED = 3
+PRESET_TOLERANCE_V = 1e-3
+OUTAGE_VPRESET_TOLERANCE_V = 5e-3
+COMPARATOR_OFFSET_V = 0.016
+HOLD_PS = 500_000
+STEP_SEARCH = 12
+
+REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5}
+CAUSE = {"none": 0, "nr_range": 1, "nr_saturated": 2, "sckc_stopped": 3, "sckr_stopped": 4,
+         "second_step": 5, "timeout": 6}
+
+OUTPUTS = ("RDATA", "EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN",
+           "DIVRSTB", "WCK", "LOCK", "LOL", "ERR")
+WATCHED = ("EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN", "DIVRSTB",
+           "LOCK", "LOL", "ERR")
+
+TABLE = mapper.load_table()
+TT = fit_point(TABLE, "tt")
+SS = fit_point(TABLE, "ss")
+FF = fit_point(TABLE, "ff")
+
+
+def now_ps():
+    return int(round(get_sim_time("ps")))
+
+
+def level(handle):
+    """Integer value of a signal, or None while any bit is X or Z."""
+    try:
+        return int(handle.value)
+    except ValueError:
+        return None
+
+
+def vdd_of(point):
+    for entry in TABLE["fit_points"]:
+        if entry["corner"] == point.corner:
+            return entry["vdd"]
+    raise mapper.MapperError(f"no fit point at {point.corner}")
+
+
+def ns(picoseconds):
+    return picoseconds / 1000.0
+
+
+# ------------------------------------------------------------------------------------------
+# Harness
+# ------------------------------------------------------------------------------------------
+
+class Harness(Record):
+    """Drives pll_ctrl from a Plant and records what the logic does."""
+
+    def __init__(self, dut, point, n=24, offsets=(0.0, 0.0), ref="run"):
+        super().__init__()
+        self.dut = dut
+        self.point = point
+        self.parameters = sampled.nominal(point.corner, point.temp)
+        self.plant = sampled.Plant(self.parameters, n, 16, 0.0)
+        self.n = n
+        self.code = 16
+        self.offsets = offsets
+        self.ref_mode = ref
+        self.sckc_stopped = False
+        self.sckr_stopped = False
+        self.clocks = {}
+        self.sensor_change = Event()
+        self.ref_changes = []
+        self.unknown = set()
+        self.misses = []
+        self.figures = {}
+        self.reset_done = None
+
+    # --------------------------------------------------------------------------------------
+    # Start-up
+    # --------------------------------------------------------------------------------------
+    async def start(self):
+        dut = self.dut
+        dut.RSTN.value = 0
+        dut.REF.value = 0
+        dut.FB.value = 0
+        dut.SCKC.value = 0
+        dut.SCKR.value = 0
+        dut.ADDR.value = 0
+        dut.WDATA.value = 0
+        dut.WE.value = 0
+        wlo, whi = self.plant.window(*self.offsets)
+        dut.WLO.value = int(wlo)
+        dut.WHI.value = int(whi)
+
+        # align to the reference grid
+        remainder = now_ps() % REF_PERIOD_PS
+        await Timer(REF_PERIOD_PS - remainder if remainder else REF_PERIOD_PS, "ps")
+        self.ref_changes.append((now_ps(), self.ref_mode))
+        for name in WATCHED:
+            self.events.append((now_ps(), name, level(getattr(dut, name))))
+            cocotb.start_soon(self._watch(name))
+        cocotb.start_soon(self._step())
+        cocotb.start_soon(self._window())
+        cocotb.start_soon(self._sensor())
+
+    async def reset(self):
+        self.dut.RSTN.value = 0
+        await Timer(RESET_PS, "ps")
+        self.dut.RSTN.value = 1
+        self.reset_done = now_ps()
+
+    # --------------------------------------------------------------------------------------
+    # Reference and plant, one reference period a step
+    # --------------------------------------------------------------------------------------
+    def _state(self):
+        dut = self.dut
+        state = {}
+        for name in ("EN", "VCOEN", "CPEN", "GEAR", "PRE", "DIVRSTB", "BAND", "DIVSEL"):
+            value = level(getattr(dut, name))
+            if value is None and self.reset_done is not None:
+                self.unknown.add(name)
+            state[name] = value
+        if state["BAND"] is not None:
+            self.code = state["BAND"]
+        if state["DIVSEL"] is not None:
+            if 2 * state["DIVSEL"] in plan.N_VALUES:
+                self.n = 2 * state["DIVSEL"]
+            elif self.reset_done is not None:
+                self.miss_once(f"DIVSEL = {state['DIVSEL']} is no valid ratio")
+        enabled = state["EN"] == 1
+        return {"cpen": enabled and state["CPEN"] == 1,
+                "gear": state["GEAR"] == 1,
+                "pre": state["PRE"] != 0,
+                "divrstb": enabled and state["DIVRSTB"] == 1 and state["VCOEN"] == 1,
+                "code": self.code,
+                "n": self.n}
+
+    async def _step(self):
+        dut = self.dut
+        pending = []
+        idle_s = 0.0
+        idle_refs = []
+        idle_state = None
+        while True:
+            start = now_ps()
+            state = self._state()
+            mode = self.ref_mode
+            rising = mode in ("run", "high_next")
+            if mode == "run" and level(dut.REF) == 1:
+                pending.append((start, "REF", 0))
+            if rising:
+                pending.append((start + REF_RISE_PS, "REF", 1))
+                self.ref_edges.append((start + REF_RISE_PS) * 1e-12)
+            if mode == "run":
+                pending.append((start + REF_RISE_PS + REF_PERIOD_PS // 2, "REF", 0))
+            if mode == "high_next":
+                self.ref_mode = "high"
+                self.ref_changes.append((start + REF_PERIOD_PS, "high"))
+            if mode == "low_next":
+                self.ref_mode = "low"
+                self.ref_changes.append((start, "low"))
+
+            # The plant is held while the dividers are in reset and the pump is off, so
+            # those periods are run in batches to keep the bench fast.
+            idle = not state["divrstb"] and not state["cpen"]
+            if idle and (idle_state is None or idle_state == state) and len(idle_refs) < IDLE_BATCH * 2:
+                if rising:
+                    idle_refs.append(idle_s + REF_RISE_PS * 1e-12)
+                idle_s += REF_PERIOD_PS * 1e-12
+                idle_state = state
+                if idle_s >= IDLE_BATCH * REF_PERIOD_PS * 1e-12:
+                    self.plant.run(idle_s, ref_edges=idle_refs, **idle_state)
+                    idle_s, idle_refs, idle_state = 0.0, [], None
+                    self.samples.append((start + REF_PERIOD_PS, self.plant.vctrl))
+            else:
+                if idle_s > 0:
+                    self.plant.run(idle_s, ref_edges=idle_refs, **idle_state)
+                    idle_s, idle_refs, idle_state = 0.0, [], None
+                    self.samples.append((start, self.plant.vctrl))
+                edges = [REF_RISE_PS * 1e-12] if rising else []
+                high_ps = min(FB_HIGH_PS, int(0.4e12 * self.n / max(self.plant.frequency_hz, 1e6)))
+                for time_s in self.plant.run(REF_PERIOD_PS * 1e-12, ref_edges=edges, **state):
+                    self.fb_edges.append(start * 1e-12 + time_s)
+                    rise = start + max(1, int(round(time_s * 1e12)))
+                    pending.append((rise, "FB", 1))
+                    pending.append((rise + max(1, high_ps), "FB", 0))
+                self.samples.append((start + REF_PERIOD_PS, self.plant.vctrl))
+
+            # drive the edges of this period
+            pending.sort(key=lambda event: event[0])
+            end = start + REF_PERIOD_PS
+            while pending and pending[0][0] < end:
+                when, name, value = pending.pop(0)
+                if when > now_ps():
+                    await Timer(when - now_ps(), "ps")
+                getattr(dut, name).value = value
+            await Timer(end - now_ps(), "ps")
+
+    # --------------------------------------------------------------------------------------
+    # Window comparators on WCK
+    # --------------------------------------------------------------------------------------
+    async def _window(self):
+        while True:
+            await RisingEdge(self.dut.WCK)
+            wlo, whi = self.plant.window(*self.offsets)
+            self.dut.WLO.value = int(wlo)
+            self.dut.WHI.value = int(whi)
+
+    # --------------------------------------------------------------------------------------
+    # Sensor clocks, running while EN, SEN and SRSTB are high
+    # --------------------------------------------------------------------------------------
+    def _clock(self, name, period_ps, on):
+        handle = getattr(self.dut, name)
+        running = self.clocks.get(name)
+        if running is not None and (not on or running[1] != period_ps):
+            running[0].stop()
+            handle.value = 0
+            self.clocks.pop(name)
+            running = None
+        if on and running is None:
+            clock = Clock(handle, period_ps, "ps")
+            clock.start(start_high=False)
+            self.clocks[name] = (clock, period_ps)
+
+    async def _sensor(self):
+        dut = self.dut
+        while True:
+            enabled = level(dut.EN) == 1 and level(dut.SEN) == 1 and level(dut.SRSTB) == 1
+            self._clock("SCKC", self.point.sckc_ps, enabled and not self.sckc_stopped)
+            self._clock("SCKR", self.point.sckr_ps, enabled and not self.sckr_stopped)
+            self.sensor_change.clear()
+            await First(ValueChange(dut.EN), ValueChange(dut.SEN), ValueChange(dut.SRSTB),
+                        self.sensor_change.wait())
+
+    def move(self, point):
+        """A new supply and temperature point: new sensor clocks and a new plant."""
+        self.point = point
+        self.parameters = sampled.nominal(point.corner, point.temp)
+        self.plant = sampled.Plant(self.parameters, self.n, self.code, self.plant.vctrl)
+        self.sensor_change.set()
+
+    def stop_sensor(self, sckc=False, sckr=False):
+        self.sckc_stopped = sckc
+        self.sckr_stopped = sckr
+        self.sensor_change.set()
+
+    # --------------------------------------------------------------------------------------
+    # Reference control, applied from the next period
+    # --------------------------------------------------------------------------------------
+    def stop_ref(self, stuck):
+        self.ref_mode = "high_next" if stuck else "low_next"
+
+    def start_ref(self):
+        self.ref_mode = "run"
+        self.ref_changes.append((now_ps() - now_ps() % REF_PERIOD_PS + REF_PERIOD_PS, "run"))
+
+    # --------------------------------------------------------------------------------------
+    # Records
+    # --------------------------------------------------------------------------------------
+    async def _watch(self, name):
+        handle = getattr(self.dut, name)
+        while True:
+            await ValueChange(handle)
+            value = level(handle)
+            if value is None and self.reset_done is not None:
+                self.unknown.add(name)
+            self.events.append((now_ps(), name, value))
+
+    def miss(self, text):
+        self.misses.append(text)
+
+    def miss_once(self, text):
+        if text not in self.misses:
+            self.misses.append(text)
+
+    def expect(self, condition, text):
+        if not condition:
+            self.miss(text)
+        return condition
+
+    # --------------------------------------------------------------------------------------
+    # Registers on REF
+    # --------------------------------------------------------------------------------------
+    async def write(self, name, data):
+        dut = self.dut
+        await FallingEdge(dut.REF)
+        dut.ADDR.value = REGISTER[name]
+        dut.WDATA.value = data
+        dut.WE.value = 1
+        await RisingEdge(dut.REF)
+        await FallingEdge(dut.REF)
+        dut.WE.value = 0
+        dut.WDATA.value = 0
+        return now_ps()
+
+    async def read(self, name):
+        self.dut.ADDR.value = REGISTER[name]
+        await Timer(1, "ps")
+        return level(self.dut.RDATA)
+
+    async def wait_for(self, name, value, limit_ps):
+        handle = getattr(self.dut, name)
+        end = now_ps() + limit_ps
+        while level(handle) != value:
+            remaining = end - now_ps()
+            if remaining <= 0:
+                return None
+            await First(ValueChange(handle), Timer(remaining, "ps"))
+        return now_ps()
+
+
+# ------------------------------------------------------------------------------------------
+# Model predictions
+# ------------------------------------------------------------------------------------------
+
+def predicted(harness, n, code):
+    offsets = {"window_lo": harness.offsets[0], "window_hi": harness.offsets[1]}
+    return sampled.acquire(harness.parameters, n, code, offsets=offsets)
+
+
+def search_offset(parameters, n, preset, direction, want_error):
+    """Smallest code offset in one direction where the model steps (or fails the second step)."""
+    for distance in range(1, STEP_SEARCH + 1):
+        code = preset + direction * distance
+        if not 0 <= code < 2 ** plan.BAND_BITS:
+            return None
+        outcome = sampled.acquire(parameters, n, code)
+        if want_error and outcome.error:
+            return code
+        if not want_error and not outcome.error and len(outcome.codes) > 1:
+            return code
+    return None
+
+
+# ------------------------------------------------------------------------------------------
+# Checks shared by the cases
+# ------------------------------------------------------------------------------------------
+
+async def check_calibration(harness, n, point=None):
+    """NR, DC and STATUS against the model's count and mapper."""
+    point = point or harness.point
+    nr = await harness.read("NR")
+    dc = await harness.read("DC")
+    status = await harness.read("STATUS")
+    harness.figures["nr"] = nr
+    if not harness.expect(nr is not None and (nr & 0x3FF) in point.counts(),
+                          f"NR reads {nr}, the model counts {point.counts()} at {point.name}"):
+        return
+    nr &= 0x3FF
+    harness.expect(dc is not None and (dc & 0xFFFF) == mapper.dc_ps(nr, TABLE),
+                   f"DC reads {dc}, the mapper gives {mapper.dc_ps(nr, TABLE)} ps for Nr = {nr}")
+    harness.expect(status is not None and (status >> 7) & 1 == 1,
+                   f"STATUS {status} does not flag the calibration valid")
+
+
+async def check_acquisition(harness, since, n, allowed, *, override=None, end=None):
+    """One release after `since`: preset, sequencing, band codes, ERR and lock, all
+    against the model's prediction for the code that was preset."""
+    end = end or now_ps()
+    release = harness.first("DIVRSTB", 1, after=since, before=end)
+    if not harness.expect(release is not None, "no release (DIVRSTB never rose)"):
+        return None
+    harness.figures["release_ns"] = ns(release - harness.reset_done)
+
+    # released together on one REF edge
+    for name, value in (("CPEN", 1), ("PRE", 0)):
+        moved = harness.first(name, value, after=since, before=end)
+        harness.expect(moved is not None and abs(moved - release) < REF_PERIOD_PS,
+                       f"{name} did not move with DIVRSTB at {ns(release):.0f} ns")
+    refs = [edge for edge in harness.ref_edges if since * 1e-12 < edge < release * 1e-12]
+    harness.expect(len(refs) >= plan.REF_EDGES_BEFORE_RELEASE,
+                   f"released after {len(refs)} REF edges, {plan.REF_EDGES_BEFORE_RELEASE} needed")
+    vctrl = harness.vctrl_at(release)
+    vpreset = plan.vpreset(vdd_of(harness.point))
+    harness.expect(vctrl is not None and abs(vctrl - vpreset) <= PRESET_TOLERANCE_V,
+                   f"VCTRL {vctrl} V at release, VPRESET {vpreset:.4f} V")
+
+    # preset code
+    preset = harness.value_at("BAND", release)
+    harness.figures["preset"] = preset
+    if override is not None:
+        harness.expect(preset == override, f"preset {preset}, override {override}")
+        model_code = override
+    else:
+        harness.expect(preset in allowed, f"preset {preset}, the model gives {allowed}")
+        model_code = preset if preset in allowed else allowed[0]
+    outcome = predicted(harness, n, model_code)
+    harness.figures["model_lock_ns"] = outcome.lock_ns
+
+    # fast-lock gear from release
+    gear_on = harness.value_at("GEAR", release + REF_PERIOD_PS // 2)
+    gear_off = harness.first("GEAR", 0, after=release, before=end)
+    harness.expect(gear_on == 1, "GEAR low at release")
+    if gear_off is not None:
+        cycles = (gear_off - release) / REF_PERIOD_PS
+        harness.expect(abs(cycles - plan.GEAR_REF_CYCLES) <= 1 or len(outcome.codes) > 1,
+                       f"GEAR high for {cycles:.1f} REF cycles, {plan.GEAR_REF_CYCLES} planned")
+
+    # band codes and the outcome
+    codes = harness.codes_between(release, end)
+    harness.figures["codes"] = codes
+    harness.expect(codes == list(outcome.codes),
+                   f"band codes {codes}, the model steps {list(outcome.codes)}")
+    if outcome.error:
+        err = harness.first("ERR", 1, after=release, before=end)
+        harness.expect(err is not None, "ERR never rose where the model fails the second step")
+        if err is not None:
+            harness.expect(harness.value_at("PRE", end) == 1 and harness.value_at("CPEN", end) == 0,
+                           "preset not held or pump on after ERR")
+            status = await harness.read("STATUS")
+            harness.expect(status is not None and (status >> 9) & 7 == CAUSE["second_step"],
+                           f"STATUS {status} gives cause {None if status is None else (status >> 9) & 7}, "
+                           f"{CAUSE['second_step']} expected")
+        return release
+    harness.expect(not harness.changes("ERR", 1, after=release, before=end),
+                   "ERR rose where the model predicts no error")
+    lock = harness.first("LOCK", 1, after=release, before=end)
+    bound = release + outcome.lock_ns * 1000 + LOCK_WINDOWS_ALLOWED * plan.LOCK_WINDOW_REF * REF_PERIOD_PS
+    if harness.expect(lock is not None and lock <= bound,
+                      f"LOCK at {None if lock is None else ns(lock - release)} ns after release, "
+                      f"bound {ns(bound - release):.0f} ns (model {outcome.lock_ns:.0f} ns)"):
+        harness.figures["lock_ns"] = ns(lock - release)
+        harness.expect(not harness.changes("LOCK", 0, after=lock, before=end), "LOCK dropped after lock")
+    harness.expect(harness.value_at("LOL", end) == 0, "LOL high at the end")
+    errors = harness.phase_errors()
+    worst = max((abs(error) for error in errors), default=None)
+    harness.figures["phase_error_ps"] = None if worst is None else worst * 1e12
+    harness.expect(worst is not None and len(errors) == LOCK_EDGES and worst < LOCK_ERROR_S,
+                   f"plant phase error {harness.figures['phase_error_ps']} ps at the end")
+    return release
+
+
+def check_held(harness, since, end=None):
+    """Preset held and pump off: no release at all."""
+    end = end or now_ps()
+    harness.expect(not harness.changes("DIVRSTB", 1, after=since, before=end), "dividers released")
+    harness.expect(not harness.changes("CPEN", 1, after=since, before=end), "pump enabled")
+    harness.expect(not harness.changes("PRE", 0, after=since, before=end), "preset opened")
+
+
+def check_known(harness):
+    harness.expect(not harness.unknown, f"outputs unknown after reset: {sorted(harness.unknown)}")
+
+
+def lock_limit(point):
+    """From reset release: calibration with margin, the REF edges and a slow acquisition."""
+    return int(1.5 * point.calibration_ps()) + 2_000_000
+
+
+# ------------------------------------------------------------------------------------------
+# Case bodies
+# ------------------------------------------------------------------------------------------
+
+async def normal_start(dut, n, *, override_offset=0, code=None, offsets=(0.0, 0.0), ref="run"):
+    harness = Harness(dut, TT, n=n, offsets=offsets, ref=ref)
+    await harness.start()
+    await harness.reset()
+    since = harness.reset_done
+    allowed = TT.codes(n, TABLE)
+    if n != 24:
+        await harness.write("NDIV", n)
+    override = None
+    if code is not None or override_offset:
+        override = code if code is not None else allowed[0] + override_offset
+        await harness.write("BAND", override | 1 << 5)
+    await harness.wait_for("LOCK", 1, lock_limit(TT))
+    if level(dut.ERR) != 1:
+        await harness.wait_for("ERR", 1, HOLD_PS)
+    await check_calibration(harness, n)
+    await check_acquisition(harness, since, n, allowed, override=override)
+    harness.expect(not harness.changes("LOL", 1, after=since), "LOL rose in a normal start")
+    check_known(harness)
+    return harness
+
+
+async def late_start(dut):
+    harness = Harness(dut, TT, ref="low")
+    await harness.start()
+    await harness.reset()
+    await Timer(int(1.5 * TT.calibration_ps()), "ps")
+    arrival = now_ps()
+    check_held(harness, harness.reset_done)
+    harness.start_ref()
+    await harness.wait_for("LOCK", 1, 2_000_000 + 20 * REF_PERIOD_PS)
+    await Timer(HOLD_PS, "ps")
+    await check_calibration(harness, 24)
+    await check_acquisition(harness, arrival, 24, TT.codes(24, TABLE))
+    check_known(harness)
+    return harness
+
+
+async def outage(dut, n, stuck, moved):
+    harness = Harness(dut, TT, n=n)
+    await harness.start()
+    await harness.reset()
+    if n != 24:
+        await harness.write("NDIV", n)
+    await harness.wait_for("LOCK", 1, lock_limit(TT))
+    await Timer(HOLD_PS, "ps")
+    harness.expect(level(dut.LOCK) == 1, "no lock before the outage")
+
+    # REF stops
+    harness.stop_ref(stuck)
+    await Timer(2 * REF_PERIOD_PS, "ps")
+    mode_start = [time_ps for time_ps, mode in harness.ref_changes if mode in ("low", "high")][-1]
+    missing = mode_start + REF_RISE_PS
+    fb_period_ps = 1e12 * n / harness.plant.frequency_hz
+    bound = missing + plan.MISSING_REF_FB * fb_period_ps
+    await Timer(int(plan.MISSING_REF_FB * fb_period_ps) + REF_PERIOD_PS, "ps")
+    for name, value in (("LOL", 1), ("LOCK", 0), ("CPEN", 0), ("PRE", 1)):
+        moved_at = harness.first(name, value, after=missing - REF_PERIOD_PS)
+        harness.expect(moved_at is not None and moved_at <= bound,
+                       f"{name} {'rose' if value else 'fell'} at "
+                       f"{None if moved_at is None else ns(moved_at - missing)} ns after the first "
+                       f"missing REF edge, bound {plan.MISSING_REF_FB} FB periods "
+                       f"({ns(bound - missing):.1f} ns)")
+    lol = harness.first("LOL", 1, after=missing - REF_PERIOD_PS)
+    harness.figures["lol_ns"] = None if lol is None else ns(lol - missing)
+
+    # supply and temperature move, so a new calibration is due
+    harness.move(moved)
+    await Timer(int(1.5 * moved.calibration_ps()) + 1_000_000, "ps")
+    vctrl = harness.plant.vctrl
+    vpreset = plan.vpreset(vdd_of(moved))
+    harness.expect(abs(vctrl - vpreset) <= OUTAGE_VPRESET_TOLERANCE_V,
+                   f"VCTRL {vctrl:.4f} V at the end of the outage, VPRESET {vpreset:.4f} V")
+    harness.expect(level(dut.CPEN) == 0 and level(dut.PRE) == 1, "pump on or preset open in the outage")
+    await check_calibration(harness, n, moved)
+
+    # REF returns
+    harness.start_ref()
+    back = now_ps()
+    await harness.wait_for("LOCK", 1, 2_000_000 + 20 * REF_PERIOD_PS)
+    await Timer(HOLD_PS, "ps")
+    release = await check_acquisition(harness, back, n, moved.codes(n, TABLE))
+    if release is not None:
+        harness.figures["relock_ns"] = harness.figures.get("lock_ns", 0.0) + ns(release - back)
+    check_known(harness)
+    return harness
+
+
+async def calibration_error(dut, point, cause, ref, sckc=False, sckr=False):
+    harness = Harness(dut, point, ref=ref)
+    harness.stop_sensor(sckc, sckr)
+    await harness.start()
+    await harness.reset()
+    limit = 2 * TT.calibration_ps()
+    err = await harness.wait_for("ERR", 1, limit)
+    await Timer(HOLD_PS, "ps")
+    if harness.expect(err is not None, f"ERR low {ns(limit):.0f} ns after reset"):
+        harness.figures["err_ns"] = ns(err - harness.reset_done)
+    status = await harness.read("STATUS")
+    found = None if status is None else (status >> 9) & 7
+    harness.figures["cause"] = found
+    harness.expect(found == CAUSE[cause], f"error cause {found}, {CAUSE[cause]} ({cause}) expected")
+    harness.expect(level(dut.PRE) == 1 and level(dut.CPEN) == 0, "preset not held or pump on")
+    check_held(harness, harness.reset_done)
+    check_known(harness)
+    return harness
+
+
+async def locked_then(dut, action):
+    """Lock at N = 24, then apply a register action and check the next acquisition."""
+    harness = Harness(dut, TT, n=24)
+    await harness.start()
+    await harness.reset()
+    await harness.wait_for("LOCK", 1, lock_limit(TT))
+    await Timer(HOLD_PS, "ps")
+    harness.expect(level(dut.LOCK) == 1, "no lock before the register action")
+    code = level(dut.BAND)
+    since = await action(harness)
+    await harness.wait_for("PRE", 1, 20 * REF_PERIOD_PS)
+    await Timer(2 * REF_PERIOD_PS, "ps")
+    await harness.wait_for("LOCK", 1, lock_limit(TT))
+    await Timer(HOLD_PS, "ps")
+    return harness, since, code
+
+
+# ------------------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------------------
+
+async def case_start_n14(dut):
+    return await normal_start(dut, 14)
+
+
+async def case_start_n24(dut):
+    harness = await normal_start(dut, 24)
+    pre = harness.first("PRE", 0, after=harness.reset_done)
+    settle = plan.PRESET_SETTLE_SCKC * TT.sckc_ps
+    harness.expect(pre is not None and pre - harness.reset_done >= settle,
+                   f"PRE held {None if pre is None else ns(pre - harness.reset_done)} ns from reset, "
+                   f"the settling count alone is {ns(settle):.0f} ns")
+    return harness
+
+
+async def case_ref_late(dut):
+    return await late_start(dut)
+
+
+async def case_outage_n24(dut):
+    return await outage(dut, 24, stuck=0, moved=SS)
+
+
+async def case_outage_n14(dut):
+    return await outage(dut, 14, stuck=1, moved=FF)
+
+
+async def case_range_fail(dut):
+    point = out_of_range(TABLE, TT)
+    assert not point.in_range(TABLE), "the low-ratio point passes the model's range check"
+    return await calibration_error(dut, point, "nr_range", ref="low")
+
+
+async def case_sckc_stop_noref(dut):
+    return await calibration_error(dut, TT, "sckc_stopped", ref="low", sckc=True)
+
+
+async def case_sckc_stop_ref(dut):
+    return await calibration_error(dut, TT, "sckc_stopped", ref="run", sckc=True)
+
+
+async def case_sckr_stop_noref(dut):
+    return await calibration_error(dut, TT, "sckr_stopped", ref="low", sckr=True)
+
+
+async def case_sckr_stop_ref(dut):
+    return await calibration_error(dut, TT, "sckr_stopped", ref="run", sckr=True)
+
+
+async def case_sckr_fast(dut):
+    # At ff the count is 354, so three times faster overruns a 10-bit counter.
+    point = FF.scaled("ff, SCKR three times fast", 1 / 3)
+    assert point.ratio_count > 2 ** 10, "the fast point does not overrun the count"
+    return await calibration_error(dut, point, "nr_saturated", ref="run")
+
+
+async def case_override_low(dut):
+    return await normal_start(dut, 24, override_offset=-1)
+
+
+async def case_override_high(dut):
+    return await normal_start(dut, 24, override_offset=1)
+
+
+async def stepping(dut, direction, want_error):
+    preset = TT.codes(24, TABLE)[0]
+    parameters = sampled.nominal(TT.corner, TT.temp)
+    code = search_offset(parameters, 24, preset, direction, want_error)
+    if code is None and want_error:
+        code = search_offset(parameters, 24, preset, -direction, want_error)
+    if code is None:
+        harness = Harness(dut, TT)
+        harness.miss(f"the model predicts no {'error' if want_error else 'step'} within "
+                     f"{STEP_SEARCH} codes of the preset {preset}")
+        return harness
+    harness = await normal_start(dut, 24, code=code)
+    harness.figures["override"] = code
+    return harness
+
+
+async def case_step_down(dut):
+    return await stepping(dut, -1, want_error=False)
+
+
+async def case_step_up(dut):
+    return await stepping(dut, 1, want_error=False)
+
+
+async def case_second_step_err(dut):
+    return await stepping(dut, 1, want_error=True)
+
+
+async def case_n_change(dut):
+    async def action(harness):
+        return await harness.write("NDIV", 14)
+    harness, since, _ = await locked_then(dut, action)
+    await check_acquisition(harness, since, 14, TT.codes(14, TABLE))
+    harness.expect(not harness.changes("SEN", 1, after=since), "an N change recalibrated")
+    check_known(harness)
+    return harness
+
+
+async def case_reacquire(dut):
+    async def action(harness):
+        return await harness.write("COMMAND", 1)
+    harness, since, code = await locked_then(dut, action)
+    harness.expect(harness.first("PRE", 1, after=since) is not None, "PRE not asserted by re-acquire")
+    await check_acquisition(harness, since, 24, [code], override=code)
+    check_known(harness)
+    return harness
+
+
+async def case_window_plus(dut):
+    return await normal_start(dut, 24, offsets=(COMPARATOR_OFFSET_V, COMPARATOR_OFFSET_V))
+
+
+async def case_window_minus(dut):
+    return await normal_start(dut, 24, offsets=(-COMPARATOR_OFFSET_V, -COMPARATOR_OFFSET_V))
+
+
+# ------------------------------------------------------------------------------------------
+# cocotb entry points, one test a case
+# ------------------------------------------------------------------------------------------
+
+def record(name, harness, error=None):
+    path = os.environ.get("RTL_BENCH_RESULTS")
+    if not path:
+        return
+    entry = {"case": name,
+             "misses": [] if harness is None else harness.misses,
+             "figures": {} if harness is None else harness.figures,
+             "error": error}
+    with open(path, "a") as stream:
+        stream.write(json.dumps(entry) + "\n")
+
+
+def make_test(name):
+    body = globals()[f"case_{name}"]
+
+    async def run_case(dut):
+        try:
+            harness = await body(dut)
+        except AssertionError as error:
+            record(name, None, f"bench assertion: {error}")
+            raise
+        except Exception:
+            record(name, None, traceback.format_exc(limit=4))
+            raise
+        record(name, harness)
+        assert not harness.misses, "; ".join(harness.misses)
+
+    run_case.__name__ = name
+    run_case.__qualname__ = name
+    return cocotb.test(run_case)
+
+
+for _case in CASES:
+    globals()[_case] = make_test(_case)
