@@ -1,0 +1,64 @@
+# ==========================================================================================
+# run.py  build and run the mapper testbench in Icarus
+# ==========================================================================================
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+RTL = ROOT / "rtl"
+SOURCES = ("mapper.sv", "band_lookup.sv")
+
+
+def run(build_dir):
+    """Builds and runs the cases; returns (tests, failures). A run that can't finish counts
+    as one failure more than the cases that passed allow."""
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    results = build_dir / "mapper_results.xml"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL / name for name in SOURCES], includes=[RTL], hdl_toplevel="mapper",
+                     build_dir=build_dir, always=True, build_args=["-Wall"],
+                     timescale=("1ns", "1ps"))
+        runner.test(test_module="mapper_cases", hdl_toplevel="mapper", build_dir=build_dir,
+                    test_dir=HERE, results_xml=str(results))
+    except SystemExit as error:
+        print(f"mapper testbench stopped: exit {error.code}", file=sys.stderr)
+    except Exception as error:  # a build or simulator fault is a failed run, never a pass
+        print(f"mapper testbench stopped: {error}", file=sys.stderr)
+    if not results.exists():
+        return 1, 1
+    try:
+        tests, failures = get_results(results)
+    except RuntimeError as error:
+        print(f"mapper results unreadable: {error}", file=sys.stderr)
+        return 1, 1
+    if tests == 0:
+        return 1, 1
+    return tests, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="RTL mapper testbench in Icarus")
+    parser.add_argument("--build", default=str(ROOT / "build" / "work" / "rtl" / "mapper"))
+    arguments = parser.parse_args(argv)
+    started = time.process_time()
+    tests, failures = run(arguments.build)
+    children = os.times()
+    print(f"mapper_tests = {tests}")
+    print(f"mapper_failures = {failures}")
+    print(f"bench_cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
+    return 0 if failures == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
