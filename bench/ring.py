@@ -8,8 +8,10 @@ The preset bench imports tuning() and ideal_code() from here.
 """
 
 import argparse
+import copy
 import csv
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,21 +23,19 @@ from model import measure, plan  # noqa: E402
 
 STEP = 2e-12
 EDGE = 20e-12
-RAMP = 50e-12
 START = 0.3e-9
 WARMUP = 8.0e-9
 SETTLE_CYCLES = 1.0
 CYCLES = 3.0
 MIN_PERIODS = 2
 FINE_STEP = 1e-12
-SUPPLY_OHM = 1.0
-DECAP_F = 20e-12
+REGULATOR_MARGIN = 0.02
 TARGET_LOW_HZ = plan.target_hz(min(plan.N_VALUES))
 TARGET_HIGH_HZ = plan.target_hz(max(plan.N_VALUES))
 
 
 # ------------------------------------------------------------------------------------------
-# Loads
+# Cells and loads
 # ------------------------------------------------------------------------------------------
 
 def present(name):
@@ -43,7 +43,18 @@ def present(name):
 
 
 def cells():
-    return ["vco", "lsh"] + [name for name in ("div2", "buf") if present(name)]
+    return ["bias", "ldo", "vco", "lsh"] + [name for name in ("div2", "buf") if present(name)]
+
+
+def merged(workspace):
+    """The workspace with repeated units merged, since the regulator holds hundreds of them."""
+    path = workspace.folder / "ring_cells_merged.spice"
+    if Path(workspace.netlist) == path:
+        return workspace
+    path.write_text(spicelib.merge_parallel(Path(workspace.netlist).read_text()))
+    view = copy.copy(workspace)
+    view.netlist = path
+    return view
 
 
 def load_text():
@@ -85,12 +96,16 @@ def period_estimate(vreg, code):
     return fastest * (1.0 + 3.0 * code / 31)
 
 
-def schedule(vreg, codes):
-    """Start and end of every code's slot, after the warm-up of the restorer's coupling."""
+def schedule(vctrl, codes):
+    """Start and end of every code's slot, after the warm-up of the restorer's coupling.
+
+    VREG may sit below VCTRL by the regulator's offset, so the slots are sized a little
+    lower to stay generous.
+    """
     slots = []
     start = WARMUP
     for code in codes:
-        length = (SETTLE_CYCLES + CYCLES) * period_estimate(vreg, code)
+        length = (SETTLE_CYCLES + CYCLES) * period_estimate(vctrl - REGULATOR_MARGIN, code)
         slots.append((start, start + length))
         start += length
     return slots
@@ -108,38 +123,48 @@ def bit_source(bit, codes, slots, vdd):
     return f"Vb{bit}s    b{bit}s    0      pwl({text})\nRb{bit}     b{bit}s    b{bit}     100"
 
 
-def deck_body(vreg, vdd, codes, slots, wave, step=STEP):
+def deck_body(vctrl, vdd, codes, slots, wave, step=STEP):
     bits = "\n".join(bit_source(bit, codes, slots, vdd) for bit in range(plan.BAND_BITS))
     stop = slots[-1][1]
     return f"""
-* supplies ramped from zero, VREG through a small resistance and the regulator's decap
-Vdd     vdd    0      pwl(0 0 {RAMP * 1e12:g}p {{vdd}})
-Vsup    sup    0      pwl(0 0 {RAMP * 1e12:g}p {vreg:.6f})
-Rsup    sup    vreg   {SUPPLY_OHM:g}
-Cdec    vreg   0      {DECAP_F:g}
-
-* enable and band bits
-Vens    ens    0      pwl(0 0 {START * 1e12:.1f}p 0 {(START + EDGE) * 1e12:.1f}p {{vdd}})
+* supply, enables and band bits
+Vdd     vdd    0      {{vdd}}
+Vens    ens    0      {{vdd}}
 Ren     ens    en     100
+Vvcoens vcoens 0      pwl(0 0 {START * 1e12:.1f}p 0 {(START + EDGE) * 1e12:.1f}p {{vdd}})
+Rvcoen  vcoens vcoen  100
 {bits}
 
-Xvco    vreg 0 en b0 b1 b2 b3 b4 p0 p1 p2 vco
-Xlsh    vdd 0 vreg p0 ckv lsh
+* VCTRL held as the filter node holds it
+Vctrls  vctrls 0      {vctrl:.6f}
+Rctrl   vctrls vctrl  {plan.R_OHM:g}
+Cctrl   vctrl  0      {plan.C2_F:g}
+
+* regulator, with the ring and its restorer behind a zero-volt ammeter
+Xbias   vdd 0 en ibp ibn bias
+Xldo    vdd 0 en vctrl vreg ibn ldo
+Vring   vreg   vregr  0
+Xvco    vregr 0 vcoen b0 b1 b2 b3 b4 p0 p1 p2 vco
+Xlsh    vdd 0 vregr p0 ckv lsh
 
 * loads
 {load_text()}
 
 * wire load
+Cibp    ibp    0      {{cwire}}
+Cibn    ibn    0      {{cwire}}
+Cvreg   vreg   0      {{cwire}}
 Cp0     p0     0      {{cwire}}
 Cp1     p1     0      {{cwire}}
 Cp2     p2     0      {{cwire}}
 Cckv    ckv    0      {{cwire}}
 
-.options method=trap
-.tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p uic
+* The bank's MOS capacitors hold nodes with no DC path, so the operating point needs a shunt.
+.options method=trap rshunt=1e10
+.tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p
 .control
 run
-wrdata {wave} v(ckv) i(vsup)
+wrdata {wave} v(ckv) i(vring) v(vreg)
 .endc
 """
 
@@ -148,8 +173,8 @@ wrdata {wave} v(ckv) i(vsup)
 # Measurement
 # ------------------------------------------------------------------------------------------
 
-def slot_figures(time, output, current, threshold, slot):
-    """Frequency, mean VREG current and duty in one code's slot, after its settling."""
+def slot_figures(time, output, current, vreg, threshold, slot):
+    """Frequency, mean ring current, duty and mean VREG in one code's slot, after its settling."""
     start, stop = slot
     length = stop - start
     rises = measure.edge_times(time, output, threshold, "rise")
@@ -163,35 +188,41 @@ def slot_figures(time, output, current, threshold, slot):
 
     # whole cycles between the first and last rising edge
     inside = (time >= rises[0]) & (time <= rises[-1])
-    mean_current = np.trapezoid(current[inside], time[inside]) / (rises[-1] - rises[0])
+    span = rises[-1] - rises[0]
+    mean_current = np.trapezoid(current[inside], time[inside]) / span
+    mean_vreg = np.trapezoid(vreg[inside], time[inside]) / span
     period = 1 / frequency
     highs = [fall - rise for rise in rises[:-1] for fall in falls[(falls > rise) & (falls < rise + period)]]
     duty = float(np.mean(highs)) / period
-    return frequency, -mean_current, duty
+    return frequency, mean_current, duty, mean_vreg
 
 
-def sweep(workspace, vreg, codes, name):
-    """Frequency, VREG current and output duty of every code at one VREG, one transient."""
+def sweep(workspace, vctrl, codes, name):
+    """Frequency, ring current, output duty and VREG of every code at one VCTRL, one transient.
+
+    The ring sits on VREG from the regulator and bias cell, whose input is VCTRL, so the
+    workspace must hold the cells that cells() lists.
+    """
+    workspace = merged(workspace)
     vdd = workspace.point.vdd
     codes = list(codes)
-    slots = schedule(vreg, codes)
+    slots = schedule(vctrl, codes)
     wave = f"{name}_wave.txt"
-    title = f"ring tuning at VREG {vreg:.4f} V, {workspace.point}"
+    title = f"ring tuning at VCTRL {vctrl:.4f} V, {workspace.point}"
     # The kit model now and then stalls the step control on a slow edge at the restorer input,
     # so a stalled run is repeated once with a 1 ps step.
-    workspace.simulate_finer(name, title, lambda step: deck_body(vreg, vdd, codes, slots, wave, step), (STEP, FINE_STEP))
-    data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current"])
-    figures = [slot_figures(data["time"], data["out"], data["current"], vdd / 2, slot) for slot in slots]
+    workspace.simulate_finer(name, title, lambda step: deck_body(vctrl, vdd, codes, slots, wave, step),
+                             (STEP, FINE_STEP))
+    data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current", "vreg"])
+    figures = [slot_figures(data["time"], data["out"], data["current"], data["vreg"], vdd / 2, slot)
+               for slot in slots]
     return np.array(figures)
 
 
-def tuning(workspace, vreg_volts, codes):
-    """Frequency in Hz of every code at every VREG, as an array [vreg][code].
-
-    The workspace must hold vco and lsh, and div2 and buf when their netlists exist.
-    """
+def tuning(workspace, vctrl_volts, codes):
+    """Frequency in Hz of every code at every VCTRL, as an array [vctrl][code]."""
     codes = list(codes)
-    table = [sweep(workspace, vreg, codes, f"ring_{index}")[:, 0] for index, vreg in enumerate(vreg_volts)]
+    table = [sweep(workspace, vctrl, codes, f"ring_{index}")[:, 0] for index, vctrl in enumerate(vctrl_volts)]
     return np.array(table)
 
 
@@ -221,6 +252,7 @@ def overlap_min_pct(low, high):
 
 
 def main():
+    started = time.process_time()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
@@ -228,7 +260,7 @@ def main():
 
     point = spicelib.corner(arguments.corner, temp=arguments.temp)
     folder = spicelib.run_folder("vco_ring", point)
-    workspace = spicelib.Workspace(folder, point, cells=cells())
+    workspace = spicelib.Workspace(folder, point, cells=cells(), merged=True)
     for name in ("div2", "buf"):
         if not present(name):
             print(f"note: netlist/{name}.sp missing, the restorer drives a copy of its input instead")
@@ -236,8 +268,8 @@ def main():
     low, preset, high = plan.window(point.vdd)[0], plan.vpreset(point.vdd), plan.window(point.vdd)[1]
     codes = list(plan.CODES)
     try:
-        results = [sweep(workspace, vreg, codes, f"ring_{name}")
-                   for vreg, name in ((low, "vlo"), (preset, "vpreset"), (high, "vhi"))]
+        results = [sweep(workspace, vctrl, codes, f"ring_{name}")
+                   for vctrl, name in ((low, "vlo"), (preset, "vpreset"), (high, "vhi"))]
     except (spicelib.SimulationError, measure.MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -245,10 +277,12 @@ def main():
 
     with open(folder / "ring_tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["code", "f_vlo_hz", "f_vpreset_hz", "f_vhi_hz", "duty_vpreset", "i_vreg_vpreset_a"])
+        writer.writerow(["code", "f_vlo_hz", "f_vpreset_hz", "f_vhi_hz", "duty_vpreset", "i_vreg_vpreset_a",
+                         "vreg_vpreset_v"])
         for code in codes:
             writer.writerow([code, f"{table[0, code]:.6e}", f"{table[1, code]:.6e}", f"{table[2, code]:.6e}",
-                             f"{results[1][code, 2]:.4f}", f"{results[1][code, 1]:.6e}"])
+                             f"{results[1][code, 2]:.4f}", f"{results[1][code, 1]:.6e}",
+                             f"{results[1][code, 3]:.6f}"])
 
     steps = 100 * (table[1, :-1] / table[1, 1:] - 1)
     nearest = ideal_code(table[1], TARGET_HIGH_HZ)
@@ -263,6 +297,10 @@ def main():
     spicelib.figure("fmin_window_ghz", table[0].min() / 1e9)
     spicelib.figure("fmax_window_ghz", table[2].max() / 1e9)
     spicelib.figure("ring_current_ma", results[1][nearest, 1] * 1e3)
+    spicelib.figure("vreg_offset_mv", (results[1][nearest, 3] - preset) * 1e3)
+    spicelib.figure("duty_min", min(result[:, 2].min() for result in results))
+    spicelib.figure("duty_max", max(result[:, 2].max() for result in results))
+    spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
     return 0
 
 
