@@ -180,3 +180,191 @@ here with their state.
        serves N changes only, and the lock time is counted from the first valid REF edge.
      - RTL case powered up without REF; model lock time from the first REF edge.
      - not built yet (listed)
+
+3 Review of the first loop
+==========================
+
+The first loop that locked at typical was read as a design review: every netlist, bench and
+the measurement code, with a short regulator run, a linear loop check, a rerun of CI and a
+probe of the sensor rings and the VCO at 27 points. The table gives each finding, numbered
+D1 to D14, with its state in this repository. D11 and D14 are judged at the corners in the
+next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - D1
+     - high
+     - The regulators' tail gates are filtered by 1 MΩ and 20 pF and start from 0 V at every
+       enable, so VREG and VDDR take about 20 µs to settle and a calibration right after
+       enable counts the rings near VDD, about 2.2 times fast.
+     - The regulators settle within a counted time after EN, and the sequencer waits
+       ENABLE_WAIT_SCKC sensor periods before it calibrates.
+     - Enable bench from EN low at ss and ff at both temperature ends (VREG and VDDR within
+       5 mV of their reference by the counted time).
+     - @D1@
+   * - D2
+     - medium-high
+     - bias sets the pump current from a fraction of VDD over R, but the behavioural model
+       scaled Icp by 1/rspread only, so bw_high at ff -40 °C was under-estimated (15.8 MHz
+       in a linear check).
+     - The sampled model takes Icp in both gears from the cp cell with bias at its own
+       corner.
+     - Model bench, bw_high at ff -40 °C.
+     - @D2@
+   * - D3
+     - medium
+     - The mapper's three 27 °C fit points are also the preset bench's 27 °C points, so the
+       row is met there by construction, and a control divider dividing by 4 would give the
+       same extrapolated Nr.
+     - The README names the fit points and says that Nr is extrapolated; the sensor
+       transient shows both dividers dividing by exactly 8; a full-window run is a make
+       target.
+     - Preset bench divider-ratio check; recorded full-window run at tt.
+     - @D3@
+   * - D4
+     - high
+     - With PRE low the preset buffer's output floats near VDD and leaks through the off
+       switches into VCTRL (94 to 129 nA at 125 °C), about 9 ps of the -36 ps static offset
+       at ss 125 °C; the rest comes from the PFD and pump in operation.
+     - The leak path is cut; the pump's net charge at zero phase error is measured and
+       budgeted as a static offset at every corner.
+     - lpf leakage run with PRE low at ss, tt and ff 125 °C; pump offset bench at every
+       corner.
+     - @D4@
+   * - D5
+     - medium
+     - The locked run's check of a correction of the right sign passed when no edge could be
+       judged, and judged nothing.
+     - The check fails with fewer than three judged edges, the phase step gives it edges,
+       and a wrong count or sign makes the loop bench exit non-zero.
+     - Loop bench at tt; unit test with a planted wrong-sign and a too-few-edges case.
+     - @D5@
+   * - D6
+     - medium
+     - The reference sensor ring was of parallel rvt and slvt inverters, not of stacked
+       devices, and its temperature slope left Dc 11 % high at ss 125 °C.
+     - A reference ring of stacked devices, refitted at 27 °C.
+     - Preset bench at tt at -40, 27 and 125 °C (every corner in the next step).
+     - @D6@
+   * - D7
+     - medium
+     - With a ring stopped the AC-coupled restorer parks at its trip point and the output
+       buffer draws crowbar current.
+     - The restorer's output goes to a rail when its ring is stopped.
+     - lsh block bench: supply current and CKOUT level with VCOEN low and with SEN low.
+     - @D7@
+   * - D8
+     - medium
+     - WCK is held low in both loop runs, so the comparators' kickback onto VCTRL, VLO and
+       VHI at the band check is never simulated.
+     - The settling run samples the window at the logic's counted time, with the logic
+       driving it through d_cosim.
+     - Settling run with the logic (next step).
+     - open (listed)
+   * - D9
+     - medium
+     - The sensor bench took VPRESET from an ideal source through 10 kΩ, and the sensor
+       deck found no operating point at -40 °C.
+     - VPRESET from the window cell's ladder; the cold operating point mended.
+     - Sensor, preset and loop benches with the ladder, at -40 °C too.
+     - @D9@
+   * - D10
+     - medium
+     - .ci/run took 35 to 59 minutes on 8 cores and the loop bench 1685 CPU-seconds at tt,
+       before the model, the logic and the comparison were added.
+     - The loop bench within 25 CPU-minutes a corner with the comparison; the whole CI
+       within 200 CPU-minutes and 45 minutes on 8 cores; each bench prints its CPU and CI
+       prints the sum.
+     - bench_cpu_s of every bench and the CPU total in the CI log.
+     - @D10@
+   * - D11
+     - medium, not shown
+     - The bank's gates swing to VDD, so the bank capacitance and the frequency follow VDD
+       with no regulation between.
+     - Measure the ring's VDD sensitivity; regulate the bank's level if its share is large.
+     - Noise bench, VDD sensitivity among the contributors (next step).
+     - open (next step)
+   * - D12
+     - medium
+     - The ring bench supplied VREG from an ideal source, and the loop's ring at the settled
+       VCTRL ran 2.15 % slower than the settling run's fitted ring predicted.
+     - The ring bench drives the ring through the ldo from VCTRL, and the settling run's ring
+       is fitted to that; the ring rows are rerun and the mapper refitted.
+     - Ring bench through the ldo; first probe of the locked run within 0.5 % of its target.
+     - @D12@
+   * - D13
+     - high
+     - The control sensor ring did not follow the VCO over temperature (at tt the VCO 4.6 %
+       faster from 27 to 125 °C, the control ring 0.8 % slower), so an exact Dc still missed
+       the VCO by up to 5.5 %.
+     - The control ring is a scaled replica of the VCO stage with its load, bank unit
+       included.
+     - Preset bench at -40 and 125 °C; VCO-to-control-ring period ratio at the nine corner
+       and temperature points.
+     - @D13@
+   * - D14
+     - medium
+     - The fit's process points carry their corners' supplies, so a supply change moves R as
+       a process change would, and the predicted VCO period missed by ±8 % at tt at 0.665
+       and 0.735 V.
+     - A sensor whose supply sensitivity follows the VCO's, and the fit checked across
+       supply in CI.
+     - The mapper's check across supply at every corner and temperature end (next step).
+     - open (next step)
+
+The locked run at tt also printed a TIE of 7.5 ps peak to peak that came from the loop still
+settling in its first cycles. @TIE@
+
+4 Review of the plan after the first loop
+=========================================
+
+The revised plan was read once more for faults between its steps. The table gives the five
+cases, P1 to P5, and how each is carried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Failing case
+     - Fix
+     - State
+   * - P1
+     - The CPU of CI, faults included, added up to about 250 CPU-minutes, over 120 minutes
+       on a 2-core machine.
+     - A budget of 200 CPU-minutes for the whole CI with a share for each bench, one fixed
+       seed in CI, longer sweeps as recorded make targets.
+     - @P1@
+   * - P2
+     - The model bench was to take the worst offsets of the mismatch bench's seeds, but
+       benches share no results, and the worst of five seeds is near 1.3 sigma.
+     - The model bench applies ±3 sigma offsets itself; the mismatch bench reports sigma and
+       3 sigma.
+     - @P2@
+   * - P3
+     - The comparison with the model needs a loop bench that calibrates at ff -40 °C, and a
+       logic fault must turn a passing item into a failing one while failing cases stay
+       listed.
+     - The cold operating point is mended with the logic and model; the logic fault is
+       caught by one named case run alone, and every case's expected outcome comes from the
+       model.
+     - @P3@
+   * - P4
+     - The logic started from reset in the transistor settling run would need calibration
+       and preset settling first, several microseconds of simulation.
+     - A re-acquire command from the current band code starts the logic in that run.
+     - @P4@
+   * - P5
+     - A redesign at doubled wire load after the corners were closed would leave the lock
+       table and the datasheet describing a design that was never closed again.
+     - The doubled wire load is a measurement with a table; a redesign it prompts is
+       reviewed and closed at every corner first.
+     - open (last step)
