@@ -17,8 +17,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.append(str(ROOT))
+sys.path.insert(0, str(ROOT))
 
 RTL = ROOT / "rtl"
 RESET_BENCH = ROOT / "tb" / "reset" / "tb_reset.sv"

@@ -317,13 +317,17 @@ class Harness(Record):
         return level(self.dut.RDATA)
 
     async def wait_for(self, name, value, limit_ps):
-        handle = getattr(self.dut, name)
+        return await self.wait_any([(name, value)], limit_ps)
+
+    async def wait_any(self, targets, limit_ps):
+        """Time at which any (output, level) of targets holds, or None at the limit."""
+        handles = [(getattr(self.dut, name), value) for name, value in targets]
         end = now_ps() + limit_ps
-        while level(handle) != value:
+        while all(level(handle) != value for handle, value in handles):
             remaining = end - now_ps()
             if remaining <= 0:
                 return None
-            await First(ValueChange(handle), Timer(remaining, "ps"))
+            await First(*[ValueChange(handle) for handle, _ in handles], Timer(remaining, "ps"))
         return now_ps()
 
 
@@ -336,16 +340,14 @@ def predicted(harness, n, code):
     return sampled.acquire(harness.parameters, n, code, offsets=offsets)
 
 
-def search_offset(parameters, n, preset, direction, want_error):
-    """Smallest code offset in one direction where the model steps (or fails the second step)."""
-    for distance in range(1, STEP_SEARCH + 1):
+def search_code(parameters, n, preset, direction, want_error, first_distance=1):
+    """Nearest code in one direction where the model steps the band (or ends in ERR)."""
+    for distance in range(first_distance, STEP_SEARCH + 1):
         code = preset + direction * distance
         if not 0 <= code < 2 ** plan.BAND_BITS:
             return None
         outcome = sampled.acquire(parameters, n, code)
-        if want_error and outcome.error:
-            return code
-        if not want_error and not outcome.error and len(outcome.codes) > 1:
+        if (outcome.error if want_error else len(outcome.codes) > 1):
             return code
     return None
 
@@ -481,9 +483,8 @@ async def normal_start(dut, n, *, override_offset=0, code=None, offsets=(0.0, 0.
     if code is not None or override_offset:
         override = code if code is not None else allowed[0] + override_offset
         await harness.write("BAND", override | 1 << 5)
-    await harness.wait_for("LOCK", 1, lock_limit(TT))
-    if level(dut.ERR) != 1:
-        await harness.wait_for("ERR", 1, HOLD_PS)
+    await harness.wait_any([("LOCK", 1), ("ERR", 1)], lock_limit(TT))
+    await Timer(HOLD_PS, "ps")
     await check_calibration(harness, n)
     await check_acquisition(harness, since, n, allowed, override=override)
     harness.expect(not harness.changes("LOL", 1, after=since), "LOL rose in a normal start")
@@ -499,7 +500,7 @@ async def late_start(dut):
     arrival = now_ps()
     check_held(harness, harness.reset_done)
     harness.start_ref()
-    await harness.wait_for("LOCK", 1, 2_000_000 + 20 * REF_PERIOD_PS)
+    await harness.wait_any([("LOCK", 1), ("ERR", 1)], 2_000_000 + 20 * REF_PERIOD_PS)
     await Timer(HOLD_PS, "ps")
     await check_calibration(harness, 24)
     await check_acquisition(harness, arrival, 24, TT.codes(24, TABLE))
@@ -548,7 +549,7 @@ async def outage(dut, n, stuck, moved):
     # REF returns
     harness.start_ref()
     back = now_ps()
-    await harness.wait_for("LOCK", 1, 2_000_000 + 20 * REF_PERIOD_PS)
+    await harness.wait_any([("LOCK", 1), ("ERR", 1)], 2_000_000 + 20 * REF_PERIOD_PS)
     await Timer(HOLD_PS, "ps")
     release = await check_acquisition(harness, back, n, moved.codes(n, TABLE))
     if release is not None:
@@ -587,9 +588,9 @@ async def locked_then(dut, action):
     harness.expect(level(dut.LOCK) == 1, "no lock before the register action")
     code = level(dut.BAND)
     since = await action(harness)
-    await harness.wait_for("PRE", 1, 20 * REF_PERIOD_PS)
-    await Timer(2 * REF_PERIOD_PS, "ps")
-    await harness.wait_for("LOCK", 1, lock_limit(TT))
+    if await harness.wait_for("DIVRSTB", 0, 20 * REF_PERIOD_PS) is not None:
+        await harness.wait_for("DIVRSTB", 1, lock_limit(TT))
+        await harness.wait_any([("LOCK", 1), ("ERR", 1)], lock_limit(TT))
     await Timer(HOLD_PS, "ps")
     return harness, since, code
 
@@ -661,32 +662,37 @@ async def case_override_high(dut):
     return await normal_start(dut, 24, override_offset=1)
 
 
-async def stepping(dut, direction, want_error):
-    preset = TT.codes(24, TABLE)[0]
+async def stepping(dut, n, direction, want_error):
+    preset = TT.codes(n, TABLE)[0]
     parameters = sampled.nominal(TT.corner, TT.temp)
-    code = search_offset(parameters, 24, preset, direction, want_error)
-    if code is None and want_error:
-        code = search_offset(parameters, 24, preset, -direction, want_error)
+    code = search_code(parameters, n, preset, direction, False)
+    if want_error:
+        # beyond the first stepping code where possible, so that ERR is not the step case again
+        start = 1 if code is None else abs(code - preset) + 1
+        code = (search_code(parameters, n, preset, direction, True, start)
+                or search_code(parameters, n, preset, direction, True))
     if code is None:
         harness = Harness(dut, TT)
-        harness.miss(f"the model predicts no {'error' if want_error else 'step'} within "
-                     f"{STEP_SEARCH} codes of the preset {preset}")
+        harness.miss(f"the model predicts no {'ERR' if want_error else 'step'} within "
+                     f"{STEP_SEARCH} codes {'above' if direction > 0 else 'below'} the preset {preset}")
         return harness
-    harness = await normal_start(dut, 24, code=code)
+    harness = await normal_start(dut, n, code=code)
     harness.figures["override"] = code
     return harness
 
 
+# Each direction is searched at the N whose preset leaves it room: below the N = 14 preset
+# (near code 20) and above the N = 24 preset (near code 7).
 async def case_step_down(dut):
-    return await stepping(dut, -1, want_error=False)
+    return await stepping(dut, 14, -1, want_error=False)
 
 
 async def case_step_up(dut):
-    return await stepping(dut, 1, want_error=False)
+    return await stepping(dut, 24, 1, want_error=False)
 
 
 async def case_second_step_err(dut):
-    return await stepping(dut, 1, want_error=True)
+    return await stepping(dut, 24, 1, want_error=True)
 
 
 async def case_n_change(dut):
