@@ -36,7 +36,7 @@ CALIBRATION_MARGIN = 2
 SCKR_TIMEOUT_SCKC = 16
 SCKC_TIMEOUT_SCKR = 256
 LOCK_WINDOWS = 4
-OUTAGE_SETTLE_REF = 8
+SENSOR_OFF_REF = 8
 
 
 class TableError(ValueError):
@@ -149,7 +149,7 @@ def render(table, plan_module=plan):
         _line("SCKR_TIMEOUT_SCKC", SCKR_TIMEOUT_SCKC),
         _line("SCKC_TIMEOUT_SCKR", SCKC_TIMEOUT_SCKR),
         _line("LOCK_WINDOWS", LOCK_WINDOWS),
-        _line("OUTAGE_SETTLE_REF", OUTAGE_SETTLE_REF),
+        _line("SENSOR_OFF_REF", SENSOR_OFF_REF),
         "",
         "// " + "-" * 90,
         "// Sensor and mapper",

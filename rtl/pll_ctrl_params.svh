@@ -19,7 +19,7 @@ localparam int CALIBRATION_TIMEOUT_REF              = 16384;
 localparam int SCKR_TIMEOUT_SCKC                    = 16;
 localparam int SCKC_TIMEOUT_SCKR                    = 256;
 localparam int LOCK_WINDOWS                         = 4;
-localparam int OUTAGE_SETTLE_REF                    = 8;
+localparam int SENSOR_OFF_REF                       = 8;
 
 // ------------------------------------------------------------------------------------------
 // Sensor and mapper
