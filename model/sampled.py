@@ -55,10 +55,19 @@ class RingCurve:
     coefficients: tuple
 
     def hz(self, volts):
-        return float(np.polyval(self.coefficients, volts - self.vreg))
+        x = volts - self.vreg
+        value = 0.0
+        for coefficient in self.coefficients:
+            value = value * x + coefficient
+        return value
 
     def gain(self, volts):
-        return float(np.polyval(np.polyder(self.coefficients), volts - self.vreg))
+        x = volts - self.vreg
+        order = len(self.coefficients) - 1
+        value = 0.0
+        for power, coefficient in enumerate(self.coefficients[:-1]):
+            value = value * x + (order - power) * coefficient
+        return value
 
     @classmethod
     def fit(cls, vreg_volts, frequencies, centre):
@@ -127,7 +136,12 @@ class Parameters:
         return plan.window(self.vdd)
 
     def vreg(self, vctrl, offset=0.0):
-        return self.ldo_gain * vctrl + self.ldo_offset + offset
+        """Settled VREG; ldo_offset is VREG - VCTRL at VPRESET."""
+        return self.vpreset + self.ldo_offset + offset + self.ldo_gain * (vctrl - self.vpreset)
+
+    def ldo_input(self, offset=0.0):
+        """The regulator's constant term, VREG = ldo_gain VCTRL + ldo_input when settled."""
+        return self.vreg(0.0, offset)
 
     def codes(self):
         return sorted(self.ring)
@@ -228,10 +242,10 @@ class Network:
         return cls(rates, vectors, inverse, inverse @ np.array([0.0, 1.0 / parameters.c2, 0.0]),
                    inverse @ np.array([0.0, 0.0, pole]))
 
-    def advance(self, state, current, offset, span):
+    def advance(self, state, current, constant, span):
         """State after span and the integral of VREG over it."""
         z = self.inverse @ state
-        drive = self.current_column * current + self.offset_column * offset
+        drive = self.current_column * current + self.offset_column * constant
         growth = np.exp(self.rates * span)
         one, two = _phi1(self.rates, span), _phi2(self.rates, span)
         after = self.vectors @ (growth * z + drive * one)
@@ -250,10 +264,10 @@ class Plant:
         self._check_code(code)
         self.n = int(n)
         self.code = code
-        self.ldo_offset = parameters.ldo_offset + ldo_offset
+        self.ldo_input = parameters.ldo_input(ldo_offset)
         self._networks = {False: Network.build(parameters, parameters.r),
                           True: Network.build(parameters, parameters.r_gear)}
-        self.state = np.array([vctrl, vctrl, parameters.ldo_gain * vctrl + self.ldo_offset])
+        self.state = np.array([vctrl, vctrl, parameters.vreg(vctrl, ldo_offset)])
         self.time = 0.0
         self.up = False
         self.down = False
@@ -301,7 +315,7 @@ class Plant:
         start = self.vreg
         curve = self.parameters.ring[self.code]
         after, area = self._networks[bool(gear)].advance(
-            self.state, self._current(gear, cpen, pre), self.ldo_offset, span)
+            self.state, self._current(gear, cpen, pre), self.ldo_input, span)
         self.state = after
         if pre:
             self.state[0] = self.state[1] = self.parameters.vpreset
@@ -554,11 +568,12 @@ def state_equations(parameters, n, code, vctrl, gear=False):
     return a, b, c
 
 
-def open_loop_z(parameters, n, code, vctrl, frequency, gear=False):
-    """Loop gain from one edge's phase error to the next edges' FB advance, on z = exp(j w T).
+def open_loop_z(parameters, n, code, vctrl, gear=False):
+    """Loop gain from one edge's phase error to the later FB edges, as a function of frequency.
 
-    A phase error e delivers the charge Icp e at its REF edge; the FB edges then move earlier
-    by c exp(A (m T - d)) b Icp e at each later edge m, d being the divider delay.
+    A phase error e delivers the charge Icp e at its REF edge, and the FB edge m periods later
+    moves earlier by c exp(A (m T - d)) b Icp e, d being the divider delay. Summed over m on
+    z = exp(j w T) this is c exp(-A d) (z I - P)^-1 P b Icp with P = exp(A T).
     """
     import scipy.linalg
 
@@ -566,18 +581,20 @@ def open_loop_z(parameters, n, code, vctrl, frequency, gear=False):
     a, b, c = state_equations(p, n, code, vctrl, gear)
     icp = 0.5 * ((p.icp_up_gear + p.icp_dn_gear) if gear else (p.icp_up + p.icp_dn))
     step = scipy.linalg.expm(a * TREF_S)
-    back = scipy.linalg.expm(-a * p.divider_delay)
-    row = c @ back
+    row = c @ scipy.linalg.expm(-a * p.divider_delay)
     column = step @ b
-    z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) * TREF_S)
-    identity = np.eye(4)
-    values = np.array([row @ np.linalg.solve(value * identity - step, column) for value in z.ravel()])
-    return icp * values.reshape(z.shape)
+
+    def gain(frequency):
+        z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) * TREF_S)
+        matrices = z.reshape(-1, 1, 1) * np.eye(4) - step
+        solved = np.linalg.solve(matrices, np.broadcast_to(column, (z.size, 4))[..., None])[..., 0]
+        return icp * (solved @ row).reshape(z.shape)
+    return gain
 
 
-def closed_loop_z(parameters, n, code, vctrl, frequency, gear=False):
-    gain = open_loop_z(parameters, n, code, vctrl, frequency, gear)
-    return gain / (1.0 + gain)
+def closed_loop_z(parameters, n, code, vctrl, gear=False):
+    gain = open_loop_z(parameters, n, code, vctrl, gear)
+    return lambda frequency: gain(frequency) / (1.0 + gain(frequency))
 
 
 FIGURE_GRID = np.logspace(4, math.log10(0.5 * plan.FREF_HZ), 600)
@@ -585,7 +602,7 @@ FIGURE_GRID = np.logspace(4, math.log10(0.5 * plan.FREF_HZ), 600)
 
 def loop_figures(parameters, n, code, vctrl):
     """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the sampled loop, GEAR low."""
-    response = lambda f: closed_loop_z(parameters, n, code, vctrl, f)
+    response = closed_loop_z(parameters, n, code, vctrl)
     return (behavioural.response_bandwidth_hz(response, FIGURE_GRID),
             behavioural.response_peaking_db(response, FIGURE_GRID))
 
@@ -626,11 +643,7 @@ def bandwidth_sweep(parameters, n_values=plan.N_VALUES, spread=VCTRL_SPREAD_V):
 
 
 def step_code(parameters, n, ideal):
-    """A preset code far enough from the ideal one that the locked VCTRL is beyond the window.
-
-    Returns the code nearest the ideal one on either side whose locked VCTRL lies outside
-    the window while one step back toward the ideal code lies inside, or None.
-    """
+    """The nearest preset code on each side whose locked VCTRL lies beyond the window."""
     low, high = parameters.window()
     found = []
     for direction in (-1, 1):
@@ -641,20 +654,35 @@ def step_code(parameters, n, ideal):
                 vctrl = locked_vctrl(parameters, n, code)
             except measure.MeasurementError:
                 break
-            if vctrl < low or vctrl > high:
+            if not low <= vctrl <= high:
                 found.append(code)
                 break
     return found
 
 
-def lock_sweep(parameters, n_values=plan.N_VALUES, phases=START_PHASES, offsets=None):
-    """Lock time over N, start phase, a preset one code off at both ends, and the band step."""
+def preset_codes(parameters, n, kind):
+    """Preset codes of one kind for N: the ideal one, its two neighbours, or the band step's."""
+    ideal = codes_in_use(parameters, n)[1]
+    if kind == "ideal":
+        return [ideal], ideal
+    if kind == "neighbours":
+        return [code for code in (ideal - 1, ideal + 1) if code in parameters.ring], ideal
+    if kind == "step":
+        return step_code(parameters, n, ideal), ideal
+    raise ValueError(f"unknown preset kind {kind!r}")
+
+
+def acquire_span_ns(max_cycles=MAX_ACQUIRE_CYCLES):
+    """Time that acquire() runs at most, from the first valid REF edge."""
+    return (plan.REF_EDGES_BEFORE_RELEASE + 1 + max_cycles) * TREF_S * 1e9
+
+
+def lock_sweep(parameters, n_values=plan.N_VALUES, phases=START_PHASES, presets="neighbours", offsets=None):
+    """Lock time of every N, preset code of the kind and start phase (in reference periods)."""
     cases = []
     for n in n_values:
-        in_use, ideal = codes_in_use(parameters, n)
-        presets = [code for code in (ideal - 1, ideal + 1) if code in parameters.ring]
-        presets += step_code(parameters, n, ideal)
-        for code in presets:
+        codes, ideal = preset_codes(parameters, n, presets)
+        for code in codes:
             for phase in phases:
                 result = acquire(parameters, n, code, phase * TREF_S, offsets)
                 where = (f"N {n}, preset {code} (ideal {ideal}), start {phase:+.2f} Tref, "

@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# model.py  block characterisation and sampled loop figures
+# ==========================================================================================
+"""Sign-off bench model: python3 bench/model.py --corner tt [--temp T].
+
+The loop bench imports characterise() from here.
+"""
+
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from bench import ring, spicelib  # noqa: E402
+from bench.blocks import cp as cp_bench  # noqa: E402
+from bench.blocks import ldo as ldo_bench  # noqa: E402
+from model import measure, plan, sampled  # noqa: E402
+
+VCTRL_SPREAD = sampled.VCTRL_SPREAD_V
+LDO_SWEEP = 0.06
+LDO_STEP = 0.005
+DIVIDER_N = max(plan.N_VALUES)
+DIVIDER_FB_PERIODS = 2
+DIVIDER_EDGE = 15e-12
+DIVIDER_STEP = 3e-12
+LOCK_PHASES_EVERY_N = (-0.9, 0.0, 0.9)
+STEP_PHASES = (-0.9, 0.0, 0.9)
+
+
+# ------------------------------------------------------------------------------------------
+# Filter values from the netlist text
+# ------------------------------------------------------------------------------------------
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def header_spread(text):
+    """rspread and cspread as the run's header sets them."""
+    found = {}
+    for name in ("rspread", "cspread"):
+        match = re.findall(rf"(?im)^\s*\.param\b.*?\b{name}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise spicelib.SimulationError(f"no {name} in the header")
+        found[name] = float(match[-1])
+    return found
+
+
+def element_value(text, name, spread):
+    """The value of one R or C line of a subcircuit: a number with a suffix, times a spread."""
+    match = re.search(rf"(?im)^{re.escape(name)}\s+\S+\s+\S+\s+(\S+)\s*$", text)
+    if not match:
+        raise spicelib.SimulationError(f"no element {name} in the filter subcircuit")
+    value = match.group(1)
+    parts = re.fullmatch(r"\{\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg]?)\s*\*\s*(rspread|cspread)\s*\}",
+                         value, re.I)
+    if not parts:
+        raise spicelib.SimulationError(f"{name} = {value}: not a value times rspread or cspread")
+    number, suffix, kind = parts.groups()
+    return float(number) * SUFFIX[suffix.lower()] * spread[kind.lower()]
+
+
+def filter_values(netlist, header):
+    """R, R in gear, C1 and C2 of lpf at the run's spread.
+
+    The gear resistor Rg is switched across R, so R in gear is the two in parallel; the
+    switch's own 30 ohm at ss is left out.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+lpf\s.*?^\.ends\b", netlist)
+    if not match:
+        raise spicelib.SimulationError("no lpf subcircuit in the netlist")
+    spread = header_spread(header)
+    values = {name: element_value(match.group(0), name, spread) for name in ("R1", "Rg", "C1", "C2")}
+    r_gear = values["R1"] * values["Rg"] / (values["R1"] + values["Rg"])
+    return values["R1"], r_gear, values["C1"], values["C2"], spread
+
+
+# ------------------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------------------
+def pump(workspace, vpreset):
+    """Icp up and down in both gears, and the current with the pump idle, at VPRESET."""
+    found = {}
+    for name, up, down, gear in (("up", True, False, False), ("dn", False, True, False),
+                                 ("up_gear", True, False, True), ("dn_gear", False, True, True),
+                                 ("idle", False, False, False)):
+        vctrl, current = cp_bench.sweep(workspace, f"model_cp_{name}", up, down, gear=gear)
+        if not vctrl[0] <= vpreset <= vctrl[-1]:
+            raise spicelib.SimulationError(f"cp sweep {vctrl[0]:.3f} to {vctrl[-1]:.3f} V misses VPRESET")
+        found[name] = float(np.interp(vpreset, vctrl, current))
+    for name in ("up", "up_gear"):
+        if found[name] <= 0.0:
+            raise spicelib.SimulationError(f"cp {name} current {found[name]:.3g} A is not into VCTRL")
+    for name in ("dn", "dn_gear"):
+        if found[name] >= 0.0:
+            raise spicelib.SimulationError(f"cp {name} current {found[name]:.3g} A is not out of VCTRL")
+    return found
+
+
+# ------------------------------------------------------------------------------------------
+# Regulator with the ring's load
+# ------------------------------------------------------------------------------------------
+def ldo_body(vpreset, load_a):
+    load = ldo_bench.ring_load(load_a * 1e3, vpreset)
+    return ldo_bench.supplies(vpreset, True) + load + f"""
+Xldo    vdd 0 en ref vreg ibn ldo
+
+.control
+ac dec 40 10k 20g
+wrdata closed.txt v(vreg)
+dc vref {vpreset - LDO_SWEEP:.5f} {vpreset + LDO_SWEEP + 1e-6:.5f} {LDO_STEP:g}
+wrdata model_ldo_dc.txt v(vreg)
+.endc
+"""
+
+
+def regulator(workspace, vpreset, load_a):
+    """Gain and offset at VPRESET (DC sweep of VREF) and the closed-loop -3 dB pole."""
+    workspace.simulate("model_ldo", f"ldo with the ring's load at {workspace.point}", ldo_body(vpreset, load_a))
+    pole, _ = ldo_bench.closed_loop(workspace.folder / "closed.txt")
+    data = np.loadtxt(workspace.folder / "model_ldo_dc.txt", ndmin=2)
+    vref, vreg = data[:, 0], data[:, 1]
+    near = np.abs(vref - vpreset) <= VCTRL_SPREAD + 1e-6
+    if np.count_nonzero(near) < 3:
+        raise spicelib.SimulationError("too few ldo DC points near VPRESET")
+    gain = float(np.polyfit(vref[near], vreg[near], 1)[0])
+    offset = float(np.interp(vpreset, vref, vreg)) - vpreset
+    return gain, float(pole), offset
+
+
+# ------------------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------------------
+def ring_rows(workspace, vctrl, codes, name):
+    """Frequency, current and VREG of each code, whichever form the ring bench returns."""
+    rows = np.asarray(ring.sweep(workspace, vctrl, codes, name), dtype=float)
+    if rows.ndim != 2 or rows.shape[0] != len(codes) or rows.shape[1] not in (3, 4):
+        raise spicelib.SimulationError(f"ring sweep returned shape {rows.shape} for {len(codes)} codes")
+    vreg = rows[:, 3] if rows.shape[1] == 4 else np.full(len(codes), vctrl)
+    return rows[:, 0], rows[:, 1], vreg
+
+
+def ring_curves(workspace, vpreset):
+    """Ring curves against VREG for every code, the current at the fastest code in use, and notes.
+
+    Every code is run at VPRESET. The ideal codes of every N are run at VPRESET +- 30 mV as
+    well, and their neighbours take the ideal code's gain per hertz, because adjacent codes
+    differ by a few percent of the bank.
+    """
+    codes = list(plan.CODES)
+    hz, current, vreg = ring_rows(workspace, vpreset, codes, "model_ring_vpreset")
+    if np.any(hz <= 0.0):
+        raise spicelib.SimulationError("a ring code gave no frequency at VPRESET")
+    ideals = sorted({ring.ideal_code(hz, plan.target_hz(n)) for n in plan.N_VALUES})
+
+    # ideal codes at the two other VCTRL points
+    points = {code: [(vreg[code], hz[code])] for code in codes}
+    for index, shift in enumerate((-VCTRL_SPREAD, VCTRL_SPREAD)):
+        more_hz, _, more_vreg = ring_rows(workspace, vpreset + shift, ideals, f"model_ring_{index}")
+        for code, f, v in zip(ideals, more_hz, more_vreg):
+            points[code].append((v, f))
+
+    curves = {}
+    for code in ideals:
+        volts, frequencies = zip(*points[code])
+        curves[code] = sampled.RingCurve.fit(volts, frequencies, vreg[code])
+        if curves[code].gain(vreg[code]) <= 0.0:
+            raise spicelib.SimulationError(f"ring gain at code {code} is not positive")
+    for code in codes:
+        if code in curves:
+            continue
+        nearest = min(ideals, key=lambda ideal: (abs(ideal - code), ideal))
+        per_hz = curves[nearest].gain(vreg[nearest]) / hz[nearest]
+        curves[code] = sampled.RingCurve(float(vreg[code]), (per_hz * hz[code], float(hz[code])))
+    fastest = ring.ideal_code(hz, plan.target_hz(max(plan.N_VALUES)))
+    return curves, float(current[fastest]), ideals
+
+
+# ------------------------------------------------------------------------------------------
+# Dividers
+# ------------------------------------------------------------------------------------------
+def divider_body(frequency, n):
+    period = 1.0 / frequency
+    release = 2.3 * period
+    stop = release + (1.5 + DIVIDER_FB_PERIODS * n) * period
+    ratio = n // 2
+    selects = "\n".join(f"Vs{bit}     s{bit}     0      {{{'vdd' if ratio >> bit & 1 else '0'}}}" for bit in range(4))
+    return f"""
+* supply, select, and reset through an inverter
+Vdd     vdd    0      {{vdd}}
+Vrstb   rstbs  0      pwl(0 {{vdd}} {release * 1e12:.3f}p {{vdd}} {release * 1e12 + 20:.3f}p 0)
+Nrstp   rstb   rstbs  vdd    vdd   pmos_lvt l=20n nfin=1
+Nrstn   rstb   rstbs  0      0     nmos_lvt l=20n nfin=1
+Crstb   rstb   0      {{cwire}}
+{selects}
+
+* clock through a kit-sized inverter, as the level restorer drives it
+Vcks    cks0   0      pulse({{vdd}} 0 0 {DIVIDER_EDGE * 1e12:g}p {DIVIDER_EDGE * 1e12:g}p {period / 2 * 1e12 - DIVIDER_EDGE * 1e12:.4f}p {period * 1e12:.4f}p)
+Rcks    cks0   cks    50
+Nckp    ckv    cks    vdd    vdd   pmos_lvt l=20n nfin=4
+Nckn    ckv    cks    0      0     nmos_lvt l=20n nfin=4
+Cckv    ckv    0      {{cwire}}
+
+Xdiv2   vdd 0 ckv rstb q2 q2b div2
+Xpdiv   vdd 0 q2 rstb s0 s1 s2 s3 fb pdiv
+Cq2     q2     0      {{cwire}}
+Cq2b    q2b    0      {{cwire}}
+
+* load, a copy of the PFD clock input
+Nlfp    lf     fb     vdd    vdd   pmos_lvt l=20n nfin=2
+Nlfn    lf     fb     0      0     nmos_lvt l=20n nfin=2
+Clf     lf     0      {{cwire}}
+
+.options method=trap rshunt=1e10
+.tran {DIVIDER_STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {DIVIDER_STEP * 1e12:g}p
+.control
+run
+wrdata model_div.txt v(ckv) v(q2) v(fb)
+.endc
+"""
+
+
+def stage_delay(clock, output):
+    """Mean delay from each output rising edge back to the clock's last rising edge."""
+    index = np.searchsorted(clock, output) - 1
+    if np.any(index < 0):
+        raise measure.MeasurementError("an output edge comes before any clock edge")
+    return float(np.mean(output - clock[index]))
+
+
+def dividers(workspace, vdd):
+    """Delay from a ring edge to FB through div2 and pdiv at N = 24, 6 GHz."""
+    n = DIVIDER_N
+    workspace.simulate("model_div", f"div2 and pdiv delay at {workspace.point}",
+                       divider_body(plan.target_hz(n), n))
+    wave = spicelib.read_wrdata(workspace.folder / "model_div.txt", ["ckv", "q2", "fb"])
+    release = 2.3 / plan.target_hz(n)
+    clock, half, fb = (measure.edge_times(wave["time"], wave[name], vdd / 2) for name in ("ckv", "q2", "fb"))
+    clock, half, fb = clock[clock > release], half[half > release], fb[fb > release]
+    if fb.size < DIVIDER_FB_PERIODS:
+        raise measure.MeasurementError(f"{fb.size} FB edges, {DIVIDER_FB_PERIODS} expected")
+    counts = np.diff(fb) * plan.target_hz(n)
+    if np.any(np.abs(counts - n) > 0.1):
+        raise measure.MeasurementError(f"FB periods of {np.round(counts, 2)} ring cycles, {n} expected")
+    return stage_delay(clock, half) + stage_delay(half, fb)
+
+
+# ------------------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------------------
+def workspace_cells():
+    names = ["bias", "cp", "lpf", "ldo"] + ring.cells() + ["div2", "pdiv"]
+    return list(dict.fromkeys(names))
+
+
+def characterise(point, folder):
+    """Loop parameters measured on the block decks at this corner and temperature.
+
+    Icp comes from the pump on the bias cell, so it carries VDD and rspread. R, C1 and C2 are
+    the lpf netlist's values times the header's rspread and cspread.
+    """
+    workspace = spicelib.Workspace(folder, point, cells=workspace_cells())
+    vpreset = plan.vpreset(point.vdd)
+    currents = pump(workspace, vpreset)
+    r, r_gear, c1, c2, _ = filter_values(Path(workspace.netlist).read_text(), Path(workspace.header).read_text())
+    curves, load, _ = ring_curves(workspace, vpreset)
+    gain, pole, offset = regulator(workspace, vpreset, load)
+    delay = dividers(workspace, point.vdd)
+    return sampled.Parameters(
+        source=f"model, block parameters from schematic decks at {point.name} {point.temp:g} C",
+        corner=point.name, temp=point.temp, vdd=point.vdd,
+        icp_up=currents["up"], icp_dn=-currents["dn"],
+        icp_up_gear=currents["up_gear"], icp_dn_gear=-currents["dn_gear"],
+        leakage=currents["idle"], r=r, r_gear=r_gear, c1=c1, c2=c2,
+        ldo_gain=gain, ldo_pole_hz=pole, ldo_offset=offset,
+        divider_delay=delay, pfd_reset=sampled.PFD_RESET_S, ring=curves)
+
+
+# ------------------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------------------
+def lock_cases(parameters):
+    """Lock time over every N from the ideal preset, one code off at both ends, and the step."""
+    cases = []
+    ends = (min(plan.N_VALUES), max(plan.N_VALUES))
+    cases += sampled.lock_sweep(parameters, plan.N_VALUES, LOCK_PHASES_EVERY_N, presets="ideal")
+    cases += sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours")
+    cases += sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step")
+    return cases
+
+
+def print_parameters(parameters):
+    p = parameters
+    spicelib.figure("icp_up_ua", p.icp_up * 1e6)
+    spicelib.figure("icp_dn_ua", p.icp_dn * 1e6)
+    spicelib.figure("icp_up_gear_ua", p.icp_up_gear * 1e6)
+    spicelib.figure("icp_dn_gear_ua", p.icp_dn_gear * 1e6)
+    spicelib.figure("icp_mismatch_pct", 200 * (p.icp_up - p.icp_dn) / (p.icp_up + p.icp_dn))
+    spicelib.figure("pump_idle_na", p.leakage * 1e9)
+    spicelib.figure("r_ohm", p.r)
+    spicelib.figure("r_gear_ohm", p.r_gear)
+    spicelib.figure("c1_pf", p.c1 * 1e12)
+    spicelib.figure("c2_pf", p.c2 * 1e12)
+    spicelib.figure("icp_r_mv", p.icp_up * p.r * 1e3)
+    spicelib.figure("ldo_gain", p.ldo_gain)
+    spicelib.figure("ldo_pole_mhz", p.ldo_pole_hz / 1e6)
+    spicelib.figure("ldo_offset_mv", p.ldo_offset * 1e3)
+    spicelib.figure("divider_delay_ps", p.divider_delay * 1e12)
+    vreg = p.vreg(p.vpreset)
+    for n in plan.N_VALUES:
+        used, ideal = sampled.codes_in_use(p, n)
+        curve = p.ring[ideal]
+        print(f"# N {n}: codes {used[0]} to {used[-1]}, ideal {ideal} at {curve.hz(vreg) / 1e9:.4f} GHz, "
+              f"Kvco/f {curve.gain(vreg) / curve.hz(vreg):.2f} per volt", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    arguments = parser.parse_args()
+    point = spicelib.corner(arguments.corner, temp=arguments.temp)
+    folder = spicelib.run_folder("model", point)
+    print(f"# {point}; figures from the sampled loop model with block parameters from schematic decks",
+          flush=True)
+
+    try:
+        parameters = characterise(point, folder)
+        print_parameters(parameters)
+        bandwidths, peakings = sampled.bandwidth_sweep(parameters)
+        locks = lock_cases(parameters)
+        low, high = sampled.worst(bandwidths, highest=False), sampled.worst(bandwidths)
+        peak, slow = sampled.worst(peakings), sampled.worst(locks)
+    except (spicelib.SimulationError, measure.MeasurementError, sampled.ParameterError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    spicelib.figure("bw_min_mhz", low.value / 1e6)
+    spicelib.figure("bw_max_mhz", high.value / 1e6)
+    spicelib.figure("peaking_max_db", peak.value)
+    if np.isfinite(slow.value):
+        spicelib.figure("lock_ns", slow.value)
+    else:
+        # a run that never locks is printed as the span it ran, a lower bound on its lock time
+        spicelib.figure("lock_ns", sampled.acquire_span_ns())
+    print(f"note: bw_min_mhz at {low.where}", flush=True)
+    print(f"note: bw_max_mhz at {high.where}", flush=True)
+    print(f"note: peaking_max_db at {peak.where}", flush=True)
+    print(f"note: lock_ns at {slow.where}" + ("" if np.isfinite(slow.value) else ", not locked in the span"),
+          flush=True)
+    print(f"# {len(bandwidths)} bandwidth points, {len(locks)} lock runs", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    spicelib.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + spicelib.child_cpu_seconds())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
