@@ -6,8 +6,11 @@ import math
 
 from model import mapper, plan
 
+# Each plant step starts 1 ps after a REF rising edge, so that outputs moved by that edge
+# (the release above all) reach the plant with 1 ps of latency instead of a whole step.
 REF_PERIOD_PS = 4000
-REF_RISE_PS = 1000
+REF_RISE_PS = REF_PERIOD_PS - 1
+REF_FALL_PS = REF_RISE_PS - REF_PERIOD_PS // 2
 
 # A count may land on either side of the ratio, and the stop crossing may shift the window
 # by one SCKR edge, so the model allows one count either way of floor and ceiling.

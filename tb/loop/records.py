@@ -5,8 +5,8 @@ LOCK_EDGES = 10
 
 
 class Record:
-    """What a case saw: output changes (ps, name, value), VCTRL samples (ps, volts), and the
-    plant's REF and FB edge times in seconds."""
+    """What a case saw: output changes (ps, name, value), VCTRL at the start of each plant
+    step that runs (ps, volts), and the plant's REF and FB edge times in seconds."""
 
     def __init__(self):
         self.events = []
@@ -39,13 +39,12 @@ class Record:
                 codes.append(value)
         return codes
 
-    def vctrl_at(self, when):
-        found = None
+    def vctrl_from(self, when):
+        """VCTRL at the first plant step that starts at or after `when`."""
         for time_ps, vctrl in self.samples:
-            if time_ps > when:
-                break
-            found = vctrl
-        return found
+            if time_ps >= when:
+                return vctrl
+        return None
 
     def phase_errors(self, count=LOCK_EDGES):
         """FB minus REF at the last REF edges, from the plant's own edge times."""

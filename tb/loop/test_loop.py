@@ -11,7 +11,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer, ValueChange
 
 from model import mapper, plan, sampled
-from points import CASES, REF_PERIOD_PS, REF_RISE_PS, fit_point, out_of_range
+from points import CASES, REF_FALL_PS, REF_PERIOD_PS, REF_RISE_PS, fit_point, out_of_range
 from records import LOCK_EDGES, Record
 
 # ------------------------------------------------------------------------------------------
@@ -21,11 +21,14 @@ RESET_PS = 100_000
 IDLE_BATCH = 64
 FB_HIGH_PS = 1000
 LOCK_ERROR_S = 10e-12
-LOCK_WINDOWS_ALLOWED = 3
+# LOCK may come as late as the specified lock time, or the model's own lock time where that
+# is longer, plus one detector window.
+LOCK_TIME_NS = 1200.0
 PRESET_TOLERANCE_V = 1e-3
 OUTAGE_VPRESET_TOLERANCE_V = 5e-3
 COMPARATOR_OFFSET_V = 0.016
 HOLD_PS = 500_000
+WRITE_AFTER_RESET = 16
 STEP_SEARCH = 12
 
 REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5}
@@ -38,6 +41,7 @@ WATCHED = ("EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN
            "LOCK", "LOL", "ERR")
 
 TABLE = mapper.load_table()
+ACTIVE = []
 TT = fit_point(TABLE, "tt")
 SS = fit_point(TABLE, "ss")
 FF = fit_point(TABLE, "ff")
@@ -92,6 +96,13 @@ class Harness(Record):
         self.misses = []
         self.figures = {}
         self.reset_done = None
+        self.idle_s, self.idle_refs, self.idle_state = 0.0, [], None
+        ACTIVE.append(self)
+
+    def close(self):
+        """Stop the sensor clocks, which would otherwise run on into the next case."""
+        for name in list(self.clocks):
+            self._clock(name, 0, False)
 
     # --------------------------------------------------------------------------------------
     # Start-up
@@ -153,24 +164,25 @@ class Harness(Record):
                 "code": self.code,
                 "n": self.n}
 
+    def flush(self):
+        """Run the periods held back while the plant was idle."""
+        if self.idle_s > 0:
+            self.plant.run(self.idle_s, ref_edges=self.idle_refs, **self.idle_state)
+        self.idle_s, self.idle_refs, self.idle_state = 0.0, [], None
+
     async def _step(self):
         dut = self.dut
         pending = []
-        idle_s = 0.0
-        idle_refs = []
-        idle_state = None
         while True:
             start = now_ps()
             state = self._state()
             mode = self.ref_mode
             rising = mode in ("run", "high_next")
-            if mode == "run" and level(dut.REF) == 1:
-                pending.append((start, "REF", 0))
+            if mode != "high" and level(dut.REF) == 1:
+                pending.append((start + REF_FALL_PS, "REF", 0))
             if rising:
                 pending.append((start + REF_RISE_PS, "REF", 1))
                 self.ref_edges.append((start + REF_RISE_PS) * 1e-12)
-            if mode == "run":
-                pending.append((start + REF_RISE_PS + REF_PERIOD_PS // 2, "REF", 0))
             if mode == "high_next":
                 self.ref_mode = "high"
                 self.ref_changes.append((start + REF_PERIOD_PS, "high"))
@@ -181,20 +193,16 @@ class Harness(Record):
             # The plant is held while the dividers are in reset and the pump is off, so
             # those periods are run in batches to keep the bench fast.
             idle = not state["divrstb"] and not state["cpen"]
-            if idle and (idle_state is None or idle_state == state) and len(idle_refs) < IDLE_BATCH * 2:
+            if idle and self.idle_state in (None, state):
                 if rising:
-                    idle_refs.append(idle_s + REF_RISE_PS * 1e-12)
-                idle_s += REF_PERIOD_PS * 1e-12
-                idle_state = state
-                if idle_s >= IDLE_BATCH * REF_PERIOD_PS * 1e-12:
-                    self.plant.run(idle_s, ref_edges=idle_refs, **idle_state)
-                    idle_s, idle_refs, idle_state = 0.0, [], None
-                    self.samples.append((start + REF_PERIOD_PS, self.plant.vctrl))
+                    self.idle_refs.append(self.idle_s + REF_RISE_PS * 1e-12)
+                self.idle_s += REF_PERIOD_PS * 1e-12
+                self.idle_state = state
+                if len(self.idle_refs) >= IDLE_BATCH or self.idle_s >= IDLE_BATCH * REF_PERIOD_PS * 1e-12:
+                    self.flush()
             else:
-                if idle_s > 0:
-                    self.plant.run(idle_s, ref_edges=idle_refs, **idle_state)
-                    idle_s, idle_refs, idle_state = 0.0, [], None
-                    self.samples.append((start, self.plant.vctrl))
+                self.flush()
+                self.samples.append((start, self.plant.vctrl))
                 edges = [REF_RISE_PS * 1e-12] if rising else []
                 high_ps = min(FB_HIGH_PS, int(0.4e12 * self.n / max(self.plant.frequency_hz, 1e6)))
                 for time_s in self.plant.run(REF_PERIOD_PS * 1e-12, ref_edges=edges, **state):
@@ -202,7 +210,6 @@ class Harness(Record):
                     rise = start + max(1, int(round(time_s * 1e12)))
                     pending.append((rise, "FB", 1))
                     pending.append((rise + max(1, high_ps), "FB", 0))
-                self.samples.append((start + REF_PERIOD_PS, self.plant.vctrl))
 
             # drive the edges of this period
             pending.sort(key=lambda event: event[0])
@@ -254,6 +261,7 @@ class Harness(Record):
         """A new supply and temperature point: new sensor clocks and a new plant."""
         self.point = point
         self.parameters = sampled.nominal(point.corner, point.temp)
+        self.flush()
         self.plant = sampled.Plant(self.parameters, self.n, self.code, self.plant.vctrl)
         self.sensor_change.set()
 
@@ -301,6 +309,9 @@ class Harness(Record):
     # --------------------------------------------------------------------------------------
     async def write(self, name, data):
         dut = self.dut
+        ready = self.reset_done + WRITE_AFTER_RESET * REF_PERIOD_PS
+        if now_ps() < ready:
+            await Timer(ready - now_ps(), "ps")
         await FallingEdge(dut.REF)
         dut.ADDR.value = REGISTER[name]
         dut.WDATA.value = data
@@ -390,7 +401,7 @@ async def check_acquisition(harness, since, n, allowed, *, override=None, end=No
     refs = [edge for edge in harness.ref_edges if since * 1e-12 < edge < release * 1e-12]
     harness.expect(len(refs) >= plan.REF_EDGES_BEFORE_RELEASE,
                    f"released after {len(refs)} REF edges, {plan.REF_EDGES_BEFORE_RELEASE} needed")
-    vctrl = harness.vctrl_at(release)
+    vctrl = harness.vctrl_from(release)
     vpreset = plan.vpreset(vdd_of(harness.point))
     harness.expect(vctrl is not None and abs(vctrl - vpreset) <= PRESET_TOLERANCE_V,
                    f"VCTRL {vctrl} V at release, VPRESET {vpreset:.4f} V")
@@ -406,6 +417,11 @@ async def check_acquisition(harness, since, n, allowed, *, override=None, end=No
         model_code = preset if preset in allowed else allowed[0]
     outcome = predicted(harness, n, model_code)
     harness.figures["model_lock_ns"] = outcome.lock_ns
+    if outcome.locked:
+        settled = release + int(outcome.lock_ns * 1000) + 2 * LOCK_EDGES * REF_PERIOD_PS
+        if now_ps() < settled:
+            await Timer(settled - now_ps(), "ps")
+        end = now_ps()
 
     # fast-lock gear from release
     gear_on = harness.value_at("GEAR", release + REF_PERIOD_PS // 2)
@@ -435,7 +451,7 @@ async def check_acquisition(harness, since, n, allowed, *, override=None, end=No
     harness.expect(not harness.changes("ERR", 1, after=release, before=end),
                    "ERR rose where the model predicts no error")
     lock = harness.first("LOCK", 1, after=release, before=end)
-    bound = release + outcome.lock_ns * 1000 + LOCK_WINDOWS_ALLOWED * plan.LOCK_WINDOW_REF * REF_PERIOD_PS
+    bound = release + max(outcome.lock_ns, LOCK_TIME_NS) * 1000 + plan.LOCK_WINDOW_REF * REF_PERIOD_PS
     if harness.expect(lock is not None and lock <= bound,
                       f"LOCK at {None if lock is None else ns(lock - release)} ns after release, "
                       f"bound {ns(bound - release):.0f} ns (model {outcome.lock_ns:.0f} ns)"):
@@ -539,18 +555,19 @@ async def outage(dut, n, stuck, moved):
     # supply and temperature move, so a new calibration is due
     harness.move(moved)
     await Timer(int(1.5 * moved.calibration_ps()) + 1_000_000, "ps")
+    harness.flush()
     vctrl = harness.plant.vctrl
     vpreset = plan.vpreset(vdd_of(moved))
     harness.expect(abs(vctrl - vpreset) <= OUTAGE_VPRESET_TOLERANCE_V,
                    f"VCTRL {vctrl:.4f} V at the end of the outage, VPRESET {vpreset:.4f} V")
     harness.expect(level(dut.CPEN) == 0 and level(dut.PRE) == 1, "pump on or preset open in the outage")
-    await check_calibration(harness, n, moved)
 
     # REF returns
     harness.start_ref()
     back = now_ps()
     await harness.wait_any([("LOCK", 1), ("ERR", 1)], 2_000_000 + 20 * REF_PERIOD_PS)
     await Timer(HOLD_PS, "ps")
+    await check_calibration(harness, n, moved)
     release = await check_acquisition(harness, back, n, moved.codes(n, TABLE))
     if release is not None:
         harness.figures["relock_ns"] = harness.figures.get("lock_ns", 0.0) + ns(release - back)
@@ -568,6 +585,13 @@ async def calibration_error(dut, point, cause, ref, sckc=False, sckr=False):
     await Timer(HOLD_PS, "ps")
     if harness.expect(err is not None, f"ERR low {ns(limit):.0f} ns after reset"):
         harness.figures["err_ns"] = ns(err - harness.reset_done)
+
+    # The status register sits in the REF domain, so without REF its cause is read only
+    # once REF arrives, and ERR and the preset must then hold.
+    if ref != "run":
+        harness.start_ref()
+        await Timer(2 * plan.LOCK_WINDOW_REF * REF_PERIOD_PS, "ps")
+        harness.expect(level(dut.ERR) == 1, "ERR cleared when REF arrived")
     status = await harness.read("STATUS")
     found = None if status is None else (status >> 9) & 7
     harness.figures["cause"] = found
@@ -751,6 +775,9 @@ def make_test(name):
         except Exception:
             record(name, None, traceback.format_exc(limit=4))
             raise
+        finally:
+            while ACTIVE:
+                ACTIVE.pop().close()
         record(name, harness)
         assert not harness.misses, "; ".join(harness.misses)
 
