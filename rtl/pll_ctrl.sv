@@ -63,6 +63,7 @@ module pll_ctrl (
   logic               calibrated;
   logic               stepped;
   logic [2:0]         cause;
+  logic [2:0]         cause_read;
   logic [4:0]         band;
   logic [9:0]         nr;
   logic [15:0]        dc;
@@ -90,7 +91,7 @@ module pll_ctrl (
     .err           (ERR),
     .calibrated    (calibrated),
     .stepped       (stepped),
-    .cause         (cause),
+    .cause         (cause_read),
     .band          (band),
     .nr            (nr),
     .dc            (dc),
@@ -323,6 +324,12 @@ module pll_ctrl (
   // ----------------------------------------------------------------------------------------
   // Outputs
   // ----------------------------------------------------------------------------------------
+  // STATUS shows a sensor error before REF has taken it, so that the cause can be read
+  // while REF is absent. Both sensor flags are static once ERR is high.
+  assign cause_read = err_flag     ? cause        :
+                      sensor_error ? result_cause :
+                      sckc_stopped ? 3'd3         : 3'd0;
+
   // A missing REF and an error act here as well, because the REF domain is frozen in an
   // outage and a sensor error may come while REF is absent.
   assign ERR     = err_flag | sensor_error | sckc_stopped;

@@ -131,7 +131,11 @@ module sequencer (
       next          = RESTART;
       restart_count = 1'b1;
     end else if (reacquire && state != FAILED) begin
-      next          = ACQUIRE;
+      // a released loop has left VPRESET, so the preset is settled again first
+      if (released)
+        next = SETTLE;
+      else
+        next = ACQUIRE;
       restart_count = 1'b1;
       sensor_drop   = (state == RESTART || state == CALIBRATE);
     end else if (n_written && calibrated && state != RESTART && state != CALIBRATE && state != FAILED) begin
@@ -233,7 +237,14 @@ module sequencer (
       pre          <= !released_next;
       cpen         <= released_next;
       divrstb      <= released_next;
-      wck_phase    <= released_next ? wck_phase + 1'b1 : 3'd0;
+      // WCK restarts with a step, so that every check reads the comparators from the WCK
+      // edge three REF cycles before it
+      if (!released_next)
+        wck_phase <= 3'd0;
+      else if (band_step_taken)
+        wck_phase <= 3'd1;
+      else
+        wck_phase <= wck_phase + 1'b1;
       lock         <= (next == LOCKED);
       lock_enable  <= (next == LOCK_WAIT || next == LOCKED);
       lookup_start <= lookup_go;
