@@ -10,7 +10,7 @@ STAMP   := build/.requirements
 
 temp_flag := $(if $(TEMP),--temp $(TEMP),)
 
-.PHONY: main setup test loop ring preset sensor-fit behavioural blocks signoff plots clean
+.PHONY: main setup test loop ring preset model rtl rtl-tables sensor-fit behavioural blocks signoff plots clean
 
 # ------------------------------------------------------------------------------------------
 # Set-up and the two everyday commands
@@ -40,17 +40,26 @@ ring: $(STAMP)
 preset: $(STAMP)
 	$(PYTHON) bench/preset.py --corner $(CORNER) $(temp_flag)
 
+model: $(STAMP)
+	$(PYTHON) bench/model.py --corner $(CORNER) $(temp_flag)
+
+rtl: $(STAMP)
+	$(PYTHON) bench/rtl.py
+
 # ------------------------------------------------------------------------------------------
 # Generators and longer runs (results recorded in doc/)
 # ------------------------------------------------------------------------------------------
 sensor-fit: $(STAMP)
 	$(PYTHON) -m model.mapper fit
 
+rtl-tables: $(STAMP)
+	$(PYTHON) -m model.rtl_tables
+
 behavioural: $(STAMP)
 	$(PYTHON) -m model.behavioural
 
 blocks: $(STAMP)
-	for cell in bias cp lpf ldo pfd buf win div2 pdiv sdiv8; do \
+	for cell in cp lpf ldo pfd buf win div2 pdiv sdiv8 enable lsh pump_offset; do \
 	  $(PYTHON) bench/blocks/$$cell.py --corner $(CORNER) $(temp_flag) || exit 1; done
 
 plots: $(STAMP)
