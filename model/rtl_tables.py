@@ -28,9 +28,9 @@ REF_PERIOD_PS = 1e12 / plan.FREF_HZ
 # ------------------------------------------------------------------------------------------
 # Logic constants that the plan does not carry
 # ------------------------------------------------------------------------------------------
-# A calibration at the slowest sensor clock takes the enable wait, the settling count and
-# at most 256 more cycles for the window, handshakes, divider, Horner steps and look-up.
-# The REF time-out allows twice that.
+# A calibration at the slowest sensor clock of the fitted range takes less than the enable
+# wait, the settling count and 256 more cycles for the window, handshakes, divider, Horner
+# steps and look-up. The REF time-out allows twice that.
 CALIBRATION_EXTRA_SCKC = 256
 CALIBRATION_MARGIN = 2
 SCKR_TIMEOUT_SCKC = 16
@@ -94,7 +94,7 @@ def _derived(counts, table):
     timeout = CALIBRATION_MARGIN * calibration_sckc * slowest_sckc_ps / REF_PERIOD_PS
     return {
         "PRESET_SETTLE_REF": math.ceil(counts["PRESET_SETTLE_SCKC"] * fastest_sckc_ps / REF_PERIOD_PS),
-        "CALIBRATION_TIMEOUT_REF": 2 ** math.ceil(math.log2(timeout)),
+        "CALIBRATION_TIMEOUT_REF": math.ceil(timeout),
     }
 
 
