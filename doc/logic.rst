@@ -249,8 +249,8 @@ LOCK_WINDOWS                4      window  LOCK at least 5 windows (640 ns) afte
                                            check
 MISSING_REF_FB              4      FB      16 ns at 250 MHz
 SENSOR_OFF_REF              8      REF     32 ns
-CALIBRATION_TIMEOUT_REF     8605   REF     34.4 µs, twice the enable wait, settling
-                                           and 256 cycles at the slowest SCKC
+CALIBRATION_TIMEOUT_REF     4518   REF     18.1 µs, 1.5 times the enable wait, count
+                                           window and 256 cycles at the slowest SCKC
 SCKR_TIMEOUT_SCKC           16     SCKC    0.20 to 0.43 µs
 SCKC_TIMEOUT_SCKR           256    SCKR    41 SCKC periods at Nr 400
 ==========================  =====  ======  ==========================================

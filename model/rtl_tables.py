@@ -28,11 +28,12 @@ REF_PERIOD_PS = 1e12 / plan.FREF_HZ
 # ------------------------------------------------------------------------------------------
 # Logic constants that the plan does not carry
 # ------------------------------------------------------------------------------------------
-# A calibration at the slowest sensor clock of the fitted range takes less than the enable
-# wait, the settling count and 256 more cycles for the window, handshakes, divider, Horner
-# steps and look-up. The REF time-out allows twice that.
+# The first result after a sensor restart comes within the enable wait, the count window
+# and 256 more cycles for the handshakes, divider, Horner steps and look-up, or with the
+# settling count if that is longer. The REF time-out allows half as much again at the
+# slowest sensor clock of the fitted range.
 CALIBRATION_EXTRA_SCKC = 256
-CALIBRATION_MARGIN = 2
+CALIBRATION_MARGIN = 1.5
 SCKR_TIMEOUT_SCKC = 16
 SCKC_TIMEOUT_SCKR = 256
 LOCK_WINDOWS = 4
@@ -90,7 +91,8 @@ def _derived(counts, table):
     fastest_sckc_ps = plan.SENSOR_DIVIDE * min(periods)
     slowest_sckc_ps = plan.SENSOR_DIVIDE * max(periods)
     _require(fastest_sckc_ps > 0, "the mapper gives a period of zero or less in the fitted range")
-    calibration_sckc = counts["ENABLE_WAIT_SCKC"] + counts["PRESET_SETTLE_SCKC"] + CALIBRATION_EXTRA_SCKC
+    calibration_sckc = max(counts["ENABLE_WAIT_SCKC"] + plan.SENSOR_NC + CALIBRATION_EXTRA_SCKC,
+                           counts["PRESET_SETTLE_SCKC"])
     timeout = CALIBRATION_MARGIN * calibration_sckc * slowest_sckc_ps / REF_PERIOD_PS
     return {
         "PRESET_SETTLE_REF": math.ceil(counts["PRESET_SETTLE_SCKC"] * fastest_sckc_ps / REF_PERIOD_PS),
