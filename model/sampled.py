@@ -289,7 +289,7 @@ class Plant:
 
     @property
     def frequency_hz(self):
-        return self.parameters.ring[self.code].hz(self.vreg)
+        return max(self.parameters.ring[self.code].hz(self.vreg), 0.0)
 
     def window(self, offset_lo=0.0, offset_hi=0.0):
         low, high = self.parameters.window()
@@ -319,7 +319,8 @@ class Plant:
         self.state = after
         if pre:
             self.state[0] = self.state[1] = self.parameters.vpreset
-        return curve.hz(start) * span + curve.gain(start) * (area - start * span)
+        # a ring starved below its fitted range stops rather than running backwards
+        return max(curve.hz(start) * span + curve.gain(start) * (area - start * span), 0.0)
 
     def _trial(self, span, gear, cpen, pre):
         """Ring cycles over span and the ring frequency at its end, leaving the state as it was."""
@@ -334,7 +335,7 @@ class Plant:
         guess = span * self._remaining / cycles
         for _ in range(NEWTON_STEPS):
             run, rate = self._trial(guess, gear, cpen, pre)
-            move = (run - self._remaining) / rate
+            move = (run - self._remaining) / max(rate, 1e6)
             guess = min(max(guess - move, 0.0), span)
             if abs(move) < 1e-17:
                 break
