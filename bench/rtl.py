@@ -191,11 +191,23 @@ def run_mapper(folder):
         raise BenchError(f"the mapper check {MAPPER_CHECK.relative_to(ROOT)} is missing")
     specification = importlib.util.spec_from_file_location("mapper_check", MAPPER_CHECK)
     module = importlib.util.module_from_spec(specification)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # The simulator writes its log straight to file descriptor 1, so that descriptor is
+    # pointed at a log file to keep the bench's own output to its figures.
+    sys.stdout.flush()
+    saved = os.dup(1)
     try:
-        specification.loader.exec_module(module)
-        tests, failures = module.run(folder)
+        with open(folder / "mapper.log", "w") as log:
+            os.dup2(log.fileno(), 1)
+            specification.loader.exec_module(module)
+            tests, failures = module.run(folder)
     except Exception as error:
         raise BenchError(f"the mapper check could not run: {error}") from error
+    finally:
+        sys.stdout.flush()
+        os.dup2(saved, 1)
+        os.close(saved)
     if not isinstance(tests, int) or not isinstance(failures, int) or tests <= 0:
         raise BenchError(f"the mapper check returned {tests!r} tests and {failures!r} failures")
     return tests, failures

@@ -28,6 +28,8 @@ CASES = (
     "sckr_stop_noref",
     "sckr_stop_ref",
     "sckr_fast",
+    "sensor_stop_ref",
+    "lock_loss",
     "override_low",
     "override_high",
     "step_down",

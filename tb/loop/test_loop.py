@@ -29,6 +29,9 @@ OUTAGE_VPRESET_TOLERANCE_V = 5e-3
 COMPARATOR_OFFSET_V = 0.016
 HOLD_PS = 500_000
 WRITE_AFTER_RESET = 16
+LOSS_WINDOWS = 3
+LOSS_TEMP = 125
+TIMEOUT_LIMIT_PS = 100_000_000
 STEP_SEARCH = 12
 
 REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5}
@@ -257,10 +260,10 @@ class Harness(Record):
             await First(ValueChange(dut.EN), ValueChange(dut.SEN), ValueChange(dut.SRSTB),
                         self.sensor_change.wait())
 
-    def move(self, point):
+    def move(self, point, plant_temp=None):
         """A new supply and temperature point: new sensor clocks and a new plant."""
         self.point = point
-        self.parameters = sampled.nominal(point.corner, point.temp)
+        self.parameters = sampled.nominal(point.corner, point.temp if plant_temp is None else plant_temp)
         self.flush()
         self.plant = sampled.Plant(self.parameters, self.n, self.code, self.plant.vctrl)
         self.sensor_change.set()
@@ -575,12 +578,12 @@ async def outage(dut, n, stuck, moved):
     return harness
 
 
-async def calibration_error(dut, point, cause, ref, sckc=False, sckr=False):
+async def calibration_error(dut, point, causes, ref, sckc=False, sckr=False, limit=None):
     harness = Harness(dut, point, ref=ref)
     harness.stop_sensor(sckc, sckr)
     await harness.start()
     await harness.reset()
-    limit = 2 * TT.calibration_ps()
+    limit = limit or 2 * TT.calibration_ps()
     err = await harness.wait_for("ERR", 1, limit)
     await Timer(HOLD_PS, "ps")
     if harness.expect(err is not None, f"ERR low {ns(limit):.0f} ns after reset"):
@@ -595,7 +598,9 @@ async def calibration_error(dut, point, cause, ref, sckc=False, sckr=False):
     status = await harness.read("STATUS")
     found = None if status is None else (status >> 9) & 7
     harness.figures["cause"] = found
-    harness.expect(found == CAUSE[cause], f"error cause {found}, {CAUSE[cause]} ({cause}) expected")
+    expected = [CAUSE[cause] for cause in causes]
+    harness.expect(found in expected, f"error cause {found}, {' or '.join(map(str, expected))} "
+                                      f"({', '.join(causes)}) expected")
     harness.expect(level(dut.PRE) == 1 and level(dut.CPEN) == 0, "preset not held or pump on")
     check_held(harness, harness.reset_done)
     check_known(harness)
@@ -652,30 +657,67 @@ async def case_outage_n14(dut):
 async def case_range_fail(dut):
     point = out_of_range(TABLE, TT)
     assert not point.in_range(TABLE), "the low-ratio point passes the model's range check"
-    return await calibration_error(dut, point, "nr_range", ref="low")
+    return await calibration_error(dut, point, ("nr_range",), ref="low")
 
 
 async def case_sckc_stop_noref(dut):
-    return await calibration_error(dut, TT, "sckc_stopped", ref="low", sckc=True)
+    return await calibration_error(dut, TT, ("sckc_stopped",), ref="low", sckc=True)
 
 
 async def case_sckc_stop_ref(dut):
-    return await calibration_error(dut, TT, "sckc_stopped", ref="run", sckc=True)
+    return await calibration_error(dut, TT, ("sckc_stopped",), ref="run", sckc=True)
 
 
 async def case_sckr_stop_noref(dut):
-    return await calibration_error(dut, TT, "sckr_stopped", ref="low", sckr=True)
+    return await calibration_error(dut, TT, ("sckr_stopped",), ref="low", sckr=True)
 
 
 async def case_sckr_stop_ref(dut):
-    return await calibration_error(dut, TT, "sckr_stopped", ref="run", sckr=True)
+    return await calibration_error(dut, TT, ("sckr_stopped",), ref="run", sckr=True)
 
 
 async def case_sckr_fast(dut):
     # At ff the count is 354, so three times faster overruns a 10-bit counter.
     point = FF.scaled("ff, SCKR three times fast", 1 / 3)
     assert point.ratio_count > 2 ** 10, "the fast point does not overrun the count"
-    return await calibration_error(dut, point, "nr_saturated", ref="run")
+    return await calibration_error(dut, point, ("nr_saturated",), ref="run")
+
+
+async def case_sensor_stop_ref(dut):
+    return await calibration_error(dut, TT, ("sckc_stopped", "sckr_stopped", "timeout"), ref="run",
+                                   sckc=True, sckr=True, limit=TIMEOUT_LIMIT_PS)
+
+
+async def case_lock_loss(dut):
+    harness = Harness(dut, TT, n=24)
+    await harness.start()
+    await harness.reset()
+    await harness.wait_for("LOCK", 1, lock_limit(TT))
+    await Timer(HOLD_PS, "ps")
+    harness.expect(level(dut.LOCK) == 1, "no lock before the loss")
+
+    # The ring slows as from tt 27 C to ss 125 C, faster than the pump can follow, and the
+    # sensor reads the ss fit point from then on.
+    since = now_ps()
+    harness.move(SS, plant_temp=LOSS_TEMP)
+    limit = LOSS_WINDOWS * plan.LOCK_WINDOW_REF * REF_PERIOD_PS
+    lol = await harness.wait_for("LOL", 1, limit)
+    if harness.expect(lol is not None, f"LOL low {ns(limit):.0f} ns after the slip"):
+        harness.figures["lol_ns"] = ns(lol - since)
+        await Timer(REF_PERIOD_PS, "ps")
+        cleared = harness.first("LOCK", 0, after=since)
+        harness.expect(cleared is not None and cleared <= lol + REF_PERIOD_PS, "LOCK still high after LOL")
+    if await harness.wait_for("DIVRSTB", 0, limit) is not None:
+        await harness.wait_for("DIVRSTB", 1, lock_limit(SS))
+        await harness.wait_any([("LOCK", 1), ("ERR", 1)], lock_limit(SS))
+    await Timer(HOLD_PS, "ps")
+
+    # restart from calibration
+    harness.expect(harness.first("SEN", 1, after=since) is not None, "no new calibration after the loss")
+    await check_calibration(harness, 24)
+    await check_acquisition(harness, since, 24, SS.codes(24, TABLE))
+    check_known(harness)
+    return harness
 
 
 async def case_override_low(dut):
