@@ -270,7 +270,8 @@ mapper and up to 28 in the look-up.
 8 Verification
 ==============
 
-The checks below were run on the committed RTL with Icarus Verilog 13 and Yosys 0.69.
+The checks below were run on the committed RTL with Icarus Verilog 13, cocotb 2.1 and
+Yosys 0.69. None of them involves a transistor corner.
 
 =============================================  ==========================================
 Check                                          Result
@@ -278,10 +279,10 @@ Check                                          Result
 Mapper testbench (``tb/mapper/run.py``), Dc    Equal to the model at every Nr of 200 to
 and band code at every Nr of the fitted range  400 and every N (1206 points), and with
 and every N, and Dc with written coefficients  written coefficients
-Reset test (``tb/reset``)                      No unknown output
+Logic bench (``bench/rtl.py``), reset test     No unknown output, 22 of 22 cases pass
+and closed-loop cases around the sampled
+model
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis, ``read_slang``, ``synth -top        5305 cells, no warnings
+Synthesis, ``read_slang``, ``synth -top        5358 cells, no warnings
 pll_ctrl``
 =============================================  ==========================================
-
-The closed-loop cases around the sampled model are run by the logic bench (``bench/rtl.py``).
