@@ -201,25 +201,25 @@ SCKR        SCKR            SEN, two SCKR edges
 Every signal that crosses between domains is listed in the next table. No multi-bit value
 crosses without a handshake that holds it, apart from the Gray-coded FB count.
 
-=========================  ===========  ===========================================
-Signal                     Direction    Crossing
-=========================  ===========  ===========================================
-Count run                  SCKC to SCKR Two-flop synchroniser
-Count active (acknowledge) SCKR to SCKC Two-flop synchroniser
-Nr and overrun             SCKR to SCKC Held while the count is stopped, read after
-                                        the acknowledge falls
-SCKC activity (toggle)     SCKC to SCKR Two-flop synchroniser
-Hold                       REF to SCKC  Two-flop synchroniser
-Result valid, acknowledge  SCKC to REF  Two-flop synchronisers
-Result bundle              SCKC to REF  Held from the acknowledge until SEN falls
-SCKC stopped flag          SCKR to REF  Two-flop synchroniser
-N and coefficients         REF to SCKC  Four-phase handshake, bundle held on REF
-FB count                   FB to REF    8-bit Gray code, two-flop synchroniser
-Missing REF flag           FB to REF    Two-flop synchroniser
-Missing REF flag clear     REF to FB    Asynchronous clear of the flag
-REF level                  REF to FB    Asynchronous clear of the missing-edge counters
-WLO, WHI                   analog to REF Two-flop synchronisers
-=========================  ===========  ===========================================
+==========================  ==================  ===============================================
+Signal                      Direction           Crossing
+==========================  ==================  ===============================================
+Count run                   SCKC to SCKR        Two-flop synchroniser
+Count active (acknowledge)  SCKR to SCKC        Two-flop synchroniser
+Nr and overrun              SCKR to SCKC        Held while the count is stopped, read after
+                                                the acknowledge falls
+SCKC activity (toggle)      SCKC to SCKR        Two-flop synchroniser
+Hold                        REF to SCKC         Two-flop synchroniser
+Result valid, acknowledge   SCKC to REF         Two-flop synchronisers
+Result bundle               SCKC to REF         Held from the acknowledge until SEN falls
+SCKC stopped flag           SCKR to REF         Two-flop synchroniser
+N and coefficients          REF to SCKC         Four-phase handshake, bundle held on REF
+FB count                    FB to REF           8-bit Gray code, two-flop synchroniser
+Missing REF flag            FB to REF           Two-flop synchroniser
+Missing REF flag clear      REF to FB           Asynchronous clear of the flag
+REF level                   REF to FB           Asynchronous clear of the missing-edge counters
+WLO, WHI                    Comparators to REF  Two-flop synchronisers
+==========================  ==================  ===============================================
 
 Note that the missing-REF counters and their flag have REF-driven asynchronous clears. Their
 release can fall anywhere in an FB cycle and costs at most one count, so these paths are
@@ -283,6 +283,6 @@ Logic bench (``bench/rtl.py``), reset test     No unknown output, 22 of 22 cases
 and closed-loop cases around the sampled
 model
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis, ``read_slang``, ``synth -top        5358 cells, no warnings
-pll_ctrl``
+Synthesis of pll_ctrl (``read_slang``,        5358 cells, no warnings
+``synth``)
 =============================================  ==========================================
