@@ -283,6 +283,6 @@ Logic bench (``bench/rtl.py``), reset test     No unknown output, 22 of 22 cases
 and closed-loop cases around the sampled
 model
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis of pll_ctrl (``read_slang``,        5358 cells, no warnings
+Synthesis of pll_ctrl (``read_slang``,         5358 cells, no warnings
 ``synth``)
 =============================================  ==========================================
