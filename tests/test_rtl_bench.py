@@ -139,6 +139,14 @@ def test_events():
     assert record.codes_between(0, 650) == [16, 7, 6]
 
 
+def test_vctrl_from():
+    record = Record()
+    record.samples = [(0, 0.45), (4000, 0.46), (8000, 0.47)]
+    assert record.vctrl_from(1) == 0.46
+    assert record.vctrl_from(4000) == 0.46
+    assert record.vctrl_from(8001) is None
+
+
 def test_sensor_points():
     table = mapper.load_table()
     tt = fit_point(table, "tt")

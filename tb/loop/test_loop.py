@@ -17,29 +17,29 @@ from records import LOCK_EDGES, Record
 # ------------------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------------------
-RESET_PS = 100_000
-IDLE_BATCH = 64
-FB_HIGH_PS = 1000
-LOCK_ERROR_S = 10e-12
+RESET_PS                   = 100_000
+IDLE_BATCH                 = 64
+FB_HIGH_PS                 = 1000
+LOCK_ERROR_S               = 10e-12
+PRESET_TOLERANCE_V         = 1e-3
+OUTAGE_VPRESET_TOLERANCE_V = 5e-3
+COMPARATOR_OFFSET_V        = 0.016
+HOLD_PS                    = 500_000
+WRITE_AFTER_RESET          = 16
+LOSS_WINDOWS               = 3
+LOSS_TEMP                  = 125
+TIMEOUT_LIMIT_PS           = 100_000_000
+STEP_SEARCH                = 12
+START_CODE                 = 16
+
 # LOCK may come as late as the specified lock time, or the model's own lock time where that
 # is longer, plus one detector window.
 LOCK_TIME_NS = 1200.0
-PRESET_TOLERANCE_V = 1e-3
-OUTAGE_VPRESET_TOLERANCE_V = 5e-3
-COMPARATOR_OFFSET_V = 0.016
-HOLD_PS = 500_000
-WRITE_AFTER_RESET = 16
-LOSS_WINDOWS = 3
-LOSS_TEMP = 125
-TIMEOUT_LIMIT_PS = 100_000_000
-STEP_SEARCH = 12
 
 REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5}
 CAUSE = {"none": 0, "nr_range": 1, "nr_saturated": 2, "sckc_stopped": 3, "sckr_stopped": 4,
          "second_step": 5, "timeout": 6}
 
-OUTPUTS = ("RDATA", "EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN",
-           "DIVRSTB", "WCK", "LOCK", "LOL", "ERR")
 WATCHED = ("EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN", "DIVRSTB",
            "LOCK", "LOL", "ERR")
 
@@ -85,9 +85,9 @@ class Harness(Record):
         self.dut = dut
         self.point = point
         self.parameters = sampled.nominal(point.corner, point.temp)
-        self.plant = sampled.Plant(self.parameters, n, 16, 0.0)
+        self.plant = sampled.Plant(self.parameters, n, START_CODE, 0.0)
         self.n = n
-        self.code = 16
+        self.code = START_CODE
         self.offsets = offsets
         self.ref_mode = ref
         self.sckc_stopped = False
