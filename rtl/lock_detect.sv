@@ -45,8 +45,8 @@ module lock_detect (
   // ----------------------------------------------------------------------------------------
   // Each counter is held clear by one level of REF, so a REF stuck at either level lets
   // one of them reach MISSING_REF_FB. REF drives the clears directly because the REF
-  // domain stops with it; their release is asynchronous to FB, which costs at most one
-  // count. The flag is cleared from REF once that domain has taken over the outputs.
+  // domain stops with it. Their release is asynchronous to FB and costs at most one count.
+  // The flag is cleared from REF once that domain has taken over the outputs.
   logic [EDGE_BITS-1:0] low_edges;
   logic [EDGE_BITS-1:0] high_edges;
   logic                 clear_low;

@@ -79,7 +79,9 @@ module sequencer (
   localparam logic [2:0] CAUSE_SCKC    = 3'd3;
   localparam logic [2:0] CAUSE_STEP    = 3'd5;
   localparam logic [2:0] CAUSE_TIMEOUT = 3'd6;
-  localparam int COUNT_BITS = $clog2(CALIBRATION_TIMEOUT_REF + 1);
+  localparam int COUNT_MAX  = (CALIBRATION_TIMEOUT_REF > PRESET_SETTLE_REF) ? CALIBRATION_TIMEOUT_REF
+                                                                            : PRESET_SETTLE_REF;
+  localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
   state_t                state;
   state_t                next;
@@ -124,7 +126,7 @@ module sequencer (
     band_step_taken = 1'b0;
 
     if (outage) begin
-      // REF is back after an outage; the calibration that ran meanwhile is taken
+      // REF is back after an outage, and the calibration that ran meanwhile is taken
       if (state != FAILED && state != CALIBRATE)
         next = CALIBRATE;
     end else if (recalibrate) begin
@@ -182,7 +184,7 @@ module sequencer (
           if (count == COUNT_BITS'(PRESET_SETTLE_REF - 1))
             next = ACQUIRE;
 
-        // REF has toggled REF_EDGES_BEFORE_RELEASE times; the loop is released on this edge
+        // the loop is released on the edge after REF_EDGES_BEFORE_RELEASE edges
         ACQUIRE:
           if (count == COUNT_BITS'(REF_EDGES_BEFORE_RELEASE))
             next = CHECK;
