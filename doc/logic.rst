@@ -79,7 +79,8 @@ until the next release.
   clock or a calibration time-out raises ERR, holds PRE high and keeps CPEN and GEAR low.
   The sensor domains raise ERR themselves, so the error shows while REF is absent, and the
   STATUS cause field shows their cause until REF has taken it. The error stays until a
-  recalibrate command.
+  recalibrate command. With both sensor clocks and REF stopped no clock runs, so ERR stays
+  low, but the reset values still hold the preset and keep the pump off.
 * N change. A valid write to NDIV restarts from the REF look-up with the latest Dc, holds the
   preset for PRESET_SETTLE_REF cycles when the loop had been released, and acquires again.
 * Re-acquire command. The loop is released from the band code in use, with the preset taken
