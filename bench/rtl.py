@@ -12,6 +12,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -37,9 +38,12 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------------------
 
 def run_folder():
+    """signoff's folder, else a new one of this run's own, since several runs can share a tree."""
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"]) / "rtl"
-    return ROOT / "build" / "work" / "rtl"
+    base = ROOT / "build" / "work" / "rtl"
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="run_", dir=base))
 
 
 def sources():
@@ -259,7 +263,7 @@ def main(argv=None):
         mapper_tests, mapper_failures = run_mapper(folder / "mapper")
         print(f"mapper check: {mapper_tests} tests, {mapper_failures} failed", flush=True)
     except BenchError as error:
-        print(f"rtl bench failed: {error}", file=sys.stderr)
+        print(f"rtl bench failed: {error} (run folder {folder})", file=sys.stderr)
         return 1
 
     failures = sum(1 for entry in outcomes.values() if entry["misses"]) + mapper_failures
