@@ -29,6 +29,7 @@ CASES = (
     "sckr_stop_ref",
     "sckr_fast",
     "sensor_stop_ref",
+    "sensor_stop_noref",
     "lock_loss",
     "override_low",
     "override_high",

@@ -688,6 +688,33 @@ async def case_sensor_stop_ref(dut):
                                    sckc=True, sckr=True, limit=TIMEOUT_LIMIT_PS)
 
 
+async def case_sensor_stop_noref(dut):
+    # With no clock at all the logic can only hold its reset values, so ERR is due once REF
+    # arrives, from the REF side's time-out.
+    harness = Harness(dut, TT, ref="low")
+    harness.stop_sensor(True, True)
+    await harness.start()
+    await harness.reset()
+    await Timer(2 * TT.calibration_ps(), "ps")
+    harness.expect(level(dut.PRE) == 1 and level(dut.CPEN) == 0 and level(dut.DIVRSTB) == 0,
+                   "preset not held, pump on or dividers released with no clock running")
+    arrival = now_ps()
+    harness.start_ref()
+    err = await harness.wait_for("ERR", 1, TIMEOUT_LIMIT_PS)
+    await Timer(HOLD_PS, "ps")
+    if harness.expect(err is not None, f"ERR low {ns(TIMEOUT_LIMIT_PS):.0f} ns after REF arrived"):
+        harness.figures["err_ns"] = ns(err - arrival)
+    status = await harness.read("STATUS")
+    found = None if status is None else (status >> 9) & 7
+    harness.figures["cause"] = found
+    expected = [CAUSE[cause] for cause in ("sckc_stopped", "sckr_stopped", "timeout")]
+    harness.expect(found in expected, f"error cause {found}, {' or '.join(map(str, expected))} expected")
+    harness.expect(level(dut.PRE) == 1 and level(dut.CPEN) == 0, "preset not held or pump on")
+    check_held(harness, harness.reset_done)
+    check_known(harness)
+    return harness
+
+
 async def case_lock_loss(dut):
     harness = Harness(dut, TT, n=24)
     await harness.start()
