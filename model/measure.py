@@ -254,3 +254,57 @@ def worst(values):
     """Value of largest magnitude, sign kept."""
     values = _numeric(values, "values")
     return float(values[np.argmax(np.abs(values))])
+
+
+# ------------------------------------------------------------------------------------------
+# Loop checks
+# ------------------------------------------------------------------------------------------
+def check_cycles(clock_edges, fb_edges, n):
+    """Output edges in every whole FB period; raises unless each holds exactly n."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
+        raise MeasurementError(f"n must be a positive integer, got {n!r}")
+    clock = _edges(clock_edges, "clock edges", minimum=2)
+    feedback = _edges(fb_edges, "FB edges", minimum=2)
+    feedback = feedback[(feedback >= clock[0]) & (feedback <= clock[-1])]
+    if feedback.size < 2:
+        raise MeasurementError("no whole FB period inside the clock edges")
+    counts = np.array([np.count_nonzero((clock >= start) & (clock < stop))
+                       for start, stop in zip(feedback[:-1], feedback[1:])])
+    if np.any(counts != n):
+        raise MeasurementError(f"output cycles per FB period {sorted(set(counts.tolist()))}, {n} expected")
+    return counts
+
+
+def check_correction(errors, vctrl_steps, threshold=2e-12, minimum=3, share=0.8):
+    """Judge that each large phase error moves VCTRL its own way (FB late, VCTRL up).
+
+    errors are FB minus REF at each reference edge and vctrl_steps the change of VCTRL
+    across that edge. Edges within the threshold are not judged. Raises when fewer than
+    minimum edges can be judged or when fewer than the given share of them move the right
+    way, and returns the number judged.
+    """
+    errors = _numeric(errors, "errors")
+    steps = _numeric(vctrl_steps, "VCTRL steps")
+    threshold = _scalar(threshold, "threshold", positive=True)
+    if errors.size != steps.size:
+        raise MeasurementError(f"{errors.size} errors, {steps.size} VCTRL steps")
+    judged = np.abs(errors) > threshold
+    count = int(np.count_nonzero(judged))
+    if count < minimum:
+        raise MeasurementError(f"{count} reference edges beyond {threshold * 1e12:g} ps, {minimum} needed")
+    right = np.count_nonzero(np.sign(errors[judged]) == np.sign(steps[judged]))
+    if right < share * count:
+        raise MeasurementError(f"{count - right} of {count} reference edges moved VCTRL the wrong way")
+    return count
+
+
+def step_gap_pct(measured, model, step):
+    """Largest gap between two phase-step responses, in percent of the step."""
+    measured = _numeric(measured, "measured response")
+    model = _numeric(model, "model response")
+    step = _scalar(step, "step")
+    if step == 0.0:
+        raise MeasurementError("step must not be zero")
+    if measured.size != model.size:
+        raise MeasurementError(f"{measured.size} measured cycles, {model.size} model cycles")
+    return float(np.max(np.abs(measured - model))) / abs(step) * 100.0

@@ -256,3 +256,34 @@ def test_settling_time():
 
 def test_frequency_of_an_edge_train():
     assert measure.frequency(np.arange(11) * 0.2e-9) == pytest.approx(5e9)
+
+
+# ------------------------------------------------------------------------------------------
+# Phase-step comparison
+# ------------------------------------------------------------------------------------------
+def test_step_gap_of_known_responses():
+    model = 20e-12 * np.exp(-np.arange(10) / 4.0)
+    measured = model.copy()
+    measured[3] += 1e-12
+    measured[6] -= 3e-12
+    assert measure.step_gap_pct(measured, model, 20e-12) == pytest.approx(15.0)
+    assert measure.step_gap_pct(model, measured, -20e-12) == pytest.approx(15.0)
+    assert measure.step_gap_pct(model, model, 20e-12) == 0.0
+
+
+def test_step_gap_catches_a_doubled_and_an_inverted_response():
+    model = 20e-12 * np.exp(-np.arange(10) / 4.0)
+    assert measure.step_gap_pct(2 * model, model, 20e-12) == pytest.approx(100.0)
+    assert measure.step_gap_pct(-model, model, 20e-12) == pytest.approx(200.0)
+
+
+def test_step_gap_rejects_bad_input():
+    model = 20e-12 * np.exp(-np.arange(10) / 4.0)
+    with pytest.raises(MeasurementError):
+        measure.step_gap_pct(model[:-1], model, 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.step_gap_pct(model, model, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.step_gap_pct([], [], 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.step_gap_pct(np.append(model[:-1], math.nan), model, 20e-12)
