@@ -387,10 +387,10 @@ async def check_calibration(harness, n, point=None):
                    f"STATUS {status} does not flag the calibration valid")
 
 
-async def check_acquisition(harness, since, n, allowed, *, override=None, end=None):
+async def check_acquisition(harness, since, n, allowed, *, override=None):
     """One release after `since`: preset, sequencing, band codes, ERR and lock, all
     against the model's prediction for the code that was preset."""
-    end = end or now_ps()
+    end = now_ps()
     release = harness.first("DIVRSTB", 1, after=since, before=end)
     if not harness.expect(release is not None, "no release (DIVRSTB never rose)"):
         return None
