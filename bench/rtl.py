@@ -40,7 +40,7 @@ class BenchError(RuntimeError):
 def run_folder():
     """signoff's folder, else a new one of this run's own, since several runs can share a tree."""
     if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"]) / "rtl"
+        return Path(os.environ["SIGNOFF_DIR"]).resolve() / "rtl"
     base = ROOT / "build" / "work" / "rtl"
     base.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix="run_", dir=base))
@@ -97,6 +97,7 @@ def parse_reset(path):
 
 
 def run_reset(folder, files):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset.vvp"
     results = folder / "reset_results.txt"
@@ -156,6 +157,7 @@ def parse_loop(path, xml_path, cases):
 def run_loop(folder, files, cases):
     from cocotb_tools.runner import get_runner
 
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "loop_results.jsonl"
     xml_path = folder / "loop_results.xml"
