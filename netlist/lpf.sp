@@ -46,11 +46,17 @@ Nsc2n vpb PRE  VCTRL VSS nmos_lvt l=20n nfin=16
 * ------------------------------------------------------------------------------------------
 * Preset buffer
 * ------------------------------------------------------------------------------------------
+* tail gate line
+* The tail switches with PRE, and its drain step couples into the gate line. The RC keeps
+* that kick off IBN, which the pump, regulator and comparators share.
+Rtb IBN ibt {20k*rspread}
+Ctb ibt VSS {1p*cspread}
+
 * Symmetric OTA with 10x output mirrors, compensated by the filter itself.
 * 30 uA tail gives up to 300 uA of slew current into C1.
-Nt1 tsw IBN VSS VSS nmos_lvt l=40n nfin=4
-Nt2 tsw IBN VSS VSS nmos_lvt l=40n nfin=4
-Nt3 tsw IBN VSS VSS nmos_lvt l=40n nfin=4
+Nt1 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
+Nt2 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
+Nt3 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
 Ntsw ptail pred tsw VSS nmos_lvt l=20n nfin=8
 
 * input pair, 8 units a side
@@ -112,6 +118,42 @@ Nofm bpmg pred  VDD VDD pmos_lvt l=20n nfin=2
 Nofn bnm  predb VSS VSS nmos_lvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------------------
+* Hold amplifier
+* ------------------------------------------------------------------------------------------
+* With PRE low the buffer's off output devices would pull vpb toward VDD and leak about
+* 100 nA at 125 C through the open switches into the filter. The switches' common node is
+* held at VCTRL instead, so they see only this amplifier's offset.
+* Symmetric OTA in unity gain, 2x output mirrors, compensated by Chold.
+Nht1 htail ibt VSS VSS nmos_lvt l=40n nfin=4
+Nht2 htail ibt VSS VSS nmos_lvt l=40n nfin=4
+
+* input pair, 4 units a side to keep the offset low under mismatch
+Nhp1 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
+Nhp2 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
+Nhp3 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
+Nhp4 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
+Nhm1 hpm vhold htail VSS nmos_slvt l=40n nfin=4
+Nhm2 hpm vhold htail VSS nmos_slvt l=40n nfin=4
+Nhm3 hpm vhold htail VSS nmos_slvt l=40n nfin=4
+Nhm4 hpm vhold htail VSS nmos_slvt l=40n nfin=4
+
+* mirrors
+Nhlp hpp hpp VDD VDD pmos_lvt l=40n nfin=4
+Nhlm hpm hpm VDD VDD pmos_lvt l=40n nfin=4
+Nhcm hnm hpm VDD VDD pmos_lvt l=40n nfin=4
+Nhdn hnm hnm VSS VSS nmos_lvt l=40n nfin=4
+Nhop1 vhold hpp VDD VDD pmos_lvt l=40n nfin=4
+Nhop2 vhold hpp VDD VDD pmos_lvt l=40n nfin=4
+Nhon1 vhold hnm VSS VSS nmos_lvt l=40n nfin=4
+Nhon2 vhold hnm VSS VSS nmos_lvt l=40n nfin=4
+Chold vhold VSS {1p*cspread}
+
+* hold switch, closed with PRE low
+* Driven from the buffer's own off signals, so it closes only after the preset switches open.
+Nhsp vpb pred  vhold VDD pmos_lvt l=20n nfin=8
+Nhsn vpb predb vhold VSS nmos_lvt l=20n nfin=8
+
+* ------------------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------------------
 Cw1  nc1   VSS {cwire}
@@ -131,4 +173,10 @@ Cw14 bpmg  VSS {cwire}
 Cw15 bnt   VSS {cwire}
 Cw16 bns   VSS {cwire}
 Cw17 bno   VSS {cwire}
+Cw18 htail VSS {cwire}
+Cw19 hpp   VSS {cwire}
+Cw20 hpm   VSS {cwire}
+Cw21 hnm   VSS {cwire}
+Cw22 vhold VSS {cwire}
+Cw23 ibt   VSS {cwire}
 .ends lpf

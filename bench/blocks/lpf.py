@@ -4,9 +4,9 @@
 # ==========================================================================================
 """Block testbench of lpf at one corner: python3 bench/blocks/lpf.py [--corner ss] [--temp T]."""
 
-import argparse
-import resource
+import dataclasses
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -14,16 +14,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from bench import spicelib  # noqa: E402
+from model import plan  # noqa: E402
 
-PRESET_RATIO = 0.642857
+PRESET_RATIO = plan.VPRESET_RATIO
 LADDER_OHM = 10e3
 PRE_RISE = 200e-9
 PRE_FALL = 3.0e-6
+CLEAR_HOLD = 1e-9
 EDGE = 20e-12
 STOP = 3.2e-6
 SETTLE_BAND = 1e-3
 STEP_WINDOW = 100e-9
 PROBE_HZ = 10e6
+LEAK_HOT = 125.0
 
 SETTLE_MAX_NS = 2000.0
 STEP_MAX_MV = 1.0
@@ -47,13 +50,16 @@ def preset_body():
     """PRE asserted with the filter empty, then released.
 
     A bench switch holds VCTRL at 0 V through the operating point (C1 charges through R, so
-    both nodes start empty) and opens before PRE rises. An .ic on the filter nodes instead
-    makes trap and gear stop with a time step too small at the PRE edge.
+    both nodes start empty). An .ic on the filter nodes instead makes trap and gear stop
+    with a time step too small at the PRE edge.
     """
+    opened = PRE_RISE + CLEAR_HOLD
     return f"""
 {SUPPLY}
-* filter clear, opened at 50 ns
-Vclr    clrs   0      pwl(0 0 50n 0 {50e-9 + 20e-12} {{vdd}})
+* filter clear
+* Opened only after PRE is asserted. With both filter nodes floating at exactly 0 V the kit
+* model stalls at ss and ff as the preset switches turn on, and a start at 1 mV runs.
+Vclr    clrs   0      pwl(0 0 {opened:.4e} 0 {opened + EDGE:.4e} {{vdd}})
 Nclp    clr    clrs   vdd    vdd   pmos_lvt l=20n nfin=4
 Ncln    clr    clrs   0      0     nmos_lvt l=20n nfin=4
 Nclear  vctrl  clr    0      0     nmos_lvt l=20n nfin=16
@@ -75,13 +81,57 @@ Vgear   gear   0      0
 Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
 {VCTRL_LOAD}
 
-.options method=trap
+* trap damped toward backward Euler, because plain trap and gear each stall at the PRE edge
+* at one of the corners
+.options method=trap xmu=0.4
 .tran 0.5n {STOP} 0 1n
 .control
 run
 wrdata lpf_preset.txt v(vctrl) v(xlpf.nc1) v(vpre) v(pre)
 .endc
 """
+
+
+def leakage_body(vdd):
+    """Current into VCTRL over the window with PRE low and the pump absent."""
+    low, high = plan.window(vdd)
+    return f"""
+{SUPPLY}
+* PRE low from kit inverters
+Vpre    pres   0      0
+Npp1    prei   pres   vdd    vdd   pmos_lvt l=20n nfin=8
+Npn1    prei   pres   0      0     nmos_lvt l=20n nfin=8
+Npp2    pre    prei   vdd    vdd   pmos_lvt l=20n nfin=8
+Npn2    pre    prei   0      0     nmos_lvt l=20n nfin=8
+
+Vtap    tap    0      {{{PRESET_RATIO}*vdd}}
+Rtap    tap    vpre   {LADDER_OHM:g}
+Vgear   gear   0      0
+Vctrl   vctrl  0      {{{PRESET_RATIO}*vdd}}
+Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
+.control
+op
+print i(Vctrl)
+dc Vctrl {low:.6f} {high + 1e-6:.6f} 0.01
+wrdata leakage.txt i(Vctrl)
+.endc
+"""
+
+
+def leakage(workspace):
+    """Current into VCTRL at VPRESET and the largest over the window (A)."""
+    text = workspace.simulate("lpf_leak", f"lpf leakage at {workspace.point}", leakage_body(workspace.point.vdd))
+    at_preset = spicelib.measures(text, "i(vctrl)")["i(vctrl)"]
+    sweep = spicelib.read_wrdata(workspace.folder / "leakage.txt", ["current"])["current"]
+    return at_preset, largest(sweep)
+
+
+def largest(currents):
+    """The current of largest magnitude over the window sweep, with its sign."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 10 or not np.all(np.isfinite(currents)):
+        raise spicelib.SimulationError(f"leakage sweep has {currents.size} points or a bad value")
+    return currents[np.argmax(np.abs(currents))]
 
 
 def gear_body(gear):
@@ -142,13 +192,8 @@ def series_resistance(text, point):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = Path(__file__).resolve().parents[2] / "build" / "work" / "bias_cp_lpf" / f"lpf_{point.name}_{point.temp:g}"
-    workspace = spicelib.Workspace(folder, point, cells=["bias", "lpf"])
+    started = clock.process_time()
+    point, folder, workspace = spicelib.block_workspace("bias_cp_lpf", ["bias", "lpf"], "lpf")
 
     # preset from empty and release
     workspace.simulate("lpf_preset", f"lpf preset at {point}", preset_body())
@@ -172,6 +217,14 @@ def main():
     r_normal = series_resistance(workspace.simulate("lpf_r", f"lpf R at {point}", gear_body(False)), point)
     r_gear = series_resistance(workspace.simulate("lpf_rgear", f"lpf R in gear at {point}", gear_body(True)), point)
 
+    # leakage into VCTRL with PRE low, here and hot
+    leak, leak_worst = leakage(workspace)
+    if point.temp < LEAK_HOT:
+        hot = spicelib.Workspace(folder / "hot", dataclasses.replace(point, temp=LEAK_HOT), cells=["bias", "lpf"])
+        leak_hot, leak_hot_worst = leakage(hot)
+    else:
+        leak_hot, leak_hot_worst = leak, leak_worst
+
     spicelib.figure("preset_settle_ns", settle * 1e9)
     spicelib.figure("preset_error_mv", error * 1e3)
     spicelib.figure("release_step_mv", step * 1e3)
@@ -179,7 +232,11 @@ def main():
     spicelib.figure("r_ohm", r_normal)
     spicelib.figure("r_gear_ohm", r_gear)
     spicelib.figure("r_gear_ratio", r_gear / r_normal)
-    spicelib.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    spicelib.figure("leak_vpreset_na", leak * 1e9)
+    spicelib.figure("leak_window_na", leak_worst * 1e9)
+    spicelib.figure("leak_125c_vpreset_na", leak_hot * 1e9)
+    spicelib.figure("leak_125c_window_na", leak_hot_worst * 1e9)
+    spicelib.figure("bench_cpu_s", clock.process_time() - started + spicelib.child_cpu_seconds())
 
     failures = []
     if settle * 1e9 > SETTLE_MAX_NS:
