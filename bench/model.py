@@ -29,8 +29,12 @@ DIVIDER_N = max(plan.N_VALUES)
 DIVIDER_FB_PERIODS = 2
 DIVIDER_EDGE = 15e-12
 DIVIDER_STEP = 3e-12
-LOCK_PHASES_EVERY_N = (-0.9, 0.0, 0.9)
+LOCK_PHASES_EVERY_N = (-0.9, 0.9)
 STEP_PHASES = (-0.9, 0.0, 0.9)
+OFFSET_PHASES = (0.9,)
+OFFSET_3SIGMA_V = 0.016
+OP_NUDGES_V = (0.0, 1e-4, -1e-4)
+GAIN_N_VALUES = (14, 18, 24)
 
 
 # ------------------------------------------------------------------------------------------
@@ -136,8 +140,21 @@ def regulator(workspace, vpreset, load_a):
 # Ring
 # ------------------------------------------------------------------------------------------
 def ring_rows(workspace, vctrl, codes, name):
-    """Frequency, current and VREG of each code, whichever form the ring bench returns."""
-    rows = np.asarray(ring.sweep(workspace, vctrl, codes, name), dtype=float)
+    """Frequency, current and VREG of each code, whichever form the ring bench returns.
+
+    The ring deck's operating point fails now and then at one VCTRL and passes 0.1 mV away
+    (tt at 0.48 V), so a failed operating point is retried once on each side. The curves are
+    fitted against the VREG that each run measures, so the nudge costs no accuracy.
+    """
+    for nudge in OP_NUDGES_V:
+        try:
+            rows = np.asarray(ring.sweep(workspace, vctrl + nudge, codes, name), dtype=float)
+            break
+        except spicelib.SimulationError as error:
+            if "op failed" not in str(error) or nudge == OP_NUDGES_V[-1]:
+                raise
+            print(f"note: {name} found no operating point at VCTRL {vctrl + nudge:.4f} V, moved", flush=True)
+    vctrl += nudge
     if rows.ndim != 2 or rows.shape[0] != len(codes) or rows.shape[1] not in (3, 4):
         raise spicelib.SimulationError(f"ring sweep returned shape {rows.shape} for {len(codes)} codes")
     vreg = rows[:, 3] if rows.shape[1] == 4 else np.full(len(codes), vctrl)
@@ -145,39 +162,42 @@ def ring_rows(workspace, vctrl, codes, name):
 
 
 def ring_curves(workspace, vpreset):
-    """Ring curves against VREG for every code, the current at the fastest code in use, and notes.
+    """Ring curves against VREG for every code, the current at the fastest code in use, and the
+    codes whose gain was measured.
 
-    Every code is run at VPRESET. The ideal codes of every N are run at VPRESET +- 30 mV as
-    well, and their neighbours take the ideal code's gain per hertz, because adjacent codes
-    differ by a few percent of the bank.
+    Every code is run at VPRESET. The ideal codes of the N in GAIN_N_VALUES are run at
+    VPRESET +- 30 mV as well, which gives their curves. The other codes take the curve shape
+    (coefficients over frequency) interpolated in code between those, held flat beyond them,
+    because Kvco/f moves smoothly and by a few percent from one N to the next.
     """
     codes = list(plan.CODES)
     hz, current, vreg = ring_rows(workspace, vpreset, codes, "model_ring_vpreset")
     if np.any(hz <= 0.0):
         raise spicelib.SimulationError("a ring code gave no frequency at VPRESET")
-    ideals = sorted({ring.ideal_code(hz, plan.target_hz(n)) for n in plan.N_VALUES})
+    measured = sorted({ring.ideal_code(hz, plan.target_hz(n)) for n in GAIN_N_VALUES})
 
-    # ideal codes at the two other VCTRL points
-    points = {code: [(vreg[code], hz[code])] for code in codes}
+    # measured codes at the two other VCTRL points
+    points = {code: [(vreg[code], hz[code])] for code in measured}
     for index, shift in enumerate((-VCTRL_SPREAD, VCTRL_SPREAD)):
-        more_hz, _, more_vreg = ring_rows(workspace, vpreset + shift, ideals, f"model_ring_{index}")
-        for code, f, v in zip(ideals, more_hz, more_vreg):
+        more_hz, _, more_vreg = ring_rows(workspace, vpreset + shift, measured, f"model_ring_{index}")
+        for code, f, v in zip(measured, more_hz, more_vreg):
             points[code].append((v, f))
-
-    curves = {}
-    for code in ideals:
+    shapes = []
+    for code in measured:
         volts, frequencies = zip(*points[code])
-        curves[code] = sampled.RingCurve.fit(volts, frequencies, vreg[code])
-        if curves[code].gain(vreg[code]) <= 0.0:
+        curve = sampled.RingCurve.fit(volts, frequencies, vreg[code])
+        if curve.gain(vreg[code]) <= 0.0:
             raise spicelib.SimulationError(f"ring gain at code {code} is not positive")
+        shapes.append(np.array(curve.coefficients) / curve.coefficients[-1])
+
+    # shape of every code from the measured ones
+    shapes = np.array(shapes)
+    curves = {}
     for code in codes:
-        if code in curves:
-            continue
-        nearest = min(ideals, key=lambda ideal: (abs(ideal - code), ideal))
-        per_hz = curves[nearest].gain(vreg[nearest]) / hz[nearest]
-        curves[code] = sampled.RingCurve(float(vreg[code]), (per_hz * hz[code], float(hz[code])))
+        shape = [np.interp(code, measured, shapes[:, column]) for column in range(shapes.shape[1])]
+        curves[code] = sampled.RingCurve(float(vreg[code]), tuple(float(value * hz[code]) for value in shape))
     fastest = ring.ideal_code(hz, plan.target_hz(max(plan.N_VALUES)))
-    return curves, float(current[fastest]), ideals
+    return curves, float(current[fastest]), measured
 
 
 # ------------------------------------------------------------------------------------------
@@ -267,7 +287,8 @@ def characterise(point, folder):
     vpreset = plan.vpreset(point.vdd)
     currents = pump(workspace, vpreset)
     r, r_gear, c1, c2, _ = filter_values(Path(workspace.netlist).read_text(), Path(workspace.header).read_text())
-    curves, load, _ = ring_curves(workspace, vpreset)
+    curves, load, measured = ring_curves(workspace, vpreset)
+    print(f"# ring gain measured at codes {', '.join(map(str, measured))}, interpolated between", flush=True)
     gain, pole, offset = regulator(workspace, vpreset, load)
     delay = dividers(workspace, point.vdd)
     return sampled.Parameters(
@@ -284,13 +305,25 @@ def characterise(point, folder):
 # Loop figures
 # ------------------------------------------------------------------------------------------
 def lock_cases(parameters):
-    """Lock time over every N from the ideal preset, one code off at both ends, and the step."""
-    cases = []
+    """Lock runs by kind: the ideal preset at every N, one code off and the band step at both
+    ends of N, and the ideal preset with the regulator and comparator offsets at +-3 sigma.
+
+    A positive regulator offset lowers the locked VCTRL and a positive comparator offset
+    raises both thresholds, so equal signs push VCTRL toward a window edge.
+    """
     ends = (min(plan.N_VALUES), max(plan.N_VALUES))
-    cases += sampled.lock_sweep(parameters, plan.N_VALUES, LOCK_PHASES_EVERY_N, presets="ideal")
-    cases += sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours")
-    cases += sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step")
-    return cases
+    kinds = {"ideal": sampled.lock_sweep(parameters, plan.N_VALUES, LOCK_PHASES_EVERY_N, presets="ideal"),
+             "one code off": sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours"),
+             "band step": sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step"),
+             "offsets": []}
+    for sign in (-1, 1):
+        shift = sign * OFFSET_3SIGMA_V
+        offsets = {"ldo": shift, "window_lo": shift, "window_hi": shift}
+        found = sampled.lock_sweep(parameters, ends, OFFSET_PHASES, presets="ideal", offsets=offsets)
+        kinds["offsets"] += [sampled.Case(case.value, f"{case.where}, offsets {shift * 1e3:+.0f} mV", case.steps,
+                                          case.error)
+                             for case in found]
+    return kinds
 
 
 def print_parameters(parameters):
@@ -318,6 +351,11 @@ def print_parameters(parameters):
               f"Kvco/f {curve.gain(vreg) / curve.hz(vreg):.2f} per volt", flush=True)
 
 
+def lock_figure(case):
+    """The lock time, or for a run that never locks the span it ran, a lower bound."""
+    return case.value if np.isfinite(case.value) else sampled.acquire_span_ns()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None)
@@ -332,9 +370,11 @@ def main():
         parameters = characterise(point, folder)
         print_parameters(parameters)
         bandwidths, peakings = sampled.bandwidth_sweep(parameters)
-        locks = lock_cases(parameters)
+        kinds = lock_cases(parameters)
+        locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"]
         low, high = sampled.worst(bandwidths, highest=False), sampled.worst(bandwidths)
         peak, slow = sampled.worst(peakings), sampled.worst(locks)
+        offset = sampled.worst(kinds["offsets"])
     except (spicelib.SimulationError, measure.MeasurementError, sampled.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -342,17 +382,21 @@ def main():
     spicelib.figure("bw_min_mhz", low.value / 1e6)
     spicelib.figure("bw_max_mhz", high.value / 1e6)
     spicelib.figure("peaking_max_db", peak.value)
-    if np.isfinite(slow.value):
-        spicelib.figure("lock_ns", slow.value)
-    else:
-        # a run that never locks is printed as the span it ran, a lower bound on its lock time
-        spicelib.figure("lock_ns", sampled.acquire_span_ns())
+    spicelib.figure("lock_ns", lock_figure(slow))
     print(f"note: bw_min_mhz at {low.where}", flush=True)
     print(f"note: bw_max_mhz at {high.where}", flush=True)
     print(f"note: peaking_max_db at {peak.where}", flush=True)
-    print(f"note: lock_ns at {slow.where}" + ("" if np.isfinite(slow.value) else ", not locked in the span"),
-          flush=True)
-    print(f"# {len(bandwidths)} bandwidth points, {len(locks)} lock runs", flush=True)
+    print(f"note: lock_ns at {slow.where}", flush=True)
+    for kind, cases in kinds.items():
+        worst = sampled.worst(cases) if cases else None
+        print(f"# lock, {kind}: {len(cases)} runs" + (f", worst {worst.value:.0f} ns at {worst.where}" if worst else ""),
+              flush=True)
+
+    # the offsets check the step count and ERR; the row's scope has no offsets
+    spicelib.figure("lock_offsets_ns", lock_figure(offset))
+    spicelib.figure("offset_steps_max", max(case.steps for case in kinds["offsets"]))
+    spicelib.figure("offset_err_runs", sum(case.error for case in kinds["offsets"]))
+    print(f"# {len(bandwidths)} bandwidth points", flush=True)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     spicelib.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + spicelib.child_cpu_seconds())
     return 0

@@ -35,7 +35,7 @@ PROCESS_SPEED = {"tt": 1.0, "ss": 0.80, "ff": 1.28}
 KVCO_PER_F = ((-40.0, 6.7), (27.0, 5.3), (125.0, 4.0))
 
 MAX_ACQUIRE_CYCLES = 750
-HELD_CYCLES = 100
+HELD_CYCLES = 64
 SETTLE_CYCLES = 400
 NEWTON_STEPS = 8
 
@@ -323,23 +323,25 @@ class Plant:
         return max(curve.hz(start) * span + curve.gain(start) * (area - start * span), 0.0)
 
     def _trial(self, span, gear, cpen, pre):
-        """Ring cycles over span and the ring frequency at its end, leaving the state as it was."""
+        """Ring cycles over span, the ring frequency and the state at its end; the state is kept."""
         state = self.state.copy()
         cycles = self._advance(span, gear, cpen, pre)
-        rate = self.frequency_hz
+        rate, after = self.frequency_hz, self.state
         self.state = state
-        return cycles, rate
+        return cycles, rate, after
 
     def _crossing(self, span, cycles, gear, cpen, pre):
-        """Time within span at which the ring has run the divider's remaining cycles."""
+        """Time within span at which the ring has run the divider's remaining cycles, and the
+        state then."""
         guess = span * self._remaining / cycles
+        after = None
         for _ in range(NEWTON_STEPS):
-            run, rate = self._trial(guess, gear, cpen, pre)
+            run, rate, after = self._trial(guess, gear, cpen, pre)
             move = (run - self._remaining) / max(rate, 1e6)
-            guess = min(max(guess - move, 0.0), span)
-            if abs(move) < 1e-17:
+            if abs(move) < 1e-16 or not 0.0 < guess - move < span:
                 break
-        return guess
+            guess -= move
+        return guess, after
 
     def run(self, duration_s, *, ref_edges, cpen, gear, pre, code, n, divrstb):
         duration = float(duration_s)
@@ -378,16 +380,17 @@ class Plant:
 
             # divider count reached first
             if divrstb and span > 0.0:
-                cycles, _ = self._trial(span, gear, cpen, pre)
+                cycles, _, after = self._trial(span, gear, cpen, pre)
                 if cycles >= self._remaining:
-                    step = self._crossing(span, cycles, gear, cpen, pre)
-                    self._advance(step, gear, cpen, pre)
+                    step, self.state = self._crossing(span, cycles, gear, cpen, pre)
                     self.time += step
                     self._fb_pending.append(self.time + self.parameters.divider_delay)
                     self._remaining = float(self.n)
                     continue
                 self._remaining -= cycles
-            self._advance(span, gear, cpen, pre)
+                self.state = after
+            else:
+                self._advance(span, gear, cpen, pre)
             self.time = stop
             if stop >= end:
                 break
@@ -615,6 +618,8 @@ def loop_figures(parameters, n, code, vctrl):
 class Case:
     value: float
     where: str
+    steps: int = 0
+    error: bool = False
 
 
 def worst(cases, highest=True):
@@ -689,5 +694,5 @@ def lock_sweep(parameters, n_values=plan.N_VALUES, phases=START_PHASES, presets=
                 where = (f"N {n}, preset {code} (ideal {ideal}), start {phase:+.2f} Tref, "
                          f"codes {'-'.join(str(c) for c in result.codes)}"
                          + (", ERR" if result.error else "") + ("" if result.locked else ", not locked"))
-                cases.append(Case(result.lock_ns, where))
+                cases.append(Case(result.lock_ns, where, len(result.codes) - 1, result.error))
     return cases

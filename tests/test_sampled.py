@@ -193,3 +193,45 @@ def test_acquire_takes_the_band_step(typical):
     assert far, "no preset code puts VCTRL beyond the window"
     result = sampled.acquire(typical, 14, far[0])
     assert len(result.codes) == 2 and abs(result.codes[1] - ideal) < abs(far[0] - ideal)
+
+
+# ------------------------------------------------------------------------------------------
+# Model bench measurements
+# ------------------------------------------------------------------------------------------
+HEADER = ".temp 125\n.param vdd=0.665\n.param rspread=1.2\n.param cspread=0.8\n"
+
+
+def test_filter_values_from_netlist_and_header():
+    from bench import model as bench_model
+    from bench import spicelib
+
+    netlist = (spicelib.ROOT / "netlist" / "lpf.sp").read_text()
+    r, r_gear, c1, c2, spread = bench_model.filter_values(netlist, HEADER)
+    assert spread == {"rspread": 1.2, "cspread": 0.8}
+    assert r == pytest.approx(1.2 * plan.R_OHM)
+    assert r_gear == pytest.approx(0.6 * plan.R_OHM)
+    assert c1 == pytest.approx(0.8 * plan.C1_F)
+    assert c2 == pytest.approx(0.8 * plan.C2_F)
+
+
+def test_filter_values_refuse_garbled_text():
+    from bench import model as bench_model
+    from bench import spicelib
+
+    netlist = (spicelib.ROOT / "netlist" / "lpf.sp").read_text()
+    with pytest.raises(spicelib.SimulationError):
+        bench_model.filter_values(netlist, ".param vdd=0.7\n")
+    with pytest.raises(spicelib.SimulationError):
+        bench_model.filter_values(netlist.replace("{400p*cspread}", "{400p*cspred}"), HEADER)
+    with pytest.raises(spicelib.SimulationError):
+        bench_model.filter_values(netlist.replace(".subckt lpf", ".subckt lpf2"), HEADER)
+
+
+def test_stage_delay_known_answer_and_order():
+    from bench import model as bench_model
+
+    clock = np.arange(40) * 166e-12
+    output = clock[1::2] + 30e-12
+    assert bench_model.stage_delay(clock, output) == pytest.approx(30e-12)
+    with pytest.raises(measure.MeasurementError):
+        bench_model.stage_delay(clock + 200e-12, output)
