@@ -16,6 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bench import ring, sensor, spicelib  # noqa: E402
 from model import mapper, measure, plan  # noqa: E402
 
+REPLICA_CODE = 15
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -32,14 +34,14 @@ def main():
         table = mapper.load_table()
 
         # sensor and mapper
-        workspace = spicelib.Workspace(folder / "sensor", point, sensor.cells())
+        workspace = spicelib.Workspace(folder / "sensor", point, sensor.cells(), merged=True)
         result = sensor.run_sensor(workspace)
         nr = result["nr"]
         if not mapper.in_range(nr, table):
             raise mapper.MapperError(f"Nr = {nr} fails the range check {table['nr_range']}")
         presets = {n: mapper.preset_code(nr, n, table) for n in plan.N_VALUES}
 
-        # ring bench at VPRESET, every code
+        # ring at VCTRL = VPRESET, every code
         workspace = spicelib.Workspace(folder / "ring", point, ring.cells())
         tuning = ring.tuning(workspace, [plan.vpreset(point.vdd)], plan.CODES)[0]
         ideals = {n: ring.ideal_code(tuning, plan.target_hz(n)) for n in plan.N_VALUES}
@@ -48,11 +50,19 @@ def main():
         return 1
 
     errors = [abs(presets[n] - ideals[n]) for n in plan.N_VALUES]
+    control_period = result["control_period"]
+    predicted = mapper.dc_ps(nr, table)
     spicelib.figure("code_error_max", max(errors))
     spicelib.figure("nr", nr)
     spicelib.figure("ratio", result["ratio"])
-    spicelib.figure("dc_ps", result["control_period"] * 1e12)
-    spicelib.figure("dc_predicted_ps", mapper.dc_ps(nr, table))
+    spicelib.figure("dc_ps", control_period * 1e12)
+    spicelib.figure("dc_predicted_ps", predicted)
+    spicelib.figure("dc_error_pct", 100 * (predicted / (control_period * 1e12) - 1))
+
+    # VCO against the control ring, at the ideal code for the highest N and at the code the
+    # control ring copies
+    spicelib.figure("vco_control_ratio", 1 / tuning[ideals[max(plan.N_VALUES)]] / control_period)
+    spicelib.figure("vco_control_ratio_c15", 1 / tuning[REPLICA_CODE] / control_period)
     spicelib.figure("vddr_v", result["vddr"])
     for n in plan.N_VALUES:
         spicelib.figure(f"code_n{n}", presets[n])

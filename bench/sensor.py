@@ -4,19 +4,21 @@
 # ==========================================================================================
 """Sensor bench: python3 bench/sensor.py --corner tt [--temp T] [--simulated-window].
 
-The sensor regulator holds both rings at VPRESET. Each ring drives a level restorer and a
-divide-by-8, and the count of SCKR edges over 64 SCKC periods gives Nr and R = 64/Nr.
-The preset bench and the mapper fit import run_sensor(), and the loop bench can take the
-same instances from sensor_lines().
+The sensor regulator holds both rings at VPRESET from the window cell's ladder. Each ring
+drives a level restorer and a divide-by-8, and the count of SCKR edges over 64 SCKC
+periods gives Nr and R = 64/Nr. The preset bench, the mapper fit and the loop bench
+import run_sensor().
 
-The restorer needs a time step of 1.5 ps or less, and at about 15 ms of CPU a point the
-whole 1 us window costs hours. By default the transient therefore runs the sensor for a
-few control periods only, and the window is counted over divider edge trains carried on
-at the simulated ring periods from the simulated divider phases. --simulated-window runs
-the whole window in one transient instead.
+A 3 ps step gives ring periods within 0.05 % of those at 1.5 ps, and even so the whole
+window of 512 control periods costs more than an hour of CPU. By default the transient
+runs until both dividers have shown a whole output period, each half of it checked
+against the ring's edges, and the window is counted over divider edge trains carried on
+at the simulated ring periods from the simulated divider phases. --simulated-window
+follows that run with a transient over the whole window.
 """
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -31,31 +33,34 @@ from model import measure, plan  # noqa: E402
 EDGE = 20e-12
 RELEASE_AT = 0.3e-9
 SETTLE = 1.0e-9
-SHORT_STOP = 14e-9
-WINDOW_MARGIN = 1.25
-CONTROL_PERIOD_MAX = 2.9e-9
-STEP_MAX = 1.5e-12
+STEP_MAX = 3e-12
 MIN_CONTROL_EDGES = 4
-BIAS_UA = 10.0
-VREF_OHM = 10e3
+WINDOW_MARGIN = 1.02
+SHUNT_OHM = 1e10
 
-# VPRESET comes from a source through VREF_OHM while the window cell's idle comparators stop
-# the deck's operating point from converging (gmin and source stepping both fail).
-LADDER = False
+# Slowest control-ring period (ss, -40 C, 0.665 V) with a margin. Each divider's output
+# rises on the first clock edge after release, so the short transient runs for two rising
+# SCKC edges and the ring's start (about ten periods at this period).
+CONTROL_PERIOD_MAX = 3.6e-9
 
 
 # ------------------------------------------------------------------------------------------
-# Cells present
+# Cells
 # ------------------------------------------------------------------------------------------
+
+REQUIRED = ("sring_ctl", "sring_ref", "ldo", "lsh", "sdiv8", "bias", "win")
+
 
 def present(name):
     return (spicelib.ROOT / "netlist" / f"{name}.sp").exists()
 
 
 def cells():
-    """The cells this bench instantiates, as far as their netlists exist."""
-    wanted = ["sring_ctl", "sring_ref", "ldo", "lsh", "sdiv8", "bias", "win"]
-    return [name for name in wanted if present(name)]
+    return list(REQUIRED)
+
+
+def missing():
+    return [name for name in REQUIRED if not present(name)]
 
 
 # ------------------------------------------------------------------------------------------
@@ -115,33 +120,62 @@ def high_source(name):
 
 
 def reference_lines():
-    """IBN and VPRESET from the bias cell and the window ladder, or their stand-ins."""
-    lines = []
-    if present("bias"):
-        lines += ["Xbias   vdd 0 vdd ibp ibn bias", "Cibp    ibp 0 {cwire}"]
-    else:
-        lines += [f"Ibias   vdd ibn {BIAS_UA:g}u", "Nibn    ibn ibn 0 0 nmos_lvt l=40n nfin=4"]
-    if present("win") and LADDER:
-        # comparators idle with their clock low, VCTRL held at the preset tap as in calibration
-        lines += ["Xwin    vdd 0 0 vpreset vlo vpreset vhi wlo whi win",
-                  "Cwlo    wlo 0 {cwire}", "Cwhi    whi 0 {cwire}"]
-    else:
-        lines += [f"Vpre    vpres 0 {{{plan.VPRESET_RATIO:.6f}*vdd}}",
-                  f"Rpre    vpres vpreset {VREF_OHM:g}",
-                  "Cpre    vpreset 0 {1p*cspread}"]
-    lines += ["Cibn    ibn 0 {cwire}", "Cvpre   vpreset 0 {cwire}"]
-    return lines
+    """IBN from the bias cell and VPRESET from the window cell's ladder.
+
+    The comparators idle with their clock low and VCTRL on the preset tap, as during
+    calibration, when the preset buffer holds the filter at VPRESET.
+    """
+    return ["Xbias   vdd 0 vdd ibp ibn bias",
+            "Xwin    vdd 0 0 vpreset vlo vpreset vhi wlo whi win",
+            "Cibp    ibp 0 {cwire}",
+            "Cibn    ibn 0 {cwire}",
+            "Cvpre   vpreset 0 {cwire}",
+            "Cwlo    wlo 0 {cwire}",
+            "Cwhi    whi 0 {cwire}"]
 
 
-def stop_time(simulated_window):
-    if simulated_window:
-        return RELEASE_AT + WINDOW_MARGIN * plan.SENSOR_NC * plan.SENSOR_DIVIDE * CONTROL_PERIOD_MAX
-    return SHORT_STOP
+def stop_time(control_period=None):
+    """End of the transient: one whole SCKC period at the slowest ring, or a whole window."""
+    if control_period is None:
+        return RELEASE_AT + (plan.SENSOR_DIVIDE + 2) * CONTROL_PERIOD_MAX
+    return RELEASE_AT + WINDOW_MARGIN * (plan.SENSOR_NC + 2) * plan.SENSOR_DIVIDE * control_period
 
 
-def deck_body(wave, simulated_window=False):
-    """SEN is high from the operating point and each ring gets a kick on its first node, so
-    the regulator starts settled and the rings start at once."""
+def nodeset_line(vdd):
+    """Starting guesses at the design values of the ladder taps and the sensor supply."""
+    low, high = plan.window(vdd)
+    preset = plan.vpreset(vdd)
+    return (f".nodeset v(vpreset)={preset:.4f} v(vddr)={preset:.4f} "
+            f"v(vlo)={low:.4f} v(vhi)={high:.4f}")
+
+
+def ring_nodes(netlist_text, cell, prefix):
+    """The stage nodes of a sensor ring in order, as named in its subcircuit."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text)
+    if not match:
+        raise spicelib.SimulationError(f"no subcircuit {cell} in the netlist")
+    names = set(re.findall(rf"(?i)\b({prefix}\d+)\b", match.group(1)))
+    return sorted(names, key=lambda name: int(name[len(prefix):]))
+
+
+def ring_state(netlist_text, vdd):
+    """Every stage node of both rings at alternate rails with one fault at the enable stage,
+    so that the operating point is found with the rings held and each starts with a
+    single edge."""
+    preset = plan.vpreset(vdd)
+    values = []
+    for instance, cell, prefix in (("xsrctl", "sring_ctl", "c"), ("xsrref", "sring_ref", "r")):
+        nodes = ring_nodes(netlist_text, cell, prefix)
+        if not nodes:
+            raise spicelib.SimulationError(f"no stage nodes {prefix}0.. in {cell}")
+        values += [f"v({instance}.{node})={0.0 if index % 2 == 0 else preset:.4f}" for index, node in enumerate(nodes)]
+    return ".ic " + " ".join(values)
+
+
+def deck_body(wave, vdd, state, control_period=None):
+    """SEN is high from the operating point, with the rings held in a state that starts
+    them at once, so the regulator starts settled."""
+    stop = stop_time(control_period)
     return "\n".join([
         DRIVER,
         "Vdd     vdd 0 {vdd}",
@@ -152,9 +186,12 @@ def deck_body(wave, simulated_window=False):
         *sensor_lines(),
         "Cckc    sckc 0 {cwire}",
         "Cckr    sckr 0 {cwire}",
-        ".ic v(xsrctl.c0)=0 v(xsrref.r0)=0",
-        ".options method=trap",
-        f".tran {STEP_MAX * 1e12:g}p {stop_time(simulated_window):.6e} 0 {STEP_MAX * 1e12:g}p",
+        state,
+        nodeset_line(vdd),
+        "* At -40 C the idle comparators' stacked and switched-off nodes have no DC path but",
+        "* leakage, and the operating point fails without a shunt on every node.",
+        f".options method=trap rshunt={SHUNT_OHM:g}",
+        f".tran {STEP_MAX * 1e12:g}p {stop:.6e} 0 {STEP_MAX * 1e12:g}p",
         ".save v(sckc) v(sckr) v(sctll) v(srefl) v(vddr)",
         ".control",
         "run",
@@ -177,56 +214,95 @@ def carried_edges(first, period, count):
     return first + period * np.arange(count)
 
 
+def divider_counts(clock_rises, divided_rises, divided_falls, clock_period):
+    """Clock rising edges in each half period of a divider's output, in time order.
+
+    Every divider edge is moved back by half a clock period, so that the divider's own
+    delay, well under half a period, can't move a clock edge across a boundary.
+    """
+    clock = np.asarray(clock_rises, dtype=float)
+    if clock.size < 2 or not np.all(np.isfinite(clock)):
+        raise measure.MeasurementError(f"{clock.size} clock edges, at least two finite ones needed")
+    rises = np.asarray(divided_rises, dtype=float)
+    falls = np.asarray(divided_falls, dtype=float)
+    if rises.size < 2:
+        raise measure.MeasurementError(f"{rises.size} rising divider edges, two needed")
+    edges = np.sort(np.concatenate([rises, falls[(falls > rises[0]) & (falls < rises[-1])]]))
+    shifted = edges - clock_period / 2
+    return [int(np.count_nonzero((clock >= start) & (clock < stop)))
+            for start, stop in zip(shifted[:-1], shifted[1:])]
+
+
+def check_divider(name, clock_rises, divided_rises, divided_falls, clock_period):
+    """Raises unless every half period of the divider's output holds half the ratio."""
+    counts = divider_counts(clock_rises, divided_rises, divided_falls, clock_period)
+    half = plan.SENSOR_DIVIDE // 2
+    wrong = [count for count in counts if count != half]
+    if wrong or len(counts) < 2:
+        raise measure.MeasurementError(
+            f"the {name} divider's half periods hold {counts} clock periods, {half} each expected")
+    return counts
+
+
 def run_sensor(workspace, name="sensor", simulated_window=False):
     """One calibration at the workspace's corner.
 
     Returns nr, nc, ratio, control_period and reference_period (s, each ring's own period
-    before its divider), the window length and the mean of VDDR.
+    before its divider), the window length and the mean of VDDR. With simulated_window the
+    short run is followed by a transient over the whole window.
     """
+    short = simulate_sensor(workspace, name)
+    period_c = plan.SENSOR_DIVIDE * short["control_period"]
+    period_r = plan.SENSOR_DIVIDE * short["reference_period"]
+    control = carried_edges(short["sckc"][0], period_c, plan.SENSOR_NC + 1)
+    count_r = int((control[-1] - short["sckr"][0]) / period_r) + 2
+    count = measure.count_ratio(control, carried_edges(short["sckr"][0], period_r, count_r), plan.SENSOR_NC)
+    extrapolated, result = count.nr, short
+    if simulated_window:
+        result = simulate_sensor(workspace, f"{name}_window", short["control_period"])
+        count = measure.count_ratio(result["sckc"], result["sckr"], plan.SENSOR_NC)
+    return {
+        "nr": count.nr,
+        "nr_extrapolated": extrapolated,
+        "nc": plan.SENSOR_NC,
+        "ratio": count.ratio,
+        "control_period": result["control_period"],
+        "reference_period": result["reference_period"],
+        "window": count.stop - count.start,
+        "vddr": result["vddr"],
+    }
+
+
+def simulate_sensor(workspace, name, control_period=None):
+    """One transient: ring periods, checked divider edges and the mean of VDDR."""
     wave = f"{name}_wave.txt"
+    vdd = workspace.point.vdd
+    state = ring_state(workspace.netlist.read_text(), vdd)
     workspace.simulate(name, f"relative delay ratio sensor, {workspace.point}",
-                       deck_body(wave, simulated_window))
+                       deck_body(wave, vdd, state, control_period))
     data = spicelib.read_wrdata(workspace.folder / wave, ["sckc", "sckr", "ctl", "ref", "vddr"])
-    half = workspace.point.vdd / 2
     time_axis = data["time"]
-    ring_c = measure.edge_times(time_axis, data["ctl"], half)
-    ring_r = measure.edge_times(time_axis, data["ref"], half)
-    ring_c, ring_r = ring_c[ring_c > SETTLE], ring_r[ring_r > SETTLE]
+    half = vdd / 2
+    clock_c = measure.edge_times(time_axis, data["ctl"], half)
+    clock_r = measure.edge_times(time_axis, data["ref"], half)
+    ring_c, ring_r = clock_c[clock_c > SETTLE], clock_r[clock_r > SETTLE]
     if ring_c.size < MIN_CONTROL_EDGES:
         raise measure.MeasurementError(f"{ring_c.size} control-ring edges, {MIN_CONTROL_EDGES} needed")
     control_period, reference_period = mean_period(ring_c), mean_period(ring_r)
 
-    # both dividers must divide by 8 from their release
-    divided_c = measure.edge_times(time_axis, data["sckc"], half)
-    divided_r = measure.edge_times(time_axis, data["sckr"], half)
-    if divided_r.size >= 2:
-        ratio_r = mean_period(divided_r) / reference_period
-        if abs(ratio_r - plan.SENSOR_DIVIDE) > 0.05:
-            raise measure.MeasurementError(f"the reference divider divides by {ratio_r:.3f}")
-    else:
-        raise measure.MeasurementError("fewer than two reference divider edges")
-    if divided_c.size < 1:
-        raise measure.MeasurementError("no control divider edge")
-
-    if simulated_window:
-        count = measure.count_ratio(divided_c, divided_r, plan.SENSOR_NC)
-    else:
-        period_c = plan.SENSOR_DIVIDE * control_period
-        period_r = plan.SENSOR_DIVIDE * reference_period
-        control = carried_edges(divided_c[0], period_c, plan.SENSOR_NC + 1)
-        reference = carried_edges(divided_r[0], period_r, int((control[-1] - divided_r[0]) / period_r) + 2)
-        count = measure.count_ratio(control, reference, plan.SENSOR_NC)
+    # both dividers divide by 8 from their release
+    divided = {}
+    for clock, ring_edges, period in (("sckc", clock_c, control_period), ("sckr", clock_r, reference_period)):
+        rises = measure.edge_times(time_axis, data[clock], half, "rise")
+        falls = measure.edge_times(time_axis, data[clock], half, "fall")
+        label = "control" if clock == "sckc" else "reference"
+        check_divider(label, ring_edges, rises, falls, period)
+        divided[clock] = rises
 
     held = time_axis >= SETTLE
-    return {
-        "nr": count.nr,
-        "nc": plan.SENSOR_NC,
-        "ratio": count.ratio,
-        "control_period": control_period,
-        "reference_period": reference_period,
-        "window": count.stop - count.start,
-        "vddr": float(np.mean(data["vddr"][held])),
-    }
+    return {"control_period": control_period, "reference_period": reference_period,
+            "sckc": divided["sckc"], "sckr": divided["sckr"],
+            "vddr": float(np.mean(data["vddr"][held]))}
 
 
 # ------------------------------------------------------------------------------------------
@@ -242,11 +318,12 @@ def main():
     arguments = parser.parse_args()
 
     point = spicelib.corner(arguments.corner, temp=arguments.temp, vdd=arguments.vdd)
-    missing = [name for name in ("ldo", "lsh", "sdiv8", "sring_ctl", "sring_ref") if not present(name)]
-    if missing:
-        print(f"sensor bench needs netlist/{', '.join(missing)}", file=sys.stderr)
+    absent = missing()
+    if absent:
+        print(f"sensor bench needs netlist/{', '.join(absent)}", file=sys.stderr)
         return 1
-    workspace = spicelib.Workspace(spicelib.run_folder("sensor", point), point, cells())
+    folder = spicelib.run_folder("sensor", point) / ("window" if arguments.simulated_window else "")
+    workspace = spicelib.Workspace(folder, point, cells(), merged=True)
     print(f"sensor bench at {point}", flush=True)
     started = time.process_time()
     try:
@@ -255,6 +332,8 @@ def main():
         print(f"sensor bench failed: {error}", file=sys.stderr)
         return 1
     spicelib.figure("nr", result["nr"])
+    if arguments.simulated_window:
+        spicelib.figure("nr_extrapolated", result["nr_extrapolated"])
     spicelib.figure("ratio", result["ratio"])
     spicelib.figure("dc_ps", result["control_period"] * 1e12)
     spicelib.figure("dr_ps", result["reference_period"] * 1e12)

@@ -1,126 +1,81 @@
 * ==========================================================================================
-* sring_ref.sp  sensor reference ring of rvt and slvt inverters
+* sring_ref.sp  sensor reference ring of stacked inverters
 * ==========================================================================================
 .subckt sring_ref VSS VDDR EN OUT
 
 * ------------------------------------------------------------------------------------------
 * Enable stage
 * ------------------------------------------------------------------------------------------
-* NAND of OUT and EN. EN low holds r0 high and the ring rests with every node at a rail
-Npe0    r0     EN     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np0a    r0     OUT    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np0b    r0     OUT    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn0a    r0     OUT    e0     VSS   nmos_rvt  l=20n nfin=1
-Nn0b    r0     OUT    e0     VSS   nmos_rvt  l=20n nfin=1
+* NAND of OUT and EN with the stacks of the inverters. EN low holds r0 high and the ring
+* rests with every node at a rail.
+Npe0    r0     EN     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np0a    p0     OUT    VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np0b    r0     OUT    p0     VDDR  pmos_lvt  l=20n nfin=1
+Nn0b    r0     OUT    n0     VSS   nmos_rvt  l=20n nfin=1
+Nn0a    n0     OUT    e0     VSS   nmos_rvt  l=20n nfin=1
 Nne0    e0     EN     VSS    VSS   nmos_lvt  l=20n nfin=4
 
 * ------------------------------------------------------------------------------------------
 * Inverters
 * ------------------------------------------------------------------------------------------
-* rvt pull-down and slvt pull-up at minimum length. At 0.45 V the rvt NMOS sits near
-* threshold, so this ring slows about twice as much as the control ring from ff to ss
-* while the two move alike with temperature, and R = Dr/Dc follows the process state.
-* 25 stages put its period near a fifth of the control ring's (Nr near 300). Two 1-fin
-* units a device bring its mismatch to 0.7 %.
-Np1a    r1     r0     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np1b    r1     r0     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn1a    r1     r0     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn1b    r1     r0     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np2a    r2     r1     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np2b    r2     r1     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn2a    r2     r1     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn2b    r2     r1     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np3a    r3     r2     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np3b    r3     r2     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn3a    r3     r2     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn3b    r3     r2     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np4a    r4     r3     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np4b    r4     r3     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn4a    r4     r3     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn4b    r4     r3     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np5a    r5     r4     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np5b    r5     r4     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn5a    r5     r4     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn5b    r5     r4     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np6a    r6     r5     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np6b    r6     r5     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn6a    r6     r5     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn6b    r6     r5     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np7a    r7     r6     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np7b    r7     r6     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn7a    r7     r6     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn7b    r7     r6     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np8a    r8     r7     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np8b    r8     r7     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn8a    r8     r7     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn8b    r8     r7     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np9a    r9     r8     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np9b    r9     r8     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn9a    r9     r8     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn9b    r9     r8     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np10a   r10    r9     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np10b   r10    r9     VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn10a   r10    r9     VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn10b   r10    r9     VSS    VSS   nmos_rvt  l=20n nfin=1
-Np11a   r11    r10    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np11b   r11    r10    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn11a   r11    r10    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn11b   r11    r10    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np12a   r12    r11    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np12b   r12    r11    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn12a   r12    r11    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn12b   r12    r11    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np13a   r13    r12    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np13b   r13    r12    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn13a   r13    r12    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn13b   r13    r12    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np14a   r14    r13    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np14b   r14    r13    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn14a   r14    r13    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn14b   r14    r13    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np15a   r15    r14    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np15b   r15    r14    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn15a   r15    r14    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn15b   r15    r14    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np16a   r16    r15    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np16b   r16    r15    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn16a   r16    r15    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn16b   r16    r15    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np17a   r17    r16    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np17b   r17    r16    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn17a   r17    r16    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn17b   r17    r16    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np18a   r18    r17    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np18b   r18    r17    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn18a   r18    r17    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn18b   r18    r17    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np19a   r19    r18    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np19b   r19    r18    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn19a   r19    r18    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn19b   r19    r18    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np20a   r20    r19    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np20b   r20    r19    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn20a   r20    r19    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn20b   r20    r19    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np21a   r21    r20    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np21b   r21    r20    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn21a   r21    r20    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn21b   r21    r20    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np22a   r22    r21    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np22b   r22    r21    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn22a   r22    r21    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn22b   r22    r21    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np23a   r23    r22    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np23b   r23    r22    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn23a   r23    r22    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn23b   r23    r22    VSS    VSS   nmos_rvt  l=20n nfin=1
-Np24a   OUT    r23    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Np24b   OUT    r23    VDDR   VDDR  pmos_slvt l=20n nfin=1
-Nn24a   OUT    r23    VSS    VSS   nmos_rvt  l=20n nfin=1
-Nn24b   OUT    r23    VSS    VSS   nmos_rvt  l=20n nfin=1
+* Two-high stacks at minimum length, so that the reference ring slows about twice as
+* much as the control ring from ff to ss. Most stages pair an rvt NMOS stack with an lvt
+* PMOS stack. Stages 4 and 8 (lvt NMOS, slvt PMOS) carry 15 % of the period and
+* flatten the ring's temperature slope, so that the 27 C fit holds at -40 and 125 C.
+* 9 stages put Nr near 280 at tt and within 220 to 340 over every corner.
+Np1a    p1     r0     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np1b    r1     r0     p1     VDDR  pmos_lvt  l=20n nfin=1
+Nn1b    r1     r0     n1     VSS   nmos_rvt  l=20n nfin=1
+Nn1a    n1     r0     VSS    VSS   nmos_rvt  l=20n nfin=1
+Np2a    p2     r1     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np2b    r2     r1     p2     VDDR  pmos_lvt  l=20n nfin=1
+Nn2b    r2     r1     n2     VSS   nmos_rvt  l=20n nfin=1
+Nn2a    n2     r1     VSS    VSS   nmos_rvt  l=20n nfin=1
+Np3a    p3     r2     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np3b    r3     r2     p3     VDDR  pmos_lvt  l=20n nfin=1
+Nn3b    r3     r2     n3     VSS   nmos_rvt  l=20n nfin=1
+Nn3a    n3     r2     VSS    VSS   nmos_rvt  l=20n nfin=1
+Np4a    p4     r3     VDDR   VDDR  pmos_slvt l=20n nfin=1
+Np4b    r4     r3     p4     VDDR  pmos_slvt l=20n nfin=1
+Nn4b    r4     r3     n4     VSS   nmos_lvt  l=20n nfin=1
+Nn4a    n4     r3     VSS    VSS   nmos_lvt  l=20n nfin=1
+Np5a    p5     r4     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np5b    r5     r4     p5     VDDR  pmos_lvt  l=20n nfin=1
+Nn5b    r5     r4     n5     VSS   nmos_rvt  l=20n nfin=1
+Nn5a    n5     r4     VSS    VSS   nmos_rvt  l=20n nfin=1
+Np6a    p6     r5     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np6b    r6     r5     p6     VDDR  pmos_lvt  l=20n nfin=1
+Nn6b    r6     r5     n6     VSS   nmos_rvt  l=20n nfin=1
+Nn6a    n6     r5     VSS    VSS   nmos_rvt  l=20n nfin=1
+Np7a    p7     r6     VDDR   VDDR  pmos_lvt  l=20n nfin=1
+Np7b    r7     r6     p7     VDDR  pmos_lvt  l=20n nfin=1
+Nn7b    r7     r6     n7     VSS   nmos_rvt  l=20n nfin=1
+Nn7a    n7     r6     VSS    VSS   nmos_rvt  l=20n nfin=1
+Np8a    p8     r7     VDDR   VDDR  pmos_slvt l=20n nfin=1
+Np8b    OUT    r7     p8     VDDR  pmos_slvt l=20n nfin=1
+Nn8b    OUT    r7     n8     VSS   nmos_lvt  l=20n nfin=1
+Nn8a    n8     r7     VSS    VSS   nmos_lvt  l=20n nfin=1
 
 * wire load
 Ce0     e0     VSS    {cwire}
+Cp0     p0     VSS    {cwire}
+Cn0     n0     VSS    {cwire}
+Cp1     p1     VSS    {cwire}
+Cn1     n1     VSS    {cwire}
+Cp2     p2     VSS    {cwire}
+Cn2     n2     VSS    {cwire}
+Cp3     p3     VSS    {cwire}
+Cn3     n3     VSS    {cwire}
+Cp4     p4     VSS    {cwire}
+Cn4     n4     VSS    {cwire}
+Cp5     p5     VSS    {cwire}
+Cn5     n5     VSS    {cwire}
+Cp6     p6     VSS    {cwire}
+Cn6     n6     VSS    {cwire}
+Cp7     p7     VSS    {cwire}
+Cn7     n7     VSS    {cwire}
+Cp8     p8     VSS    {cwire}
+Cn8     n8     VSS    {cwire}
 Cr0     r0     VSS    {cwire}
 Cr1     r1     VSS    {cwire}
 Cr2     r2     VSS    {cwire}
@@ -129,20 +84,4 @@ Cr4     r4     VSS    {cwire}
 Cr5     r5     VSS    {cwire}
 Cr6     r6     VSS    {cwire}
 Cr7     r7     VSS    {cwire}
-Cr8     r8     VSS    {cwire}
-Cr9     r9     VSS    {cwire}
-Cr10    r10    VSS    {cwire}
-Cr11    r11    VSS    {cwire}
-Cr12    r12    VSS    {cwire}
-Cr13    r13    VSS    {cwire}
-Cr14    r14    VSS    {cwire}
-Cr15    r15    VSS    {cwire}
-Cr16    r16    VSS    {cwire}
-Cr17    r17    VSS    {cwire}
-Cr18    r18    VSS    {cwire}
-Cr19    r19    VSS    {cwire}
-Cr20    r20    VSS    {cwire}
-Cr21    r21    VSS    {cwire}
-Cr22    r22    VSS    {cwire}
-Cr23    r23    VSS    {cwire}
 .ends sring_ref
