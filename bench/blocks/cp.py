@@ -4,9 +4,8 @@
 # ==========================================================================================
 """Block testbench of cp at one corner: python3 bench/blocks/cp.py [--corner ss] [--temp T]."""
 
-import argparse
-import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -137,13 +136,8 @@ def charge_per_cycle(workspace, name, up_width, down_width, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
-    folder = Path(__file__).resolve().parents[2] / "build" / "work" / "bias_cp_lpf" / f"cp_{point.name}_{point.temp:g}"
-    workspace = spicelib.Workspace(folder, point, cells=["bias", "cp"])
+    started = clock.process_time()
+    point, _, workspace = spicelib.block_workspace("bias_cp_lpf", ["bias", "cp"], "cp")
     vdd = point.vdd
 
     # static currents over the window
@@ -162,7 +156,8 @@ def main():
     # leakage with the pump off (PFD in reset) and with the pump idle
     failures = []
     _, idle = sweep(workspace, "cp_idle", False, False)
-    leakage = np.max(np.abs(idle))
+    leakage_idle = idle[np.argmax(np.abs(idle))]
+    leakage = abs(leakage_idle)
     try:
         _, off = sweep(workspace, "cp_off", False, False, enable=False)
         leakage = max(leakage, np.max(np.abs(off)))
@@ -180,12 +175,13 @@ def main():
     spicelib.figure("mismatch_gear_pct_max", mismatch_gear)
     spicelib.figure("gear_ratio", gear_ratio)
     spicelib.figure("leakage_na", leakage * 1e9)
+    spicelib.figure("leakage_idle_na", leakage_idle * 1e9)
     spicelib.figure("pulse_both40_net_fc", both * 1e15)
     spicelib.figure("pulse_up40_width_ps", short_width * 1e12)
     spicelib.figure("pulse_up40_charge_pct", short / (icp_up * short_width) * 100)
     spicelib.figure("pulse_up100_width_ps", long_width * 1e12)
     spicelib.figure("pulse_up100_charge_pct", long / (icp_up * long_width) * 100)
-    spicelib.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    spicelib.figure("bench_cpu_s", clock.process_time() - started + spicelib.child_cpu_seconds())
 
     if mismatch > MISMATCH_MAX_PCT:
         failures.append(f"UP/DN mismatch {mismatch:.2f} %")

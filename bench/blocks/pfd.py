@@ -5,6 +5,7 @@
 """Block testbench of pfd at one corner: python3 bench/blocks/pfd.py [--corner ss] [--temp T]."""
 
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -100,6 +101,7 @@ def area(time, voltage, start, stop):
 
 
 def main():
+    started = clock.process_time()
     point, folder, workspace = spicelib.block_workspace("pfd_buf_win", ["pfd"], "pfd")
     vdd = point.vdd
     stop = FIRST_EDGE + len(ERRORS_PS) * TREF
@@ -188,6 +190,7 @@ def main():
     spicelib.figure("up_skew_ps", skew("up", "upb") * 1e12)
     spicelib.figure("dn_skew_ps", skew("dn", "dnb") * 1e12)
     spicelib.figure("hold_min_frac", hold_min)
+    spicelib.figure("bench_cpu_s", clock.process_time() - started + spicelib.child_cpu_seconds())
 
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
