@@ -29,7 +29,7 @@ SETTLE_CYCLES = 1.0
 CYCLES = 3.0
 MIN_PERIODS = 2
 FINE_STEP = 1e-12
-REGULATOR_MARGIN = 0.02
+OPERATING_POINT_FAILURE = "Transient op failed"
 TARGET_LOW_HZ = plan.target_hz(min(plan.N_VALUES))
 TARGET_HIGH_HZ = plan.target_hz(max(plan.N_VALUES))
 
@@ -96,16 +96,12 @@ def period_estimate(vreg, code):
     return fastest * (1.0 + 3.0 * code / 31)
 
 
-def schedule(vctrl, codes):
-    """Start and end of every code's slot, after the warm-up of the restorer's coupling.
-
-    VREG may sit below VCTRL by the regulator's offset, so the slots are sized a little
-    lower to stay generous.
-    """
+def schedule(vreg, codes):
+    """Start and end of every code's slot, after the warm-up of the restorer's coupling."""
     slots = []
     start = WARMUP
     for code in codes:
-        length = (SETTLE_CYCLES + CYCLES) * period_estimate(vctrl - REGULATOR_MARGIN, code)
+        length = (SETTLE_CYCLES + CYCLES) * period_estimate(vreg, code)
         slots.append((start, start + length))
         start += length
     return slots
@@ -123,7 +119,7 @@ def bit_source(bit, codes, slots, vdd):
     return f"Vb{bit}s    b{bit}s    0      pwl({text})\nRb{bit}     b{bit}s    b{bit}     100"
 
 
-def deck_body(vctrl, vdd, codes, slots, wave, step=STEP):
+def deck_body(vctrl, vdd, codes, slots, wave, step=STEP, guess=""):
     bits = "\n".join(bit_source(bit, codes, slots, vdd) for bit in range(plan.BAND_BITS))
     stop = slots[-1][1]
     return f"""
@@ -161,6 +157,7 @@ Cckv    ckv    0      {{cwire}}
 
 * The bank's MOS capacitors hold nodes with no DC path, so the operating point needs a shunt.
 .options method=trap rshunt=1e10
+{guess}
 .tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p
 .control
 run
@@ -197,6 +194,13 @@ def slot_figures(time, output, current, vreg, threshold, slot):
     return frequency, mean_current, duty, mean_vreg
 
 
+def operating_guesses(vctrl, vdd):
+    """No guess, then the stopped ring's restorer output and VREG, then mid-rail clocks."""
+    return ("",
+            f".nodeset v(ckv)={vdd:g} v(ckout)={vdd:g} v(vreg)={vctrl:.6f} v(vregr)={vctrl:.6f}",
+            f".nodeset v(ckv)={vdd / 2:g} v(ckout)={vdd:g}")
+
+
 def sweep(workspace, vctrl, codes, name):
     """Frequency, ring current, output duty and VREG of every code at one VCTRL, one transient.
 
@@ -210,9 +214,19 @@ def sweep(workspace, vctrl, codes, name):
     wave = f"{name}_wave.txt"
     title = f"ring tuning at VCTRL {vctrl:.4f} V, {workspace.point}"
     # The kit model now and then stalls the step control on a slow edge at the restorer input,
-    # so a stalled run is repeated once with a 1 ps step.
-    workspace.simulate_finer(name, title, lambda step: deck_body(vctrl, vdd, codes, slots, wave, step),
-                             (STEP, FINE_STEP))
+    # so a stalled run is repeated once with a 1 ps step. The operating point fails at some
+    # corners for no clear reason (the gate-only devices' internal nodes show as singular), so
+    # a failed one is tried again with guesses for the clock and regulator nodes.
+    for guess in operating_guesses(vctrl, vdd):
+        try:
+            workspace.simulate_finer(name, title,
+                                     lambda step: deck_body(vctrl, vdd, codes, slots, wave, step, guess),
+                                     (STEP, FINE_STEP))
+            break
+        except spicelib.SimulationError as error:
+            if OPERATING_POINT_FAILURE not in str(error) or guess == operating_guesses(vctrl, vdd)[-1]:
+                raise
+            print(f"note: {name} found no operating point, tried again with node guesses", flush=True)
     data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current", "vreg"])
     figures = [slot_figures(data["time"], data["out"], data["current"], data["vreg"], vdd / 2, slot)
                for slot in slots]
