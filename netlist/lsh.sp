@@ -23,10 +23,26 @@ Nmn1    y      x      VSS    VSS   nmos_lvt l=20n nfin=2
 Rf      y      x      {1meg*rspread}
 
 * ------------------------------------------------------------------------------------------
-* Restoring inverters
+* Stopped-ring detector
 * ------------------------------------------------------------------------------------------
-Nmp2    z      y      VDD    VDD   pmos_lvt l=20n nfin=3
-Nmn2    z      y      VSS    VSS   nmos_lvt l=20n nfin=3
+* Without it a stopped ring leaves x and y at the trip point and OUT at mid-rail, where the
+* next stages draw crowbar current. det charges towards VDD with 20 ns and is reset while a
+* is high. A half cycle of a 300 MHz sensor ring lifts it by under 0.1 V.
+Rdet    VDD    det    {2meg*rspread}
+Cdet    det    VSS    {10f*cspread}
+Nrst    det    a      VSS    VSS   nmos_lvt l=20n nfin=1
+
+* ------------------------------------------------------------------------------------------
+* Restoring stages
+* ------------------------------------------------------------------------------------------
+* NOR of y and det, so OUT goes to VDD once det is high. x is left at its own bias, so the
+* restorer runs from the first edge when the ring starts again. The stacked PMOS pair is
+* twice as wide as the NMOS to keep the rising edge.
+Nmp2a   zp     det    VDD    VDD   pmos_lvt l=20n nfin=6
+Nmp2b   z      y      zp     VDD   pmos_lvt l=20n nfin=6
+Nmn2a   z      y      VSS    VSS   nmos_lvt l=20n nfin=3
+* rvt, so that a partly charged det does not pull on z while the ring runs
+Nmn2b   z      det    VSS    VSS   nmos_rvt l=20n nfin=1
 * 6 fins: drives the div2 clock input and the buf input together
 Nmp3    OUT    z      VDD    VDD   pmos_lvt l=20n nfin=6
 Nmn3    OUT    z      VSS    VSS   nmos_lvt l=20n nfin=6
@@ -36,4 +52,5 @@ Ca      a      VSS    {cwire}
 Cx      x      VSS    {cwire}
 Cy      y      VSS    {cwire}
 Cz      z      VSS    {cwire}
+Czp     zp     VSS    {cwire}
 .ends lsh
