@@ -16,12 +16,35 @@ Ngoff   gate EN   VDD  VDD  pmos_lvt  l=20n nfin=4
 Ndis    VREG enb  VSS  VSS  nmos_lvt  l=20n nfin=2
 
 * ------------------------------------------------------------------------------------------
+* Start-up bypass
+* ------------------------------------------------------------------------------------------
+* For about 0.35 us after EN rises, the bypass shorts the tail filter so that the tail gates
+* follow IBN at once. Through the filter alone they took about 20 us from 0 V, since bias
+* pulls IBN low while EN is low. The pulse must outlast the start of the bias cell.
+* The pulse comes from a differentiator whose node rests at VSS through Rdif, so the
+* operating point has no timing node to resolve.
+Nenbp   enp  enb  VDD  VDD  pmos_lvt  l=20n nfin=2
+Nenbn   enp  enb  VSS  VSS  nmos_lvt  l=20n nfin=2
+Cdif    enp  dif  {0.5p*cspread}
+Rdif    dif  VSS  {1meg*rspread}
+* clamps the undershoot when EN falls
+Nclamp  dif  VSS  VSS  VSS  nmos_lvt  l=20n nfin=1
+Ndifp   bypb dif  VDD  VDD  pmos_lvt  l=20n nfin=1
+Ndifn   bypb dif  VSS  VSS  nmos_lvt  l=20n nfin=1
+Nbyip   byp  bypb VDD  VDD  pmos_lvt  l=20n nfin=2
+Nbyin   byp  bypb VSS  VSS  nmos_lvt  l=20n nfin=2
+* transmission gate, 8 fins a side: a few ns with Cnb
+Nbypn   IBN  byp  nb   VSS  nmos_lvt  l=20n nfin=8
+Nbypp   IBN  bypb nb   VDD  pmos_lvt  l=20n nfin=8
+
+* ------------------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------------------
-* Tail gates are filtered from IBN (8 kHz). Tail noise is 90 times that of the bias unit and
-* reaches VREG through the imbalance of the mirror.
+* Tail gates are filtered from IBN (160 kHz). Tail noise is 90 times that of the bias unit and
+* reaches VREG through the imbalance of the mirror. Cnb is small so that IBN's 10 uA charges
+* both regulators' filters within 0.1 us during the bypass.
 Rnb     IBN  nb   {1meg*rspread}
-Cnb     nb   VSS  {20p*cspread}
+Cnb     nb   VSS  {1p*cspread}
 
 * tail, 90 bias units: 0.9 mA at tt sets the pair noise at ss
 Ntail01 tc   nb   VSS  VSS  nmos_lvt  l=40n nfin=4
@@ -241,4 +264,8 @@ Cwtail   tail VSS  {cwire}
 Cwmir    mir  VSS  {cwire}
 Cwamp    amp  VSS  {cwire}
 Cwgate   gate VSS  {cwire}
+Cwenp    enp  VSS  {cwire}
+Cwdif    dif  VSS  {cwire}
+Cwbypb   bypb VSS  {cwire}
+Cwbyp    byp  VSS  {cwire}
 .ends ldo
