@@ -308,3 +308,27 @@ def step_gap_pct(measured, model, step):
     if measured.size != model.size:
         raise MeasurementError(f"{measured.size} measured cycles, {model.size} model cycles")
     return float(np.max(np.abs(measured - model))) / abs(step) * 100.0
+
+
+def decay_trend(values, ahead, ratios=np.linspace(0.5, 0.98, 49)):
+    """Continue a settling tail a + b r^k for ahead more samples.
+
+    The ratio r is taken from the given grid by least squares, and a and b are exact for
+    each r. A flat input continues flat.
+    """
+    values = _numeric(values, "values")
+    if isinstance(ahead, bool) or not isinstance(ahead, (int, np.integer)) or ahead < 1:
+        raise MeasurementError(f"ahead must be a positive integer, got {ahead!r}")
+    if values.size < 4:
+        raise MeasurementError(f"{values.size} values, a trend needs at least 4")
+    index = np.arange(values.size)
+    best = None
+    for ratio in ratios:
+        basis = np.column_stack([np.ones(values.size), ratio ** index])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, ratio, coefficients)
+    _, ratio, (level, amplitude) = best
+    following = np.arange(values.size, values.size + ahead)
+    return level + amplitude * ratio ** following

@@ -287,3 +287,24 @@ def test_step_gap_rejects_bad_input():
         measure.step_gap_pct([], [], 20e-12)
     with pytest.raises(MeasurementError):
         measure.step_gap_pct(np.append(model[:-1], math.nan), model, 20e-12)
+
+
+def test_decay_trend_continues_a_tail():
+    index = np.arange(14)
+    tail = -4e-12 - 6e-12 * 0.8 ** index
+    np.testing.assert_allclose(measure.decay_trend(tail[:10], 4), tail[10:], atol=1e-15)
+    rising = -tail
+    np.testing.assert_allclose(measure.decay_trend(rising[:10], 4), rising[10:], atol=1e-15)
+
+
+def test_decay_trend_of_a_flat_tail_is_flat():
+    np.testing.assert_allclose(measure.decay_trend(np.full(10, -5e-12), 3), -5e-12, atol=1e-18)
+
+
+def test_decay_trend_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.decay_trend([1.0, 2.0, 3.0], 2)
+    with pytest.raises(MeasurementError):
+        measure.decay_trend(np.ones(10), 0)
+    with pytest.raises(MeasurementError):
+        measure.decay_trend(np.append(np.ones(9), math.nan), 2)
