@@ -1,12 +1,9 @@
 # ==========================================================================================
 # sampled.py  sampled charge-pump loop stepped in time
 # ==========================================================================================
-"""Pump charge per reference edge, R-C1-C2 filter, regulator pole, ring phase and dividers.
-
-Between events the pump current is constant, so the filter and regulator are advanced by
-the exact solution of their linear equations, and the ring phase by the integral of VREG
-under the ring's gain at the start of each span. The loop figures come from the same
-state equations sampled at the reference edges.
+"""Between events the pump current is constant, so the filter and regulator move by the exact
+solution of their linear equations, and the ring phase by the integral of VREG under the
+ring's gain at the start of each span.
 """
 
 import dataclasses
