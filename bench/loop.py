@@ -274,7 +274,9 @@ def held(times, errors, stop):
 def settling_figures(wave, release, vdd):
     ref = window_edges(wave, "ref", vdd / 2, release)
     fb = measure.edge_times(wave["time"], wave["fb"], vdd / 2)
-    times, errors = measure.paired_phase_error(ref, fb, TREF)
+
+    # a preset code away from the ideal one can slip cycles before lock
+    times, errors = measure.nearest_phase_error(ref, fb)
     last = held(times, errors, wave["time"][-1])
     late = np.flatnonzero(np.abs(errors) >= LOCK_PS * 1e-12)
     if not late.size:
@@ -518,7 +520,9 @@ def run(point, folder, n, settle):
     spicelib.figure("locked_vctrl", trimmed.state["vctrl"])
     watch.lap("probe")
 
-    wave, timing = locked(workspace, code, n, trimmed, settled["static_offset_ps"] * 1e-12)
+    # An unlocked settling run's offset means nothing, so REF is then placed on FB.
+    offset = settled["static_offset_ps"] * 1e-12 if np.isfinite(settled["lock_ns"]) else 0.0
+    wave, timing = locked(workspace, code, n, trimmed, offset)
     figures, response = locked_figures(wave, n, point.vdd, timing)
     for name, value in figures.items():
         spicelib.figure(name if name in ("tie_pp_ps", "ref_spur_dbc", "power_mw") else f"locked_{name}", value)

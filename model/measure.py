@@ -189,6 +189,23 @@ def paired_phase_error(ref_edges, fb_edges, period=None):
     return reference[first:last + 1], error[first:last + 1]
 
 
+def nearest_phase_error(ref_edges, fb_edges):
+    """REF edge times and the nearest FB edge minus each, for a loop that can slip cycles.
+
+    REF edges outside the span of the FB edges are dropped. Unlike paired_phase_error, an
+    FB edge may serve two REF edges, so an error near half a period marks a slip.
+    """
+    reference = _edges(ref_edges, "REF edges")
+    feedback = _edges(fb_edges, "FB edges", minimum=2)
+    reference = reference[(reference >= feedback[0]) & (reference <= feedback[-1])]
+    if reference.size == 0:
+        raise MeasurementError("no REF edge inside the span of the FB edges")
+    after = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    late = feedback[after] - reference
+    early = feedback[after - 1] - reference
+    return reference, np.where(np.abs(early) < np.abs(late), early, late)
+
+
 def settling_time(times, values, tolerance):
     """First time after which every |value| stays within the tolerance."""
     times = _numeric(times, "times")

@@ -183,6 +183,31 @@ def test_phase_error_drops_unpaired_ends_only():
         measure.phase_error(reference, np.delete(feedback, 5))
 
 
+def test_nearest_phase_error_through_a_slip():
+    reference = np.arange(12) * TREF
+    feedback = np.concatenate([reference[:5] + 30e-12, reference[6:] - 20e-12])
+    times, error = measure.nearest_phase_error(reference, feedback)
+    np.testing.assert_array_equal(times, reference[1:11])
+    np.testing.assert_allclose(error[:4], 30e-12, atol=1e-18)
+    assert error[4] == pytest.approx(30e-12 - TREF, abs=1e-18)
+    np.testing.assert_allclose(error[5:], -20e-12, atol=1e-18)
+    with pytest.raises(MeasurementError):
+        measure.paired_phase_error(reference, feedback, TREF)
+
+
+def test_nearest_phase_error_drops_ref_edges_outside_fb():
+    reference = np.arange(10) * TREF
+    times, error = measure.nearest_phase_error(reference, reference[3:8] + 15e-12)
+    np.testing.assert_array_equal(times, reference[4:8])
+    np.testing.assert_allclose(error, 15e-12, atol=1e-18)
+    with pytest.raises(MeasurementError):
+        measure.nearest_phase_error(reference, [reference[2]])
+    with pytest.raises(MeasurementError):
+        measure.nearest_phase_error(reference[:2], reference[5:8])
+    with pytest.raises(MeasurementError):
+        measure.nearest_phase_error(reference, [1e-9, math.nan])
+
+
 def test_phase_error_rejects_bad_input():
     reference = np.arange(10) * TREF
     with pytest.raises(MeasurementError):
