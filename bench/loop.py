@@ -15,9 +15,10 @@ its run:
   settling     bias, window, PFD, pump, filter and regulator on transistors with the ring
                and dividers behavioural, fitted at this corner to the ring driven through
                the ldo from VCTRL; from the preset with a 1 ns phase error (settle_*)
-  locked       the whole loop on transistors (pll_core), started in lock from the settled
-               filter voltage: lead-in cycles, ten held cycles, then a REF phase step with
-               GEAR low, compared cycle by cycle with the sampled model (locked_*, step_*)
+  locked       the whole loop on transistors (pll_core), started in lock at the filter
+               voltage that open-loop probes trim from the settled one: lead-in cycles, ten
+               held cycles, then a REF phase step with GEAR low, compared cycle by cycle
+               with the sampled model (probe_*, locked_*, step_*)
 
 held_phase_error_ps is the larger of the two runs' figures over their held cycles. The
 TIE, spur and power come from the held cycles of the locked run alone, after the lead-in
@@ -39,31 +40,31 @@ from bench import ring, sensor, spicelib  # noqa: E402
 from bench.model import characterise  # noqa: E402
 from model import mapper, measure, plan, sampled  # noqa: E402
 
-TREF = 1 / plan.FREF_HZ
-EDGE = 20e-12
-REF_DELAY = 1e-9
-START_ERROR = 1e-9
-HELD_CYCLES = 10
-LOCK_PS = 10.0
-STEP_SCALES = (1.0, 0.85, 0.7)
+TREF               = 1 / plan.FREF_HZ
+EDGE               = 20e-12
+REF_DELAY          = 1e-9
+START_ERROR        = 1e-9
+HELD_CYCLES        = 10
+LOCK_PS            = 10.0
+STEP_SCALES        = (1.0, 0.85, 0.7)
 
-# settling run; 4 ps is the largest step that ran through at tt, 5 ps and more stall at edges
-SETTLE_NS = 600
-SETTLE_STEP = 4e-12
-SETTLE_CELLS = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
-FIT_OFFSETS = (-0.03, 0.0, 0.03)
+# settling run, at the largest step that ran through at tt (5 ps and more stall at edges)
+SETTLE_NS          = 600
+SETTLE_STEP        = 4e-12
+SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
+FIT_OFFSETS        = (-0.03, 0.0, 0.03)
 
 # locked run
-LOCKED_CELLS = ["bias", "win", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "buf", "div2", "pdiv"]
-STEPS_PER_CYCLE = 200
-VCO_START = 0.5e-9
-DIVIDER_RELEASE = 2e-9
-PROBE_CYCLES = 3
+LOCKED_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "buf", "div2", "pdiv"]
+STEPS_PER_CYCLE    = 200
+VCO_START          = 0.5e-9
+DIVIDER_RELEASE    = 2e-9
+PROBE_CYCLES       = 3
 SECOND_PROBE_ERROR = 3e-3
-LEAD_CYCLES = 1
-PHASE_STEP = 20e-12
-STEP_CYCLES = 8
-JUDGED_ERROR = 2e-12
+LEAD_CYCLES        = 1
+PHASE_STEP         = 20e-12
+STEP_CYCLES        = 8
+JUDGED_ERROR       = 2e-12
 
 # ------------------------------------------------------------------------------------------
 # Bench pieces
