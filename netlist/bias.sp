@@ -39,12 +39,12 @@ Nlo2 gate load VDD VDD pmos_lvt l=40n nfin=4
 Cc gate VDD {0.3p*cspread}
 Ngoff gate EN VDD VDD pmos_lvt l=20n nfin=2
 
-* reference branch, 0.45 VDD across Rref gives 8.4 uA at tt
-* Icp follows this current. 37.5 kohm puts Icp*R near 27 mV, which centres the loop
-* bandwidth between ff 125 C and ss -40 C (31.5 kohm gave 16.6 MHz at ss -40 C).
+* reference branch, 0.45 VDD across Rref gives 8.1 uA at tt
+* Icp follows this current. 39 kohm puts Icp*R near 26 mV, which centres the loop
+* bandwidth between ss 125 C and the -40 C points (31.5 kohm gave 16.6 MHz at ss -40 C).
 Nref1 x gate VDD VDD pmos_lvt l=40n nfin=4
 Nref2 x gate VDD VDD pmos_lvt l=40n nfin=4
-Rref x VSS {37.5k*rspread}
+Rref x VSS {39k*rspread}
 
 * copy into the IBN diode
 * Vref near the diode's Vgs keeps the two PMOS pairs at equal Vds.
