@@ -38,8 +38,10 @@ Np3p predb pred  VDD VDD pmos_lvt l=20n nfin=2
 Np3n predb pred  VSS VSS nmos_lvt l=20n nfin=2
 
 * preset switches
-Nsc1p vpb preb nc1 VDD pmos_lvt l=20n nfin=64
-Nsc1n vpb PRE  nc1 VSS nmos_lvt l=20n nfin=64
+* 128 fins a side into C1, because their on resistance with C1 sets much of the last
+* millivolts of the preset at ss.
+Nsc1p vpb preb nc1 VDD pmos_lvt l=20n nfin=128
+Nsc1n vpb PRE  nc1 VSS nmos_lvt l=20n nfin=128
 Nsc2p vpb preb VCTRL VDD pmos_lvt l=20n nfin=16
 Nsc2n vpb PRE  VCTRL VSS nmos_lvt l=20n nfin=16
 
