@@ -28,6 +28,7 @@ CASES = (
     "sckr_stop_noref",
     "sckr_stop_ref",
     "sckr_fast",
+    "sckr_overrun",
     "sensor_stop_ref",
     "sensor_stop_noref",
     "lock_loss",

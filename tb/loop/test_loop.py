@@ -31,6 +31,8 @@ LOSS_TEMP                  = 125
 TIMEOUT_LIMIT_PS           = 100_000_000
 STEP_SEARCH                = 12
 START_CODE                 = 16
+NR_FULL                    = 2 ** 10 - 1
+OVERRUN                    = 1.25
 
 # LOCK may come as late as the specified lock time, or the model's own lock time where that
 # is longer, plus one detector window.
@@ -676,10 +678,25 @@ async def case_sckr_stop_ref(dut):
     return await calibration_error(dut, TT, ("sckr_stopped",), ref="run", sckr=True)
 
 
+def count_causes(point):
+    """Causes the model allows for a count: over the NR field it saturates, else it is out of range."""
+    causes = []
+    if min(point.counts()) <= NR_FULL:
+        causes.append("nr_range")
+    if max(point.counts()) > NR_FULL:
+        causes.append("nr_saturated")
+    return tuple(causes)
+
+
 async def case_sckr_fast(dut):
-    # At ff the count is 354, so three times faster overruns a 10-bit counter.
     point = FF.scaled("ff, SCKR three times fast", 1 / 3)
-    assert point.ratio_count > 2 ** 10, "the fast point does not overrun the count"
+    assert not point.in_range(TABLE), "three times the ff count passes the model's range check"
+    return await calibration_error(dut, point, count_causes(point), ref="run")
+
+
+async def case_sckr_overrun(dut):
+    point = FF.scaled("ff, SCKR past the NR field", FF.ratio_count / (OVERRUN * (NR_FULL + 1)))
+    assert min(point.counts()) > NR_FULL, "the overrun point does not overrun the NR field"
     return await calibration_error(dut, point, ("nr_saturated",), ref="run")
 
 
