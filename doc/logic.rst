@@ -230,17 +230,17 @@ LOCK, LOL and SEN.
 6 Counts and times
 ==================
 
-The counts come from the plan. The SCKC period is eight control-ring periods, 12.2 ns at the
-highest Nr of the fitted range (Dc 1526 ps) and 26.9 ns at the lowest (Dc 3361 ps). REF
+The counts come from the plan. The SCKC period is eight control-ring periods, 14.8 ns at the
+highest Nr of the fitted range (Dc 1849 ps) and 33.0 ns at the lowest (Dc 4120 ps). REF
 counts are at 4 ns.
 
 ==========================  =====  ======  ==========================================
 Count                       Value  Clock   Time
 ==========================  =====  ======  ==========================================
-ENABLE_WAIT_SCKC            128    SCKC    1.56 to 3.44 µs
-Count window (SENSOR_NC)    64     SCKC    0.78 to 1.72 µs
-PRESET_SETTLE_SCKC          256    SCKC    3.13 to 6.88 µs
-PRESET_SETTLE_REF           782    REF     3.13 µs, PRESET_SETTLE_SCKC at the fastest
+ENABLE_WAIT_SCKC            128    SCKC    1.89 to 4.22 µs
+Count window (SENSOR_NC)    64     SCKC    0.95 to 2.11 µs
+PRESET_SETTLE_SCKC          256    SCKC    3.79 to 8.44 µs
+PRESET_SETTLE_REF           947    REF     3.79 µs, PRESET_SETTLE_SCKC at the fastest
                                            SCKC of the range
 REF_EDGES_BEFORE_RELEASE    16     REF     64 ns
 GEAR_REF_CYCLES             75     REF     300 ns
@@ -250,11 +250,14 @@ LOCK_WINDOWS                4      window  LOCK at least 5 windows (640 ns) afte
                                            check
 MISSING_REF_FB              4      FB      16 ns at 250 MHz
 SENSOR_OFF_REF              8      REF     32 ns
-CALIBRATION_TIMEOUT_REF     4518   REF     18.1 µs, 1.5 times the enable wait, count
+CALIBRATION_TIMEOUT_REF     5538   REF     22.2 µs, 1.5 times the enable wait, count
                                            window and 256 cycles at the slowest SCKC
-SCKR_TIMEOUT_SCKC           16     SCKC    0.20 to 0.43 µs
+SCKR_TIMEOUT_SCKC           16     SCKC    0.24 to 0.53 µs
 SCKC_TIMEOUT_SCKR           256    SCKR    41 SCKC periods at Nr 400
 ==========================  =====  ======  ==========================================
+
+These values follow the plan and the mapper table, and ``python3 -m model.rtl_tables``
+must be run again after either changes.
 
 7 Mapper arithmetic
 ===================
@@ -266,7 +269,7 @@ shift-and-add multiply into a 64-bit product. The result is ``(total + 128) >>> 
 limited to 0 to 65535. The widths hold any 32-bit coefficients at every Nr from 1 to 1023.
 The band code is the code after the last threshold that Dc reaches, found by a walk through
 the table for N, one threshold a cycle. A calibration spends about 80 SCKC cycles in the
-mapper and up to 28 in the look-up.
+mapper and up to 30 in the look-up.
 
 8 Verification
 ==============
@@ -284,6 +287,6 @@ Logic bench (``bench/rtl.py``), reset test     No unknown output, 22 of 22 cases
 and closed-loop cases around the sampled
 model
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis of pll_ctrl (``read_slang``,         5358 cells, no warnings
+Synthesis of pll_ctrl (``read_slang``,         5493 cells, no warnings
 ``synth``)
 =============================================  ==========================================
