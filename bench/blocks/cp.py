@@ -36,6 +36,11 @@ Xbias   vdd 0 bias ibp ibn bias
 """
 
 
+# With EN low the pump's amplifier and diode nodes carry no current, and at ff -40 C the
+# operating point finds no solution without a shunt. 10 GOhm adds 45 pA at VCTRL.
+SHUNT = ".options rshunt=1e10"
+
+
 def static_body(up, down, enable, gear):
     """Current into VCTRL over the window with UP and DN held."""
     level = {True: "{vdd}", False: "0"}
@@ -49,6 +54,7 @@ Vdn     dn     0      {level[down]}
 Vdnb    dnb    0      {level[not down]}
 Vctrl   vctrl  0      {{{PRESET_RATIO}*vdd}}
 Xcp     vdd 0 up upb dn dnb en gear ibn vctrl cp
+{"" if enable else SHUNT}
 .control
 dc Vctrl {WINDOW[0]} {WINDOW[1] + 1e-6} {SWEEP_STEP}
 wrdata static.txt i(Vctrl)
