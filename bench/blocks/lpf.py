@@ -160,6 +160,9 @@ Vhold   hold   0      {{{PRESET_RATIO}*vdd}}
 Rhold   hold   vctrl  1e12
 Iprobe  0      vctrl  dc 0 ac 1
 Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
+* The operating point at ss -40 C converges only with a shunt, which is 10 GOhm here
+* against the 600 ohm measured.
+.options rshunt=1e10
 .control
 op
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
