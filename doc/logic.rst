@@ -283,7 +283,7 @@ Check                                          Result
 Mapper testbench (``tb/mapper/run.py``), Dc    Equal to the model at every Nr of 200 to
 and band code at every Nr of the fitted range  400 and every N (1206 points), and with
 and every N, and Dc with written coefficients  written coefficients
-Logic bench (``bench/rtl.py``), reset test     No unknown output, 22 of 22 cases pass
+Logic bench (``bench/rtl.py``), reset test     No unknown output, 24 of 24 cases pass
 and closed-loop cases around the sampled
 model
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
