@@ -160,3 +160,12 @@ def test_sensor_points():
     assert max(low.counts()) < table["nr_range"][0]
     fast = tt.scaled("fast", 1 / 3)
     assert fast.ratio_count == pytest.approx(3 * tt.ratio_count, rel=1e-3)
+
+
+def test_count_causes():
+    table = mapper.load_table()
+    tt = fit_point(table, "tt")
+    assert tt.scaled("fast", 1 / 3).count_causes(1023) == ("nr_range",)
+    assert tt.scaled("faster", 1 / 5).count_causes(1023) == ("nr_saturated",)
+    edge = tt.scaled("edge", tt.ratio_count / 1023.5)
+    assert edge.count_causes(1023) == ("nr_range", "nr_saturated")

@@ -74,6 +74,16 @@ class SensorPoint:
     def in_range(self, table):
         return all(mapper.in_range(count, table) for count in self.counts())
 
+    def count_causes(self, full):
+        """Error causes the allowed counts give: past a counter's full value the count
+        saturates, below it the ratio is out of range."""
+        causes = []
+        if min(self.counts()) <= full:
+            causes.append("nr_range")
+        if max(self.counts()) > full:
+            causes.append("nr_saturated")
+        return tuple(causes)
+
     def calibration_ps(self):
         """Enable wait, count window and preset settling, all on SCKC."""
         cycles = plan.ENABLE_WAIT_SCKC + plan.SENSOR_NC + plan.PRESET_SETTLE_SCKC

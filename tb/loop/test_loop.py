@@ -678,20 +678,10 @@ async def case_sckr_stop_ref(dut):
     return await calibration_error(dut, TT, ("sckr_stopped",), ref="run", sckr=True)
 
 
-def count_causes(point):
-    """Causes the model allows for a count: over the NR field it saturates, else it is out of range."""
-    causes = []
-    if min(point.counts()) <= NR_FULL:
-        causes.append("nr_range")
-    if max(point.counts()) > NR_FULL:
-        causes.append("nr_saturated")
-    return tuple(causes)
-
-
 async def case_sckr_fast(dut):
     point = FF.scaled("ff, SCKR three times fast", 1 / 3)
     assert not point.in_range(TABLE), "three times the ff count passes the model's range check"
-    return await calibration_error(dut, point, count_causes(point), ref="run")
+    return await calibration_error(dut, point, point.count_causes(NR_FULL), ref="run")
 
 
 async def case_sckr_overrun(dut):
