@@ -515,7 +515,9 @@ def run(point, folder, n, settle):
 
     workspace = spicelib.Workspace(folder / "locked", point, LOCKED_CELLS, merged=True)
     trimmed = trim(workspace, code, n, fit, settled)
+    first_hz = plan.target_hz(n) * (1 + trimmed.first_error)
     spicelib.figure("probe_error_pct", trimmed.first_error * 100)
+    spicelib.figure("probe_fit_error_pct", (first_hz / fit.hz(settled["vreg"]) - 1) * 100)
     spicelib.figure("probe_count", trimmed.probes)
     spicelib.figure("probe_gain_ratio", trimmed.gain / fit.vctrl_gain)
     spicelib.figure("locked_vctrl", trimmed.state["vctrl"])
