@@ -365,6 +365,8 @@ def main():
     folder = spicelib.run_folder("model", point)
     print(f"# {point}; figures from the sampled loop model with block parameters from schematic decks",
           flush=True)
+    print("# Icp carries VDD and rspread through the bias cell; R, C1 and C2 carry the header's spread",
+          flush=True)
 
     try:
         parameters = characterise(point, folder)
