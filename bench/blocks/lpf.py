@@ -20,7 +20,6 @@ PRESET_RATIO = plan.VPRESET_RATIO
 LADDER_OHM = 10e3
 PRE_RISE = 200e-9
 PRE_FALL = 3.0e-6
-CLEAR_HOLD = 1e-9
 EDGE = 20e-12
 STOP = 3.2e-6
 SETTLE_BAND = 1e-3
@@ -54,16 +53,13 @@ def preset_body(method):
     """PRE asserted with the filter empty, then released.
 
     A bench switch holds VCTRL at 0 V through the operating point (C1 charges through R, so
-    both nodes start empty). An .ic on the filter nodes instead makes trap and gear stop
-    with a time step too small at the PRE edge.
+    both nodes start empty) and opens before PRE rises. An .ic on the filter nodes instead
+    makes trap and gear stop with a time step too small at the PRE edge.
     """
-    opened = PRE_RISE + CLEAR_HOLD
     return f"""
 {SUPPLY}
-* filter clear
-* Opened only after PRE is asserted. With both filter nodes floating at exactly 0 V the kit
-* model stalls at ss and ff as the preset switches turn on, and a start at 1 mV runs.
-Vclr    clrs   0      pwl(0 0 {opened:.4e} 0 {opened + EDGE:.4e} {{vdd}})
+* filter clear, opened at 50 ns
+Vclr    clrs   0      pwl(0 0 50n 0 {50e-9 + 20e-12} {{vdd}})
 Nclp    clr    clrs   vdd    vdd   pmos_lvt l=20n nfin=4
 Ncln    clr    clrs   0      0     nmos_lvt l=20n nfin=4
 Nclear  vctrl  clr    0      0     nmos_lvt l=20n nfin=16

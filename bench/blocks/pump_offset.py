@@ -77,8 +77,8 @@ ven     ens    0      {{vdd}}
 xendrv  ens    en     vddb   0      drive
 vgear   gears  0      0
 xgeardrv gears gear   vddb   0      drive
-* CPEN high from the operating point, because the pump's replica loop takes more than 50 ns
-* to settle from an enable edge
+* CPEN is high from the operating point, because the pump's replica loop takes about 80 ns
+* at tt to settle after an enable edge.
 vcpen   cpens  0      {{vdd}}
 xcpendrv cpens cpen   vddb   0      drive
 
