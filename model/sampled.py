@@ -511,8 +511,8 @@ def acquire(parameters, n, code, start_phase_s=0.0, offsets=None, max_cycles=MAX
                 gear_until = count + plan.GEAR_REF_CYCLES
                 check_at = count + plan.CHECK_REF_CYCLES
 
-        # held inside the tolerance long enough after the last check
-        if count > check_at + HELD_CYCLES and count % 10 == 0:
+        # held inside the tolerance long enough after the last check and the gear
+        if count > max(check_at, gear_until) + HELD_CYCLES and count % 10 == 0:
             if np.all(np.abs(edge_errors(ref_times[-HELD_CYCLES:], fb_times)) < LOCK_TOLERANCE_S):
                 locked = True
                 break
