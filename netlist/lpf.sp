@@ -54,8 +54,8 @@ Nsc2n vpb PRE  VCTRL VSS nmos_lvt l=20n nfin=16
 Rtb IBN ibt {20k*rspread}
 Ctb ibt VSS {1p*cspread}
 
-* Symmetric OTA with 10x output mirrors, compensated by the filter itself.
-* 30 uA tail gives up to 300 uA of slew current into C1.
+* Symmetric OTA with 16x output mirrors, compensated by the filter itself.
+* 30 uA tail gives up to 480 uA of slew current into C1.
 Nt1 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
 Nt2 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
 Nt3 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
@@ -96,13 +96,19 @@ Nop7 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
 Nop8 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
 Nop9 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
 Nop10 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop11 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop12 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop13 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop14 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop15 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop16 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
 
 * NMOS mirror, self-biased cascode
 Ncm  bnt bpmg VDD VDD pmos_lvt l=40n nfin=8
 Rnm  bnt bnm {10k*rspread}
 Ndc  bnm bnt bns VSS nmos_lvt l=20n nfin=4
 Ndm  bns bnm VSS VSS nmos_lvt l=40n nfin=4
-Noc  vpb bnt bno VSS nmos_lvt l=20n nfin=40
+Noc  vpb bnt bno VSS nmos_lvt l=20n nfin=64
 Non1 bno bnm VSS VSS nmos_lvt l=40n nfin=4
 Non2 bno bnm VSS VSS nmos_lvt l=40n nfin=4
 Non3 bno bnm VSS VSS nmos_lvt l=40n nfin=4
@@ -113,6 +119,12 @@ Non7 bno bnm VSS VSS nmos_lvt l=40n nfin=4
 Non8 bno bnm VSS VSS nmos_lvt l=40n nfin=4
 Non9 bno bnm VSS VSS nmos_lvt l=40n nfin=4
 Non10 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non11 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non12 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non13 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non14 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non15 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Non16 bno bnm VSS VSS nmos_lvt l=40n nfin=4
 
 * off state
 Nofp bppg pred  VDD VDD pmos_lvt l=20n nfin=2
