@@ -38,6 +38,17 @@ Nbypn   IBN  byp  nb   VSS  nmos_lvt  l=20n nfin=8
 Nbypp   IBN  bypb nb   VDD  pmos_lvt  l=20n nfin=8
 
 * ------------------------------------------------------------------------------------------
+* Start-up hold
+* ------------------------------------------------------------------------------------------
+* Until the tail carries about half its current, Nhold keeps amp low and so the pass
+* device off. Without it the starved amplifier let amp float high at enable, the pass device
+* turned fully on, and VREG overshot to 0.59 V with only the light load to discharge it.
+* Nlive copies two bias units against Nlref (about 9 uA at tt), which is off with EN low.
+Nlive   dead nb   VSS  VSS  nmos_lvt  l=40n nfin=8
+Nlref   dead enb  VDD  VDD  pmos_lvt  l=160n nfin=1
+Nhold   amp  dead VSS  VSS  nmos_lvt  l=20n nfin=4
+
+* ------------------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------------------
 * Tail gates are filtered from IBN (160 kHz). Tail noise is 90 times that of the bias unit and
@@ -268,4 +279,5 @@ Cwenp    enp  VSS  {cwire}
 Cwdif    dif  VSS  {cwire}
 Cwbypb   bypb VSS  {cwire}
 Cwbyp    byp  VSS  {cwire}
+Cwdead   dead VSS  {cwire}
 .ends ldo
