@@ -104,8 +104,10 @@ Nop15 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
 Nop16 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
 
 * NMOS mirror, self-biased cascode
+* Rnm sets the drain of Ncm, which copies Nlm. 14 kohm centres the buffer's offset between
+* 125 C, where Ncm runs at the larger drain voltage, and -40 C.
 Ncm  bnt bpmg VDD VDD pmos_lvt l=40n nfin=8
-Rnm  bnt bnm {10k*rspread}
+Rnm  bnt bnm {14k*rspread}
 Ndc  bnm bnt bns VSS nmos_lvt l=20n nfin=4
 Ndm  bns bnm VSS VSS nmos_lvt l=40n nfin=4
 Noc  vpb bnt bno VSS nmos_lvt l=20n nfin=64
