@@ -30,6 +30,7 @@ CYCLES = 3.0
 MIN_PERIODS = 2
 FINE_STEP = 1e-12
 OPERATING_POINT_FAILURE = "Transient op failed"
+VREG_DRIFT_MAX = 2e-3
 TARGET_LOW_HZ = plan.target_hz(min(plan.N_VALUES))
 TARGET_HIGH_HZ = plan.target_hz(max(plan.N_VALUES))
 
@@ -195,10 +196,29 @@ def slot_figures(time, output, current, vreg, threshold, slot):
 
 
 def operating_guesses(vctrl, vdd):
-    """No guess, then the stopped ring's restorer output and VREG, then mid-rail clocks."""
-    return ("",
-            f".nodeset v(ckv)={vdd:g} v(ckout)={vdd:g} v(vreg)={vctrl:.6f} v(vregr)={vctrl:.6f}",
-            f".nodeset v(ckv)={vdd / 2:g} v(ckout)={vdd:g}")
+    """VREG held at VCTRL in the operating point, then guesses for the restorer's output too.
+
+    With the ring stopped the regulator sees only its own minimum load, and the pass device's
+    leakage lifts VREG towards VDD at hot fast corners (0.72 V at ff 125 C), which the
+    running ring would take about 15 ns to pull down. VREG starts at VCTRL instead.
+    """
+    held = f".ic v(vreg)={vctrl:.6f} v(vregr)={vctrl:.6f}"
+    return (held,
+            f"{held}\n.nodeset v(ckv)={vdd:g} v(ckout)={vdd:g}",
+            f"{held}\n.nodeset v(ckv)={vdd / 2:g} v(ckout)={vdd:g}")
+
+
+def check_settled(time, vreg, slot):
+    """VREG must not move by more than VREG_DRIFT_MAX across the first code's slot."""
+    start, stop = slot
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise spicelib.SimulationError(f"no VREG samples in the slot at {start * 1e9:.3f} ns")
+    quarter = (stop - start) / 4
+    first = vreg[inside & (time < start + quarter)].mean()
+    last = vreg[inside & (time > stop - quarter)].mean()
+    if abs(last - first) > VREG_DRIFT_MAX:
+        raise spicelib.SimulationError(f"VREG moved {(last - first) * 1e3:.1f} mV in the first slot, still settling")
 
 
 def sweep(workspace, vctrl, codes, name):
@@ -216,7 +236,7 @@ def sweep(workspace, vctrl, codes, name):
     # The kit model now and then stalls the step control on a slow edge at the restorer input,
     # so a stalled run is repeated once with a 1 ps step. The operating point fails at some
     # corners for no clear reason (the gate-only devices' internal nodes show as singular), so
-    # a failed one is tried again with guesses for the clock and regulator nodes.
+    # a failed one is tried again with guesses for the restorer's output.
     for guess in operating_guesses(vctrl, vdd):
         try:
             workspace.simulate_finer(name, title,
@@ -228,6 +248,7 @@ def sweep(workspace, vctrl, codes, name):
                 raise
             print(f"note: {name} found no operating point, tried again with node guesses", flush=True)
     data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current", "vreg"])
+    check_settled(data["time"], data["vreg"], slots[0])
     figures = [slot_figures(data["time"], data["out"], data["current"], data["vreg"], vdd / 2, slot)
                for slot in slots]
     return np.array(figures)
