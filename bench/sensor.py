@@ -158,16 +158,16 @@ def ring_nodes(netlist_text, cell, prefix):
     return sorted(names, key=lambda name: int(name[len(prefix):]))
 
 
-def ring_state(netlist_text, vdd):
+def ring_state(netlist_text, vdd, prefix="s"):
     """Every stage node of both rings at alternate rails with one fault at the enable stage,
     so that the operating point is found with the rings held and each starts with a
     single edge."""
     preset = plan.vpreset(vdd)
     values = []
-    for instance, cell, prefix in (("xsrctl", "sring_ctl", "c"), ("xsrref", "sring_ref", "r")):
-        nodes = ring_nodes(netlist_text, cell, prefix)
+    for instance, cell, node_prefix in ((f"x{prefix}rctl", "sring_ctl", "c"), (f"x{prefix}rref", "sring_ref", "r")):
+        nodes = ring_nodes(netlist_text, cell, node_prefix)
         if not nodes:
-            raise spicelib.SimulationError(f"no stage nodes {prefix}0.. in {cell}")
+            raise spicelib.SimulationError(f"no stage nodes {node_prefix}0.. in {cell}")
         values += [f"v({instance}.{node})={0.0 if index % 2 == 0 else preset:.4f}" for index, node in enumerate(nodes)]
     return ".ic " + " ".join(values)
 
