@@ -36,11 +36,11 @@ Nrst    det    a      VSS    VSS   nmos_lvt l=20n nfin=1
 * Restoring stages
 * ------------------------------------------------------------------------------------------
 * NOR of y and det, so OUT goes to VDD once det is high. x is left at its own bias, so the
-* restorer runs from the first edge when the ring starts again. The stacked PMOS pair is
-* twice as wide as the NMOS to keep the rising edge.
-Nmp2a   zp     det    VDD    VDD   pmos_lvt l=20n nfin=6
-Nmp2b   z      y      zp     VDD   pmos_lvt l=20n nfin=6
-Nmn2a   z      y      VSS    VSS   nmos_lvt l=20n nfin=3
+* restorer runs from the first edge when the ring starts again. 4 fins throughout keep the
+* duty within 47 to 54 % from ss -40 C to ff 125 C (6-fin PMOS gave 45.5 % at ss -40 C).
+Nmp2a   zp     det    VDD    VDD   pmos_lvt l=20n nfin=4
+Nmp2b   z      y      zp     VDD   pmos_lvt l=20n nfin=4
+Nmn2a   z      y      VSS    VSS   nmos_lvt l=20n nfin=4
 * rvt, so that a partly charged det does not pull on z while the ring runs
 Nmn2b   z      det    VSS    VSS   nmos_rvt l=20n nfin=1
 * 6 fins: drives the div2 clock input and the buf input together
