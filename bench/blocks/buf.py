@@ -6,6 +6,7 @@
 
 import sys
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -96,6 +97,7 @@ def transition(time, voltage, vdd, edge, after):
 
 
 def main():
+    started = process_time()
     point, folder, workspace = spicelib.block_workspace("pfd_buf_win", ["buf"], "buf")
     vdd = point.vdd
     period = 1 / FREQUENCY
@@ -125,6 +127,7 @@ def main():
     spicelib.figure("power_uw", power * 1e6)
     spicelib.figure("input_cap_ff", input_cap * 1e15)
     spicelib.figure("swing_frac", swing)
+    spicelib.figure("bench_cpu_s", process_time() - started + spicelib.child_cpu_seconds())
 
     failures = []
     if max(rise, fall) * 1e12 > EDGE_LIMIT_PS:

@@ -7,6 +7,7 @@
 import argparse
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -237,6 +238,7 @@ def step_response(path, vref):
 # ------------------------------------------------------------------------------------------
 
 def main():
+    started = time.process_time()
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--temp", type=float)
@@ -300,7 +302,7 @@ def main():
     spicelib.figure("step_overshoot_pct", overshoot)
     spicelib.figure("step_settle_ns", settle * 1e9)
     spicelib.figure("ripple_mv", ripple * 1e3)
-    spicelib.figure("cpu_s", spicelib.child_cpu_seconds())
+    spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
 
     if abs(dc_error) > ERROR_MAX_MV:
         failures.append(f"error {dc_error:.1f} mV at a ring load")
