@@ -10,7 +10,7 @@ STAMP   := build/.requirements
 
 temp_flag := $(if $(TEMP),--temp $(TEMP),)
 
-.PHONY: main setup test loop ring preset model rtl rtl-tables sensor-fit behavioural blocks signoff plots clean
+.PHONY: main setup test loop ring preset model rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks signoff plots clean
 
 # ------------------------------------------------------------------------------------------
 # Set-up and the two everyday commands
@@ -50,7 +50,13 @@ rtl: $(STAMP)
 # Generators and longer runs (results recorded in doc/)
 # ------------------------------------------------------------------------------------------
 sensor-fit: $(STAMP)
-	$(PYTHON) -m model.mapper fit
+	$(PYTHON) bench/mapper_fit.py fit
+
+sensor-check: $(STAMP)
+	$(PYTHON) bench/mapper_fit.py check
+
+sensor-window: $(STAMP)
+	$(PYTHON) bench/sensor.py --corner $(CORNER) $(temp_flag) --simulated-window
 
 rtl-tables: $(STAMP)
 	$(PYTHON) -m model.rtl_tables
