@@ -48,8 +48,9 @@ HELD_CYCLES        = 10
 LOCK_PS            = 10.0
 STEP_SCALES        = (1.0, 0.85, 0.7)
 
-# settling run, at the largest step that ran through at tt (5 ps and more stall at edges)
-SETTLE_NS          = 600
+# settling run, at the largest step that ran through at tt (5 ps and more stall at edges);
+# it ends 25 reference cycles after the gear, so the held cycles are in the normal gear
+SETTLE_NS          = plan.GEAR_NS + 100
 SETTLE_STEP        = 4e-12
 SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
 FIT_OFFSETS        = (-0.03, 0.0, 0.03)
@@ -170,7 +171,7 @@ class Stopwatch:
 
 def calibrate(point, folder, n):
     """Sensor transient, count ratio and the mapper's band code for N."""
-    workspace = spicelib.Workspace(folder / "calibration", point, sensor.cells())
+    workspace = spicelib.Workspace(folder / "calibration", point, sensor.cells(), merged=True)
     result = sensor.run_sensor(workspace)
     code = mapper.preset_code(result["nr"], n, mapper.load_table())
     return result, code

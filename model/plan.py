@@ -34,7 +34,6 @@ GEAR_ICP = 4
 R_OHM = 600.0
 C1_F = 400e-12
 C2_F = 10e-12
-GEAR_NS = 300
 
 
 def vpreset(vdd):
@@ -56,7 +55,11 @@ def target_hz(n):
 ENABLE_WAIT_SCKC         = 128
 PRESET_SETTLE_SCKC       = 256
 REF_EDGES_BEFORE_RELEASE = 16
-GEAR_REF_CYCLES          = 75
+GEAR_REF_CYCLES          = 250
 CHECK_REF_CYCLES         = 62
 MISSING_REF_FB           = 4
 LOCK_WINDOW_REF          = 32
+
+# The gear runs for 1 us, because after a 300 ns gear the slow R-C1 tail at ss held lock
+# back to 1.3 to 1.6 us in the sampled model.
+GEAR_NS = GEAR_REF_CYCLES * 1e9 / FREF_HZ

@@ -10,7 +10,7 @@
 localparam int ENABLE_WAIT_SCKC                     = 128;
 localparam int PRESET_SETTLE_SCKC                   = 256;
 localparam int REF_EDGES_BEFORE_RELEASE             = 16;
-localparam int GEAR_REF_CYCLES                      = 75;
+localparam int GEAR_REF_CYCLES                      = 250;
 localparam int CHECK_REF_CYCLES                     = 62;
 localparam int MISSING_REF_FB                       = 4;
 localparam int LOCK_WINDOW_REF                      = 32;
