@@ -52,6 +52,25 @@ marked as model.
    A pulse source whose corners forced a 200th of a VCO cycle gave five time points a
    step, 228,000 points for 62 ns. Fix: the locked run uses the maximum step alone.
 
+1.7 Locked run aligned to an untrimmed probe
+   With one probe and REF placed on its FB edges, the first phase error of the locked run
+   was -139 ps at tt, because the trim moved the ring after the probe. Fix: the probe's
+   last FB edge is scaled to the trimmed frequency about the ring's start, and a second
+   probe with a secant trim runs only when the first is more than 0.3 % off.
+
+1.8 Probe at 50 steps a cycle
+   The ring ran 632 ppm faster than at 200 steps a cycle, so FB was 7 ps early after
+   14 ns. Fix: probes run at the locked run's own step.
+
+1.9 Sensor deck with no operating point at -40 °C
+   The idle comparators' latch nodes and the control ring's bank capacitors have only
+   leakage as a DC path when cold. Fix: rshunt of 10 GOhm, a nodeset of VPRESET, VDDR,
+   VLO and VHI at their design values, and every ring node held by .ic.
+
+1.10 Settling figures stopped by a cycle slip
+   With preset code 4 at ss the settling run slipped a cycle and the paired phase error
+   raised. Fix: the settling figures take the nearest FB edge to each REF edge.
+
 2 Oscillator and level restorer
 ===============================
 
@@ -70,6 +89,29 @@ marked as model.
 2.4 Extra edges from the level restorer at low frequency
    An Rf·Cc of 0.8 ns let the self-biased node settle to its trip point between slow
    edges, giving 20 extra edges in 5 cycles at 300 MHz. Fix: 1 MOhm and 5 fF (5 ns).
+
+2.5 Restorer at mid-rail with its ring stopped
+   The AC-coupled restorer parked at its trip point, so 77 µA flowed in the VCO clock path
+   and 119 µA in the two sensor restorers at tt. Fix: a stopped-ring detector gates a NOR
+   second stage, which drives the output to VDD (10 and 20 µA).
+
+2.6 Detector that pulled the coupled node low
+   The first detector pulled the coupled node to VSS, and the restorer then needed 11 ns
+   to restart at ss -40 °C. Fix: it gates the next stage and leaves the coupled node
+   biased.
+
+2.7 Restorer duty with a 6-fin NOR pull-up
+   Duty fell to 45.5 % at ss -40 °C. Fix: 4 fins throughout the NOR stage, 47 to 54 %
+   over corners.
+
+2.8 Control sensor ring that did not follow the VCO
+   Its delay moved the other way from the VCO's over temperature. Fix: a 1/66 replica of
+   the VCO stage with its bank at code 15, whose period ratio to the VCO moves at most
+   1.7 % from -40 to 125 °C.
+
+2.9 Temperature curvature of the stacked reference ring (open)
+   After the 27 °C fit, Dc reads up to 2.8 % high at ss -40 °C, so the preset misses by two
+   codes there. The mix of device kinds that was tried did not remove it.
 
 3 Regulator
 ===========
@@ -95,6 +137,24 @@ marked as model.
    Pass-device leakage lifted VREG 40 mV above VREF at 20 µA. A 50 µA minimum load halves
    this, and 19 mV remains (open).
 
+3.6 Regulator settling after enable
+   The tail gates' 1 MOhm and 20 pF filter took about 20 µs to charge at every enable.
+   Fix: a 1 pF filter with a transmission gate across it for about 0.35 µs after EN;
+   both regulators now settle within 200 ns.
+
+3.7 Overshoot at enable
+   The starved amplifier turned the pass device fully on, and VREG rose to 0.59 V and
+   took 0.6 µs to return. Fix: a hold keeps the amplifier output low until the tail
+   carries about half its current.
+
+3.8 One-shot node without an operating point
+   An RC one-shot node lost the operating point. Fix: a differentiator that rests at VSS.
+
+3.9 Light loads at ff 125 °C (open)
+   The rvt gate driver can't turn off, because the amplifier output can't go below its
+   tail (0.28 V), so the pass gate sits at 0.53 V. VREG is 14 mV above VCTRL at the ring's
+   load, 55 mV at 0.5 mA and about 250 mV with the VCO stopped.
+
 4 Bias, charge pump and filter
 ==============================
 
@@ -114,9 +174,38 @@ marked as model.
    Two-fin inverters made the run stop at the PRE edge. Fix: 8-fin drivers in the bench
    and in the cell.
 
-4.5 lpf transient stops at the PRE edge at ss and ff (open)
-   The preset transient stops with "Timestep too small" when PRE falls at ss and ff. The
-   figures at ss come from an earlier bench version; the cause is not found.
+4.5 lpf transient stops at the PRE edge at ss and ff
+   The kit model stalls Newton at the PRE edge with trap, trap at xmu 0.4 or gear, a
+   different one at each corner. Fix: the bench repeats a stalled run with the next
+   method, and a 10 GOhm shunt is placed on the R decks for ss -40 °C.
+
+4.6 Preset buffer leak into the filter
+   With PRE low the buffer's output node floated near VDD and leaked 94 to 129 nA into
+   VCTRL at 125 °C through the off switches. Fix: a hold amplifier drives the switches'
+   common node to VCTRL, and the leak is now -0.8 to -2.8 nA.
+
+4.7 Preset too slow after the bias change
+   With the reference current lowered to 8.3 µA the preset took 2.6 µs at ss. Fix: 16x
+   output mirrors and 128-fin switches, 1.40 µs.
+
+4.8 Preset buffer offset at ff 125 °C
+   The NMOS mirror's drain sat too high when hot and the buffer was -1.8 mV off. Fix:
+   Rnm 14 kOhm, -0.65 to +0.84 mV over six points.
+
+4.9 Bandwidth over the limit cold (model)
+   With the pump current following VDD over R, the model bench gave bw_high 16.6 MHz at
+   ss -40 °C (Kvco/f 8.6 to 9 per volt cold). Fix: the bias reference resistor raised from
+   31.5 to 39 kOhm, Icp 44 µA at tt, 6.2 to 14.0 MHz over the nine points.
+
+4.10 Lock time at ss after a 300 ns gear (model)
+   The slow R-C1 tail after the gear held lock back to 1.3 to 1.6 µs at ss from the ideal
+   preset and one code off. Fix: the gear runs for 250 reference cycles (1 µs), which
+   gives 0.84 to 0.91 µs one code off at ss.
+
+4.11 Settling run not locked at tt after the bias change
+   With Icp lowered and the 300 ns gear, the 600 ns settling run ended with 15.8 ps still
+   decaying at tt. Fix: the 1 µs gear, and the settling run ends 100 ns after it.
+
 
 5 Dividers
 ==========
@@ -142,3 +231,19 @@ marked as model.
 
 6.2 Step responses in seconds overflowed (model)
    Fix: time scaled to ns in the loop model's step responses.
+
+6.3 Phase step read against the held mean
+   The settling tail ran on under the step, so a 20 ps step read 18.7 ps at its first
+   edge. Fix: the tail is continued as a + b r^k from the held cycles and subtracted.
+
+7 Logic
+=======
+
+7.1 GEAR one cycle late at release
+   GEAR rose one REF cycle after DIVRSTB and CPEN because the band-step start was
+   registered. Fix: the start is taken from the sequencer's next state, so all four move
+   on one edge.
+
+7.2 Register writes lost after reset
+   Writes in the first two REF cycles after RSTN were lost in the REF reset synchroniser.
+   Fix: the logic datasheet gives the rule, and the bench writes after the third REF edge.

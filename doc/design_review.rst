@@ -33,7 +33,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        with a counted settling of six time constants at ss and cspread 1.2.
      - lpf block bench from VCTRL = 0 V (preset_settle_ns); RTL case with REF running from
        reset; model from C1 = 0 V and from 0.50 V.
-     - lpf bench at tt: 1231 ns from 0 V to within 1 mV; ss open (bench stalls); RTL and model open
+     - lpf bench from 0 V to within 1 mV: 845 ns at tt, 1398 ns at ss with cspread 1.2; logic bench start_n24 holds PRE for the count; model from C1 = 0 V open
    * - R2
      - high
      - A window comparator offset of 64 mV (3 sigma) against a 50 mV half-window trips WHI at
@@ -42,7 +42,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        ±57 mV at 0.665 V.
      - win bench with ±3 sigma threshold offsets at 0.665 and 0.735 V; RTL and model case
        with offset thresholds.
-     - win cell built with repeated input units; mismatch runs open
+     - win cell built with repeated input units; logic bench window_plus and window_minus pass (model, ±16 mV); mismatch runs open
    * - R3
      - high
      - A regulator offset of 45 mV with a -4.5 % preset puts VCTRL below VLO, and the band
@@ -60,14 +60,14 @@ test does not exist yet and the item stands in ``signoff/pending``.
        released together on a REF edge, loss of lock restarts from calibration.
      - div2 and pdiv benches at ss -40 and 125 °C; loop at ss with the peak VCO frequency
        logged; RTL loss-of-lock case.
-     - div2 and pdiv divide to the top of their bench lists (20 and 10 GHz) at ss -40 and 125 °C; loop at ss and RTL open
+     - div2 and pdiv divide to the top of their bench lists (20 and 10 GHz) at ss -40 and 125 °C; logic bench lock_loss restarts from calibration; loop at ss open
    * - R5
      - high
      - With C2 = C1/15 no damping keeps peaking under 1.5 dB at ff -40 °C with R and C at 0.8.
      - C1/C2 near 40 and damping near 1.8 at tt (Icp·R 32 mV, R·C1 240 ns).
      - Behavioural loop run (``make behavioural``); model bench over N, temperature, VCTRL
        ±30 mV and the four R and C spread combinations; unit test of the peaking measure.
-     - behavioural run (model): 7.8 to 14.9 MHz, peaking at most 1.29 dB; model bench open
+     - model bench at nine points: peaking at most 0.92 dB
    * - R6
      - high
      - Random jitter at ss reaches 4.3 to 4.9 ps with an 8 nV/√Hz regulator and a 2 kΩ
@@ -85,7 +85,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        sampled at a counted 250 ns.
      - Model lock sweep at ss over start phase and preset ±1 code; loop at ss from a preset
        one code off.
-     - gear built in cp and lpf; loop settling run at tt locks in 498 ns; model sweep open
+     - model bench: 0.75 to 0.92 µs from the ideal preset and one code off with a 1 µs gear; band-step cases open (lock_time, M1)
    * - R8
      - high
      - A 3:1 binary bank has 2.2 % steps near code 31, so a 2.7 % estimate error lands the
@@ -101,7 +101,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
      - Missing-reference counter on FB that clears LOCK, sets LOL, stops the pump and
        asserts PRE.
      - cocotb with the model, REF stuck low and high for 3 µs, N 14 and 24.
-     - open (logic)
+     - fixed: logic bench outage_n24 and outage_n14 (LOL 13 ns after the first missing edge, relock 1.05 to 1.07 µs after REF returns)
    * - R10
      - high
      - A stopped sensor clock hangs calibration with ERR low, and reading a running counter
@@ -110,7 +110,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        from the sensor domains, a REF-domain timeout.
      - cocotb cases with either sensor clock stuck, both stuck and SCKR three times fast;
        Icarus reset test.
-     - open (logic)
+     - fixed: logic bench sensor-clock cases (ERR 1.2 to 22 µs, preset held), Icarus reset test with no unknown output
    * - R11
      - medium
      - Kvco/f near VPRESET is 5.7 to 6.7 per volt cold, so bandwidth reaches 14.5 MHz at
@@ -118,7 +118,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
      - The model takes Kvco/f from the ring bench at VPRESET and ±30 mV for every corner and
        temperature.
      - Model bench prints the least and greatest bandwidth with the point that sets each.
-     - ring bench: Kvco/f 5.8 per volt at tt, 7.7 at ss -40 °C; model bench open
+     - model bench prints both with the point that sets each: 6.3 MHz at ss 125 °C, 14.0 MHz at tt -40 °C
 
 2 Second review of the plan
 ===========================
@@ -143,9 +143,9 @@ here with their state.
        the model within 20 %, while the true bandwidth is half the model's.
      - The loop bench applies a small REF phase step after lock with GEAR low, and the
        model agreement figure is taken from that response.
-     - loop bench (model agreement row), once the model bench exists; cp block bench checks
-       the charge of 40 ps and 100 ps pulses in normal gear now.
-     - not built yet (listed)
+     - loop bench (model agreement row); cp block bench checks the charge of 40 ps and
+       100 ps pulses in normal gear.
+     - built: 2.9 % at tt, 9.1 % at ss 125 °C; ff open
    * - S2
      - high
      - After a reference outage the loop restarts with a band code calibrated at another
@@ -153,7 +153,7 @@ here with their state.
      - While REF is absent, at power-up or in an outage, calibration and mapping repeat,
        and the latest completed result is used when REF arrives.
      - RTL case with the supply and temperature moved during an outage.
-     - not built yet (listed)
+     - fixed: logic bench outage_n24 and outage_n14 use the calibration made during the outage
    * - S3
      - high
      - The preset budget counts neither sensor mismatch nor the gain dDc/dR from an error in
@@ -179,7 +179,7 @@ here with their state.
      - The look-up and the settling count run on SCKC during calibration, the REF look-up
        serves N changes only, and the lock time is counted from the first valid REF edge.
      - RTL case powered up without REF; model lock time from the first REF edge.
-     - not built yet (listed)
+     - fixed: logic bench ref_late; model bench counts lock from the first valid REF edge
 
 3 Review of the first loop
 ==========================
@@ -209,7 +209,7 @@ next step.
        ENABLE_WAIT_SCKC sensor periods before it calibrates.
      - Enable bench from EN low at ss and ff at both temperature ends (VREG and VDDR within
        5 mV of their reference by the counted time).
-     - @D1@
+     - fixed at tt 27 °C, ss -40 and 125 °C and ff -40 °C (enable bench, both regulators settled within 191 ns, against 821 ns for 128 SCKC periods at the fastest sensor clock); ff 125 °C open (ldo_hot_drive)
    * - D2
      - medium-high
      - bias sets the pump current from a fraction of VDD over R, but the behavioural model
@@ -218,7 +218,7 @@ next step.
      - The sampled model takes Icp in both gears from the cp cell with bias at its own
        corner.
      - Model bench, bw_high at ff -40 °C.
-     - @D2@
+     - fixed: the model bench takes Icp from cp with bias; bias resistor 39 kΩ, bw 6.3 to 14.0 MHz over nine points
    * - D3
      - medium
      - The mapper's three 27 °C fit points are also the preset bench's 27 °C points, so the
@@ -228,7 +228,7 @@ next step.
        transient shows both dividers dividing by exactly 8; a full-window run is a make
        target.
      - Preset bench divider-ratio check; recorded full-window run at tt.
-     - @D3@
+     - fixed: divider edge-count check in the sensor bench; full-window run at tt counted Nr 278 against 278 extrapolated
    * - D4
      - high
      - With PRE low the preset buffer's output floats near VDD and leaks through the off
@@ -238,7 +238,7 @@ next step.
        budgeted as a static offset at every corner.
      - lpf leakage run with PRE low at ss, tt and ff 125 °C; pump offset bench at every
        corner.
-     - @D4@
+     - fixed in the blocks: leak -0.8 to -2.8 nA at 125 °C, pump offset +0.45 to +0.99 ps at five points, static budget at most 1.1 ps; settling at ss 125 °C still not locked (lock_corners)
    * - D5
      - medium
      - The locked run's check of a correction of the right sign passed when no edge could be
@@ -246,21 +246,21 @@ next step.
      - The check fails with fewer than three judged edges, the phase step gives it edges,
        and a wrong count or sign makes the loop bench exit non-zero.
      - Loop bench at tt; unit test with a planted wrong-sign and a too-few-edges case.
-     - @D5@
+     - fixed: check_correction with a planted wrong-sign and too-few-edges test; the loop bench exits non-zero
    * - D6
      - medium
      - The reference sensor ring was of parallel rvt and slvt inverters, not of stacked
        devices, and its temperature slope left Dc 11 % high at ss 125 °C.
      - A reference ring of stacked devices, refitted at 27 °C.
      - Preset bench at tt at -40, 27 and 125 °C (every corner in the next step).
-     - @D6@
+     - built: nine stages of two-high stacked inverters, refitted; preset misses 2 codes at ss -40 °C (preset_band)
    * - D7
      - medium
      - With a ring stopped the AC-coupled restorer parks at its trip point and the output
        buffer draws crowbar current.
      - The restorer's output goes to a rail when its ring is stopped.
      - lsh block bench: supply current and CKOUT level with VCOEN low and with SEN low.
-     - @D7@
+     - fixed: lsh bench, 10 µA with VCOEN low and 20 µA with SEN low at tt, outputs at VDD
    * - D8
      - medium
      - WCK is held low in both loop runs, so the comparators' kickback onto VCTRL, VLO and
@@ -275,7 +275,7 @@ next step.
        deck found no operating point at -40 °C.
      - VPRESET from the window cell's ladder; the cold operating point mended.
      - Sensor, preset and loop benches with the ladder, at -40 °C too.
-     - @D9@
+     - fixed: ladder in the sensor deck, operating point found at -40 °C
    * - D10
      - medium
      - .ci/run took 35 to 59 minutes on 8 cores and the loop bench 1685 CPU-seconds at tt,
@@ -284,7 +284,7 @@ next step.
        within 200 CPU-minutes and 45 minutes on 8 cores; each bench prints its CPU and CI
        prints the sum.
      - bench_cpu_s of every bench and the CPU total in the CI log.
-     - @D10@
+     - open: loop bench 1660 s at tt with a 600 ns settling run, about 1900 s with the 1.1 µs run (loop_cpu); CI prints every bench's CPU and the sum
    * - D11
      - medium, not shown
      - The bank's gates swing to VDD, so the bank capacitance and the frequency follow VDD
@@ -299,7 +299,7 @@ next step.
      - The ring bench drives the ring through the ldo from VCTRL, and the settling run's ring
        is fitted to that; the ring rows are rerun and the mapper refitted.
      - Ring bench through the ldo; first probe of the locked run within 0.5 % of its target.
-     - @D12@
+     - built: ring bench through the ldo; the first probe is still 3.9 % off at tt (ring_fit_gap)
    * - D13
      - high
      - The control sensor ring did not follow the VCO over temperature (at tt the VCO 4.6 %
@@ -309,7 +309,7 @@ next step.
        included.
      - Preset bench at -40 and 125 °C; VCO-to-control-ring period ratio at the nine corner
        and temperature points.
-     - @D13@
+     - fixed: control ring a 1/66 VCO stage replica with a bank unit; period ratio within 1.7 % from -40 to 125 °C
    * - D14
      - medium
      - The fit's process points carry their corners' supplies, so a supply change moves R as
@@ -320,8 +320,31 @@ next step.
      - The mapper's check across supply at every corner and temperature end (next step).
      - open (next step)
 
+One more fault was found while the model bench was built. It is kept here as M1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - M1
+     - medium
+     - The ±57 mV window spans ±30 to 50 % of frequency and a code only 2 to 7 %, so VCTRL
+       settles beyond the window only from a preset 9 or more codes off. One code step then
+       cannot bring it back: the loop locks outside the window after the check (1.44 µs at
+       ss -40 °C) or steps and ends in ERR (ss 125 °C).
+     - None yet. A re-preset after a failed check, or a step of several codes, would change
+       the architecture and needs its review.
+     - Model bench band-step cases; logic bench second_step_err.
+     - open (lock_time, band_step_reach)
+
 The locked run at tt also printed a TIE of 7.5 ps peak to peak that came from the loop still
-settling in its first cycles. @TIE@
+settling in its first cycles. The locked run now measures the TIE over its ten held cycles only, after a lead-in of about 4.5 reference cycles from the dividers' release and before the phase step: 2.49 ps at tt.
 
 4 Review of the plan after the first loop
 =========================================
@@ -342,13 +365,13 @@ cases, P1 to P5, and how each is carried.
        on a 2-core machine.
      - A budget of 200 CPU-minutes for the whole CI with a share for each bench, one fixed
        seed in CI, longer sweeps as recorded make targets.
-     - @P1@
+     - carried: CI prints each bench's CPU and the total
    * - P2
      - The model bench was to take the worst offsets of the mismatch bench's seeds, but
        benches share no results, and the worst of five seeds is near 1.3 sigma.
      - The model bench applies ±3 sigma offsets itself; the mismatch bench reports sigma and
        3 sigma.
-     - @P2@
+     - carried in the model bench (±16 mV offsets); mismatch bench open
    * - P3
      - The comparison with the model needs a loop bench that calibrates at ff -40 °C, and a
        logic fault must turn a passing item into a failing one while failing cases stay
@@ -356,12 +379,12 @@ cases, P1 to P5, and how each is carried.
      - The cold operating point is mended with the logic and model; the logic fault is
        caught by one named case run alone, and every case's expected outcome comes from the
        model.
-     - @P3@
+     - carried: the sensor deck finds its cold operating point; the logic fault is caught by outage_n14 run alone
    * - P4
      - The logic started from reset in the transistor settling run would need calibration
        and preset settling first, several microseconds of simulation.
      - A re-acquire command from the current band code starts the logic in that run.
-     - @P4@
+     - carried: COMMAND re-acquire, logic bench case reacquire
    * - P5
      - A redesign at doubled wire load after the corners were closed would leave the lock
        table and the datasheet describing a design that was never closed again.

@@ -65,7 +65,8 @@ FB count minus the REF count to a running slip. The sampled count is uncertain b
 so a slip within one cycle is taken as no slip. LOCK is asserted after LOCK_WINDOWS windows in
 a row with the slip within one cycle. A slip of two cycles clears LOCK, sets LOL and restarts
 from calibration, because the temperature may have moved since the last one. LOL stays set
-until the next release.
+until the next release. Note that LOCK is a frequency lock from edge counts. It does not
+say that the phase error is under 10 ps, which the sampled model and the loop bench judge.
 
 2.4 Special cases
 -----------------
@@ -240,17 +241,17 @@ Count                       Value  Clock   Time
 ENABLE_WAIT_SCKC            128    SCKC    1.89 to 4.22 µs
 Count window (SENSOR_NC)    64     SCKC    0.95 to 2.11 µs
 PRESET_SETTLE_SCKC          256    SCKC    3.79 to 8.44 µs
-PRESET_SETTLE_REF           947    REF     3.79 µs, PRESET_SETTLE_SCKC at the fastest
+PRESET_SETTLE_REF           940    REF     3.76 µs, PRESET_SETTLE_SCKC at the fastest
                                            SCKC of the range
 REF_EDGES_BEFORE_RELEASE    16     REF     64 ns
-GEAR_REF_CYCLES             75     REF     300 ns
+GEAR_REF_CYCLES             250    REF     1000 ns
 CHECK_REF_CYCLES            62     REF     248 ns
 LOCK_WINDOW_REF             32     REF     128 ns
 LOCK_WINDOWS                4      window  LOCK at least 5 windows (640 ns) after the
                                            check
 MISSING_REF_FB              4      FB      16 ns at 250 MHz
 SENSOR_OFF_REF              8      REF     32 ns
-CALIBRATION_TIMEOUT_REF     5538   REF     22.2 µs, 1.5 times the enable wait, count
+CALIBRATION_TIMEOUT_REF     5488   REF     22.0 µs, 1.5 times the enable wait, count
                                            window and 256 cycles at the slowest SCKC
 SCKR_TIMEOUT_SCKC           16     SCKC    0.24 to 0.53 µs
 SCKC_TIMEOUT_SCKR           256    SCKR    41 SCKC periods at Nr 400

@@ -14,8 +14,8 @@ SOURCES = ("mapper.sv", "band_lookup.sv")
 
 
 def run(build_dir):
-    """Builds and runs the cases; returns (tests, failures). A run that can't finish counts
-    as one failure more than the cases that passed allow."""
+    """Builds and runs the cases; returns (tests, failures). A run that can't finish, or
+    leaves no readable results, raises RuntimeError."""
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
@@ -32,18 +32,17 @@ def run(build_dir):
         runner.test(test_module="mapper_cases", hdl_toplevel="mapper", build_dir=build_dir,
                     test_dir=HERE, results_xml=str(results))
     except SystemExit as error:
-        print(f"mapper testbench stopped: exit {error.code}", file=sys.stderr)
-    except Exception as error:  # a build or simulator fault is a failed run, never a pass
-        print(f"mapper testbench stopped: {error}", file=sys.stderr)
+        raise RuntimeError(f"mapper testbench stopped: exit {error.code}") from error
+    except Exception as error:
+        raise RuntimeError(f"mapper testbench stopped: {error}") from error
     if not results.exists():
-        return 1, 1
+        raise RuntimeError(f"mapper testbench left no results in {results}")
     try:
         tests, failures = get_results(results)
     except RuntimeError as error:
-        print(f"mapper results unreadable: {error}", file=sys.stderr)
-        return 1, 1
+        raise RuntimeError(f"mapper results unreadable: {error}") from error
     if tests == 0:
-        return 1, 1
+        raise RuntimeError("mapper testbench ran no test")
     return tests, failures
 
 
@@ -52,7 +51,11 @@ def main(argv=None):
     parser.add_argument("--build", default=str(ROOT / "build" / "work" / "rtl" / "mapper"))
     arguments = parser.parse_args(argv)
     started = time.process_time()
-    tests, failures = run(arguments.build)
+    try:
+        tests, failures = run(arguments.build)
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 2
     children = os.times()
     print(f"mapper_tests = {tests}")
     print(f"mapper_failures = {failures}")

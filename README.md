@@ -7,7 +7,9 @@ inverter ring on a regulated supply that follows the loop filter voltage, with a
 switched MOS-capacitor bank that sets the band. The band is preset before the loop closes,
 without a reference, by a relative delay ratio sensor: two free-running rings of different
 device kinds are counted against each other, and the ratio predicts the ring delay and so
-the band code.
+the band code. A control logic block in SystemVerilog (pll_ctrl) sequences
+calibration, preset, acquisition in a fast-lock gear, the band check and lock, and catches a
+missing reference or a failed sensor. Its ports and registers are given in `doc/logic.rst`.
 
 ```
  REF ---> PFD --UP/DN--> CP ---> LPF --VCTRL--> LDO --VREG--> VCO (ring, bank) ---> LSH --+--> BUF ---> CKOUT
@@ -21,38 +23,52 @@ the band code.
 
 ## Results
 
-The table gives the figures of the sign-off rows at the typical corner (tt, 0.70 V,
-27 °C), N = 24. Each figure names the bench and run that printed it and says whether it
-comes from transistors (schematic) or the model. The runs are listed under *Runs* below.
+The table gives the sign-off rows at the typical corner (tt, 0.70 V, 27 °C), N = 24, and the
+range of the model rows over the nine corner and temperature points. Each figure names the
+bench that printed it and whether it comes from transistors (schematic) or the sampled model
+with block parameters from schematic decks. The runs are listed under *Runs* below.
 
-| Row | Limit | tt figure | Run | Source |
+| Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.68 GHz | ring | schematic |
-| Highest band frequency at VPRESET (range_high) | at least 6.0 GHz | 9.16 GHz | ring | schematic |
+| Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.74 GHz | ring | schematic |
+| Highest band frequency at VPRESET (range_high) | at least 6.0 GHz | 9.30 GHz | ring | schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | ring | schematic |
 | Preset code error, worst over N (preset_band) | at most 1 code | 0 codes | preset | schematic |
-| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | 5.99 ps | loop, settling and locked | schematic, see below |
-| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.67 mW | loop, locked | schematic |
-| Reference spur (ref_spur) | at most -30 dBc | -47.7 dBc | loop, locked | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 7.5 (unmet) ps | loop, locked | schematic, noiseless |
-| Closed-loop bandwidth, least and greatest | 6 to 15 MHz | 7.8 to 14.9 MHz | behavioural | model, not yet a sign-off figure |
-| Closed-loop peaking | at most 1.5 dB | 1.29 dB | behavioural | model, not yet a sign-off figure |
+| Closed-loop bandwidth, nine points (bw_low, bw_high) | 6 to 15 MHz | 6.3 to 14.0 MHz | model | model |
+| Closed-loop peaking, nine points (peaking) | at most 1.5 dB | 0.92 dB | model | model |
+| Lock time from a valid REF, worst (lock_time) | at most 1.2 µs | 0.71 µs (tt), 3.07 µs worst (unmet, ss) | model | model |
+| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | see *Runs* | loop | schematic |
+| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.56 mW | loop, locked run | schematic |
+| Reference spur (ref_spur) | at most -30 dBc | -56.8 dBc | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 2.49 ps | loop, locked run | schematic, noiseless |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 2.9 % | loop, locked run | schematic and model |
+| Failed checks of the logic benches (logic_bench) | 0 | 0 of 24 cases and the mapper check | rtl | RTL and model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | rtl | RTL |
 
-The ring rows hold at every corner and temperature end. Over the nine points the slowest
-code reaches at most 3.09 GHz (ff 125 °C) and the fastest at least 7.00 GHz (ss -40 °C),
-both at VREG = VPRESET. The preset row holds at the three 27 °C points only.
+The ring rows hold at every corner and temperature end. The model rows are met at all nine
+points except lock_time, whose band-step cases miss at ss (see `signoff/pending`). Jitter and
+spur come from a noiseless transient, so they are deterministic only; random jitter has no
+figure yet.
 
-The held phase error is the larger of two runs, as the specification allows where the whole
-loop can't settle on transistors within 30 minutes a corner. The settling run (transistor
-bias, window, PFD, pump, filter and regulator, behavioural ring and dividers fitted to the
-ring bench at the preset code) starts 1 ns out of phase and locks in 498 ns with a held
-error of 5.54 ps. The locked run (the whole core on transistors, 774 devices, for ten
-reference cycles started in lock) holds 5.99 ps, with 24 output cycles per FB period
-and a filter correction of the right sign. Jitter and spur figures come from a noiseless
-transient, so they are deterministic only. The settling figures are from the loop bench in
-`.ci/run`; the locked-run figures are from the locked stage run alone at this commit, started
-from the trimmed state of that tt run, because the full bench run in `.ci/run` had the
-earlier locked stage whose pump enable threw the loop out of lock (design failures, 1.5).
+The mapper is fitted at the three 27 °C points (tt, ss and ff), so the preset row holds there
+by construction, and the -40 and 125 °C points test the fit. In the preset bench Nr is
+extrapolated: the sensor transient runs until both dividers have shown a whole output period,
+each half period holding exactly four ring periods, and Nr is counted over edge trains carried
+on at the simulated ring and divider periods. `make sensor-window` runs the whole window in one
+transient; at tt 27 °C it counted Nr = 278, the same as extrapolated (3200 CPU-seconds).
+
+The loop is judged by the two runs that the specification allows. The settling run has the
+bias, window, PFD, pump, filter and regulator on transistors and a behavioural ring and
+dividers fitted at the corner to the ring bench, which drives the ring through the ldo; it
+starts from the preset with a phase error and runs 100 ns past the 1 µs fast-lock gear. The
+locked run has the whole core on transistors (pll_core, 774 devices merged to about 370
+instances): after a lead-in of about 4.5 reference cycles from the dividers' release it holds
+ten cycles, over which the held error, the TIE, the spur and the power are measured, and then
+REF moves 20 ps later with GEAR low. The comparison with the model uses that step: eight
+cycles of FB minus REF on transistors against the sampled model's phase_step_response(), with
+parameters that the same bench run measured through the model bench's characterise(). The
+settling tail is continued from the held cycles and subtracted, and the model's own offset is
+removed.
 
 Rows that are not met or not built stand in `signoff/pending`, with their reasons.
 
@@ -68,8 +84,9 @@ make test
 ```
 
 The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of
-the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3.11, GNU make, and `signoff`, the project's
-sign-off command. `signoff run signoff/ammratioring.toml` runs every bench at every corner
+the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog 13, Python 3.11 (cocotb and the other
+packages of `requirements.txt` are installed by `make`), GNU make, and `signoff`, the
+project's sign-off command. `signoff run signoff/ammratioring.toml` runs every bench at every corner
 and judges each figure against the locked limits. **Only a last line of `SIGNOFF PASS` is
 signed off.** `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -80,22 +97,31 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make loop` | loop bench (calibration, settling run, locked run) |
 | `make ring` | ring bench, every code at VPRESET, VLO and VHI |
 | `make preset` | preset bench, sensor and mapper against the ring's ideal code |
+| `make model` | model bench: block decks at the corner, then the sampled loop model over every N |
+| `make rtl` | logic benches: Icarus reset test, cocotb cases around the sampled model, mapper check |
+| `make rtl-tables` | regenerates `rtl/pll_ctrl_params.svh` from `model/plan.py` and the mapper table |
 | `make sensor-fit` | the mapper fit, which regenerates `model/mapper_table.json` |
+| `make sensor-check` | the fitted mapper at the other temperatures, supplies and one mismatch seed |
+| `make sensor-window` | the sensor's whole count window in one transient |
 | `make behavioural` | behavioural loop (model) that fixed the filter values |
-| `make blocks` | the block benches |
+| `make blocks` | the block benches, the enable, restorer and pump-offset benches among them |
 | `make plots` | `doc/tuning_tt.png` and `doc/lock_tt.png` from the ring and loop runs |
 | `make signoff` | the whole sign-off, as CI runs it |
 
 ## Runs
 
-The figures above were printed by these runs. All ran on the schematic netlists of this
-repository with the ASAP7 BSIM-CMG models in ngspice 45.
+The figures above were printed by these runs, on the schematic netlists of this repository
+with the ASAP7 BSIM-CMG models in ngspice 45 and, for the logic, Icarus Verilog 13 with
+cocotb. Each was run alone at one point while the design was closed, and the whole set runs
+in `.ci/run`, which prints every run's CPU and their sum.
 
-| Run | Command | Corner | CPU |
+| Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `signoff run` in `.ci/run` (bench ring), and `make ring CORNER=tt` | every corner and temperature | 153 s at tt |
-| preset | `signoff run` in `.ci/run` (bench preset), and `make preset CORNER=tt` | every corner and temperature | 199 s at tt |
-| loop | `signoff run` in `.ci/run` (bench loop) | tt, ss, ff | about 3900 s at tt |
+| ring | `make ring CORNER=tt` | every corner and temperature | 142 to 176 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 110 to 143 s |
+| model | `make model CORNER=tt` | every corner and temperature | 79 to 103 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | about 1900 s at tt |
+| rtl | `make rtl` | once | 27 to 39 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
@@ -103,11 +129,13 @@ repository with the ASAP7 BSIM-CMG models in ngspice 45.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a cell, `pll_top.sp` (core, sensor and top), `wire.sp` |
-| `bench/` | sign-off benches (`ring.py`, `preset.py`, `loop.py`), block benches, the ngspice runner |
-| `model/` | measurement code, behavioural loop, sensor mapper and its generated table |
-| `tests/` | pytest tests of the measurement code, mapper, runner and loop model |
+| `rtl/` | the control logic pll_ctrl in SystemVerilog, one module a file, and its generated parameters |
+| `tb/` | Icarus reset test, cocotb cases closed around the sampled model, mapper testbench |
+| `bench/` | sign-off benches (`ring.py`, `preset.py`, `model.py`, `loop.py`, `rtl.py`), the mapper fit, block benches, the ngspice runner |
+| `model/` | measurement code, sampled loop model, behavioural loop, sensor mapper and its generated table, the logic's parameter generator |
+| `tests/` | pytest tests of the measurement code, mapper, runner, loop models and logic bench; `tests/faults/` holds the planted faults |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | design review table, design failures, plots and their generator |
+| `doc/` | logic datasheet, design review table, design failures, plots and their generator |
 
 The reference document for the band preset is "An All-Digital Clock Generator Using
 Relative Delay Ratio Modeling" (Sun et al., Microelectronics & Computer, 2017), sections
