@@ -70,21 +70,7 @@ JUDGED_ERROR       = 2e-12
 # ------------------------------------------------------------------------------------------
 # Bench pieces
 # ------------------------------------------------------------------------------------------
-# The reference and the logic's outputs reach the IP through inverters of kit-cell size
-# (INVx2: two 3-fin fingers a side) on a bench supply, so they have real edges and their
-# current is not counted in the IP's power.
-DRIVERS = """
-.subckt kitinv a y vddb vss
-Nn1 y a vss vss nmos_rvt l=20n nfin=3
-Nn2 y a vss vss nmos_rvt l=20n nfin=3
-Np1 y a vddb vddb pmos_rvt l=20n nfin=3
-Np2 y a vddb vddb pmos_rvt l=20n nfin=3
-.ends kitinv
-.subckt drive a y vddb vss
-xi1 a ab vddb vss kitinv
-xi2 ab y vddb vss kitinv
-cab ab vss {cwire}
-.ends drive
+DRIVERS = spicelib.KIT_DRIVERS + """
 vddb vddb 0 {vdd}
 vdd vdd 0 {vdd}
 """

@@ -32,24 +32,7 @@ CELLS = ["bias", "ldo", "vco", "lsh", "sring_ctl", "sring_ref"]
 # Deck
 # ------------------------------------------------------------------------------------------
 
-DRIVERS = """
-.subckt kitinv a y vddb vss
-Nn1     y      a      vss    vss   nmos_rvt l=20n nfin=3
-Nn2     y      a      vss    vss   nmos_rvt l=20n nfin=3
-Np1     y      a      vddb   vddb  pmos_rvt l=20n nfin=3
-Np2     y      a      vddb   vddb  pmos_rvt l=20n nfin=3
-.ends kitinv
-.subckt drive a y vddb vss
-Xi1     a      ab     vddb   vss   kitinv
-Xi2     ab     y      vddb   vss   kitinv
-Cab     ab     vss    {cwire}
-.ends drive
-.subckt clockpin a vdd vss
-Np      y      a      vdd    vdd   pmos_lvt l=20n nfin=2
-Nn      y      a      vss    vss   nmos_lvt l=20n nfin=2
-Cy      y      vss    {cwire}
-.ends clockpin
-"""
+DRIVERS = spicelib.KIT_DRIVERS + spicelib.CLOCK_PIN
 
 
 def deck_body(vref, step):

@@ -31,19 +31,7 @@ TIME_STEP = 1e-12
 # ------------------------------------------------------------------------------------------
 # REF, FB and the logic levels reach the PFD and pump through inverters of kit-cell size
 # (INVx2, two 3-fin fingers a side) from a 50 ohm source on a bench supply.
-DRIVERS = """
-.subckt kitinv a y vddb vss
-Nn1 y a vss vss nmos_rvt l=20n nfin=3
-Nn2 y a vss vss nmos_rvt l=20n nfin=3
-Np1 y a vddb vddb pmos_rvt l=20n nfin=3
-Np2 y a vddb vddb pmos_rvt l=20n nfin=3
-.ends kitinv
-.subckt drive a y vddb vss
-xi1 a ab vddb vss kitinv
-xi2 ab y vddb vss kitinv
-cab ab vss {cwire}
-.ends drive
-"""
+DRIVERS = spicelib.KIT_DRIVERS
 
 
 def reference_edges():
