@@ -37,7 +37,7 @@ def tuning(path, run):
                   color=plt.cm.viridis(code / 31), linewidth=0.8)
     axis.axhspan(3.5, 6.0, color="0.9", zorder=0)
     axis.axvline(volts[1], color="0.5", linestyle=":")
-    axis.set_xlabel("VREG (V)")
+    axis.set_xlabel("VCTRL at the ldo input (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(f"Ring tuning, codes 0 to 31, tt 27 °C\n(schematic, {run})", fontsize=9)
     figure.tight_layout()
@@ -57,7 +57,11 @@ def lock(folder, run):
                   f"(behavioural ring and dividers, the rest schematic; {run})", fontsize=8)
     bottom.plot(times * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
     bottom.axhspan(-10, 10, color="0.9", zorder=0)
-    bottom.set_ylim(-100, 1100)
+    low, high = float(np.min(errors)) * 1e12, float(np.max(errors)) * 1e12
+    bottom.set_ylim(low - 0.1 * (high - low) - 20, high + 0.1 * (high - low) + 20)
+    for axis in (top, bottom):
+        axis.axvline((loop.settle_release() + plan.GEAR_NS * 1e-9) * 1e9, color="0.5", linestyle=":",
+                     linewidth=0.8)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("FB - REF (ps)")
     figure.tight_layout()
