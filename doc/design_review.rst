@@ -60,14 +60,14 @@ test does not exist yet and the item stands in ``signoff/pending``.
        released together on a REF edge, loss of lock restarts from calibration.
      - div2 and pdiv benches at ss -40 and 125 °C; loop at ss with the peak VCO frequency
        logged; RTL loss-of-lock case.
-     - div2 and pdiv divide to the top of their bench lists (20 and 10 GHz) at ss -40 and 125 °C; logic bench lock_loss restarts from calibration; loop at ss open
+     - div2 and pdiv divide to the top of their bench lists (20 and 10 GHz) at ss -40 and 125 °C; logic bench lock_loss restarts from calibration; loop at ss 125 °C locks from preset code 4 (held 6.1 ps); peak frequency not logged
    * - R5
      - high
      - With C2 = C1/15 no damping keeps peaking under 1.5 dB at ff -40 °C with R and C at 0.8.
      - C1/C2 near 40 and damping near 1.8 at tt (Icp·R 32 mV, R·C1 240 ns).
      - Behavioural loop run (``make behavioural``); model bench over N, temperature, VCTRL
        ±30 mV and the four R and C spread combinations; unit test of the peaking measure.
-     - model bench at nine points: peaking at most 0.92 dB
+     - model bench at nine points: peaking at most 1.22 dB (ff 125 °C)
    * - R6
      - high
      - Random jitter at ss reaches 4.3 to 4.9 ps with an 8 nV/√Hz regulator and a 2 kΩ
@@ -145,7 +145,7 @@ here with their state.
        model agreement figure is taken from that response.
      - loop bench (model agreement row); cp block bench checks the charge of 40 ps and
        100 ps pulses in normal gear.
-     - built: 2.9 % at tt, 9.1 % at ss 125 °C; ff open
+     - fixed: 2.3 % at tt, 8.3 % at ss 125 °C, 2.8 % at ff -40 °C
    * - S2
      - high
      - After a reference outage the loop restarts with a band code calibrated at another
@@ -238,7 +238,7 @@ next step.
        budgeted as a static offset at every corner.
      - lpf leakage run with PRE low at ss, tt and ff 125 °C; pump offset bench at every
        corner.
-     - fixed in the blocks: leak -0.8 to -2.8 nA at 125 °C, pump offset +0.45 to +0.99 ps at five points, static budget at most 1.1 ps; settling at ss 125 °C still not locked (lock_corners)
+     - fixed in the blocks: leak -0.8 to -2.8 nA at 125 °C, pump offset +0.45 to +0.99 ps at five points, static budget at most 1.1 ps; settling run at ss 125 °C now locks with a -1.4 ps static offset (loop bench)
    * - D5
      - medium
      - The locked run's check of a correction of the right sign passed when no edge could be
@@ -284,7 +284,7 @@ next step.
        within 200 CPU-minutes and 45 minutes on 8 cores; each bench prints its CPU and CI
        prints the sum.
      - bench_cpu_s of every bench and the CPU total in the CI log.
-     - open: loop bench 1660 s at tt with a 600 ns settling run, about 1900 s with the 1.1 µs run (loop_cpu); CI prints every bench's CPU and the sum
+     - open: loop bench 1931 s at tt, 1942 s at ss, 2324 s at ff, over 25 CPU-minutes (loop_cpu); a rehearsal of .ci/run took 51 minutes on 8 cores and 171 CPU-minutes with the faults; CI prints every bench's CPU and the sum
    * - D11
      - medium, not shown
      - The bank's gates swing to VDD, so the bank capacitance and the frequency follow VDD
@@ -299,7 +299,7 @@ next step.
      - The ring bench drives the ring through the ldo from VCTRL, and the settling run's ring
        is fitted to that; the ring rows are rerun and the mapper refitted.
      - Ring bench through the ldo; first probe of the locked run within 0.5 % of its target.
-     - built: ring bench through the ldo; the first probe is still 3.9 % off at tt (ring_fit_gap)
+     - built: ring bench through the ldo; the first probe is still 2.7 to 3.9 % off (ring_fit_gap)
    * - D13
      - high
      - The control sensor ring did not follow the VCO over temperature (at tt the VCO 4.6 %
@@ -344,7 +344,7 @@ One more fault was found while the model bench was built. It is kept here as M1.
      - open (lock_time, band_step_reach)
 
 The locked run at tt also printed a TIE of 7.5 ps peak to peak that came from the loop still
-settling in its first cycles. The locked run now measures the TIE over its ten held cycles only, after a lead-in of about 4.5 reference cycles from the dividers' release and before the phase step: 2.49 ps at tt.
+settling in its first cycles. The locked run now measures the TIE over its ten held cycles only, after a lead-in of about 4.5 reference cycles from the dividers' release and before the phase step: 3.9 ps at tt and 3.5 ps at ff -40 °C, 12.3 ps at ss 125 °C (det_jitter).
 
 4 Review of the plan after the first loop
 =========================================

@@ -35,20 +35,23 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 | Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | ring | schematic |
 | Preset code error, worst over N (preset_band) | at most 1 code | 0 codes | preset | schematic |
 | Closed-loop bandwidth, nine points (bw_low, bw_high) | 6 to 15 MHz | 6.3 to 14.0 MHz | model | model |
-| Closed-loop peaking, nine points (peaking) | at most 1.5 dB | 0.92 dB | model | model |
-| Lock time from a valid REF, worst (lock_time) | at most 1.2 µs | 0.71 µs (tt), 3.07 µs worst (unmet, ss) | model | model |
-| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | see *Runs* | loop | schematic |
+| Closed-loop peaking, nine points (peaking) | at most 1.5 dB | 0.75 dB, 1.22 dB worst (ff 125 °C) | model | model |
+| Lock time from a valid REF, worst (lock_time) | at most 1.2 µs | 0.71 µs; unmet at ss (band-step cases) | model | model |
+| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | 2.15 ps (settling run 0.90 ps, locked 402 ns from release) | loop | schematic |
 | Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.56 mW | loop, locked run | schematic |
-| Reference spur (ref_spur) | at most -30 dBc | -56.8 dBc | loop, locked run | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 2.49 ps | loop, locked run | schematic, noiseless |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 2.9 % | loop, locked run | schematic and model |
+| Reference spur (ref_spur) | at most -30 dBc | -52.7 dBc | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 3.88 ps | loop, locked run | schematic, noiseless |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 2.3 % | loop, locked run | schematic and model |
 | Failed checks of the logic benches (logic_bench) | 0 | 0 of 24 cases and the mapper check | rtl | RTL and model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | rtl | RTL |
 
 The ring rows hold at every corner and temperature end. The model rows are met at all nine
-points except lock_time, whose band-step cases miss at ss (see `signoff/pending`). Jitter and
-spur come from a noiseless transient, so they are deterministic only; random jitter has no
-figure yet.
+points except lock_time, whose band-step cases miss at ss (see `signoff/pending`). The loop
+locks from the sensor's preset at every corner: the held phase error is 2.2 ps at tt, 6.1 ps
+at ss 125 °C and 3.3 ps at ff -40 °C, the spur -52.7, -42.6 and -53.6 dBc, and the model
+agrees within 2.3, 8.3 and 2.8 %. The TIE is 3.9 ps at tt and 3.5 ps at ff but 12.3 ps at ss,
+so det_jitter is not met there. Jitter and spur come from a noiseless transient, so they are
+deterministic only; random jitter has no figure yet.
 
 The mapper is fitted at the three 27 °C points (tt, ss and ff), so the preset row holds there
 by construction, and the -40 and 125 °C points test the fit. In the preset bench Nr is
@@ -110,18 +113,19 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 
 ## Runs
 
-The figures above were printed by these runs, on the schematic netlists of this repository
-with the ASAP7 BSIM-CMG models in ngspice 45 and, for the logic, Icarus Verilog 13 with
-cocotb. Each was run alone at one point while the design was closed, and the whole set runs
-in `.ci/run`, which prints every run's CPU and their sum.
+The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a fresh clone
+(the tt points of each bench), on the schematic netlists of this repository with the ASAP7
+BSIM-CMG models in ngspice 45 and, for the logic, Icarus Verilog 13 with cocotb. The same
+benches run alone at one point with the make targets below. `.ci/run` prints every run's CPU
+and their sum.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 142 to 176 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 110 to 143 s |
-| model | `make model CORNER=tt` | every corner and temperature | 79 to 103 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | about 1900 s at tt |
-| rtl | `make rtl` | once | 27 to 39 s |
+| ring | `make ring CORNER=tt` | every corner and temperature | 135 to 184 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 109 to 130 s |
+| model | `make model CORNER=tt` | every corner and temperature | 72 to 85 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1931 s at tt, 1942 s at ss |
+| rtl | `make rtl` | once | 27 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
