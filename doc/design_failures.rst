@@ -54,13 +54,13 @@ marked as model.
 
 1.7 Locked run aligned to an untrimmed probe
    With one probe and REF placed on its FB edges, the first phase error of the locked run
-   was -139 ps at tt, because the trim moved the ring after the probe. Fix: the probe's
+   was -139 ps at tt (loop bench), because the trim moved the ring after the probe. Fix: the probe's
    last FB edge is scaled to the trimmed frequency about the ring's start, and a second
    probe with a secant trim runs only when the first is more than 0.3 % off.
 
 1.8 Probe at 50 steps a cycle
-   The ring ran 632 ppm faster than at 200 steps a cycle, so FB was 7 ps early after
-   14 ns. Fix: probes run at the locked run's own step.
+   In the loop bench's probe the ring ran 632 ppm faster than at 200 steps a cycle, so FB
+   was 7 ps early after 14 ns. Fix: probes run at the locked run's own step.
 
 1.9 Sensor deck with no operating point at -40 °C
    The idle comparators' latch nodes and the control ring's bank capacitors have only
@@ -68,7 +68,7 @@ marked as model.
    VLO and VHI at their design values, and every ring node held by .ic.
 
 1.10 Settling figures stopped by a cycle slip
-   With preset code 4 at ss the settling run slipped a cycle and the paired phase error
+   With preset code 4 at ss the loop bench's settling run slipped a cycle and the paired phase error
    raised. Fix: the settling figures take the nearest FB edge to each REF edge.
 
 2 Oscillator and level restorer
@@ -92,26 +92,26 @@ marked as model.
 
 2.5 Restorer at mid-rail with its ring stopped
    The AC-coupled restorer parked at its trip point, so 77 µA flowed in the VCO clock path
-   and 119 µA in the two sensor restorers at tt. Fix: a stopped-ring detector gates a NOR
+   and 119 µA in the two sensor restorers at tt (lsh bench). Fix: a stopped-ring detector gates a NOR
    second stage, which drives the output to VDD (10 and 20 µA).
 
 2.6 Detector that pulled the coupled node low
    The first detector pulled the coupled node to VSS, and the restorer then needed 11 ns
-   to restart at ss -40 °C. Fix: it gates the next stage and leaves the coupled node
+   to restart at ss -40 °C (lsh bench). Fix: it gates the next stage and leaves the coupled node
    biased.
 
 2.7 Restorer duty with a 6-fin NOR pull-up
-   Duty fell to 45.5 % at ss -40 °C. Fix: 4 fins throughout the NOR stage, 47 to 54 %
+   Duty fell to 45.5 % at ss -40 °C (ring bench). Fix: 4 fins throughout the NOR stage, 47 to 54 %
    over corners.
 
 2.8 Control sensor ring that did not follow the VCO
    Its delay moved the other way from the VCO's over temperature. Fix: a 1/66 replica of
    the VCO stage with its bank at code 15, whose period ratio to the VCO moves at most
-   1.7 % from -40 to 125 °C.
+   1.7 % from -40 to 125 °C (sensor rings and VCO on ideal supplies at nine points).
 
 2.9 Temperature curvature of the stacked reference ring (open)
    After the 27 °C fit, Dc reads up to 2.8 % high at ss -40 °C, so the preset misses by two
-   codes there. The mix of device kinds that was tried did not remove it.
+   codes there (preset bench). The mix of device kinds that was tried did not remove it.
 
 3 Regulator
 ===========
@@ -140,11 +140,11 @@ marked as model.
 3.6 Regulator settling after enable
    The tail gates' 1 MOhm and 20 pF filter took about 20 µs to charge at every enable.
    Fix: a 1 pF filter with a transmission gate across it for about 0.35 µs after EN;
-   both regulators now settle within 200 ns.
+   both regulators now settle within 200 ns (enable bench).
 
 3.7 Overshoot at enable
    The starved amplifier turned the pass device fully on, and VREG rose to 0.59 V and
-   took 0.6 µs to return. Fix: a hold keeps the amplifier output low until the tail
+   took 0.6 µs to return (enable bench). Fix: a hold keeps the amplifier output low until the tail
    carries about half its current.
 
 3.8 One-shot node without an operating point
@@ -153,7 +153,7 @@ marked as model.
 3.9 Light loads at ff 125 °C (open)
    The rvt gate driver can't turn off, because the amplifier output can't go below its
    tail (0.28 V), so the pass gate sits at 0.53 V. VREG is 14 mV above VCTRL at the ring's
-   load, 55 mV at 0.5 mA and about 250 mV with the VCO stopped.
+   load, 55 mV at 0.5 mA and about 250 mV with the VCO stopped (ldo and enable benches).
 
 4 Bias, charge pump and filter
 ==============================
@@ -182,15 +182,15 @@ marked as model.
 4.6 Preset buffer leak into the filter
    With PRE low the buffer's output node floated near VDD and leaked 94 to 129 nA into
    VCTRL at 125 °C through the off switches. Fix: a hold amplifier drives the switches'
-   common node to VCTRL, and the leak is now -0.8 to -2.8 nA.
+   common node to VCTRL, and the leak is now -0.8 to -2.8 nA (lpf bench leakage run).
 
 4.7 Preset too slow after the bias change
-   With the reference current lowered to 8.3 µA the preset took 2.6 µs at ss. Fix: 16x
-   output mirrors and 128-fin switches, 1.40 µs.
+   With the reference current lowered to 8.3 µA the preset took 2.6 µs at ss (lpf bench).
+   Fix: 16x output mirrors and 128-fin switches, 1.40 µs.
 
 4.8 Preset buffer offset at ff 125 °C
    The NMOS mirror's drain sat too high when hot and the buffer was -1.8 mV off. Fix:
-   Rnm 14 kOhm, -0.65 to +0.84 mV over six points.
+   Rnm 14 kOhm, -0.65 to +0.84 mV over six points (lpf bench).
 
 4.9 Bandwidth over the limit cold (model)
    With the pump current following VDD over R, the model bench gave bw_high 16.6 MHz at
@@ -204,7 +204,8 @@ marked as model.
 
 4.11 Settling run not locked at tt after the bias change
    With Icp lowered and the 300 ns gear, the 600 ns settling run ended with 15.8 ps still
-   decaying at tt. Fix: the 1 µs gear, and the settling run ends 100 ns after it.
+   decaying at tt (loop bench). Fix: the 1 µs gear, and the settling run ends 100 ns after
+   it; it then locked in 402 ns and held 0.9 ps.
 
 
 5 Dividers
@@ -234,7 +235,7 @@ marked as model.
 
 6.3 Phase step read against the held mean
    The settling tail ran on under the step, so a 20 ps step read 18.7 ps at its first
-   edge. Fix: the tail is continued as a + b r^k from the held cycles and subtracted.
+   edge (loop bench). Fix: the tail is continued as a + b r^k from the held cycles and subtracted.
 
 7 Logic
 =======
@@ -247,3 +248,12 @@ marked as model.
 7.2 Register writes lost after reset
    Writes in the first two REF cycles after RSTN were lost in the REF reset synchroniser.
    Fix: the logic datasheet gives the rule, and the bench writes after the third REF edge.
+
+7.3 Divider release seen a period late by the logic bench's plant
+   The plant was stepped from the REF edge itself, so it saw DIVRSTB one REF period late
+   and step_down disagreed with the model's own prediction. Fix: each plant step starts
+   1 ps after its REF edge.
+
+7.4 Logic bench runs sharing one folder
+   Two runs of the logic bench at once deleted each other's results. Fix: every run has a
+   folder of its own under build/work/rtl.

@@ -187,7 +187,9 @@ here with their state.
 The first loop that locked at typical was read as a design review: every netlist, bench and
 the measurement code, with a short regulator run, a linear loop check, a rerun of CI and a
 probe of the sensor rings and the VCO at 27 points. The table gives each finding, numbered
-D1 to D14, with its state in this repository. D11 and D14 are judged at the corners in the
+D1 to D14, with its state in this repository. Figures in the State column come from schematic runs of
+the benches named there (one bench at one point, or the CI rehearsal of the loop bench),
+except those of the model bench and the logic bench, which are model figures. D11 and D14 are judged at the corners in the
 next step.
 
 .. list-table::
