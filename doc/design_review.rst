@@ -286,7 +286,7 @@ next step.
        within 200 CPU-minutes and 45 minutes on 8 cores; each bench prints its CPU and CI
        prints the sum.
      - bench_cpu_s of every bench and the CPU total in the CI log.
-     - open: loop bench 1931 s at tt, 1942 s at ss, 2324 s at ff, over 25 CPU-minutes (loop_cpu); a rehearsal of .ci/run took 51 minutes on 8 cores and 171 CPU-minutes with the faults; CI prints every bench's CPU and the sum
+     - open: loop bench 2035 s at tt, 2014 s at ss, 2433 s at ff, over 25 CPU-minutes (loop_cpu); the last .ci/run took 53 minutes on 8 cores and 187 CPU-minutes with the faults; CI prints every bench's CPU and the sum
    * - D11
      - medium, not shown
      - The bank's gates swing to VDD, so the bank capacitance and the frequency follow VDD

@@ -46,8 +46,9 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 | Unknown outputs after reset (logic_reset) | 0 | 0 | rtl | RTL |
 
 The ring rows hold at every corner and temperature end. The model rows are met at all nine
-points except lock_time, whose band-step cases miss at ss (see `signoff/pending`). The loop
-locks from the sensor's preset at every corner: the held phase error is 2.2 ps at tt, 6.1 ps
+points except lock_time, whose band-step cases miss at ss (see `signoff/pending`). In the
+loop bench of the CI rehearsal (schematic), the loop locks from the sensor's preset at every
+corner: the held phase error is 2.2 ps at tt, 6.1 ps
 at ss 125 °C and 3.3 ps at ff -40 °C, the spur -52.7, -42.6 and -53.6 dBc, and the model
 agrees within 2.3, 8.3 and 2.8 %. The TIE is 3.9 ps at tt and 3.5 ps at ff but 12.3 ps at ss,
 so det_jitter is not met there. Jitter and spur come from a noiseless transient, so they are
@@ -58,7 +59,8 @@ by construction, and the -40 and 125 °C points test the fit. In the preset benc
 extrapolated: the sensor transient runs until both dividers have shown a whole output period,
 each half period holding exactly four ring periods, and Nr is counted over edge trains carried
 on at the simulated ring and divider periods. `make sensor-window` runs the whole window in one
-transient; at tt 27 °C it counted Nr = 278, the same as extrapolated (3200 CPU-seconds).
+transient; at tt 27 °C it counted Nr = 278 on the schematic, the same as extrapolated
+(3200 CPU-seconds).
 
 The loop is judged by the two runs that the specification allows. The settling run has the
 bias, window, PFD, pump, filter and regulator on transistors and a behavioural ring and
@@ -117,15 +119,16 @@ The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a
 (the tt points of each bench), on the schematic netlists of this repository with the ASAP7
 BSIM-CMG models in ngspice 45 and, for the logic, Icarus Verilog 13 with cocotb. The same
 benches run alone at one point with the make targets below. `.ci/run` prints every run's CPU
-and their sum.
+and their sum. The last `.ci/run` on a fresh clone took 3200 s on 8 cores and 187
+CPU-minutes, faults included; the CPU column gives the worst point of each bench there.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 135 to 184 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 109 to 130 s |
-| model | `make model CORNER=tt` | every corner and temperature | 72 to 85 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1931 s at tt, 1942 s at ss |
-| rtl | `make rtl` | once | 27 s |
+| ring | `make ring CORNER=tt` | every corner and temperature | at most 193 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | at most 154 s |
+| model | `make model CORNER=tt` | every corner and temperature | at most 105 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 2035 s at tt, 2014 s at ss, 2433 s at ff |
+| rtl | `make rtl` | once | 25 to 34 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
