@@ -71,10 +71,7 @@ def load_text():
                   "Cckd    ckd    0      {cwire}"]
     if present("buf"):
         lines += ["Xbuf    vdd 0 ckv ckout buf",
-                  "* converter sampling switches and their clock wire",
-                  "Vcm     cm     0      {vdd/2}"]
-        lines += [f"Nsw{index}    cm     ckout  cm     0     nmos_lvt l=20n nfin=16" for index in range(8)]
-        lines += ["Cckw    ckout  0      20f"]
+                  "Xload   ckout  0      sampling_load"]
     else:
         lines += ["Nbufp   ckb    ckv    vdd    vdd   pmos_lvt l=20n nfin=4",
                   "Nbufn   ckb    ckv    0      0     nmos_lvt l=20n nfin=4",
@@ -124,6 +121,8 @@ def deck_body(vctrl, vdd, codes, slots, wave, step=STEP, guess=""):
     bits = "\n".join(bit_source(bit, codes, slots, vdd) for bit in range(plan.BAND_BITS))
     stop = slots[-1][1]
     return f"""
+{spicelib.BENCH_PARTS}
+
 * supply, enables and band bits
 Vdd     vdd    0      {{vdd}}
 Vens    ens    0      {{vdd}}
@@ -288,12 +287,8 @@ def overlap_min_pct(low, high):
 
 def main():
     started = time.process_time()
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--temp", type=float, default=None)
-    arguments = parser.parse_args()
-
-    point = spicelib.corner(arguments.corner, temp=arguments.temp)
+    parser = spicelib.add_point_options(argparse.ArgumentParser(description=__doc__.splitlines()[0]))
+    point = spicelib.point_from(parser.parse_args())
     folder = spicelib.run_folder("vco_ring", point)
     workspace = spicelib.Workspace(folder, point, cells=cells(), merged=True)
     for name in ("div2", "buf"):

@@ -46,25 +46,43 @@ class Corner:
 # Corner
 # ------------------------------------------------------------------------------------------
 
-def corner(name=None, temp=None, vdd=None):
-    """The corner of this run: signoff's when it runs us, else a locked corner by name."""
+def corner(name=None, temp=None, vdd=None, rspread=None, cspread=None):
+    """The corner of this run: signoff's when it runs us, else a locked corner by name.
+
+    temp, vdd, rspread and cspread move one quantity away from the corner, for the
+    crossings of the specification's ranges.
+    """
     if name is None and "SIGNOFF_CORNER" in os.environ:
         environ = os.environ
         found = Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
                        float(environ["SIGNOFF_TEMP"]), float(environ["SIGNOFF_RSPREAD"]),
                        float(environ["SIGNOFF_CSPREAD"]))
     else:
-        table = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+        table = locked_corners()
         name = name or "tt"
         if name not in table:
             raise SimulationError(f"no corner {name!r}; the locked corners are {', '.join(table)}")
         entry = table[name]
         found = Corner(name, entry["process"], entry["vdd"], entry["temp"], entry["params"]["rspread"],
                        entry["params"]["cspread"])
-    if temp is not None or vdd is not None:
-        found = dataclasses.replace(found, temp=found.temp if temp is None else float(temp),
-                                    vdd=found.vdd if vdd is None else float(vdd))
-    return found
+    moved = {key: float(value) for key, value in
+             (("temp", temp), ("vdd", vdd), ("rspread", rspread), ("cspread", cspread)) if value is not None}
+    return dataclasses.replace(found, **moved) if moved else found
+
+
+def add_point_options(parser):
+    """--corner, --temp, --vdd, --rspread and --cspread, shared by every bench."""
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--rspread", type=float, default=None)
+    parser.add_argument("--cspread", type=float, default=None)
+    return parser
+
+
+def point_from(arguments):
+    return corner(arguments.corner, temp=arguments.temp, vdd=arguments.vdd, rspread=arguments.rspread,
+                  cspread=arguments.cspread)
 
 
 def under_signoff():
@@ -75,16 +93,23 @@ def run_folder(bench, point):
     """signoff's folder for this run, else one of our own under build/work."""
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
-    return ROOT / "build" / "work" / bench / f"{point.name}_{point.temp:g}C"
+    label = f"{point.name}_{point.temp:g}C"
+    if "SIGNOFF_CORNER" not in os.environ and point.name in locked_corners():
+        entry = locked_corners()[point.name]
+        label += "".join(f"_{tag}{value:g}" for tag, value, locked in
+                         (("v", point.vdd, entry["vdd"]), ("r", point.rspread, entry["params"]["rspread"]),
+                          ("c", point.cspread, entry["params"]["cspread"])) if value != locked)
+    return ROOT / "build" / "work" / bench / label
+
+
+def locked_corners():
+    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
 def block_workspace(bench, cells, subfolder=""):
-    """Corner from --corner and --temp, and a workspace of the block bench's own."""
-    parser = argparse.ArgumentParser(description=f"{cells[-1]} block bench")
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-    point = corner(arguments.corner, temp=arguments.temp)
+    """Corner from the shared options, and a workspace of the block bench's own."""
+    parser = add_point_options(argparse.ArgumentParser(description=f"{cells[-1]} block bench"))
+    point = point_from(parser.parse_args())
     folder = run_folder(bench, point) / subfolder
     return point, folder, Workspace(folder, point, cells=cells)
 
@@ -136,7 +161,7 @@ class Workspace:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.environment = dict(os.environ)
-            if self.point.temp != float(os.environ["SIGNOFF_TEMP"]) or self.point.vdd != float(os.environ["SIGNOFF_VDD"]):
+            if self.point != corner():
                 self.header = self.folder / "header_moved.spice"
                 self.header.write_text(header_text(self.point))
         else:
@@ -192,6 +217,9 @@ class Workspace:
 # ------------------------------------------------------------------------------------------
 # Bench drivers
 # ------------------------------------------------------------------------------------------
+# kitinv, drive, clockpin, sampling_load and refclock, for every deck that needs them
+BENCH_PARTS = f'.include "{ROOT / "bench" / "decks" / "bench_parts.sp"}"'
+
 # Clocks and logic levels reach the IP through inverters of kit-cell size (INVx2: two 3-fin
 # fingers a side) on a bench supply, so they have real edges and their current is not
 # counted in the IP's power. A clock pin is the inverter load of a logic input.

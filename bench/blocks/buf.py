@@ -23,11 +23,7 @@ EDGE_LIMIT_PS = 20.0
 # Decks
 # ------------------------------------------------------------------------------------------
 
-SAMPLING_LOAD = "\n".join(
-    f"Nsw{index}    sig    out    hold{index}  0     nmos_lvt l=20n nfin=16\n"
-    f"Chold{index}  hold{index}  0      10f\n"
-    f"Rhold{index}  hold{index}  0      100k" for index in range(8)) + """
-Cclock  out    0      20f"""
+SAMPLING_LOAD = f"{spicelib.BENCH_PARTS}\nXload   out    0      sampling_load"
 
 
 def clock_body():
@@ -37,7 +33,6 @@ def clock_body():
 * supplies
 Vdd     vdd    0      {{vdd}}
 Vbuf    vbuf   0      {{vdd}}
-Vsig    sig    0      {{0.5*vdd}}
 
 * level-restored clock: kit inverters, with a divider input as a second load
 Vclk    clks   0      pulse(0 {{vdd}} 20p 15p 15p {period / 2 * 1e12 - 15:.3f}p {period * 1e12:.3f}p)
@@ -68,7 +63,6 @@ def input_body():
     """A ramp on IN; the charge it draws over one swing gives the input capacitance."""
     return f"""
 Vdd     vdd    0      {{vdd}}
-Vsig    sig    0      {{0.5*vdd}}
 Vin     in     0      pwl(0 0 100p 0 150p {{vdd}} 400p {{vdd}} 450p 0 700p 0)
 Xbuf    vdd 0 in out buf
 {SAMPLING_LOAD}

@@ -6,6 +6,7 @@
 
 import sys
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -35,12 +36,13 @@ def deck_body(frequency, limit):
     stop = CYCLES * period
     step = min(period / 50, limit)
     return f"""
-* supplies, and reset through an inverter
+{spicelib.BENCH_PARTS}
+
+* supplies, and reset through a driver pair
 Vdd     vdd    0      {{vdd}}
-Vrstb   rstbs  0      pwl(0 {{vdd}} {release * 1e12:.3f}p {{vdd}} {release * 1e12 + 20:.3f}p 0)
-Nrstp   rstb   rstbs  vdd    vdd   pmos_lvt l=20n nfin=1
-Nrstn   rstb   rstbs  0      0     nmos_lvt l=20n nfin=1
-Crstb   rstb   0      {{cwire}}
+Vbench  vbench 0      {{vdd}}
+Vrstb   rstbs  0      pwl(0 0 {release * 1e12:.3f}p 0 {release * 1e12 + 20:.3f}p {{vdd}})
+Xrstb   rstbs  rstb   vbench 0     drive
 
 * clock through a kit-sized inverter, as the level restorer drives it
 Vcks    ckv    0      pulse(0 {{vdd}} 0 {EDGE * 1e12:g}p {EDGE * 1e12:g}p {period / 2 * 1e12 - EDGE * 1e12:.4f}p {period * 1e12:.4f}p)
@@ -54,12 +56,8 @@ Vddc    vddc   0      {{vdd}}
 Xdiv    vddc 0 ck rstb q qb div2
 
 * loads, copies of the pdiv clock input
-Nlqp    lq     q      vdd    vdd   pmos_lvt l=20n nfin=2
-Nlqn    lq     q      0      0     nmos_lvt l=20n nfin=2
-Nlbp    lb     qb     vdd    vdd   pmos_lvt l=20n nfin=2
-Nlbn    lb     qb     0      0     nmos_lvt l=20n nfin=2
-Clq     lq     0      {{cwire}}
-Clb     lb     0      {{cwire}}
+Xlq     q      vdd    0     clockpin
+Xlb     qb     vdd    0     clockpin
 
 * rshunt as in the loop deck: without it the operating point at ss -40 C can fail
 .options method=trap rshunt=1e10
@@ -114,6 +112,7 @@ def check(wave, frequency, vdd):
 
 
 def main():
+    started = process_time()
     point, folder, workspace = spicelib.block_workspace("dividers", ["div2"])
 
     # frequency steps, stopping at the first that fails
@@ -139,7 +138,7 @@ def main():
     if nominal:
         spicelib.figure("ck_to_q_ps", nominal[0] * 1e12)
         spicelib.figure("power_uw_6ghz", nominal[1] * 1e6)
-    spicelib.figure("cpu_s", spicelib.child_cpu_seconds())
+    spicelib.figure("bench_cpu_s", process_time() - started + spicelib.child_cpu_seconds())
     if fmax < REQUIRED_GHZ:
         failures.append(f"fmax {fmax:g} GHz below {REQUIRED_GHZ:g} GHz")
     for failure in failures:

@@ -6,6 +6,7 @@
 
 import sys
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -39,12 +40,13 @@ def deck_body(ratio, frequency, limit):
     step = min(period / 50, limit)
     selects = "\n".join(f"Vs{bit}     s{bit}     0      {{{'vdd' if ratio >> bit & 1 else '0'}}}" for bit in range(4))
     return f"""
-* supplies, select, and reset through an inverter
+{spicelib.BENCH_PARTS}
+
+* supplies, select, and reset through a driver pair
 Vdd     vdd    0      {{vdd}}
-Vrstb   rstbs  0      pwl(0 {{vdd}} {release * 1e12:.3f}p {{vdd}} {release * 1e12 + 20:.3f}p 0)
-Nrstp   rstb   rstbs  vdd    vdd   pmos_lvt l=20n nfin=1
-Nrstn   rstb   rstbs  0      0     nmos_lvt l=20n nfin=1
-Crstb   rstb   0      {{cwire}}
+Vbench  vbench 0      {{vdd}}
+Vrstb   rstbs  0      pwl(0 0 {release * 1e12:.3f}p 0 {release * 1e12 + 20:.3f}p {{vdd}})
+Xrstb   rstbs  rstb   vbench 0     drive
 {selects}
 
 * clock through an inverter of the div2 output size
@@ -59,9 +61,7 @@ Vddc    vddc   0      {{vdd}}
 Xdiv    vddc 0 ck rstb s0 s1 s2 s3 fb pdiv
 
 * load, a copy of the PFD clock input
-Nlfp    lf     fb     vdd    vdd   pmos_lvt l=20n nfin=2
-Nlfn    lf     fb     0      0     nmos_lvt l=20n nfin=2
-Clf     lf     0      {{cwire}}
+Xlf     fb     vdd    0     clockpin
 
 * rshunt as in the loop deck: without it the operating point at ss -40 C can fail
 .options method=trap rshunt=1e10
@@ -121,6 +121,7 @@ def measure_run(wave, ratio, frequency, vdd):
 
 
 def main():
+    started = process_time()
     point, folder, workspace = spicelib.block_workspace("dividers", ["pdiv"])
     failures = []
 
@@ -160,7 +161,7 @@ def main():
         if fmax < REQUIRED_GHZ:
             failures.append(f"fmax {fmax:g} GHz at P = {ratio} below {REQUIRED_GHZ:g} GHz")
 
-    spicelib.figure("cpu_s", spicelib.child_cpu_seconds())
+    spicelib.figure("bench_cpu_s", process_time() - started + spicelib.child_cpu_seconds())
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
     return 1 if failures else 0

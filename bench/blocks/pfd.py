@@ -44,24 +44,21 @@ def deck_body(stop):
     ref_edges = [FIRST_EDGE + index * TREF for index in range(len(ERRORS_PS))]
     fb_edges = [None if error is None else edge + error * 1e-12 for edge, error in zip(ref_edges, ERRORS_PS)]
     return f"""
+{spicelib.BENCH_PARTS}
+
 * supplies
 Vdd     vdd    0      {{vdd}}
+Vbench  vbench 0      {{vdd}}
 Vmid    mid    0      {{0.45*vdd/0.7}}
 Ven     en     0      pwl(0 0 {EN_HIGH * 1e12:.0f}p 0 {EN_HIGH * 1e12 + 20:.0f}p {{vdd}})
 
-* clocks through kit-sized inverters
+* clocks through 50 Ohm and driver pairs
 Vrefs   refs   0      pwl({source_points(ref_edges, stop)})
 Vfbs    fbs    0      pwl({source_points(fb_edges, stop)})
-Nrp1    refi   refs   vdd    vdd   pmos_lvt l=20n nfin=2
-Nrn1    refi   refs   0      0     nmos_lvt l=20n nfin=2
-Nrp2    ref    refi   vdd    vdd   pmos_lvt l=20n nfin=4
-Nrn2    ref    refi   0      0     nmos_lvt l=20n nfin=4
-Nfp1    fbi    fbs    vdd    vdd   pmos_lvt l=20n nfin=2
-Nfn1    fbi    fbs    0      0     nmos_lvt l=20n nfin=2
-Nfp2    fb     fbi    vdd    vdd   pmos_lvt l=20n nfin=4
-Nfn2    fb     fbi    0      0     nmos_lvt l=20n nfin=4
-Crefi   refi   0      {{cwire}}
-Cfbi    fbi    0      {{cwire}}
+Rrefs   refs   refr   50
+Rfbs    fbs    fbr    50
+Xrefd   refr   ref    vbench 0     drive
+Xfbd    fbr    fb     vbench 0     drive
 
 Xpfd    vdd 0 ref fb en up upb dn dnb pfd
 

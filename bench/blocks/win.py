@@ -8,6 +8,7 @@ import argparse
 import re
 import sys
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -32,17 +33,16 @@ TRIP_LIMIT_MV = 16.0
 def deck_body(vctrl_lo, vctrl_hi):
     """One clock edge on two copies of the cell, each with its own VCTRL."""
     return f"""
+{spicelib.BENCH_PARTS}
+
 * supplies
 Vdda    vdda   0      {{vdd}}
 Vddb    vddb   0      {{vdd}}
+Vbench  vbench 0      {{vdd}}
 
-* fref/8 clock edge through kit inverters
+* fref/8 clock edge through a driver pair
 Vck     cks    0      pwl(0 0 {RISE * 1e12:.0f}p 0 {RISE * 1e12 + 20:.0f}p {{vdd}})
-Ncp1    cki    cks    vdda   vdda  pmos_lvt l=20n nfin=2
-Ncn1    cki    cks    0      0     nmos_lvt l=20n nfin=2
-Ncp2    ck     cki    vdda   vdda  pmos_lvt l=20n nfin=4
-Ncn2    ck     cki    0      0     nmos_lvt l=20n nfin=4
-Ccki    cki    0      {{cwire}}
+Xckd    cks    ck     vbench 0     drive
 
 * control voltages through the filter's series resistor
 Vlo     slo    0      {vctrl_lo:.6f}
@@ -58,12 +58,8 @@ Xwinb   vddb 0 ck vchi vlob vpresetb vhib wnc2 whi win
 * preset buffer and regulator inputs on VPRESET, logic inputs on the flags
 Nlpre1  vdda   vpreseta 0    0     nmos_lvt l=40n nfin=4
 Nlpre2  vdda   vpreseta 0    0     nmos_lvt l=40n nfin=4
-Nllo_p  wlob   wlo    vdda   vdda  pmos_lvt l=20n nfin=2
-Nllo_n  wlob   wlo    0      0     nmos_lvt l=20n nfin=2
-Nlhi_p  whib   whi    vddb   vddb  pmos_lvt l=20n nfin=2
-Nlhi_n  whib   whi    0      0     nmos_lvt l=20n nfin=2
-Cwlob   wlob   0      {{cwire}}
-Cwhib   whib   0      {{cwire}}
+Xlwlo   wlo    vdda   0     clockpin
+Xlwhi   whi    vddb   0     clockpin
 
 .options method=trap
 .tran 1p {STOP * 1e12:.0f}p 0 1p
@@ -132,13 +128,11 @@ def trips(workspace, vdd, name):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
+    started = process_time()
+    parser = spicelib.add_point_options(argparse.ArgumentParser(description="win block bench"))
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner, temp=arguments.temp, vdd=arguments.vdd)
+    point = spicelib.point_from(arguments)
     folder = spicelib.run_folder("pfd_buf_win", point) / f"win_{point.vdd:g}V"
     workspace = spicelib.Workspace(folder, point, cells=["win"])
     vdd = point.vdd
@@ -174,6 +168,7 @@ def main():
     if errors_lo:
         spicelib.figure("trip_worst_seed_mv", max(np.abs(errors_lo + errors_hi)) * 1e3)
     spicelib.figure("ladder_ua", ladder_current * 1e6)
+    spicelib.figure("bench_cpu_s", process_time() - started + spicelib.child_cpu_seconds())
 
     failures = []
     for name, value in (("vlo", plan.VLO_RATIO), ("vpreset", plan.VPRESET_RATIO), ("vhi", plan.VHI_RATIO)):
