@@ -9,6 +9,7 @@ instance adds to a short deck of REF through its driver.
 
 import argparse
 import math
+import os
 import re
 import resource
 import shutil
@@ -119,8 +120,11 @@ def release_time(edge, ref_delay_s=0.0):
 # Deck lines
 # ------------------------------------------------------------------------------------------
 
-def instance(vvp, code, n, release_at_s=None, ref_delay_s=0.0, name="logic"):
-    """The d_cosim instance with its bridges, from ref fb wlo whi onto the *_s nets."""
+def instance(vvp, code, n, release_at_s=None, ref_delay_s=0.0, name="logic", folder=None):
+    """The d_cosim instance with its bridges, from ref fb wlo whi onto the *_s nets.
+
+    folder is where ngspice runs, by default the folder of the compiled logic.
+    """
     vvp = Path(vvp).resolve()
     if not vvp.exists():
         raise CosimError(f"no compiled logic at {vvp}")
@@ -130,9 +134,15 @@ def instance(vvp, code, n, release_at_s=None, ref_delay_s=0.0, name="logic"):
         raise CosimError(f"N = {n} is not one of {plan.N_VALUES}")
     edge = release_edge(release_at_s, ref_delay_s)
 
+    # ngspice lowercases sim_args, quoted or not, so the logic is named relative to the
+    # folder ngspice runs in and must have no capital letter on that path.
+    where = os.path.relpath(vvp, Path(folder or vvp.parent).resolve())
+    if where != where.lower():
+        raise CosimError(f"ngspice would lowercase the logic path {where}; build it in the deck's folder")
+
     inputs = [f"{name}_{net}_d" for net in INPUT_NETS]
     outputs = [f"{name}_{net}_d" for net in OUTPUT_NETS]
-    arguments = " ".join(f'"{text}"' for text in (vvp, f"+code={code}", f"+n={n}", f"+release_edge={edge}"))
+    arguments = " ".join(f'"{text}"' for text in (where, f"+code={code}", f"+n={n}", f"+release_edge={edge}"))
     bridge = f"input_load={INPUT_LOAD:g} t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}"
     return "\n".join([
         f"* pll_ctrl in Icarus, band code {code}, N = {n}, released on REF edge {edge}",
@@ -165,7 +175,7 @@ def check_log(text, where):
 # Check deck
 # ------------------------------------------------------------------------------------------
 
-def check_deck(vvp, code, n, stop_s, release_at_s=None, whi=False, logic=True):
+def check_deck(folder, vvp, code, n, stop_s, release_at_s=None, whi=False, logic=True):
     """REF through a driver into the logic, FB held, the window held, every output written.
 
     With logic False the bridge nets are held at zero instead, which gives the cost of
@@ -184,7 +194,7 @@ def check_deck(vvp, code, n, stop_s, release_at_s=None, whi=False, logic=True):
         f"vwhi whi 0 {'{vdd}' if whi else '0'}",
     ]
     if logic:
-        lines.append(instance(vvp, code, n, release_at_s, REF_DELAY))
+        lines.append(instance(vvp, code, n, release_at_s, REF_DELAY, folder=folder))
     else:
         lines += [f"v{net} {net}_s 0 0" for net in OUTPUT_NETS]
 
@@ -265,8 +275,8 @@ def main():
     spent = {}
     for variant, logic in (("plain", False), ("logic", True)):
         start = spicelib.child_cpu_seconds()
-        wave = run_check(workspace, variant, check_deck(vvp, arguments.code, arguments.n, arguments.stop,
-                                                        logic=logic))
+        deck = check_deck(workspace.folder, vvp, arguments.code, arguments.n, arguments.stop, logic=logic)
+        wave = run_check(workspace, variant, deck)
         spent[variant] = spicelib.child_cpu_seconds() - start
 
     # the run counts only if the logic released the loop on its edge

@@ -93,10 +93,21 @@ def test_instance_lines_carry_the_settings_and_nets(tmp_path):
     vvp = tmp_path / "loop_logic.vvp"
     vvp.write_text("")
     text = cosim.instance(vvp, 20, 18, 100e-9, 1e-9)
-    assert '"+code=20" "+n=18" "+release_edge=26"' in text
+    assert '["loop_logic.vvp" "+code=20" "+n=18" "+release_edge=26"]' in text
     assert "[ref fb wlo whi]" in text
     assert "[pre_s]" in text
     assert "[gear_s cpen_s divrstb_s wck_s b0_s b1_s b2_s b3_s b4_s s0_s s1_s s2_s s3_s lock_s err_s]" in text
+
+
+def test_instance_names_the_logic_from_the_deck_folder(tmp_path):
+    logic = tmp_path / "Run_TT" / "logic"
+    logic.mkdir(parents=True)
+    (logic / "loop_logic.vvp").write_text("")
+    deck = tmp_path / "Run_TT" / "deck"
+    deck.mkdir()
+    assert '"../logic/loop_logic.vvp"' in cosim.instance(logic / "loop_logic.vvp", 16, 24, folder=deck)
+    with pytest.raises(cosim.CosimError):
+        cosim.instance(logic / "loop_logic.vvp", 16, 24, folder=tmp_path)
 
 
 def test_cosim_faults_in_the_log_fail():
@@ -146,7 +157,8 @@ def test_wrapper_stops_on_missing_or_wrong_settings(vvp, arguments):
 def simulate(folder, vvp, code, n, stop_s, release_at_s=None, whi=False):
     point = spicelib.corner("tt")
     workspace = spicelib.Workspace(folder, point, cells=[])
-    wave = cosim.run_check(workspace, "logic", cosim.check_deck(vvp, code, n, stop_s, release_at_s, whi))
+    deck = cosim.check_deck(workspace.folder, vvp, code, n, stop_s, release_at_s, whi)
+    wave = cosim.run_check(workspace, "logic", deck)
     threshold = point.vdd / 2
     edges = {name: cosim.transitions(wave["time"], wave[name], threshold) for name in ["ref", *cosim.OUTPUT_NETS]}
     return wave, edges, threshold
