@@ -48,7 +48,6 @@ INPUT_LOAD         = 1e-15
 
 # check deck, with the settling run's step
 REF_DELAY          = 1e-9
-REF_EDGE           = 20e-12
 STEP               = 4e-12
 STEP_SCALES        = (1.0, 0.85)
 WAVE               = "logic.txt"
@@ -183,12 +182,9 @@ def check_deck(folder, vvp, code, n, stop_s, release_at_s=None, whi=False, logic
     """
     outputs = " ".join(f"v({net}_s)" for net in OUTPUT_NETS)
     lines = [
-        spicelib.KIT_DRIVERS,
+        spicelib.BENCH_PARTS,
         "vddb vddb 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{TREF / 2 - REF_EDGE:.6e} {TREF:.6e})",
-        "rrefsrc refsrc refin 50",
-        "xrefdrv refin ref vddb 0 drive",
+        f"xrefclock ref vddb 0 refclock params: delay={REF_DELAY:.6e}",
         "vfb fb 0 0",
         "vwlo wlo 0 0",
         f"vwhi whi 0 {'{vdd}' if whi else '0'}",
