@@ -110,7 +110,7 @@ class Kick:
     shift: float
 
 
-def kick_response(edges, kick_time, period, settle_periods=2.0, fit_edges=4):
+def kick_response(edges, kick_time, period, settle_periods=1.5, fit_edges=3):
     """Phase of one kick in the period (from the last rising edge before it) and the time
     shift that it leaves on the later edges, positive when they come later.
 
@@ -182,12 +182,14 @@ def isf_fit(phases, sensitivities, harmonics=3):
                tuple(float(v) for v in solution[2::2]), residual)
 
 
-def linearity_error(small, large, ratio):
-    """Relative difference of two shifts at one phase, the larger kick scaled back by ratio."""
-    small, large, ratio = float(small), float(large), _scalar("ratio", ratio)
-    if small == 0.0 or not math.isfinite(small) or not math.isfinite(large):
-        raise NoiseError("a zero or non-finite shift can't show linearity")
-    return abs(large / ratio - small) / abs(small)
+def linearity_error(small, large, ratio, scale):
+    """Difference of two kicks' shifts at one phase, the larger scaled back by the ratio of
+    their charges, over a typical shift (the ISF's rms times the smaller charge)."""
+    small, large = float(small), float(large)
+    ratio, scale = _scalar("ratio", ratio), _scalar("scale", scale)
+    if not math.isfinite(small) or not math.isfinite(large):
+        raise NoiseError("a shift is not finite")
+    return abs(large / ratio - small) / scale
 
 
 # ------------------------------------------------------------------------------------------

@@ -128,10 +128,14 @@ def test_isf_sign_and_scale():
 
 
 def test_linearity_of_two_kick_sizes():
-    assert noise.linearity_error(1e-13, 2e-13, 2) == pytest.approx(0.0)
-    assert noise.linearity_error(1e-13, 2.2e-13, 2) == pytest.approx(0.1)
+    assert noise.linearity_error(1e-13, 2e-13, 2, 1e-13) == pytest.approx(0.0)
+    assert noise.linearity_error(1e-13, 2.2e-13, 2, 1e-13) == pytest.approx(0.1)
+    assert noise.linearity_error(-1e-13, -2.2e-13, 2, 2e-13) == pytest.approx(0.05)
+    assert noise.linearity_error(1e-13, -2e-13, 2, 1e-13) == pytest.approx(2.0)
     with pytest.raises(noise.NoiseError):
-        noise.linearity_error(0.0, 1e-13, 2)
+        noise.linearity_error(1e-13, float("nan"), 2, 1e-13)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity_error(1e-13, 2e-13, 2, 0.0)
 
 
 def test_missing_kick_data_fails():
