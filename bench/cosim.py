@@ -195,11 +195,11 @@ def check_deck(folder, vvp, code, n, stop_s, release_at_s=None, whi=False, logic
         lines += [f"v{net} {net}_s 0 0" for net in OUTPUT_NETS]
 
     def deck(scale):
-        return spicelib.merge_parallel("\n".join(lines + [
+        return "\n".join(lines + [
             f".tran {STEP * scale:.3e} {stop_s:.6e} 0 {STEP * scale:.3e}",
             ".options method=trap",
             ".control", "run", f"wrdata {WAVE} v(ref) {outputs}", ".endc",
-        ]))
+        ])
     return deck
 
 
@@ -256,26 +256,27 @@ def cpu_seconds():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="CPU of the logic co-simulation")
-    parser.add_argument("--corner", default=None)
+    parser = spicelib.add_point_options(argparse.ArgumentParser(description="CPU of the logic co-simulation"))
     parser.add_argument("--stop", type=float, default=2e-6)
     parser.add_argument("--code", type=int, default=16)
     parser.add_argument("--n", type=int, default=24)
     arguments = parser.parse_args()
-    point = spicelib.corner(arguments.corner)
+    point = spicelib.point_from(arguments)
     folder = spicelib.run_folder("cosim", point)
     workspace = spicelib.Workspace(folder, point, cells=[])
     vvp = build(folder)
     threshold = point.vdd / 2
 
     spent = {}
+    waves = {}
     for variant, logic in (("plain", False), ("logic", True)):
         start = spicelib.child_cpu_seconds()
         deck = check_deck(workspace.folder, vvp, arguments.code, arguments.n, arguments.stop, logic=logic)
-        wave = run_check(workspace, variant, deck)
+        waves[variant] = run_check(workspace, variant, deck)
         spent[variant] = spicelib.child_cpu_seconds() - start
 
     # the run counts only if the logic released the loop on its edge
+    wave = waves["logic"]
     edge = release_edge()
     ref = transitions(wave["time"], wave["ref"], threshold)[0]
     cpen = transitions(wave["time"], wave["cpen"], threshold)[0]
