@@ -25,8 +25,9 @@ STEP = 2e-12
 EDGE = 20e-12
 START = 0.3e-9
 WARMUP = 8.0e-9
-SETTLE_CYCLES = 1.0
-CYCLES = 3.0
+# A code holds for four ring cycles: the one in which it is switched, then three measured.
+SLOT_CYCLES = 4
+STOP_MARGIN = 1.5
 MIN_PERIODS = 2
 FINE_STEP = 1e-12
 OPERATING_POINT_FAILURE = "Transient op failed"
@@ -84,7 +85,7 @@ def load_text():
 # ------------------------------------------------------------------------------------------
 
 def period_estimate(vreg, code):
-    """A generous period for sizing each code's time slot, never used as a result.
+    """A generous period for bounding the run's length, never used as a result.
 
     It bounds the slowest corner at each VREG: ss at -40 C below VPRESET and at 125 C
     above it. Code 31 is up to 4.75 times slower than code 0 (ff, -40 C, VLO).
@@ -94,32 +95,60 @@ def period_estimate(vreg, code):
     return fastest * (1.0 + 3.0 * code / 31)
 
 
-def schedule(vreg, codes):
-    """Start and end of every code's slot, after the warm-up of the restorer's coupling."""
-    slots = []
-    start = WARMUP
-    for code in codes:
-        length = (SETTLE_CYCLES + CYCLES) * period_estimate(vreg, code)
-        slots.append((start, start + length))
-        start += length
-    return slots
+def time_bound(vreg, codes):
+    """Latest end of the sequence, after which a run that has not finished it fails."""
+    return WARMUP + STOP_MARGIN * SLOT_CYCLES * sum(period_estimate(vreg, code) for code in codes)
 
 
-def bit_source(bit, codes, slots, vdd):
-    """PWL of one band bit through the code sequence, with finite edges."""
-    points = [(0.0, (codes[0] >> bit) & 1)]
-    for code, (start, _) in zip(codes[1:], slots[1:]):
-        level = (code >> bit) & 1
-        if level != points[-1][1]:
-            points.append((start - EDGE, points[-1][1]))
-            points.append((start, level))
-    text = " ".join(f"{time * 1e12:.3f}p {level * vdd:g}" for time, level in points)
-    return f"Vb{bit}s    b{bit}s    0      pwl({text})\nRb{bit}     b{bit}s    b{bit}     100"
+def state_table(codes):
+    """d_state table that steps the band code on every slot clock and then raises DONE.
+
+    State 0 holds the first code through the warm-up and state k + 1 applies codes[k], so
+    the first slot clock starts the first slot without a switch. Outputs are B0..B4, DONE.
+    """
+    def outputs(code, done):
+        bits = [(code >> bit) & 1 for bit in range(plan.BAND_BITS)] + [done]
+        return " ".join(f"{bit}s" for bit in bits)
+
+    states = [(codes[0], 0)] + [(code, 0) for code in codes] + [(codes[-1], 1)]
+    lines = []
+    for index, (code, done) in enumerate(states):
+        following = min(index + 1, len(states) - 1)
+        lines += [f"{index} {outputs(code, done)} 0 -> {following}", f"  1 -> {following}"]
+    return "\n".join(lines) + "\n"
 
 
-def deck_body(vctrl, vdd, codes, slots, wave, step=STEP, guess=""):
-    bits = "\n".join(bit_source(bit, codes, slots, vdd) for bit in range(plan.BAND_BITS))
-    stop = slots[-1][1]
+def sequencer(vdd, states):
+    """Band bits stepped by the ring itself, every SLOT_CYCLES cycles of the restorer output.
+
+    The count starts on the first rising edge after the warm-up, through a flop clocked on
+    the falling edge, so the first slot is whole. The bits leave through dac bridges with
+    the same edges and 100 Ohm as a logic output.
+    """
+    names = [f"b{bit}s" for bit in range(plan.BAND_BITS)]
+    return f"""
+Vseq    seqs   0      pwl(0 0 {WARMUP * 1e12:.1f}p 0 {(WARMUP + EDGE) * 1e12:.1f}p {{vdd}})
+Vone    ones   0      {{vdd}}
+Aseqin  [ckv seqs ones] [ckd seqa one] seqadc
+Ackn    ckd    ckdn   seqinv
+Aseqff  seqa   ckdn   null   null  seqon  null  seqdff
+Agate   [ckd seqon] slotin seqand
+Adiv    slotin slot   seqdiv
+Astate  [one]  slot   null   [{' '.join(f"{name}d" for name in names)} doned] seqstate
+Adac    [{' '.join(f"{name}d" for name in names)} doned slot] [{' '.join(names)} dones slots] seqdac
+{chr(10).join(f"R{name[:-1]}     {name}    {name[:-1]}     100" for name in names)}
+.model seqadc   adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
+.model seqinv   d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model seqdff   d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+.model seqand   d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model seqdiv   d_fdiv(div_factor={SLOT_CYCLES} high_cycles={SLOT_CYCLES // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model seqstate d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{states}" reset_state=0)
+.model seqdac   dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={EDGE:.3e} t_fall={EDGE:.3e})
+"""
+
+
+def deck_body(vctrl, vdd, codes, states, wave, step=STEP, guess=""):
+    stop = time_bound(vctrl, codes)
     return f"""
 {spicelib.BENCH_PARTS}
 
@@ -129,8 +158,7 @@ Vens    ens    0      {{vdd}}
 Ren     ens    en     100
 Vvcoens vcoens 0      pwl(0 0 {START * 1e12:.1f}p 0 {(START + EDGE) * 1e12:.1f}p {{vdd}})
 Rvcoen  vcoens vcoen  100
-{bits}
-
+{sequencer(vdd, states)}
 * VCTRL held as the filter node holds it
 Vctrls  vctrls 0      {vctrl:.6f}
 Rctrl   vctrls vctrl  {plan.R_OHM:g}
@@ -160,8 +188,9 @@ Cckv    ckv    0      {{cwire}}
 {guess}
 .tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p
 .control
+stop when v(dones) > {0.9 * vdd:.4f}
 run
-wrdata {wave} v(ckv) i(vring) v(vreg)
+wrdata {wave} v(ckv) i(vring) v(vreg) v(slots)
 .endc
 """
 
@@ -171,13 +200,15 @@ wrdata {wave} v(ckv) i(vring) v(vreg)
 # ------------------------------------------------------------------------------------------
 
 def slot_figures(time, output, current, vreg, threshold, slot):
-    """Frequency, mean ring current, duty and mean VREG in one code's slot, after its settling."""
+    """Frequency, mean ring current, duty and mean VREG over the rising edges inside a slot.
+
+    A slot starts just after the edge on which its code was switched, so the cycle up to
+    the first edge inside it is the settling.
+    """
     start, stop = slot
-    length = stop - start
     rises = measure.edge_times(time, output, threshold, "rise")
     falls = measure.edge_times(time, output, threshold, "fall")
-    settle = start + length * SETTLE_CYCLES / (SETTLE_CYCLES + CYCLES)
-    rises = rises[(rises > settle) & (rises < stop)]
+    rises = rises[(rises > start) & (rises < stop)]
     if rises.size < MIN_PERIODS + 1:
         raise spicelib.SimulationError(
             f"{rises.size} rising edges in the slot at {start * 1e9:.3f} ns, {MIN_PERIODS + 1} needed")
@@ -220,6 +251,15 @@ def check_settled(time, vreg, slot):
         raise spicelib.SimulationError(f"VREG moved {(last - first) * 1e3:.1f} mV in the first slot, still settling")
 
 
+def slot_bounds(time, clock, threshold, count):
+    """Rising edges of the slot clock, the bounds of count slots; any other number fails."""
+    edges = measure.edge_times(time, clock, threshold, "rise")
+    if edges.size != count + 1:
+        raise spicelib.SimulationError(f"{edges.size} slot clock edges, {count + 1} expected: the code "
+                                       "sequence did not finish within the run")
+    return list(zip(edges[:-1], edges[1:]))
+
+
 def sweep(workspace, vctrl, codes, name):
     """Frequency, ring current, output duty and VREG of every code at one VCTRL, one transient.
 
@@ -229,7 +269,8 @@ def sweep(workspace, vctrl, codes, name):
     workspace = merged(workspace)
     vdd = workspace.point.vdd
     codes = list(codes)
-    slots = schedule(vctrl, codes)
+    states = f"{name}_states.txt"
+    (workspace.folder / states).write_text(state_table(codes))
     wave = f"{name}_wave.txt"
     title = f"ring tuning at VCTRL {vctrl:.4f} V, {workspace.point}"
     # The kit model now and then stalls the step control on a slow edge at the restorer input,
@@ -239,14 +280,15 @@ def sweep(workspace, vctrl, codes, name):
     for guess in operating_guesses(vctrl, vdd):
         try:
             workspace.simulate_finer(name, title,
-                                     lambda step: deck_body(vctrl, vdd, codes, slots, wave, step, guess),
+                                     lambda step: deck_body(vctrl, vdd, codes, states, wave, step, guess),
                                      (STEP, FINE_STEP))
             break
         except spicelib.SimulationError as error:
             if OPERATING_POINT_FAILURE not in str(error) or guess == operating_guesses(vctrl, vdd)[-1]:
                 raise
             print(f"note: {name} found no operating point, tried again with node guesses", flush=True)
-    data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current", "vreg"])
+    data = spicelib.read_wrdata(workspace.folder / wave, ["out", "current", "vreg", "slot"])
+    slots = slot_bounds(data["time"], data["slot"], vdd / 2, len(codes))
     check_settled(data["time"], data["vreg"], slots[0])
     figures = [slot_figures(data["time"], data["out"], data["current"], data["vreg"], vdd / 2, slot)
                for slot in slots]
@@ -285,10 +327,29 @@ def overlap_min_pct(low, high):
     return min(overlaps)
 
 
+def probe(workspace, vpreset, codes, started):
+    """A few codes at VPRESET, for runs away from the sign-off corners."""
+    try:
+        result = sweep(workspace, vpreset, codes, "ring_probe")
+    except (spicelib.SimulationError, measure.MeasurementError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    for code, row in zip(codes, result):
+        print(f"# code {code}: {row[0] / 1e9:.4f} GHz, duty {row[2]:.4f}")
+    spicelib.figure("fmin_ghz", result[:, 0].min() / 1e9)
+    spicelib.figure("fmax_ghz", result[:, 0].max() / 1e9)
+    spicelib.figure("duty_min", result[:, 2].min())
+    spicelib.figure("duty_max", result[:, 2].max())
+    spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
+    return 0
+
+
 def main():
     started = time.process_time()
     parser = spicelib.add_point_options(argparse.ArgumentParser(description=__doc__.splitlines()[0]))
-    point = spicelib.point_from(parser.parse_args())
+    parser.add_argument("--codes", help="only these codes (comma separated), at VPRESET alone")
+    arguments = parser.parse_args()
+    point = spicelib.point_from(arguments)
     folder = spicelib.run_folder("vco_ring", point)
     workspace = spicelib.Workspace(folder, point, cells=cells(), merged=True)
     for name in ("div2", "buf"):
@@ -296,6 +357,8 @@ def main():
             print(f"note: netlist/{name}.sp missing, the restorer drives a copy of its input instead")
 
     low, preset, high = plan.window(point.vdd)[0], plan.vpreset(point.vdd), plan.window(point.vdd)[1]
+    if arguments.codes:
+        return probe(workspace, preset, [int(code) for code in arguments.codes.split(",")], started)
     codes = list(plan.CODES)
     try:
         results = [sweep(workspace, vctrl, codes, f"ring_{name}")

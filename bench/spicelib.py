@@ -106,12 +106,20 @@ def locked_corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
-def block_workspace(bench, cells, subfolder=""):
-    """Corner from the shared options, and a workspace of the block bench's own."""
+def block_workspace(bench, cells, subfolder="", options=()):
+    """Corner from the shared options, and a workspace of the block bench's own.
+
+    A bench that passes options of its own (name and help, taking a string) also gets the
+    parsed arguments back.
+    """
     parser = add_point_options(argparse.ArgumentParser(description=f"{cells[-1]} block bench"))
-    point = point_from(parser.parse_args())
+    for name, text in options:
+        parser.add_argument(name, default=None, help=text)
+    arguments = parser.parse_args()
+    point = point_from(arguments)
     folder = run_folder(bench, point) / subfolder
-    return point, folder, Workspace(folder, point, cells=cells)
+    workspace = Workspace(folder, point, cells=cells)
+    return (point, folder, workspace, arguments) if options else (point, folder, workspace)
 
 
 def child_cpu_seconds():

@@ -127,3 +127,29 @@ def test_check_settled_accepts_a_flat_vreg_and_rejects_a_drifting_one():
         ring.check_settled(time, falling, (8e-9, 10e-9))
     with pytest.raises(spicelib.SimulationError):
         ring.check_settled(time, falling[::-1], (8e-9, 10e-9))
+
+
+def test_slot_bounds_are_the_slot_clock_rises():
+    time = np.arange(0, 8e-9, 1e-12)
+    clock = np.where((time % 2e-9) > 1e-9, 0.7, 0.0)
+    bounds = ring.slot_bounds(time, clock, 0.35, 3)
+    assert [start for start, _ in bounds] == pytest.approx([1e-9, 3e-9, 5e-9], abs=2e-12)
+    assert bounds[-1][1] == pytest.approx(7e-9, abs=2e-12)
+
+
+def test_slot_bounds_of_a_short_or_long_sequence_fail():
+    time = np.arange(0, 8e-9, 1e-12)
+    clock = np.where((time % 2e-9) > 1e-9, 0.7, 0.0)
+    with pytest.raises(spicelib.SimulationError):
+        ring.slot_bounds(time, clock, 0.35, 5)
+    with pytest.raises(spicelib.SimulationError):
+        ring.slot_bounds(time, clock, 0.35, 2)
+
+
+def test_state_table_steps_through_the_codes_then_holds_done():
+    table = ring.state_table([5, 18]).strip().split("\n")
+    assert table[0] == "0 1s 0s 1s 0s 0s 0s 0 -> 1"
+    assert table[2] == "1 1s 0s 1s 0s 0s 0s 0 -> 2"
+    assert table[4] == "2 0s 1s 0s 0s 1s 0s 0 -> 3"
+    assert table[6] == "3 0s 1s 0s 0s 1s 1s 0 -> 3"
+    assert table[7].split() == ["1", "->", "3"]

@@ -113,13 +113,15 @@ def check(wave, frequency, vdd):
 
 def main():
     started = process_time()
-    point, folder, workspace = spicelib.block_workspace("dividers", ["div2"])
+    point, folder, workspace, arguments = spicelib.block_workspace(
+        "dividers", ["div2"], options=[("--steps", "input frequencies in GHz, comma separated")])
+    steps = [float(ghz) for ghz in arguments.steps.split(",")] if arguments.steps else FREQUENCIES_GHZ
 
     # frequency steps, stopping at the first that fails
     failures = []
     fmax = 0.0
     nominal = None
-    for ghz in FREQUENCIES_GHZ:
+    for ghz in steps:
         workspace.simulate_finer("div2", f"div2 testbench at {point}, {ghz:g} GHz",
                                  lambda limit: deck_body(ghz * 1e9, limit), STEP_LIMITS)
         wave = spicelib.read_wrdata(folder / "div2_wave.txt", ["ck", "q", "qb", "rstb", "idd"])

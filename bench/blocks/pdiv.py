@@ -122,7 +122,9 @@ def measure_run(wave, ratio, frequency, vdd):
 
 def main():
     started = process_time()
-    point, folder, workspace = spicelib.block_workspace("dividers", ["pdiv"])
+    point, folder, workspace, arguments = spicelib.block_workspace(
+        "dividers", ["pdiv"], options=[("--steps", "fmax search frequencies in GHz, comma separated")])
+    steps = [float(ghz) for ghz in arguments.steps.split(",")] if arguments.steps else FREQUENCIES_GHZ
     failures = []
 
     def run(ratio, ghz):
@@ -151,7 +153,7 @@ def main():
     # frequency steps at both ends of the range, stopping at the first that fails
     for ratio in FMAX_RATIOS:
         fmax = RATIO_GHZ if passed[ratio] else 0.0
-        for ghz in FREQUENCIES_GHZ if passed[ratio] else []:
+        for ghz in steps if passed[ratio] else []:
             reasons = run(ratio, ghz)[2]
             if reasons:
                 print(f"# P = {ratio}, {ghz:g} GHz: {'; '.join(reasons)}")
