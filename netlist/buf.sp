@@ -6,7 +6,9 @@
 * taper of three
 * The first stage is kept at two fins because it loads the level shifter next to the ring.
 * The last stage drives about 26 fF (eight 16-fin switch gates and the clock wire), and its
-* PMOS is wider to keep the rise under 20 ps at ss.
+* PMOS is wider to keep the rise under 20 ps at ss. A 64-fin stage rises in 7.7 ps into
+* 16 fF and 24.4 ps into 64 fF at ss 125 C (doc/sizing/inverter_delay.csv, rows l_nm 20,
+* nfin 64, load_ff 16 and 64, ss, 125).
 Nb1_p   s1     IN     VDD    VDD   pmos_lvt l=20n nfin=2
 Nb1_n   s1     IN     VSS    VSS   nmos_lvt l=20n nfin=2
 Nb2_p   s2     s1     VDD    VDD   pmos_lvt l=20n nfin=6

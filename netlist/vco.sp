@@ -8,6 +8,8 @@
 * ------------------------------------------------------------------------------------------
 * 264 fins: 0.8 mA from VREG at tt, 0.5 mA at ss -40 C. The ring has speed to spare, so
 * the stages use three times the minimum length, and the larger gate area lowers flicker.
+* At 60 nm a fin carries 8.6 uA (NMOS) and 5.1 uA (PMOS) with VPRESET on the gate at
+* tt 27 C (doc/sizing/gmid_nmos.csv and gmid_pmos.csv, rows l_nm 60, tt, 27, 0.450 V).
 Nn0     P0     P2     VSS    VSS   nmos_lvt l=60n nfin=264
 Np0     P0     P2     VREG   VREG  pmos_lvt l=60n nfin=264
 Nn1     P1     P0     mid    VSS   nmos_lvt l=60n nfin=264
