@@ -5,7 +5,6 @@
 """Block testbench of win at one corner: python3 bench/blocks/win.py [--corner ss] [--temp T]."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 from time import process_time
@@ -14,15 +13,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from bench import spicelib  # noqa: E402
+from bench import seeds, spicelib  # noqa: E402
 from model import plan  # noqa: E402
 
 SPAN = 0.032
 STEPS = 6
 RISE = 0.1e-9
 STOP = 1.2e-9
-SIGMA_VT = 0.015
-SEEDS = tuple(range(1, 9))
 TRIP_LIMIT_MV = 16.0
 
 
@@ -72,21 +69,6 @@ Xlwhi   whi    vddb   0     clockpin
 """
 
 
-def with_mismatch(text, seed):
-    """The cell netlist with a drawn threshold offset on every device of win."""
-    generator = np.random.default_rng(seed)
-    lines = text.split("\n")
-    inside = False
-    for index, line in enumerate(lines):
-        if re.match(r"(?i)\s*\.subckt\s+win\s", line):
-            inside = True
-        elif re.match(r"(?i)\s*\.ends", line):
-            inside = False
-        elif inside and re.match(r"(?i)\s*N", line):
-            lines[index] = f"{line} delvtrand={generator.normal(0, SIGMA_VT):.6f}"
-    return "\n".join(lines)
-
-
 # ------------------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------------------
@@ -130,7 +112,7 @@ def trips(workspace, vdd, name):
 def main():
     started = process_time()
     parser = spicelib.add_point_options(argparse.ArgumentParser(description="win block bench"))
-    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--seeds", type=int, default=len(seeds.SEEDS_SWEEP))
     arguments = parser.parse_args()
     point = spicelib.point_from(arguments)
     folder = spicelib.run_folder("pfd_buf_win", point) / f"win_{point.vdd:g}V"
@@ -148,9 +130,9 @@ def main():
     nominal_netlist = workspace.netlist
     text = nominal_netlist.read_text()
     errors_lo, errors_hi = [], []
-    for seed in SEEDS[:arguments.seeds]:
+    for seed in seeds.SEEDS_SWEEP[:arguments.seeds]:
         workspace.netlist = folder / f"cells_seed{seed}.spice"
-        workspace.netlist.write_text(with_mismatch(text, seed))
+        workspace.netlist.write_text(seeds.with_mismatch(text, seed))
         seed_trip, _ = trips(workspace, vdd, f"win_seed{seed}")
         errors_lo.append(seed_trip["lo"] - target_lo)
         errors_hi.append(seed_trip["hi"] - target_hi)
