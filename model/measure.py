@@ -349,3 +349,38 @@ def decay_trend(values, ahead, ratios=np.linspace(0.5, 0.98, 49)):
     _, ratio, (level, amplitude) = best
     following = np.arange(values.size, values.size + ahead)
     return level + amplitude * ratio ** following
+
+
+# ------------------------------------------------------------------------------------------
+# Waveform averages and steps
+# ------------------------------------------------------------------------------------------
+def interval_mean(time, values, start, stop):
+    """Time average of a sampled waveform from start to stop, ends interpolated."""
+    time = _numeric(time, "time")
+    values = _numeric(values, "values")
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if time.size != values.size:
+        raise MeasurementError(f"time has {time.size} samples, values {values.size}")
+    if np.any(np.diff(time) < 0.0):
+        raise MeasurementError("time decreases")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"interval {start:.6g} to {stop:.6g} s is empty or outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def steps_across(time, values, instants, before, after):
+    """Change of a waveform across each instant, from before it to after it."""
+    time = _numeric(time, "time")
+    values = _numeric(values, "values")
+    instants = _numeric(instants, "instants")
+    before = _scalar(before, "before", positive=True)
+    after = _scalar(after, "after", positive=True)
+    if time.size != values.size:
+        raise MeasurementError(f"time has {time.size} samples, values {values.size}")
+    if np.any(instants - before < time[0]) or np.any(instants + after > time[-1]):
+        raise MeasurementError("an instant is too close to the ends of the waveform")
+    return np.interp(instants + after, time, values) - np.interp(instants - before, time, values)

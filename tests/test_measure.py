@@ -333,3 +333,56 @@ def test_decay_trend_rejects_bad_input():
         measure.decay_trend(np.ones(10), 0)
     with pytest.raises(MeasurementError):
         measure.decay_trend(np.append(np.ones(9), math.nan), 2)
+
+
+# ------------------------------------------------------------------------------------------
+# Waveform averages and steps
+# ------------------------------------------------------------------------------------------
+def test_interval_mean_of_a_ramp_between_samples():
+    time = np.arange(11) * 1e-12
+    values = 0.4 + 1e9 * time
+    # 2.5 to 7.5 ps sits between samples, so a sum over the inner samples would be low
+    assert measure.interval_mean(time, values, 2.5e-12, 7.5e-12) == pytest.approx(0.405, abs=1e-12)
+    assert measure.interval_mean(time, values, 0.0, 10e-12) == pytest.approx(0.405, abs=1e-12)
+    assert measure.interval_mean(time, values, 0.0, 5e-12) < measure.interval_mean(time, values, 5e-12, 10e-12)
+
+
+def test_interval_mean_of_a_square_wave_is_its_duty():
+    time = np.linspace(0.0, 4e-9, 4001)
+    values = np.where((time % 1e-9) < 0.25e-9, 0.7, 0.0)
+    assert measure.interval_mean(time, values, 1e-9, 3e-9) == pytest.approx(0.175, rel=1e-2)
+
+
+def test_interval_mean_rejects_bad_input():
+    time = np.arange(11) * 1e-12
+    values = np.ones(11)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(time, values, 5e-12, 5e-12)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(time, values, 6e-12, 4e-12)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(time, values, -1e-12, 4e-12)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(time, values[:-1], 1e-12, 4e-12)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(time, np.append(values[:-1], math.nan), 1e-12, 4e-12)
+
+
+def test_steps_across_a_rise_and_a_fall():
+    time = np.linspace(0.0, 10e-9, 10001)
+    values = np.where(time < 3e-9, 0.45, 0.452) - np.where(time < 7e-9, 0.0, 0.005)
+    steps = measure.steps_across(time, values, [3e-9, 7e-9, 5e-9], 0.1e-9, 0.5e-9)
+    np.testing.assert_allclose(steps, [0.002, -0.005, 0.0], atol=1e-9)
+
+
+def test_steps_across_rejects_bad_input():
+    time = np.linspace(0.0, 10e-9, 101)
+    values = np.zeros(101)
+    with pytest.raises(MeasurementError):
+        measure.steps_across(time, values, [0.05e-9], 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.steps_across(time, values, [9.8e-9], 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.steps_across(time, values, [], 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.steps_across(time, values, [5e-9], 0.0, 0.5e-9)
