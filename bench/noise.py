@@ -40,6 +40,8 @@ ISF_HARMONICS = 5
 STEPS_PER_CYCLE = 100
 WARMUP = 5e-9
 PERIOD_RUN_CYCLES = 12
+LOCK_STEPS = 4
+LOCK_TOLERANCE = 0.002
 BANK_STEP = 0.010
 BANK_SETTLE_PERIODS = 3
 BANK_PERIODS = 10
@@ -178,20 +180,37 @@ def transient(workspace, vctrl, code, kicks, period, bank_step_at, stop, name):
     return wave
 
 
-def kick_run(workspace, vctrl, code, estimate, name):
-    """The ring's period from a short run, then the kicked transient at phases of that
-    period; returns the waveform, the period, the kicks, their charge and the bank step."""
-    stop = WARMUP + PERIOD_RUN_CYCLES * estimate
-    wave = transient(workspace, vctrl, code, [], estimate, 2 * stop, stop, f"{name}_period")
-    rises = measure.edge_times(wave["time"], wave["p0"], float(np.median(wave["p0"])), "rise")
-    period = float(np.mean(np.diff(rises[rises > WARMUP])))
+def locked_point(workspace, vctrl, code, carrier, slope, name):
+    """VCTRL at which the ring runs at the carrier in this deck, by Newton steps on short
+    runs from the model's VCTRL, and the ring's period there.
 
+    The model's ring curve comes from the ring bench's short code slots and can be a few
+    percent off this steady run, so the locked point is found here.
+    """
+    estimate = 1.0 / carrier
+    for attempt in range(LOCK_STEPS):
+        stop = WARMUP + PERIOD_RUN_CYCLES * estimate
+        wave = transient(workspace, vctrl, code, [], estimate, 2 * stop, stop, f"{name}_period")
+        rises = measure.edge_times(wave["time"], wave["p0"], float(np.median(wave["p0"])), "rise")
+        period = float(np.mean(np.diff(rises[rises > WARMUP])))
+        miss = period * carrier - 1.0
+        print(f"# {name}: VCTRL {vctrl * 1e3:.2f} mV gives {1e-9 / period:.4f} GHz", flush=True)
+        if abs(miss) < LOCK_TOLERANCE:
+            return vctrl, period
+        vctrl += (carrier - 1.0 / period) / slope
+    raise measure.MeasurementError(f"ring at {1e-9 / period:.4f} GHz after {LOCK_STEPS} VCTRL steps, "
+                                   f"{carrier / 1e9:.4f} GHz wanted")
+
+
+def kick_run(workspace, vctrl, code, period, name):
+    """The kicked transient at phases of the ring's period; returns the waveform, the kicks,
+    their charge and the bank step."""
     charge = KICK_CHARGE_AT_6GHZ * 6e9 * period
     kicks = kick_plan(WARMUP + 4 * period, period, charge)
     bank_step_at = kicks[-1][1] + (KICK_SPACING + BANK_PERIODS) * period
     stop = bank_step_at + (BANK_SETTLE_PERIODS + BANK_PERIODS + 1) * period
     wave = transient(workspace, vctrl, code, kicks, period, bank_step_at, stop, name)
-    return wave, period, kicks, charge, bank_step_at
+    return wave, kicks, charge, bank_step_at
 
 
 # ------------------------------------------------------------------------------------------
@@ -326,9 +345,30 @@ Hp      hp     0      Vsnp   1
     return found
 
 
+def simulate_with_retries(workspace, name, title, body):
+    """Run a .noise deck, and where its operating point fails, again with VREF 0.1 mV
+    higher and then with a 10 GOhm shunt on every node.
+
+    The regulator's operating point fails at a few isolated points (ss -40 C at 0.435 V
+    with the ring's load) and passes beside them. The shunt's current noise is about
+    1e-30 A^2/Hz, far below every source here.
+    """
+    tries = (body(0.0, ""), body(1e-4, ""), body(0.0, ".options rshunt=1e10"))
+    for attempt, text in enumerate(tries):
+        try:
+            return workspace.simulate(name, title, text)
+        except spicelib.SimulationError as error:
+            if "op failed" not in str(error) and "Timestep too small" not in str(error) or attempt == len(tries) - 1:
+                raise
+            print(f"note: {name} found no operating point, tried again", flush=True)
+
+
 def ldo_noise(workspace, vctrl, load_a):
-    body = ldo_bench.supplies(vctrl, True) + ldo_bench.ring_load(load_a * 1e3, vctrl) + f"""
+    def body(nudge, options):
+        vref = vctrl + nudge
+        return ldo_bench.supplies(vref, True) + ldo_bench.ring_load(load_a * 1e3, vref) + f"""
 Xldo    vdd 0 en ref vreg ibn ldo
+{options}
 * the default solver stays, because KLU breaks .noise
 .control
 noise v(vreg) vref {NOISE_SWEEP}
@@ -336,14 +376,15 @@ setplot noise1
 wrdata noise_ldo.txt onoise_spectrum
 .endc
 """
-    workspace.simulate("noise_ldo", f"ldo output noise at VREF {vctrl:.4f} V, {load_a * 1e3:.2f} mA, {workspace.point}",
-                       body)
+    simulate_with_retries(workspace, "noise_ldo",
+                          f"ldo output noise at VREF {vctrl:.4f} V, {load_a * 1e3:.2f} mA, {workspace.point}", body)
     return read_spectrum(workspace.folder / "noise_ldo.txt")
 
 
 def pump_noise(workspace, vctrl):
     """Current noise into VCTRL with UP and DN both on, as in the PFD's reset overlap."""
-    body = f"""
+    def body(nudge, options):
+        return f"""
 Vdd     vdd    0      {{vdd}}
 Ven     en     0      {{vdd}}
 Vgear   gear   0      0
@@ -353,16 +394,17 @@ Vdn     dn     0      {{vdd}}
 Vdnb    dnb    0      0
 Xbias   vdd 0 en ibp ibn bias
 Xcp     vdd 0 up upb dn dnb en gear ibn vctrl cp
-Vc      vcx    0      {vctrl:.6f} ac 1
+Vc      vcx    0      {vctrl + nudge:.6f} ac 1
 Vsense  vctrl  vcx    0
 Hsense  hout   0      Vsense 1
+{options}
 .control
 noise v(hout) vc {NOISE_SWEEP}
 setplot noise1
 wrdata noise_cp.txt onoise_spectrum
 .endc
 """
-    workspace.simulate("noise_cp", f"pump current noise at VCTRL {vctrl:.4f} V, {workspace.point}", body)
+    simulate_with_retries(workspace, "noise_cp", f"pump current noise at VCTRL {vctrl:.4f} V, {workspace.point}", body)
     return read_spectrum(workspace.folder / "noise_cp.txt")
 
 
@@ -438,14 +480,16 @@ wrdata noise_bank.txt onoise_spectrum
 def estimate(workspace, parameters, n):
     p = parameters
     code = sampled.codes_in_use(p, n)[1]
-    vctrl = sampled.locked_vctrl(p, n, code)
+    model_vctrl = sampled.locked_vctrl(p, n, code)
     carrier = plan.target_hz(n)
-    vreg = p.vreg(vctrl)
-    gain = p.ring[code].gain(vreg)
-    print(f"# N {n}: code {code}, VCTRL {vctrl * 1e3:.1f} mV, Kvco {gain / 1e9:.2f} GHz/V at VREG", flush=True)
+    gain = p.ring[code].gain(p.vreg(model_vctrl))
+    print(f"# N {n}: code {code}, model VCTRL {model_vctrl * 1e3:.1f} mV, Kvco {gain / 1e9:.2f} GHz/V at VREG",
+          flush=True)
 
-    # kicks, linearity and the bank step
-    wave, period, kicks, charge, bank_step_at = kick_run(workspace, vctrl, code, 1.0 / carrier, f"noise_kicks_n{n}")
+    # locked point, kicks, linearity and the bank step
+    name = f"noise_kicks_n{n}"
+    vctrl, period = locked_point(workspace, model_vctrl, code, carrier, gain * p.ldo_gain, name)
+    wave, kicks, charge, bank_step_at = kick_run(workspace, vctrl, code, period, name)
     isf, linearity, phases, sensitivity = isf_from_kicks(wave, kicks, period)
     if linearity > LINEARITY_MAX:
         raise measure.MeasurementError(f"a kick of {LINEARITY_RATIO:g} times the charge is {100 * linearity:.1f} % "
@@ -457,7 +501,7 @@ def estimate(workspace, parameters, n):
     bank = bank_sensitivity(wave, period, bank_step_at)
     print(f"# N {n}: ring {measured / 1e9:.4f} GHz in the kick run, {load * 1e3:.3f} mA, VREG {vreg_run * 1e3:.1f} mV; "
           f"ISF fit residual {isf.residual / isf.rms * 100:.1f} % of its rms", flush=True)
-    closed, error = noise.loop_transfers(sampled.open_loop_z(p, n, code, vctrl), GRID)
+    closed, error = noise.loop_transfers(sampled.open_loop_z(p, n, code, model_vctrl), GRID)
 
     # ring devices through the ISF, each node's own phases
     device = ring_device_noise(workspace, bias_points(wave, kicks, period))
@@ -469,6 +513,7 @@ def estimate(workspace, parameters, n):
         flicker = np.array([row[1] for row in rows])
         free += noise.isf_time_density(GRID, h, white, flicker)
     densities = {"ring": free * error}
+    ring_free = float(np.interp(np.log(1e6), np.log(GRID), noise.phase_noise_dbc(GRID, free, carrier)))
 
     # regulator and filter resistor, through the ring's gain
     frequency, vreg_density = ldo_noise(workspace, vctrl, load)
@@ -512,7 +557,7 @@ def estimate(workspace, parameters, n):
     found, total = noise.shares(GRID, densities)
     return dict(n=n, code=code, vctrl=vctrl, carrier=carrier, isf=isf, linearity=linearity, bank=bank,
                 per_nv=per_nv, densities=densities, found=found, total=total, transitions=(fast, output),
-                ldo_10mhz=ldo_10mhz, phases=phases, sensitivity=sensitivity)
+                ldo_10mhz=ldo_10mhz, ring_free=ring_free, phases=phases, sensitivity=sensitivity)
 
 
 def write_csv(folder, result):
@@ -561,6 +606,7 @@ def main():
     spicelib.figure("isf_rms_ps_per_fc", worst["isf"].rms * 1e-3)
     spicelib.figure("isf_dc_ps_per_fc", worst["isf"].dc * 1e-3)
     spicelib.figure("isf_linearity_pct", 100 * worst["linearity"])
+    spicelib.figure("ring_free_dbc_1mhz", worst["ring_free"])
     spicelib.figure("ldo_nv_rthz_10mhz", worst["ldo_10mhz"] * 1e9)
     spicelib.figure("kbank_mhz_per_mv", worst["bank"] / 1e9)
     spicelib.figure("supply_ps_per_nv", worst["per_nv"] * 1e12)

@@ -3,8 +3,9 @@
 # plots.py  datasheet plots from the ring and loop runs
 # ==========================================================================================
 """Writes doc/tuning_tt.png and doc/lock_tt.png from the runs of make ring and make loop at
-the typical corner, or from the CSV and settling folder given. The PNG files are generated
-and committed with this script."""
+the typical corner, or from the CSV and settling folder given, and with --noise only
+doc/phase_noise_ss.png from a noise bench CSV. The PNG files are generated and committed
+with this script."""
 
 import argparse
 import sys
@@ -68,11 +69,36 @@ def lock(folder, run):
     figure.savefig(ROOT / "doc" / "lock_tt.png")
 
 
+def phase_noise(path, point, run):
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=(6, 4.2), dpi=90)
+    frequency = table["frequency_hz"]
+    for name in table.dtype.names[2:]:
+        axis.semilogx(frequency, table[name], linewidth=0.9, label=name)
+    axis.semilogx(frequency, table["total"], color="black", linewidth=1.4, label="total")
+    axis.set_xlim(frequency[0], frequency[-1])
+    low = np.floor(np.min(table["total"]) / 10) * 10 - 40
+    axis.set_ylim(low, np.ceil(np.max(table["total"]) / 10) * 10 + 5)
+    axis.grid(True, which="both", color="0.9", linewidth=0.5)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Output phase noise by source, {point}\n"
+                   f"estimate from schematic ISF and .noise through the sampled model\n({run})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "phase_noise_ss.png")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("--ring", default=RING)
     parser.add_argument("--settling", default=SETTLING)
     parser.add_argument("--run", default="make ring and make loop, CORNER=tt")
+    parser.add_argument("--noise", help="noise bench CSV; draws only the phase-noise plot")
+    parser.add_argument("--point", default="ss 125 °C, N = 24")
     arguments = parser.parse_args()
-    tuning(arguments.ring, arguments.run)
-    lock(arguments.settling, arguments.run)
+    if arguments.noise:
+        phase_noise(arguments.noise, arguments.point, arguments.run)
+    else:
+        tuning(arguments.ring, arguments.run)
+        lock(arguments.settling, arguments.run)
