@@ -1,6 +1,8 @@
 # ==========================================================================================
 # test_spicelib.py  parallel-device merge of the ngspice runner
 # ==========================================================================================
+import argparse
+
 import pytest
 
 from bench import spicelib
@@ -50,3 +52,51 @@ def test_unbalanced_subcircuit_fails():
         spicelib.merge_parallel(CELL.replace(".ends pair\n", ""))
     with pytest.raises(spicelib.SimulationError):
         spicelib.merge_parallel(".ends pair\n")
+
+
+# ------------------------------------------------------------------------------------------
+# Points away from the corners
+# ------------------------------------------------------------------------------------------
+
+@pytest.fixture
+def outside_signoff(monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(key, raising=False)
+
+
+def test_corner_moves_supply_and_spread_alone(outside_signoff):
+    locked = spicelib.corner("ss")
+    moved = spicelib.corner("ss", temp=-40, vdd=0.7, rspread=0.8, cspread=0.9)
+    assert (moved.process, moved.temp, moved.vdd, moved.rspread, moved.cspread) == ("ss", -40, 0.7, 0.8, 0.9)
+    assert spicelib.corner("ss", rspread=0.8).cspread == locked.cspread
+    assert spicelib.corner("ss", rspread=0.8).vdd == locked.vdd
+
+
+def test_shared_options_reach_the_point(outside_signoff):
+    parser = spicelib.add_point_options(argparse.ArgumentParser())
+    point = spicelib.point_from(parser.parse_args(["--corner", "ff", "--temp", "125", "--vdd", "0.665"]))
+    assert (point.process, point.temp, point.vdd, point.rspread) == ("ff", 125, 0.665, 0.8)
+
+
+def test_run_folder_names_what_moved(outside_signoff):
+    assert spicelib.run_folder("ring", spicelib.corner("ss")).name == "ss_125C"
+    assert spicelib.run_folder("ring", spicelib.corner("ff", temp=125, vdd=0.665)).name == "ff_125C_v0.665"
+    assert spicelib.run_folder("ring", spicelib.corner("ss", rspread=0.8, cspread=0.8)).name == "ss_125C_r0.8_c0.8"
+
+
+def test_header_carries_the_moved_point():
+    text = spicelib.header_text(spicelib.corner("ff", temp=125, vdd=0.665, rspread=1.2, cspread=1.2))
+    assert "7nm_FF.pm" in text
+    assert ".temp 125" in text and ".param vdd=0.665" in text
+    assert ".param rspread=1.2" in text and ".param cspread=1.2" in text
+
+
+def test_bench_parts_hold_the_shared_subcircuits_with_their_ports():
+    path = spicelib.BENCH_PARTS.split('"')[1]
+    found = {}
+    for line in open(path).read().split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            found[words[1]] = " ".join(words[2:])
+    assert found == {"kitinv": "a y vddb vss", "drive": "a y vddb vss", "clockpin": "a vdd vss",
+                     "sampling_load": "ck vss params: vhold={vdd/2}", "refclock": "out vddb vss params: delay=0"}
