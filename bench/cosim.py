@@ -133,9 +133,12 @@ def instance(vvp, code, n, release_at_s=None, ref_delay_s=0.0, name="logic", fol
         raise CosimError(f"N = {n} is not one of {plan.N_VALUES}")
     edge = release_edge(release_at_s, ref_delay_s)
 
-    # ngspice lowercases sim_args, quoted or not, so the logic is named relative to the
-    # folder ngspice runs in and must have no capital letter on that path.
-    where = os.path.relpath(vvp, Path(folder or vvp.parent).resolve())
+    # ngspice lowercases sim_args, quoted or not, so a path with capitals is given relative
+    # to the folder ngspice runs in. A vvp file that can't be found there can hang ngspice
+    # instead of failing it.
+    where = str(vvp)
+    if where != where.lower():
+        where = os.path.relpath(vvp, Path(folder or vvp.parent).resolve())
     if where != where.lower():
         raise CosimError(f"ngspice would lowercase the logic path {where}; build it in the deck's folder")
 

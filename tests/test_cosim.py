@@ -93,7 +93,7 @@ def test_instance_lines_carry_the_settings_and_nets(tmp_path):
     vvp = tmp_path / "loop_logic.vvp"
     vvp.write_text("")
     text = cosim.instance(vvp, 20, 18, 100e-9, 1e-9)
-    assert '["loop_logic.vvp" "+code=20" "+n=18" "+release_edge=26"]' in text
+    assert 'loop_logic.vvp" "+code=20" "+n=18" "+release_edge=26"]' in text
     assert "[ref fb wlo whi]" in text
     assert "[pre_s]" in text
     assert "[gear_s cpen_s divrstb_s wck_s b0_s b1_s b2_s b3_s b4_s s0_s s1_s s2_s s3_s lock_s err_s]" in text
