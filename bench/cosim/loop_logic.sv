@@ -31,7 +31,7 @@ module loop_logic (
   logic        wlo;
   logic        whi;
   logic        reset_n;
-  logic        ready;
+  logic        ready = 1'b0;
   logic [3:0]  addr;
   logic [31:0] wdata;
   logic        we;
@@ -82,7 +82,6 @@ module loop_logic (
   // RSTN falls at 1 ps, once every flop waits on it, and rises at 2 ps. The outputs show
   // the reset values until then, because d_cosim has no use for an unknown.
   initial begin
-    ready   = 1'b0;
     reset_n = 1'b1;
     #1 reset_n = 1'b0;
     #1 reset_n = 1'b1;
