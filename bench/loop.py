@@ -14,11 +14,13 @@ its run:
   model        the block decks at this corner and the sampled model built from them
   settling     bias, window, PFD, pump, filter and regulator on transistors with the ring
                and dividers behavioural, fitted at this corner to the ring driven through
-               the ldo from VCTRL; from the preset with a 1 ns phase error (settle_*)
+               the ldo from VCTRL; pll_ctrl runs in Icarus through d_cosim from its
+               re-acquire command at the preset code, and drives release, gear, window
+               clock and band code through kit-size drivers (settle_*, kickback_*)
   locked       the whole loop on transistors (pll_core), started in lock at the filter
-               voltage that open-loop probes trim from the settled one: lead-in cycles, ten
-               held cycles, then a REF phase step with GEAR low, compared cycle by cycle
-               with the sampled model (probe_*, locked_*, step_*)
+               voltage that an open-loop probe trims from the settled one, with REF placed
+               on the probe's FB edges: ten held cycles, then a REF phase step with GEAR
+               low, compared cycle by cycle with the sampled model (probe_*, locked_*, step_*)
 
 held_phase_error_ps is the larger of the two runs' figures over their held cycles. The
 TIE, spur and power come from the held cycles of the locked run alone, after the lead-in
@@ -28,6 +30,7 @@ locked run leaves it out.
 
 import argparse
 import dataclasses
+import re
 import sys
 import time
 from pathlib import Path
@@ -36,7 +39,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from bench import ring, sensor, spicelib  # noqa: E402
+from bench import cosim, ring, sensor, spicelib  # noqa: E402
 from bench.model import characterise  # noqa: E402
 from model import mapper, measure, plan, sampled  # noqa: E402
 
@@ -48,21 +51,29 @@ HELD_CYCLES        = 10
 LOCK_PS            = 10.0
 STEP_SCALES        = (1.0, 0.85, 0.7)
 
-# settling run, at the largest step that ran through at tt (5 ps and more stall at edges);
-# it ends 25 reference cycles after the gear, so the held cycles are in the normal gear
-SETTLE_NS          = plan.GEAR_NS + 100
-SETTLE_STEP        = 4e-12
-SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
+# ring fit, at the preset code and the codes of its one step
 FIT_OFFSETS        = (-0.03, 0.0, 0.03)
+FIT_REACH          = 1
 
-# locked run
+# settling run, at the largest step that ran through at tt (5 ps and more stall at edges);
+# it stops HELD_CYCLES + 1 reference cycles after the logic asserts LOCK, and at the
+# latest 12 reference cycles after the gear
+SETTLE_NS          = plan.GEAR_NS + 48
+SETTLE_STEP        = 4e-12
+AFTER_LOCK         = (HELD_CYCLES + 1) * TREF
+SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
+LOGIC_NETS         = ["pre", "gear", "cpen", "divrstb", "wck"] + [f"b{bit}" for bit in range(plan.BAND_BITS)]
+KICK_BEFORE        = 50e-12
+KICK_AFTER         = 1e-9
+
+# locked run; REF follows the probe's FB edges up to GRID_EDGE and runs on their grid after
 LOCKED_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "buf", "div2", "pdiv"]
 STEPS_PER_CYCLE    = 200
 VCO_START          = 0.5e-9
 DIVIDER_RELEASE    = 2e-9
 PROBE_CYCLES       = 3
+GRID_EDGE          = 2
 SECOND_PROBE_ERROR = 3e-3
-LEAD_CYCLES        = 1
 PHASE_STEP         = 20e-12
 STEP_CYCLES        = 8
 JUDGED_ERROR       = 2e-12
@@ -70,15 +81,7 @@ JUDGED_ERROR       = 2e-12
 # ------------------------------------------------------------------------------------------
 # Bench pieces
 # ------------------------------------------------------------------------------------------
-DRIVERS = spicelib.KIT_DRIVERS + """
-vddb vddb 0 {vdd}
-vdd vdd 0 {vdd}
-"""
-
-# Eight 16-fin sampling-switch gates over the held input level, and 20 fF of clock wire
-SAMPLING_LOAD = "\n".join(
-    [f"Nsw{index} vin ckout vin 0 nmos_lvt l=20n nfin=16" for index in range(8)]
-    + ["vin vin 0 {vdd/2}", "cckwire ckout 0 20f"])
+SUPPLIES = "\n".join([spicelib.BENCH_PARTS, "vddb vddb 0 {vdd}", "vdd vdd 0 {vdd}"])
 
 # The bank's MOS capacitors hold nodes with no DC path, so the operating point needs a
 # shunt; 10 GOhm leaks 45 pA from the filter, a millionth of Icp.
@@ -99,10 +102,6 @@ def rising(name, at):
     return pwl(name, [(0, "0"), (at, "0"), (at + EDGE, "vdd")])
 
 
-def falling(name, at):
-    return pwl(name, [(0, "vdd"), (at, "vdd"), (at + EDGE, "0")])
-
-
 def band_bits(code):
     return [static(f"b{bit}", code >> bit & 1) for bit in range(plan.BAND_BITS)]
 
@@ -111,18 +110,10 @@ def divide_bits(n):
     return [static(f"s{bit}", (n // 2) >> bit & 1) for bit in range(4)]
 
 
-def reference_source(delay):
-    return "\n".join([
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
-        "rrefsrc refsrc refin 50",
-        "xrefdrv refin ref vddb 0 drive"])
-
-
-def stepped_reference(delay, step_at, step, stop):
-    """The same reference with every edge from number step_at on later by step."""
+def reference_edges(rises, stop):
+    """REF as a PWL of the given rising edges, through 50 Ohm into a driver pair."""
     points = [(0.0, "0")]
-    for index in range(int(stop / TREF) + 2):
-        rise = delay + index * TREF + (step if index >= step_at else 0.0)
+    for rise in rises:
         if rise > stop:
             break
         points += [(rise, "0"), (rise + EDGE, "vdd"), (rise + TREF / 2, "vdd"), (rise + TREF / 2 + EDGE, "0")]
@@ -187,16 +178,74 @@ class RingFit:
         return f"({a0:.6e}+{a1:.6e}*{delta}+{a2:.6e}*{delta}*{delta})"
 
 
+_BIT_SOURCE = re.compile(r"(?m)^Rb(\d)\s+b\1s\s+b\1\s+\S+\s*$")
+
+
+def driven_bits(body):
+    """A ring deck with each band bit resistor swapped for a kit-size driver pair."""
+    body, count = _BIT_SOURCE.subn(lambda match: f"Xdb{match[1]} b{match[1]}s b{match[1]} vdd 0 drive", body)
+    if count != plan.BAND_BITS:
+        raise spicelib.SimulationError(f"{count} band bit resistors in the ring deck, {plan.BAND_BITS} expected")
+    if spicelib.BENCH_PARTS not in body:
+        body = spicelib.BENCH_PARTS + "\n" + body
+    return body
+
+
+class DrivenBank(spicelib.Workspace):
+    """The ring bench's workspace with its band bits driven as the loop drives them.
+
+    The ring bench holds each bit through 100 Ohm from an ideal level. In the loop a
+    kit-size driver pair holds it, and through its output resistance the bank gates
+    couple the three ring nodes, which slowed the ring by 2.7 % at tt. The fit must see
+    the loop's ring, so the ring deck gets the loop's drivers.
+    """
+
+    def simulate(self, name, title, body, top=False):
+        return super().simulate(name, title, driven_bits(body), top)
+
+
+def fit_codes(code):
+    return [step for step in range(code - FIT_REACH, code + FIT_REACH + 1) if 0 <= step < 2 ** plan.BAND_BITS]
+
+
+def slot_means(folder, name, codes, vdd):
+    """Mean VREG and ring current over whole ring cycles in each code's slot.
+
+    ring.sweep() divides by the span between the first and last edge but integrates only
+    the samples inside it, which reads VREG about 2 mV low at its 2 ps step, so the means
+    are taken again here with the ends interpolated.
+    """
+    wave = spicelib.read_wrdata(Path(folder) / f"{name}_wave.txt", ["out", "current", "vreg", "slot"])
+    rises = measure.edge_times(wave["time"], wave["out"], vdd / 2)
+    means = []
+    for start, stop in ring.slot_bounds(wave["time"], wave["slot"], vdd / 2, len(codes)):
+        inside = rises[(rises > start) & (rises < stop)]
+        if inside.size < ring.MIN_PERIODS + 1:
+            raise measure.MeasurementError(f"{inside.size} ring edges in the slot at {start * 1e9:.3f} ns")
+        means.append([measure.interval_mean(wave["time"], wave[column], inside[0], inside[-1])
+                      for column in ("vreg", "current")])
+    return np.array(means)
+
+
 def fit_ring(point, folder, code):
-    """The transistor ring at the preset code on the ldo, five VCTRL points around VPRESET."""
-    workspace = spicelib.Workspace(folder / "ring_fit", point, ring.cells())
+    """The transistor ring at the preset code and its neighbours on the ldo, at three VCTRL points."""
+    workspace = DrivenBank(folder / "ring_fit", point, ring.cells())
     vpreset = plan.vpreset(point.vdd)
-    rows = np.array([ring.sweep(workspace, vpreset + offset, [code], f"fit_{index}")[0]
-                     for index, offset in enumerate(FIT_OFFSETS)])
-    frequency, current, vreg = rows[:, 0], rows[:, 1], rows[:, 3]
-    centre = float(np.interp(vpreset, vpreset + np.array(FIT_OFFSETS), vreg))
-    return RingFit(centre, np.polyfit(vreg - centre, frequency, 2), np.polyfit(vreg - centre, current, 2),
-                   float(np.polyfit(FIT_OFFSETS, frequency, 2)[1]))
+    codes = fit_codes(code)
+    rows = []
+    for index, offset in enumerate(FIT_OFFSETS):
+        name = f"fit_{index}"
+        frequency = ring.sweep(workspace, vpreset + offset, codes, name)[:, 0]
+        means = slot_means(workspace.folder, name, codes, point.vdd)
+        rows.append(np.column_stack([frequency, means]))
+    rows = np.array(rows)
+    fits = {}
+    for column, fitted in enumerate(codes):
+        frequency, vreg, current = rows[:, column, 0], rows[:, column, 1], rows[:, column, 2]
+        centre = float(np.interp(vpreset, vpreset + np.array(FIT_OFFSETS), vreg))
+        fits[fitted] = RingFit(centre, np.polyfit(vreg - centre, frequency, 2), np.polyfit(vreg - centre, current, 2),
+                               float(np.polyfit(FIT_OFFSETS, frequency, 2)[1]))
+    return fits
 
 
 # ------------------------------------------------------------------------------------------
@@ -204,51 +253,95 @@ def fit_ring(point, folder, code):
 # ------------------------------------------------------------------------------------------
 
 def settle_release():
-    """Two nanoseconds after the fourth reference edge, so the first PFD edge is REF's."""
-    return REF_DELAY + 4 * TREF + 2e-9
+    """Start of the REF source edge on which the logic releases the loop."""
+    return cosim.release_time(cosim.release_edge(None, REF_DELAY), REF_DELAY)
 
 
-def settling(point, folder, fit, n, settle):
-    """Transistor pump, filter and regulator with the behavioural ring and dividers."""
+def level(node, vdd):
+    """A logic net as 0 or 1, smooth over 40 mV, because a hard step stalls the step control."""
+    return f"(0.5+0.5*tanh((v({node})-{vdd / 2:.4f})/0.02))"
+
+
+def ring_lines(fits, code, n, phase, vdd):
+    """Behavioural ring and dividers: the fit of whichever code the band bits select.
+
+    A code outside the fitted ones stops the ring, so that a second band step shows as a
+    loop that fails rather than as a ring of the wrong code. The divider counts only while
+    DIVRSTB is high.
+    """
+    selected = {fitted: f"exp(-50*(v(code)-{fitted})*(v(code)-{fitted}))" for fitted in fits}
+    frequency = "+".join(f"{selected[fitted]}*{fit.expression(fit.frequency)}" for fitted, fit in fits.items())
+    current = "+".join(f"{selected[fitted]}*{fit.expression(fit.current)}" for fitted, fit in fits.items())
+    others = "-".join(["1"] + list(selected.values()))
+    return [
+        "* behavioural ring and dividers, fitted to the ring bench at this corner",
+        "bcode code 0 v=" + "+".join(f"{2 ** bit}*{level(f'b{bit}', vdd)}" for bit in range(plan.BAND_BITS)),
+        f"bring vreg 0 i={current}+({others})*{fits[code].expression(fits[code].current)}",
+        f"bphase 0 phase i=1e-9*({frequency})*{level('divrstb', vdd)}",
+        "cphase phase 0 1n",
+        f"bfb fbraw 0 v={{vdd}}/2*(1+tanh(20*sin(2*pi*v(phase)/{n})))",
+        "rfb fbraw fbin 100",
+        "xfbdrv fbin fb vddb 0 drive",
+        f".ic v(phase)={phase:.6f}",
+        "* time since LOCK, in ns, for the end of the run",
+        f"blocktime 0 locktime i={level('lock_s', vdd)}",
+        "clocktime locktime 0 1n",
+    ]
+
+
+def settling(point, folder, fits, code, n, settle):
+    """Transistor pump, filter and regulator with the behavioural ring and the logic in Icarus."""
     workspace = spicelib.Workspace(folder / "settling", point, SETTLE_CELLS, merged=True)
+    vvp = cosim.build(workspace.folder)
     vpreset = plan.vpreset(point.vdd)
     release = settle_release()
     stop = release + settle
-    frequency = fit.hz(fit.vreg)
-    # FB starts 1 ns behind REF at the preset frequency
-    phase = (-frequency * (REF_DELAY + START_ERROR)) % n
+    fit = fits[code]
+
+    # FB comes START_ERROR after the divider's release at the preset frequency
+    phase = (-fit.hz(fit.vreg) * START_ERROR) % n
+    columns = ["ref", "fb", "vctrl", "nc1", "vreg", "wck", "divrstb_s", "gear_s", "lock_s", "err_s"]
+    vectors = " ".join(f"v({column})" for column in columns).replace("v(nc1)", "v(xlpf.nc1)")
+
+    # The bit levels are wanted at the end only, so they stay out of the waveform file. They are
+    # read in the control block, because a .meas line makes batch ngspice run the deck twice.
+    held_nets = [f"b{bit}_s" for bit in range(plan.BAND_BITS)] + [f"s{bit}_s" for bit in range(4)]
+    finals = [line for net in held_nets
+              for line in (f"let end_{net} = v({net})[length(time)-1]", f"print end_{net}")]
 
     def deck(scale):
-        return spicelib.merge_parallel("\n".join([
-            DRIVERS,
+        body = spicelib.merge_parallel("\n".join([
+            SUPPLIES,
             "xbias vdd 0 en ibp ibn bias",
             "xwin vdd 0 wck vctrl vlo vpreset vhi wlo whi win",
             "xpfd vdd 0 ref fb cpen up upb dn dnb pfd",
             "xcp vdd 0 up upb dn dnb cpen gear ibn vctrl cp",
             "xlpf vdd 0 vctrl pre gear vpreset ibn lpf",
             "xldo vdd 0 en vctrl vreg ibn ldo",
-            "* behavioural ring and dividers, fitted to the ring bench at this corner",
-            f"bring vreg 0 i={fit.expression(fit.current)}",
-            f"bphase 0 phase i=1e-9*{fit.expression(fit.frequency)}",
-            "cphase phase 0 1n",
-            f"bfb fbraw 0 v={{vdd}}/2*(1+tanh(20*sin(2*pi*v(phase)/{n})))",
-            "rfb fbraw fbin 100",
-            "xfbdrv fbin fb vddb 0 drive",
+            *ring_lines(fits, code, n, phase, point.vdd),
+            "* logic inputs",
+            "xwlopin wlo vdd 0 clockpin",
+            "xwhipin whi vdd 0 clockpin",
             *[f"cw{index} {node} 0 {{cwire}}" for index, node in
-              enumerate(["ibp", "ibn", "vctrl", "vlo", "vpreset", "vhi", "up", "upb", "dn", "dnb", "vreg"])],
-            static("en", 1), static("wck", 0),
-            falling("pre", release), rising("cpen", release),
-            falling("gear", release + plan.GEAR_NS * 1e-9),
-            reference_source(REF_DELAY),
-            f".ic v(vctrl)={vpreset:.5f} v(xlpf.nc1)={vpreset:.5f} v(vreg)={fit.vreg:.5f} v(phase)={phase:.6f}",
+              enumerate(["ibp", "ibn", "vctrl", "vlo", "vpreset", "vhi", "up", "upb", "dn", "dnb", "vreg",
+                         "divrstb", *[f"b{bit}" for bit in range(plan.BAND_BITS)]])],
+            static("en", 1),
+            f"xrefclock ref vddb 0 refclock params: delay={REF_DELAY:.6e}",
+            cosim.instance(vvp, code, n, None, REF_DELAY, folder=workspace.folder),
+            cosim.drives(LOGIC_NETS),
+            f".ic v(vctrl)={vpreset:.5f} v(xlpf.nc1)={vpreset:.5f} v(vreg)={fit.vreg:.5f}",
             f".tran {SETTLE_STEP * scale:.3e} {stop:.6e} 0 {SETTLE_STEP * scale:.3e}",
             OPTIONS,
-            ".save v(ref) v(fb) v(vctrl) v(xlpf.nc1) v(vreg)",
-            ".control", "run", "wrdata settling.txt v(ref) v(fb) v(vctrl) v(xlpf.nc1) v(vreg)", ".endc",
+            ".control", f"stop when v(locktime) > {AFTER_LOCK * 1e9:.1f}", "run", *finals,
+            f"wrdata settling.txt {vectors}", ".endc",
         ]))
+        return body
 
-    workspace.simulate_finer("settling", f"ammratioring settling, behavioural ring, {point}", deck, STEP_SCALES)
-    return spicelib.read_wrdata(workspace.folder / "settling.txt", ["ref", "fb", "vctrl", "nc1", "vreg"]), release
+    log = workspace.simulate_finer("settling", f"ammratioring settling, behavioural ring, {point}", deck, STEP_SCALES)
+    cosim.check_log(log, workspace.folder / "settling.log")
+    levels = spicelib.measures(log, *[f"end_{net}" for net in held_nets])
+    wave = spicelib.read_wrdata(workspace.folder / "settling.txt", columns)
+    return wave, {name[4:-2]: value for name, value in levels.items()}, release
 
 
 def held(times, errors, stop):
@@ -259,8 +352,62 @@ def held(times, errors, stop):
     return last[-HELD_CYCLES:]
 
 
-def settling_figures(wave, release, vdd):
-    ref = window_edges(wave, "ref", vdd / 2, release)
+def logic_figures(wave, levels, release, vdd):
+    """What the logic did: release, gear, the band code it holds, LOCK and ERR."""
+    half = vdd / 2
+    end = wave["time"][-1]
+    divrstb = cosim.transitions(wave["time"], wave["divrstb_s"], half)[0]
+    lock = cosim.transitions(wave["time"], wave["lock_s"], half)[0]
+    gear = cosim.transitions(wave["time"], wave["gear_s"], half)[1]
+    if divrstb.size != 1:
+        raise measure.MeasurementError(f"DIVRSTB rose {divrstb.size} times, once expected")
+    released = divrstb[0]
+    if not release < released < release + TREF / 2:
+        raise measure.MeasurementError(f"the logic released the loop at {released * 1e9:.3f} ns, "
+                                       f"not on the REF edge at {release * 1e9:.3f} ns")
+    gear = gear[gear > released]
+
+    def word(prefix, bits):
+        return sum(int(levels[f"{prefix}{bit}"] > half) << bit for bit in range(bits))
+    return released, {
+        "release_ns": released * 1e9,
+        "gear_ns": (gear[-1] - released) * 1e9 if gear.size else float("nan"),
+        "band_code": word("b", plan.BAND_BITS),
+        "divsel": word("s", 4),
+        "logic_lock": int(np.interp(end, wave["time"], wave["lock_s"]) > half),
+        "logic_lock_ns": (lock[0] - released) * 1e9 if lock.size else float("nan"),
+        "logic_err": int(np.interp(end, wave["time"], wave["err_s"]) > half),
+    }
+
+
+def kickback(wave, released, vdd):
+    """VCTRL step across the window clock's edges, and across REF edges without one."""
+    half = vdd / 2
+    rises, falls = cosim.transitions(wave["time"], wave["wck"], half)
+    clock = np.sort(np.concatenate([rises, falls]))
+    clock = clock[(clock > released) & (clock < wave["time"][-1] - KICK_AFTER)]
+    if clock.size < 2:
+        raise measure.MeasurementError(f"{clock.size} window clock edges after the release")
+    ref = window_edges(wave, "ref", half, released + TREF)
+    ref = ref[(ref < wave["time"][-1] - KICK_AFTER)]
+    plain = ref[np.min(np.abs(ref[:, None] - clock[None, :]), axis=1) > TREF / 4]
+    sampled = measure.steps_across(wave["time"], wave["vctrl"], clock, KICK_BEFORE, KICK_AFTER)
+    others = measure.steps_across(wave["time"], wave["vctrl"], plain, KICK_BEFORE, KICK_AFTER)
+
+    # the sampling edge that the band check reads, three REF cycles before the check
+    check = released + (plan.CHECK_REF_CYCLES - 3) * TREF
+    nearest = int(np.argmin(np.abs(clock - check)))
+    return {
+        "kickback_mv": abs(sampled[nearest]) * 1e3,
+        "kickback_worst_mv": float(np.max(np.abs(sampled))) * 1e3,
+        "kickback_ref_mv": float(np.max(np.abs(others))) * 1e3,
+        "kickback_edges": clock.size,
+    }
+
+
+def settling_figures(wave, levels, release, vdd):
+    released, logic = logic_figures(wave, levels, release, vdd)
+    ref = window_edges(wave, "ref", vdd / 2, released)
     fb = measure.edge_times(wave["time"], wave["fb"], vdd / 2)
 
     # a preset code away from the ideal one can slip cycles before lock
@@ -270,7 +417,7 @@ def settling_figures(wave, release, vdd):
     if not late.size:
         lock = 0.0
     elif late[-1] + 1 < errors.size:
-        lock = times[late[-1] + 1] - release
+        lock = times[late[-1] + 1] - released
     else:
         lock = float("nan")
     tail = wave["time"] > wave["time"][-1] - HELD_CYCLES * TREF
@@ -282,7 +429,8 @@ def settling_figures(wave, release, vdd):
         "vctrl": float(np.mean(wave["vctrl"][tail])),
         "nc1": float(np.mean(wave["nc1"][tail])),
         "vreg": float(np.mean(wave["vreg"][tail])),
-    }
+        **logic,
+    }, kickback(wave, released, vdd)
 
 
 # ------------------------------------------------------------------------------------------
@@ -294,11 +442,10 @@ TOP_PINS = "vdd 0 en vcoen ref b0 b1 b2 b3 b4 s0 s1 s2 s3 pre gear cpen divrstb 
 
 @dataclasses.dataclass
 class Timing:
-    """REF placement of the locked run: source delay, held window and step edge."""
+    """REF placement of the locked run: source edges, held window and end."""
 
-    ref_delay: float
+    rises: list
     held_from: float
-    step_at: int
     stop: float
 
     @property
@@ -310,8 +457,9 @@ def locked_deck(point, code, n, state, reference, cpen, stop, scale=1.0):
     """The whole core on transistors at a 200th of a VCO cycle."""
     step = 1 / plan.target_hz(n) / STEPS_PER_CYCLE * scale
     return spicelib.merge_parallel("\n".join([
-        DRIVERS, SAMPLING_LOAD,
+        SUPPLIES,
         f"xcore {TOP_PINS} pll_core",
+        "xload ckout 0 sampling_load",
         "cw1 vpreset 0 {cwire}", "cw2 ibn 0 {cwire}",
         static("en", 1), *band_bits(code), *divide_bits(n),
         rising("vcoen", VCO_START), rising("divrstb", DIVIDER_RELEASE), static("cpen", cpen),
@@ -321,23 +469,24 @@ def locked_deck(point, code, n, state, reference, cpen, stop, scale=1.0):
         f"v(xcore.vreg)={state['vreg']:.6f}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         OPTIONS,
-        ".save v(ref) v(fb) v(ckout) v(xcore.vctrl) i(vdd)",
-        ".control", "run", "wrdata locked.txt v(ref) v(fb) v(ckout) v(xcore.vctrl) i(vdd)", ".endc",
+        ".save v(ref) v(fb) v(ckout) v(xcore.vctrl) v(xcore.vreg) i(vdd)",
+        ".control", "run", "wrdata locked.txt v(ref) v(fb) v(ckout) v(xcore.vctrl) v(xcore.vreg) i(vdd)", ".endc",
     ]))
 
 
 def locked_wave(workspace, name, build):
     workspace.simulate_finer(name, f"ammratioring locked loop, {workspace.point}", build, STEP_SCALES, top=True)
-    return spicelib.read_wrdata(workspace.folder / "locked.txt", ["ref", "fb", "ckout", "vctrl", "idd"])
+    return spicelib.read_wrdata(workspace.folder / "locked.txt", ["ref", "fb", "ckout", "vctrl", "vreg", "idd"])
 
 
 def probe(workspace, code, n, state, name):
     """Loop open, ring and dividers running: FB edges and the ring's frequency."""
     stop = DIVIDER_RELEASE + (PROBE_CYCLES + 0.5) * TREF
+    reference = f"xrefclock ref vddb 0 refclock params: delay={REF_DELAY:.6e}"
 
     # the locked run's own step, so that its FB edges fall where the probe saw them
     def deck(scale):
-        return locked_deck(workspace.point, code, n, state, reference_source(REF_DELAY), False, stop, scale)
+        return locked_deck(workspace.point, code, n, state, reference, False, stop, scale)
 
     wave = locked_wave(workspace, name, deck)
     half = workspace.point.vdd / 2
@@ -346,7 +495,8 @@ def probe(workspace, code, n, state, name):
     ref = window_edges(wave, "ref", half)
     if fb.size < 2:
         raise measure.MeasurementError(f"{fb.size} FB edges in the probe run")
-    return fb, ref, measure.frequency(clock)
+    vreg = measure.interval_mean(wave["time"], wave["vreg"], clock[0], clock[-1])
+    return fb, ref, measure.frequency(clock), vreg
 
 
 @dataclasses.dataclass
@@ -358,6 +508,7 @@ class Trim:
     ref: np.ndarray
     frequency: float
     first_error: float
+    first_vreg: float
     gain: float
     probes: int
 
@@ -372,39 +523,57 @@ def trim(workspace, code, n, fit, settled):
     """
     target = plan.target_hz(n)
     state = {key: settled[key] for key in ("vctrl", "nc1", "vreg")}
-    fb, ref, frequency = probe(workspace, code, n, state, "probe_1")
+    fb, ref, frequency, first_vreg = probe(workspace, code, n, state, "probe_1")
     first_error = frequency / target - 1
     gain = fit.vctrl_gain
     probes = 1
     if abs(first_error) > SECOND_PROBE_ERROR:
         shift = (target - frequency) / gain
         moved = {key: value + shift for key, value in state.items()}
-        fb, ref, moved_frequency = probe(workspace, code, n, moved, "probe_2")
+        fb, ref, moved_frequency, _ = probe(workspace, code, n, moved, "probe_2")
         gain = (moved_frequency - frequency) / shift
         state, frequency, probes = moved, moved_frequency, 2
     shift = (target - frequency) / gain
-    return Trim({key: value + shift for key, value in state.items()}, fb, ref, frequency, first_error, gain, probes)
+    return Trim({key: value + shift for key, value in state.items()}, fb, ref, frequency, first_error, first_vreg,
+                gain, probes)
+
+
+def place_reference(feedback, offset, delay):
+    """REF source edges on the predicted FB edges, then on their grid with the step.
+
+    The first FB edge comes from the dividers' release and is about 15 ps off the counted
+    ones, so a REF grid through the later edges alone kicked the loop by that much at its
+    first comparison, and the kick was still decaying through the held cycles (2 ps at
+    tt). REF therefore rises on every predicted FB edge, less the settled loop's static
+    offset and the driver's delay, and runs on the grid from the last one.
+    """
+    aligned = np.asarray(feedback, dtype=float) - offset - delay
+    if aligned.size < 2 or np.any(np.diff(aligned) < TREF / 2):
+        raise measure.MeasurementError("the probe's FB edges give no REF placement")
+    if aligned[0] < EDGE:
+        raise measure.MeasurementError(f"the first REF edge would fall at {aligned[0] * 1e9:.3f} ns")
+    later = aligned[-1] + TREF * np.arange(1, HELD_CYCLES + STEP_CYCLES + 1)
+    later[HELD_CYCLES:] += PHASE_STEP
+    rises = [*aligned, *later]
+    return Timing(rises, feedback[-1] + TREF / 2, later[-1] + TREF / 2)
 
 
 def locked(workspace, code, n, trimmed, offset):
     """Close the loop in lock, hold it, then step REF.
 
-    REF edges are placed where the settled loop had them against FB. The last FB edge of
-    the last probe is taken, because the first FB period still holds the ring's start-up,
-    and it is moved to the trimmed frequency about the ring's start. The pump and PFD are
-    enabled from the operating point on, since the pump's enable transient would throw
-    the loop out of lock.
+    The last probe's FB edges are moved to the trimmed frequency about the ring's start,
+    and REF is placed on them up to GRID_EDGE, after which the ring's start-up has settled
+    to within 40 ppm. The pump and PFD are enabled from the operating point on,
+    since the pump's enable transient would throw the loop out of lock.
     """
-    last = VCO_START + (trimmed.fb[-1] - VCO_START) * trimmed.frequency / plan.target_hz(n)
-    ref_delay = REF_DELAY + ((last - offset - trimmed.ref[0]) % TREF)
-    held_from = last + TREF / 2 + LEAD_CYCLES * TREF
-    step_at = int(np.ceil((held_from - ref_delay) / TREF)) + HELD_CYCLES
-    stop = ref_delay + (step_at + STEP_CYCLES - 0.5) * TREF + PHASE_STEP
-    timing = Timing(ref_delay, held_from, step_at, stop)
-    reference = stepped_reference(ref_delay, step_at, PHASE_STEP, stop)
+    if trimmed.fb.size <= GRID_EDGE:
+        raise measure.MeasurementError(f"{trimmed.fb.size} FB edges in the probe, {GRID_EDGE + 1} needed")
+    feedback = VCO_START + (trimmed.fb[:GRID_EDGE + 1] - VCO_START) * trimmed.frequency / plan.target_hz(n)
+    timing = place_reference(feedback, offset, trimmed.ref[0] - REF_DELAY)
+    reference = reference_edges(timing.rises, timing.stop)
 
     def deck(scale):
-        return locked_deck(workspace.point, code, n, trimmed.state, reference, True, stop, scale)
+        return locked_deck(workspace.point, code, n, trimmed.state, reference, True, timing.stop, scale)
 
     return locked_wave(workspace, "locked", deck), timing
 
@@ -476,39 +645,59 @@ def picoseconds(values):
 # Main
 # ------------------------------------------------------------------------------------------
 
-def run(point, folder, n, settle):
+STAGES = ("calibration", "fit", "settling", "probe", "locked")
+
+
+def run(point, folder, n, settle, code=None, until="locked"):
     watch = Stopwatch()
-    result, code = calibrate(point, folder, n)
-    spicelib.figure("sensor_nr", result["nr"])
-    spicelib.figure("sensor_ratio", result["ratio"])
-    spicelib.figure("preset_code", code)
-    watch.lap("calibration")
+    if code is None:
+        result, code = calibrate(point, folder, n)
+        spicelib.figure("sensor_nr", result["nr"])
+        spicelib.figure("sensor_ratio", result["ratio"])
+        spicelib.figure("preset_code", code)
+        watch.lap("calibration")
+    if until == "calibration":
+        return
 
-    parameters = characterise(point, folder / "model")
-    watch.lap("model")
-
-    fit = fit_ring(point, folder, code)
+    fits = fit_ring(point, folder, code)
+    fit = fits[code]
     vpreset = plan.vpreset(point.vdd)
     spicelib.figure("fit_preset_ghz", fit.hz(fit.vreg) / 1e9)
     spicelib.figure("fit_kvco_per_v", fit.gain(fit.vreg) / fit.hz(fit.vreg))
     spicelib.figure("fit_vreg_offset_mv", (fit.vreg - vpreset) * 1e3)
     watch.lap("fit")
+    if until == "fit":
+        return
 
-    wave, release = settling(point, folder, fit, n, settle)
-    settled = settling_figures(wave, release, point.vdd)
+    wave, levels, release = settling(point, folder, fits, code, n, settle)
+    settled, kicks = settling_figures(wave, levels, release, point.vdd)
     for name, value in settled.items():
         spicelib.figure(f"settle_{name}", value)
+    for name, value in kicks.items():
+        spicelib.figure(name, value)
+    if settled["divsel"] != n // 2:
+        raise measure.MeasurementError(f"the logic holds DIVSEL {settled['divsel']}, {n // 2} expected")
+    code = settled["band_code"]
+    if code not in fits:
+        raise measure.MeasurementError(f"the logic holds band code {code}, which has no ring fit")
+    fit = fits[code]
     watch.lap("settling")
+    if until == "settling":
+        return
 
     workspace = spicelib.Workspace(folder / "locked", point, LOCKED_CELLS, merged=True)
     trimmed = trim(workspace, code, n, fit, settled)
     first_hz = plan.target_hz(n) * (1 + trimmed.first_error)
     spicelib.figure("probe_error_pct", trimmed.first_error * 100)
     spicelib.figure("probe_fit_error_pct", (first_hz / fit.hz(settled["vreg"]) - 1) * 100)
+    spicelib.figure("probe_fit_own_vreg_pct", (first_hz / fit.hz(trimmed.first_vreg) - 1) * 100)
+    spicelib.figure("probe_vreg_offset_mv", (trimmed.first_vreg - settled["vreg"]) * 1e3)
     spicelib.figure("probe_count", trimmed.probes)
     spicelib.figure("probe_gain_ratio", trimmed.gain / fit.vctrl_gain)
     spicelib.figure("locked_vctrl", trimmed.state["vctrl"])
     watch.lap("probe")
+    if until == "probe":
+        return
 
     # An unlocked settling run's offset means nothing, so REF is then placed on FB.
     offset = settled["static_offset_ps"] * 1e-12 if np.isfinite(settled["lock_ns"]) else 0.0
@@ -520,6 +709,9 @@ def run(point, folder, n, settle):
     spicelib.figure("step_ps", PHASE_STEP * 1e12)
     print(f"note: step response, transistors (ps): {picoseconds(response)}", flush=True)
     watch.lap("locked")
+
+    parameters = characterise(point, folder / "model")
+    watch.lap("model")
 
     expected, model_offset = model_response(parameters, n, code)
     print(f"note: step response, model (ps):       {picoseconds(expected)}", flush=True)
@@ -534,6 +726,9 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--n", type=int, default=24)
     parser.add_argument("--settle-ns", type=float, default=SETTLE_NS)
+    development = parser.add_argument_group("development runs of one stage, never used by sign-off")
+    development.add_argument("--code", type=int, default=None, help="band code in place of the calibration")
+    development.add_argument("--until", choices=STAGES, default=STAGES[-1], help="last stage to run")
     arguments = parser.parse_args()
 
     point = spicelib.corner(arguments.corner, temp=arguments.temp)
@@ -542,12 +737,15 @@ def main():
     started = time.process_time()
     failure = None
     try:
-        run(point, folder, arguments.n, arguments.settle_ns * 1e-9)
-    except (spicelib.SimulationError, measure.MeasurementError, ValueError) as error:
+        run(point, folder, arguments.n, arguments.settle_ns * 1e-9, arguments.code, arguments.until)
+    except (spicelib.SimulationError, measure.MeasurementError, cosim.CosimError, ValueError) as error:
         failure = error
     spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
     if failure is not None:
         print(f"loop: {failure}", file=sys.stderr)
+        return 1
+    if arguments.code is not None or arguments.until != STAGES[-1]:
+        print("loop: development run, not a sign-off result", file=sys.stderr)
         return 1
     return 0
 

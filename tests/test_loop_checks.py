@@ -101,3 +101,129 @@ def test_correction_rejects_garbled_input():
         measure.check_correction(errors, np.append(filter_steps(errors)[:-1], math.nan))
     with pytest.raises(MeasurementError):
         measure.check_correction([], [])
+
+
+# ------------------------------------------------------------------------------------------
+# Loop bench pieces
+# ------------------------------------------------------------------------------------------
+from bench import loop, spicelib  # noqa: E402
+
+
+def test_reference_follows_the_probe_then_its_grid_and_steps():
+    feedback = np.array([2.16e-9, 6.31e-9 + 15e-12, 10.47e-9 + 15e-12])
+    timing = loop.place_reference(feedback, -1e-12, 30e-12)
+    rises = np.array(timing.rises)
+    np.testing.assert_allclose(rises[:3], feedback + 1e-12 - 30e-12, atol=1e-18)
+    grid = rises[3:] - rises[2]
+    np.testing.assert_allclose(grid[:loop.HELD_CYCLES], TREF * np.arange(1, loop.HELD_CYCLES + 1), atol=1e-18)
+    np.testing.assert_allclose(grid[loop.HELD_CYCLES:] - loop.PHASE_STEP,
+                               TREF * np.arange(loop.HELD_CYCLES + 1, loop.HELD_CYCLES + loop.STEP_CYCLES + 1),
+                               atol=1e-18)
+    pins = rises + 30e-12
+    held = pins[(pins > timing.held_from) & (pins < timing.held_to)]
+    stepped = pins[pins > timing.held_to]
+    assert held.size == loop.HELD_CYCLES and stepped.size == loop.STEP_CYCLES
+    assert stepped[-1] < timing.stop
+
+
+def test_reference_placement_rejects_bad_edges():
+    with pytest.raises(MeasurementError):
+        loop.place_reference([2e-9], 0.0, 30e-12)
+    with pytest.raises(MeasurementError):
+        loop.place_reference([2e-9, 3e-9], 0.0, 30e-12)
+    with pytest.raises(MeasurementError):
+        loop.place_reference([10e-12, 4.01e-9], 0.0, 30e-12)
+
+
+def test_reference_pwl_rises_where_asked():
+    text = loop.reference_edges([2e-9, 6e-9], 20e-9)
+    values = text.split("pwl(")[1].split(")")[0].split()
+    times = np.array([float(word) for word in values[0::2]])
+    assert np.all(np.diff(times) >= 0)
+    assert "rrefsrc refsrc refin 50" in text and "drive" in text
+    assert times[1] == pytest.approx(2e-9) and times[5] == pytest.approx(6e-9)
+
+
+def ring_deck(bits=5):
+    return "\n".join([f"Rb{bit}     b{bit}s    b{bit}     100" for bit in range(bits)] + ["Xvco vregr 0 vcoen vco"])
+
+
+def test_ring_deck_gets_a_driver_on_every_band_bit():
+    body = loop.driven_bits(ring_deck())
+    assert body.count(" drive") == 5 and "Rb" not in body
+    assert body.count(spicelib.BENCH_PARTS) == 1
+    assert loop.driven_bits(spicelib.BENCH_PARTS + "\n" + ring_deck()).count(spicelib.BENCH_PARTS) == 1
+
+
+def test_ring_deck_without_its_bit_resistors_fails():
+    with pytest.raises(spicelib.SimulationError, match="4 band bit"):
+        loop.driven_bits(ring_deck(4))
+
+
+# ------------------------------------------------------------------------------------------
+# Logic and kickback in the settling run
+# ------------------------------------------------------------------------------------------
+VDD = 0.7
+
+
+def logic_wave(release=89e-9, stop=400e-9, kick=1e-3, ripple=0.1e-3):
+    time = np.arange(0.0, stop, 5e-12)
+    ref_rises = 1e-9 + TREF * np.arange(int(stop / TREF) + 1)
+    ref = np.where(((time - 1e-9) % TREF) < TREF / 2, VDD, 0.0) * (time > 1e-9)
+    released = release + 40e-12
+    divrstb = np.where(time > released, VDD, 0.0)
+    gear = np.where((time > released) & (time < released + 200e-9), VDD, 0.0)
+    lock = np.where(time > released + 250e-9, VDD, 0.0)
+
+    # WCK toggles every fourth REF edge after the release
+    toggles = ref_rises[(ref_rises > released)][3::4] + 30e-12
+    wck = (np.searchsorted(toggles, time) % 2) * VDD
+    vctrl = 0.45 + np.zeros_like(time)
+    for edge in ref_rises[ref_rises > released]:
+        vctrl += np.where(time > edge + 40e-12, ripple, 0.0) * (-1) ** int(edge / TREF)
+    for edge in toggles:
+        vctrl += np.where(time > edge + 10e-12, kick, 0.0)
+    return {"time": time, "ref": ref, "divrstb_s": divrstb, "gear_s": gear, "lock_s": lock,
+            "err_s": np.zeros_like(time), "wck": wck, "vctrl": vctrl}
+
+
+def test_kickback_at_the_window_clock_against_plain_ref_edges():
+    wave = logic_wave()
+    figures = loop.kickback(wave, 89e-9 + 40e-12, VDD)
+    assert figures["kickback_mv"] == pytest.approx(1.0, abs=0.15)
+    assert figures["kickback_ref_mv"] == pytest.approx(0.1, abs=0.02)
+    assert figures["kickback_edges"] > 10
+    quiet = loop.kickback(logic_wave(kick=0.5e-3), 89e-9 + 40e-12, VDD)
+    assert quiet["kickback_mv"] == pytest.approx(0.5, abs=0.15)
+
+
+def test_kickback_without_a_window_clock_fails():
+    wave = logic_wave()
+    wave["wck"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError, match="window clock"):
+        loop.kickback(wave, 89e-9, VDD)
+
+
+def levels(code=7, divsel=12):
+    return {**{f"b{bit}": VDD * (code >> bit & 1) for bit in range(5)},
+            **{f"s{bit}": VDD * (divsel >> bit & 1) for bit in range(4)}}
+
+
+def test_logic_figures_read_release_gear_lock_and_code():
+    wave = logic_wave()
+    released, figures = loop.logic_figures(wave, levels(9), 89e-9, VDD)
+    assert released == pytest.approx(89.04e-9, abs=10e-12)
+    assert figures["gear_ns"] == pytest.approx(200, abs=0.1)
+    assert figures["logic_lock_ns"] == pytest.approx(250, abs=0.1)
+    assert figures["band_code"] == 9 and figures["divsel"] == 12
+    assert figures["logic_lock"] == 1 and figures["logic_err"] == 0
+    assert loop.logic_figures(wave, levels(22), 89e-9, VDD)[1]["band_code"] == 22
+
+
+def test_logic_figures_fail_on_a_release_off_its_edge():
+    wave = logic_wave()
+    with pytest.raises(MeasurementError, match="released"):
+        loop.logic_figures(wave, levels(), 85e-9, VDD)
+    wave["divrstb_s"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError, match="DIVRSTB"):
+        loop.logic_figures(wave, levels(), 89e-9, VDD)
