@@ -32,14 +32,11 @@ CELLS = ["bias", "ldo", "vco", "lsh", "sring_ctl", "sring_ref"]
 # Deck
 # ------------------------------------------------------------------------------------------
 
-DRIVERS = spicelib.KIT_DRIVERS + spicelib.CLOCK_PIN
-
-
 def deck_body(vref, step):
     bits = " ".join(f"b{bit}" for bit in range(plan.BAND_BITS))
     levels = "\n".join(f"Vb{bit}     b{bit}     0      {{{'vdd' if (RING_CODE >> bit) & 1 else '0'}}}"
                        for bit in range(plan.BAND_BITS))
-    return DRIVERS + f"""
+    return spicelib.BENCH_PARTS + f"""
 * supply, and EN and SEN together from one logic output
 Vdd     vdd    0      {{vdd}}
 Vddb    vddb   0      {{vdd}}
@@ -178,6 +175,9 @@ def main():
     spicelib.figure("settle_worst_ns", worst)
     spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
     failures = []
+    for name in ("vreg", "vddr"):
+        if abs(figures[f"{name}_error_mv"]) > TOLERANCE * 1e3:
+            failures.append(f"{name.upper()} settles {figures[f'{name}_error_mv']:.1f} mV from VPRESET")
     if worst > SETTLE_MAX_NS:
         failures.append(f"settling {worst:.0f} ns")
     if figures["drift_mv"] > DRIFT_MAX * 1e3:

@@ -19,7 +19,9 @@ from bench import spicelib  # noqa: E402
 PRESET_RATIO = 0.642857
 RING_LOADS_MA = [0.5, 1.0, 1.5]
 HEAVY_MA = 2.0
-LIGHT_MA = 0.02
+STOPPED_MA = 0.0
+SENSOR_MA = 0.02
+LIGHT_LOADS_MA = [STOPPED_MA, SENSOR_MA]
 DROPOUT_LOSS_MV = 10.0
 STEP_MV = 10.0
 
@@ -28,6 +30,7 @@ PM_MIN_DEG = 45.0
 NOISE_MAX_NV = 3.5
 DROPOUT_MAX_MV = 120.0
 ERROR_MAX_MV = 10.0
+LIGHT_ERROR_MAX_MV = 5.0
 
 
 # ------------------------------------------------------------------------------------------
@@ -56,23 +59,27 @@ def open_loop_cell(netlist):
 
 
 def supplies(vref, use_cell, enable="{vdd}"):
+    # At ss and tt -40 C the operating point fails in the bias cell's enable inverter
+    # without the shunt and the hint, and the start-up switch leaves a floating node.
     return f"""
 Vdd     vdd    0      {{vdd}}
 Ven     en     0      {enable}
 Vref    ref    0      {vref:.5f} ac 1
-{bias_text(use_cell)}"""
+{bias_text(use_cell)}
+.nodeset v(vreg)={vref:.5f}{" v(xbias.enb)=0" if use_cell else ""}
+.options rshunt=1e10
+"""
 
 
 def ring_load(current_ma, vref):
     """The ring's incremental conductance (2 I / V) less a source, drawing I at VREF; both noiseless."""
     conductance = 2 * current_ma * 1e-3 / vref
     return (f"Iload   vreg   0      {current_ma * 1e-3 - conductance * vref:.6g}\n"
-            f"Gload   vreg   0      vreg 0 {conductance:.6g}\n"
-        f".nodeset v(vreg)={vref:.5f}\n")
+            f"Gload   vreg   0      vreg 0 {conductance:.6g}\n")
 
 
 def dc_body(vref, use_cell, vdd):
-    loads = " ".join(f"{value:g}m" for value in [LIGHT_MA] + RING_LOADS_MA + [HEAVY_MA])
+    loads = " ".join(f"{value:g}m" for value in LIGHT_LOADS_MA + RING_LOADS_MA + [HEAVY_MA])
     return supplies(vref, use_cell) + f"""
 Vsense  vdd    vddl   0
 Xldo    vddl 0 en ref vreg ibn ldo
@@ -155,7 +162,7 @@ def device_load(vco_exists):
 
 def points(log):
     found = re.findall(r"(?m)^point = ([-+0-9.eE]+m?)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)", log)
-    if len(found) != len(RING_LOADS_MA) + 2:
+    if len(found) != len(LIGHT_LOADS_MA) + len(RING_LOADS_MA) + 1:
         raise spicelib.SimulationError(f"{len(found)} operating points in the log")
     return [(float(load.rstrip("m")), float(vreg), float(current)) for load, vreg, current in found]
 
@@ -265,7 +272,8 @@ def main():
     drop, drop_vref = dropout(folder / "dropout.txt", point.vdd, errors[HEAVY_MA] * 1e-3)
     off = spicelib.measures(log, "off_current")["off_current"]
     spicelib.figure("dc_error_mv", dc_error)
-    spicelib.figure("dc_error_light_mv", errors[LIGHT_MA])
+    spicelib.figure("dc_error_stopped_mv", errors[STOPPED_MA])
+    spicelib.figure("dc_error_light_mv", errors[SENSOR_MA])
     spicelib.figure("dc_error_2ma_mv", errors[HEAVY_MA])
     spicelib.figure("dropout_mv", drop * 1e3)
     spicelib.figure("dropout_vref_v", drop_vref)
@@ -274,7 +282,7 @@ def main():
 
     # loop gain and closed-loop bandwidth over the loads
     bandwidths, margins = [], []
-    for load in [LIGHT_MA] + RING_LOADS_MA + [HEAVY_MA]:
+    for load in LIGHT_LOADS_MA + RING_LOADS_MA + [HEAVY_MA]:
         workspace.simulate("ldo_ac", f"ldo loop at {point}, {load:g} mA", ac_body(netlist, vpreset, load, use_bias))
         crossing, margin, low = loop_gain(folder / "loop.txt")
         bandwidth, peaking = closed_loop(folder / "closed.txt")
@@ -306,6 +314,9 @@ def main():
 
     if abs(dc_error) > ERROR_MAX_MV:
         failures.append(f"error {dc_error:.1f} mV at a ring load")
+    for load in LIGHT_LOADS_MA:
+        if abs(errors[load]) > LIGHT_ERROR_MAX_MV:
+            failures.append(f"error {errors[load]:.1f} mV at {load:g} mA")
     if drop * 1e3 > DROPOUT_MAX_MV:
         failures.append(f"dropout {drop * 1e3:.0f} mV at {HEAVY_MA:g} mA")
     if min(bandwidths) < BW_MIN_MHZ * 1e6:
