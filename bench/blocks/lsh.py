@@ -31,12 +31,9 @@ CELLS = ["bias", "ldo", "vco", "lsh", "div2", "buf", "sring_ctl", "sring_ref", "
 # Decks
 # ------------------------------------------------------------------------------------------
 
-DRIVERS = spicelib.KIT_DRIVERS + spicelib.CLOCK_PIN
-
-
 def common(vref):
     """Supplies, VPRESET and the bias cell."""
-    return DRIVERS + f"""
+    return spicelib.BENCH_PARTS + f"""
 * supplies: the regulator's, and the clock path's own so that its current is seen alone
 Vdd     vdd    0      {{vdd}}
 Vddb    vddb   0      {{vdd}}

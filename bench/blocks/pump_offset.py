@@ -29,9 +29,8 @@ TIME_STEP = 1e-12
 # ------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------
-# REF, FB and the logic levels reach the PFD and pump through inverters of kit-cell size
-# (INVx2, two 3-fin fingers a side) from a 50 ohm source on a bench supply.
-DRIVERS = spicelib.KIT_DRIVERS
+# REF, FB and the logic levels reach the PFD and pump from a 50 ohm source through the
+# kit-size drivers on a bench supply.
 
 
 def reference_edges():
@@ -56,7 +55,7 @@ def clock_source(name, edges, stop):
 
 def deck_body(stop):
     return f"""
-{DRIVERS}
+{spicelib.BENCH_PARTS}
 vddb    vddb   0      {{vdd}}
 vdd     vdd    0      {{vdd}}
 
