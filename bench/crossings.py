@@ -267,7 +267,8 @@ def main():
                 if crossing.name not in chosen_crossings:
                     continue
                 entry = run(job, crossing)
-                results[f"{job.block}|{crossing.name}"] = entry
+                # Read the record again before writing, since another crossing run may have added to it.
+                results = load() | {f"{job.block}|{crossing.name}": entry}
                 RESULTS.write_text(json.dumps(results, indent=1))
                 failed |= entry["result"] != "pass"
                 print(f"{job.block:9s} {crossing.name:11s} {entry['result']:5s} {entry['cpu_s']:6.0f} s  "
