@@ -11,24 +11,20 @@ ends and with one mismatch seed, against the committed table.
 
 import argparse
 import json
-import re
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bench import ring, sensor, spicelib  # noqa: E402
+from bench import ring, seeds, sensor, spicelib  # noqa: E402
 from model import mapper, measure, plan  # noqa: E402
 
-FIT_CORNERS = ("tt", "ss", "ff")
-FIT_TEMP = 27
+FIT_CORNERS = mapper.FIT_CORNERS
+FIT_TEMP = mapper.FIT_TEMP
 CHECK_TEMPS = (-40, 125)
 CHECK_SUPPLIES = (0.665, 0.735)
-MISMATCH_SEED = 1
-MISMATCH_SIGMA_V = 0.015
+MISMATCH_SEED = seeds.SEEDS_CI[0]
 FOLDER = spicelib.ROOT / "build" / "work" / "sensor" / "mapper"
 
 
@@ -36,29 +32,8 @@ FOLDER = spicelib.ROOT / "build" / "work" / "sensor" / "mapper"
 # Bench runs
 # ------------------------------------------------------------------------------------------
 
-def with_mismatch(text, seed, sigma=MISMATCH_SIGMA_V):
-    """Every device instance gets its own delvtrand offset, drawn from a fixed seed."""
-    generator = np.random.default_rng(seed)
-    lines = []
-    for line in text.split("\n"):
-        if re.match(r"(?i)^\s*n\w*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_", line):
-            line = f"{line} delvtrand={generator.normal(0.0, sigma):.5f}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def sensor_workspace(point, folder, seed=None):
-    if seed is None:
-        return spicelib.Workspace(folder, point, sensor.cells(), merged=True)
-    if spicelib.under_signoff():
-        raise mapper.MapperError("a mismatch run writes its own netlist and can't run under signoff")
-    workspace = spicelib.Workspace(folder, point, sensor.cells())
-    workspace.netlist.write_text(with_mismatch(workspace.netlist.read_text(), seed))
-    return workspace
-
-
 def sensor_point(point, folder, seed=None):
-    result = sensor.run_sensor(sensor_workspace(point, folder, seed))
+    result = sensor.run_sensor(sensor.workspace(folder, point, seed))
     return {"corner": point.name, "temp": point.temp, "vdd": point.vdd, "nr": result["nr"],
             "ratio": result["ratio"], "dc_ps": result["control_period"] * 1e12,
             "dr_ps": result["reference_period"] * 1e12}

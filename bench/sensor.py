@@ -64,26 +64,82 @@ def missing():
 
 
 # ------------------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------------------
+# The two restorers and the two dividers are instances of one cell each. A mismatch run
+# gives each side its own renamed copy, so that the two sides draw their own offsets.
+NOMINAL_NAMES = ("lsh", "lsh", "sdiv8", "sdiv8")
+SPLIT_NAMES = ("lsh_ctl", "lsh_ref", "sdiv8_ctl", "sdiv8_ref")
+MISMATCH_CELLS = (("ldo", "ldo"), ("sring_ctl", "sring_ctl"), ("sring_ref", "sring_ref"),
+                  ("lsh", "lsh_ctl"), ("lsh", "lsh_ref"), ("sdiv8", "sdiv8_ctl"), ("sdiv8", "sdiv8_ref"))
+
+
+def subcircuit(netlist_text, cell):
+    """The text of one .subckt block, from its .subckt line to its .ends line."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise spicelib.SimulationError(f"no subcircuit {cell} in the netlist")
+    return match.group(0)
+
+
+def renamed(block, cell, name):
+    block = re.sub(rf"(?im)^(\.subckt\s+){cell}\b", rf"\g<1>{name}", block)
+    return re.sub(rf"(?im)^(\.ends)(\s+{cell}\b)?", rf"\g<1> {name}", block)
+
+
+def mismatch_netlist(netlist_text, seed):
+    """The sensor's cells with a delvtrand on every device of the sensor regulator, both rings,
+    both restorers and both dividers, drawn in a fixed cell order whatever the order of the
+    given netlist. The other cells stay nominal."""
+    from bench import seeds
+
+    drawn = "\n".join(renamed(subcircuit(netlist_text, cell), cell, name) for cell, name in MISMATCH_CELLS)
+    others = "\n".join(subcircuit(netlist_text, cell) for cell in REQUIRED if cell not in dict(MISMATCH_CELLS))
+    return spicelib.merge_parallel(others) + "\n" + seeds.with_mismatch(drawn, seed) + "\n"
+
+
+def cell_names(netlist_text):
+    split = re.search(rf"(?im)^\.subckt\s+{SPLIT_NAMES[-1]}\b", netlist_text)
+    return SPLIT_NAMES if split else NOMINAL_NAMES
+
+
+def workspace(folder, point, seed=None):
+    """A workspace of the sensor's cells, merged when nominal and with one seed's offsets
+    otherwise. The mismatch netlist is written into the run folder in place of the nominal
+    one, under signoff too."""
+    if seed is None:
+        return spicelib.Workspace(folder, point, cells(), merged=True)
+    space = spicelib.Workspace(folder, point, cells())
+    path = space.folder / f"cells_seed{seed}.spice"
+    path.write_text(mismatch_netlist(Path(space.netlist).read_text(), seed))
+    space.netlist = path
+    return space
+
+
+# ------------------------------------------------------------------------------------------
 # Sensor instances
 # ------------------------------------------------------------------------------------------
 
 def sensor_lines(vdd="vdd", vss="0", enable="sen", vpreset="vpreset", ibn="ibn", vddr="vddr",
-                 reset="srstb", control_clock="sckc", reference_clock="sckr", prefix="s"):
+                 reset="srstb", control_clock="sckc", reference_clock="sckr", prefix="s",
+                 names=NOMINAL_NAMES):
     """Deck lines of the sensor: regulator, both rings, restorers and dividers.
 
     Node names are those of the caller's deck. Internal nets are named from prefix and carry
-    the wire load. The dividers' outputs are left for the caller to load.
+    the wire load. The dividers' outputs are left for the caller to load. names gives the
+    restorer and divider cells of the control and reference sides.
     """
     ring_c, ring_r = f"{prefix}ctl", f"{prefix}ref"
     full_c, full_r = f"{prefix}ctll", f"{prefix}refl"
+    lsh_c, lsh_r, div_c, div_r = names
     return [
         f"X{prefix}ldo   {vdd} {vss} {enable} {vpreset} {vddr} {ibn} ldo",
         f"X{prefix}rctl  {vss} {vddr} {enable} {ring_c} sring_ctl",
         f"X{prefix}rref  {vss} {vddr} {enable} {ring_r} sring_ref",
-        f"X{prefix}lshc  {vdd} {vss} {vddr} {ring_c} {full_c} lsh",
-        f"X{prefix}lshr  {vdd} {vss} {vddr} {ring_r} {full_r} lsh",
-        f"X{prefix}divc  {vdd} {vss} {full_c} {reset} {control_clock} sdiv8",
-        f"X{prefix}divr  {vdd} {vss} {full_r} {reset} {reference_clock} sdiv8",
+        f"X{prefix}lshc  {vdd} {vss} {vddr} {ring_c} {full_c} {lsh_c}",
+        f"X{prefix}lshr  {vdd} {vss} {vddr} {ring_r} {full_r} {lsh_r}",
+        f"X{prefix}divc  {vdd} {vss} {full_c} {reset} {control_clock} {div_c}",
+        f"X{prefix}divr  {vdd} {vss} {full_r} {reset} {reference_clock} {div_r}",
         f"C{prefix}w1    {vddr} {vss} {{cwire}}",
         f"C{prefix}w2    {ring_c} {vss} {{cwire}}",
         f"C{prefix}w3    {ring_r} {vss} {{cwire}}",
@@ -96,27 +152,15 @@ def sensor_lines(vdd="vdd", vss="0", enable="sen", vpreset="vpreset", ibn="ibn",
 # Bench deck
 # ------------------------------------------------------------------------------------------
 
-# Enables and the divider reset come from logic-sized inverter pairs on a bench supply.
-DRIVER = """
-.subckt sensdrive a y vddb vss
-Nn1 ab a vss vss nmos_rvt l=20n nfin=3
-Np1 ab a vddb vddb pmos_rvt l=20n nfin=3
-Nn2 y ab vss vss nmos_rvt l=20n nfin=3
-Np2 y ab vddb vddb pmos_rvt l=20n nfin=3
-cab ab vss {cwire}
-.ends sensdrive
-"""
-
-
 def step_source(name, at):
-    """A logic level that rises at a given time, through a driver pair."""
+    """A logic level that rises at a given time, through a kit-size driver pair."""
     return "\n".join([
         f"V{name}s  {name}s 0 pwl(0 0 {at:.4e} 0 {at + EDGE:.4e} {{vdd}})",
-        f"X{name}d  {name}s {name} vddb 0 sensdrive"])
+        f"X{name}d  {name}s {name} vddb 0 drive"])
 
 
 def high_source(name):
-    return f"V{name}s  {name}s 0 {{vdd}}\nX{name}d  {name}s {name} vddb 0 sensdrive"
+    return f"V{name}s  {name}s 0 {{vdd}}\nX{name}d  {name}s {name} vddb 0 drive"
 
 
 def reference_lines():
@@ -134,8 +178,14 @@ def reference_lines():
             "Cwhi    whi 0 {cwire}"]
 
 
-def stop_time(control_period=None):
-    """End of the transient: one whole SCKC period at the slowest ring, or a whole window."""
+def stop_time(control_period=None, dividers=True):
+    """End of the transient: one whole SCKC period at the slowest ring, or a whole window.
+
+    Without the divider check the run ends once the control ring has given the periods
+    that its mean needs.
+    """
+    if control_period is None and not dividers:
+        return RELEASE_AT + SETTLE + MIN_CONTROL_EDGES * CONTROL_PERIOD_MAX
     if control_period is None:
         return RELEASE_AT + (plan.SENSOR_DIVIDE + 2) * CONTROL_PERIOD_MAX
     return RELEASE_AT + WINDOW_MARGIN * (plan.SENSOR_NC + 2) * plan.SENSOR_DIVIDE * control_period
@@ -172,18 +222,20 @@ def ring_state(netlist_text, vdd, prefix="s"):
     return ".ic " + " ".join(values)
 
 
-def deck_body(wave, vdd, state, control_period=None):
+def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINAL_NAMES):
     """SEN is high from the operating point, with the rings held in a state that starts
     them at once, so the regulator starts settled."""
-    stop = stop_time(control_period)
+    stop = stop_time(control_period, dividers)
     return "\n".join([
-        DRIVER,
+        spicelib.BENCH_PARTS,
         "Vdd     vdd 0 {vdd}",
         "Vddb    vddb 0 {vdd}",
         *reference_lines(),
         high_source("sen"),
         step_source("srstb", RELEASE_AT),
-        *sensor_lines(),
+        *sensor_lines(names=names),
+        "Xpinc   sckc vdd 0 clockpin",
+        "Xpinr   sckr vdd 0 clockpin",
         "Cckc    sckc 0 {cwire}",
         "Cckr    sckr 0 {cwire}",
         state,
@@ -244,14 +296,16 @@ def check_divider(name, clock_rises, divided_rises, divided_falls, clock_period)
     return counts
 
 
-def run_sensor(workspace, name="sensor", simulated_window=False):
+def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True):
     """One calibration at the workspace's corner.
 
     Returns nr, nc, ratio, control_period and reference_period (s, each ring's own period
     before its divider), the window length and the mean of VDDR. With simulated_window the
-    short run is followed by a transient over the whole window.
+    short run is followed by a transient over the whole window. Without dividers the run
+    stops before a whole SCKC period and the divider check is left out, for the checks
+    that repeat a point whose dividers have been checked.
     """
-    short = simulate_sensor(workspace, name)
+    short = simulate_sensor(workspace, name, dividers=dividers)
     period_c = plan.SENSOR_DIVIDE * short["control_period"]
     period_r = plan.SENSOR_DIVIDE * short["reference_period"]
     control = carried_edges(short["sckc"][0], period_c, plan.SENSOR_NC + 1)
@@ -273,13 +327,14 @@ def run_sensor(workspace, name="sensor", simulated_window=False):
     }
 
 
-def simulate_sensor(workspace, name, control_period=None):
+def simulate_sensor(workspace, name, control_period=None, dividers=True):
     """One transient: ring periods, checked divider edges and the mean of VDDR."""
     wave = f"{name}_wave.txt"
     vdd = workspace.point.vdd
-    state = ring_state(workspace.netlist.read_text(), vdd)
+    text = Path(workspace.netlist).read_text()
+    state = ring_state(text, vdd)
     workspace.simulate(name, f"relative delay ratio sensor, {workspace.point}",
-                       deck_body(wave, vdd, state, control_period))
+                       deck_body(wave, vdd, state, control_period, dividers, cell_names(text)))
     data = spicelib.read_wrdata(workspace.folder / wave, ["sckc", "sckr", "ctl", "ref", "vddr"])
     time_axis = data["time"]
     half = vdd / 2
@@ -294,9 +349,11 @@ def simulate_sensor(workspace, name, control_period=None):
     divided = {}
     for clock, ring_edges, period in (("sckc", clock_c, control_period), ("sckr", clock_r, reference_period)):
         rises = measure.edge_times(time_axis, data[clock], half, "rise")
-        falls = measure.edge_times(time_axis, data[clock], half, "fall")
-        label = "control" if clock == "sckc" else "reference"
-        check_divider(label, ring_edges, rises, falls, period)
+        if rises.size == 0:
+            raise measure.MeasurementError(f"no rising {clock} edge")
+        if dividers:
+            falls = measure.edge_times(time_axis, data[clock], half, "fall")
+            check_divider("control" if clock == "sckc" else "reference", ring_edges, rises, falls, period)
         divided[clock] = rises
 
     held = time_axis >= SETTLE

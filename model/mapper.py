@@ -32,6 +32,19 @@ COEFFICIENT_BITS = 8
 
 DC_SPAN = (0.6, 1.6)
 
+# The table is fitted at the three process corners at 27 C, each at its own supply, so the
+# preset row is met there by construction. Temperature ends, other supplies and mismatch
+# seeds are checks of the fit.
+FIT_CORNERS = ("tt", "ss", "ff")
+FIT_TEMP = 27
+FIT_ROLE = "a fit point"
+CHECK_ROLE = "a check point"
+
+
+def point_role(point):
+    """Whether a corner point (name and temperature) is one of the fit's own points."""
+    return FIT_ROLE if point.name in FIT_CORNERS and point.temp == FIT_TEMP else CHECK_ROLE
+
 
 class MapperError(ValueError):
     """A table or a count that the mapper can't use."""
