@@ -10,7 +10,7 @@ STAMP   := build/.requirements
 
 temp_flag := $(if $(TEMP),--temp $(TEMP),)
 
-.PHONY: main setup test loop ring preset model rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks signoff plots clean
+.PHONY: main setup test loop ring preset model rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks sizing crossings preset-seeds signoff plots clean
 
 # ------------------------------------------------------------------------------------------
 # Set-up and the two everyday commands
@@ -67,6 +67,15 @@ behavioural: $(STAMP)
 blocks: $(STAMP)
 	for cell in cp lpf ldo pfd buf win div2 pdiv sdiv8 enable lsh pump_offset; do \
 	  $(PYTHON) bench/blocks/$$cell.py --corner $(CORNER) $(temp_flag) || exit 1; done
+
+sizing: $(STAMP)
+	$(PYTHON) bench/sizing.py
+
+crossings: $(STAMP)
+	$(PYTHON) bench/crossings.py
+
+preset-seeds: $(STAMP)
+	$(PYTHON) bench/preset.py --corner $(CORNER) $(temp_flag) --seeds sweep --no-supply
 
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py

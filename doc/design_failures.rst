@@ -71,6 +71,52 @@ marked as model.
    With preset code 4 at ss the loop bench's settling run slipped a cycle and the paired phase error
    raised. Fix: the settling figures take the nearest FB edge to each REF edge.
 
+1.11 Logic file not found by d_cosim
+   The compiled logic under a run folder named tt_27C was not found, because ngspice
+   lowercases sim_args even when quoted (cosim check). Fix: the absolute path is given when
+   it has no capitals, otherwise a path relative to the deck folder, and a path with
+   capitals is refused.
+
+1.12 Logic deck stalls at REF edges
+   With a maximum step of 10 to 100 ps the deck with the d_cosim instance stopped with
+   "Timestep too small" (cosim check). Fix: the settling run's 4 ps step. Steps of 5 to
+   20 ps stall in the settling run too, so its CPU stays over budget (loop bench).
+
+1.13 Missing logic file hangs ngspice
+   One run in eight stalled with no CPU when the vvp file was absent, and a missing
+   d_cosim library still exits 0 with no error line (cosim check). Fix: the instance
+   checks that the file exists and every deck with the instance reads its log through
+   cosim.check_log.
+
+1.14 Ring fit 3.9 % fast at tt
+   The ring bench held the band bits through 100 Ohm from ideal levels, while the loop
+   drives them with kit-size inverters whose output resistance couples the three ring
+   nodes through the bank gates (-2.65 % at tt, code 7), and the slot figures read VREG
+   2.2 mV low (loop bench). Fix in the loop bench: its fit drives the bits through the
+   drivers and re-measures the mean, so the first probe is -0.001 % off at tt. At ss
+   125 °C the first probe is still -1.18 % off (open), and the ring bench still holds its
+   bits through 100 Ohm (open, ring_fit_gap).
+
+1.15 Locked run kicked at its first edge
+   The first FB edge after the dividers' release is 15 ps off the counted edges, and REF
+   on the later grid gave a 15 ps pump pulse that decayed through the held cycles (TIE
+   3.9 ps at tt, loop bench). Fix: REF rises on every probe FB edge. The TIE is 2.0 ps
+   at tt.
+
+1.16 Decks run twice
+   A .meas line in a deck that also has a .control run makes batch ngspice run the deck
+   twice. Fix in the loop bench: the bit levels are read in the control block. The win,
+   lsh, lpf and ldo block benches and the sizing generator still have such decks (open).
+
+1.17 Noise bench kicks at the wrong phase
+   Kicks scheduled on the model's period drifted by 0.2 period, so the 1x and 2x kicks of
+   the linearity check fell at different phases (noise bench). Fix: the period is
+   measured first and each pair is put at one phase.
+
+1.18 No .noise operating point for the ldo at ss -40 °C
+   At 0.435 V with 0.53 mA the ldo's .noise operating point failed (noise bench). Fix: a
+   retry 0.1 mV higher, then with a 10 GOhm shunt.
+
 2 Oscillator and level restorer
 ===============================
 
@@ -154,6 +200,17 @@ marked as model.
    The rvt gate driver can't turn off, because the amplifier output can't go below its
    tail (0.28 V), so the pass gate sits at 0.53 V. VREG is 14 mV above VCTRL at the ring's
    load, 55 mV at 0.5 mA and about 250 mV with the VCO stopped (ldo and enable benches).
+
+3.10 ldo bench without an operating point at -40 °C
+   At ss and tt -40 °C Gmin and source stepping failed in the bias cell's enable inverter
+   (ldo bench). Fix: a nodeset on VREG and the bias enable node and a 10 GOhm shunt.
+
+3.11 Gate driver turned by the amplifier's rising output (not landed)
+   A PMOS stage into a 1:16 NMOS mirror onto the pass gate, with a lag network and 220 pF
+   at the output, holds VREG within 2.5 mV of its reference from 0 to 2 mA at all nine
+   points of the ldo bench, ff 125 °C included. After EN at ss 125 °C it was still 15 mV
+   away and drifting at the end of the enable bench, so it was not landed, and 3.5 and
+   3.9 stay open.
 
 4 Bias, charge pump and filter
 ==============================
