@@ -76,7 +76,10 @@ test does not exist yet and the item stands in ``signoff/pending``.
        3.5 nV/√Hz.
      - Noise bench at ss at both temperature ends with every contributor; unit test with an
        injected resistor noise.
-     - ldo block bench: 1.2 to 2.5 nV/√Hz at tt, ss and ff; noise bench open
+     - met in development runs of the noise bench (estimate, schematic and model): 2.53 ps at
+       ss -40 °C and 2.84 ps at ss 125 °C; the filter R gives 1.89 to 1.93 ps, over its
+       1.5 ps share; the resistor test holds within 2 % of 4kTR; ldo block bench 1.2 to
+       2.5 nV/√Hz at tt, ss and ff
    * - R7
      - high
      - At ss the slow closed-loop pole makes a 4.5 % preset error take 1.04 to 1.13 µs and
@@ -269,8 +272,10 @@ next step.
        VHI at the band check is never simulated.
      - The settling run samples the window at the logic's counted time, with the logic
        driving it through d_cosim.
-     - Settling run with the logic (next step).
-     - open (listed)
+     - Loop bench settling run: VCTRL step at the sampling edge (kickback_mv).
+     - fixed at tt and ss 125 °C in development runs: 0.76 and 0.03 mV at the sampling edge,
+       8.2 and 6.1 mV worst over WCK edges, LOCK from the logic 896 ns after release; ff
+       -40 °C not run
    * - D9
      - medium
      - The sensor bench took VPRESET from an ideal source through 10 kΩ, and the sensor
@@ -286,14 +291,18 @@ next step.
        within 200 CPU-minutes and 45 minutes on 8 cores; each bench prints its CPU and CI
        prints the sum.
      - bench_cpu_s of every bench and the CPU total in the CI log.
-     - open: loop bench 2035 s at tt, 2014 s at ss, 2433 s at ff, over 25 CPU-minutes (loop_cpu); the last .ci/run took 53 minutes on 8 cores and 187 CPU-minutes with the faults; CI prints every bench's CPU and the sum
+     - open: with the logic in the settling run the loop bench took 2304 s at tt and 1632 s
+       at ss in development runs (loop_cpu); steps above 4 ps stall with the d_cosim
+       instance; the ring bench is now at most 132 s a point
    * - D11
      - medium, not shown
      - The bank's gates swing to VDD, so the bank capacitance and the frequency follow VDD
        with no regulation between.
      - Measure the ring's VDD sensitivity; regulate the bank's level if its share is large.
-     - Noise bench, VDD sensitivity among the contributors (next step).
-     - open (next step)
+     - Noise bench, VDD sensitivity among the contributors.
+     - shown: -3.4 to -3.8 MHz/mV of the bank drivers' supply at ss, 0.40 and 0.64 ps of
+       the estimate from the drivers' own noise; supply noise from outside the IP is not
+       in the estimate
    * - D12
      - medium
      - The ring bench supplied VREG from an ideal source, and the loop's ring at the settled
@@ -301,7 +310,9 @@ next step.
      - The ring bench drives the ring through the ldo from VCTRL, and the settling run's ring
        is fitted to that; the ring rows are rerun and the mapper refitted.
      - Ring bench through the ldo; first probe of the locked run within 0.5 % of its target.
-     - built: ring bench through the ldo; the first probe is still 2.7 to 3.9 % off (ring_fit_gap)
+     - fixed at tt in the loop bench (band bits through kit-size drivers, first probe
+       -0.001 % off); open at ss 125 °C (-1.18 %) and in the ring bench, whose band bits
+       are still held through 100 Ohm (ring_fit_gap)
    * - D13
      - high
      - The control sensor ring did not follow the VCO over temperature (at tt the VCO 4.6 %
@@ -319,8 +330,10 @@ next step.
        and 0.735 V.
      - A sensor whose supply sensitivity follows the VCO's, and the fit checked across
        supply in CI.
-     - The mapper's check across supply at every corner and temperature end (next step).
-     - open (next step)
+     - The mapper's check across supply at every corner and temperature end, printed by the
+       preset bench.
+     - open: printed in CI; at tt 27 °C the code error is 3 at both supply ends (Dc -8.5 %
+       and +9.7 %), and no stacked reference ring tried holds across supply (sensor_supply)
 
 One more fault was found while the model bench was built. It is kept here as M1.
 
@@ -386,7 +399,8 @@ cases, P1 to P5, and how each is carried.
      - The logic started from reset in the transistor settling run would need calibration
        and preset settling first, several microseconds of simulation.
      - A re-acquire command from the current band code starts the logic in that run.
-     - carried: COMMAND re-acquire, logic bench case reacquire
+     - carried: COMMAND re-acquire, logic bench case reacquire; the settling run starts the
+       logic through d_cosim with it (cosim check, loop bench)
    * - P5
      - A redesign at doubled wire load after the corners were closed would leave the lock
        table and the datasheet describing a design that was never closed again.
