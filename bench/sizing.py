@@ -201,11 +201,14 @@ def junction_body(extra):
              f"Nop     drain  gate   0      0     nmos_lvt l=20n nfin=4{extra}"]
     lines += inverter("d", "in", "a", 20, 1, extra) + inverter("s", "a", "y", 20, 4, extra)
     lines += inverter("l", "y", "z", 20, 4, extra) + ["Cy      y      0      {cwire}", "Cz      z      0      {cwire}"]
+
+    # The control block takes the operating point only. Batch ngspice runs the transient
+    # after it because the deck has .meas lines, and a run command here would repeat it.
     return "\n".join(lines + [
         ".options method=trap", ".tran 0.5p 1000p 0 0.5p",
         ".meas tran lh trig v(a) val={vdd/2} fall=1 targ v(y) val={vdd/2} rise=1",
         ".meas tran hl trig v(a) val={vdd/2} rise=1 targ v(y) val={vdd/2} fall=1",
-        ".control", "op", "echo cdd = $&@nop[cdd]", "echo cjdt = $&@nop[cjdt]", "run", ".endc"])
+        ".control", "op", "echo cdd = $&@nop[cdd]", "echo cjdt = $&@nop[cjdt]", ".endc"])
 
 
 def junction_rows(workspace):

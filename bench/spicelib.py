@@ -228,31 +228,6 @@ class Workspace:
 # kitinv, drive, clockpin, sampling_load and refclock, for every deck that needs them
 BENCH_PARTS = f'.include "{ROOT / "bench" / "decks" / "bench_parts.sp"}"'
 
-# Clocks and logic levels reach the IP through inverters of kit-cell size (INVx2: two 3-fin
-# fingers a side) on a bench supply, so they have real edges and their current is not
-# counted in the IP's power. A clock pin is the inverter load of a logic input.
-KIT_DRIVERS = """
-.subckt kitinv a y vddb vss
-Nn1     y      a      vss    vss   nmos_rvt l=20n nfin=3
-Nn2     y      a      vss    vss   nmos_rvt l=20n nfin=3
-Np1     y      a      vddb   vddb  pmos_rvt l=20n nfin=3
-Np2     y      a      vddb   vddb  pmos_rvt l=20n nfin=3
-.ends kitinv
-.subckt drive a y vddb vss
-Xi1     a      ab     vddb   vss   kitinv
-Xi2     ab     y      vddb   vss   kitinv
-Cab     ab     vss    {cwire}
-.ends drive
-"""
-
-CLOCK_PIN = """
-.subckt clockpin a vdd vss
-Np      y      a      vdd    vdd   pmos_lvt l=20n nfin=2
-Nn      y      a      vss    vss   nmos_lvt l=20n nfin=2
-Cy      y      vss    {cwire}
-.ends clockpin
-"""
-
 
 # ------------------------------------------------------------------------------------------
 # Log and results

@@ -291,3 +291,29 @@ model
 Synthesis of pll_ctrl (``read_slang``,         5493 cells, no warnings
 ``synth``)
 =============================================  ==========================================
+
+8.1 In the transistor loop
+--------------------------
+
+The settling run of the loop bench runs pll_ctrl itself in Icarus through the d_cosim
+instance of ngspice, with one input and one output vector. A wrapper
+(``bench/cosim/loop_logic.sv``) holds pll_ctrl and a register master that writes BAND
+(override with the preset code), NDIV and COMMAND (re-acquire) on the three REF edges before
+the command is taken, so the run starts at the calibrated code and spans the release to
+lock without a calibration. The wrapper's vectors are joined to the deck as follows.
+
+=========  ==========================  ============================================
+Vector     Nets, first net on top bit  Bridge into or out of the deck
+=========  ==========================  ============================================
+inputs     REF, FB, WLO, WHI           adc_bridge, threshold VDD/2
+outputs    PRE (inverted), GEAR,       dac_bridge with 20 ps edges, then a kit-size
+           CPEN, DIVRSTB, WCK,         inverter pair (``drive`` in
+           BAND[0..4], DIVSEL[0..3],   ``bench/decks/bench_parts.sp``) onto the net
+           LOCK, ERR                   that the IP sees
+=========  ==========================  ============================================
+
+PRE leaves the wrapper inverted and its bridge inverts it back, so that the all-zero outputs
+that d_cosim holds through the operating point leave the preset asserted. The shim
+(``ivlng.so``, ``ivlng.vpi`` and ``libvvp.so`` in ngspice's library folder) is checked by CI
+before any bench runs. ``python3 bench/cosim.py`` prints the CPU that the instance adds to a
+short deck, about 16 s a 2 µs deck at tt 27 °C (schematic).

@@ -12,15 +12,15 @@ Ngrbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=2
 Ngrbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------------------
-* Sink bias, 18 uA a unit
+* Sink bias, 15 uA a unit
 * ------------------------------------------------------------------------------------------
-* IBN copies, 30 uA
+* IBN copies, 24 uA (three 8 uA bias units at tt 27 C, schematic operating point)
 Nref1 rsw IBN VSS VSS nmos_lvt l=40n nfin=4
 Nref2 rsw IBN VSS VSS nmos_lvt l=40n nfin=4
 Nref3 rsw IBN VSS VSS nmos_lvt l=40n nfin=4
 Nrsw pd EN rsw VSS nmos_lvt l=20n nfin=4
 
-* 5:3 PMOS turn gives 18 uA into the sink diode
+* 5:3 PMOS turn gives 15 uA into the sink diode
 Npd1 pd pd VDD VDD pmos_lvt l=40n nfin=4
 Npd2 pd pd VDD VDD pmos_lvt l=40n nfin=4
 Npd3 pd pd VDD VDD pmos_lvt l=40n nfin=4
@@ -39,7 +39,7 @@ Ngnp vbng gearb vbn VDD pmos_lvt l=20n nfin=2
 Ngnoff vbng gearb VSS VSS nmos_lvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------------------
-* Sink, 3 units (54 uA), 9 more in gear
+* Sink, 3 units (44 uA), 9 more in gear
 * ------------------------------------------------------------------------------------------
 Nsk1 sn vbn VSS VSS nmos_lvt l=40n nfin=4
 Nsk2 sn vbn VSS VSS nmos_lvt l=40n nfin=4
@@ -57,7 +57,9 @@ Nsg9 sn vbng VSS VSS nmos_lvt l=40n nfin=4
 * ------------------------------------------------------------------------------------------
 * Source, 3 units, 9 more in gear
 * ------------------------------------------------------------------------------------------
-* 8 fins a unit keep 18 uA in moderate inversion for 0.1 V of headroom
+* 8 fins a unit keep 15 uA in moderate inversion for 0.1 V of headroom. At 1.85 uA a fin
+* this lies between the rows at VSG 0.300 and 0.350 V, 1.13 and 2.48 uA a fin with gm/ID
+* 18.3 and 13.5 /V (doc/sizing/gmid_pmos.csv, rows pmos_lvt, l_nm 40, tt, 27).
 Nso1 sp vbp VDD VDD pmos_lvt l=40n nfin=8
 Nso2 sp vbp VDD VDD pmos_lvt l=40n nfin=8
 Nso3 sp vbp VDD VDD pmos_lvt l=40n nfin=8

@@ -44,6 +44,8 @@ Nbypp   IBN  bypb nb   VDD  pmos_lvt  l=20n nfin=8
 * device off. Without it the starved amplifier let amp float high at enable, the pass device
 * turned fully on, and VREG overshot to 0.59 V with only the light load to discharge it.
 * Nlive copies two bias units against Nlref (about 9 uA at tt), which is off with EN low.
+* One 160 nm fin with its gate at VSS gives 7.82 uA at VSD 0.35 V (doc/sizing/gmid_pmos.csv,
+* row pmos_lvt, l_nm 160, tt, 27, 0.700 V).
 Nlive   dead nb   VSS  VSS  nmos_lvt  l=40n nfin=8
 Nlref   dead enb  VDD  VDD  pmos_lvt  l=160n nfin=1
 Nhold   amp  dead VSS  VSS  nmos_lvt  l=20n nfin=4
@@ -52,12 +54,12 @@ Nhold   amp  dead VSS  VSS  nmos_lvt  l=20n nfin=4
 * Error amplifier
 * ------------------------------------------------------------------------------------------
 * Tail gates are filtered from IBN (160 kHz). Tail noise is 90 times that of the bias unit and
-* reaches VREG through the imbalance of the mirror. Cnb is small so that IBN's 10 uA charges
+* reaches VREG through the imbalance of the mirror. Cnb is small so that IBN's 8 uA charges
 * both regulators' filters within 0.1 us during the bypass.
 Rnb     IBN  nb   {1meg*rspread}
 Cnb     nb   VSS  {1p*cspread}
 
-* tail, 90 bias units: 0.9 mA at tt sets the pair noise at ss
+* tail, 90 bias units: 0.7 mA at tt sets the pair noise at ss
 Ntail01 tc   nb   VSS  VSS  nmos_lvt  l=40n nfin=4
 Ntail02 tc   nb   VSS  VSS  nmos_lvt  l=40n nfin=4
 Ntail03 tc   nb   VSS  VSS  nmos_lvt  l=40n nfin=4
@@ -200,6 +202,8 @@ Nfb23   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24
 Nfb24   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24
 
 * mirror load, 8 units a side: slvt keeps mir near 0.4 V for VREF up to 0.545 V at ss
+* A fin carries 1.63 uA at VSG 0.300 V (doc/sizing/gmid_pmos.csv, row pmos_slvt, l_nm 80,
+* tt, 27, 0.300 V), so the 288 fins a side hold mir near 0.4 V up to about 0.47 mA a side.
 Nld01   mir  mir  VDD  VDD  pmos_slvt l=80n nfin=36
 Nld02   mir  mir  VDD  VDD  pmos_slvt l=80n nfin=36
 Nld03   mir  mir  VDD  VDD  pmos_slvt l=80n nfin=36
@@ -221,6 +225,8 @@ Nlo08   amp  mir  VDD  VDD  pmos_slvt l=80n nfin=36
 * Gate driver and pass device
 * ------------------------------------------------------------------------------------------
 * rvt driver holds amp above the tail; Rg keeps the gate pole up at light load
+* A fin carries 1.87 uA at VGS 0.350 V (doc/sizing/gmid_nmos.csv, row nmos_rvt, l_nm 20,
+* tt, 27, 0.350 V), so 96 fins hold amp near 0.35 V for the driver's 0.18 mA.
 Rg      VDD  gate {5k*rspread}
 Ndrv    gate amp  VSS  VSS  nmos_rvt  l=20n nfin=96
 

@@ -20,7 +20,8 @@ Nup_k   yu     wu     VSS    VSS   nmos_lvt l=40n nfin=1
 
 * UP outputs
 * UPB goes through an always-on pass gate, so it has the same two-stage delay as UP.
-* The 4-fin output stages drive the pump's 4-fin switch gates.
+* The 4-fin output stages drive the pump's switch gates (24 PMOS fins on UP and UPB, 16 NMOS
+* fins on DN and DNB).
 Nup_p4  wu     yu     VDD    VDD   pmos_lvt l=20n nfin=2
 Nup_n4  wu     yu     VSS    VSS   nmos_lvt l=20n nfin=2
 Nup_p5  ui     wu     VDD    VDD   pmos_lvt l=20n nfin=2

@@ -85,7 +85,10 @@ Nlo_b28 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
 
 * integrating first stage
 * A narrow long tail moves the pair toward weak inversion, which raises the gain ahead
-* of the latch.
+* of the latch. One 40 nm fin at full gate drive carries 30.5 uA (doc/sizing/gmid_nmos.csv,
+* row nmos_lvt, l_nm 40, tt, 27, 0.700 V), about 0.27 uA for each of the 112 pair fins. That
+* lies between the rows at VGS 0.200 and 0.250 V of nmos_lvt, l_nm 20 (0.18 and 0.87 uA a
+* fin, gm/ID 34.6 and 27.5 /V).
 Nlo_t   lo_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1
 * The tail node is pulled to VDD in reset because a floating tail stops the operating point.
 Nlo_pt  lo_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1
@@ -185,7 +188,10 @@ Nhi_b28 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
 
 * integrating first stage
 * A narrow long tail moves the pair toward weak inversion, which raises the gain ahead
-* of the latch.
+* of the latch. One 40 nm fin at full gate drive carries 30.5 uA (doc/sizing/gmid_nmos.csv,
+* row nmos_lvt, l_nm 40, tt, 27, 0.700 V), about 0.27 uA for each of the 112 pair fins. That
+* lies between the rows at VGS 0.200 and 0.250 V of nmos_lvt, l_nm 20 (0.18 and 0.87 uA a
+* fin, gm/ID 34.6 and 27.5 /V).
 Nhi_t   hi_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1
 * The tail node is pulled to VDD in reset because a floating tail stops the operating point.
 Nhi_pt  hi_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1

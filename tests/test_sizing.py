@@ -79,6 +79,38 @@ def test_garbled_device_sweep_fails():
 
 
 # ------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------
+
+def runs_twice(body):
+    """Batch ngspice repeats the analysis of a deck with .meas lines and a control run."""
+    lines = [line.strip().lower() for line in body.split("\n")]
+    control = lines[lines.index(".control") + 1:lines.index(".endc")] if ".control" in lines else []
+    return any(line.startswith(".meas") for line in lines) and "run" in control
+
+
+def test_double_run_is_recognised():
+    deck = ".tran 1p 10p\n.meas tran t find v(a) at=5p\n.control\nrun\n.endc"
+    assert runs_twice(deck)
+    assert not runs_twice(deck.replace("run\n", ""))
+    assert not runs_twice(deck.replace(".meas tran t find v(a) at=5p\n", ""))
+
+
+def test_every_deck_runs_once():
+    bodies = [sizing.gmid_body([("nmos_lvt", 20), ("pmos_lvt", 20)], 0.7, "gmid.txt"), sizing.delay_body(),
+              sizing.junction_body(""), sizing.junction_body(sizing.junction_parameters(4))]
+    assert not any(runs_twice(body) for body in bodies)
+
+
+def test_junction_deck_keeps_its_operating_point_and_transient():
+    lines = sizing.junction_body("").split("\n")
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control[0] == "op"
+    assert sum(line.startswith(".tran") for line in lines) == 1
+    assert sum(line.startswith(".meas tran") for line in lines) == 2
+
+
+# ------------------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------------------
 
