@@ -71,10 +71,10 @@ def ideal_codes(workspace, vctrl, presets, keep=()):
 # One supply
 # ------------------------------------------------------------------------------------------
 
-def calibrate(folder, point, table, seed=None, dividers=True):
+def calibrate(folder, point, table, seed=None, dividers=True, stop_hint=None):
     """Sensor run and mapper: Nr, the control-ring period and the preset code for every N."""
     space = sensor.workspace(folder, point, seed)
-    result = sensor.run_sensor(space, dividers=dividers)
+    result = sensor.run_sensor(space, dividers=dividers, stop_hint=stop_hint)
     if not mapper.in_range(result["nr"], table):
         raise mapper.MapperError(f"Nr = {result['nr']} fails the range check {table['nr_range']}")
     result["presets"] = {n: mapper.preset_code(result["nr"], n, table) for n in plan.N_VALUES}
@@ -105,11 +105,15 @@ def worst_signed(values):
     return max(values, key=abs)
 
 
-def supply_check(folder, point, vdd, table):
+def supply_check(folder, point, vdd, table, stop_hint):
     """Sensor and ring at another supply, both taken from the same VDD."""
     moved = spicelib.corner(point.name, temp=point.temp, vdd=vdd)
     label = f"v{round(vdd * 1000):04d}"
-    result = calibrate(folder / f"sensor_{label}", moved, table, dividers=False)
+
+    # The sensor rings run up to a third slower at the low supply end (ff -40 C), so the
+    # hint is stretched by the cube of the supply ratio to avoid a rerun.
+    stretched = stop_hint * max(1.0, point.vdd / vdd) ** 3
+    result = calibrate(folder / f"sensor_{label}", moved, table, dividers=False, stop_hint=stretched)
     space = spicelib.Workspace(folder / f"ring_{label}", moved, ring.cells())
     ideals, _ = ideal_codes(space, plan.vpreset(vdd), result["presets"])
     return label, code_errors(result["presets"], ideals), result["dc_error_pct"]
@@ -149,8 +153,10 @@ def main():
 
         # one fixed mismatch seed against the nominal ideal codes
         seeded = {}
+        hint = nominal["needed_until"]
         for seed in seed_list:
-            result = calibrate(folder / f"sensor_seed{seed}", point, table, seed=seed, dividers=False)
+            result = calibrate(folder / f"sensor_seed{seed}", point, table, seed=seed, dividers=False,
+                               stop_hint=hint)
             seeded[seed] = (result, code_errors(result["presets"], ideals))
 
         # the same point at the other supply ends
@@ -158,7 +164,7 @@ def main():
         if not arguments.no_supply:
             for vdd in CHECK_SUPPLIES:
                 if abs(vdd - point.vdd) > 1e-6:
-                    supplies.append(supply_check(folder, point, vdd, table))
+                    supplies.append(supply_check(folder, point, vdd, table, hint))
     except (spicelib.SimulationError, measure.MeasurementError, mapper.MapperError) as error:
         print(f"preset bench failed: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,10 @@ import run_sensor().
 A 3 ps step gives ring periods within 0.05 % of those at 1.5 ps, and even so the whole
 window of 512 control periods costs more than an hour of CPU. By default the transient
 runs until both dividers have shown a whole output period, each half of it checked
-against the ring's edges, and the window is counted over divider edge trains carried on
-at the simulated ring periods from the simulated divider phases. --simulated-window
-follows that run with a transient over the whole window.
+against the restorer's edges, and the window is counted over divider edge trains carried
+on at the ring periods from the simulated divider phases. The ring periods are taken at
+the ring outputs, since the restorers' coupling is still settling over the first periods.
+--simulated-window follows that run with a transient over the whole window.
 """
 
 import argparse
@@ -32,16 +33,29 @@ from model import measure, plan  # noqa: E402
 
 EDGE = 20e-12
 RELEASE_AT = 0.3e-9
-SETTLE = 1.0e-9
+# Before the control ring's first output edge at every point (0.8 ns at ff 125 C), so that
+# every run starts its count of control-ring edges at the same edge.
+SETTLE = 0.5e-9
 STEP_MAX = 3e-12
-MIN_CONTROL_EDGES = 4
+MIN_CONTROL_EDGES = 2
 WINDOW_MARGIN = 1.02
 SHUNT_OHM = 1e10
 
-# Slowest control-ring period (ss, -40 C, 0.665 V) with a margin. Each divider's output
-# rises on the first clock edge after release, so the short transient runs for two rising
-# SCKC edges and the ring's start (about ten periods at this period).
+# Run-length bounds, never results
+# CONTROL_PERIOD_MAX is the slowest control-ring period (ss, -40 C, 0.665 V) with a margin.
+# Each divider's output rises on the first clock edge after release, so the divider check
+# runs for two rising SCKC edges and the ring's start (about ten periods). A run without it
+# can end at a margin past the time at which a run at a nearby point had all it needed. A
+# process bound or a stop hint that proves too short costs one rerun at CONTROL_PERIOD_MAX.
+# The process bounds clear the slowest period at the corner's own supply (tt 2.63 ns and
+# ff 2.20 ns, both at -40 C) by 10 % or more.
 CONTROL_PERIOD_MAX = 3.6e-9
+PROCESS_PERIOD_MAX = {"tt": 2.9e-9, "ff": 2.5e-9}
+STOP_MARGIN = 1.25
+
+
+class ShortRun(measure.MeasurementError):
+    """A transient that ended before the edges it was run for."""
 
 
 # ------------------------------------------------------------------------------------------
@@ -178,16 +192,29 @@ def reference_lines():
             "Cwhi    whi 0 {cwire}"]
 
 
-def stop_time(control_period=None, dividers=True):
-    """End of the transient: one whole SCKC period at the slowest ring, or a whole window.
+def planned_stop(point, dividers=True, stop_hint=None):
+    """End of a calibration run: the process bound with the divider check, else a margin
+    past the hint, and never past the end at CONTROL_PERIOD_MAX."""
+    longest = stop_time(dividers=dividers)
+    if dividers:
+        return stop_time(bound=PROCESS_PERIOD_MAX.get(point.process, CONTROL_PERIOD_MAX))
+    if stop_hint is None:
+        return longest
+    if not stop_hint > 0:
+        raise measure.MeasurementError(f"stop hint of {stop_hint} s")
+    return min(STOP_MARGIN * stop_hint, longest)
+
+
+def stop_time(control_period=None, dividers=True, bound=CONTROL_PERIOD_MAX):
+    """End of the transient: one whole SCKC period at the bound period, or a whole window.
 
     Without the divider check the run ends once the control ring has given the periods
     that its mean needs.
     """
     if control_period is None and not dividers:
-        return RELEASE_AT + SETTLE + MIN_CONTROL_EDGES * CONTROL_PERIOD_MAX
+        return RELEASE_AT + SETTLE + MIN_CONTROL_EDGES * bound
     if control_period is None:
-        return RELEASE_AT + (plan.SENSOR_DIVIDE + 2) * CONTROL_PERIOD_MAX
+        return RELEASE_AT + (plan.SENSOR_DIVIDE + 2) * bound
     return RELEASE_AT + WINDOW_MARGIN * (plan.SENSOR_NC + 2) * plan.SENSOR_DIVIDE * control_period
 
 
@@ -222,10 +249,10 @@ def ring_state(netlist_text, vdd, prefix="s"):
     return ".ic " + " ".join(values)
 
 
-def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINAL_NAMES):
+def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINAL_NAMES, stop=None):
     """SEN is high from the operating point, with the rings held in a state that starts
     them at once, so the regulator starts settled."""
-    stop = stop_time(control_period, dividers)
+    stop = stop_time(control_period, dividers) if stop is None else stop
     return "\n".join([
         spicelib.BENCH_PARTS,
         "Vdd     vdd 0 {vdd}",
@@ -240,14 +267,18 @@ def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINA
         "Cckr    sckr 0 {cwire}",
         state,
         nodeset_line(vdd),
+        "* The idle comparators' set-reset holds are bistable, and gmin stepping could stall",
+        "* between their states (ss -40 C with the mismatch seed). Both flags are held low, as",
+        "* with VCTRL inside the window.",
+        ".ic v(wlo)=0 v(whi)=0",
         "* At -40 C the idle comparators' stacked and switched-off nodes have no DC path but",
         "* leakage, and the operating point fails without a shunt on every node.",
         f".options method=trap rshunt={SHUNT_OHM:g}",
         f".tran {STEP_MAX * 1e12:g}p {stop:.6e} 0 {STEP_MAX * 1e12:g}p",
-        ".save v(sckc) v(sckr) v(sctll) v(srefl) v(vddr)",
+        ".save v(sckc) v(sckr) v(sctll) v(srefl) v(vddr) v(sctl) v(sref)",
         ".control",
         "run",
-        f"wrdata {wave} v(sckc) v(sckr) v(sctll) v(srefl) v(vddr)",
+        f"wrdata {wave} v(sckc) v(sckr) v(sctll) v(srefl) v(vddr) v(sctl) v(sref)",
         ".endc",
     ])
 
@@ -296,16 +327,24 @@ def check_divider(name, clock_rises, divided_rises, divided_falls, clock_period)
     return counts
 
 
-def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True):
+def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True, stop_hint=None):
     """One calibration at the workspace's corner.
 
     Returns nr, nc, ratio, control_period and reference_period (s, each ring's own period
     before its divider), the window length and the mean of VDDR. With simulated_window the
     short run is followed by a transient over the whole window. Without dividers the run
     stops before a whole SCKC period and the divider check is left out, for the checks
-    that repeat a point whose dividers have been checked.
+    that repeat a point whose dividers have been checked. stop_hint, the needed_until of
+    such a run at a nearby point, shortens a run without dividers.
     """
-    short = simulate_sensor(workspace, name, dividers=dividers)
+    stop = planned_stop(workspace.point, dividers, stop_hint)
+    try:
+        short = simulate_sensor(workspace, name, dividers=dividers, stop=stop)
+    except ShortRun as error:
+        if stop >= stop_time(dividers=dividers):
+            raise
+        print(f"note: {name} ended early ({error}), run again at the slowest period", flush=True)
+        short = simulate_sensor(workspace, name, dividers=dividers)
     period_c = plan.SENSOR_DIVIDE * short["control_period"]
     period_r = plan.SENSOR_DIVIDE * short["reference_period"]
     control = carried_edges(short["sckc"][0], period_c, plan.SENSOR_NC + 1)
@@ -324,42 +363,65 @@ def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True):
         "reference_period": result["reference_period"],
         "window": count.stop - count.start,
         "vddr": result["vddr"],
+        "needed_until": short["needed_until"],
     }
 
 
-def simulate_sensor(workspace, name, control_period=None, dividers=True):
-    """One transient: ring periods, checked divider edges and the mean of VDDR."""
+def rising_edges(time_axis, voltage, threshold):
+    """Rising crossings, none when the node never crosses."""
+    voltage = np.asarray(voltage, dtype=float)
+    if not np.any((voltage[:-1] < threshold) & (voltage[1:] >= threshold)):
+        return np.array([])
+    return measure.edge_times(time_axis, voltage, threshold, "rise")
+
+
+def simulate_sensor(workspace, name, control_period=None, dividers=True, stop=None):
+    """One transient: ring periods, checked divider edges and the mean of VDDR.
+
+    Missing edges raise ShortRun, wrong ones MeasurementError. needed_until is the time by
+    which the run held the ring edges and first divider edges that a run without the
+    divider check needs.
+    """
     wave = f"{name}_wave.txt"
     vdd = workspace.point.vdd
     text = Path(workspace.netlist).read_text()
     state = ring_state(text, vdd)
     workspace.simulate(name, f"relative delay ratio sensor, {workspace.point}",
-                       deck_body(wave, vdd, state, control_period, dividers, cell_names(text)))
-    data = spicelib.read_wrdata(workspace.folder / wave, ["sckc", "sckr", "ctl", "ref", "vddr"])
+                       deck_body(wave, vdd, state, control_period, dividers, cell_names(text), stop))
+    data = spicelib.read_wrdata(workspace.folder / wave,
+                                ["sckc", "sckr", "ctl", "ref", "vddr", "ring_ctl", "ring_ref"])
     time_axis = data["time"]
     half = vdd / 2
-    clock_c = measure.edge_times(time_axis, data["ctl"], half)
-    clock_r = measure.edge_times(time_axis, data["ref"], half)
-    ring_c, ring_r = clock_c[clock_c > SETTLE], clock_r[clock_r > SETTLE]
-    if ring_c.size < MIN_CONTROL_EDGES:
-        raise measure.MeasurementError(f"{ring_c.size} control-ring edges, {MIN_CONTROL_EDGES} needed")
+    held = time_axis >= SETTLE
+    if not np.any(held):
+        raise ShortRun(f"the run ended before {SETTLE * 1e9:g} ns")
+    vddr = float(np.mean(data["vddr"][held]))
+
+    # ring periods at the ring outputs, which swing to VDDR
+    ring_c = rising_edges(time_axis, data["ring_ctl"], vddr / 2)
+    ring_r = rising_edges(time_axis, data["ring_ref"], vddr / 2)
+    ring_c, ring_r = ring_c[ring_c > SETTLE], ring_r[ring_r > SETTLE]
+    if ring_c.size < MIN_CONTROL_EDGES or ring_r.size < MIN_CONTROL_EDGES:
+        raise ShortRun(f"{ring_c.size} control-ring and {ring_r.size} reference-ring edges, "
+                       f"{MIN_CONTROL_EDGES} needed")
     control_period, reference_period = mean_period(ring_c), mean_period(ring_r)
 
-    # both dividers divide by 8 from their release
+    # both dividers divide by 8 from their release, counted in restorer edges
     divided = {}
-    for clock, ring_edges, period in (("sckc", clock_c, control_period), ("sckr", clock_r, reference_period)):
-        rises = measure.edge_times(time_axis, data[clock], half, "rise")
-        if rises.size == 0:
-            raise measure.MeasurementError(f"no rising {clock} edge")
+    for clock, restored, period in (("sckc", "ctl", control_period), ("sckr", "ref", reference_period)):
+        rises = rising_edges(time_axis, data[clock], half)
+        if rises.size < (2 if dividers else 1):
+            raise ShortRun(f"{rises.size} rising {clock} edges")
         if dividers:
             falls = measure.edge_times(time_axis, data[clock], half, "fall")
-            check_divider("control" if clock == "sckc" else "reference", ring_edges, rises, falls, period)
+            clock_edges = measure.edge_times(time_axis, data[restored], half)
+            check_divider("control" if clock == "sckc" else "reference", clock_edges, rises, falls, period)
         divided[clock] = rises
 
-    held = time_axis >= SETTLE
+    needed = max(ring_c[MIN_CONTROL_EDGES - 1], ring_r[MIN_CONTROL_EDGES - 1],
+                 divided["sckc"][0], divided["sckr"][0])
     return {"control_period": control_period, "reference_period": reference_period,
-            "sckc": divided["sckc"], "sckr": divided["sckr"],
-            "vddr": float(np.mean(data["vddr"][held]))}
+            "sckc": divided["sckc"], "sckr": divided["sckr"], "vddr": vddr, "needed_until": float(needed)}
 
 
 # ------------------------------------------------------------------------------------------

@@ -182,3 +182,141 @@ def test_short_run_is_shorter_and_still_holds_the_control_periods():
     assert short < full
     assert short >= sensor.RELEASE_AT + sensor.SETTLE + sensor.MIN_CONTROL_EDGES * sensor.CONTROL_PERIOD_MAX
     assert full >= sensor.RELEASE_AT + plan.SENSOR_DIVIDE * sensor.CONTROL_PERIOD_MAX
+
+
+def test_planned_stop_follows_process_and_hint():
+    slow = spicelib.corner("ss", temp=-40)
+    typical = spicelib.corner("tt")
+    fast = spicelib.corner("ff")
+    assert sensor.planned_stop(slow) == pytest.approx(sensor.stop_time())
+    assert sensor.planned_stop(fast) < sensor.planned_stop(typical) < sensor.planned_stop(slow)
+    longest = sensor.stop_time(dividers=False)
+    assert sensor.planned_stop(typical, dividers=False) == pytest.approx(longest)
+    assert sensor.planned_stop(typical, False, 4e-9) == pytest.approx(sensor.STOP_MARGIN * 4e-9)
+    assert sensor.planned_stop(typical, False, 40e-9) == pytest.approx(longest)
+    for hint in (0.0, -1e-9, float("nan")):
+        with pytest.raises(MeasurementError):
+            sensor.planned_stop(typical, False, hint)
+
+
+# ------------------------------------------------------------------------------------------
+# Sensor measurement on known waveforms
+# ------------------------------------------------------------------------------------------
+# Ring outputs swing to VDDR and cross its half at ring_start + k * period. Each restorer
+# edge follows its ring edge by RESTORE_DELAY, and each divider rises DIVIDER_DELAY after
+# restorer edge first_edge + 8 k and falls four restorer edges later.
+VDDR = 0.45
+RESTORE_DELAY = 30e-12
+DIVIDER_DELAY = 20e-12
+SAMPLE = 1e-12
+
+
+def square(time_axis, high, first_rise, period):
+    return high * np.clip(0.5 + 5 * np.sin(2 * np.pi * (time_axis - first_rise) / period), 0.0, 1.0)
+
+
+class FakeSensor:
+    """A workspace whose simulate() writes the waveforms up to the deck's own stop time."""
+
+    def __init__(self, folder, point, control=(1.3e-9, 2.5e-9), reference=(0.4e-9, 0.6e-9),
+                 first_edge=0, divide=8, columns=None):
+        self.folder = folder
+        self.point = point
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(spicelib.cells_text(sensor.cells()))
+        self.control, self.reference = control, reference
+        self.first_edge, self.divide, self.columns = first_edge, divide, columns
+        self.stops = []
+
+    def simulate(self, name, title, body):
+        stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", body).group(1))
+        self.stops.append(stop)
+        wave = re.search(r"(?m)^wrdata (\S+)", body).group(1)
+        vdd = self.point.vdd
+        time_axis = np.arange(0.0, stop, SAMPLE)
+        columns = []
+        for start, period in (self.control, self.reference):
+            rise = start + self.first_edge * period + RESTORE_DELAY + DIVIDER_DELAY
+            columns.append(square(time_axis, vdd, rise, self.divide * period))
+        for start, period in (self.control, self.reference):
+            columns.append(square(time_axis, vdd, start + RESTORE_DELAY, period))
+        columns.append(np.full_like(time_axis, VDDR))
+        for start, period in (self.control, self.reference):
+            columns.append(square(time_axis, VDDR, start, period))
+        columns = columns[:self.columns] if self.columns else columns
+        table = np.column_stack([value for column in columns for value in (time_axis, column)])
+        np.savetxt(self.folder / wave, table)
+        return ""
+
+
+def fake_sensor(tmp_path, **options):
+    return FakeSensor(tmp_path, spicelib.corner("tt"), **options)
+
+
+def test_ring_periods_and_count_of_a_known_sensor(tmp_path):
+    space = fake_sensor(tmp_path)
+    result = sensor.run_sensor(space)
+    assert result["control_period"] == pytest.approx(2.5e-9, rel=1e-6)
+    assert result["reference_period"] == pytest.approx(0.6e-9, rel=1e-6)
+    assert result["nr"] in (266, 267)
+    assert result["ratio"] == pytest.approx(64 / result["nr"])
+    assert result["vddr"] == pytest.approx(VDDR)
+    assert space.stops == pytest.approx([sensor.planned_stop(space.point)])
+
+
+def test_needed_until_is_the_latest_edge_in_either_order(tmp_path):
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+
+    # second control-ring edge after SETTLE, 3.8 ns, is the latest
+    ring_last = sensor.run_sensor(fake_sensor(tmp_path / "a"), dividers=False)
+    assert ring_last["needed_until"] == pytest.approx(3.8e-9, abs=1e-12)
+
+    # first SCKC rise on the second restorer edge, 3.85 ns, is the latest
+    divider_last = sensor.run_sensor(fake_sensor(tmp_path / "b", first_edge=1), dividers=False)
+    assert divider_last["needed_until"] == pytest.approx(3.8e-9 + RESTORE_DELAY + DIVIDER_DELAY, abs=1e-12)
+
+
+def test_short_hint_ends_the_run_early(tmp_path):
+    space = fake_sensor(tmp_path)
+    sensor.run_sensor(space, dividers=False, stop_hint=4e-9)
+    assert space.stops == pytest.approx([sensor.STOP_MARGIN * 4e-9])
+
+
+def test_short_hint_that_is_too_short_runs_again_at_the_slowest_period(tmp_path, capsys):
+    space = fake_sensor(tmp_path)
+    result = sensor.run_sensor(space, dividers=False, stop_hint=2e-9)
+    assert space.stops == pytest.approx([sensor.STOP_MARGIN * 2e-9, sensor.stop_time(dividers=False)])
+    assert result["control_period"] == pytest.approx(2.5e-9, rel=1e-6)
+    assert "note:" in capsys.readouterr().out
+
+
+def test_ring_too_slow_for_the_longest_run_fails(tmp_path):
+    space = fake_sensor(tmp_path, control=(1.3e-9, 20e-9))
+    with pytest.raises(sensor.ShortRun):
+        sensor.run_sensor(space, dividers=False)
+    assert len(space.stops) == 1
+
+
+def test_divider_by_four_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="4 each expected"):
+        sensor.run_sensor(fake_sensor(tmp_path, divide=4))
+
+
+def test_divider_too_slow_fails_after_a_rerun(tmp_path):
+    space = fake_sensor(tmp_path, divide=16)
+    with pytest.raises(sensor.ShortRun):
+        sensor.run_sensor(space)
+    assert space.stops == pytest.approx([sensor.planned_stop(space.point), sensor.stop_time()])
+
+
+def test_missing_ring_columns_fail(tmp_path):
+    with pytest.raises(spicelib.SimulationError):
+        sensor.run_sensor(fake_sensor(tmp_path, columns=5))
+
+
+def test_rising_edges_ignore_falls_and_flat_nodes():
+    time_axis = np.arange(0.0, 10e-9, SAMPLE)
+    edges = sensor.rising_edges(time_axis, square(time_axis, 1.0, 1e-9, 4e-9), 0.5)
+    assert edges == pytest.approx([1e-9, 5e-9, 9e-9], abs=1e-13)
+    assert sensor.rising_edges(time_axis, np.zeros_like(time_axis), 0.5).size == 0
