@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from bench import ring, spicelib  # noqa: E402
+from bench import mismatch, ring, seeds, spicelib  # noqa: E402
 from bench.blocks import cp as cp_bench  # noqa: E402
 from bench.blocks import ldo as ldo_bench  # noqa: E402
 from model import measure, plan, sampled  # noqa: E402
@@ -31,8 +31,12 @@ DIVIDER_EDGE = 15e-12
 DIVIDER_STEP = 3e-12
 LOCK_PHASES_EVERY_N = (-0.9, 0.9)
 STEP_PHASES = (-0.9, 0.0, 0.9)
-OFFSET_PHASES = (0.9,)
-OFFSET_3SIGMA_V = 0.016
+OFFSET_PHASES = (-0.9, 0.0, 0.9)
+OFFSET_PRESETS = ("ideal", "neighbours")
+OFFSET_SIGMAS = 3.0
+OFFSET_N_VALUES = (14, 24)
+PRESET_ERROR_V = 0.006
+DRIFT_RESERVE_V = 0.015
 OP_NUDGES_V = (0.0, 1e-4, -1e-4)
 GAIN_N_VALUES = (14, 18, 24)
 
@@ -283,6 +287,11 @@ def characterise(point, folder):
     Icp comes from the pump on the bias cell, so it carries VDD and rspread. R, C1 and C2 are
     the lpf netlist's values times the header's rspread and cspread.
     """
+    return characterise_blocks(point, folder)[0]
+
+
+def characterise_blocks(point, folder):
+    """The loop parameters and the ring's current at the fastest code in use (A)."""
     workspace = spicelib.Workspace(folder, point, cells=workspace_cells())
     vpreset = plan.vpreset(point.vdd)
     currents = pump(workspace, vpreset)
@@ -291,7 +300,7 @@ def characterise(point, folder):
     print(f"# ring gain measured at codes {', '.join(map(str, measured))}, interpolated between", flush=True)
     gain, pole, offset = regulator(workspace, vpreset, load)
     delay = dividers(workspace, point.vdd)
-    return sampled.Parameters(
+    parameters = sampled.Parameters(
         source=f"model, block parameters from schematic decks at {point.name} {point.temp:g} C",
         corner=point.name, temp=point.temp, vdd=point.vdd,
         icp_up=currents["up"], icp_dn=-currents["dn"],
@@ -299,14 +308,51 @@ def characterise(point, folder):
         leakage=currents["idle"], r=r, r_gear=r_gear, c1=c1, c2=c2,
         ldo_gain=gain, ldo_pole_hz=pole, ldo_offset=offset,
         divider_delay=delay, pfd_reset=sampled.PFD_RESET_S, ring=curves)
+    return parameters, load
+
+
+# ------------------------------------------------------------------------------------------
+# Mismatch offsets
+# ------------------------------------------------------------------------------------------
+def offset_sigmas(point, folder, load_a):
+    """Sigma of the regulator offset and of each comparator trip at this point.
+
+    The regulator's comes from its own deck of ldo copies with each unit group shifted, at
+    VPRESET and the ring's load. The comparators' comes from the unit counts of their input
+    pairs, which leaves out the latch.
+    """
+    workspace = spicelib.Workspace(folder, point, cells=["bias", "ldo", "win"])
+    ldo, _ = mismatch.regulator_first_order(workspace, plan.vpreset(point.vdd), load_a * 1e3,
+                                            name="model_ldo_groups")
+    window = mismatch.window_unit_sigma(Path(workspace.netlist).read_text())
+    return {"ldo": ldo, "window_lo": window["lo"], "window_hi": window["hi"]}
+
+
+def window_margin(vdd, sigmas):
+    """What the half-window keeps after the preset error, the drift reserve and 3 sigma offsets."""
+    low, high = plan.window(vdd)
+    half = min(plan.vpreset(vdd) - low, high - plan.vpreset(vdd))
+    trip = max(sigmas["window_lo"], sigmas["window_hi"])
+    return half - PRESET_ERROR_V - DRIFT_RESERVE_V - OFFSET_SIGMAS * (sigmas["ldo"] + trip)
+
+
+def offset_verdict(cases):
+    """Worst step count and ERR runs of the offset cases, and whether R2 and R3 hold."""
+    cases = list(cases)
+    if not cases:
+        raise measure.MeasurementError("no offset case to judge")
+    steps = max(case.steps for case in cases)
+    errors = sum(bool(case.error) for case in cases)
+    return steps, errors, steps <= 1 and errors == 0
 
 
 # ------------------------------------------------------------------------------------------
 # Loop figures
 # ------------------------------------------------------------------------------------------
-def lock_cases(parameters):
+def lock_cases(parameters, sigmas):
     """Lock runs by kind: the ideal preset at every N, one code off and the band step at both
-    ends of N, and the ideal preset with the regulator and comparator offsets at +-3 sigma.
+    ends of N, and the ideal preset and one code off with the regulator and comparator
+    offsets at +-3 sigma at N = 14 and 24.
 
     A positive regulator offset lowers the locked VCTRL and a positive comparator offset
     raises both thresholds, so equal signs push VCTRL toward a window edge.
@@ -317,12 +363,12 @@ def lock_cases(parameters):
              "band step": sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step"),
              "offsets": []}
     for sign in (-1, 1):
-        shift = sign * OFFSET_3SIGMA_V
-        offsets = {"ldo": shift, "window_lo": shift, "window_hi": shift}
-        found = sampled.lock_sweep(parameters, ends, OFFSET_PHASES, presets="ideal", offsets=offsets)
-        kinds["offsets"] += [sampled.Case(case.value, f"{case.where}, offsets {shift * 1e3:+.0f} mV", case.steps,
-                                          case.error)
-                             for case in found]
+        offsets = {key: sign * OFFSET_SIGMAS * sigma for key, sigma in sigmas.items()}
+        label = ", ".join(f"{key} {value * 1e3:+.1f} mV" for key, value in offsets.items())
+        for presets in OFFSET_PRESETS:
+            found = sampled.lock_sweep(parameters, OFFSET_N_VALUES, OFFSET_PHASES, presets=presets, offsets=offsets)
+            kinds["offsets"] += [sampled.Case(case.value, f"{case.where}, {label}", case.steps, case.error)
+                                 for case in found]
     return kinds
 
 
@@ -369,15 +415,18 @@ def main():
           flush=True)
 
     try:
-        parameters = characterise(point, folder)
+        parameters, load = characterise_blocks(point, folder)
         print_parameters(parameters)
+        sigmas = offset_sigmas(point, folder / "offsets", load)
         bandwidths, peakings = sampled.bandwidth_sweep(parameters)
-        kinds = lock_cases(parameters)
+        kinds = lock_cases(parameters, sigmas)
         locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"]
         low, high = sampled.worst(bandwidths, highest=False), sampled.worst(bandwidths)
         peak, slow = sampled.worst(peakings), sampled.worst(locks)
         offset = sampled.worst(kinds["offsets"])
-    except (spicelib.SimulationError, measure.MeasurementError, sampled.ParameterError) as error:
+        steps, errors, held = offset_verdict(kinds["offsets"])
+    except (spicelib.SimulationError, measure.MeasurementError, sampled.ParameterError, mismatch.MismatchError,
+            seeds.NetlistError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -395,9 +444,19 @@ def main():
               flush=True)
 
     # the offsets check the step count and ERR; the row's scope has no offsets
+    print(f"# offsets: regulator first order from group shifts of ldo at {load * 1e3:.2f} mA, "
+          "comparators from their input pairs' unit counts", flush=True)
+    spicelib.figure("offset_ldo_3sigma_mv", OFFSET_SIGMAS * sigmas["ldo"] * 1e3)
+    spicelib.figure("offset_win_lo_3sigma_mv", OFFSET_SIGMAS * sigmas["window_lo"] * 1e3)
+    spicelib.figure("offset_win_hi_3sigma_mv", OFFSET_SIGMAS * sigmas["window_hi"] * 1e3)
+    spicelib.figure("offset_margin_mv", window_margin(point.vdd, sigmas) * 1e3)
     spicelib.figure("lock_offsets_ns", lock_figure(offset))
-    spicelib.figure("offset_steps_max", max(case.steps for case in kinds["offsets"]))
-    spicelib.figure("offset_err_runs", sum(case.error for case in kinds["offsets"]))
+    spicelib.figure("offset_steps_max", steps)
+    spicelib.figure("offset_err_runs", errors)
+    print(f"note: lock_offsets_ns at {offset.where}", flush=True)
+    print(f"note: R2 and R3 {'met' if held else 'NOT met'} with 3 sigma offsets at N 14 and 24: "
+          f"{steps} band steps at most and {errors} ERR runs of {len(kinds['offsets'])}, "
+          "at most one step and no ERR allowed", flush=True)
     print(f"# {len(bandwidths)} bandwidth points", flush=True)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     spicelib.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + spicelib.child_cpu_seconds())

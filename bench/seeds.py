@@ -89,3 +89,90 @@ def offsets(netlist_text):
                 raise NetlistError(f"device {words[0]} of {cell} has no delvtrand")
             found[(cell, words[0])] = float(match.group(1))
     return found
+
+
+# ------------------------------------------------------------------------------------------
+# First-order spread
+# ------------------------------------------------------------------------------------------
+# Units of one group share every node, so each unit's offset moves an output by 1/k of a
+# common shift of the whole group. With S the output change per volt of common shift, the
+# output sigma is the unit sigma times the root of the sum of S^2 / k over the groups.
+
+def unit_groups(netlist_text, cell):
+    """{group label: (unit device names, representative line)} of one cell, in netlist order."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    block = match.group(0).split("\n")
+    groups = {}
+    for index in _device_lines(block):
+        line = block[index].strip()
+        if not _DEVICE.match(line) or _OFFSET.search(line) or _MULTIPLIER.search(line):
+            raise NetlistError(f"{cell}: not a nominal unit device line: {line}")
+        name, *rest = line.split()
+        key = " ".join(word.lower() for word in rest)
+        groups.setdefault(key, ([], line))[0].append(name)
+    if not groups:
+        raise NetlistError(f"no kit device in {cell}")
+    return {f"{units[0]}x{len(units)}": (units, line) for units, line in groups.values()}
+
+
+def shifted_copies(netlist_text, cell, shift_v):
+    """One renamed, merged copy of the cell per group and sign, the group's units shifted.
+
+    Returns the copies' text and a list of (copy name, group label, unit count, shift).
+    A merged copy is exact here, because all units of a group carry the same shift.
+    """
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    groups = unit_groups(netlist_text, cell)
+    block = match.group(0)
+    copies, index = [], []
+    for number, (label, (units, _)) in enumerate(groups.items()):
+        for sign, tag in ((1, "p"), (-1, "m")):
+            name = f"{cell}_g{number}{tag}"
+            lines = []
+            for line in block.split("\n"):
+                words = line.split()
+                if words and words[0] in units:
+                    line = f"{line.rstrip()} delvtrand={sign * shift_v:.6e}"
+                lines.append(line)
+            text = "\n".join(lines)
+            text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{name}", text)
+            text = re.sub(rf"(?im)^\.ends\b.*$", f".ends {name}", text)
+            copies.append(_merge_shifted(text))
+            index.append((name, label, len(units), sign * shift_v))
+    return "\n".join(copies) + "\n", index
+
+
+def _merge_shifted(text):
+    """Parallel units with equal parameters, their shift included, as one device with m=k."""
+    lines, groups = [], {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or not words[0].lower().startswith("n") or not _DEVICE.match(line.strip()):
+            lines.append(line)
+            continue
+        key = " ".join(word.lower() for word in words[1:])
+        if key in groups:
+            groups[key][1] += 1
+        else:
+            groups[key] = [len(lines), 1]
+            lines.append(line.rstrip())
+    for position, count in groups.values():
+        if count > 1:
+            lines[position] += f" m={count}"
+    return "\n".join(lines)
+
+
+def first_order_sigma(sensitivities, sigma_v=SIGMA_V):
+    """Output sigma from {label: (output change per volt of common shift, unit count)}."""
+    if not sensitivities:
+        raise NetlistError("no group sensitivity")
+    total = 0.0
+    for label, (slope, count) in sensitivities.items():
+        if not np.isfinite(slope) or count < 1:
+            raise NetlistError(f"group {label}: slope {slope!r}, {count} units")
+        total += slope ** 2 / count
+    return sigma_v * float(np.sqrt(total))

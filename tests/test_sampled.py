@@ -235,3 +235,26 @@ def test_stage_delay_known_answer_and_order():
     assert bench_model.stage_delay(clock, output) == pytest.approx(30e-12)
     with pytest.raises(measure.MeasurementError):
         bench_model.stage_delay(clock + 200e-12, output)
+
+
+def test_window_margin_known_answer_and_order():
+    from bench import model as bench_model
+
+    budget = {"ldo": 0.016 / 3, "window_lo": 0.016 / 3, "window_hi": 0.016 / 3}
+    assert bench_model.window_margin(0.665, budget) == pytest.approx(0.057 - 0.006 - 0.015 - 0.032)
+    assert bench_model.window_margin(0.735, budget) == pytest.approx(0.063 - 0.053)
+    wider = dict(budget, window_lo=0.008)
+    other = dict(budget, window_hi=0.008)
+    assert bench_model.window_margin(0.665, wider) == pytest.approx(0.004 - 3 * (0.008 - 0.016 / 3))
+    assert bench_model.window_margin(0.665, other) == pytest.approx(bench_model.window_margin(0.665, wider))
+
+
+def test_offset_verdict():
+    from bench import model as bench_model
+
+    Case = sampled.Case
+    assert bench_model.offset_verdict([Case(600.0, "a", 0), Case(900.0, "b", 1)]) == (1, 0, True)
+    assert bench_model.offset_verdict([Case(900.0, "b", 1), Case(600.0, "a", 2)]) == (2, 0, False)
+    assert bench_model.offset_verdict([Case(math.inf, "c", 1, True), Case(600.0, "a", 0)]) == (1, 1, False)
+    with pytest.raises(measure.MeasurementError):
+        bench_model.offset_verdict([])

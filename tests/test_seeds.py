@@ -97,3 +97,70 @@ def test_garbled_netlist_fails(text):
 def test_offsets_of_a_nominal_netlist_fail():
     with pytest.raises(seeds.NetlistError):
         seeds.offsets(CELL)
+
+
+# ------------------------------------------------------------------------------------------
+# Unit groups and first order
+# ------------------------------------------------------------------------------------------
+UNITS = """* one cell of parallel units
+.subckt amp VDD VSS A B T
+Na1   fm  A  T  VSS  nmos_lvt l=20n nfin=2
+Nb1   fp  B  T  VSS  nmos_lvt l=20n nfin=2
+Na2   fm  A  T  VSS  nmos_lvt l=20n nfin=2
+Na3   fm  A  T  VSS  nmos_lvt l=20n nfin=2
+Nb2   fp  B  T  VSS  nmos_lvt l=20n nfin=2
+Nt    T   T  VSS VSS nmos_lvt l=40n nfin=4
+Cw    fm  VSS {cwire}
+.ends amp
+"""
+
+
+def test_unit_groups_by_connection_and_size():
+    groups = seeds.unit_groups(UNITS, "amp")
+    assert {label: units for label, (units, _) in groups.items()} == {
+        "Na1x3": ["Na1", "Na2", "Na3"], "Nb1x2": ["Nb1", "Nb2"], "Ntx1": ["Nt"]}
+
+
+def test_unit_groups_of_the_regulator():
+    groups = seeds.unit_groups((ROOT / "netlist" / "ldo.sp").read_text(), "ldo")
+    assert sum(len(units) for units, _ in groups.values()) == 205
+    assert len(groups["Nref01x24"][0]) == 24 and len(groups["Nfb01x24"][0]) == 24
+    assert len(groups["Ntail01x90"][0]) == 90
+
+
+def test_shifted_copies_shift_one_group_each():
+    text, index = seeds.shifted_copies(UNITS, "amp", 0.005)
+    assert [entry[0] for entry in index] == ["amp_g0p", "amp_g0m", "amp_g1p", "amp_g1m", "amp_g2p", "amp_g2m"]
+    assert [entry[1:] for entry in index[:2]] == [("Na1x3", 3, 0.005), ("Na1x3", 3, -0.005)]
+    blocks = text.split(".ends")[:-1]
+    assert len(blocks) == 6
+    for block, (name, label, count, shift) in zip(blocks, index):
+        devices = device_lines(block)
+        assert len(devices) == 3
+        shifted = [line for line in devices if "delvtrand" in line]
+        assert len(shifted) == 1
+        assert shifted[0].startswith(label.split("x")[0])
+        assert float(shifted[0].split("delvtrand=")[1].split()[0]) == pytest.approx(shift)
+        assert (f" m={count}" in shifted[0]) == (count > 1)
+        assert f".subckt {name} " in block
+    assert "Cw    fm  VSS {cwire}" in text
+
+
+def test_shifted_copies_refuse_a_missing_or_drawn_cell():
+    with pytest.raises(seeds.NetlistError):
+        seeds.shifted_copies(UNITS, "amp2", 0.005)
+    with pytest.raises(seeds.NetlistError):
+        seeds.unit_groups(seeds.with_mismatch(UNITS, 1), "amp")
+
+
+def test_first_order_sigma_known_answer():
+    pair = {"a": (1.0, 24), "b": (-1.0, 24)}
+    assert seeds.first_order_sigma(pair) == pytest.approx(0.015 * np.sqrt(2 / 24))
+    assert seeds.first_order_sigma({"a": (2.0, 24), "b": (-2.0, 24)}) == pytest.approx(2 * 0.015 * np.sqrt(2 / 24))
+    assert seeds.first_order_sigma({"a": (0.5, 8)}, sigma_v=0.01) == pytest.approx(0.01 * 0.5 / np.sqrt(8))
+
+
+@pytest.mark.parametrize("slopes", [{}, {"a": (float("nan"), 4)}, {"a": (1.0, 0)}])
+def test_first_order_sigma_refuses_garbled(slopes):
+    with pytest.raises(seeds.NetlistError):
+        seeds.first_order_sigma(slopes)

@@ -1,0 +1,140 @@
+=====================================
+Mismatch offsets
+=====================================
+
+1 Design
+========
+
+ASAP7 has no statistical corner, so mismatch is drawn by the benches. Every kit device of a
+mismatch run gets its own threshold offset through the BSIM-CMG instance parameter delvtrand,
+drawn with a sigma of 15 mV from a fixed seed in netlist order (``bench/seeds.py``). A matched
+device is built from k repeated unit instances, so its offset falls as 1/√k.
+
+The mismatch bench (``bench/mismatch.py``) runs at one corner and temperature. It measures
+every quantity on the nominal netlist first, then once for each seed with delvtrand on every
+device of bias, cp, ldo and win, and on the sensor's cells as the preset bench draws them. It
+is run from make (``make mismatch CORNER=tt TEMP=27``) and is not part of CI. The command
+line is given below, and the default seeds are 1 to 8.
+
+::
+
+   python3 bench/mismatch.py --corner tt [--temp T] [--seeds 1,2,3,4,5]
+
+The table gives the measurement behind each figure.
+
+===================  ======================================  ==============================================
+Figure               Quantity                                Measurement
+===================  ======================================  ==============================================
+ldo_vco              VREG of the VCO regulator               Operating point on the bias cell, VREF at
+                                                             VPRESET, 1 mA ring load
+ldo_sensor           VDDR of the sensor regulator            Mean VDDR of the sensor's short transient
+win_lo, win_hi       Trip point of each comparator           Bisection on the win block bench's deck, one
+                                                             clock edge a step, bins of 0.5 mV (nominal)
+                                                             and 0.375 mV (seeds)
+cp                   UP/DN mismatch, % of the mean current   DC sweep of VCTRL over the point's window in
+                                                             5 mV steps, UP or DN held on
+sensor_ratio         R, reference over control ring period   Sensor's short transient, no divider check
+===================  ======================================  ==============================================
+
+Each quantity is printed as the mean shift of the seeds from the nominal run (``_mean``), the
+sample sigma over the seeds (``_sigma``) and three times that (``_3sigma``). The pump figures
+are taken at the VCTRL point where the mean mismatch plus 3 sigma is largest. The trip search
+of a seed spans ±96 mV around the nominal trip. A seed whose trip lies beyond it is counted in
+``win_lo_beyond_seeds`` or ``win_hi_beyond_seeds`` and left out of the sigma, and the run
+fails. The run also fails when a figure exceeds its budget in the next table.
+
+=========================================  ======
+Quantity                                   Budget
+=========================================  ======
+Regulator offset, 3 sigma, each regulator  16 mV
+Comparator trip error, 3 sigma, each       16 mV
+Pump UP/DN mismatch, mean plus 3 sigma     5 %
+=========================================  ======
+
+Two estimates made without seeds are printed as well, because the model bench uses them
+(section 3). ``ldo_vco_first_order_sigma_mv`` comes from one operating point of ldo copies,
+each with one group of parallel units shifted by ±5 mV. With S the change of VREG per volt of
+a group's common shift and k its unit count, the sigma is 15 mV times the root of the sum of
+S²/k over the groups. ``win_lo_unit_sigma_mv`` and ``win_hi_unit_sigma_mv`` count the input
+pair only, 15 mV × √(1/28 + 1/28) = 4.0 mV.
+
+2 Results
+=========
+
+The three runs below used seeds 1 to 8 on the schematic netlists.
+
+====================================================  ======  ======  =======  ===========
+Command                                               Corner  Temp.   VDD      bench_cpu_s
+====================================================  ======  ======  =======  ===========
+``python3 bench/mismatch.py --corner tt``             tt      27 °C   0.700 V  512
+``python3 bench/mismatch.py --corner ss --temp -40``  ss      -40 °C  0.665 V  533
+``python3 bench/mismatch.py --corner ff --temp 125``  ff      125 °C  0.735 V  548
+====================================================  ======  ======  =======  ===========
+
+The results are given as mean shift, sigma and 3 sigma.
+
+=========================================  ===================  ===================  =====================
+Quantity                                   tt 27 °C             ss -40 °C            ff 125 °C
+=========================================  ===================  ===================  =====================
+VCO regulator offset                       -3.5, 6.9, 20.6 mV   -4.4, 7.4, 22.1 mV   -0.1, 9.1, 27.2 mV
+First-order sigma of that offset at 1 mA   5.9 mV               5.9 mV               10.8 mV
+Sensor regulator offset                    4.5, 6.4, 19.3 mV    3.7, 6.2, 18.7 mV    26.4, 22.5, 67.4 mV
+Low comparator trip                        0.6, 5.2, 15.7 mV    0.5, 5.3, 16.0 mV    0.4, 5.6, 16.9 mV
+High comparator trip                       2.8, 4.7, 14.2 mV    2.8, 4.4, 13.1 mV    -7.4, 11.1, 33.3 mV
+High comparator, seeds beyond ±96 mV       0                    0                    3
+Pump UP/DN mismatch                        8.5, 25.1, 75.2 %    10.2, 29.7, 89.1 %   6.7, 20.0, 60.1 %
+VCTRL of the pump figures                  0.390 V              0.370 V              0.409 V
+Sensor ratio R                             0.3, 3.3, 9.9 %      0.9, 5.5, 16.5 %     1.7, 3.0, 9.0 %
+=========================================  ===================  ===================  =====================
+
+Every run is over budget. Both regulators exceed 16 mV at 3 sigma and the pump exceeds 5 %
+by more than a factor of ten. The comparators hold 16 mV at tt and ss -40 °C with little to
+spare, and the low comparator is just over it at ff 125 °C. At ff 125 °C the high comparator of seeds 4, 6 and 8 stays clear at 96 mV above its
+nominal trip, so its sigma there is taken over five seeds and is a lower bound.
+
+3 Offsets in the model bench
+============================
+
+Benches share no results, so the model bench (``bench/model.py``) finds its own offsets at
+its corner and temperature. The regulator's sigma is the first-order sigma of section 1, at
+VPRESET with the ring's current at the fastest code in use as the load. The comparators' sigma
+is the unit-count estimate of the input pair. The sampled loop then runs from the ideal preset
+and from one code off on either side, at N = 14 and 24 and start phases of -0.9, 0 and 0.9
+reference periods, once with the regulator and both comparator offsets at +3 sigma and once at
+-3 sigma. A positive regulator offset lowers the locked VCTRL and a positive comparator offset
+raises both thresholds, so equal signs push VCTRL toward one edge of the window.
+
+The design review's items R2 and R3 are met when none of these 36 runs takes more than one
+band step or ends in ERR. They are judged at ss -40 °C (0.665 V) and ff 125 °C (0.735 V). The
+bench also prints the margin that the half-window keeps after the preset error (6 mV), the
+drift reserve (15 mV) and both 3 sigma offsets (``offset_margin_mv``). The model bench gave the
+results below with ``python3 bench/model.py --corner C --temp T``.
+
+==========  =================  ==================  ======  ===========  ==========  ===========
+Point       Regulator 3 sigma  Comparator 3 sigma  Margin  Steps, ERR   R2 and R3   bench_cpu_s
+==========  =================  ==================  ======  ===========  ==========  ===========
+tt 27 °C    17.8 mV            12.0 mV             9.1 mV  0, 0         met         80
+ss -40 °C   17.7 mV            12.0 mV             6.3 mV  0, 0         met         91
+ff 125 °C   23.8 mV            12.0 mV             6.2 mV  0, 0         met         75
+==========  =================  ==================  ======  ===========  ==========  ===========
+
+4 Limits of the estimates
+=========================
+
+The model bench's offsets are smaller than those of the seeds, most of all at ff 125 °C, for
+the following reasons.
+
+* The first-order regulator sigma leaves out the bias cell, whose groups move VREG little in
+  a linear sense. It also misses the start-up hold of ldo, which is off at the nominal point.
+  A seed that lowers IBN raises the hold node, and Nhold then loads the amplifier output. In
+  seed 8 of the tt run VREG moved by -15.1 mV against -7.7 mV from the first-order slopes.
+* The unit-count comparator sigma leaves out the latch, which raises the sigma from 4.0 mV to
+  between 4.4 and 5.3 mV at tt and ss -40 °C. At ff 125 °C both first-stage outputs of the
+  high comparator fall to the tail voltage before the latch has decided, so the latch's own
+  offset sets the decision and the pair no longer bounds the trip.
+
+With the seeds' 3 sigma offsets the half-window keeps no margin. At ss -40 °C it is
+57 - 6 - 15 - 22.1 - 16.0 = -2.1 mV, and at ff 125 °C, with the high comparator's lower bound,
+it is 63 - 6 - 15 - 27.2 - 33.3 = -18.5 mV. The model bench's verdict on R2 and R3 therefore
+rests on estimates that the seeds do not bear out, and a high comparator that never sets is
+outside what the sampled model can represent.
