@@ -10,7 +10,7 @@ STAMP   := build/.requirements
 
 temp_flag := $(if $(TEMP),--temp $(TEMP),)
 
-.PHONY: main setup test loop ring preset model rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks sizing crossings preset-seeds signoff plots clean
+.PHONY: main setup test loop ring preset model noise rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks sizing crossings preset-seeds mismatch static-offset signoff plots clean
 
 # ------------------------------------------------------------------------------------------
 # Set-up and the two everyday commands
@@ -42,6 +42,9 @@ preset: $(STAMP)
 
 model: $(STAMP)
 	$(PYTHON) bench/model.py --corner $(CORNER) $(temp_flag)
+
+noise: $(STAMP)
+	$(PYTHON) bench/noise.py --corner $(CORNER) $(temp_flag)
 
 rtl: $(STAMP)
 	$(PYTHON) bench/rtl.py
@@ -76,6 +79,12 @@ crossings: $(STAMP)
 
 preset-seeds: $(STAMP)
 	$(PYTHON) bench/preset.py --corner $(CORNER) $(temp_flag) --seeds sweep --no-supply
+
+mismatch: $(STAMP)
+	$(PYTHON) bench/mismatch.py --corner $(CORNER) $(temp_flag)
+
+static-offset: $(STAMP)
+	$(PYTHON) bench/blocks/static_offset.py --table
 
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py

@@ -2,7 +2,7 @@
 # ==========================================================================================
 # crossings.py  block benches at the crossings of the ranges
 # ==========================================================================================
-"""Crossing runs: python3 bench/crossings.py [--blocks pfd,div2] [--crossings ss_cold] [--render].
+"""Crossing runs: python3 bench/crossings.py [--blocks pfd,div2] [--crossings ss_cold] [--corners] [--render].
 
 Every run is kept in the results file, and doc/crossings.rst is written from all of them.
 """
@@ -25,9 +25,26 @@ from model import plan  # noqa: E402
 
 FOLDER = spicelib.ROOT / "build" / "work" / "blocks" / "crossings"
 RESULTS = FOLDER / "results.json"
+CORNER_RESULTS = FOLDER / "corners.json"
 DOCUMENT = spicelib.ROOT / "doc" / "crossings.rst"
 LOW_SUPPLY = 0.665
 TAIL_LINES = 4
+PARAMETERS = spicelib.ROOT / "rtl" / "pll_ctrl_params.svh"
+
+# The preset's share of the VCTRL half-window, from the architecture, section 3.
+PRESET_ERROR_MV = 6.0
+
+
+def preset_count_ns(text=None):
+    """The sequencer's preset settling time, PRESET_SETTLE_REF reference cycles, in ns."""
+    text = PARAMETERS.read_text() if text is None else text
+    found = re.findall(r"(?m)^\s*localparam\s+int\s+PRESET_SETTLE_REF\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of PRESET_SETTLE_REF in the logic parameters")
+    return int(found[0]) * 1e9 / plan.FREF_HZ
+
+
+PRESET_COUNT_NS = preset_count_ns()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,6 +87,10 @@ class Job:
     budgets: tuple
     cells: tuple
 
+    @property
+    def key(self):
+        return self.block.replace(", ", "_")
+
 
 # ------------------------------------------------------------------------------------------
 # Runs
@@ -79,6 +100,12 @@ CROSSINGS = (
     Crossing("ff_hot_low", "fast and hot at low supply", "ff", temp=125, vdd=LOW_SUPPLY),
     Crossing("ss_rc_low", "slow transistors, R and C at 0.8", "ss", spread=0.8),
     Crossing("ff_rc_high", "fast transistors, R and C at 1.2", "ff", spread=1.2),
+)
+
+# The preset table also takes the lpf at the locked corners, since ss at 125 C is its slowest.
+CORNERS = (
+    Crossing("ss", "locked slow corner", "ss"),
+    Crossing("ff", "locked fast corner", "ff"),
 )
 
 # The budgets are the first budgets of the blocks. Where a bench judges more than it
@@ -103,14 +130,40 @@ JOBS = (
         ("sdiv8",)),
     Job("bias, cp", "bench/blocks/cp.py", (),
         (Budget("icp_up_ua"), Budget("mismatch_pct_max", high=5.0), Budget("gear_ratio")), ("bias", "cp")),
-    Job("lpf", "bench/blocks/lpf.py", (), (Budget("preset_settle_ns"), Budget("release_step_mv")),
-        ("bias", "lpf")),
+    Job("lpf", "bench/blocks/lpf.py", (),
+        (Budget("preset_settle_ns", high=PRESET_COUNT_NS), Budget("preset_error_mv", low=-PRESET_ERROR_MV,
+                                                                    high=PRESET_ERROR_MV),
+         Budget("release_step_mv")), ("bias", "lpf")),
     Job("ldo", "bench/blocks/ldo.py", (),
         (Budget("dropout_mv", high=120.0), Budget("bw_mhz", low=100.0), Budget("noise_nv_rthz_max", high=3.5)),
         ("bias", "ldo")),
     Job("sensor", "bench/sensor.py", (), (Budget("nr", low=plan.NR_RANGE[0], high=plan.NR_RANGE[1]),),
         ("sring_ctl", "sring_ref", "lsh", "sdiv8", "ldo", "bias", "win")),
 )
+
+# Causes of misses found by hand from the run folders, shown under the misses they explain.
+CAUSES = {
+    "lpf|ss_rc_low": "The preset buffer settles 3.1 mV above VPRESET. With rspread 0.8 the bias current "
+                     "is higher, so the VSG of the PMOS mirror diodes rises while the drop across Rlp stays "
+                     "the same. The diode Nlp then runs at 268 mV VSD against 234 mV at the output mirrors "
+                     "(operating point of the buffer, matched within 1 mV at rspread 1.2). The error is "
+                     "within the 6 mV preset share but outside the bench's 1 mV band.",
+    "ldo|ff_hot_low": "The gate driver is not turned off at ff 125 C. With EN high and no load the "
+                      "amplifier output amp stays at 0.22 V, the rvt driver still conducts and the pass gate "
+                      "stops at 0.56 V, so VREG sits at 0.564 V, 137 mV above VREF. With EN low amp rises to "
+                      "0.30 V, because Nampoff (2 fins) loses to the leakage of the slvt mirror load, and VREG "
+                      "rises to 0.64 V with 415 uA from VDD (off_ua), so the regulator does not switch off "
+                      "either. At the 0.5 mA ring load the loop has 25 dB of gain and 75 MHz of bandwidth.",
+    "ldo|ss_rc_low": "At no load the error amplifier's output cannot fall below about 0.26 V (node tc at "
+                     "0.15 V), where the rvt gate driver still conducts at 125 C. The pass gate stops at "
+                     "0.55 V and the pass device carries more than the minimum load, so VREG is 14 mV "
+                     "high at no load and 12 mV high at 0.02 mA.",
+    "ldo|ff_rc_high": "The start-up hold is not released. Nlref is a fixed device while Nlive follows the "
+                      "bias current, which is 1.5 times lower with rspread 1.2, so at ff -40 C the node "
+                      "dead sits at 0.39 V (0.07 V with rspread 0.8) and Nhold loads the amplifier output. "
+                      "The noise at 1 MHz is 1.3 nV/rtHz with rspread 0.8 and 17 to 24 nV/rtHz with "
+                      "rspread 1.2, whatever the cspread.",
+}
 
 _FIGURE = re.compile(r"(?m)^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
@@ -155,7 +208,7 @@ def commit_of(job):
 
 def run(job, crossing):
     point = crossing.point()
-    folder = FOLDER / crossing.name / job.block.replace(", ", "_")
+    folder = FOLDER / crossing.name / job.key
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run([sys.executable, job.script, *job.options], cwd=spicelib.ROOT,
@@ -191,7 +244,7 @@ def table(rows, widths):
     return lines
 
 
-def render(results):
+def render(results, corner_runs=None):
     jobs = {job.block: job for job in JOBS}
     lines = [".. generated by bench/crossings.py (make crossings) from its recorded runs, do not edit", "",
              "==========================", "ammratioring crossing runs", "==========================", "",
@@ -229,24 +282,51 @@ def render(results):
             detail = "; ".join([entry["reason"]] + entry["notes"])
             lines.append(f"* {entry['block']} at {entry['crossing']}: {entry['result']}, {detail} "
                          f"(``{entry['folder']}``).")
+            cause = CAUSES.get(f"{entry['block']}|{entry['crossing']}")
+            if cause:
+                lines += ["", f"  {cause}", ""]
     else:
         lines.append("No recorded run missed its budget.")
     if not_run:
         lines += ["", "These runs are not recorded: " + ", ".join(not_run) + "."]
+    corners = [corner_runs[name] for name in sorted(corner_runs or {})]
+    lines += preset_section([entry for entry in ranked if entry["block"] == "lpf"] + corners)
     return "\n".join(lines) + "\n"
 
 
-def load():
-    return json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
+def preset_section(entries):
+    """The lpf runs' preset settling from VCTRL = 0 against the sequencer's count."""
+    lines = ["", "4 Preset settling", "=================", "",
+             "From reset the calibrator holds PRE for PRESET_SETTLE_SCKC sensor-clock periods, and after a "
+             "released loop the sequencer holds it for PRESET_SETTLE_REF reference cycles. Both come to "
+             f"{PRESET_COUNT_NS:.0f} ns, the first at the fastest sensor clock. "
+             "The lpf bench starts with the filter at 0 V and measures the time until VCTRL and C1 stay within "
+             "1 mV of VPRESET. The table compares the two for every recorded lpf run, at the crossings and at "
+             "the locked ss and ff corners.", ""]
+    rows = [["Point", "cspread", "Settling (ns)", "Preset error (mV)", "Count over settling"]]
+    points = {crossing.name: crossing.point() for crossing in CROSSINGS + CORNERS}
+    for entry in entries:
+        settle = entry["figures"].get("preset_settle_ns")
+        error = entry["figures"].get("preset_error_mv")
+        settled = settle is not None and not math.isnan(settle) and settle > 0
+        rows.append([entry["crossing"], f"{points[entry['crossing']].cspread:g}",
+                     f"{settle:.0f}" if settled else "not settled", "none" if error is None else f"{error:.2f}",
+                     f"{PRESET_COUNT_NS / settle:.2f}" if settled else "none"])
+    return lines + table(rows, (14, 10, 14, 16, 16))
+
+
+def load(path=RESULTS):
+    return json.loads(path.read_text()) if path.exists() else {}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--blocks", help="blocks to run, comma separated (all by default)")
+    parser.add_argument("--blocks", help="blocks to run, comma separated, bias_cp for the pump (all by default)")
     parser.add_argument("--crossings", help="crossings to run, comma separated (all by default)")
     parser.add_argument("--render", action="store_true", help="write the document from the recorded runs only")
+    parser.add_argument("--corners", action="store_true", help="run only the lpf, at the locked ss and ff corners")
     arguments = parser.parse_args()
-    blocks = [job.block for job in JOBS]
+    blocks = [job.key for job in JOBS]
     names = [crossing.name for crossing in CROSSINGS]
     chosen_blocks = arguments.blocks.split(",") if arguments.blocks else blocks
     chosen_crossings = arguments.crossings.split(",") if arguments.crossings else names
@@ -259,9 +339,9 @@ def main():
     results = load()
     FOLDER.mkdir(parents=True, exist_ok=True)
     failed = False
-    if not arguments.render:
+    if not arguments.render and not arguments.corners:
         for job in JOBS:
-            if job.block not in chosen_blocks:
+            if job.key not in chosen_blocks:
                 continue
             for crossing in CROSSINGS:
                 if crossing.name not in chosen_crossings:
@@ -273,7 +353,15 @@ def main():
                 failed |= entry["result"] != "pass"
                 print(f"{job.block:9s} {crossing.name:11s} {entry['result']:5s} {entry['cpu_s']:6.0f} s  "
                       f"{figure_text(job, entry['figures'])} {entry['reason']}", flush=True)
-    DOCUMENT.write_text(render(results))
+    if arguments.corners and not arguments.render:
+        job = next(job for job in JOBS if job.block == "lpf")
+        for crossing in CORNERS:
+            entry = run(job, crossing)
+            CORNER_RESULTS.write_text(json.dumps(load(CORNER_RESULTS) | {crossing.name: entry}, indent=1))
+            failed |= entry["result"] != "pass"
+            print(f"{job.block:9s} {crossing.name:11s} {entry['result']:5s} {entry['cpu_s']:6.0f} s  "
+                  f"{figure_text(job, entry['figures'])} {entry['reason']}", flush=True)
+    DOCUMENT.write_text(render(load(), load(CORNER_RESULTS)))
     return 1 if failed else 0
 
 

@@ -105,8 +105,8 @@ marked as model.
 
 1.16 Decks run twice
    A .meas line in a deck that also has a .control run makes batch ngspice run the deck
-   twice. Fix in the loop bench: the bit levels are read in the control block. The win,
-   lsh, lpf and ldo block benches and the sizing generator still have such decks (open).
+   twice. Fix in the loop bench: the bit levels are read in the control block, and in the
+   sizing generator the junction decks keep only their op in the control block.
 
 1.17 Noise bench kicks at the wrong phase
    Kicks scheduled on the model's period drifted by 0.2 period, so the 1x and 2x kicks of
@@ -116,6 +116,20 @@ marked as model.
 1.18 No .noise operating point for the ldo at ss -40 °C
    At 0.435 V with 0.53 mA the ldo's .noise operating point failed (noise bench). Fix: a
    retry 0.1 mV higher, then with a 10 GOhm shunt.
+
+1.19 Sensor seed run with no operating point at ss -40 °C
+   With seed 1 the sensor deck stopped with "Transient op failed" (preset bench, CI run).
+   The idle window comparators' set-reset latches have two stable states, and the gmin
+   stepping that every deck's operating point goes through stalled between them. Fix: WLO
+   and WHI are held low by .ic.
+
+1.20 Short sensor runs ended too early
+   Cutting the seed and supply runs to the nominal run's need left three supply runs too
+   short (ff -40 and ff 27 °C at 0.665 V, tt 125 °C at 0.735 V), because the ring is 33 %
+   slower at the low supply end and a first ring edge fell before the 1 ns start of the
+   period fit (preset bench). Fix: the fit starts at 0.5 ns, the low-supply run is
+   stretched by (VDD/VDD_end)³, and a run that is still too short runs again once at the
+   slowest bound with a note.
 
 2 Oscillator and level restorer
 ===============================
@@ -212,6 +226,34 @@ marked as model.
    away and drifting at the end of the enable bench, so it was not landed, and 3.5 and
    3.9 stay open.
 
+3.13 ldo with no operating point at 2 mA at ss -40 °C
+   The ldo bench found no operating point at its 2 mA load point at ss -40 °C (crossing
+   run). Fix in the bench: the load points come from a DC sweep of the load, and the
+   dropout sweep reaches 2 mA by a ramp from no load.
+
+3.14 Start-up hold not released with rspread 1.2 (open)
+   At ff with rspread and cspread 1.2 the ldo's output noise is 17 nV/√Hz against 3.5
+   (crossing run). Node dead sits at 0.39 V against 0.07 V with rspread 0.8, because
+   Nlref is a fixed device while Nlive follows the bias current, so the hold stays
+   partly on. Planned fix: reference Nlref to the bias current, or more Nlive units.
+
+3.15 Driver floor at ss with rspread 0.8 and at ff 125 °C (open)
+   VREG is 14.1 mV high at no load at ss with rspread 0.8, and 137 mV high at ff 125 °C,
+   where the regulator does not switch off with EN low (415 µA, crossing runs). The
+   amplifier output can't go below about 0.22 to 0.30 V, so the rvt driver keeps
+   conducting, and the 2-fin Nampoff loses to the slvt mirror's leakage. This is the
+   driver floor of 3.9 and 3.11. At tt 27 °C the no-load error is 5.10 mV against the
+   bench's 5 mV check. Planned fix: the PMOS-driven gate driver of 3.11 and a larger
+   Nampoff.
+
+3.12 Regulator offset over its budget (open)
+   Over eight seeds the VCO regulator's offset is 20.6, 22.1 and 27.2 mV at 3 sigma at
+   tt 27, ss -40 and ff 125 °C against the 16 mV budget (mismatch bench). The PMOS mirror
+   load of 8 units a side adds about 3 mV sigma a side to the pair's 3.1 mV, the single
+   gate driver adds 4.4 mV at ff 125 °C, and the start-up hold engages when the bias cell
+   lowers IBN. Planned fix: a larger load or lower gm/ID, a gate driver of repeated units,
+   and a hold threshold with margin against IBN spread.
+
 4 Bias, charge pump and filter
 ==============================
 
@@ -264,6 +306,24 @@ marked as model.
    decaying at tt (loop bench). Fix: the 1 µs gear, and the settling run ends 100 ns after
    it; it then locked in 402 ns and held 0.9 ps.
 
+
+4.14 Preset buffer 3.1 mV off with rspread 0.8 at ss (open)
+   The preset buffer settles 3.1 mV above VPRESET at ss with rspread and cspread 0.8,
+   inside the 6 mV preset share but outside the lpf bench's 1 mV band (crossing run). The
+   diode Nlp runs at 268 mV VSD against 234 mV at the output mirrors. Planned fix: hold
+   the diode's drain at VPRESET with a cascode, or longer mirror devices.
+
+4.12 High window comparator that never sets at ff 125 °C (open)
+   Three of eight seeds never set WHI within 96 mV of the nominal trip (mismatch bench).
+   Both first-stage outputs discharge to the tail before the latch regenerates, so the
+   latch's single-fin devices decide. Planned fix: end the integration before the common
+   mode collapses (a tail capacitor) or a stronger latch.
+
+4.13 Pump UP/DN mismatch (open)
+   The pump's UP/DN mismatch is 60 to 89 % at 3 sigma (mean shift plus three sample
+   sigma, mismatch bench) against the 5 % of the plan, because the main and replica
+   sources and sinks are three units each at gm/ID of 13 to 18 /V. Planned fix: many more
+   units at lower gm/ID, or a trim.
 
 5 Dividers
 ==========

@@ -42,7 +42,10 @@ test does not exist yet and the item stands in ``signoff/pending``.
        ±57 mV at 0.665 V.
      - win bench with ±3 sigma threshold offsets at 0.665 and 0.735 V; RTL and model case
        with offset thresholds.
-     - win cell built with repeated input units; logic bench window_plus and window_minus pass (model, ±16 mV); mismatch runs open
+     - win cell built with repeated input units; logic bench window_plus and window_minus
+       pass (model, ±16 mV); the mismatch bench gives 14.2 to 16.9 mV at 3 sigma for the
+       trips at tt 27 and ss -40 °C and the low trip at ff 125 °C, but at ff 125 °C the high
+       comparator never sets for 3 of 8 seeds (schematic, open, mismatch_offsets)
    * - R3
      - high
      - A regulator offset of 45 mV with a -4.5 % preset puts VCTRL below VLO, and the band
@@ -51,7 +54,10 @@ test does not exist yet and the item stands in ``signoff/pending``.
        the window budget.
      - preset and model benches with ±3 sigma on both regulators' pairs at ss -40 °C and
        ff 125 °C, N 14 and 24.
-     - ldo input pair of 24 units a side; mismatch runs open
+     - ldo input pair of 24 units a side; the model bench applies its own first-order 3 sigma
+       (17.7 mV at ss -40 °C, 23.8 mV at ff 125 °C) and ends with no band step and no ERR
+       at N 14 and 24, but eight seeds give 22.1 and 27.2 mV there, over the 16 mV budget
+       (mismatch bench, schematic, open, mismatch_offsets)
    * - R4
      - high
      - At ss 125 °C and N = 24 acquisition peaks near 6.8 GHz, pdiv sees 3.4 GHz and loses a
@@ -386,7 +392,10 @@ cases, P1 to P5, and how each is carried.
        benches share no results, and the worst of five seeds is near 1.3 sigma.
      - The model bench applies ±3 sigma offsets itself; the mismatch bench reports sigma and
        3 sigma.
-     - carried in the model bench (±16 mV offsets); mismatch bench open
+     - carried: the model bench applies ±3 sigma from its own regulator deck and the
+       comparator pair's unit count; the mismatch bench prints sigma and 3 sigma over eight
+       seeds (doc/mismatch.rst). The model bench's estimates are below the seeds' figures
+       (open, mismatch_offsets)
    * - P3
      - The comparison with the model needs a loop bench that calibrates at ff -40 °C, and a
        logic fault must turn a passing item into a failing one while failing cases stay

@@ -153,3 +153,113 @@ def test_state_table_steps_through_the_codes_then_holds_done():
     assert table[4] == "2 0s 1s 0s 0s 1s 0s 0 -> 3"
     assert table[6] == "3 0s 1s 0s 0s 1s 1s 0 -> 3"
     assert table[7].split() == ["1", "->", "3"]
+
+
+# ------------------------------------------------------------------------------------------
+# Decks run once
+# ------------------------------------------------------------------------------------------
+# Batch ngspice runs a deck twice when it holds .meas lines and a .control block.
+
+def runs_twice(body):
+    words = [line.split()[0].lower() for line in body.split("\n") if line.split()]
+    return any(word.startswith(".meas") for word in words) and ".control" in words
+
+
+def test_deck_with_meas_and_control_is_caught():
+    assert runs_twice(".tran 1p 2n\n.meas tran vb find v(b) at=1n\n.control\nrun\n.endc\n")
+    assert not runs_twice(".tran 1p 2n\n.meas tran vb find v(b) at=1n\n")
+    assert not runs_twice(".tran 1p 2n\n.control\nrun\necho \".meas\"\n.endc\n")
+
+
+def block_decks():
+    win, lpf, ldo = load("win"), load("lpf"), load("ldo")
+    static_offset, pump_offset, cp = load("static_offset"), load("pump_offset"), load("cp")
+    netlist = (ROOT / "netlist" / "ldo.sp").read_text()
+    yield "win", win.deck_body(0.39, 0.51)
+    yield "lsh ring", lsh.ring_body(0.45, 2e-12)
+    yield "lsh sensor", lsh.sensor_body(0.45)
+    for method in lpf.METHODS:
+        yield f"lpf preset {method}", lpf.preset_body(method)
+    yield "lpf leakage", lpf.leakage_body(0.7)
+    yield "lpf gear", lpf.gear_body(True)
+    yield "ldo dc", ldo.dc_body(0.45, True, 0.7)
+    yield "ldo ac", ldo.ac_body(netlist, 0.45, 1.0, True)
+    yield "ldo noise", ldo.noise_body(0.45, 1.0, True)
+    yield "ldo step", ldo.step_body(0.45, True, ldo.device_load(True)[0], 16)
+    yield "static offset", static_offset.deck_body(0.7)
+    yield "pump offset", pump_offset.deck_body(50e-9)
+    yield "cp static", cp.static_body(True, False, True, False)
+    yield "cp pulse", cp.pulse_body(40e-12, None)
+
+
+DECKS = list(block_decks())
+
+
+@pytest.mark.parametrize("name, body", DECKS, ids=[name for name, _ in DECKS])
+def test_block_decks_run_once(name, body):
+    assert not runs_twice(body), name
+
+
+# ------------------------------------------------------------------------------------------
+# Regulator load and dropout sweeps
+# ------------------------------------------------------------------------------------------
+ldo = load("ldo")
+
+
+def load_sweep(path, step=0.02e-3):
+    loads = np.arange(0, 2e-3 + step / 2, step)
+    vreg = 0.45 - 2.0 * loads
+    current = loads + 0.5e-3
+    np.savetxt(path, np.column_stack([loads, vreg, loads, current]))
+
+
+def test_load_points_are_read_at_the_listed_loads(tmp_path):
+    load_sweep(tmp_path / "loads.txt")
+    found = ldo.points(tmp_path / "loads.txt")
+    assert [load for load, _, _ in found] == ldo.LIGHT_LOADS_MA + ldo.RING_LOADS_MA + [ldo.HEAVY_MA]
+    heavy = dict((load, (vreg, current)) for load, vreg, current in found)[ldo.HEAVY_MA]
+    assert heavy == pytest.approx((0.446, 2.5e-3))
+
+
+def test_load_sweep_missing_a_load_or_garbled_fails(tmp_path):
+    load_sweep(tmp_path / "coarse.txt", step=0.3e-3)
+    with pytest.raises(spicelib.SimulationError):
+        ldo.points(tmp_path / "coarse.txt")
+    np.savetxt(tmp_path / "short.txt", np.zeros((5, 2)))
+    with pytest.raises(spicelib.SimulationError):
+        ldo.points(tmp_path / "short.txt")
+
+
+def dropout_ramp(path, top=0.6, knee=0.551, offset=0.002):
+    """Load ramp at the start VREF, then VREF rising, VREG following up to a knee."""
+    ramp = np.concatenate([np.arange(-ldo.LOAD_RAMP, 0, ldo.DROPOUT_STEP),
+                           np.arange(0, top - ldo.DROPOUT_START + 1e-9, ldo.DROPOUT_STEP)])
+    vref = ldo.DROPOUT_START + np.maximum(ramp, 0)
+    vreg = np.minimum(vref + offset, knee + 0.2 * (vref - knee))
+    vreg[ramp < 0] = 0.1
+    np.savetxt(path, np.column_stack([ramp, vref, ramp, vreg]))
+
+
+def test_dropout_reads_only_the_heavy_load_part_of_the_ramp(tmp_path):
+    dropout_ramp(tmp_path / "dropout.txt")
+    drop, vref = ldo.dropout(tmp_path / "dropout.txt", 0.7, 0.002)
+    assert vref == pytest.approx(0.56)
+    assert drop == pytest.approx(0.7 - (0.551 + 0.2 * 0.009))
+
+
+def test_dropout_knee_lower_gives_more_dropout(tmp_path):
+    dropout_ramp(tmp_path / "high.txt", knee=0.551)
+    dropout_ramp(tmp_path / "low.txt", knee=0.501)
+    assert ldo.dropout(tmp_path / "low.txt", 0.7, 0.002)[0] > ldo.dropout(tmp_path / "high.txt", 0.7, 0.002)[0]
+
+
+def test_dropout_garbled_fails(tmp_path):
+    dropout_ramp(tmp_path / "dropout.txt")
+    data = np.loadtxt(tmp_path / "dropout.txt")
+    data[100, 3] = np.nan
+    np.savetxt(tmp_path / "bad.txt", data)
+    with pytest.raises(spicelib.SimulationError):
+        ldo.dropout(tmp_path / "bad.txt", 0.7, 0.002)
+    np.savetxt(tmp_path / "narrow.txt", data[:, :2])
+    with pytest.raises(spicelib.SimulationError):
+        ldo.dropout(tmp_path / "narrow.txt", 0.7, 0.002)

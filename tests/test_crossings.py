@@ -73,3 +73,39 @@ def test_document_lists_runs_that_are_not_recorded():
     assert "rise_ps 21 (<= 20), fall_ps 15 (<= 20)" in text
     assert "* buf at ss_cold: miss" in text
     assert "pfd at ss_cold" in text.split("not recorded")[1]
+
+
+def test_preset_count_is_read_from_the_logic_parameters():
+    text = "localparam int PRESET_SETTLE_SCKC                   = 256;\n" \
+           "localparam int PRESET_SETTLE_REF                    = 940;\n"
+    assert crossings.preset_count_ns(text) == pytest.approx(3760.0)
+    assert crossings.preset_count_ns() == crossings.PRESET_COUNT_NS
+
+
+@pytest.mark.parametrize("text", ["localparam int PRESET_SETTLE_SCKC = 256;\n",
+                                  "localparam int PRESET_SETTLE_REF = 940;\nlocalparam int PRESET_SETTLE_REF = 94;\n",
+                                  "localparam int PRESET_SETTLE_REF = x;\n"])
+def test_preset_count_missing_or_doubled_fails(text):
+    with pytest.raises(ValueError):
+        crossings.preset_count_ns(text)
+
+
+def test_block_keys_select_the_pump_without_a_comma():
+    keys = [job.key for job in crossings.JOBS]
+    assert "bias_cp" in keys and all("," not in key and " " not in key for key in keys)
+
+
+def lpf_entry(crossing, settle, error):
+    return {"block": "lpf", "crossing": crossing, "result": "pass", "reason": "",
+            "figures": {"preset_settle_ns": settle, "preset_error_mv": error, "release_step_mv": 0.01},
+            "cpu_s": 6.0, "commit": "abc1234", "folder": f"build/work/blocks/crossings/{crossing}/lpf", "notes": []}
+
+
+def test_preset_table_compares_settling_with_the_count():
+    text = crossings.render({"lpf|ss_cold": lpf_entry("ss_cold", 1880.0, 0.7),
+                             "lpf|ss_rc_low": lpf_entry("ss_rc_low", float("nan"), 3.1)},
+                            {"ss": lpf_entry("ss", 1400.0, 0.8)})
+    section = text.split("4 Preset settling")[1]
+    assert f"{crossings.PRESET_COUNT_NS / 1880.0:.2f}" in section
+    assert "not settled" in section and "3.10" in section
+    assert section.index("ss_cold") < section.index("ss_rc_low") < section.index("* - ss\n")

@@ -23,6 +23,10 @@ STOPPED_MA = 0.0
 SENSOR_MA = 0.02
 LIGHT_LOADS_MA = [STOPPED_MA, SENSOR_MA]
 DROPOUT_LOSS_MV = 10.0
+DROPOUT_START = 0.35
+DROPOUT_STEP = 2.5e-3
+LOAD_STEP_MA = 0.02
+LOAD_RAMP = 0.2
 STEP_MV = 10.0
 
 BW_MIN_MHZ = 100.0
@@ -79,23 +83,29 @@ def ring_load(current_ma, vref):
 
 
 def dc_body(vref, use_cell, vdd):
-    loads = " ".join(f"{value:g}m" for value in LIGHT_LOADS_MA + RING_LOADS_MA + [HEAVY_MA])
-    return supplies(vref, use_cell) + f"""
+    """Load points by a load sweep, then the dropout sweep at the heavy load.
+
+    At ss -40 C a fresh operating point at 2 mA is not found, so both reach 2 mA by
+    continuation from no load. The second sweep runs a ramp that first raises the load
+    at DROPOUT_START and then raises VREF from there in the steps of the dropout sweep.
+    """
+    heavy = HEAVY_MA * 1e-3
+    start = DROPOUT_START - vref
+    return supplies(vref, use_cell).replace("Vref    ref    0", "Vref    refdc  0") + f"""
 Vsense  vdd    vddl   0
 Xldo    vddl 0 en ref vreg ibn ldo
-Iload   vreg   0      1m
+Iload   vreg   0      0
+Vramp   ramp   0      {-2 * LOAD_RAMP}
+Bstep   ref    refdc  V = v(ramp) < {-LOAD_RAMP} ? 0 : (v(ramp) < 0 ? {start:.6f} : {start:.6f} + v(ramp))
+Bload   vreg   0      I = v(ramp) < {-LOAD_RAMP} ? 0 :
++                         (v(ramp) < 0 ? {heavy:g} * (1 + v(ramp) / {LOAD_RAMP}) : {heavy:g})
 
 .control
-foreach load {loads}
-  alter iload dc = $load
-  op
-  echo "point = $load $&v(vreg) $&vsense#branch"
-end
-alter iload dc = 2m
-dc vref 0.35 {vdd - 0.03:.4f} 2.5m
-wrdata dropout.txt v(vreg)
+dc iload 0 {heavy:g} {LOAD_STEP_MA * 1e-3:g}
+wrdata loads.txt v(vreg) vsense#branch
+dc vramp {-LOAD_RAMP} {vdd - 0.03 - DROPOUT_START + 1e-6:.6f} {DROPOUT_STEP:g}
+wrdata dropout.txt v(ref) v(vreg)
 alter ven dc = 0
-alter iload dc = 0
 op
 echo "off_current = $&vsense#branch"
 .endc
@@ -160,17 +170,30 @@ def device_load(vco_exists):
 # Measurement
 # ------------------------------------------------------------------------------------------
 
-def points(log):
-    found = re.findall(r"(?m)^point = ([-+0-9.eE]+m?)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)", log)
-    if len(found) != len(LIGHT_LOADS_MA) + len(RING_LOADS_MA) + 1:
-        raise spicelib.SimulationError(f"{len(found)} operating points in the log")
-    return [(float(load.rstrip("m")), float(vreg), float(current)) for load, vreg, current in found]
+def points(path):
+    """(load in mA, VREG, supply current) at each load of the list, from the load sweep."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise spicelib.SimulationError(f"{path} is not a load sweep of VREG and supply current")
+    found = []
+    for load in LIGHT_LOADS_MA + RING_LOADS_MA + [HEAVY_MA]:
+        row = np.argmin(np.abs(data[:, 0] - load * 1e-3))
+        if abs(data[row, 0] - load * 1e-3) > 1e-9:
+            raise spicelib.SimulationError(f"the load sweep has no point at {load:g} mA")
+        found.append((load, data[row, 1], data[row, 3]))
+    return found
 
 
 def dropout(path, vdd, offset):
-    """VDD - VREG at the highest VREF where VREG is within the loss of VREF plus its offset."""
+    """VDD - VREG at the highest VREF where VREG is within the loss of VREF plus its offset.
+
+    Only the part of the ramp at the heavy load (ramp at 0 or above) is read.
+    """
     data = np.loadtxt(path, ndmin=2)
-    vref, vreg = data[:, 0], data[:, 1]
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise spicelib.SimulationError(f"{path} is not a ramp of VREF and VREG")
+    held_load = data[:, 0] > -1e-9
+    vref, vreg = data[held_load, 1], data[held_load, 3]
     held = np.nonzero(vreg - vref - offset > -DROPOUT_LOSS_MV * 1e-3)[0]
     if held.size == 0 or held[0] != 0:
         raise spicelib.SimulationError("VREG does not follow VREF at the bottom of the sweep")
@@ -264,7 +287,7 @@ def main():
 
     # operating points and dropout
     log = workspace.simulate("ldo_dc", f"ldo operating points at {point}", dc_body(vpreset, use_bias, point.vdd))
-    table = points(log)
+    table = points(folder / "loads.txt")
     errors = {load: (vreg - vpreset) * 1e3 for load, vreg, _ in table}
     ring_errors = [errors[load] for load in RING_LOADS_MA]
     dc_error = max(ring_errors, key=abs)

@@ -217,8 +217,13 @@ def main():
     start = crossing(time, wave["pre"], 0.5 * point.vdd, 0.5 * PRE_RISE)
     release = crossing(time, wave["pre"], 0.5 * point.vdd, start + 1e-9)
     target = np.interp(release - 10e-9, time, wave["vpre"])
-    settle = max(settle_time(time, wave["vctrl"] - target, start, release),
-                 settle_time(time, wave["nc1"] - target, start, release))
+    failures = []
+    try:
+        settle = max(settle_time(time, wave["vctrl"] - target, start, release),
+                     settle_time(time, wave["nc1"] - target, start, release))
+    except spicelib.SimulationError as error:
+        settle = float("nan")
+        failures.append(str(error))
     before = np.interp(release - 1e-9, time, wave["vctrl"])
     after = (time > release) & (time < release + STEP_WINDOW)
     excursion = wave["vctrl"][after] - before
@@ -251,7 +256,6 @@ def main():
     spicelib.figure("leak_125c_window_na", leak_hot_worst * 1e9)
     spicelib.figure("bench_cpu_s", clock.process_time() - started + spicelib.child_cpu_seconds())
 
-    failures = []
     if settle * 1e9 > SETTLE_MAX_NS:
         failures.append(f"preset settles in {settle * 1e9:.0f} ns")
     if abs(step) * 1e3 > STEP_MAX_MV:

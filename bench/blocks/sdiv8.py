@@ -6,6 +6,7 @@
 
 import sys
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -96,6 +97,7 @@ def measure_run(wave, frequency, vdd):
 
 
 def main():
+    started = process_time()
     point, folder, workspace = spicelib.block_workspace("dividers", ["sdiv8"])
     failures = []
 
@@ -116,7 +118,7 @@ def main():
 
     spicelib.figure("ratio", ratio)
     spicelib.figure("fmax_ghz", fmax)
-    spicelib.figure("cpu_s", spicelib.child_cpu_seconds())
+    spicelib.figure("bench_cpu_s", process_time() - started + spicelib.child_cpu_seconds())
     if ratio != RATIO:
         failures.append(f"ratio {ratio:g} at {FREQUENCIES_GHZ[0]:g} GHz")
     if fmax < REQUIRED_GHZ:
