@@ -42,11 +42,12 @@ COMMAND_LEAD       = plan.REF_EDGES_BEFORE_RELEASE + 2
 FIRST_RELEASE_EDGE = COMMAND_LEAD + 5
 LAST_RELEASE_EDGE  = 5000
 
-BRIDGE_DELAY       = 1e-12
+# About a flop's clock-to-output. At 1 ps the settling run stalled on band bit edges at ff.
+BRIDGE_DELAY       = 10e-12
 BRIDGE_EDGE        = 20e-12
 INPUT_LOAD         = 1e-15
 
-# check deck, with the settling run's step
+# check deck
 REF_DELAY          = 1e-9
 STEP               = 4e-12
 STEP_SCALES        = (1.0, 0.85)

@@ -55,11 +55,11 @@ STEP_SCALES        = (1.0, 0.85, 0.7)
 FIT_OFFSETS        = (-0.03, 0.0, 0.03)
 FIT_REACH          = 1
 
-# settling run, at the largest step that ran through at tt (5 ps and more stall at edges);
-# it stops HELD_CYCLES + 1 reference cycles after the logic asserts LOCK, and at the
-# latest 12 reference cycles after the gear
+# settling run, which stops HELD_CYCLES + 1 reference cycles after the logic asserts LOCK
+# and at the latest 12 reference cycles after the gear
 SETTLE_NS          = plan.GEAR_NS + 48
-SETTLE_STEP        = 4e-12
+SETTLE_STEP        = 20e-12
+SETTLE_CHGTOL      = 1e-18
 AFTER_LOCK         = (HELD_CYCLES + 1) * TREF
 SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
 LOGIC_NETS         = ["pre", "gear", "cpen", "divrstb", "wck"] + [f"b{bit}" for bit in range(plan.BAND_BITS)]
@@ -74,6 +74,8 @@ DIVIDER_RELEASE    = 2e-9
 PROBE_CYCLES       = 3
 GRID_EDGE          = 2
 SECOND_PROBE_ERROR = 3e-3
+LATER_PROBE_ERROR  = 1e-4
+MAX_PROBES         = 3
 PHASE_STEP         = 20e-12
 STEP_CYCLES        = 8
 JUDGED_ERROR       = 2e-12
@@ -309,6 +311,11 @@ def settling(point, folder, fits, code, n, settle):
     finals = [line for net in held_nets
               for line in (f"let end_{net} = v({net})[length(time)-1]", f"print end_{net}")]
 
+    # Kit device charges lie far below ngspice's default chgtol (1e-14 C), so the step control
+    # never saw a kit edge. The run crossed one in a single full step and Newton then failed at
+    # every smaller step ("Timestep too small" at band bit edges, the release and FB edges,
+    # most often at ff -40 C). At SETTLE_CHGTOL each kit edge sets its own step and SETTLE_STEP
+    # only bounds the quiet stretches. Note that 1e-17 C still stalled at ff with this step.
     def deck(scale):
         body = spicelib.merge_parallel("\n".join([
             SUPPLIES,
@@ -322,6 +329,9 @@ def settling(point, folder, fits, code, n, settle):
             "* logic inputs",
             "xwlopin wlo vdd 0 clockpin",
             "xwhipin whi vdd 0 clockpin",
+            "* band bits and DIVRSTB feed the behavioural ring and dividers, so their drivers get",
+            "* the logic input load they would see in the core",
+            *[f"x{net}pin {net} vdd 0 clockpin" for net in ["divrstb", *(f"b{bit}" for bit in range(plan.BAND_BITS))]],
             *[f"cw{index} {node} 0 {{cwire}}" for index, node in
               enumerate(["ibp", "ibn", "vctrl", "vlo", "vpreset", "vhi", "up", "upb", "dn", "dnb", "vreg",
                          "divrstb", *[f"b{bit}" for bit in range(plan.BAND_BITS)]])],
@@ -331,7 +341,7 @@ def settling(point, folder, fits, code, n, settle):
             cosim.drives(LOGIC_NETS),
             f".ic v(vctrl)={vpreset:.5f} v(xlpf.nc1)={vpreset:.5f} v(vreg)={fit.vreg:.5f}",
             f".tran {SETTLE_STEP * scale:.3e} {stop:.6e} 0 {SETTLE_STEP * scale:.3e}",
-            OPTIONS,
+            f"{OPTIONS} chgtol={SETTLE_CHGTOL:g}",
             ".control", f"stop when v(locktime) > {AFTER_LOCK * 1e9:.1f}", "run", *finals,
             f"wrdata settling.txt {vectors}", ".endc",
         ]))
@@ -519,20 +529,25 @@ def trim(workspace, code, n, fit, settled):
     The probe runs at the settled voltage, and VCTRL is then moved by the fitted gain. Each
     100 ppm left over holds about 2 ps of phase error in the locked run, and the fitted gain
     can be a few percent off, so a first probe more than 0.3 % off is followed by a second
-    one, and the last move takes the gain measured between the two.
+    one, and the last move takes the gain measured between the last two. The secant over a
+    large first move still left 250 ppm at ss 125 C, so a third probe follows while the
+    last is more than 100 ppm off.
     """
     target = plan.target_hz(n)
     state = {key: settled[key] for key in ("vctrl", "nc1", "vreg")}
     fb, ref, frequency, first_vreg = probe(workspace, code, n, state, "probe_1")
     first_error = frequency / target - 1
+    error = first_error
     gain = fit.vctrl_gain
     probes = 1
-    if abs(first_error) > SECOND_PROBE_ERROR:
+    while probes < MAX_PROBES and abs(error) > (SECOND_PROBE_ERROR if probes == 1 else LATER_PROBE_ERROR):
         shift = (target - frequency) / gain
         moved = {key: value + shift for key, value in state.items()}
-        fb, ref, moved_frequency, _ = probe(workspace, code, n, moved, "probe_2")
+        fb, ref, moved_frequency, _ = probe(workspace, code, n, moved, f"probe_{probes + 1}")
         gain = (moved_frequency - frequency) / shift
-        state, frequency, probes = moved, moved_frequency, 2
+        state, frequency = moved, moved_frequency
+        probes += 1
+        error = frequency / target - 1
     shift = (target - frequency) / gain
     return Trim({key: value + shift for key, value in state.items()}, fb, ref, frequency, first_error, first_vreg,
                 gain, probes)

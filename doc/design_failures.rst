@@ -131,6 +131,28 @@ marked as model.
    stretched by (VDD/VDD_end)³, and a run that is still too short runs again once at the
    slowest bound with a note.
 
+1.21 Settling run stalled at ff -40 °C
+   The settling run stopped with "Timestep too small" at band-bit, release and FB edges
+   at ff -40 °C (CI run), and at tt a stall at 1.015 µs doubled its CPU (loop bench). The
+   kit's device charges lie far below ngspice's default chgtol of 1e-14 C, so the step
+   control never followed a kit edge, and after one full step across an edge Newton failed
+   at every smaller step. Fix: chgtol 1e-18 C in the settling deck with a 20 ps maximum
+   step (1e-17 C still stalled at ff). FB edges moved by 0.2 ps and VCTRL by 2 µV against
+   a 4 ps reference run.
+
+1.22 Logic drivers with no load in the settling run
+   The band-bit and DIVRSTB drivers drove only wire capacitance, and their fast edges at
+   ff stalled Newton in short repro decks. Fix: each drives the clock-pin load of the
+   logic input it stands for, and the logic's bridges take 10 ps, about a flop's
+   clock-to-output.
+
+1.23 Locked run at ss 125 °C off after two probes
+   The core's ring runs 1.18 % slower at ss 125 °C than the ring fitted on the ring deck
+   at the same VREG. Two probes with the secant gain still left about 250 ppm, so the
+   phase ramped 7.5 ps over the held cycles and 3 of 14 edges failed the correction-sign
+   check (loop bench). Fix: a third probe while the last one is more than 100 ppm off.
+   The cause of the fit gap is open (ring_fit_gap).
+
 2 Oscillator and level restorer
 ===============================
 
