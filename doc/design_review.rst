@@ -172,7 +172,9 @@ here with their state.
        budget, sensor stage and unit counts follow from it, and the preset row takes the
        worst over fixed mismatch seeds.
      - preset bench with fixed mismatch seeds.
-     - still open (listed)
+     - partly carried: the preset row takes the worst over the nominal devices and seed 1
+       in CI, and the mismatch bench gives the sensor ratio's 3 sigma (9.0 to 16.5 %); the
+       budget with dDc/dR and the sweep over five or more seeds are open (mismatch_offsets)
    * - S4
      - medium
      - Range rows measured at the window edges pass when the end code reaches the target
@@ -249,7 +251,10 @@ next step.
        budgeted as a static offset at every corner.
      - lpf leakage run with PRE low at ss, tt and ff 125 °C; pump offset bench at every
        corner.
-     - fixed in the blocks: leak -0.8 to -2.8 nA at 125 °C, pump offset +0.45 to +0.99 ps at five points, static budget at most 1.1 ps; settling run at ss 125 °C now locks with a -1.4 ps static offset (loop bench)
+     - fixed in the blocks: leak -0.8 to -2.8 nA at 125 °C; the static-offset budget at all
+       nine points (doc/static_offset.rst, make static-offset) gives +0.60 to +1.08 ps, of
+       which the pump's net charge is +0.45 to +0.98 ps; the settling run at ss 125 °C
+       locks with a 1.06 ps static offset (loop bench development run, schematic)
    * - D5
      - medium
      - The locked run's check of a correction of the right sign passed when no edge could be
@@ -279,9 +284,10 @@ next step.
      - The settling run samples the window at the logic's counted time, with the logic
        driving it through d_cosim.
      - Loop bench settling run: VCTRL step at the sampling edge (kickback_mv).
-     - fixed at tt and ss 125 °C in development runs: 0.76 and 0.03 mV at the sampling edge,
-       8.2 and 6.1 mV worst over WCK edges, LOCK from the logic 896 ns after release; ff
-       -40 °C not run
+     - fixed: 0.76, 0.02 and 0.20 mV at the sampling edge at tt, ss 125 °C and ff -40 °C,
+       8.1, 6.2 and 16.1 mV worst over WCK edges against 8.0, 5.3 and 13.9 mV across REF
+       edges without a WCK edge, so the pump's corrections dominate (loop bench, CI run,
+       schematic)
    * - D9
      - medium
      - The sensor bench took VPRESET from an ideal source through 10 kΩ, and the sensor
