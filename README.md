@@ -23,50 +23,53 @@ missing reference or a failed sensor. Its ports and registers are given in `doc/
 
 ## Results
 
-The table gives the sign-off rows at the typical corner (tt, 0.70 V, 27 °C), N = 24, and the
-range of the model rows over the nine corner and temperature points. Each figure names the
+The table gives the sign-off rows at the typical corner (tt, 0.70 V, 27 °C), N = 24, and their
+range over the corner and temperature points that each row names. Each figure names the
 bench that printed it and whether it comes from transistors (schematic) or the sampled model
 with block parameters from schematic decks. The runs are listed under *Runs* below.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.74 GHz | ring | schematic |
-| Highest band frequency at VPRESET (range_high) | at least 6.0 GHz | 9.30 GHz | ring | schematic |
-| Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | ring | schematic |
-| Preset code error, worst over N (preset_band) | at most 1 code | 0 codes | preset | schematic |
-| Closed-loop bandwidth, nine points (bw_low, bw_high) | 6 to 15 MHz | 6.3 to 14.0 MHz | model | model |
-| Closed-loop peaking, nine points (peaking) | at most 1.5 dB | 0.75 dB, 1.22 dB worst (ff 125 °C) | model | model |
-| Lock time from a valid REF, worst (lock_time) | at most 1.2 µs | 0.71 µs; unmet at ss (band-step cases) | model | model |
-| Held phase error, last 10 reference cycles (lock_tt) | at most 10 ps | 2.15 ps (settling run 0.90 ps, locked 402 ns from release) | loop | schematic |
-| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.56 mW | loop, locked run | schematic |
-| Reference spur (ref_spur) | at most -30 dBc | -52.7 dBc | loop, locked run | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 3.88 ps | loop, locked run | schematic, noiseless |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 2.3 % | loop, locked run | schematic and model |
-| Failed checks of the logic benches (logic_bench) | 0 | 0 of 24 cases and the mapper check | rtl | RTL and model |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | rtl | RTL |
+| Row | Limit | Figure at tt 27 °C | Over the points the rows name | Run | Source |
+|---|---|---|---|---|---|
+| Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.74 GHz | 2.21 to 3.36 GHz | ring | schematic |
+| Highest band frequency at VPRESET (range_high) | at least 6.0 GHz | 9.30 GHz | 7.03 to 12.2 GHz | ring | schematic |
+| Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | 89.6 % worst | ring | schematic |
+| Preset code error, worst over N, nominal and seed 1 (preset_band) | at most 1 code | 0 codes | 0 to 5 codes, unmet at ss -40 °C and at 125 °C | preset | schematic |
+| Closed-loop bandwidth (bw_low, bw_high) | 6 to 15 MHz | 8.0 to 10.1 MHz | 6.4 to 14.0 MHz | model | model |
+| Closed-loop peaking (peaking) | at most 1.5 dB | 0.76 dB | 1.18 dB worst (ff 125 °C) | model | model |
+| Lock time from a valid REF, worst (lock_time) | at most 1.2 µs | 0.74 µs | 0.56 to 1.03 µs at seven points; unmet at ss -40 and 27 °C (band-step cases) | model | model |
+| Held phase error, last 10 reference cycles (lock_tt, lock_corners) | at most 10 ps | 3.58 ps | 3.78 ps at ff -40 °C, 5.93 ps at ss 125 °C | loop | schematic |
+| Reference spur (ref_spur) | at most -30 dBc | -59.4 dBc | -55.5 dBc at ff, -45.9 dBc at ss | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 1.83 ps | 2.80 ps at ff, 8.49 ps at ss (unmet) | loop, locked run | schematic, noiseless |
+| Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps rms | not judged at tt | 2.53 ps at ss -40 °C, 2.84 ps at ss 125 °C | noise | estimate from schematic device noise and the model |
+| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.56 mW | judged at tt | loop, locked run | schematic |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 1.35 % | 2.87 % at ff, 16.5 % at ss | loop, locked run | schematic and model |
+| Failed checks of the logic benches (logic_bench) | 0 | 0 | runs once | rtl | RTL and model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | runs once | rtl | RTL |
 
-The ring rows hold at every corner and temperature end. The model rows are met at all nine
-points except lock_time, whose band-step cases miss at ss (see `signoff/pending`). In the
-loop bench of the CI rehearsal (schematic), the loop locks from the sensor's preset at every
-corner: the held phase error is 2.2 ps at tt, 6.1 ps
-at ss 125 °C and 3.3 ps at ff -40 °C, the spur -52.7, -42.6 and -53.6 dBc, and the model
-agrees within 2.3, 8.3 and 2.8 %. The TIE is 3.9 ps at tt and 3.5 ps at ff but 12.3 ps at ss,
-so det_jitter is not met there. Jitter and spur come from a noiseless transient, so they are
-deterministic only; random jitter has no figure yet.
+The loop rows run at tt 27 °C, ss 125 °C and ff -40 °C, each corner at its own supply and
+spread, and the ring, preset and model rows at all three temperatures of each corner.
+Random jitter is an estimate: the ring's impulse sensitivity from small charge kicks and
+every source's .noise at its bias point, combined through the sampled model
+(`doc/noise.rst`). Jitter and spur of the loop bench come from a noiseless transient, so
+they are deterministic only. The OpenROAD flow rows of the logic are not built yet.
 
 The mapper is fitted at tt, ss and ff at 27 °C, each at its own supply (0.70, 0.665 and
 0.735 V). These three are the fit points; the temperature ends, the other supplies and the
-fixed mismatch seeds are checks, and the preset bench names which kind each point is. In the preset bench Nr is
-extrapolated: the sensor transient runs until both dividers have shown a whole output period,
-each half period holding exactly four ring periods, and Nr is counted over edge trains carried
-on at the simulated ring and divider periods. `make sensor-window` runs the whole window in one
+fixed mismatch seeds are checks, and the preset bench names which kind each point is. In the
+preset bench Nr is extrapolated: the sensor transient runs until both dividers have shown
+their first edges, the ring periods are fitted to the ring outputs' rising edges, and Nr is
+counted as the logic counts it over divider edge trains carried on at eight ring periods
+(`doc/sensor.rst`). `make sensor-window` runs the whole window in one
 transient; at tt 27 °C it counted Nr = 278 on the schematic, the same as extrapolated
 (3200 CPU-seconds).
 
 The loop is judged by the two runs that the specification allows. The settling run has the
 bias, window, PFD, pump, filter and regulator on transistors and a behavioural ring and
-dividers fitted at the corner to the ring bench, which drives the ring through the ldo; it
-starts from the preset with a phase error and runs 100 ns past the 1 µs fast-lock gear. The
+dividers fitted at the corner to the ring deck, which drives the ring through the ldo. The
+logic pll_ctrl runs in Icarus through d_cosim from its re-acquire command at the preset code
+(`doc/logic.rst`, section 8.1), so release, gear, window clock and band step come from the
+logic itself; the run starts with a phase error and stops eleven reference cycles after the
+logic asserts LOCK. The
 locked run has the whole core on transistors (pll_core, 774 devices merged to about 370
 instances): after a lead-in of about 4.5 reference cycles from the dividers' release it holds
 ten cycles, over which the held error, the TIE, the spur and the power are measured, and then
@@ -131,20 +134,22 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 
 ## Runs
 
-The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a fresh clone
-(the tt points of each bench), on the schematic netlists of this repository with the ASAP7
-BSIM-CMG models in ngspice 45 and, for the logic, Icarus Verilog 13 with cocotb. The same
-benches run alone at one point with the make targets below. `.ci/run` prints every run's CPU
-and their sum. The last `.ci/run` on a fresh clone took 3200 s on 8 cores and 187
-CPU-minutes, faults included; the CPU column gives the worst point of each bench there.
+The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a fresh clone,
+on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45
+and, for the logic, Icarus Verilog 13 with cocotb. The same benches run alone at one point
+with the make targets above. `.ci/run` prints every run's CPU and their sum. That rehearsal
+took 2985 s on 8 cores and 185 CPU-minutes, tests and faults included; the CPU column gives
+the range over the points of each bench there.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | at most 193 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | at most 154 s |
-| model | `make model CORNER=tt` | every corner and temperature | at most 105 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 2035 s at tt, 2014 s at ss, 2433 s at ff |
-| rtl | `make rtl` | once | 25 to 34 s |
+| ring | `make ring CORNER=tt` | every corner and temperature | 80 to 125 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 114 to 181 s |
+| model | `make model CORNER=tt` | every corner and temperature | 63 to 92 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 206 to 242 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1748 s at tt, 1852 s at ss, 1909 s at ff |
+| rtl | `make rtl` | once | 27 to 31 s |
+| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI) | 512 to 548 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
