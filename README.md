@@ -137,8 +137,8 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a fresh clone,
 on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45
 and, for the logic, Icarus Verilog 13 with cocotb. The same benches run alone at one point
-with the make targets above. `.ci/run` prints every run's CPU and their sum. That rehearsal
-took 2985 s on 8 cores and 185 CPU-minutes, tests and faults included; the CPU column gives
+with the make targets above. `.ci/run` prints every run's CPU and their sum. The last rehearsal
+took 2760 s on 8 cores and 172 CPU-minutes, tests and faults included; the CPU column gives
 the range over the points of each bench there.
 
 | Run | Command | Points | CPU a point |
@@ -147,7 +147,7 @@ the range over the points of each bench there.
 | preset | `make preset CORNER=tt` | every corner and temperature | 114 to 181 s |
 | model | `make model CORNER=tt` | every corner and temperature | 63 to 92 s |
 | noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 206 to 242 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1748 s at tt, 1852 s at ss, 1909 s at ff |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1620 to 1748 s at tt, 1687 to 1852 s at ss, 1734 to 1909 s at ff (two rehearsals) |
 | rtl | `make rtl` | once | 27 to 31 s |
 | mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI) | 512 to 548 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
