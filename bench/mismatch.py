@@ -74,37 +74,6 @@ def pump_worst(curves):
     return index, float(mean[index]), float(sigma[index])
 
 
-def bisect(decide, low, high, steps):
-    """Trip points of several comparators searched together, one decision each a step.
-
-    decide({side: volts}) returns {side: True, False or None}, True when the input is above
-    that side's trip. An undecided comparator is at its trip, so its search ends there.
-    """
-    low, high, done = dict(low), dict(high), {}
-    if set(low) != set(high) or any(low[side] >= high[side] for side in low):
-        raise MismatchError("each search needs a low end below its high end")
-    for _ in range(steps):
-        middle = {side: 0.5 * (low[side] + high[side]) for side in low if side not in done}
-        if not middle:
-            break
-        found = decide(middle)
-        for side, value in middle.items():
-            if side not in found:
-                raise MismatchError(f"no decision for {side}")
-            if found[side] is None:
-                done[side] = value
-            elif found[side]:
-                high[side] = value
-            else:
-                low[side] = value
-    return {side: done.get(side, 0.5 * (low[side] + high[side])) for side in low}
-
-
-def at_search_edge(trip, centre, span, steps):
-    """True when a search ended in its outermost bin, so the trip may lie beyond it."""
-    return abs(trip - centre) > span * (1.0 - 0.5 ** (steps - 1))
-
-
 def ring_ratio(result):
     """R as the reference ring's period over the control ring's, the count's continuous form."""
     control, reference = result["control_period"], result["reference_period"]
@@ -240,9 +209,9 @@ def window_trips(workspace, name, vdd, centre, span, steps, beyond=False):
 
     low = {side: centre[side] - span for side in centre}
     high = {side: centre[side] + span for side in centre}
-    trips = bisect(decide, low, high, steps)
+    trips = win_bench.bisect(decide, low, high, steps)
     for side in trips:
-        if at_search_edge(trips[side], centre[side], span, steps):
+        if win_bench.at_search_edge(trips[side], centre[side], span, steps):
             if not beyond:
                 raise MismatchError(f"{name}: {side} trip beyond +-{span * 1e3:g} mV of {centre[side]:.4f} V")
             trips[side] = None

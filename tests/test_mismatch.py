@@ -7,8 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from bench import mismatch, seeds
+from bench import mismatch, seeds, spicelib
 from bench.blocks import cp as cp_bench
+from bench.blocks import win as win_bench
 from bench.spicelib import ROOT
 
 
@@ -117,18 +118,18 @@ def test_bisect_finds_both_trips():
     decide, calls = comparator(TRIPS)
     low = {side: CENTRE[side] - SPAN for side in CENTRE}
     high = {side: CENTRE[side] + SPAN for side in CENTRE}
-    found = mismatch.bisect(decide, low, high, 10)
+    found = win_bench.bisect(decide, low, high, 10)
     assert len(calls) == 10
     for side in TRIPS:
         assert abs(found[side] - TRIPS[side]) <= 2 * SPAN / 2 ** 10
-        assert not mismatch.at_search_edge(found[side], CENTRE[side], SPAN, 10)
+        assert not win_bench.at_search_edge(found[side], CENTRE[side], SPAN, 10)
 
 
 def test_bisect_stops_a_side_at_an_undecided_latch():
     decide, calls = comparator(TRIPS, undecided=2e-3)
     low = {side: CENTRE[side] - SPAN for side in CENTRE}
     high = {side: CENTRE[side] + SPAN for side in CENTRE}
-    found = mismatch.bisect(decide, low, high, 8)
+    found = win_bench.bisect(decide, low, high, 8)
     assert abs(found["lo"] - TRIPS["lo"]) < 2e-3
     assert abs(found["hi"] - TRIPS["hi"]) < 2e-3
     assert all(len(call) <= 2 for call in calls) and len(calls) < 8
@@ -138,19 +139,19 @@ def test_inverted_decisions_end_at_the_search_edge():
     decide, _ = comparator(TRIPS, inverted=True)
     low = {side: CENTRE[side] - SPAN for side in CENTRE}
     high = {side: CENTRE[side] + SPAN for side in CENTRE}
-    found = mismatch.bisect(decide, low, high, 6)
-    assert mismatch.at_search_edge(found["lo"], CENTRE["lo"], SPAN, 6)
-    assert mismatch.at_search_edge(found["hi"], CENTRE["hi"], SPAN, 6)
+    found = win_bench.bisect(decide, low, high, 6)
+    assert win_bench.at_search_edge(found["lo"], CENTRE["lo"], SPAN, 6)
+    assert win_bench.at_search_edge(found["hi"], CENTRE["hi"], SPAN, 6)
 
 
 def test_bisect_refuses_garbled_searches():
     decide, _ = comparator(TRIPS)
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.bisect(decide, {"lo": 0.41}, {"lo": 0.37}, 4)
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.bisect(decide, {"lo": 0.37}, {"lo": 0.41, "hi": 0.5}, 4)
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.bisect(lambda middle: {}, {"lo": 0.37}, {"lo": 0.41}, 4)
+    with pytest.raises(spicelib.SimulationError):
+        win_bench.bisect(decide, {"lo": 0.41}, {"lo": 0.37}, 4)
+    with pytest.raises(spicelib.SimulationError):
+        win_bench.bisect(decide, {"lo": 0.37}, {"lo": 0.41, "hi": 0.5}, 4)
+    with pytest.raises(spicelib.SimulationError):
+        win_bench.bisect(lambda middle: {}, {"lo": 0.37}, {"lo": 0.41}, 4)
 
 
 def test_flag_state():

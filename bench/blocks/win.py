@@ -73,38 +73,66 @@ Xlwhi   whi    vddb   0     clockpin
 # Measurement
 # ------------------------------------------------------------------------------------------
 
+def bisect(decide, low, high, steps):
+    """Trip points of several comparators searched together, one decision each a step.
+
+    decide({side: volts}) returns {side: True, False or None}, True when the input is above
+    that side's trip. An undecided comparator is at its trip, so its search ends there.
+    """
+    low, high, done = dict(low), dict(high), {}
+    if set(low) != set(high) or any(low[side] >= high[side] for side in low):
+        raise spicelib.SimulationError("each search needs a low end below its high end")
+    for _ in range(steps):
+        middle = {side: 0.5 * (low[side] + high[side]) for side in low if side not in done}
+        if not middle:
+            break
+        found = decide(middle)
+        for side, value in middle.items():
+            if side not in found:
+                raise spicelib.SimulationError(f"no decision for {side}")
+            if found[side] is None:
+                done[side] = value
+            elif found[side]:
+                high[side] = value
+            else:
+                low[side] = value
+    return {side: done.get(side, 0.5 * (low[side] + high[side])) for side in low}
+
+
+def at_search_edge(trip, centre, span, steps):
+    """True when a search ended in its outermost bin, so the trip may lie beyond it."""
+    return abs(trip - centre) > span * (1.0 - 0.5 ** (steps - 1))
+
+
 def trips(workspace, vdd, name):
     """Both trip points by bisection, one clock edge a step.
 
     A decision is one edge from the reset state, so each step is a short run. The ASAP7
     devices need a time step near 1 ps, which rules out a slow ramp at the real 32 ns period.
     """
-    low = {"lo": plan.VLO_RATIO * vdd - SPAN, "hi": plan.VHI_RATIO * vdd - SPAN}
-    high = {"lo": plan.VLO_RATIO * vdd + SPAN, "hi": plan.VHI_RATIO * vdd + SPAN}
-    taps = None
-    for step in range(STEPS):
-        middle = {side: (low[side] + high[side]) / 2 for side in low}
-        log = workspace.simulate(f"{name}_step{step}", f"win testbench at {workspace.point}",
+    centre = {"lo": plan.VLO_RATIO * vdd, "hi": plan.VHI_RATIO * vdd}
+    taps = {}
+    count = [0]
+
+    def decide(middle):
+        log = workspace.simulate(f"{name}_step{count[0]}", f"win testbench at {workspace.point}",
                                  deck_body(middle["lo"], middle["hi"]))
+        count[0] += 1
         found = spicelib.measures(log, "wlo_end", "whi_end", "vlo_tap", "vpreset_tap", "vhi_tap",
                                   "ladder_current")
-        taps = taps or found
+        if not taps:
+            taps.update(found)
         for flag in ("wlo_end", "whi_end"):
             if 0.1 * vdd < found[flag] < 0.9 * vdd:
                 raise spicelib.SimulationError(f"{flag} at {found[flag]:.3f} V, no decision within the run")
 
         # WLO high means VCTRL is below the trip, WHI high means above
-        if found["wlo_end"] > vdd / 2:
-            low["lo"] = middle["lo"]
-        else:
-            high["lo"] = middle["lo"]
-        if found["whi_end"] > vdd / 2:
-            high["hi"] = middle["hi"]
-        else:
-            low["hi"] = middle["hi"]
-    result = {side: (low[side] + high[side]) / 2 for side in low}
-    for side, ratio in (("lo", plan.VLO_RATIO), ("hi", plan.VHI_RATIO)):
-        if abs(result[side] - ratio * vdd) > SPAN * (1 - 0.5 ** (STEPS - 1)):
+        return {"lo": found["wlo_end"] <= vdd / 2, "hi": found["whi_end"] > vdd / 2}
+
+    result = bisect(decide, {side: value - SPAN for side, value in centre.items()},
+                    {side: value + SPAN for side, value in centre.items()}, STEPS)
+    for side in result:
+        if at_search_edge(result[side], centre[side], SPAN, STEPS):
             raise spicelib.SimulationError(f"{side} trip outside the search span of +-{SPAN * 1e3:g} mV")
     return result, taps
 
