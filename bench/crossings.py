@@ -138,7 +138,7 @@ JOBS = (
         (Budget("dropout_mv", high=120.0), Budget("bw_mhz", low=100.0), Budget("noise_nv_rthz_max", high=3.5)),
         ("bias", "ldo")),
     Job("sensor", "bench/sensor.py", (), (Budget("nr", low=plan.NR_RANGE[0], high=plan.NR_RANGE[1]),),
-        ("sring_ctl", "sring_ref", "lsh", "sdiv8", "ldo", "bias", "win")),
+        ("sring_ctl", "sring_ref", "lsh", "sdiv8", "sldo", "bias", "win")),
 )
 
 # Causes of misses found by hand from the run folders, shown under the misses they explain.

@@ -62,7 +62,7 @@ class ShortRun(measure.MeasurementError):
 # Cells
 # ------------------------------------------------------------------------------------------
 
-REQUIRED = ("sring_ctl", "sring_ref", "ldo", "lsh", "sdiv8", "bias", "win")
+REQUIRED = ("sring_ctl", "sring_ref", "sldo", "lsh", "sdiv8", "bias", "win")
 
 
 def present(name):
@@ -84,7 +84,7 @@ def missing():
 # gives each side its own renamed copy, so that the two sides draw their own offsets.
 NOMINAL_NAMES = ("lsh", "lsh", "sdiv8", "sdiv8")
 SPLIT_NAMES = ("lsh_ctl", "lsh_ref", "sdiv8_ctl", "sdiv8_ref")
-MISMATCH_CELLS = (("ldo", "ldo"), ("sring_ctl", "sring_ctl"), ("sring_ref", "sring_ref"),
+MISMATCH_CELLS = (("sldo", "sldo"), ("sring_ctl", "sring_ctl"), ("sring_ref", "sring_ref"),
                   ("lsh", "lsh_ctl"), ("lsh", "lsh_ref"), ("sdiv8", "sdiv8_ctl"), ("sdiv8", "sdiv8_ref"))
 
 
@@ -147,7 +147,7 @@ def sensor_lines(vdd="vdd", vss="0", enable="sen", vpreset="vpreset", ibn="ibn",
     full_c, full_r = f"{prefix}ctll", f"{prefix}refl"
     lsh_c, lsh_r, div_c, div_r = names
     return [
-        f"X{prefix}ldo   {vdd} {vss} {enable} {vpreset} {vddr} {ibn} ldo",
+        f"X{prefix}ldo   {vdd} {vss} {enable} {vpreset} {vddr} {ibn} sldo",
         f"X{prefix}rctl  {vss} {vddr} {enable} {ring_c} sring_ctl",
         f"X{prefix}rref  {vss} {vddr} {enable} {ring_r} sring_ref",
         f"X{prefix}lshc  {vdd} {vss} {vddr} {ring_c} {full_c} {lsh_c}",

@@ -276,6 +276,26 @@ marked as model.
    lowers IBN. Planned fix: a larger load or lower gm/ID, a gate driver of repeated units,
    and a hold threshold with margin against IBN spread.
 
+3.16 Sensor supply above VPRESET at light load hot
+   The sensor regulator was a copy of the VCO's ldo. With the sensor rings' 10 to 46 µA it
+   held VDDR 21 to 108 mV above VPRESET at 125 °C, and VDDR still rose during the count
+   (preset bench). A minimum-load sink on VDDR was swept first: the ldo stays 15 mV high
+   at ff 125 °C even at 1.5 mA, so no affordable sink mends it (development decks). Fix: a
+   sensor regulator of its own (sldo), a five-transistor amplifier on a PMOS pass gate,
+   which can always turn off. VDDR is now 0.02 to 0.32 mV above VPRESET at all nine points
+   and moves less than 0.6 mV during the count (preset bench), and its offset sigma over
+   eight seeds is 5.0 mV against 67 mV before (development runs). The mapper was refitted
+   at the same three fit points.
+
+3.17 VCO regulator error hot shifts the ideal codes (open)
+   With the sensor supply mended, the preset still misses by 3 to 4 codes at 125 °C. In
+   the preset bench's ring runs VREG sits above VPRESET by 2.3, 1.2 and 3.4 mV at tt, ss
+   and ff 27 °C, and by 10.3, 6.2 and 16.0 mV at 125 °C, so the VCO runs 3 to 7 % faster
+   than the control ring predicts. ff 27 °C and ff 125 °C count the same Nr (328) but need
+   codes 2 to 4 apart, so no mapper fit can serve both. With VCTRL lowered in a copy of
+   the ring bench so that VREG keeps its 27 °C offset, the presets miss by 2, 1 and 1
+   (development runs). Planned fix: the VCO regulator's hot drive (3.9, 3.11, 3.15).
+
 4 Bias, charge pump and filter
 ==============================
 
@@ -346,6 +366,18 @@ marked as model.
    sigma, mismatch bench) against the 5 % of the plan, because the main and replica
    sources and sinks are three units each at gm/ID of 13 to 18 /V. Planned fix: many more
    units at lower gm/ID, or a trim.
+
+4.15 Band step short of the band from a preset far off (model)
+   A preset 9 to 14 codes off settles VCTRL beyond the window, and the one-code step could
+   not bring it back. At ss -40 °C, N 14 from preset 1 (ideal 15) the second check still
+   found VCTRL beyond and raised ERR. At ss 27 °C, N 14 from preset 30 (ideal 16) VCTRL was
+   still inside at the check, left the window later and locked outside it in 1396 ns
+   (model bench). Fix: the window is read at every WCK sample for 160 REF cycles after
+   VCTRL is first found inside, and the step repeats while VCTRL stays beyond one edge
+   (1, 2, then 4 codes, 15 REF cycles apart). Lock then took 1104 ns at ss -40 °C and
+   1040 ns at ss 27 °C, 1136 ns at worst over the nine points (tt -40 °C, model bench,
+   development run). A preset 5 to 12 codes off that stays inside the window still locks
+   in 1.2 to 1.4 µs at ss -40 °C (open, band_step_reach).
 
 5 Dividers
 ==========

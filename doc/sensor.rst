@@ -28,12 +28,92 @@ The sensor is built from the cells in the table below.
      - control ring, 33 stages scaled from the VCO stage with its bank at code 15
    * - sring_ref
      - reference ring, 9 stages of two-high stacks
-   * - ldo
+   * - sldo
      - sensor regulator, VDDR at VPRESET
    * - lsh
      - level restorer from VDDR to VDD, one a ring
    * - sdiv8
      - divide-by-8, one a ring, released by SRSTB
+
+1.1 Sensor regulator
+--------------------
+
+The sensor regulator (sldo) is a cell of its own, sized for the rings' load of 10 to 30 µA.
+A five-transistor amplifier with an NMOS pair drives the gate of a 64-fin PMOS pass device
+directly, so the gate can rise to VDD and the pass device turns off at any load. The tail
+copies four bias units from IBN (32 µA at tt), and one more bias unit is a minimum load on
+VDDR. The 100 pF on VDDR sets the dominant pole. The pass device and the mirror load are
+the same device at the same length and run near the same current per fin, so the pass gate
+rests close to the mirror's diode voltage and the systematic offset at the rings' load
+stays below 1 mV. With SEN low the tail is switched off at its drain, the pass gate is
+pulled to VDD and VDDR is discharged.
+
+The VCO regulator (ldo) is not used here. At the sensor's light load its rvt gate driver
+can't turn off at 125 °C, where it held VDDR 21 to 108 mV above VPRESET and still rising
+during the run.
+
+The table below gives the sldo at the nine points. VDDR is the mean over the nominal run of
+the preset bench (section 4). The loop figures come from an open-loop AC deck of the cell
+with the feedback gates broken out and ring-like loads of 10, 30 and 60 µA (development
+deck, schematic), and the lowest loop gain is always at 60 µA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 20 20
+
+   * - Point
+     - VDDR − VPRESET (mV)
+     - Loop gain, 10 to 60 µA (dB)
+     - Phase margin, worst (°)
+   * - tt -40 °C
+     - 0.10
+     - 57.8 to 44.4
+     - 68.2
+   * - tt 27 °C
+     - 0.16
+     - 53.6 to 36.7
+     - 78.7
+   * - tt 125 °C
+     - 0.15
+     - 47.0 to 26.9
+     - 86.1
+   * - ss -40 °C
+     - 0.19
+     - 55.9 to 38.0
+     - 76.3
+   * - ss 27 °C
+     - 0.27
+     - 51.6 to 28.5
+     - 82.3
+   * - ss 125 °C
+     - 0.32
+     - 45.2 to 17.9
+     - 86.9
+   * - ff -40 °C
+     - 0.02
+     - 59.6 to 49.0
+     - 59.6
+   * - ff 27 °C
+     - 0.06
+     - 55.4 to 42.9
+     - 70.8
+   * - ff 125 °C
+     - 0.03
+     - 48.7 to 34.6
+     - 81.9
+
+VDDR stays within 0.6 mV of its mean over each run. Mismatch seed 1 moves it 2.5 to 3.0 mV
+below VPRESET. Over seeds 1 to 8 the offset at a 25 µA load has a sigma of 5.0 mV at tt
+27 °C, ss -40 and 125 °C and ff 125 °C alike (development deck, delvtrand on every device
+of the cell). At ss 125 °C the pair's output-side device leaves saturation above about
+60 µA, which the rings never draw.
+
+After SEN rises with a 20 kΩ load, VDDR is within 0.5 mV of its final value in 0.2 µs at
+all nine points and overshoots by 0.3 mV at most (development deck, schematic). At ff -40 °C
+that deck needs a 10 ps step limit, because at 1 ns it stalled at the enable edge. With the
+rings themselves as the load at ss 125 °C, VDDR is within 0.05 mV of its final value 100 ns
+after SEN (sensor deck with SEN stepped, 3 ps step, development run). Both are well inside
+the 1.89 µs of the logic's shortest enable wait.
 
 2 Sensor bench
 ==============
@@ -133,8 +213,8 @@ starts at once with a single edge. The window comparators' flags (WLO, WHI) are 
 stepping could stall between the two states. Without this the seed run at ss -40 °C found no
 operating point. VPRESET, VDDR, VLO and VHI have nodesets at their design values, and every
 node has a 10 GΩ shunt for the cold leakage-only nodes. With these the operating point was
-found for the nominal, seed 1 and supply-end decks at all nine points, and for seeds 1 to 8
-at tt, ss and ff at -40 and 125 °C.
+found for the nominal, seed 1 and supply-end decks at all nine points with the sldo. Seeds 2
+to 8 at tt, ss and ff at -40 and 125 °C were last run with the ldo as sensor regulator.
 
 3 Preset bench
 ==============
@@ -168,91 +248,105 @@ with about seven busy cores.
      - vddr_v
      - bench_cpu_s
    * - tt 27 °C
+     - 1
      - 0
-     - 0
-     - 0
+     - 1
      - 3, 3
      - 279
-     - 0.02
-     - 0.455
-     - 154
+     - -0.02
+     - 0.450
+     - 157
    * - tt -40 °C
      - 1
      - 1
      - 1
      - 3, 4
      - 271
-     - 1.91
-     - 0.452
-     - 172
+     - 3.32
+     - 0.450
+     - 162
    * - tt 125 °C
      - 4
+     - 3
      - 4
-     - 4
-     - 1, 8
-     - 278
-     - 27.69
-     - 0.502
-     - 166
+     - 1, 7
+     - 283
+     - 2.68
+     - 0.450
+     - 165
    * - ss 27 °C
+     - 1
      - 0
-     - 0
-     - 0
+     - 1
      - 5
      - 235
-     - 0.04
-     - 0.430
-     - 138
+     - 0.01
+     - 0.428
+     - 150
    * - ss -40 °C
      - 2
-     - 2
+     - 1
      - 2
      - 7
      - 224
-     - 2.83
+     - 4.00
      - 0.428
-     - 201
+     - 162
    * - ss 125 °C
+     - 3
      - 2
-     - 2
-     - 2
+     - 3
      - 8
      - 244
-     - 12.24
-     - 0.449
-     - 144
+     - 2.56
+     - 0.428
+     - 145
    * - ff 27 °C
      - 1
      - 0
      - 1
      - 6
-     - 326
+     - 328
      - -0.01
-     - 0.481
-     - 131
+     - 0.473
+     - 133
    * - ff -40 °C
      - 1
      - 0
      - 1
      - 8
-     - 321
-     - 0.94
-     - 0.475
-     - 139
+     - 322
+     - 3.91
+     - 0.473
+     - 133
    * - ff 125 °C
-     - 5
-     - 5
-     - 5
+     - 4
+     - 4
+     - 4
      - 2
-     - 305
-     - 55.53
-     - 0.581
-     - 116
+     - 328
+     - 1.38
+     - 0.473
+     - 131
 
-The row is met at tt -40 and 27 °C, ss 27 °C and ff -40 and 27 °C. At ss -40 °C the mapper's
-Dc is 2.8 % above the simulated one, and at 125 °C the sensor regulator holds VDDR 21 to
-108 mV above VPRESET at the sensor's light load. At the supply ends the mapper's Dc is 3 to
-42 % off the simulated one, so the preset misses by 1 to 8 codes there.
+The row is met at tt -40 and 27 °C, ss 27 °C and ff -40 and 27 °C. Mismatch seed 1 lowers Nr
+by 2 to 5 counts and costs one code at most points. At ss -40 °C the nominal preset is one
+code off and the seed two. At the supply ends the preset misses by 1 to 8 codes.
+
+At 125 °C the sensor supply is no longer the cause. The VCO regulator runs the ring bench's
+VCO above VPRESET by 2.3, 1.2 and 3.4 mV at tt, ss and ff at 27 °C but by 10.3, 6.2 and
+16.0 mV at 125 °C (mean VREG of the ring runs of the same preset benches), because of the
+ldo's driver floor (design failures, section 3.9). The VCO then runs 3 to 7 % faster
+against the control ring than at 27 °C (vco_control_ratio_c15 0.0828 against 0.0868 at
+tt), and Nr can't see this. At ff 27 and ff 125 °C Nr is 328 at both, while the ideal codes
+from N = 14 to 24 are 25, 21, 17, 14, 12, 10 and 29, 24, 20, 17, 14, 12. No mapping from Nr
+alone can meet the row at both points, whatever its fit points.
+
+The ring bench was rerun at 125 °C with VCTRL lowered by 8.0, 5.1 and 12.6 mV, which puts
+VREG at its 27 °C offset (development run). Against those ideal codes the nominal presets
+miss by 2 codes at tt, 1 at ss and 1 at ff. The 125 °C points therefore need a VCO
+regulator that holds VREG at 125 °C, and at tt also a smaller temperature error of the
+sensor itself (dc_error_pct 1.4 to 4.0 % at the temperature ends).
 
 The table below splits the CPU time of the bench at tt 27 °C by run, before and after the
 run-length rules of section 2.3, from two runs of the bench under the same machine load.
@@ -316,7 +410,9 @@ pass. The bench stays above its 90 s budget for this reason.
 
 The patch ``tests/faults/sensor_ref_stages.patch`` draws stages 4 and 8 of the reference
 ring like the other stages (rvt NMOS and lvt PMOS stacks). It is applied to a copy of the
-project only. The table below gives the preset bench at tt 27 °C with and without it.
+project only. The table below gives the preset bench at tt 27 °C with and without it, both
+with the sldo and the mapper table of this revision (the fault as a development run on a
+patched copy).
 
 .. list-table::
    :header-rows: 1
@@ -326,23 +422,26 @@ project only. The table below gives the preset bench at tt 27 °C with and witho
      - Design
      - With the fault
    * - code_error_max
-     - 0
+     - 1
      - 4
    * - code_error_nominal
      - 0
      - 4
    * - code_error_seed1
-     - 0
+     - 1
      - 4
    * - nr
      - 279
      - 247
    * - nr_seed1
-     - 277
-     - 245
+     - 276
+     - 243
    * - dc_predicted_ps
-     - 2586
-     - 3013
+     - 2666
+     - 3074
    * - dc_ps
-     - 2586
-     - 2585
+     - 2666
+     - 2666
+   * - bench_cpu_s
+     - 157
+     - 166

@@ -45,7 +45,7 @@ cw15 P0      VSS {cwire}
 * Relative delay ratio sensor
 * ------------------------------------------------------------------------------------------
 .subckt pll_sensor VDD VSS SEN SRSTB VPRESET IBN SCKC SCKR
-xsldo   VDD VSS SEN VPRESET VDDR IBN                         ldo
+xsldo   VDD VSS SEN VPRESET VDDR IBN                         sldo
 xsctl   VSS VDDR SEN SCTL                                    sring_ctl
 xsref   VSS VDDR SEN SREF                                    sring_ref
 xslshc  VDD VSS VDDR SCTL SCTLL                              lsh

@@ -155,9 +155,18 @@ def test_mismatch_draw_does_not_follow_cell_order(cells_text):
     reordered = "\n".join(reversed(blocks))
     first = sensor.mismatch_netlist(cells_text, 3)
     second = sensor.mismatch_netlist(reordered, 3)
-    for name in ("sring_ref", "sring_ctl", "ldo", "sdiv8_ref"):
+    for name in ("sring_ref", "sring_ctl", "sldo", "sdiv8_ref"):
         assert seeds.offsets(sensor.subcircuit(first, name)) == seeds.offsets(sensor.subcircuit(second, name))
     assert sensor.mismatch_netlist(cells_text, 4) != first
+
+
+def test_sensor_regulator_is_its_own_cell():
+    regulator = sensor.sensor_lines()[0].split()
+    assert regulator[-1] == "sldo" and "sldo" in sensor.cells()
+    assert regulator[5] == "vddr" and regulator[4] == "vpreset"
+    top = (spicelib.ROOT / "netlist" / "pll_top.sp").read_text()
+    assert re.search(r"(?im)^xsldo\s+VDD VSS SEN VPRESET VDDR IBN\s+sldo\s*$", top)
+    assert re.search(r"(?im)^xldo\s+VDD VSS EN VCTRL VREG IBN\s+ldo\s*$", top)
 
 
 def test_mismatch_leaves_bias_and_window_nominal(cells_text):

@@ -25,7 +25,7 @@ DRIFT_MAX = 1e-3
 SETTLE_MAX_NS = 500.0
 RING_CODE = 16
 
-CELLS = ["bias", "ldo", "vco", "lsh", "sring_ctl", "sring_ref"]
+CELLS = ["bias", "ldo", "sldo", "vco", "lsh", "sring_ctl", "sring_ref"]
 
 
 # ------------------------------------------------------------------------------------------
@@ -53,7 +53,7 @@ Cref    vref   0      {plan.C2_F:g}
 * bias and both regulators on one IBN, as at the top level
 Xbias   vdd 0 en ibp ibn bias
 Xldo    vdd 0 en vref vreg ibn ldo
-Xsldo   vdd 0 en vref vddr ibn ldo
+Xsldo   vdd 0 en vref vddr ibn sldo
 
 * ring load, held by VCOEN while the sensor runs
 Xvco    vreg 0 vcoen {bits} p0 p1 p2 vco

@@ -24,7 +24,7 @@ FINAL_WINDOW = 5e-9
 RAIL_FRACTION = 0.1
 RING_CODE = 16
 
-CELLS = ["bias", "ldo", "vco", "lsh", "div2", "buf", "sring_ctl", "sring_ref", "sdiv8"]
+CELLS = ["bias", "ldo", "sldo", "vco", "lsh", "div2", "buf", "sring_ctl", "sring_ref", "sdiv8"]
 
 
 # ------------------------------------------------------------------------------------------
@@ -96,7 +96,7 @@ def sensor_body(vref):
     solved directly. The detector's timing is the same as in the VCO's run.
     """
     return common(vref) + f"""
-Xsldo   vdd 0 0 vref vddr ibn ldo
+Xsldo   vdd 0 0 vref vddr ibn sldo
 Xsctl   0 vddr 0 sctl sring_ctl
 Xsref   0 vddr 0 sref sring_ref
 Xslshc  vddck 0 vddr sctl sctll lsh
