@@ -94,7 +94,7 @@ test does not exist yet and the item stands in ``signoff/pending``.
        sampled at a counted 250 ns.
      - Model lock sweep at ss over start phase and preset ±1 code; loop at ss from a preset
        one code off.
-     - model bench: 0.75 to 0.92 µs from the ideal preset and one code off with a 1 µs gear; band-step cases open (lock_time, M1)
+     - model bench: 0.56 to 1.14 µs over the nine points, band-step cases included, with a 1 µs gear and the band search of M1
    * - R8
      - high
      - A 3:1 binary bank has 2.2 % steps near code 31, so a 2.7 % estimate error lands the
@@ -365,10 +365,19 @@ One more fault was found while the model bench was built. It is kept here as M1.
        settles beyond the window only from a preset 9 or more codes off. One code step then
        cannot bring it back: the loop locks outside the window after the check (1.44 µs at
        ss -40 °C) or steps and ends in ERR (ss 125 °C).
-     - None yet. A re-preset after a failed check, or a step of several codes, would change
-       the architecture and needs its review.
-     - Model bench band-step cases; logic bench second_step_err.
-     - open (lock_time, band_step_reach)
+     - A band search in place of the single step, reviewed here as a change of the
+       architecture. The window is read at every WCK sample for 160 REF cycles after VCTRL
+       is first found inside, and the step repeats while VCTRL stays beyond one edge, 1, 2
+       and then 4 codes, 15 REF cycles apart, each step restarting the gear. The window
+       spans 11 codes or more at every point, so a 4-code step cannot cross it. ERR is
+       left for both comparators high, a step against an earlier one, or a step needed at
+       code 0 or 31. A right or one-off preset still takes no step, and with 3 sigma
+       offsets no run steps (R2, R3).
+     - Model bench band-step cases at nine points (1136 ns at worst, tt -40 °C,
+       development run); logic bench step_far and step_end_err, the RTL stepping as the
+       model does; lock and band table (make lock-band).
+     - fixed in the model; a preset 5 to 12 codes off that stays inside the window locks
+       in 1.2 to 1.4 µs at ss -40 °C, outside the row's cases (open, band_step_reach)
 
 The locked run at tt also printed a TIE of 7.5 ps peak to peak that came from the loop still
 settling in its first cycles. The locked run now measures the TIE over its ten held cycles only, after a lead-in of about 4.5 reference cycles from the dividers' release and before the phase step: 3.9 ps at tt and 3.5 ps at ff -40 °C, 12.3 ps at ss 125 °C (det_jitter).

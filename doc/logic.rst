@@ -6,20 +6,22 @@ pll_ctrl control logic
 ========
 
 pll_ctrl is the control logic of ammratioring. It brings the loop up from reset without a
-reference, presets the band from the relative delay ratio sensor, releases the loop, takes at
-most one band step and reports lock. It is synthesisable SystemVerilog in ``rtl/``, one module
+reference, presets the band from the relative delay ratio sensor, releases the loop, corrects
+the band from the window comparators and reports lock. It is synthesisable SystemVerilog in ``rtl/``, one module
 a file, and runs in four clock domains: the two sensor clocks SCKC and SCKR, the reference
 REF and the divider output FB.
 
 The sensor side (SCKC and SCKR) calibrates over and over for as long as the REF side has not
 taken a result, so the latest calibration is ready whenever REF arrives. The REF side holds
-the registers, the sequencer, the band step and the lock detector. The FB side counts FB
+the registers, the sequencer, the band search and the lock detector. The FB side counts FB
 edges for the lock detector and watches for a missing reference, which it must handle alone
 because the REF domain stops with REF.
 
 The sequencer counts, the default coefficients, the fitted Nr range and the band table are
 generated into ``rtl/pll_ctrl_params.svh`` by ``python3 -m model.rtl_tables`` from the plan
-and the mapper table. Every module includes that file, so a compile needs ``-I rtl``.
+and the mapper table. Every module includes that file, so a compile needs ``-I rtl``. The two
+band search constants (STEP_CHECK_REF_CYCLES and STEP_CODES_MAX) are localparams of
+``band_step.sv``, and a test holds them equal to the plan.
 
 2 Operation
 ===========
@@ -49,12 +51,38 @@ in progress, and the result is held until SEN falls. REF takes it, applies the b
 
 After REF_EDGES_BEFORE_RELEASE REF edges in ACQUIRE, the next REF edge asserts DIVRSTB, CPEN
 and GEAR together and deasserts PRE and SEN. GEAR stays high for GEAR_REF_CYCLES. WCK runs at
-REF/8 from the same edge and rises 3, 11, 19 and so on REF cycles after it. WLO and WHI are
-read through two-flop synchronisers CHECK_REF_CYCLES after release, so the check at cycle 62
-sees the comparators as sampled at the WCK edge of cycle 59. WHI moves BAND one code down (a faster band, since a higher code is slower) and WLO
-one code up, and the gear, the check and WCK then start again from that edge. A second step, a step past code 0
-or 31, or WLO and WHI both high raises ERR with cause 5. With VCTRL inside the window the lock
-detector is enabled.
+REF/8 from the same edge and rises 3, 11, 19 and so on REF cycles after it. WLO and WHI pass
+through two-flop synchronisers, so each comparator sample is read three REF cycles after its
+WCK edge (cycles 6, 14, 22 and so on).
+
+The band search first reads the sample of cycle 59, at cycle 62 (CHECK_REF_CYCLES). With
+VCTRL inside the window the lock detector is enabled, and every sample is still read for the
+next 160 REF cycles, the (LOCK_WINDOWS + 1) detector windows before LOCK can first be
+asserted. The later reads are needed because a preset far off can still be moving VCTRL
+toward an edge at cycle 62. WHI moves BAND down (a faster band, since a higher code is
+slower) and WLO moves it up. The first step is one code. While VCTRL stays beyond the same
+edge each further step doubles, up to STEP_CODES_MAX codes, and a sample inside the window
+brings the size back to one. Every step restarts the gear, returns the sequencer to CHECK
+(which disables the lock detector) and waits STEP_CHECK_REF_CYCLES before the next first
+read. WCK restarts from the edge that applies the new code, so that read comes from the WCK
+edge 11 cycles after it. The table below lists the steps of a search in which every read
+finds VCTRL beyond the same edge.
+
+=====  ===========  ==========  ================================
+Step   Read at      Step size   Codes moved in total
+=====  ===========  ==========  ================================
+1      cycle 62     1           1
+2      cycle 77     2           3
+3      cycle 92     4           7
+4      cycle 107    4           11
+5      cycle 122    4           15
+=====  ===========  ==========  ================================
+
+A step is limited to four codes because the window spans 11 or more codes at every corner,
+temperature and N of the model bench, so a step can't cross it. A step that would pass code 0
+or 31 stops at that code. The search raises ERR with cause 5 when WLO and WHI are both high,
+when a step would go against an earlier step, or when a step is needed at code 0 or 31. LOCK
+is not asserted while the search still reads, so it never rises before a late step.
 
 2.3 Lock detection
 ------------------
@@ -124,7 +152,7 @@ DIVRSTB    out    1      Dividers released
 WCK        out    1      Window comparator clock, REF/8 while the loop is released
 LOCK       out    1      Lock detected
 LOL        out    1      Loss of lock seen, until the next release
-ERR        out    1      Calibration or band step failed
+ERR        out    1      Calibration or band search failed
 =========  =====  =====  ===============================================================
 
 4 Registers
@@ -180,7 +208,7 @@ Cause  Name                 Detected by
 2      Nr saturated         SCKR counter overrun at 1023
 3      SCKC stopped         SCKR, no SCKC activity for SCKC_TIMEOUT_SCKR SCKR cycles
 4      SCKR stopped         SCKC, no count acknowledge within SCKR_TIMEOUT_SCKC SCKC cycles
-5      Second band step     REF, at the window check
+5      Band search failed   REF, at a window read
 6      Calibration timeout  REF, no result within CALIBRATION_TIMEOUT_REF cycles
 =====  ===================  ==============================================================
 
@@ -246,6 +274,8 @@ PRESET_SETTLE_REF           940    REF     3.76 µs, PRESET_SETTLE_SCKC at the f
 REF_EDGES_BEFORE_RELEASE    16     REF     64 ns
 GEAR_REF_CYCLES             250    REF     1000 ns
 CHECK_REF_CYCLES            62     REF     248 ns
+STEP_CHECK_REF_CYCLES       15     REF     60 ns
+STEP_CODES_MAX              4      code    Largest band step
 LOCK_WINDOW_REF             32     REF     128 ns
 LOCK_WINDOWS                4      window  LOCK at least 5 windows (640 ns) after the
                                            check
@@ -284,11 +314,11 @@ Check                                          Result
 Mapper testbench (``tb/mapper/run.py``), Dc    Equal to the model at every Nr of 200 to
 and band code at every Nr of the fitted range  400 and every N (1206 points), and with
 and every N, and Dc with written coefficients  written coefficients
-Logic bench (``bench/rtl.py``), reset test     No unknown output, 24 of 24 cases pass
+Logic bench (``bench/rtl.py``), reset test     No unknown output, 25 of 25 cases pass
 and closed-loop cases around the sampled
 model
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis of pll_ctrl (``read_slang``,         5493 cells, no warnings
+Synthesis of pll_ctrl (``read_slang``,         5600 cells, no warnings
 ``synth``)
 =============================================  ==========================================
 

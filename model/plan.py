@@ -64,3 +64,12 @@ LOCK_WINDOW_REF          = 32
 # The gear runs for 1 us, because after a 300 ns gear the slow R-C1 tail at ss held lock
 # back to 1.3 to 1.6 us in the sampled model.
 GEAR_NS = GEAR_REF_CYCLES * 1e9 / FREF_HZ
+
+# ------------------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------------------
+# rtl/band_step.sv holds these as localparams of its own, outside the generated file, and
+# tests/test_rtl_bench.py keeps the two equal. A step is kept to four codes because the
+# window spans 11 or more codes at every corner and N, so no step can cross it.
+STEP_CHECK_REF_CYCLES    = 15
+STEP_CODES_MAX           = 4

@@ -11,7 +11,7 @@ import math
 
 import numpy as np
 
-from model import behavioural, measure, plan
+from model import behavioural, measure, plan, rtl_tables
 
 # ------------------------------------------------------------------------------------------
 # Design values
@@ -33,6 +33,10 @@ KVCO_PER_F = ((-40.0, 6.7), (27.0, 5.3), (125.0, 4.0))
 
 MAX_ACQUIRE_CYCLES = 750
 HELD_CYCLES = 64
+WCK_REF_CYCLES = 8
+WCK_FIRST_EDGE_REF = 3
+WINDOW_SYNC_REF_CYCLES = 3
+WATCH_REF_CYCLES = (rtl_tables.LOCK_WINDOWS + 1) * plan.LOCK_WINDOW_REF
 SETTLE_CYCLES = 400
 NEWTON_STEPS = 8
 
@@ -491,28 +495,33 @@ def acquire(parameters, n, code, start_phase_s=0.0, offsets=None, max_cycles=MAX
         span(release, edge + TREF_S, True, True)
     settings = dict(cpen=True, pre=False, n=n, divrstb=True)
 
-    # one span a REF edge from release on
-    gear_until, check_at = plan.GEAR_REF_CYCLES, plan.CHECK_REF_CYCLES
+    # One span a REF edge from release on. Count k runs from REF edge k after release to
+    # edge k + 1, so the comparators' sample at WCK edge w is the window after count w - 1,
+    # and the logic acts on it at edge w + 3 with the new code in force from count w + 4.
+    # WCK rises 3 edges after release and after the edge that applies a step.
+    search = BandSearch(codes)
+    samples = {}
+    origin = 0
     error = locked = False
     for count in range(1, max_cycles + 1):
         ref_times.append(plant.time)
-        fb = plant.run(TREF_S, ref_edges=[0.0], gear=count <= gear_until, code=codes[-1], **settings)
+        fb = plant.run(TREF_S, ref_edges=[0.0], gear=count < search.gear_until, code=codes[-1], **settings)
         fb_times.extend(ref_times[-1] + t for t in fb)
 
-        # window check at the counted edge, one step toward the centre at most
-        if count == check_at:
-            low, high = plant.window(shifts["window_lo"], shifts["window_hi"])
-            if low or high:
-                following = codes[-1] + (1 if low else -1)
-                if len(codes) > 1 or following not in parameters.ring:
-                    error = True
-                    break
-                codes.append(following)
-                gear_until = count + plan.GEAR_REF_CYCLES
-                check_at = count + plan.CHECK_REF_CYCLES
+        if (count + 1 - origin) % WCK_REF_CYCLES == WCK_FIRST_EDGE_REF:
+            samples[count + 1 + WINDOW_SYNC_REF_CYCLES] = plant.window(shifts["window_lo"], shifts["window_hi"])
+        if count in samples:
+            low, high = samples.pop(count)
+            stepped = len(codes)
+            if not search.decide(count, low, high):
+                error = True
+                break
+            if len(codes) > stepped:
+                origin = count + 1
+                samples.clear()
 
-        # held inside the tolerance long enough after the last check and the gear
-        if count > max(check_at, gear_until) + HELD_CYCLES and count % 10 == 0:
+        # held inside the tolerance long enough after the gear
+        if count > search.gear_until + HELD_CYCLES and count % 10 == 0:
             if np.all(np.abs(edge_errors(ref_times[-HELD_CYCLES:], fb_times)) < LOCK_TOLERANCE_S):
                 locked = True
                 break
@@ -521,6 +530,54 @@ def acquire(parameters, n, code, start_phase_s=0.0, offsets=None, max_cycles=MAX
     if locked:
         lock = measure.settling_time(ref_times, edge_errors(ref_times, fb_times), LOCK_TOLERANCE_S)
     return Acquisition(lock_ns=lock * 1e9, codes=tuple(codes), error=error, vctrl=plant.vctrl, locked=locked)
+
+
+class BandSearch:
+    """The band check of band_step.sv, decided at REF edge counts from release.
+
+    The window is first read CHECK_REF_CYCLES after release and STEP_CHECK_REF_CYCLES after a
+    step. Once VCTRL is found inside, every sample is read for WATCH_REF_CYCLES more. VCTRL
+    beyond an edge moves the code toward the centre by one code, then two, then up to
+    STEP_CODES_MAX while it stays beyond, and a sample inside starts again from one. ERR comes
+    from both comparators high, a step against an earlier one, or a step asked for past code
+    0 or 31.
+    """
+
+    def __init__(self, codes):
+        self.codes = codes
+        self.gear_until = plan.GEAR_REF_CYCLES
+        self.ready_at = plan.CHECK_REF_CYCLES
+        self.checking = True
+        self.watch_until = -1
+        self.size = 1
+        self.direction = 0
+
+    def decide(self, count, low, high):
+        """Acts on one sample at edge count; False where the logic raises ERR."""
+        if self.checking and count < self.ready_at:
+            return True
+        if not self.checking and count > self.watch_until:
+            return True
+        if low and high:
+            return False
+        if not (low or high):
+            self.size = 1
+            if self.checking:
+                self.checking = False
+                self.watch_until = count + WATCH_REF_CYCLES
+            return True
+        way = 1 if low else -1
+        end = 2 ** plan.BAND_BITS - 1 if way > 0 else 0
+        if self.direction == -way or self.codes[-1] == end:
+            return False
+        following = self.codes[-1] + way * self.size
+        self.codes.append(min(following, end) if way > 0 else max(following, end))
+        self.direction = way
+        self.size = min(2 * self.size, plan.STEP_CODES_MAX)
+        self.ready_at = count + plan.STEP_CHECK_REF_CYCLES
+        self.checking = True
+        self.gear_until = count + plan.GEAR_REF_CYCLES
+        return True
 
 
 def phase_step_response(parameters, n, code, vctrl, step_s, cycles):

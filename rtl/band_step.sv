@@ -1,15 +1,17 @@
 // ==========================================================================================
-// band_step.sv  fast-lock gear and one-code window check
+// band_step.sv  fast-lock gear and window band search
 // ==========================================================================================
 module band_step (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       start,
   input  logic       stop,
+  input  logic       sample,
   input  logic       wlo,
   input  logic       whi,
   input  logic [4:0] band,
   output logic       gear,
+  output logic       searching,
   output logic       in_window,
   output logic       step,
   output logic       fail,
@@ -18,24 +20,56 @@ module band_step (
 
   `include "pll_ctrl_params.svh"
 
-  localparam int GEAR_BITS  = $clog2(GEAR_REF_CYCLES + 1);
-  localparam int CHECK_BITS = $clog2(CHECK_REF_CYCLES + 1);
+  // Kept equal to model/plan.py by tests/test_rtl_bench.py
+  localparam int STEP_CHECK_REF_CYCLES = 15;
+  localparam int STEP_CODES_MAX        = 4;
 
-  logic [GEAR_BITS-1:0]  gear_count;
-  logic [CHECK_BITS-1:0] check_count;
-  logic                  checking;
+  // Reads go on until the lock detector could first assert LOCK
+  localparam int WATCH_REF_CYCLES = (LOCK_WINDOWS + 1) * LOCK_WINDOW_REF;
+
+  localparam int GEAR_BITS = $clog2(GEAR_REF_CYCLES + 1);
+  localparam int READ_MAX  = (CHECK_REF_CYCLES > WATCH_REF_CYCLES) ? CHECK_REF_CYCLES : WATCH_REF_CYCLES;
+  localparam int READ_BITS = $clog2(READ_MAX + 1);
+  localparam int SIZE_BITS = $clog2(STEP_CODES_MAX + 1);
+
+  logic [GEAR_BITS-1:0] gear_count;
+  logic [READ_BITS-1:0] read_count;
+  logic                 checking;
+  logic                 watching;
+  logic                 read;
+  logic [SIZE_BITS-1:0] size;
+  logic                 moved_up;
+  logic                 moved_down;
+  logic                 beyond;
+  logic                 up;
+  logic                 at_end;
+  logic [5:0]           raised;
+  logic [5:0]           lowered;
+
+  assign searching = checking || watching;
+  assign read      = sample && (watching || (checking && read_count == '0));
 
   // A higher code is a slower ring, so VCTRL above VHI calls for a lower code.
+  assign beyond    = wlo ^ whi;
+  assign up        = wlo;
+  assign at_end    = up ? (band == 5'd31) : (band == 5'd0);
+  assign raised    = 6'(band) + 6'(size);
+  assign lowered   = 6'(band) - 6'(size);
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      gear        <= 1'b0;
-      gear_count  <= '0;
-      checking    <= 1'b0;
-      check_count <= '0;
-      in_window   <= 1'b0;
-      step        <= 1'b0;
-      fail        <= 1'b0;
-      next_band   <= '0;
+      gear       <= 1'b0;
+      gear_count <= '0;
+      read_count <= '0;
+      checking   <= 1'b0;
+      watching   <= 1'b0;
+      size       <= SIZE_BITS'(1);
+      moved_up   <= 1'b0;
+      moved_down <= 1'b0;
+      in_window  <= 1'b0;
+      step       <= 1'b0;
+      fail       <= 1'b0;
+      next_band  <= '0;
     end else begin
       in_window <= 1'b0;
       step      <= 1'b0;
@@ -44,11 +78,16 @@ module band_step (
       if (stop) begin
         gear     <= 1'b0;
         checking <= 1'b0;
+        watching <= 1'b0;
       end else if (start) begin
-        gear        <= 1'b1;
-        gear_count  <= '0;
-        checking    <= 1'b1;
-        check_count <= '0;
+        gear       <= 1'b1;
+        gear_count <= '0;
+        read_count <= READ_BITS'(CHECK_REF_CYCLES - 1);
+        checking   <= 1'b1;
+        watching   <= 1'b0;
+        size       <= SIZE_BITS'(1);
+        moved_up   <= 1'b0;
+        moved_down <= 1'b0;
       end else begin
         // gear timing
         if (gear) begin
@@ -57,28 +96,44 @@ module band_step (
           else
             gear_count <= gear_count + 1'b1;
         end
+        if (read_count != '0)
+          read_count <= read_count - 1'b1;
+        else
+          watching <= 1'b0;
 
-        // window check, and the gear again after a step
-        if (checking) begin
-          if (check_count != CHECK_BITS'(CHECK_REF_CYCLES - 1)) begin
-            check_count <= check_count + 1'b1;
-          end else if (wlo && whi) begin
+        // Samples are still read after VCTRL is first found inside, because a preset far off
+        // can still be slewing VCTRL toward an edge at the first check.
+        if (read) begin
+          if (wlo && whi) begin
             checking <= 1'b0;
+            watching <= 1'b0;
             fail     <= 1'b1;
-          end else if (whi || wlo) begin
-            if ((whi && band == 5'd0) || (wlo && band == 5'd31)) begin
+          end else if (beyond) begin
+            if (at_end || (up && moved_down) || (!up && moved_up)) begin
               checking <= 1'b0;
+              watching <= 1'b0;
               fail     <= 1'b1;
             end else begin
               step        <= 1'b1;
-              next_band   <= whi ? band - 1'b1 : band + 1'b1;
+              next_band   <= up ? ((raised > 6'd31) ? 5'd31 : raised[4:0])
+                                : (lowered[5] ? 5'd0 : lowered[4:0]);
+              moved_up    <= moved_up || up;
+              moved_down  <= moved_down || !up;
+              size        <= (2 * size >= STEP_CODES_MAX) ? SIZE_BITS'(STEP_CODES_MAX) : SIZE_BITS'(2 * size);
               gear        <= 1'b1;
               gear_count  <= '0;
-              check_count <= '0;
+              read_count  <= READ_BITS'(STEP_CHECK_REF_CYCLES - 1);
+              checking    <= 1'b1;
+              watching    <= 1'b0;
             end
           end else begin
-            checking  <= 1'b0;
-            in_window <= 1'b1;
+            size <= SIZE_BITS'(1);
+            if (checking) begin
+              checking   <= 1'b0;
+              watching   <= 1'b1;
+              read_count <= READ_BITS'(WATCH_REF_CYCLES - 1);
+              in_window  <= 1'b1;
+            end
           end
         end
       end

@@ -220,6 +220,8 @@ module pll_ctrl (
   logic [4:0] lookup_code;
   logic       step_start;
   logic       step_stop;
+  logic       sample;
+  logic       searching;
   logic       gear;
   logic       in_window;
   logic       step;
@@ -260,6 +262,8 @@ module pll_ctrl (
     .lookup_code   (lookup_code),
     .step_start    (step_start),
     .step_stop     (step_stop),
+    .sample        (sample),
+    .searching     (searching),
     .in_window     (in_window),
     .step          (step),
     .fail          (fail),
@@ -298,10 +302,12 @@ module pll_ctrl (
     .reset_n   (ref_reset_n),
     .start     (step_start),
     .stop      (step_stop),
+    .sample    (sample),
     .wlo       (wlo_ref),
     .whi       (whi_ref),
     .band      (band),
     .gear      (gear),
+    .searching (searching),
     .in_window (in_window),
     .step      (step),
     .fail      (fail),

@@ -33,6 +33,8 @@ module sequencer (
 
   output logic        step_start,
   output logic        step_stop,
+  output logic        sample,
+  input  logic        searching,
   input  logic        in_window,
   input  logic        step,
   input  logic        fail,
@@ -110,6 +112,9 @@ module sequencer (
   assign wck           = wck_phase[2];
   assign step_start    = (state == ACQUIRE && next == CHECK);
   assign step_stop     = !released_next;
+
+  // WLO and WHI from the WCK edge three REF cycles back are out of their synchronisers
+  assign sample        = (wck_phase == 3'd6);
 
   // ----------------------------------------------------------------------------------------
   // Next state
@@ -190,7 +195,7 @@ module sequencer (
             next = CHECK;
 
         CHECK:
-          if (fail || (step && stepped)) begin
+          if (fail) begin
             error_go    = 1'b1;
             error_cause = CAUSE_STEP;
           end else if (step) begin
@@ -199,9 +204,17 @@ module sequencer (
             next = LOCK_WAIT;
           end
 
+        // LOCK waits for the band search to end, since it can still step
         LOCK_WAIT:
-          if (lock_seen)
+          if (fail) begin
+            error_go    = 1'b1;
+            error_cause = CAUSE_STEP;
+          end else if (step) begin
+            band_step_taken = 1'b1;
+            next            = CHECK;
+          end else if (lock_seen && !searching) begin
             next = LOCKED;
+          end
 
         LOCKED:
           if (lost)
@@ -239,8 +252,7 @@ module sequencer (
       pre          <= !released_next;
       cpen         <= released_next;
       divrstb      <= released_next;
-      // WCK restarts with a step, so that every check reads the comparators from the WCK
-      // edge three REF cycles before it
+      // WCK restarts with a step, so that the first read after it comes from a fresh edge
       if (!released_next)
         wck_phase <= 3'd0;
       else if (band_step_taken)

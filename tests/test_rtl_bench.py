@@ -169,3 +169,18 @@ def test_count_causes():
     assert tt.scaled("faster", 1 / 5).count_causes(1023) == ("nr_saturated",)
     edge = tt.scaled("edge", tt.ratio_count / 1023.5)
     assert edge.count_causes(1023) == ("nr_range", "nr_saturated")
+
+
+# ------------------------------------------------------------------------------------------
+# Band search constants in the logic and the plan
+# ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["STEP_CHECK_REF_CYCLES", "STEP_CODES_MAX"])
+def test_band_search_constants_match_the_plan(name):
+    import re
+
+    from model import plan
+
+    text = (ROOT / "rtl" / "band_step.sv").read_text()
+    found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+    assert len(found) == 1, f"{name} is not a single localparam of band_step.sv"
+    assert int(found[0]) == getattr(plan, name)

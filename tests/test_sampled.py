@@ -192,7 +192,107 @@ def test_acquire_takes_the_band_step(typical):
     far = sampled.step_code(typical, 14, ideal)
     assert far, "no preset code puts VCTRL beyond the window"
     result = sampled.acquire(typical, 14, far[0])
-    assert len(result.codes) == 2 and abs(result.codes[1] - ideal) < abs(far[0] - ideal)
+    assert result.locked and not result.error
+    assert abs(result.codes[1] - far[0]) == 1
+    assert abs(result.codes[-1] - ideal) < abs(result.codes[1] - ideal)
+
+
+def test_acquire_searches_from_far_off(typical):
+    ideal = sampled.codes_in_use(typical, 24)[1]
+    preset = ideal + 10
+    result = sampled.acquire(typical, 24, preset)
+    assert result.locked and not result.error
+    assert result.codes == (preset, preset - 1, preset - 3, preset - 4)
+    low, high = typical.window()
+    assert low < result.vctrl < high
+
+
+def test_acquire_errs_with_wlo_stuck(typical):
+    result = sampled.acquire(typical, 14, 30, offsets={"window_lo": 1.0})
+    assert result.error and not result.locked
+    assert result.codes == (30, 31)
+
+
+# ------------------------------------------------------------------------------------------
+# Band search decisions
+# ------------------------------------------------------------------------------------------
+FIRST = plan.CHECK_REF_CYCLES
+AFTER = plan.STEP_CHECK_REF_CYCLES
+
+
+def test_search_waits_for_the_first_check():
+    codes = [10]
+    search = sampled.BandSearch(codes)
+    assert search.decide(FIRST - 8, True, False)
+    assert codes == [10]
+    assert search.decide(FIRST, True, False)
+    assert codes == [10, 11]
+
+
+def test_search_steps_grow_and_restart_inside():
+    codes = [10]
+    search = sampled.BandSearch(codes)
+    count = FIRST
+    for _ in range(4):
+        assert search.decide(count, True, False)
+        count += AFTER
+    assert codes == [10, 11, 13, 17, 21]
+    assert search.decide(count, False, False)
+    assert search.decide(count + 8, True, False)
+    assert codes[-1] == 22
+
+
+def test_search_steps_down_on_whi():
+    codes = [20]
+    search = sampled.BandSearch(codes)
+    assert search.decide(FIRST, False, True)
+    assert search.decide(FIRST + AFTER, False, True)
+    assert codes == [20, 19, 17]
+
+
+def test_search_settles_after_a_step():
+    codes = [10]
+    search = sampled.BandSearch(codes)
+    assert search.decide(FIRST, True, False)
+    assert search.decide(FIRST + AFTER - 8, True, False)
+    assert codes == [10, 11]
+    assert search.gear_until == FIRST + plan.GEAR_REF_CYCLES
+
+
+@pytest.mark.parametrize("after, steps", [(sampled.WATCH_REF_CYCLES, True), (sampled.WATCH_REF_CYCLES + 8, False)])
+def test_search_reads_until_the_watch_ends(after, steps):
+    codes = [10]
+    search = sampled.BandSearch(codes)
+    assert search.decide(FIRST, False, False)
+    assert search.decide(FIRST + after, True, False)
+    assert codes == ([10, 11] if steps else [10])
+
+
+def test_search_clamps_then_fails_at_the_end_code():
+    codes = [29]
+    search = sampled.BandSearch(codes)
+    assert search.decide(FIRST, True, False)
+    assert search.decide(FIRST + AFTER, True, False)
+    assert codes == [29, 30, 31]
+    assert not search.decide(FIRST + 2 * AFTER, True, False)
+    codes = [2]
+    search = sampled.BandSearch(codes)
+    assert search.decide(FIRST, False, True)
+    assert search.decide(FIRST + AFTER, False, True)
+    assert codes == [2, 1, 0]
+    assert not search.decide(FIRST + 2 * AFTER, False, True)
+
+
+@pytest.mark.parametrize("first, second", [((True, False), (False, True)), ((False, True), (True, False))])
+def test_search_fails_on_a_reversal(first, second):
+    search = sampled.BandSearch([16])
+    assert search.decide(FIRST, *first)
+    assert search.decide(FIRST + AFTER, False, False)
+    assert not search.decide(FIRST + AFTER + 8, *second)
+
+
+def test_search_fails_with_both_comparators():
+    assert not sampled.BandSearch([16]).decide(FIRST, True, True)
 
 
 # ------------------------------------------------------------------------------------------

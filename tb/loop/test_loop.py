@@ -30,6 +30,8 @@ LOSS_WINDOWS               = 3
 LOSS_TEMP                  = 125
 TIMEOUT_LIMIT_PS           = 100_000_000
 STEP_SEARCH                = 12
+FAR_CODES                  = 4
+STUCK_OFFSET_V             = 1.0
 START_CODE                 = 16
 NR_FULL                    = 2 ** 10 - 1
 OVERRUN                    = 1.25
@@ -40,7 +42,7 @@ LOCK_TIME_NS = 1200.0
 
 REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5}
 CAUSE = {"none": 0, "nr_range": 1, "nr_saturated": 2, "sckc_stopped": 3, "sckr_stopped": 4,
-         "second_step": 5, "timeout": 6}
+         "band_step": 5, "timeout": 6}
 
 WATCHED = ("EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN", "DIVRSTB",
            "LOCK", "LOL", "ERR")
@@ -356,14 +358,15 @@ def predicted(harness, n, code):
     return sampled.acquire(harness.parameters, n, code, offsets=offsets)
 
 
-def search_code(parameters, n, preset, direction, want_error, first_distance=1):
-    """Nearest code in one direction where the model steps the band (or ends in ERR)."""
-    for distance in range(first_distance, STEP_SEARCH + 1):
+def search_code(parameters, n, preset, direction, codes=2):
+    """Nearest code in one direction from which the model's band search runs through at
+    least `codes` codes."""
+    for distance in range(1, STEP_SEARCH + 1):
         code = preset + direction * distance
         if not 0 <= code < 2 ** plan.BAND_BITS:
             return None
         outcome = sampled.acquire(parameters, n, code)
-        if (outcome.error if want_error else len(outcome.codes) > 1):
+        if len(outcome.codes) >= codes and not outcome.error:
             return code
     return None
 
@@ -444,19 +447,23 @@ async def check_acquisition(harness, since, n, allowed, *, override=None):
                    f"band codes {codes}, the model steps {list(outcome.codes)}")
     if outcome.error:
         err = harness.first("ERR", 1, after=release, before=end)
-        harness.expect(err is not None, "ERR never rose where the model fails the second step")
+        harness.expect(err is not None, "ERR never rose where the model's band search fails")
         if err is not None:
             harness.expect(harness.value_at("PRE", end) == 1 and harness.value_at("CPEN", end) == 0,
                            "preset not held or pump on after ERR")
             status = await harness.read("STATUS")
-            harness.expect(status is not None and (status >> 9) & 7 == CAUSE["second_step"],
+            harness.expect(status is not None and (status >> 9) & 7 == CAUSE["band_step"],
                            f"STATUS {status} gives cause {None if status is None else (status >> 9) & 7}, "
-                           f"{CAUSE['second_step']} expected")
+                           f"{CAUSE['band_step']} expected")
         return release
     harness.expect(not harness.changes("ERR", 1, after=release, before=end),
                    "ERR rose where the model predicts no error")
+    # LOCK is held until the band search has stopped reading, which a late step moves on
     lock = harness.first("LOCK", 1, after=release, before=end)
-    bound = release + max(outcome.lock_ns, LOCK_TIME_NS) * 1000 + plan.LOCK_WINDOW_REF * REF_PERIOD_PS
+    moved = [time_ps for time_ps, name, _ in harness.events if name == "BAND" and release < time_ps <= end]
+    search_end = max(moved, default=release) + (plan.STEP_CHECK_REF_CYCLES + sampled.WATCH_REF_CYCLES) * REF_PERIOD_PS
+    bound = (max(release + max(outcome.lock_ns, LOCK_TIME_NS) * 1000, search_end)
+             + plan.LOCK_WINDOW_REF * REF_PERIOD_PS)
     if harness.expect(lock is not None and lock <= bound,
                       f"LOCK at {None if lock is None else ns(lock - release)} ns after release, "
                       f"bound {ns(bound - release):.0f} ns (model {outcome.lock_ns:.0f} ns)"):
@@ -762,18 +769,13 @@ async def case_override_high(dut):
     return await normal_start(dut, 24, override_offset=1)
 
 
-async def stepping(dut, n, direction, want_error):
+async def stepping(dut, n, direction, codes=2):
     preset = TT.codes(n, TABLE)[0]
     parameters = sampled.nominal(TT.corner, TT.temp)
-    code = search_code(parameters, n, preset, direction, False)
-    if want_error:
-        # beyond the first stepping code where possible, so that ERR is not the step case again
-        start = 1 if code is None else abs(code - preset) + 1
-        code = (search_code(parameters, n, preset, direction, True, start)
-                or search_code(parameters, n, preset, direction, True))
+    code = search_code(parameters, n, preset, direction, codes)
     if code is None:
         harness = Harness(dut, TT)
-        harness.miss(f"the model predicts no {'ERR' if want_error else 'step'} within "
+        harness.miss(f"the model's search runs through {codes} codes from no preset within "
                      f"{STEP_SEARCH} codes {'above' if direction > 0 else 'below'} the preset {preset}")
         return harness
     harness = await normal_start(dut, n, code=code)
@@ -784,15 +786,23 @@ async def stepping(dut, n, direction, want_error):
 # Each direction is searched at the N whose preset leaves it room: below the N = 14 preset
 # (near code 20) and above the N = 24 preset (near code 7).
 async def case_step_down(dut):
-    return await stepping(dut, 14, -1, want_error=False)
+    return await stepping(dut, 14, -1)
 
 
 async def case_step_up(dut):
-    return await stepping(dut, 24, 1, want_error=False)
+    return await stepping(dut, 24, 1)
 
 
-async def case_second_step_err(dut):
-    return await stepping(dut, 24, 1, want_error=True)
+async def case_step_far(dut):
+    return await stepping(dut, 24, 1, codes=FAR_CODES)
+
+
+# WLO held high walks the search up to code 31, where one more step is asked for.
+async def case_step_end_err(dut):
+    code = 2 ** plan.BAND_BITS - 2
+    harness = await normal_start(dut, 14, code=code, offsets=(STUCK_OFFSET_V, 0.0))
+    harness.figures["override"] = code
+    return harness
 
 
 async def case_n_change(dut):
