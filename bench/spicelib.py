@@ -136,6 +136,26 @@ def kit():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 
+def wire_file():
+    """The wire-load netlist: the one signoff's header includes, else netlist/$AMMR_WIRE.sp.
+
+    A moved point under signoff gets a header of ours, so it must take signoff's wire file
+    to stay in the same wire-load run.
+    """
+    if under_signoff():
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        included = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?\s*$', header.read_text())
+        found = [Path(path) for path in included if not path.endswith(".pm")]
+        if len(found) != 1:
+            raise SimulationError(f"{len(found)} includes besides the models in {header}, one wire-load file expected")
+        return found[0]
+    name = os.environ.get("AMMR_WIRE", "wire")
+    path = ROOT / "netlist" / f"{name}.sp"
+    if not re.fullmatch(r"wire\w*", name) or not path.is_file():
+        raise SimulationError(f"AMMR_WIRE={name!r} names no wire-load file in netlist/")
+    return path
+
+
 def header_text(point):
     """Models, temperature and parameters, as signoff writes them."""
     lines = [f".include {kit()}/models/ngspice/7nm_{point.process.upper()}.pm",
@@ -144,7 +164,7 @@ def header_text(point):
              f".param vdd={point.vdd:g}",
              f".param rspread={point.rspread:g}",
              f".param cspread={point.cspread:g}",
-             f'.include "{ROOT / "netlist" / "wire.sp"}"']
+             f'.include "{wire_file()}"']
     return "\n".join(lines) + "\n"
 
 

@@ -100,3 +100,52 @@ def test_bench_parts_hold_the_shared_subcircuits_with_their_ports():
             found[words[1]] = " ".join(words[2:])
     assert found == {"kitinv": "a y vddb vss", "drive": "a y vddb vss", "clockpin": "a vdd vss",
                      "sampling_load": "ck vss params: vhold={vdd/2}", "refclock": "out vddb vss params: delay=0"}
+
+
+# ------------------------------------------------------------------------------------------
+# Wire-load file
+# ------------------------------------------------------------------------------------------
+
+def wire_value(path):
+    return [line.split("=")[1].strip() for line in open(path) if line.startswith(".param cwire")]
+
+
+def test_wire_load_defaults_to_the_estimate(outside_signoff, monkeypatch):
+    monkeypatch.delenv("AMMR_WIRE", raising=False)
+    assert spicelib.wire_file() == spicelib.ROOT / "netlist" / "wire.sp"
+    assert wire_value(spicelib.wire_file()) == ["0.15f"]
+
+
+def test_doubled_wire_load_is_picked_by_name(outside_signoff, monkeypatch):
+    monkeypatch.setenv("AMMR_WIRE", "wire_doubled")
+    assert wire_value(spicelib.wire_file()) == ["0.30f"]
+    assert f'.include "{spicelib.ROOT / "netlist" / "wire_doubled.sp"}"' in spicelib.header_text(spicelib.corner("tt"))
+
+
+@pytest.mark.parametrize("name", ["wire_tripled", "vco", "../netlist/wire", ""])
+def test_unknown_wire_load_fails(outside_signoff, monkeypatch, name):
+    monkeypatch.setenv("AMMR_WIRE", name)
+    with pytest.raises(spicelib.SimulationError):
+        spicelib.wire_file()
+
+
+def signoff_header(monkeypatch, tmp_path, includes):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt temp=27\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 27\n" +
+                      "".join(f'.include "{path}"\n' for path in includes))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("AMMR_WIRE", "wire")
+
+
+def test_moved_header_under_signoff_keeps_signoff_wire_load(monkeypatch, tmp_path):
+    doubled = spicelib.ROOT / "netlist" / "wire_doubled.sp"
+    signoff_header(monkeypatch, tmp_path, [doubled])
+    assert spicelib.wire_file() == doubled
+    assert f'.include "{doubled}"' in spicelib.header_text(spicelib.Corner("tt", "tt", 0.665, 27, 1.0, 1.0))
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_signoff_header_without_one_wire_load_fails(monkeypatch, tmp_path, count):
+    signoff_header(monkeypatch, tmp_path, [spicelib.ROOT / "netlist" / "wire.sp"] * count)
+    with pytest.raises(spicelib.SimulationError):
+        spicelib.wire_file()
