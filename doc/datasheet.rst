@@ -1,0 +1,505 @@
+.. ==========================================================================================
+.. datasheet.rst  ammratioring datasheet
+.. ==========================================================================================
+
+======================
+ammratioring datasheet
+======================
+
+1 Design
+========
+
+ammratioring is the sampling-clock PLL of an 8-bit time-interleaved converter on the ASAP7
+predictive FinFET PDK. It is an integer-N charge-pump loop that multiplies a 250 MHz
+reference by an even N from 14 to 24, so the output runs from 3.5 to 6.0 GHz in 500 MHz
+steps. The oscillator is a three-stage inverter ring on a regulated supply (VREG) that
+follows the loop filter voltage (VCTRL), with a 5-bit switched MOS-capacitor bank on every
+stage that sets the band.
+
+The band is preset before the loop closes, and no reference is needed for it. Two
+free-running sensor rings of different device kinds, a plain control ring and a stacked
+reference ring, are counted against each other. The ratio R = 64/Nr predicts the
+control-ring period Dc, and Dc selects the band code for the N in use. The control logic
+pll_ctrl then releases the loop in a fast-lock gear, corrects the band from the window
+comparators if VCTRL settles outside its window and reports lock.
+
+The block diagram is shown below.
+
+::
+
+   REF --> PFD --UP/DN--> CP --> LPF --VCTRL--> LDO --VREG--> VCO (ring, bank) --> LSH --+--> BUF --> CKOUT
+            ^                     ^    |                       ^ BAND[4:0]               |
+            |                PRE  |    +--> WIN --> WLO, WHI                             |
+            +------ FB <---- PDIV 7..12 <---- DIV2 <-------------------------------------+
+
+   sensor:  LDO at VPRESET --> sring_ctl (plain)   --> LSH --> SDIV8 --> SCKC --+
+                           --> sring_ref (stacked) --> LSH --> SDIV8 --> SCKR --+--> pll_ctrl
+
+Every block is one hand-written SPICE subcircuit in ``netlist/``, and ``netlist/pll_top.sp``
+joins them into the core (pll_core), the sensor (pll_sensor) and the whole IP (pll_top).
+The sensor has its own regulator, which holds VDDR at VPRESET. The cells of the core and
+the sensor rings are listed in the following table.
+
+=========  ==================================================================================
+Cell       Function
+=========  ==================================================================================
+bias       Reference current from a resistor of the filter's kind, mirrors for every block
+pfd        TSPC tri-state phase-frequency detector with reset delay
+cp         Current-steering charge pump, four times the current in the gear
+lpf        Second-order passive filter (R 600 Ω, C1 400 pF, C2 10 pF) and the preset buffer
+ldo        PMOS-pass regulator, VREG follows VCTRL
+vco        Three-stage ring with the 5-bit MOS-capacitor bank on each stage
+lsh        Level restorer from the VREG or VDDR swing to VDD
+buf        Inverter chain into the converter's sampling switches
+div2       TSPC divide-by-2
+pdiv       Programmable divide-by-7 to 12
+win        Ladder for VLO, VPRESET and VHI, and two clocked window comparators
+sring_ctl  Sensor control ring, 33 stages scaled from the VCO stage at code 15
+sring_ref  Sensor reference ring, 9 stages of two-high stacks
+sdiv8      TSPC divide-by-8 after each sensor ring
+=========  ==================================================================================
+
+2 Pins
+======
+
+The pins of pll_top are given in the table below. Inputs other than REF come from pll_ctrl,
+and the outputs other than CKOUT go to it. Logic levels are VDD and VSS.
+
+============  =====  ==============================================================================
+Pin           Dir    Function
+============  =====  ==============================================================================
+VDD           in     Supply, 0.70 V nominal
+VSS           in     Ground
+REF           in     250 MHz reference
+EN            in     Bias and VCO regulator enabled
+VCOEN         in     VCO ring enabled, low while the sensor counts
+B0 to B4      in     Band code (BAND), B0 is the least significant bit, a higher code is slower
+S0 to S3      in     Divide ratio of pdiv (DIVSEL = N/2), S0 is the least significant bit
+PRE           in     Preset buffer drives C1 and C2 to VPRESET
+GEAR          in     Fast-lock gear, pump current times 4 and R halved
+CPEN          in     Charge pump and PFD enabled
+DIVRSTB       in     Dividers released
+SEN           in     Sensor rings and sensor regulator enabled
+SRSTB         in     Sensor dividers released
+WCK           in     Window comparator clock, REF/8 while the loop is released
+CKOUT         out    Sampling clock, 3.5 to 6.0 GHz
+FB            out    Divider output to the PFD and pll_ctrl
+SCKC          out    Control sensor ring after its divide-by-8
+SCKR          out    Reference sensor ring after its divide-by-8
+WLO           out    VCTRL below VLO at the last WCK rising edge
+WHI           out    VCTRL above VHI at the last WCK rising edge
+============  =====  ==============================================================================
+
+3 Registers
+===========
+
+pll_ctrl holds the registers in the REF domain. Writes take effect on REF rising with WE,
+and reads are combinational. The register map is summarised in the table below, and the
+bit fields, state codes and error causes are given in the pll_ctrl control logic document,
+section 4.
+
+=====  =======  ======  ===================================================================
+Addr   Name     Access  Contents
+=====  =======  ======  ===================================================================
+0      STATUS   RO      State, LOCK, LOL, ERR, calibration valid, band step taken, cause
+1      COMMAND  WO      Re-acquire and recalibrate, both self-clearing
+2      BAND     RW      Band code in use, override code and override enable
+3      NDIV     RW      N, even 14 to 24, reset value 24
+4      NR       RO      Last Nr taken by the REF domain
+5      DC       RO      Last Dc in ps taken by the REF domain
+6      C0       RW      Mapper coefficient c0, signed, ps with 8 fraction bits
+7      C1       RW      Mapper coefficient c1, signed, ps with 8 fraction bits
+8      C2       RW      Mapper coefficient c2, signed, ps with 8 fraction bits
+=====  =======  ======  ===================================================================
+
+4 Operating conditions
+======================
+
+The IP is specified from 0.665 to 0.735 V and from -40 to 125 °C on the ASAP7 BSIM-CMG
+models. The conditions that the design and its benches assume are listed in the table
+below.
+
+=============================  =================================================================
+Condition                      Value
+=============================  =================================================================
+Reference                      250 MHz. Benches drive it through 50 Ω and a kit inverter pair
+Divide ratio N                 14, 16, 18, 20, 22, 24
+Output                         3.5 to 6.0 GHz (N × 250 MHz)
+Output load                    Eight nmos_lvt sampling switches of 16 fins and a 20 fF wire
+VCTRL window                   VLO 0.39, VPRESET 0.45, VHI 0.51 V at 0.70 V, ratiometric to VDD
+Sensor count window            64 SCKC periods, Nr range 200 to 400
+Wire load                      0.15 fF (cwire) on every net inside the IP
+Resistor and capacitor spread  ±20 % (rspread and cspread)
+Mismatch                       15 mV sigma threshold offset on every device (delvtrand)
+=============================  =================================================================
+
+The sign-off corners are given in the next table. Each corner runs at its own supply and
+spread. The rows of the ring, preset and model benches are judged at -40, 27 and 125 °C at
+every corner, the loop rows at the corner's own temperature, and the random jitter at ss at
+-40 and 125 °C.
+
+======  =======  =======  ===========  ===================
+Corner  Process  VDD      Temperature  rspread and cspread
+======  =======  =======  ===========  ===================
+tt      tt       0.70 V   27 °C        1.0
+ss      ss       0.665 V  125 °C       1.2
+ff      ff       0.735 V  -40 °C       0.8
+======  =======  =======  ===========  ===================
+
+The slow corner is hot because this kit is slower hot at 0.7 V. The mapper is fitted at
+tt, ss and ff at 27 °C, so those three points are met by construction of the fit, and every
+other point is a check of it.
+
+5 Operation
+===========
+
+From reset, PRE holds the filter at VPRESET and the sensor regulator holds both sensor rings
+at the same voltage. The logic counts Nr periods of SCKR (the reference ring after its
+divide-by-8) over 64 periods of SCKC, checks Nr against its fitted range and evaluates
+Dc = c0 + c1 R + c2 R^2 in fixed point. Dc and N select the band code from a generated
+table. The band is applied with the pump off and the dividers held, and the preset settles
+for a counted time.
+
+Sixteen REF edges after the preset has settled, the dividers, the PFD and the pump are
+released on one REF edge, PRE opens and the pump runs in its gear for 250 REF cycles
+(1 µs). At REF cycle 62 the window comparators are read, and a VCTRL beyond VLO or VHI
+moves the band toward the centre of the window as given in the pll_ctrl control logic
+document, section 2.2. LOCK is asserted from edge counts of FB against REF, so it is a
+frequency lock. The phase error is judged by the loop bench and the sampled model.
+
+A missing reference, an Nr outside its range, a stopped sensor clock and a calibration
+time-out are handled by the logic as given in the pll_ctrl control logic document,
+section 2.4.
+
+6 Results
+=========
+
+The results are produced by ``signoff run`` and copied into the tables below by
+``python3 doc/datasheet.py`` (``make datasheet``), which keeps the run's values, its label
+and the preset split in ``doc/results/``. The tables of this section and of section 7.2
+are generated and are not edited by hand.
+
+The Source column says how each figure was made. A schematic figure comes from the
+transistor netlists of this repository in ngspice, without junction areas and with the
+estimated wire load. A model figure comes from the sampled loop model with block parameters
+that the same run measured on the schematic decks at that point. The loop rows are judged
+by the two runs that the specification allows: a settling run with a behavioural ring and
+dividers fitted at the corner, and a locked run with the whole core on transistors, over
+which the TIE, spur and power are taken. The held phase error is the larger of the two
+runs' figures. Both runs are noiseless, so the TIE is deterministic jitter only. Random jitter is an estimate from the ring's impulse
+sensitivity and the .noise of every source, combined through the sampled model, and is
+described in the random jitter estimate document. No figure in this datasheet comes from
+an extracted layout, because no analog block is drawn.
+
+.. results-begin
+
+Every figure in this section was printed in one run, the CI rehearsal of commit bcb9b9f on
+2026-12-22 (.ci/run on a fresh clone, schematic). The Run column names the bench of that run
+which printed it. The first table gives each row's worst figure and the number of its points
+that meet the limit.
+
+================  ====================  ==============  =========  ===============  ==============================
+Row               Limit                 Worst           At         Points met       Run
+================  ====================  ==============  =========  ===============  ==============================
+range_low         at most 3.5 GHz       3.36 GHz        ff 125 °C  9 of 9           ring
+range_high        at least 6 GHz        7.03 GHz        ss -40 °C  9 of 9           ring
+band_overlap      at least 20 %         89.6 %          ff 27 °C   9 of 9           ring
+preset_band       at most 1 code        5 codes         ff 125 °C  5 of 9           preset
+lock_time         at most 1200 ns       3068 ns         ss -40 °C  7 of 9           model
+bw_low            at least 6 MHz        6.37 MHz        ss 125 °C  9 of 9           model
+bw_high           at most 15 MHz        14.0 MHz        tt -40 °C  9 of 9           model
+peaking           at most 1.5 dB        1.18 dB         ff 125 °C  9 of 9           model
+ref_spur          at most -30 dBc       -45.9 dBc       ss 125 °C  3 of 3           loop, locked run
+det_jitter        at most 5 ps          8.49 ps         ss 125 °C  2 of 3           loop, locked run
+random_jitter     at most 4 ps          2.84 ps         ss 125 °C  2 of 2           noise
+power             at most 20 mW         1.56 mW         tt 27 °C   1 of 1           loop, locked run
+lock_tt           at most 10 ps         3.58 ps         tt 27 °C   1 of 1           loop, settling and locked runs
+lock_corners      at most 10 ps         5.93 ps         ss 125 °C  3 of 3           loop, settling and locked runs
+model_agreement   at most 20 %          16.5 %          ss 125 °C  3 of 3           loop, locked run
+logic_bench       at most 0 checks      0 checks        tt 27 °C   1 of 1           rtl
+logic_reset       at most 0 outputs     0 outputs       tt 27 °C   1 of 1           rtl
+logic_route       at most 0 violations  not in the run  -          missing          flow
+logic_setup       at least 0 ps         not in the run  -          missing          flow
+logic_hold        at least 0 ps         not in the run  -          missing          flow
+ref_spur_stretch  at most -35 dBc       -45.9 dBc       ss 125 °C  3 of 3, stretch  loop, locked run
+================  ====================  ==============  =========  ===============  ==============================
+
+The table below gives every row at every point that it names. A point that the run did not
+report is shown as not in the run.
+
+================  =========  ==============  ====================  =============  ==================================================  ==============================
+Row               Point      Figure          Limit                 Verdict        Source                                              Run
+================  =========  ==============  ====================  =============  ==================================================  ==============================
+range_low         tt -40 °C  2.65 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         tt 27 °C   2.74 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         tt 125 °C  3.06 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         ss -40 °C  2.21 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         ss 27 °C   2.33 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         ss 125 °C  2.64 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         ff -40 °C  2.98 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         ff 27 °C   3.02 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_low         ff 125 °C  3.36 GHz        at most 3.5 GHz       met            schematic                                           ring
+range_high        tt -40 °C  9.53 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        tt 27 °C   9.30 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        tt 125 °C  9.58 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        ss -40 °C  7.03 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        ss 27 °C   7.10 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        ss 125 °C  7.56 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        ff -40 °C  12.2 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        ff 27 °C   11.6 GHz        at least 6 GHz        met            schematic                                           ring
+range_high        ff 125 °C  11.7 GHz        at least 6 GHz        met            schematic                                           ring
+band_overlap      tt -40 °C  92.0 %          at least 20 %         met            schematic                                           ring
+band_overlap      tt 27 °C   90.2 %          at least 20 %         met            schematic                                           ring
+band_overlap      tt 125 °C  90.2 %          at least 20 %         met            schematic                                           ring
+band_overlap      ss -40 °C  94.5 %          at least 20 %         met            schematic                                           ring
+band_overlap      ss 27 °C   92.8 %          at least 20 %         met            schematic                                           ring
+band_overlap      ss 125 °C  90.2 %          at least 20 %         met            schematic                                           ring
+band_overlap      ff -40 °C  91.1 %          at least 20 %         met            schematic                                           ring
+band_overlap      ff 27 °C   89.6 %          at least 20 %         met            schematic                                           ring
+band_overlap      ff 125 °C  91.5 %          at least 20 %         met            schematic                                           ring
+preset_band       tt -40 °C  1 code          at most 1 code        met            schematic                                           preset
+preset_band       tt 27 °C   0 codes         at most 1 code        met            schematic                                           preset
+preset_band       tt 125 °C  4 codes         at most 1 code        unmet          schematic                                           preset
+preset_band       ss -40 °C  2 codes         at most 1 code        unmet          schematic                                           preset
+preset_band       ss 27 °C   0 codes         at most 1 code        met            schematic                                           preset
+preset_band       ss 125 °C  2 codes         at most 1 code        unmet          schematic                                           preset
+preset_band       ff -40 °C  1 code          at most 1 code        met            schematic                                           preset
+preset_band       ff 27 °C   1 code          at most 1 code        met            schematic                                           preset
+preset_band       ff 125 °C  5 codes         at most 1 code        unmet          schematic                                           preset
+lock_time         tt -40 °C  780 ns          at most 1200 ns       met            model                                               model
+lock_time         tt 27 °C   744 ns          at most 1200 ns       met            model                                               model
+lock_time         tt 125 °C  748 ns          at most 1200 ns       met            model                                               model
+lock_time         ss -40 °C  3068 ns         at most 1200 ns       unmet          model                                               model
+lock_time         ss 27 °C   1396 ns         at most 1200 ns       unmet          model                                               model
+lock_time         ss 125 °C  1032 ns         at most 1200 ns       met            model                                               model
+lock_time         ff -40 °C  564 ns          at most 1200 ns       met            model                                               model
+lock_time         ff 27 °C   584 ns          at most 1200 ns       met            model                                               model
+lock_time         ff 125 °C  592 ns          at most 1200 ns       met            model                                               model
+bw_low            tt -40 °C  9.44 MHz        at least 6 MHz        met            model                                               model
+bw_low            tt 27 °C   8.05 MHz        at least 6 MHz        met            model                                               model
+bw_low            tt 125 °C  6.55 MHz        at least 6 MHz        met            model                                               model
+bw_low            ss -40 °C  9.76 MHz        at least 6 MHz        met            model                                               model
+bw_low            ss 27 °C   8.01 MHz        at least 6 MHz        met            model                                               model
+bw_low            ss 125 °C  6.37 MHz        at least 6 MHz        met            model                                               model
+bw_low            ff -40 °C  8.95 MHz        at least 6 MHz        met            model                                               model
+bw_low            ff 27 °C   7.90 MHz        at least 6 MHz        met            model                                               model
+bw_low            ff 125 °C  7.45 MHz        at least 6 MHz        met            model                                               model
+bw_high           tt -40 °C  14.0 MHz        at most 15 MHz        met            model                                               model
+bw_high           tt 27 °C   10.1 MHz        at most 15 MHz        met            model                                               model
+bw_high           tt 125 °C  9.81 MHz        at most 15 MHz        met            model                                               model
+bw_high           ss -40 °C  13.8 MHz        at most 15 MHz        met            model                                               model
+bw_high           ss 27 °C   11.3 MHz        at most 15 MHz        met            model                                               model
+bw_high           ss 125 °C  9.21 MHz        at most 15 MHz        met            model                                               model
+bw_high           ff -40 °C  12.9 MHz        at most 15 MHz        met            model                                               model
+bw_high           ff 27 °C   10.8 MHz        at most 15 MHz        met            model                                               model
+bw_high           ff 125 °C  10.1 MHz        at most 15 MHz        met            model                                               model
+peaking           tt -40 °C  0.684 dB        at most 1.5 dB        met            model                                               model
+peaking           tt 27 °C   0.764 dB        at most 1.5 dB        met            model                                               model
+peaking           tt 125 °C  0.917 dB        at most 1.5 dB        met            model                                               model
+peaking           ss -40 °C  0.524 dB        at most 1.5 dB        met            model                                               model
+peaking           ss 27 °C   0.598 dB        at most 1.5 dB        met            model                                               model
+peaking           ss 125 °C  0.719 dB        at most 1.5 dB        met            model                                               model
+peaking           ff -40 °C  0.978 dB        at most 1.5 dB        met            model                                               model
+peaking           ff 27 °C   1.07 dB         at most 1.5 dB        met            model                                               model
+peaking           ff 125 °C  1.18 dB         at most 1.5 dB        met            model                                               model
+ref_spur          tt 27 °C   -59.4 dBc       at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ss 125 °C  -45.9 dBc       at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ff -40 °C  -55.5 dBc       at most -30 dBc       met            schematic, noiseless                                loop, locked run
+det_jitter        tt 27 °C   1.83 ps         at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ss 125 °C  8.49 ps         at most 5 ps          unmet          schematic, noiseless                                loop, locked run
+det_jitter        ff -40 °C  2.80 ps         at most 5 ps          met            schematic, noiseless                                loop, locked run
+random_jitter     ss -40 °C  2.53 ps         at most 4 ps          met            estimate from schematic device noise and the model  noise
+random_jitter     ss 125 °C  2.84 ps         at most 4 ps          met            estimate from schematic device noise and the model  noise
+power             tt 27 °C   1.56 mW         at most 20 mW         met            schematic                                           loop, locked run
+lock_tt           tt 27 °C   3.58 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      tt 27 °C   3.58 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ss 125 °C  5.93 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ff -40 °C  3.78 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
+model_agreement   tt 27 °C   1.35 %          at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ss 125 °C  16.5 %          at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ff -40 °C  2.87 %          at most 20 %          met            schematic and model                                 loop, locked run
+logic_bench       tt 27 °C   0 checks        at most 0 checks      met            RTL and model                                       rtl
+logic_reset       tt 27 °C   0 outputs       at most 0 outputs     met            RTL                                                 rtl
+logic_route       tt 27 °C   not in the run  at most 0 violations  missing        -                                                   flow
+logic_setup       tt 27 °C   not in the run  at least 0 ps         missing        -                                                   flow
+logic_hold        tt 27 °C   not in the run  at least 0 ps         missing        -                                                   flow
+ref_spur_stretch  tt 27 °C   -59.4 dBc       at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ss 125 °C  -45.9 dBc       at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ff -40 °C  -55.5 dBc       at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+================  =========  ==============  ====================  =============  ==================================================  ==============================
+
+The rows that are unmet or missing at some point are listed below, each with the first
+clause of its entry on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - Row
+     - Points
+     - Pending entry
+   * - preset_band
+     - unmet at tt 125 °C, ss -40 °C, ss 125 °C, ff 125 °C
+     - the preset misses by 2 codes at ss -40 C, where the 27 C fit's temperature curvature of the stacked reference ring leaves Dc 2.8 % high, and by 2 to 5 codes at 125 C (tt 4, ss 2, ff 5), where the sensor regulator holds VDDR 21 to 108 mV above VPRESET at the sensor's light load and VDDR still rises during the run
+   * - lock_time
+     - unmet at ss -40 °C, ss 27 °C
+     - the sampled model locks within 1.03 us at seven of the nine points (564 to 1032 ns), but two band-step cases miss at ss: at ss -40 C N 14 from preset 1 (ideal 15) the step ends in ERR (printed as the 3068 ns run length), and at ss 27 C N 14 from preset 30 (ideal 16) the loop locks outside the window in 1396 ns (model bench, CI run)
+   * - det_jitter
+     - unmet at ss 125 °C
+     - the locked run's TIE over its ten held cycles is 8.49 ps at ss 125 C (1.83 ps at tt, 2.80 ps at ff -40 C; loop bench, CI run, schematic, noiseless), because the core's ring runs 1.18 % slower than the ring fitted on the ring deck at the same VREG and the held phase still moves (held spread 8.1 ps)
+   * - logic_route
+     - not in the run
+     - the OpenROAD flow of the logic (flow/) is not built yet
+   * - logic_setup
+     - not in the run
+     - the OpenROAD flow of the logic (flow/) is not built yet
+   * - logic_hold
+     - not in the run
+     - the OpenROAD flow of the logic (flow/) is not built yet
+
+.. results-end
+
+7 Preset error
+==============
+
+7.1 Terms
+---------
+
+"An All-Digital Clock Generator Using Relative Delay Ratio Modeling", section 4, bounds
+the output frequency error of a ratio-preset clock by the sum of the largest modelling,
+quantisation and resolution errors (its equation 10), with the modelling error taken as
+the relative gap between the predicted and the true control-cell period (its equation 11).
+The same split is made here for the band preset at every point of the preset_band row.
+Every term is computed from the preset and ring benches of one run, for the nominal
+devices, by the datasheet generator. The terms are defined in the table below.
+
+============  =============================================================================
+Term          Definition
+============  =============================================================================
+Modelling     Mapper Dc from the counted Nr against the control-ring period simulated in
+              the same sensor run, in percent of the simulated period (dc_error_pct).
+              Equation 11 divides by the predicted Dc instead
+1/Nr          One count of Nr, in percent of R
+Quantisation  Change of the mapper's integer Dc for one count of Nr at the counted Nr, in
+              percent of the predicted Dc
+Resolution    Half the frequency step between the two codes whose VPRESET frequencies in
+              the ring bench's tuning table bracket N × 250 MHz, in percent of the target,
+              largest over N
+Sum, RSS      Modelling, quantisation and resolution added, and their root sum of squares
+Preset error  Ring frequency of the preset code at VPRESET against N × 250 MHz, from the
+              preset bench (preset_error_nN_pct), largest magnitude over N
+============  =============================================================================
+
+The sum treats one percent of Dc as one percent of output frequency. Note that the printed
+modelling term already holds the quantisation error of its own count, because the predicted
+Dc comes from the counted Nr, so the sum counts that error twice at most.
+
+The bound is checked against a measured split. For the preset code c of each N, the ring
+bench's frequency over the target is the product of three factors, where f_fit(c, Dc) is
+the mapper's code model (ln f of each code as a quadratic in ln Dc through the three fit
+points):
+
+* tracking, f_ring(c) / f_fit(c, Dc), the ring's own frequency against the code model at the
+  simulated Dc;
+* modelling, f_fit(c, Dc) / f_fit(c, Dc_predicted), the predicted Dc carried through the
+  code model;
+* resolution, f_fit(c, Dc_predicted) / (N × 250 MHz), the band step at the predicted Dc.
+
+The tracking factor has no counterpart in section 4 of the reference, where the oscillator
+is built from the same cells as the control ring. Here the VCO ring runs on VREG through its
+own regulator and bank, while the control ring is a scaled copy on the sensor regulator, so
+any difference in their temperature and supply behaviour appears as tracking. A sensor
+supply (VDDR) away from VPRESET also appears there, because the control ring then runs at
+another voltage than the VCO. At a point where the tracking factor is large, the sum of
+section 4 is no longer a bound.
+
+7.2 Results
+-----------
+
+The tables below are generated with the results of section 6. The per-N figures are kept
+in ``doc/results/preset_split.csv``.
+
+.. preset-split-begin
+
+The split below was computed from the preset and ring benches of the CI rehearsal of commit
+bcb9b9f on 2026-12-22 (.ci/run on a fresh clone, schematic), on the nominal devices. Every
+term is in percent and taken as its largest over N.
+
+=========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
+Point      Nr   Code error  Modelling  1/Nr   Quantisation  Resolution  Sum   RSS   Preset error  Bounded
+=========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
+tt -40 °C  271  1           1.91       0.369  0.448         3.23        5.58  3.77  3.47          yes
+tt 27 °C   279  0           0.0182     0.358  0.425         2.92        3.37  2.96  1.08          yes
+tt 125 °C  278  4           27.7       0.360  0.424         2.15        30.3  27.8  11.6          yes
+ss -40 °C  224  2           2.83       0.446  0.638         3.02        6.49  4.19  9.67          no
+ss 27 °C   235  0           0.0381     0.426  0.590         2.82        3.45  2.88  2.31          yes
+ss 125 °C  244  2           12.2       0.410  0.555         2.32        15.1  12.5  6.47          yes
+ff -40 °C  321  0           0.940      0.312  0.315         2.27        3.53  2.48  1.82          yes
+ff 27 °C   326  0           0.00623    0.307  0.275         2.22        2.50  2.24  1.86          yes
+ff 125 °C  305  5           55.5       0.328  0.385         2.12        58.0  55.6  15.4          yes
+=========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
+
+The worst-case sum bounds the preset error at 8 of 9 points and falls short at ss -40 °C.
+
+The next table splits the preset error of the N with the largest error at each point into
+its three measured factors. Their product gives the ring bench's error of the same code,
+which differs from the preset bench's own figure by at most 0.0794 % in this run.
+
+=========  ==  ============  ========  =========  ==========  =======  ============
+Point      N   Code / ideal  Tracking  Modelling  Resolution  Product  Preset bench
+=========  ==  ============  ========  =========  ==========  =======  ============
+tt -40 °C  20  10 / 11       +0.222    +1.69      +1.52       +3.47    +3.47
+tt 27 °C   24  7 / 7         -0.0420   +0.0175    +1.14       +1.11    +1.08
+tt 125 °C  14  21 / 25       -5.10     +17.2      +0.285      +11.6    +11.6
+ss -40 °C  24  1 / 3         +3.29     +3.20      +2.89       +9.67    +9.67
+ss 27 °C   14  15 / 15       -0.0259   +0.0340    +2.30       +2.31    +2.31
+ss 125 °C  14  17 / 19       -2.21     +9.96      -0.964      +6.50    +6.47
+ff -40 °C  20  14 / 14       +0.399    +0.685     +0.705      +1.80    +1.82
+ff 27 °C   20  14 / 14       +0.0263   -0.00464   +1.84       +1.87    +1.86
+ff 125 °C  16  19 / 24       -10.0     +27.9      +0.207      +15.4    +15.4
+=========  ==  ============  ========  =========  ==========  =======  ============
+
+.. preset-split-end
+
+8 Plots
+=======
+
+The plots are made by ``python3 doc/plots.py`` (``make plots``) from development runs of
+the benches named in each title, not from the run of section 6.
+
+.. figure:: tuning_tt.png
+
+   Ring frequency of every band code against VCTRL at the ldo input, at VLO, VPRESET and VHI,
+   tt 27 °C (ring bench, schematic, ``make ring CORNER=tt``). The shaded band is 3.5 to
+   6.0 GHz.
+
+.. figure:: lock_tt.png
+
+   Lock from the preset code at N = 24, tt 27 °C (loop bench settling run, behavioural ring
+   and dividers with the rest on the schematic, ``make loop CORNER=tt``). The lower trace is
+   FB minus REF at every reference edge, and the dotted line marks the end of the gear.
+
+.. figure:: phase_noise_ss.png
+
+   Output phase noise by source at ss 125 °C, N = 14. This is an estimate from the
+   schematic's impulse sensitivity and .noise through the sampled model
+   (``python3 bench/noise.py --corner ss --temp 125``).
+
+9 Related documents
+===================
+
+The documents below give the detail behind this datasheet.
+
+=========================================================  ==================================
+Document                                                   Contents
+=========================================================  ==================================
+pll_ctrl control logic                                     Ports, registers, sequence, counts
+Relative delay ratio sensor and preset bench               Sensor bench, mapper, preset runs
+Random jitter estimate                                     ISF, .noise sources, jitter figure
+Mismatch offsets                                           Offsets over eight fixed seeds
+ammratioring crossing runs                                 Blocks at the corner crossings
+ammratioring static phase offset                           DC currents into VCTRL
+ammratioring design review findings                        Review findings and their fixes
+ammratioring design failures                               Failures met and their fixes
+ammratioring chosen band and lock time                     Preset code and lock time by N
+=========================================================  ==================================
