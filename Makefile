@@ -10,7 +10,7 @@ STAMP   := build/.requirements
 
 temp_flag := $(if $(TEMP),--temp $(TEMP),)
 
-.PHONY: main setup test loop ring preset model noise rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks sizing crossings preset-seeds mismatch static-offset signoff plots clean
+.PHONY: main setup test loop ring preset model noise rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks sizing crossings preset-seeds mismatch static-offset signoff plots datasheet clean
 
 # ------------------------------------------------------------------------------------------
 # Set-up and the two everyday commands
@@ -48,6 +48,14 @@ noise: $(STAMP)
 
 rtl: $(STAMP)
 	$(PYTHON) bench/rtl.py
+
+# ------------------------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ------------------------------------------------------------------------------------------
+.PHONY: flow
+
+flow: $(STAMP)
+	$(PYTHON) bench/flow.py
 
 # ------------------------------------------------------------------------------------------
 # Generators and longer runs (results recorded in doc/)
@@ -89,8 +97,51 @@ static-offset: $(STAMP)
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py
 
+# ------------------------------------------------------------------------------------------
+# Chosen band and lock time at the nine points (doc/lock_band.rst)
+# ------------------------------------------------------------------------------------------
+JOBS    ?= 2
+FROM    ?=
+
+.PHONY: lock-band
+lock-band: $(STAMP)
+	$(PYTHON) bench/lock_band.py --jobs $(JOBS) $(if $(FROM),--from-signoff $(FROM),)
+
+# ------------------------------------------------------------------------------------------
+# Datasheet and README results from a whole sign-off run
+# ------------------------------------------------------------------------------------------
+VALUES ?= build/signoff/ammratioring/spec/values.csv
+LABEL  ?= a local signoff run of commit $(shell git rev-parse --short HEAD), schematic
+
+datasheet: $(STAMP)
+	$(PYTHON) doc/datasheet.py --values $(VALUES) --label "$(LABEL)"
+
 signoff: $(STAMP)
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------------------
+# Every row at the doubled wire load
+# ------------------------------------------------------------------------------------------
+.PHONY: wire-doubled
+
+BASE          ?= doc/results/values.csv
+BASE_LABEL    ?= $(or $(shell cat $(dir $(BASE))run.txt 2>/dev/null),$(BASE)), 0.15 fF
+DOUBLED_LABEL ?= signoff run --only spec at $(shell git describe --always --dirty 2>/dev/null || echo an unknown commit), 0.30 fF
+WIRE_OUT      := build/wire_doubled
+SIGNOFF_OUT   := $(WIRE_OUT)/signoff
+
+# A missed row gives signoff's exit code 1 and is part of the result, so only other codes
+# stop here. Every run header must carry the doubled file, or -D did not reach that run.
+wire-doubled: $(STAMP)
+	mkdir -p $(WIRE_OUT)
+	signoff run $(CONFIG) -D wire=wire_doubled --only spec --out $(SIGNOFF_OUT) || test $$? -eq 1
+	cp $(SIGNOFF_OUT)/spec/values.csv $(SIGNOFF_OUT)/spec/table.md $(SIGNOFF_OUT)/report.json $(WIRE_OUT)/
+	headers=$$(find $(SIGNOFF_OUT)/spec -name 'header*.spice'); \
+	test -n "$$headers" || { echo "no run headers in $(SIGNOFF_OUT)/spec"; exit 1; }; \
+	stale=$$(grep -L 'netlist/wire_doubled\.sp' $$headers); \
+	test -z "$$stale" || { echo "run headers without the doubled wire load: $$stale"; exit 1; }
+	$(PYTHON) bench/wire_load.py --base $(BASE) --base-label "$(BASE_LABEL)" \
+	  --doubled $(WIRE_OUT)/values.csv --doubled-label "$(DOUBLED_LABEL)"

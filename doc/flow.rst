@@ -1,0 +1,156 @@
+.. ==========================================================================================
+.. flow.rst  OpenROAD flow of the control logic
+.. ==========================================================================================
+
+=====================================
+pll_ctrl OpenROAD flow
+=====================================
+
+1 Design
+========
+
+The control logic pll_ctrl is placed and routed by the stock OpenROAD-flow-scripts flow of
+the ASAP7 platform ($FLOW_HOME, /opt/orfs/flow on this machine). ``flow/run.sh`` runs the
+flow with ``flow/config.mk`` from a clean folder (``build/flow/run`` by default), then times
+the routed design in two OpenROAD sessions of ``flow/slack.tcl``, one for each corner.
+``python3 bench/flow.py`` (``make flow``) runs the script and prints the figures.
+
+Yosys reads the SystemVerilog sources in ``rtl/`` with its built-in read_slang front end
+(``SYNTH_HDL_FRONTEND = slang``) and includes ``rtl/pll_ctrl_params.svh`` from ``rtl``.
+Synthesis maps to the slow Liberty (``CORNER = WC``), because the platform maps to its fast
+one by default. Timing repair after the clock tree and after global routing sees both the
+slow and the fast Liberty (``CORNERS = slow fast``) with 20 ps of setup and hold margin.
+The SDC is in ps and fF, as the platform's Liberty is.
+
+2 Clocks
+========
+
+Each clock is constrained at the fastest period that it can take anywhere in the design's
+range, with margin, as the following table shows.
+
+=====  ==========  ================================================================
+Clock  Period      Reason
+=====  ==========  ================================================================
+REF    4000 ps     250 MHz reference
+FB     1000 ps     The fastest band at VPRESET reaches 12.2 GHz over the corners
+                   (ring bench), which gives 871 MHz (1148 ps) at N = 14. The
+                   margin covers VCTRL above VPRESET during acquisition.
+SCKC   10000 ps    Eight control-ring periods are 14.8 ns at the top of the fitted
+                   Nr range (Dc 1849 ps). The margin keeps the count correct for a
+                   sensor well past that end.
+SCKR   1500 ps     Eight reference-ring periods are 8 × 64 × 1849 ps / 400 = 2367 ps
+                   at the same end. At 1500 ps the counter counts true up to Nr 630,
+                   far into the out-of-range error.
+=====  ==========  ================================================================
+
+Every clock carries 50 ps of setup and 20 ps of hold uncertainty.
+
+3 Exceptions
+============
+
+The four clocks are unrelated. Every crossing ends in a two-flop synchroniser or in a
+bundle that a handshake holds, as the logic description lists them. Each crossing keeps a
+setup bound (``set_max_delay -ignore_clock_latency``) of the shorter of the two periods and
+has no hold check. The bound also keeps the bits of the Gray-coded FB count within one FB
+cycle of each other. The exceptions are listed in the table below.
+
+=================================  ===============================================================
+Paths                              Exception and reason
+=================================  ===============================================================
+Between any two clocks             Bound of the shorter period, hold false
+REF to FB                          False. REF drives only the asynchronous clears of the
+                                   missing-edge counters and of the missing flag, whose release
+                                   costs at most one count.
+FB, SCKC, SCKR to REF outputs      False. The missing flag and the sensor flags gate ERR, PRE,
+                                   CPEN, GEAR, LOCK, LOL, SEN and the status read while REF may
+                                   be absent, and are static once set.
+From RSTN                          False. The reset asserts at once and is released through a
+                                   synchroniser in each domain.
+From WLO, WHI                      False. The comparators latch on WCK, hold the result for eight
+                                   REF cycles and are read through two-flop synchronisers.
+=================================  ===============================================================
+
+4 Ports
+=======
+
+The register port is driven by a master on REF, as in the transistor loop's wrapper. ADDR and
+WDATA are held around a write, and WE is sampled on one REF rising edge, so these inputs are
+timed against REF with the port delays in the table below. Every input is driven by a
+BUFx2 cell, and every output is loaded with 4 fF.
+
+=====================================================  ======  ========  ========
+Ports                                                  Clock   Max (ps)  Min (ps)
+=====================================================  ======  ========  ========
+ADDR, WDATA, WE (inputs)                               REF     2000      0
+RDATA, SEN, SRSTB, BAND, DIVSEL, PRE, GEAR, CPEN,      REF     1000      0
+DIVRSTB, WCK, LOCK, LOL, ERR (outputs)
+VCOEN (output)                                         SCKC    1000      0
+=====================================================  ======  ========  ========
+
+EN is RSTN itself and has no timed path.
+
+5 Corners and parasitics
+========================
+
+The routed design (``6_final.odb``) is timed with one Liberty corner loaded in each session,
+so that no clock latency is taken from the other corner. Setup is judged with the kit's slow
+Liberty (SS, 0.63 V, 100 °C) and hold with its fast Liberty (FF, 0.77 V, 0 °C).
+Both sessions read the committed SDC, propagate the clocks, set a derate of 0.95 early and
+1.05 late, and read the parasitics that OpenRCX extracted from the routed layout with the
+platform's rules (``6_final.spef``). A session fails when a driver with a load has no
+parasitics. The figure is the worst slack over the path groups of every capture clock,
+including recovery, removal and the output checks.
+
+6 Results
+=========
+
+The figures below come from the extracted layout (routed, OpenRCX parasitics). They were
+made by ``python3 bench/flow.py`` with NUM_CORES=1 on 22 December 2026, in a copy of the
+tree at commit 32ba55b that holds the band search of the logic description (section 2.2)
+and the flow files of this note. The sha256 of the RTL (``rtl/*.sv`` and ``rtl/*.svh`` in
+name order, concatenated) was f9a92269...62eb. The run took 1801 s of CPU (bench_cpu_s),
+almost all of it in OpenROAD, and the detailed routing step alone took 1467 s. The limits
+are those of the specification's rows logic_route, logic_setup and logic_hold.
+
+=======================================  ==========  ==========  ===================
+Figure                                   Value       Limit       Worst path group
+=======================================  ==========  ==========  ===================
+Routing violations after detailed route  0           at most 0
+Setup slack, slow Liberty                180.4 ps    at least 0  REF output setup
+Hold slack, fast Liberty                 18.9 ps     at least 0  SCKC hold
+=======================================  ==========  ==========  ===================
+
+The worst slack of each path group and check is given in the next table. The setup figure
+is set by the combinational read path from ADDR to RDATA, whose port delays take 3000 ps of
+the REF period. Timing repair inserted 681 hold buffers after the clock tree and 4 after
+global routing. Those on ADDR, which fix its hold to the write registers, also lie on this
+read path.
+
+=============  ======================  ==========
+Path group     Check                   Slack (ps)
+=============  ======================  ==========
+REF            output setup            180.4
+FB             setup                   424.1
+FB             recovery                657.0
+SCKR           recovery                763.0
+SCKR           setup                   837.4
+SCKC           setup                   7971.5
+SCKC           hold                    18.9
+REF            hold                    19.8
+FB             hold                    19.8
+SCKR           hold                    19.9
+SCKC           removal                 22.6
+=============  ======================  ==========
+
+The routed design holds 8615 standard cells (taps, ties and buffers included, fill
+excluded) in 1047.9 µm² of cell area.
+
+7 Planted fault
+===============
+
+``tests/faults/flow_hold_repair.patch`` switches off the timing repair after the clock tree
+and after global routing (``SKIP_CTS_REPAIR_TIMING = 1``, ``SKIP_INCREMENTAL_REPAIR = 1``).
+Without the hold buffers the register port inputs reach their registers before the REF tree
+does. The flow bench on a patched copy of the same tree (NUM_CORES=1, same date) gave a hold
+slack of -108.9 ps (WDATA to the C2 register), so row logic_hold fails. Routing violations
+(0) and setup slack (423.8 ps) stayed within their limits, and the run took 1712 s of CPU.

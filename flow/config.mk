@@ -1,0 +1,44 @@
+# ==========================================================================================
+# config.mk  ORFS design configuration of pll_ctrl on asap7
+# ==========================================================================================
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+REPO_DIR := $(abspath $(FLOW_DIR)/..)
+
+# ------------------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------------------
+export PLATFORM             = asap7
+export DESIGN_NAME          = pll_ctrl
+export DESIGN_NICKNAME      = pll_ctrl
+export VERILOG_FILES        = $(sort $(wildcard $(REPO_DIR)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(REPO_DIR)/rtl
+export SYNTH_HDL_FRONTEND   = slang
+export SDC_FILE             = $(FLOW_DIR)/constraint.sdc
+
+# The SDC builds its clocks in a loop, which the flow's own period scan can't read
+export ABC_CLOCK_PERIOD_IN_PS = 1000
+
+# ------------------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------------------
+# The platform synthesises at its fast corner by default. Map at the slow one, and repair
+# at both so that hold is fixed where it is judged.
+export CORNER               = WC
+export CORNERS              = slow fast
+export SLOW_LIB_FILES       = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
+export SETUP_SLACK_MARGIN   = 20
+export HOLD_SLACK_MARGIN    = 20
+
+# ------------------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------------------
+export CORE_UTILIZATION     = 45
+export CORE_ASPECT_RATIO    = 1
+export CORE_MARGIN          = 2
+export PLACE_DENSITY        = 0.60
+
+# ------------------------------------------------------------------------------------------
+# Run time
+# ------------------------------------------------------------------------------------------
+export SKIP_LAST_GASP       = 1
