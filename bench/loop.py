@@ -54,6 +54,7 @@ STEP_SCALES        = (1.0, 0.85, 0.7)
 # ring fit, at the preset code and the codes of its one step
 FIT_OFFSETS        = (-0.03, 0.0, 0.03)
 FIT_REACH          = 1
+FIT_SLOTS          = 2
 
 # settling run, which stops HELD_CYCLES + 1 reference cycles after the logic asserts LOCK
 # and at the latest 12 reference cycles after the gear
@@ -68,7 +69,7 @@ KICK_AFTER         = 1e-9
 
 # locked run; REF follows the probe's FB edges up to GRID_EDGE and runs on their grid after
 LOCKED_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "buf", "div2", "pdiv"]
-STEPS_PER_CYCLE    = 200
+STEPS_PER_CYCLE    = 100
 VCO_START          = 0.5e-9
 DIVIDER_RELEASE    = 2e-9
 PROBE_CYCLES       = 3
@@ -210,6 +211,23 @@ def fit_codes(code):
     return [step for step in range(code - FIT_REACH, code + FIT_REACH + 1) if 0 <= step < 2 ** plan.BAND_BITS]
 
 
+def fit_sequence(codes):
+    """Each code held for FIT_SLOTS slots of the ring deck, of which the last is fitted.
+
+    A slot is four ring cycles, and after a change of several band bits the ring takes
+    about three cycles to settle (code 3 to 4 at ss 125 C read 1.2 % fast), so the fit
+    takes each code's last slot.
+    """
+    return [fitted for fitted in codes for _ in range(FIT_SLOTS)]
+
+
+def settled_slots(rows, codes):
+    rows = np.asarray(rows)
+    if len(rows) != len(codes) * FIT_SLOTS:
+        raise measure.MeasurementError(f"{len(rows)} ring slots, {len(codes) * FIT_SLOTS} expected")
+    return rows[FIT_SLOTS - 1::FIT_SLOTS]
+
+
 def slot_means(folder, name, codes, vdd):
     """Mean VREG and ring current over whole ring cycles in each code's slot.
 
@@ -234,11 +252,12 @@ def fit_ring(point, folder, code):
     workspace = DrivenBank(folder / "ring_fit", point, ring.cells())
     vpreset = plan.vpreset(point.vdd)
     codes = fit_codes(code)
+    sequence = fit_sequence(codes)
     rows = []
     for index, offset in enumerate(FIT_OFFSETS):
         name = f"fit_{index}"
-        frequency = ring.sweep(workspace, vpreset + offset, codes, name)[:, 0]
-        means = slot_means(workspace.folder, name, codes, point.vdd)
+        frequency = settled_slots(ring.sweep(workspace, vpreset + offset, sequence, name), codes)[:, 0]
+        means = settled_slots(slot_means(workspace.folder, name, sequence, point.vdd), codes)
         rows.append(np.column_stack([frequency, means]))
     rows = np.array(rows)
     fits = {}
@@ -464,7 +483,12 @@ class Timing:
 
 
 def locked_deck(point, code, n, state, reference, cpen, stop, scale=1.0):
-    """The whole core on transistors at a 200th of a VCO cycle."""
+    """The whole core on transistors at a 100th of a VCO cycle.
+
+    A 200th took 60 % more CPU, and at tt the figures moved by 0.22 ps or less (TIE 1.83
+    and 1.81 ps, step response). The ring runs about 180 ppm faster at this step, which the
+    probes see too, since they run at the same step.
+    """
     step = 1 / plan.target_hz(n) / STEPS_PER_CYCLE * scale
     return spicelib.merge_parallel("\n".join([
         SUPPLIES,
@@ -475,8 +499,12 @@ def locked_deck(point, code, n, state, reference, cpen, stop, scale=1.0):
         rising("vcoen", VCO_START), rising("divrstb", DIVIDER_RELEASE), static("cpen", cpen),
         static("pre", 0), static("gear", 0), static("wck", 0),
         reference,
+        # The restorer's input stage output (a) starts at its running mean, half VREG. From the
+        # stopped ring's low level the coupling capacitor lifted the mean of x 94 mV above its
+        # bias over the first 6 ns, and the restorer's delay then drifted for 20 ns through the
+        # held cycles (TIE 8.5 against 3.5 ps at ss 125 C).
         f".ic v(xcore.vctrl)={state['vctrl']:.6f} v(xcore.xlpf.nc1)={state['nc1']:.6f} "
-        f"v(xcore.vreg)={state['vreg']:.6f}",
+        f"v(xcore.vreg)={state['vreg']:.6f} v(xcore.xlsh.a)={state['vreg'] / 2:.6f}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         OPTIONS,
         ".save v(ref) v(fb) v(ckout) v(xcore.vctrl) v(xcore.vreg) i(vdd)",

@@ -153,6 +153,33 @@ marked as model.
    check (loop bench). Fix: a third probe while the last one is more than 100 ppm off.
    The cause of the fit gap is open (ring_fit_gap).
 
+1.24 Ring fit taken while the band bits settle
+   The ring deck of the loop bench held each code for four ring cycles, and after a
+   change of several band bits the ring takes about three cycles to settle. At ss 125 °C
+   the preset code 4 follows code 3 (three bits flip), and its slot read 6.218, 6.041 and
+   6.026 GHz against 6.02 GHz settled, so the fit was 1.2 % fast (the fit gap of 1.23).
+   Fix: each code is held for two slots and the second is fitted. The first probe is now
+   +0.002, -0.021 and +0.029 % off at tt, ss and ff, and one probe is enough (loop bench,
+   development runs). The ring bench's slots still carry the same transient (ring_fit_gap).
+
+1.25 Held phase drift from the restorer's start
+   With the fit mended the TIE at ss 125 °C was still 9.47 ps. The stopped ring holds the
+   restorer's input stage output low, and when the ring starts its coupling capacitor lifts
+   the restorer's input 94 mV above its bias for the first 6 ns. The restorer's delay then
+   drifts for about 20 ns, through the held cycles, and the probe read the ring about
+   170 ppm fast. Fix: the probe and locked decks start that node at half VREG. The TIE is
+   0.44, 2.00 and 0.94 ps at tt 27, ss 125 and ff -40 °C (loop bench, two development
+   rounds with equal figures).
+
+1.26 Shorter settling and locked runs
+   A 40 ps largest step and trtol = 14 in the settling run were both slower than the 20 ps
+   step (over 830 and 790 CPU-s at tt before they were stopped). The locked run at 100
+   steps a VCO cycle moved the figures by 0.22 ps or less against 200 and took 368 against
+   580 CPU-s, so it was landed. At 80 steps the static offset moved 0.66 ps and the model
+   error rose from 3.79 to 4.92 % at ff, so it was not. Stopping the settling run once the
+   held window is under 10 ps would end it before the logic asserts LOCK and read the held
+   error at 9.4 to 9.9 ps by construction, so it was not landed (loop_cpu).
+
 2 Oscillator and level restorer
 ===============================
 

@@ -160,6 +160,32 @@ def test_ring_deck_without_its_bit_resistors_fails():
         loop.driven_bits(ring_deck(4))
 
 
+def test_ring_fit_takes_the_last_slot_of_each_code():
+    codes = [3, 4, 5]
+    sequence = loop.fit_sequence(codes)
+    assert sequence == [code for code in codes for _ in range(loop.FIT_SLOTS)]
+    slots = np.array([[6.34e9, 1.1e-3], [6.33e9, 1.2e-3], [6.09e9, 1.3e-3], [6.02e9, 1.4e-3],
+                      [5.80e9, 1.5e-3], [5.74e9, 1.6e-3]])
+    np.testing.assert_allclose(loop.settled_slots(slots, codes), slots[1::2])
+    np.testing.assert_allclose(loop.settled_slots(slots[::-1], codes), slots[::-1][1::2])
+
+
+def test_ring_fit_with_slots_missing_fails():
+    with pytest.raises(MeasurementError, match="5 ring slots"):
+        loop.settled_slots(np.ones((5, 2)), [3, 4, 5])
+    with pytest.raises(MeasurementError):
+        loop.settled_slots(np.ones((0, 2)), [3, 4, 5])
+
+
+def test_locked_deck_starts_the_restorer_at_its_running_mean():
+    state = {"vctrl": 0.45, "nc1": 0.451, "vreg": 0.46}
+    deck = loop.locked_deck(spicelib.corner("tt"), 7, 24, state, "", True, 84e-9)
+    start = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert len(start) == 1
+    assert "v(xcore.xlsh.a)=0.230000" in start[0] and "v(xcore.vreg)=0.460000" in start[0]
+    assert f".tran {1 / 6e9 / loop.STEPS_PER_CYCLE:.4e}" in deck
+
+
 # ------------------------------------------------------------------------------------------
 # Logic and kickback in the settling run
 # ------------------------------------------------------------------------------------------
