@@ -64,7 +64,8 @@ spread, and the ring, preset and model rows at all three temperatures of each co
 Random jitter is an estimate: the ring's impulse sensitivity from small charge kicks and
 every source's .noise at its bias point, combined through the sampled model
 (`doc/noise.rst`). Jitter and spur of the loop bench come from a noiseless transient, so
-they are deterministic only. The OpenROAD flow rows of the logic are not built yet.
+they are deterministic only. The logic's rows come from the kit's stock OpenROAD flow of
+pll_ctrl, routed and timed at the slow and fast Liberty with a 5 % derate (`doc/flow.rst`).
 
 The mapper is fitted at tt, ss and ff at 27 °C, each at its own supply (0.70, 0.665 and
 0.735 V). These three are the fit points; the temperature ends, the other supplies and the
@@ -143,6 +144,10 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make crossings` | each block's shortest bench at the four corner crossings (doc/crossings.rst) |
 | `make sizing` | gm/ID, density, gain and inverter-delay tables in doc/sizing/ |
 | `make plots` | `doc/tuning_tt.png` and `doc/lock_tt.png` from the ring and loop runs |
+| `make flow` | the stock OpenROAD flow of pll_ctrl, routed violations and slack at the slow and fast Liberty (doc/flow.rst) |
+| `make wire-doubled` | every row again with the wire load doubled to 0.30 fF, and the margin table doc/wire_load.rst |
+| `make lock-band` | chosen band, ideal band, band steps and model lock time at the nine points (doc/lock_band.rst); `FROM=` reads the preset codes of a sign-off run |
+| `make datasheet` | the results tables of doc/datasheet.rst and of this file from a sign-off run's values.csv |
 | `make signoff` | the whole sign-off, as CI runs it |
 
 ## Runs
@@ -169,14 +174,15 @@ the range over the points of each bench there.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written subcircuit a cell, `pll_top.sp` (core, sensor and top), `wire.sp` |
+| `netlist/` | one hand-written subcircuit a cell, `pll_top.sp` (core, sensor and top), `wire.sp` and `wire_doubled.sp` |
 | `rtl/` | the control logic pll_ctrl in SystemVerilog, one module a file, and its generated parameters |
 | `tb/` | Icarus reset test, cocotb cases closed around the sampled model, mapper testbench |
 | `bench/` | sign-off benches (`ring.py`, `preset.py`, `model.py`, `loop.py`, `rtl.py`), the mapper fit, block benches, the ngspice runner |
 | `model/` | measurement code, sampled loop model, behavioural loop, sensor mapper and its generated table, the logic's parameter generator |
+| `flow/` | the OpenROAD flow script of the logic, its configuration and constraints |
 | `tests/` | pytest tests of the measurement code, mapper, runner, loop models and logic bench; `tests/faults/` holds the planted faults |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | logic datasheet, design review table, design failures, plots and their generator |
+| `doc/` | datasheet and its generator, logic datasheet, flow, wire-load and lock tables, design review table, design failures, plots and their generator |
 
 The reference document for the band preset is "An All-Digital Clock Generator Using
 Relative Delay Ratio Modeling" (Sun et al., Microelectronics & Computer, 2017), sections
