@@ -134,14 +134,17 @@ WIRE_OUT      := build/wire_doubled
 SIGNOFF_OUT   := $(WIRE_OUT)/signoff
 
 # A missed row gives signoff's exit code 1 and is part of the result, so only other codes
-# stop here. Every run header must carry the doubled file, or -D did not reach that run.
+# stop here. The reasons file is read from the logs of one run, and the generator fails on a
+# reason for a point that is not missed. Every run header must carry the doubled file, or -D did not reach that run.
 wire-doubled: $(STAMP)
 	mkdir -p $(WIRE_OUT)
-	signoff run $(CONFIG) -D wire=wire_doubled --only spec --out $(SIGNOFF_OUT) || test $$? -eq 1
+	signoff run $(CONFIG) -D wire=wire_doubled --only spec --out $(SIGNOFF_OUT) $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS),) || test $$? -eq 1
 	cp $(SIGNOFF_OUT)/spec/values.csv $(SIGNOFF_OUT)/spec/table.md $(SIGNOFF_OUT)/report.json $(WIRE_OUT)/
+	cp $(WIRE_OUT)/values.csv doc/results/wire_doubled_values.csv
 	headers=$$(find $(SIGNOFF_OUT)/spec -name 'header*.spice'); \
 	test -n "$$headers" || { echo "no run headers in $(SIGNOFF_OUT)/spec"; exit 1; }; \
 	stale=$$(grep -L 'netlist/wire_doubled\.sp' $$headers); \
 	test -z "$$stale" || { echo "run headers without the doubled wire load: $$stale"; exit 1; }
 	$(PYTHON) bench/wire_load.py --base $(BASE) --base-label "$(BASE_LABEL)" \
-	  --doubled $(WIRE_OUT)/values.csv --doubled-label "$(DOUBLED_LABEL)"
+	  --doubled doc/results/wire_doubled_values.csv --doubled-label "$(DOUBLED_LABEL)" \
+	  $(if $(wildcard doc/wire_load_reasons.txt),--reasons doc/wire_load_reasons.txt,)

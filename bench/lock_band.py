@@ -433,8 +433,8 @@ def render(rows):
              "the reference, from the schematic ring.", "",
              "The lock time is taken from the sampled loop model with the block parameters that the model "
              "bench measures on the schematic decks at the same point. Each run starts from the chosen code, "
-             "with the preset held until release, and the window check may step the band once toward the "
-             f"centre. Every N is run at the start phases {', '.join(f'{phase:+.2f}' for phase in PHASES)} "
+             "with the preset held until release, and the band search may step the band toward the centre "
+             f"of the window. Every N is run at the start phases {', '.join(f'{phase:+.2f}' for phase in PHASES)} "
              "reference periods, and the slowest of them is given. The time is counted from the first valid "
              f"REF edge to a phase error held under {sampled.LOCK_TOLERANCE_S * 1e12:g} ps, and the row "
              f"allows {limit:g} ns. A run that ends in ERR or never locks is shown as more than the span that "

@@ -34,7 +34,9 @@ RST_SPLIT = (".. preset-split-begin", ".. preset-split-end")
 MD_RESULTS = ("<!-- results-begin -->", "<!-- results-end -->")
 
 GENERATED_NOTE = ("values.csv, run.txt and preset_split.csv are written by doc/datasheet.py "
-                  "(make datasheet) from one whole signoff run. Do not edit them.\n")
+                  "(make datasheet) from one whole signoff run. wire_doubled_values.csv is the "
+                  "values.csv of the doubled wire-load run (make wire-doubled), and lock_band.csv "
+                  "is written by bench/lock_band.py (make lock-band). Do not edit them.\n")
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 COUNT_UNITS = {"codes", "checks", "outputs", "violations"}
@@ -82,6 +84,16 @@ ROW_SOURCES = {
     "det_jitter":       "{netlist}, noiseless",
     "model_agreement":  "{netlist} and model",
     "logic_bench":      "RTL and model",
+}
+
+
+# rows with no transistor corner, which signoff files under tt
+ONE_RUN = {
+    "logic_bench": "one logic bench run",
+    "logic_reset": "one logic bench run",
+    "logic_route": "one flow run",
+    "logic_setup": "one flow run, timed at the slow Liberty",
+    "logic_hold":  "one flow run, timed at the fast Liberty",
 }
 
 
@@ -430,6 +442,8 @@ def md_results(table, corners, label):
 
         if not row["present"]:
             over = "not in the run"
+        elif name in ONE_RUN:
+            over = ONE_RUN[name]
         elif len(items) == 1:
             over = f"judged at {point_label(items[0]['where'], corners)} only"
         else:
@@ -700,6 +714,8 @@ def collect(values_path, label, results, limits, preset_folder, ring_folder, tab
     if preset is None:
         raise DatasheetError("the limits hold no preset_band row")
     rows, missing = build_split(preset["points"], preset_folder, ring_folder, mapper.load_table(table_path))
+    if missing and not rows:
+        raise DatasheetError(f"no preset or ring bench logs of the run in {preset_folder} and {ring_folder}")
     if missing:
         print(f"datasheet: no preset or ring bench figures at {', '.join(missing)}", file=sys.stderr)
     results = Path(results)

@@ -48,6 +48,7 @@ pfd        TSPC tri-state phase-frequency detector with reset delay
 cp         Current-steering charge pump, four times the current in the gear
 lpf        Second-order passive filter (R 600 Ω, C1 400 pF, C2 10 pF) and the preset buffer
 ldo        PMOS-pass regulator, VREG follows VCTRL
+sldo       Sensor regulator, PMOS pass gate driven by its amplifier, VDDR follows VPRESET
 vco        Three-stage ring with the 5-bit MOS-capacitor bank on each stage
 lsh        Level restorer from the VREG or VDDR swing to VDD
 buf        Inverter chain into the converter's sampling switches
@@ -162,9 +163,10 @@ for a counted time.
 
 Sixteen REF edges after the preset has settled, the dividers, the PFD and the pump are
 released on one REF edge, PRE opens and the pump runs in its gear for 250 REF cycles
-(1 µs). At REF cycle 62 the window comparators are read, and a VCTRL beyond VLO or VHI
-moves the band toward the centre of the window as given in the pll_ctrl control logic
-document, section 2.2. LOCK is asserted from edge counts of FB against REF, so it is a
+(1 µs). At REF cycle 62 the window comparators are read, and then at every window-clock
+sample for 160 REF cycles after VCTRL is first found inside. While VCTRL stays beyond VLO or
+VHI the band steps toward the centre of the window by 1, 2 and then 4 codes, 15 REF cycles
+apart, as given in the pll_ctrl control logic document, section 2.2. LOCK is asserted from edge counts of FB against REF, so it is a
 frequency lock. The phase error is judged by the loop bench and the sampled model.
 
 A missing reference, an Nr outside its range, a stopped sensor clock and a calibration
@@ -193,140 +195,140 @@ an extracted layout, because no analog block is drawn.
 
 .. results-begin
 
-Every figure in this section was printed in one run, the CI rehearsal of commit bcb9b9f on
-2026-12-22 (.ci/run on a fresh clone, schematic). The Run column names the bench of that run
-which printed it. The first table gives each row's worst figure and the number of its points
-that meet the limit.
+Every figure in this section was printed in one run, the CI rehearsal of commit 3d02024,
+started 2026-12-22 (.ci/run on a fresh clone, schematic). The Run column names the bench of
+that run which printed it. The first table gives each row's worst figure and the number of
+its points that meet the limit.
 
-================  ====================  ==============  =========  ===============  ==============================
-Row               Limit                 Worst           At         Points met       Run
-================  ====================  ==============  =========  ===============  ==============================
-range_low         at most 3.5 GHz       3.36 GHz        ff 125 °C  9 of 9           ring
-range_high        at least 6 GHz        7.03 GHz        ss -40 °C  9 of 9           ring
-band_overlap      at least 20 %         89.6 %          ff 27 °C   9 of 9           ring
-preset_band       at most 1 code        5 codes         ff 125 °C  5 of 9           preset
-lock_time         at most 1200 ns       3068 ns         ss -40 °C  7 of 9           model
-bw_low            at least 6 MHz        6.37 MHz        ss 125 °C  9 of 9           model
-bw_high           at most 15 MHz        14.0 MHz        tt -40 °C  9 of 9           model
-peaking           at most 1.5 dB        1.18 dB         ff 125 °C  9 of 9           model
-ref_spur          at most -30 dBc       -45.9 dBc       ss 125 °C  3 of 3           loop, locked run
-det_jitter        at most 5 ps          8.49 ps         ss 125 °C  2 of 3           loop, locked run
-random_jitter     at most 4 ps          2.84 ps         ss 125 °C  2 of 2           noise
-power             at most 20 mW         1.56 mW         tt 27 °C   1 of 1           loop, locked run
-lock_tt           at most 10 ps         3.58 ps         tt 27 °C   1 of 1           loop, settling and locked runs
-lock_corners      at most 10 ps         5.93 ps         ss 125 °C  3 of 3           loop, settling and locked runs
-model_agreement   at most 20 %          16.5 %          ss 125 °C  3 of 3           loop, locked run
-logic_bench       at most 0 checks      0 checks        tt 27 °C   1 of 1           rtl
-logic_reset       at most 0 outputs     0 outputs       tt 27 °C   1 of 1           rtl
-logic_route       at most 0 violations  not in the run  -          missing          flow
-logic_setup       at least 0 ps         not in the run  -          missing          flow
-logic_hold        at least 0 ps         not in the run  -          missing          flow
-ref_spur_stretch  at most -35 dBc       -45.9 dBc       ss 125 °C  3 of 3, stretch  loop, locked run
-================  ====================  ==============  =========  ===============  ==============================
+================  ====================  ============  =========  ===============  ==============================
+Row               Limit                 Worst         At         Points met       Run
+================  ====================  ============  =========  ===============  ==============================
+range_low         at most 3.5 GHz       3.36 GHz      ff 125 °C  9 of 9           ring
+range_high        at least 6 GHz        7.03 GHz      ss -40 °C  9 of 9           ring
+band_overlap      at least 20 %         89.6 %        ff 27 °C   9 of 9           ring
+preset_band       at most 1 code        4 codes       tt 125 °C  5 of 9           preset
+lock_time         at most 1200 ns       1136 ns       tt -40 °C  9 of 9           model
+bw_low            at least 6 MHz        6.37 MHz      ss 125 °C  9 of 9           model
+bw_high           at most 15 MHz        14.0 MHz      tt -40 °C  9 of 9           model
+peaking           at most 1.5 dB        1.18 dB       ff 125 °C  9 of 9           model
+ref_spur          at most -30 dBc       -59.1 dBc     ss 125 °C  3 of 3           loop, locked run
+det_jitter        at most 5 ps          2.00 ps       ss 125 °C  3 of 3           loop, locked run
+random_jitter     at most 4 ps          2.84 ps       ss 125 °C  2 of 2           noise
+power             at most 20 mW         1.56 mW       tt 27 °C   1 of 1           loop, locked run
+lock_tt           at most 10 ps         3.58 ps       tt 27 °C   1 of 1           loop, settling and locked runs
+lock_corners      at most 10 ps         4.11 ps       ss 125 °C  3 of 3           loop, settling and locked runs
+model_agreement   at most 20 %          4.05 %        tt 27 °C   3 of 3           loop, locked run
+logic_bench       at most 0 checks      0 checks      tt 27 °C   1 of 1           rtl
+logic_reset       at most 0 outputs     0 outputs     tt 27 °C   1 of 1           rtl
+logic_route       at most 0 violations  0 violations  tt 27 °C   1 of 1           flow
+logic_setup       at least 0 ps         180 ps        tt 27 °C   1 of 1           flow
+logic_hold        at least 0 ps         18.9 ps       tt 27 °C   1 of 1           flow
+ref_spur_stretch  at most -35 dBc       -59.1 dBc     ss 125 °C  3 of 3, stretch  loop, locked run
+================  ====================  ============  =========  ===============  ==============================
 
 The table below gives every row at every point that it names. A point that the run did not
 report is shown as not in the run.
 
-================  =========  ==============  ====================  =============  ==================================================  ==============================
-Row               Point      Figure          Limit                 Verdict        Source                                              Run
-================  =========  ==============  ====================  =============  ==================================================  ==============================
-range_low         tt -40 °C  2.65 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         tt 27 °C   2.74 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         tt 125 °C  3.06 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         ss -40 °C  2.21 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         ss 27 °C   2.33 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         ss 125 °C  2.64 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         ff -40 °C  2.98 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         ff 27 °C   3.02 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_low         ff 125 °C  3.36 GHz        at most 3.5 GHz       met            schematic                                           ring
-range_high        tt -40 °C  9.53 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        tt 27 °C   9.30 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        tt 125 °C  9.58 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        ss -40 °C  7.03 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        ss 27 °C   7.10 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        ss 125 °C  7.56 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        ff -40 °C  12.2 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        ff 27 °C   11.6 GHz        at least 6 GHz        met            schematic                                           ring
-range_high        ff 125 °C  11.7 GHz        at least 6 GHz        met            schematic                                           ring
-band_overlap      tt -40 °C  92.0 %          at least 20 %         met            schematic                                           ring
-band_overlap      tt 27 °C   90.2 %          at least 20 %         met            schematic                                           ring
-band_overlap      tt 125 °C  90.2 %          at least 20 %         met            schematic                                           ring
-band_overlap      ss -40 °C  94.5 %          at least 20 %         met            schematic                                           ring
-band_overlap      ss 27 °C   92.8 %          at least 20 %         met            schematic                                           ring
-band_overlap      ss 125 °C  90.2 %          at least 20 %         met            schematic                                           ring
-band_overlap      ff -40 °C  91.1 %          at least 20 %         met            schematic                                           ring
-band_overlap      ff 27 °C   89.6 %          at least 20 %         met            schematic                                           ring
-band_overlap      ff 125 °C  91.5 %          at least 20 %         met            schematic                                           ring
-preset_band       tt -40 °C  1 code          at most 1 code        met            schematic                                           preset
-preset_band       tt 27 °C   0 codes         at most 1 code        met            schematic                                           preset
-preset_band       tt 125 °C  4 codes         at most 1 code        unmet          schematic                                           preset
-preset_band       ss -40 °C  2 codes         at most 1 code        unmet          schematic                                           preset
-preset_band       ss 27 °C   0 codes         at most 1 code        met            schematic                                           preset
-preset_band       ss 125 °C  2 codes         at most 1 code        unmet          schematic                                           preset
-preset_band       ff -40 °C  1 code          at most 1 code        met            schematic                                           preset
-preset_band       ff 27 °C   1 code          at most 1 code        met            schematic                                           preset
-preset_band       ff 125 °C  5 codes         at most 1 code        unmet          schematic                                           preset
-lock_time         tt -40 °C  780 ns          at most 1200 ns       met            model                                               model
-lock_time         tt 27 °C   744 ns          at most 1200 ns       met            model                                               model
-lock_time         tt 125 °C  748 ns          at most 1200 ns       met            model                                               model
-lock_time         ss -40 °C  3068 ns         at most 1200 ns       unmet          model                                               model
-lock_time         ss 27 °C   1396 ns         at most 1200 ns       unmet          model                                               model
-lock_time         ss 125 °C  1032 ns         at most 1200 ns       met            model                                               model
-lock_time         ff -40 °C  564 ns          at most 1200 ns       met            model                                               model
-lock_time         ff 27 °C   584 ns          at most 1200 ns       met            model                                               model
-lock_time         ff 125 °C  592 ns          at most 1200 ns       met            model                                               model
-bw_low            tt -40 °C  9.44 MHz        at least 6 MHz        met            model                                               model
-bw_low            tt 27 °C   8.05 MHz        at least 6 MHz        met            model                                               model
-bw_low            tt 125 °C  6.55 MHz        at least 6 MHz        met            model                                               model
-bw_low            ss -40 °C  9.76 MHz        at least 6 MHz        met            model                                               model
-bw_low            ss 27 °C   8.01 MHz        at least 6 MHz        met            model                                               model
-bw_low            ss 125 °C  6.37 MHz        at least 6 MHz        met            model                                               model
-bw_low            ff -40 °C  8.95 MHz        at least 6 MHz        met            model                                               model
-bw_low            ff 27 °C   7.90 MHz        at least 6 MHz        met            model                                               model
-bw_low            ff 125 °C  7.45 MHz        at least 6 MHz        met            model                                               model
-bw_high           tt -40 °C  14.0 MHz        at most 15 MHz        met            model                                               model
-bw_high           tt 27 °C   10.1 MHz        at most 15 MHz        met            model                                               model
-bw_high           tt 125 °C  9.81 MHz        at most 15 MHz        met            model                                               model
-bw_high           ss -40 °C  13.8 MHz        at most 15 MHz        met            model                                               model
-bw_high           ss 27 °C   11.3 MHz        at most 15 MHz        met            model                                               model
-bw_high           ss 125 °C  9.21 MHz        at most 15 MHz        met            model                                               model
-bw_high           ff -40 °C  12.9 MHz        at most 15 MHz        met            model                                               model
-bw_high           ff 27 °C   10.8 MHz        at most 15 MHz        met            model                                               model
-bw_high           ff 125 °C  10.1 MHz        at most 15 MHz        met            model                                               model
-peaking           tt -40 °C  0.684 dB        at most 1.5 dB        met            model                                               model
-peaking           tt 27 °C   0.764 dB        at most 1.5 dB        met            model                                               model
-peaking           tt 125 °C  0.917 dB        at most 1.5 dB        met            model                                               model
-peaking           ss -40 °C  0.524 dB        at most 1.5 dB        met            model                                               model
-peaking           ss 27 °C   0.598 dB        at most 1.5 dB        met            model                                               model
-peaking           ss 125 °C  0.719 dB        at most 1.5 dB        met            model                                               model
-peaking           ff -40 °C  0.978 dB        at most 1.5 dB        met            model                                               model
-peaking           ff 27 °C   1.07 dB         at most 1.5 dB        met            model                                               model
-peaking           ff 125 °C  1.18 dB         at most 1.5 dB        met            model                                               model
-ref_spur          tt 27 °C   -59.4 dBc       at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ss 125 °C  -45.9 dBc       at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ff -40 °C  -55.5 dBc       at most -30 dBc       met            schematic, noiseless                                loop, locked run
-det_jitter        tt 27 °C   1.83 ps         at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ss 125 °C  8.49 ps         at most 5 ps          unmet          schematic, noiseless                                loop, locked run
-det_jitter        ff -40 °C  2.80 ps         at most 5 ps          met            schematic, noiseless                                loop, locked run
-random_jitter     ss -40 °C  2.53 ps         at most 4 ps          met            estimate from schematic device noise and the model  noise
-random_jitter     ss 125 °C  2.84 ps         at most 4 ps          met            estimate from schematic device noise and the model  noise
-power             tt 27 °C   1.56 mW         at most 20 mW         met            schematic                                           loop, locked run
-lock_tt           tt 27 °C   3.58 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      tt 27 °C   3.58 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ss 125 °C  5.93 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ff -40 °C  3.78 ps         at most 10 ps         met            schematic                                           loop, settling and locked runs
-model_agreement   tt 27 °C   1.35 %          at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ss 125 °C  16.5 %          at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ff -40 °C  2.87 %          at most 20 %          met            schematic and model                                 loop, locked run
-logic_bench       tt 27 °C   0 checks        at most 0 checks      met            RTL and model                                       rtl
-logic_reset       tt 27 °C   0 outputs       at most 0 outputs     met            RTL                                                 rtl
-logic_route       tt 27 °C   not in the run  at most 0 violations  missing        -                                                   flow
-logic_setup       tt 27 °C   not in the run  at least 0 ps         missing        -                                                   flow
-logic_hold        tt 27 °C   not in the run  at least 0 ps         missing        -                                                   flow
-ref_spur_stretch  tt 27 °C   -59.4 dBc       at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ss 125 °C  -45.9 dBc       at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ff -40 °C  -55.5 dBc       at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-================  =========  ==============  ====================  =============  ==================================================  ==============================
+================  =========  ============  ====================  =============  ==================================================  ==============================
+Row               Point      Figure        Limit                 Verdict        Source                                              Run
+================  =========  ============  ====================  =============  ==================================================  ==============================
+range_low         tt -40 °C  2.65 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         tt 27 °C   2.74 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         tt 125 °C  3.06 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ss -40 °C  2.21 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ss 27 °C   2.33 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ss 125 °C  2.64 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ff -40 °C  2.98 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ff 27 °C   3.02 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ff 125 °C  3.36 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_high        tt -40 °C  9.53 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        tt 27 °C   9.30 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        tt 125 °C  9.58 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ss -40 °C  7.03 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ss 27 °C   7.10 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ss 125 °C  7.56 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ff -40 °C  12.2 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ff 27 °C   11.6 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ff 125 °C  11.7 GHz      at least 6 GHz        met            schematic                                           ring
+band_overlap      tt -40 °C  92.0 %        at least 20 %         met            schematic                                           ring
+band_overlap      tt 27 °C   90.2 %        at least 20 %         met            schematic                                           ring
+band_overlap      tt 125 °C  90.2 %        at least 20 %         met            schematic                                           ring
+band_overlap      ss -40 °C  94.5 %        at least 20 %         met            schematic                                           ring
+band_overlap      ss 27 °C   92.8 %        at least 20 %         met            schematic                                           ring
+band_overlap      ss 125 °C  90.2 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff -40 °C  91.1 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff 27 °C   89.6 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff 125 °C  91.5 %        at least 20 %         met            schematic                                           ring
+preset_band       tt -40 °C  1 code        at most 1 code        met            schematic                                           preset
+preset_band       tt 27 °C   1 code        at most 1 code        met            schematic                                           preset
+preset_band       tt 125 °C  4 codes       at most 1 code        unmet          schematic                                           preset
+preset_band       ss -40 °C  2 codes       at most 1 code        unmet          schematic                                           preset
+preset_band       ss 27 °C   1 code        at most 1 code        met            schematic                                           preset
+preset_band       ss 125 °C  3 codes       at most 1 code        unmet          schematic                                           preset
+preset_band       ff -40 °C  1 code        at most 1 code        met            schematic                                           preset
+preset_band       ff 27 °C   1 code        at most 1 code        met            schematic                                           preset
+preset_band       ff 125 °C  4 codes       at most 1 code        unmet          schematic                                           preset
+lock_time         tt -40 °C  1136 ns       at most 1200 ns       met            model                                               model
+lock_time         tt 27 °C   928 ns        at most 1200 ns       met            model                                               model
+lock_time         tt 125 °C  724 ns        at most 1200 ns       met            model                                               model
+lock_time         ss -40 °C  1104 ns       at most 1200 ns       met            model                                               model
+lock_time         ss 27 °C   1040 ns       at most 1200 ns       met            model                                               model
+lock_time         ss 125 °C  1032 ns       at most 1200 ns       met            model                                               model
+lock_time         ff -40 °C  564 ns        at most 1200 ns       met            model                                               model
+lock_time         ff 27 °C   584 ns        at most 1200 ns       met            model                                               model
+lock_time         ff 125 °C  712 ns        at most 1200 ns       met            model                                               model
+bw_low            tt -40 °C  9.44 MHz      at least 6 MHz        met            model                                               model
+bw_low            tt 27 °C   8.05 MHz      at least 6 MHz        met            model                                               model
+bw_low            tt 125 °C  6.55 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss -40 °C  9.76 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss 27 °C   8.01 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss 125 °C  6.37 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff -40 °C  8.95 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff 27 °C   7.90 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff 125 °C  7.45 MHz      at least 6 MHz        met            model                                               model
+bw_high           tt -40 °C  14.0 MHz      at most 15 MHz        met            model                                               model
+bw_high           tt 27 °C   10.1 MHz      at most 15 MHz        met            model                                               model
+bw_high           tt 125 °C  9.81 MHz      at most 15 MHz        met            model                                               model
+bw_high           ss -40 °C  13.8 MHz      at most 15 MHz        met            model                                               model
+bw_high           ss 27 °C   11.3 MHz      at most 15 MHz        met            model                                               model
+bw_high           ss 125 °C  9.21 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff -40 °C  12.9 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff 27 °C   10.8 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff 125 °C  10.1 MHz      at most 15 MHz        met            model                                               model
+peaking           tt -40 °C  0.684 dB      at most 1.5 dB        met            model                                               model
+peaking           tt 27 °C   0.764 dB      at most 1.5 dB        met            model                                               model
+peaking           tt 125 °C  0.917 dB      at most 1.5 dB        met            model                                               model
+peaking           ss -40 °C  0.524 dB      at most 1.5 dB        met            model                                               model
+peaking           ss 27 °C   0.598 dB      at most 1.5 dB        met            model                                               model
+peaking           ss 125 °C  0.719 dB      at most 1.5 dB        met            model                                               model
+peaking           ff -40 °C  0.978 dB      at most 1.5 dB        met            model                                               model
+peaking           ff 27 °C   1.07 dB       at most 1.5 dB        met            model                                               model
+peaking           ff 125 °C  1.18 dB       at most 1.5 dB        met            model                                               model
+ref_spur          tt 27 °C   -81.0 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ss 125 °C  -59.1 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ff -40 °C  -65.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+det_jitter        tt 27 °C   0.438 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ss 125 °C  2.00 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ff -40 °C  0.945 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
+random_jitter     ss -40 °C  2.53 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
+random_jitter     ss 125 °C  2.84 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
+power             tt 27 °C   1.56 mW       at most 20 mW         met            schematic                                           loop, locked run
+lock_tt           tt 27 °C   3.58 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      tt 27 °C   3.58 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ss 125 °C  4.11 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ff -40 °C  3.78 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+model_agreement   tt 27 °C   4.05 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ss 125 °C  1.56 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ff -40 °C  3.79 %        at most 20 %          met            schematic and model                                 loop, locked run
+logic_bench       tt 27 °C   0 checks      at most 0 checks      met            RTL and model                                       rtl
+logic_reset       tt 27 °C   0 outputs     at most 0 outputs     met            RTL                                                 rtl
+logic_route       tt 27 °C   0 violations  at most 0 violations  met            routed layout                                       flow
+logic_setup       tt 27 °C   180 ps        at least 0 ps         met            routed layout                                       flow
+logic_hold        tt 27 °C   18.9 ps       at least 0 ps         met            routed layout                                       flow
+ref_spur_stretch  tt 27 °C   -81.0 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ss 125 °C  -59.1 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ff -40 °C  -65.3 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+================  =========  ============  ====================  =============  ==================================================  ==============================
 
 The rows that are unmet or missing at some point are listed below, each with the first
 clause of its entry on the pending list.
@@ -340,22 +342,7 @@ clause of its entry on the pending list.
      - Pending entry
    * - preset_band
      - unmet at tt 125 °C, ss -40 °C, ss 125 °C, ff 125 °C
-     - the preset misses by 2 codes at ss -40 C, where the 27 C fit's temperature curvature of the stacked reference ring leaves Dc 2.8 % high, and by 2 to 5 codes at 125 C (tt 4, ss 2, ff 5), where the sensor regulator holds VDDR 21 to 108 mV above VPRESET at the sensor's light load and VDDR still rises during the run
-   * - lock_time
-     - unmet at ss -40 °C, ss 27 °C
-     - the sampled model locks within 1.03 us at seven of the nine points (564 to 1032 ns), but two band-step cases miss at ss: at ss -40 C N 14 from preset 1 (ideal 15) the step ends in ERR (printed as the 3068 ns run length), and at ss 27 C N 14 from preset 30 (ideal 16) the loop locks outside the window in 1396 ns (model bench, CI run)
-   * - det_jitter
-     - unmet at ss 125 °C
-     - the locked run's TIE over its ten held cycles is 8.49 ps at ss 125 C (1.83 ps at tt, 2.80 ps at ff -40 C; loop bench, CI run, schematic, noiseless), because the core's ring runs 1.18 % slower than the ring fitted on the ring deck at the same VREG and the held phase still moves (held spread 8.1 ps)
-   * - logic_route
-     - not in the run
-     - the OpenROAD flow of the logic (flow/) is not built yet
-   * - logic_setup
-     - not in the run
-     - the OpenROAD flow of the logic (flow/) is not built yet
-   * - logic_hold
-     - not in the run
-     - the OpenROAD flow of the logic (flow/) is not built yet
+     - the preset misses by 3 to 4 codes at 125 C (tt 4, ss 3, ff 4, nominal and seed 1) and by 2 at ss -40 C (seed 1; 1 nominal)
 
 .. results-end
 
@@ -422,42 +409,43 @@ in ``doc/results/preset_split.csv``.
 .. preset-split-begin
 
 The split below was computed from the preset and ring benches of the CI rehearsal of commit
-bcb9b9f on 2026-12-22 (.ci/run on a fresh clone, schematic), on the nominal devices. Every
-term is in percent and taken as its largest over N.
+3d02024, started 2026-12-22 (.ci/run on a fresh clone, schematic), on the nominal devices.
+Every term is in percent and taken as its largest over N.
 
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 Point      Nr   Code error  Modelling  1/Nr   Quantisation  Resolution  Sum   RSS   Preset error  Bounded
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
-tt -40 °C  271  1           1.91       0.369  0.448         3.23        5.58  3.77  3.47          yes
-tt 27 °C   279  0           0.0182     0.358  0.425         2.92        3.37  2.96  1.08          yes
-tt 125 °C  278  4           27.7       0.360  0.424         2.15        30.3  27.8  11.6          yes
-ss -40 °C  224  2           2.83       0.446  0.638         3.02        6.49  4.19  9.67          no
-ss 27 °C   235  0           0.0381     0.426  0.590         2.82        3.45  2.88  2.31          yes
-ss 125 °C  244  2           12.2       0.410  0.555         2.32        15.1  12.5  6.47          yes
-ff -40 °C  321  0           0.940      0.312  0.315         2.27        3.53  2.48  1.82          yes
-ff 27 °C   326  0           0.00623    0.307  0.275         2.22        2.50  2.24  1.86          yes
-ff 125 °C  305  5           55.5       0.328  0.385         2.12        58.0  55.6  15.4          yes
+tt -40 °C  271  1           3.32       0.369  0.400         3.23        6.94  4.65  3.47          yes
+tt 27 °C   279  0           0.0182     0.358  0.375         2.92        3.32  2.95  1.08          yes
+tt 125 °C  283  3           2.68       0.353  0.381         2.15        5.21  3.46  9.75          no
+ss -40 °C  224  1           4.00       0.446  0.627         3.02        7.65  5.05  5.99          yes
+ss 27 °C   235  0           0.00570    0.426  0.579         2.82        3.40  2.88  2.31          yes
+ss 125 °C  244  2           2.56       0.410  0.544         2.32        5.43  3.50  6.47          no
+ff -40 °C  322  0           3.91       0.311  0.215         2.27        6.40  4.53  1.82          yes
+ff 27 °C   328  0           0.0122     0.305  0.218         2.22        2.45  2.23  1.86          yes
+ff 125 °C  328  4           1.38       0.305  0.218         2.12        3.71  2.53  11.0          no
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 
-The worst-case sum bounds the preset error at 8 of 9 points and falls short at ss -40 °C.
+The worst-case sum bounds the preset error at 6 of 9 points and falls short at tt 125 °C, ss
+125 °C, ff 125 °C.
 
 The next table splits the preset error of the N with the largest error at each point into
 its three measured factors. Their product gives the ring bench's error of the same code,
-which differs from the preset bench's own figure by at most 0.0794 % in this run.
+which differs from the preset bench's own figure by at most 0.0570 % in this run.
 
-=========  ==  ============  ========  =========  ==========  =======  ============
-Point      N   Code / ideal  Tracking  Modelling  Resolution  Product  Preset bench
-=========  ==  ============  ========  =========  ==========  =======  ============
-tt -40 °C  20  10 / 11       +0.222    +1.69      +1.52       +3.47    +3.47
-tt 27 °C   24  7 / 7         -0.0420   +0.0175    +1.14       +1.11    +1.08
-tt 125 °C  14  21 / 25       -5.10     +17.2      +0.285      +11.6    +11.6
-ss -40 °C  24  1 / 3         +3.29     +3.20      +2.89       +9.67    +9.67
-ss 27 °C   14  15 / 15       -0.0259   +0.0340    +2.30       +2.31    +2.31
-ss 125 °C  14  17 / 19       -2.21     +9.96      -0.964      +6.50    +6.47
-ff -40 °C  20  14 / 14       +0.399    +0.685     +0.705      +1.80    +1.82
-ff 27 °C   20  14 / 14       +0.0263   -0.00464   +1.84       +1.87    +1.86
-ff 125 °C  16  19 / 24       -10.0     +27.9      +0.207      +15.4    +15.4
-=========  ==  ============  ========  =========  ==========  =======  ============
+=========  ==  ============  ==========  =========  ==========  =======  ============
+Point      N   Code / ideal  Tracking    Modelling  Resolution  Product  Preset bench
+=========  ==  ============  ==========  =========  ==========  =======  ============
+tt -40 °C  20  10 / 11       -1.27       +3.21      +1.55       +3.47    +3.47
+tt 27 °C   24  7 / 7         +0.000183   -0.0195    +1.13       +1.11    +1.08
+tt 125 °C  16  17 / 20       +6.83       +2.21      +0.520      +9.76    +9.75
+ss -40 °C  22  3 / 4         +1.09       +4.37      +0.456      +5.99    +5.99
+ss 27 °C   14  15 / 15       -0.0000691  +0.00541   +2.30       +2.31    +2.31
+ss 125 °C  14  17 / 19       +5.15       +2.25      -0.951      +6.50    +6.47
+ff -40 °C  20  14 / 14       -2.04       +3.28      +0.618      +1.80    +1.82
+ff 27 °C   20  14 / 14       +0.0000244  -0.0103    +1.88       +1.87    +1.86
+ff 125 °C  14  25 / 29       +9.76       +0.906     +0.211      +11.0    +11.0
+=========  ==  ============  ==========  =========  ==========  =======  ============
 
 .. preset-split-end
 

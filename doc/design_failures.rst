@@ -222,6 +222,17 @@ marked as model.
    After the 27 °C fit, Dc reads up to 2.8 % high at ss -40 °C, so the preset misses by two
    codes there (preset bench). The mix of device kinds that was tried did not remove it.
 
+2.10 Sensor ratio moved by the wire load (open)
+   With every internal net at 0.30 fF in place of 0.15 fF the count Nr falls about 23 %
+   (279 to 215 at tt 27 °C, 244 to 189 at ss 125 °C), while the ring's range moves by
+   0.3 % or less (doubled wire-load run). The stacked reference ring's nodes carry little
+   device capacitance, so the wire load is a large share of them, and the control ring's
+   nodes carry the bank. Nr then fails the range check at four points and calibration ends
+   in ERR, and elsewhere the preset is 7 to 8 codes off. Planned fix: a reference ring
+   whose node capacitance is held by devices, so that the ratio follows the wire load of
+   both rings alike, or a mapper fitted on the extracted layout with a range check that
+   follows it. Either is a change of the architecture.
+
 3 Regulator
 ===========
 

@@ -430,4 +430,7 @@ cases, P1 to P5, and how each is carried.
        table and the datasheet describing a design that was never closed again.
      - The doubled wire load is a measurement with a table; a redesign it prompts is
        reviewed and closed at every corner first.
-     - open (last step)
+     - measured (make wire-doubled, doc/wire_load.rst): the sensor's Nr falls about 23 % at
+       0.30 fF and calibration ends in ERR at four points; the redesign it prompts
+       (design failures 2.10) is not made, so the lock table and the datasheet describe the
+       design signed off at 0.15 fF and say so (open, wire_doubled)

@@ -347,6 +347,16 @@ def test_generator_end_to_end(tmp_path, table):
     assert (tmp_path / "README.md").read_text() == front
 
 
+def test_generator_fails_without_run_logs(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    shutil.copyfile(CASES / "values.csv", run / "values.csv")
+    paths = generator_paths(tmp_path)
+    before = (tmp_path / "datasheet.rst").read_text()
+    assert datasheet.main(["--values", str(run / "values.csv"), "--label", "test run"] + paths) == 1
+    assert (tmp_path / "datasheet.rst").read_text() == before
+
+
 def test_generator_fails_without_marker(tmp_path, table):
     paths = generator_paths(tmp_path)
     (tmp_path / "results").mkdir()

@@ -30,32 +30,32 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 
 <!-- results-begin -->
 
-Figures from the CI rehearsal of commit bcb9b9f on 2026-12-22 (.ci/run on a fresh clone,
-schematic).
+Figures from the CI rehearsal of commit 3d02024, started 2026-12-22 (.ci/run on a fresh
+clone, schematic).
 
 | Row | Limit | Figure at tt 27 °C | Over the points the row names | Run | Source |
 |---|---|---|---|---|---|
 | Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.74 GHz | 2.21 to 3.36 GHz at 9 points | ring | schematic |
 | Highest band frequency at VPRESET (range_high) | at least 6 GHz | 9.30 GHz | 7.03 to 12.2 GHz at 9 points | ring | schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | 89.6 to 94.5 % at 9 points | ring | schematic |
-| Preset code error, worst over N, nominal and seed 1 (preset_band) | at most 1 code | 0 codes | 0 to 5 codes at 9 points, unmet at tt 125 °C, ss -40 °C, ss 125 °C, ff 125 °C | preset | schematic |
-| Lock time from a valid REF, worst (lock_time) | at most 1200 ns | 744 ns | 564 to 3068 ns at 9 points, unmet at ss -40 °C, ss 27 °C | model | model |
+| Preset code error, worst over N, nominal and seed 1 (preset_band) | at most 1 code | 1 code | 1 to 4 codes at 9 points, unmet at tt 125 °C, ss -40 °C, ss 125 °C, ff 125 °C | preset | schematic |
+| Lock time from a valid REF, worst (lock_time) | at most 1200 ns | 928 ns | 564 to 1136 ns at 9 points | model | model |
 | Least closed-loop bandwidth (bw_low) | at least 6 MHz | 8.05 MHz | 6.37 to 9.76 MHz at 9 points | model | model |
 | Greatest closed-loop bandwidth (bw_high) | at most 15 MHz | 10.1 MHz | 9.21 to 14.0 MHz at 9 points | model | model |
 | Closed-loop peaking (peaking) | at most 1.5 dB | 0.764 dB | 0.524 to 1.18 dB at 9 points | model | model |
-| Reference spur (ref_spur) | at most -30 dBc | -59.4 dBc | -59.4 to -45.9 dBc at 3 points | loop, locked run | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 1.83 ps | 1.83 to 8.49 ps at 3 points, unmet at ss 125 °C | loop, locked run | schematic, noiseless |
+| Reference spur (ref_spur) | at most -30 dBc | -81.0 dBc | -81.0 to -59.1 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 0.438 ps | 0.438 to 2.00 ps at 3 points | loop, locked run | schematic, noiseless |
 | Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps | not judged at tt | 2.53 to 2.84 ps at 2 points | noise | estimate from schematic device noise and the model |
 | Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.56 mW | judged at tt 27 °C only | loop, locked run | schematic |
 | Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 3.58 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
-| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 3.58 ps | 3.58 to 5.93 ps at 3 points | loop, settling and locked runs | schematic |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 1.35 % | 1.35 to 16.5 % at 3 points | loop, locked run | schematic and model |
-| Failed checks of the logic benches (logic_bench) | at most 0 checks | 0 checks | judged at tt 27 °C only | rtl | RTL and model |
-| Unknown outputs after reset (logic_reset) | at most 0 outputs | 0 outputs | judged at tt 27 °C only | rtl | RTL |
-| Routing violations of the logic (logic_route) | at most 0 violations | not in the run | not in the run | flow | - |
-| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | not in the run | not in the run | flow | - |
-| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | not in the run | not in the run | flow | - |
-| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -59.4 dBc | -59.4 to -45.9 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 3.58 ps | 3.58 to 4.11 ps at 3 points | loop, settling and locked runs | schematic |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 4.05 % | 1.56 to 4.05 % at 3 points | loop, locked run | schematic and model |
+| Failed checks of the logic benches (logic_bench) | at most 0 checks | 0 checks | one logic bench run | rtl | RTL and model |
+| Unknown outputs after reset (logic_reset) | at most 0 outputs | 0 outputs | one logic bench run | rtl | RTL |
+| Routing violations of the logic (logic_route) | at most 0 violations | 0 violations | one flow run | flow | routed layout |
+| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 180 ps | one flow run, timed at the slow Liberty | flow | routed layout |
+| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 18.9 ps | one flow run, timed at the fast Liberty | flow | routed layout |
+| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -81.0 dBc | -81.0 to -59.1 dBc at 3 points | loop, locked run | schematic, noiseless |
 
 <!-- results-end -->
 
