@@ -110,7 +110,10 @@ tree at commit 32ba55b that holds the band search of the logic description (sect
 and the flow files of this note. The sha256 of the RTL (``rtl/*.sv`` and ``rtl/*.svh`` in
 name order, concatenated) was f9a92269...62eb. The run took 1801 s of CPU (bench_cpu_s),
 almost all of it in OpenROAD, and the detailed routing step alone took 1467 s. The limits
-are those of the specification's rows logic_route, logic_setup and logic_hold.
+are those of the specification's rows logic_route, logic_setup and logic_hold. The CI
+rehearsal of commit 3d02024 (NUM_CORES=2, inside ``signoff run``) printed the same three
+figures with 1930 s of CPU, and a run of the same commit with NUM_CORES=4, the script's
+default since, printed them again with 1870 s of CPU in 11 minutes.
 
 =======================================  ==========  ==========  ===================
 Figure                                   Value       Limit       Worst path group

@@ -8,7 +8,7 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow/run}")
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-4}
 settings=(DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 
 case "$work" in

@@ -74,8 +74,9 @@ preset bench Nr is extrapolated: the sensor transient runs until both dividers h
 their first edges, the ring periods are fitted to the ring outputs' rising edges, and Nr is
 counted as the logic counts it over divider edge trains carried on at eight ring periods
 (`doc/sensor.rst`). `make sensor-window` runs the whole window in one
-transient; at tt 27 °C it counted Nr = 278 on the schematic, the same as extrapolated
-(3200 CPU-seconds).
+transient; at tt 27 °C it counted Nr = 278 on the schematic against 279 extrapolated
+(3200 CPU-seconds), before the sensor had a regulator of its own, and it was not run again
+since.
 
 The loop is judged by the two runs that the specification allows. The settling run has the
 bias, window, PFD, pump, filter and regulator on transistors and a behavioural ring and
@@ -153,20 +154,25 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 ## Runs
 
 The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a fresh clone,
-on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45
-and, for the logic, Icarus Verilog 13 with cocotb. The same benches run alone at one point
-with the make targets above. `.ci/run` prints every run's CPU and their sum. The last rehearsal
-took 2760 s on 8 cores and 172 CPU-minutes, tests and faults included; the CPU column gives
-the range over the points of each bench there.
+on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45,
+Icarus Verilog 13 with cocotb for the logic, and the kit's stock OpenROAD flow for its
+layout. The same benches run alone at one point with the make targets above. `.ci/run`
+prints every run's CPU and their sum. The last rehearsal took 2949 s on 8 cores, with the
+doubled wire-load run sharing three of them for its last 40 minutes, and 220 CPU-minutes,
+tests and faults included; the CPU column gives the range over the points of each bench
+there.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 80 to 125 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 114 to 181 s |
-| model | `make model CORNER=tt` | every corner and temperature | 63 to 92 s |
-| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 206 to 242 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1620 to 1748 s at tt, 1687 to 1852 s at ss, 1734 to 1909 s at ff (two rehearsals) |
-| rtl | `make rtl` | once | 27 to 31 s |
+| ring | `make ring CORNER=tt` | every corner and temperature | 85 to 121 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 120 to 169 s |
+| model | `make model CORNER=tt` | every corner and temperature | 65 to 79 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 194 to 221 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1412 s at tt, 1275 s at ss, 1521 s at ff |
+| rtl | `make rtl` | once | 27 s |
+| flow | `make flow` | once | 1930 s |
+| wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI) | 131 CPU-minutes in all |
+| lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI) | 58 to 65 s |
 | mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI) | 512 to 548 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
