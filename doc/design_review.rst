@@ -322,9 +322,10 @@ next step.
      - The ring bench drives the ring through the ldo from VCTRL, and the settling run's ring
        is fitted to that; the ring rows are rerun and the mapper refitted.
      - Ring bench through the ldo; first probe of the locked run within 0.5 % of its target.
-     - fixed at tt in the loop bench (band bits through kit-size drivers, first probe
-       -0.001 % off); open at ss 125 °C (-1.18 %) and in the ring bench, whose band bits
-       are still held through 100 Ohm (ring_fit_gap)
+     - fixed in the loop bench (band bits through kit-size drivers, each code fitted on
+       its settled slot, first probe within 0.03 % at tt, ss 125 °C and ff -40 °C); open
+       in the ring bench, whose band bits are still held through 100 Ohm and whose slots
+       still carry the band bits' settling (ring_fit_gap)
    * - D13
      - high
      - The control sensor ring did not follow the VCO over temperature (at tt the VCO 4.6 %
@@ -380,7 +381,9 @@ One more fault was found while the model bench was built. It is kept here as M1.
        in 1.2 to 1.4 µs at ss -40 °C, outside the row's cases (open, band_step_reach)
 
 The locked run at tt also printed a TIE of 7.5 ps peak to peak that came from the loop still
-settling in its first cycles. The locked run now measures the TIE over its ten held cycles only, after a lead-in of about 4.5 reference cycles from the dividers' release and before the phase step: 3.9 ps at tt and 3.5 ps at ff -40 °C, 12.3 ps at ss 125 °C (det_jitter).
+settling in its first cycles. The locked run now measures the TIE over its ten held cycles only, after a lead-in of about 4.5 reference cycles from the dividers' release and before the phase step: 3.9 ps at tt and 3.5 ps at ff -40 °C, 12.3 ps at ss 125 °C. With
+the restorer's input started at its bias and the ring fitted on settled slots it is 0.44,
+2.00 and 0.94 ps (CI rehearsal of commit 3d02024, det_jitter met).
 
 4 Review of the plan after the first loop
 =========================================
