@@ -157,20 +157,20 @@ The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a
 on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45,
 Icarus Verilog 13 with cocotb for the logic, and the kit's stock OpenROAD flow for its
 layout. The same benches run alone at one point with the make targets above. `.ci/run`
-prints every run's CPU and their sum. The last rehearsal took 2949 s on 8 cores, with the
-doubled wire-load run sharing three of them for its last 40 minutes, and 220 CPU-minutes,
-tests and faults included; the CPU column gives the range over the points of each bench
+prints every run's CPU and their sum. The last rehearsal, of commit f5d4d25, took 2579 s on
+8 cores and 225 CPU-minutes, tests and faults included, and printed the same figures as the
+one the tables come from; the CPU column gives the range over the points of each bench
 there.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 85 to 121 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 120 to 169 s |
-| model | `make model CORNER=tt` | every corner and temperature | 65 to 79 s |
-| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 194 to 221 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1412 s at tt, 1275 s at ss, 1521 s at ff |
-| rtl | `make rtl` | once | 27 s |
-| flow | `make flow` | once | 1930 s |
+| ring | `make ring CORNER=tt` | every corner and temperature | 78 to 116 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 123 to 169 s |
+| model | `make model CORNER=tt` | every corner and temperature | 69 to 88 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 230 to 256 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1408 s at tt, 1281 s at ss, 1498 s at ff |
+| rtl | `make rtl` | once | 28 s |
+| flow | `make flow` | once | 1975 s (four threads) |
 | wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI) | 131 CPU-minutes in all |
 | lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI) | 58 to 65 s |
 | mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI) | 512 to 548 s |
