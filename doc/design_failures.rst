@@ -446,6 +446,23 @@ marked as model.
    The settling tail ran on under the step, so a 20 ps step read 18.7 ps at its first
    edge (loop bench). Fix: the tail is continued as a + b r^k from the held cycles and subtracted.
 
+6.4 Moved-point headers kept the estimated wire load
+   A bench that moves a point off its corner, as the preset bench does for its supply ends,
+   wrote its own header, and that header always included the 0.15 fF wire file, so a
+   doubled wire-load run would have left those runs at 0.15 fF. Fix: the header takes the
+   wire file from the sign-off run's own header, and fails if it finds none or several.
+
+6.5 Preset split written empty without the run's logs
+   Given a values file with no preset or ring logs beside it, the datasheet generator
+   printed a warning and wrote a preset split with no rows, and the datasheet showed every
+   point as missing. Fix: a run with no preset or ring logs at all fails.
+
+6.6 Ideal-code search stopped far from the presets (open)
+   At 0.30 fF the presets sit 7 or more codes off, and the preset bench's ideal-code
+   search, widened three times, still ended at a window edge at tt 27, tt 125 and ff
+   125 °C, so it stopped with no figure (doubled wire-load run). Planned fix: a last pass
+   over the whole bank.
+
 7 Logic
 =======
 
@@ -466,3 +483,8 @@ marked as model.
 7.4 Logic bench runs sharing one folder
    Two runs of the logic bench at once deleted each other's results. Fix: every run has a
    folder of its own under build/work/rtl.
+
+7.5 Model gear one cycle longer than the logic's (model)
+   The sampled model held the gear one REF cycle past the logic's GEAR, which the band
+   search's cycle-by-cycle comparison showed. Fix: the model ends the gear on the logic's
+   cycle. Only the model bench's offset figure at ss -40 °C moved (984 to 1124 ns).
