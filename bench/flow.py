@@ -8,13 +8,16 @@ import argparse
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench.spicelib import child_cpu_seconds  # noqa: E402
+
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN_FOLDER = Path("asap7") / "pll_ctrl" / "base"
 ROUTE_METRIC = "detailedroute__route__drc_errors"
@@ -26,10 +29,6 @@ CHECKS = ("setup", "hold")
 class BenchError(RuntimeError):
     """A flow that failed or a report that can't be read."""
 
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def default_work():

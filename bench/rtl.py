@@ -8,7 +8,6 @@ import argparse
 import importlib.util
 import json
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -19,6 +18,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+from bench.spicelib import child_cpu_seconds  # noqa: E402
 
 RTL = ROOT / "rtl"
 RESET_BENCH = ROOT / "tb" / "reset" / "tb_reset.sv"
@@ -55,10 +56,6 @@ def sources():
         raise BenchError(f"no SystemVerilog sources in {RTL}")
     return files
 
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------------------
