@@ -136,6 +136,13 @@ def kit():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 
+def header_includes():
+    """The netlist files signoff's header includes besides the models."""
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    included = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?\s*$', header.read_text())
+    return [Path(path) for path in included if not path.endswith(".pm")]
+
+
 def wire_file():
     """The wire-load netlist: the one signoff's header includes, else netlist/$AMMR_WIRE.sp.
 
@@ -143,16 +150,27 @@ def wire_file():
     to stay in the same wire-load run.
     """
     if under_signoff():
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        included = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?\s*$', header.read_text())
-        found = [Path(path) for path in included if not path.endswith(".pm")]
+        found = [path for path in header_includes() if re.fullmatch(r"wire\w*\.sp", path.name)]
         if len(found) != 1:
-            raise SimulationError(f"{len(found)} includes besides the models in {header}, one wire-load file expected")
+            raise SimulationError(f"{len(found)} wire-load files in {os.environ['SIGNOFF_HEADER']}, one expected")
         return found[0]
     name = os.environ.get("AMMR_WIRE", "wire")
     path = ROOT / "netlist" / f"{name}.sp"
     if not re.fullmatch(r"wire\w*", name) or not path.is_file():
         raise SimulationError(f"AMMR_WIRE={name!r} names no wire-load file in netlist/")
+    return path
+
+
+def junction_file():
+    """The junction rule: the one signoff's header includes, else netlist/junction.sp."""
+    if under_signoff():
+        found = [path for path in header_includes() if path.name == "junction.sp"]
+        if len(found) != 1:
+            raise SimulationError(f"{len(found)} junction rules in {os.environ['SIGNOFF_HEADER']}, one expected")
+        return found[0]
+    path = ROOT / "netlist" / "junction.sp"
+    if not path.is_file():
+        raise SimulationError(f"no junction rule at {path}")
     return path
 
 
@@ -164,6 +182,7 @@ def header_text(point):
              f".param vdd={point.vdd:g}",
              f".param rspread={point.rspread:g}",
              f".param cspread={point.cspread:g}",
+             f'.include "{junction_file()}"',
              f'.include "{wire_file()}"']
     return "\n".join(lines) + "\n"
 

@@ -14,36 +14,36 @@ C2  VCTRL VSS {10p*cspread}
 * 4 x 128 lvt fins a side: about 30 ohm at ss, so R in gear stays within 3 % of R/2.
 * slvt would halve that but leaks a few kohm across R when off at 125 C.
 Rg  VCTRL ng  {600*rspread}
-Ngp1 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
-Ngp2 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
-Ngp3 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
-Ngp4 ng gearb nc1 VDD pmos_lvt l=20n nfin=128
-Ngn1 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
-Ngn2 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
-Ngn3 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
-Ngn4 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128
-Ngbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=8
-Ngbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=8
+Ngp1 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngp2 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngp3 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngp4 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngn1 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngn2 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngn3 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngn4 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Ngbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ngbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * ------------------------------------------------------------------------------------------
 * Preset control
 * ------------------------------------------------------------------------------------------
 * The buffer is turned off two inverters after the switches open, so its output
 * never moves while still connected to the filter.
-Np1p preb  PRE   VDD VDD pmos_lvt l=20n nfin=8
-Np1n preb  PRE   VSS VSS nmos_lvt l=20n nfin=8
-Np2p pred  preb  VDD VDD pmos_lvt l=20n nfin=2
-Np2n pred  preb  VSS VSS nmos_lvt l=20n nfin=2
-Np3p predb pred  VDD VDD pmos_lvt l=20n nfin=2
-Np3n predb pred  VSS VSS nmos_lvt l=20n nfin=2
+Np1p preb  PRE   VDD VDD pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Np1n preb  PRE   VSS VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Np2p pred  preb  VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Np2n pred  preb  VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Np3p predb pred  VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Np3n predb pred  VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * preset switches
 * 128 fins a side into C1, because their on resistance with C1 sets much of the last
 * millivolts of the preset at ss.
-Nsc1p vpb preb nc1 VDD pmos_lvt l=20n nfin=128
-Nsc1n vpb PRE  nc1 VSS nmos_lvt l=20n nfin=128
-Nsc2p vpb preb VCTRL VDD pmos_lvt l=20n nfin=16
-Nsc2n vpb PRE  VCTRL VSS nmos_lvt l=20n nfin=16
+Nsc1p vpb preb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Nsc1n vpb PRE  nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Nsc2p vpb preb VCTRL VDD pmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nsc2n vpb PRE  VCTRL VSS nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
 
 * ------------------------------------------------------------------------------------------
 * Preset buffer
@@ -56,82 +56,82 @@ Ctb ibt VSS {1p*cspread}
 
 * Symmetric OTA with 16x output mirrors, compensated by the filter itself.
 * 30 uA tail gives up to 480 uA of slew current into C1.
-Nt1 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
-Nt2 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
-Nt3 tsw ibt VSS VSS nmos_lvt l=40n nfin=4
-Ntsw ptail pred tsw VSS nmos_lvt l=20n nfin=8
+Nt1 tsw ibt VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nt2 tsw ibt VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nt3 tsw ibt VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ntsw ptail pred tsw VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * input pair, 8 units a side
-Nip1 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip2 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip3 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip4 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip5 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip6 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip7 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nip8 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4
-Nim1 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim2 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim3 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim4 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim5 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim6 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim7 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
-Nim8 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4
+Nip1 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip2 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip3 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip4 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip5 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip6 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip7 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nip8 bppg VPRESET ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim1 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim2 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim3 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim4 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim5 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim6 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim7 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nim8 bpmg vpb ptail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * PMOS mirrors
 * Each diode's gate sits 50 to 90 mV below its drain, so the diode runs at the Vsd of the
 * device it feeds and the buffer keeps its systematic offset under 1 mV.
-Nlp  bpp bppg VDD VDD pmos_lvt l=40n nfin=8
+Nlp  bpp bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Rlp  bpp bppg {3.5k*rspread}
-Nlm  bpm bpmg VDD VDD pmos_lvt l=40n nfin=8
+Nlm  bpm bpmg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Rlm  bpm bpmg {6k*rspread}
-Nop1 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop2 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop3 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop4 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop5 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop6 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop7 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop8 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop9 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop10 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop11 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop12 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop13 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop14 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop15 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
-Nop16 vpb bppg VDD VDD pmos_lvt l=40n nfin=8
+Nop1 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop2 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop3 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop4 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop5 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop6 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop7 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop8 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop9 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop10 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop11 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop12 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop13 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop14 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop15 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nop16 vpb bppg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * NMOS mirror, self-biased cascode
 * Rnm sets the drain of Ncm, which copies Nlm. 14 kohm centres the buffer's offset between
 * 125 C, where Ncm runs at the larger drain voltage, and -40 C.
-Ncm  bnt bpmg VDD VDD pmos_lvt l=40n nfin=8
+Ncm  bnt bpmg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Rnm  bnt bnm {14k*rspread}
-Ndc  bnm bnt bns VSS nmos_lvt l=20n nfin=4
-Ndm  bns bnm VSS VSS nmos_lvt l=40n nfin=4
-Noc  vpb bnt bno VSS nmos_lvt l=20n nfin=64
-Non1 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non2 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non3 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non4 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non5 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non6 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non7 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non8 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non9 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non10 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non11 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non12 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non13 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non14 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non15 bno bnm VSS VSS nmos_lvt l=40n nfin=4
-Non16 bno bnm VSS VSS nmos_lvt l=40n nfin=4
+Ndc  bnm bnt bns VSS nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ndm  bns bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej=0 psej={jperim(4)} pdej=0
+Noc  vpb bnt bno VSS nmos_lvt l=20n nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Non1 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non2 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non3 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non4 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non5 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non6 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non7 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non8 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non9 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non10 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non11 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non12 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non13 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non14 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non15 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Non16 bno bnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * off state
-Nofp bppg pred  VDD VDD pmos_lvt l=20n nfin=2
-Nofm bpmg pred  VDD VDD pmos_lvt l=20n nfin=2
-Nofn bnm  predb VSS VSS nmos_lvt l=20n nfin=2
+Nofp bppg pred  VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nofm bpmg pred  VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nofn bnm  predb VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * ------------------------------------------------------------------------------------------
 * Hold amplifier
@@ -140,34 +140,34 @@ Nofn bnm  predb VSS VSS nmos_lvt l=20n nfin=2
 * 100 nA at 125 C through the open switches into the filter. The switches' common node is
 * held at VCTRL instead, so they see only this amplifier's offset.
 * Symmetric OTA in unity gain, 2x output mirrors, compensated by Chold.
-Nht1 htail ibt VSS VSS nmos_lvt l=40n nfin=4
-Nht2 htail ibt VSS VSS nmos_lvt l=40n nfin=4
+Nht1 htail ibt VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nht2 htail ibt VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * input pair, 4 units a side to keep the offset low under mismatch
-Nhp1 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
-Nhp2 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
-Nhp3 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
-Nhp4 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4
-Nhm1 hpm vhold htail VSS nmos_slvt l=40n nfin=4
-Nhm2 hpm vhold htail VSS nmos_slvt l=40n nfin=4
-Nhm3 hpm vhold htail VSS nmos_slvt l=40n nfin=4
-Nhm4 hpm vhold htail VSS nmos_slvt l=40n nfin=4
+Nhp1 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhp2 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhp3 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhp4 hpp VCTRL htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhm1 hpm vhold htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhm2 hpm vhold htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhm3 hpm vhold htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhm4 hpm vhold htail VSS nmos_slvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * mirrors
-Nhlp hpp hpp VDD VDD pmos_lvt l=40n nfin=4
-Nhlm hpm hpm VDD VDD pmos_lvt l=40n nfin=4
-Nhcm hnm hpm VDD VDD pmos_lvt l=40n nfin=4
-Nhdn hnm hnm VSS VSS nmos_lvt l=40n nfin=4
-Nhop1 vhold hpp VDD VDD pmos_lvt l=40n nfin=4
-Nhop2 vhold hpp VDD VDD pmos_lvt l=40n nfin=4
-Nhon1 vhold hnm VSS VSS nmos_lvt l=40n nfin=4
-Nhon2 vhold hnm VSS VSS nmos_lvt l=40n nfin=4
+Nhlp hpp hpp VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhlm hpm hpm VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhcm hnm hpm VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhdn hnm hnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhop1 vhold hpp VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhop2 vhold hpp VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhon1 vhold hnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhon2 vhold hnm VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Chold vhold VSS {1p*cspread}
 
 * hold switch, closed with PRE low
 * Driven from the buffer's own off signals, so it closes only after the preset switches open.
-Nhsp vpb pred  vhold VDD pmos_lvt l=20n nfin=8
-Nhsn vpb predb vhold VSS nmos_lvt l=20n nfin=8
+Nhsp vpb pred  vhold VDD pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhsn vpb predb vhold VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * ------------------------------------------------------------------------------------------
 * Wire load

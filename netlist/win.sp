@@ -18,70 +18,70 @@ Cl3     VHI     VSS     {1p*cspread}
 * ------------------------------------------------------------------------------------------
 * Clock
 * ------------------------------------------------------------------------------------------
-Nck_p   ckb    CK     VDD    VDD   pmos_lvt l=20n nfin=2
-Nck_n   ckb    CK     VSS    VSS   nmos_lvt l=20n nfin=2
+Nck_p   ckb    CK     VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nck_n   ckb    CK     VSS    VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * ------------------------------------------------------------------------------------------
 * Low comparator, WLO when VCTRL is below VLO
 * ------------------------------------------------------------------------------------------
 * input pair, 28 unit instances a side
 * Every unit carries its own threshold offset, so 28 units a side bring the pair to 4 mV sigma.
-Nlo_a01 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a02 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a03 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a04 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a05 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a06 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a07 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a08 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a09 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a10 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a11 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a12 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a13 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a14 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a15 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a16 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a17 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a18 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a19 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a20 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a21 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a22 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a23 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a24 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a25 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a26 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a27 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_a28 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b01 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b02 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b03 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b04 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b05 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b06 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b07 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b08 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b09 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b10 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b11 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b12 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b13 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b14 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b15 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b16 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b17 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b18 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b19 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b20 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b21 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b22 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b23 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b24 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b25 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b26 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b27 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
-Nlo_b28 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
+Nlo_a01 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a02 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a03 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a04 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a05 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a06 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a07 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a08 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a09 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a10 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a11 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a12 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a13 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a14 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a15 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a16 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a17 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a18 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a19 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a20 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a21 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a22 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a23 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a24 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a25 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a26 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a27 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_a28 lo_fm  VLO    lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b01 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b02 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b03 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b04 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b05 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b06 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b07 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b08 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b09 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b10 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b11 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b12 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b13 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b14 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b15 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b16 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b17 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b18 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b19 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b20 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b21 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b22 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b23 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b24 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b25 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b26 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b27 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_b28 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * integrating first stage
 * A narrow long tail moves the pair toward weak inversion, which raises the gain ahead
@@ -89,102 +89,102 @@ Nlo_b28 lo_fp  VCTRL  lo_t   VSS   nmos_lvt l=20n nfin=2
 * row nmos_lvt, l_nm 40, tt, 27, 0.700 V), about 0.27 uA for each of the 112 pair fins. That
 * lies between the rows at VGS 0.200 and 0.250 V of nmos_lvt, l_nm 20 (0.18 and 0.87 uA a
 * fin, gm/ID 34.6 and 27.5 /V).
-Nlo_t   lo_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1
+Nlo_t   lo_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 * The tail node is pulled to VDD in reset because a floating tail stops the operating point.
-Nlo_pt  lo_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1
-Nlo_pa  lo_fm  CK     VDD    VDD   pmos_lvt l=20n nfin=2
-Nlo_pb  lo_fp  CK     VDD    VDD   pmos_lvt l=20n nfin=2
+Nlo_pt  lo_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_pa  lo_fm  CK     VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_pb  lo_fp  CK     VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * latch
 * Four-unit RVT inputs switch off while the first stage still has gain, so the
 * cross-coupled PMOS offset stays small also at the top of the window.
-Nlo_s   lo_s   ckb    VDD    VDD   pmos_lvt l=20n nfin=2
-Nlo_lpa lo_y   lo_n   lo_s   VDD   pmos_lvt l=20n nfin=1
-Nlo_lpb lo_n   lo_y   lo_s   VDD   pmos_lvt l=20n nfin=1
-Nlo_lna lo_y   lo_n   VSS    VSS   nmos_lvt l=20n nfin=1
-Nlo_lnb lo_n   lo_y   VSS    VSS   nmos_lvt l=20n nfin=1
-Nlo_ia1 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ia2 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ia3 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ia4 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ib1 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ib2 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ib3 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2
-Nlo_ib4 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2
+Nlo_s   lo_s   ckb    VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_lpa lo_y   lo_n   lo_s   VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_lpb lo_n   lo_y   lo_s   VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_lna lo_y   lo_n   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_lnb lo_n   lo_y   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_ia1 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ia2 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ia3 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ia4 lo_y   lo_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ib1 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ib2 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ib3 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlo_ib4 lo_n   lo_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * set-reset hold
 * QB pulls up harder than the flag, so the operating point settles with the flag low
 * (a symmetric latch lands on its metastable point at ff -40 C).
-Nlo_qp1 lo_qa  lo_n   VDD    VDD   pmos_lvt l=20n nfin=1
-Nlo_qp2 WLO    lo_qb  lo_qa  VDD   pmos_lvt l=20n nfin=1
-Nlo_qn1 WLO    lo_n   VSS    VSS   nmos_lvt l=20n nfin=1
-Nlo_qn2 WLO    lo_qb  VSS    VSS   nmos_lvt l=20n nfin=1
-Nlo_qp3 lo_qc  lo_y   VDD    VDD   pmos_lvt l=20n nfin=1
-Nlo_qp4 lo_qb  WLO    lo_qc  VDD   pmos_lvt l=20n nfin=4
-Nlo_qn3 lo_qb  lo_y   VSS    VSS   nmos_lvt l=20n nfin=1
-Nlo_qn4 lo_qb  WLO    VSS    VSS   nmos_lvt l=20n nfin=1
+Nlo_qp1 lo_qa  lo_n   VDD    VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_qp2 WLO    lo_qb  lo_qa  VDD   pmos_lvt l=20n nfin=1 asej=0 adej={jarea(1)} psej=0 pdej={jperim(1)}
+Nlo_qn1 WLO    lo_n   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_qn2 WLO    lo_qb  VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_qp3 lo_qc  lo_y   VDD    VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(4)} psej={jperim(1)} pdej={jperim(4)}
+Nlo_qp4 lo_qb  WLO    lo_qc  VDD   pmos_lvt l=20n nfin=4 asej=0 adej={jarea(4)} psej=0 pdej={jperim(4)}
+Nlo_qn3 lo_qb  lo_y   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlo_qn4 lo_qb  WLO    VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * ------------------------------------------------------------------------------------------
 * High comparator, WHI when VCTRL is above VHI
 * ------------------------------------------------------------------------------------------
 * input pair, 28 unit instances a side
 * Every unit carries its own threshold offset, so 28 units a side bring the pair to 4 mV sigma.
-Nhi_a01 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a02 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a03 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a04 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a05 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a06 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a07 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a08 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a09 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a10 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a11 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a12 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a13 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a14 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a15 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a16 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a17 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a18 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a19 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a20 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a21 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a22 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a23 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a24 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a25 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a26 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a27 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_a28 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b01 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b02 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b03 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b04 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b05 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b06 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b07 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b08 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b09 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b10 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b11 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b12 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b13 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b14 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b15 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b16 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b17 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b18 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b19 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b20 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b21 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b22 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b23 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b24 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b25 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b26 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b27 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
-Nhi_b28 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
+Nhi_a01 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a02 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a03 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a04 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a05 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a06 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a07 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a08 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a09 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a10 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a11 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a12 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a13 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a14 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a15 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a16 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a17 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a18 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a19 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a20 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a21 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a22 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a23 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a24 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a25 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a26 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a27 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_a28 hi_fm  VCTRL  hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b01 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b02 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b03 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b04 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b05 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b06 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b07 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b08 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b09 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b10 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b11 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b12 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b13 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b14 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b15 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b16 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b17 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b18 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b19 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b20 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b21 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b22 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b23 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b24 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b25 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b26 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b27 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_b28 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * integrating first stage
 * A narrow long tail moves the pair toward weak inversion, which raises the gain ahead
@@ -192,40 +192,40 @@ Nhi_b28 hi_fp  VHI    hi_t   VSS   nmos_lvt l=20n nfin=2
 * row nmos_lvt, l_nm 40, tt, 27, 0.700 V), about 0.27 uA for each of the 112 pair fins. That
 * lies between the rows at VGS 0.200 and 0.250 V of nmos_lvt, l_nm 20 (0.18 and 0.87 uA a
 * fin, gm/ID 34.6 and 27.5 /V).
-Nhi_t   hi_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1
+Nhi_t   hi_t   CK     VSS    VSS   nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 * The tail node is pulled to VDD in reset because a floating tail stops the operating point.
-Nhi_pt  hi_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1
-Nhi_pa  hi_fm  CK     VDD    VDD   pmos_lvt l=20n nfin=2
-Nhi_pb  hi_fp  CK     VDD    VDD   pmos_lvt l=20n nfin=2
+Nhi_pt  hi_t   CK     VDD    VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_pa  hi_fm  CK     VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_pb  hi_fp  CK     VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * latch
 * Four-unit RVT inputs switch off while the first stage still has gain, so the
 * cross-coupled PMOS offset stays small also at the top of the window.
-Nhi_s   hi_s   ckb    VDD    VDD   pmos_lvt l=20n nfin=2
-Nhi_lpa hi_y   hi_n   hi_s   VDD   pmos_lvt l=20n nfin=1
-Nhi_lpb hi_n   hi_y   hi_s   VDD   pmos_lvt l=20n nfin=1
-Nhi_lna hi_y   hi_n   VSS    VSS   nmos_lvt l=20n nfin=1
-Nhi_lnb hi_n   hi_y   VSS    VSS   nmos_lvt l=20n nfin=1
-Nhi_ia1 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ia2 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ia3 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ia4 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ib1 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ib2 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ib3 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2
-Nhi_ib4 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2
+Nhi_s   hi_s   ckb    VDD    VDD   pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_lpa hi_y   hi_n   hi_s   VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_lpb hi_n   hi_y   hi_s   VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_lna hi_y   hi_n   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_lnb hi_n   hi_y   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_ia1 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ia2 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ia3 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ia4 hi_y   hi_fm  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ib1 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ib2 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ib3 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhi_ib4 hi_n   hi_fp  VSS    VSS   nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * set-reset hold
 * QB pulls up harder than the flag, so the operating point settles with the flag low
 * (a symmetric latch lands on its metastable point at ff -40 C).
-Nhi_qp1 hi_qa  hi_n   VDD    VDD   pmos_lvt l=20n nfin=1
-Nhi_qp2 WHI    hi_qb  hi_qa  VDD   pmos_lvt l=20n nfin=1
-Nhi_qn1 WHI    hi_n   VSS    VSS   nmos_lvt l=20n nfin=1
-Nhi_qn2 WHI    hi_qb  VSS    VSS   nmos_lvt l=20n nfin=1
-Nhi_qp3 hi_qc  hi_y   VDD    VDD   pmos_lvt l=20n nfin=1
-Nhi_qp4 hi_qb  WHI    hi_qc  VDD   pmos_lvt l=20n nfin=4
-Nhi_qn3 hi_qb  hi_y   VSS    VSS   nmos_lvt l=20n nfin=1
-Nhi_qn4 hi_qb  WHI    VSS    VSS   nmos_lvt l=20n nfin=1
+Nhi_qp1 hi_qa  hi_n   VDD    VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_qp2 WHI    hi_qb  hi_qa  VDD   pmos_lvt l=20n nfin=1 asej=0 adej={jarea(1)} psej=0 pdej={jperim(1)}
+Nhi_qn1 WHI    hi_n   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_qn2 WHI    hi_qb  VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_qp3 hi_qc  hi_y   VDD    VDD   pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(4)} psej={jperim(1)} pdej={jperim(4)}
+Nhi_qp4 hi_qb  WHI    hi_qc  VDD   pmos_lvt l=20n nfin=4 asej=0 adej={jarea(4)} psej=0 pdej={jperim(4)}
+Nhi_qn3 hi_qb  hi_y   VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhi_qn4 hi_qb  WHI    VSS    VSS   nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * ------------------------------------------------------------------------------------------
 * Wire load

@@ -129,10 +129,11 @@ def test_unknown_wire_load_fails(outside_signoff, monkeypatch, name):
         spicelib.wire_file()
 
 
-def signoff_header(monkeypatch, tmp_path, includes):
+def signoff_header(monkeypatch, tmp_path, includes, junction=True):
+    rule = [spicelib.ROOT / "netlist" / "junction.sp"] if junction else []
     header = tmp_path / "header.spice"
     header.write_text("* tt temp=27\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 27\n" +
-                      "".join(f'.include "{path}"\n' for path in includes))
+                      "".join(f'.include "{path}"\n' for path in rule + list(includes)))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("AMMR_WIRE", "wire")
 
@@ -141,7 +142,9 @@ def test_moved_header_under_signoff_keeps_signoff_wire_load(monkeypatch, tmp_pat
     doubled = spicelib.ROOT / "netlist" / "wire_doubled.sp"
     signoff_header(monkeypatch, tmp_path, [doubled])
     assert spicelib.wire_file() == doubled
-    assert f'.include "{doubled}"' in spicelib.header_text(spicelib.Corner("tt", "tt", 0.665, 27, 1.0, 1.0))
+    text = spicelib.header_text(spicelib.Corner("tt", "tt", 0.665, 27, 1.0, 1.0))
+    assert f'.include "{doubled}"' in text
+    assert f'.include "{spicelib.ROOT / "netlist" / "junction.sp"}"' in text
 
 
 @pytest.mark.parametrize("count", [0, 2])
@@ -149,3 +152,17 @@ def test_signoff_header_without_one_wire_load_fails(monkeypatch, tmp_path, count
     signoff_header(monkeypatch, tmp_path, [spicelib.ROOT / "netlist" / "wire.sp"] * count)
     with pytest.raises(spicelib.SimulationError):
         spicelib.wire_file()
+
+
+def test_signoff_header_without_the_junction_rule_fails(monkeypatch, tmp_path):
+    signoff_header(monkeypatch, tmp_path, [spicelib.ROOT / "netlist" / "wire.sp"], junction=False)
+    assert spicelib.wire_file() == spicelib.ROOT / "netlist" / "wire.sp"
+    with pytest.raises(spicelib.SimulationError):
+        spicelib.junction_file()
+
+
+def test_own_header_includes_the_junction_rule_before_the_wire_load(outside_signoff, monkeypatch):
+    monkeypatch.delenv("AMMR_WIRE", raising=False)
+    text = spicelib.header_text(spicelib.corner("tt"))
+    rule = text.index(f'.include "{spicelib.ROOT / "netlist" / "junction.sp"}"')
+    assert rule < text.index(f'.include "{spicelib.ROOT / "netlist" / "wire.sp"}"')
