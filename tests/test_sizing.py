@@ -122,9 +122,9 @@ def test_table_says_it_is_generated(tmp_path):
     assert lines[1:3] == ["a,b", "1,2"]
 
 
-def test_junction_estimate_grows_with_fins():
-    one, four = sizing.junction_parameters(1), sizing.junction_parameters(4)
-    area = {text.split("=")[0]: float(text.split("=")[1]) for text in four.split()}
-    assert area["adej"] == pytest.approx(4 * 27e-9 * 27e-9)
-    assert area["pdej"] == pytest.approx(2 * (4 * 27e-9 + 27e-9))
-    assert one != four
+def test_decks_take_the_netlists_junction_rule():
+    assert sizing.junction_parameters(4) == " asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}"
+    assert all("asej={jarea(" in line for line in sizing.inverter("x", "a", "y", 20, 8))
+    assert all("asej" not in line for line in sizing.inverter("x", "a", "y", 20, 8, extra=""))
+    gmid = sizing.gmid_body([("nmos_lvt", 20), ("pmos_lvt", 40)], 0.7, "gmid.txt")
+    assert gmid.count("{jperim(1)}") == 4
