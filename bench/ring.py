@@ -25,10 +25,15 @@ STEP = 2e-12
 EDGE = 20e-12
 START = 0.3e-9
 WARMUP = 8.0e-9
-# A code holds for four ring cycles: the one in which it is switched, then three measured.
-SLOT_CYCLES = 4
 STOP_MARGIN = 1.5
 MIN_PERIODS = 2
+
+# A code holds for whole slots of four ring cycles and is measured over the last two cycles
+# of its last slot. The band bits come from kit-size drivers, and a rising bit line settles
+# slowly while the bank's channels form, so a change of a high bit gets more slots. At ff
+# -40 C a change of B4 took 10 cycles to settle to 0.05 %, B3 7 cycles and B2 5 cycles.
+SLOT_CYCLES = 4
+SETTLE_SLOTS = (1, 1, 2, 2, 3)
 FINE_STEP = 1e-12
 OPERATING_POINT_FAILURE = "Transient op failed"
 VREG_DRIFT_MAX = 2e-3
@@ -88,42 +93,62 @@ def period_estimate(vreg, code):
     """A generous period for bounding the run's length, never used as a result.
 
     It bounds the slowest corner at each VREG: ss at -40 C below VPRESET and at 125 C
-    above it. Code 31 is up to 4.75 times slower than code 0 (ff, -40 C, VLO).
+    above it. Code 31 is up to 3.8 times slower than code 0 (ff, -40 C, VLO).
     """
     ratio = 0.4275 / max(vreg, 0.25)
     fastest = max(160e-12 * ratio ** 3.8, 150e-12 * ratio ** 2.2)
     return fastest * (1.0 + 3.0 * code / 31)
 
 
+def settle_slots(previous, code):
+    """Slots that a code holds after the previous one, set by the highest bit that changes."""
+    changed = previous ^ code
+    return SETTLE_SLOTS[changed.bit_length() - 1] if changed else 1
+
+
+def slots_held(codes):
+    """Slots of each code of the sequence; the first is settled in the warm-up."""
+    codes = list(codes)
+    return [1] + [settle_slots(previous, code) for previous, code in zip(codes, codes[1:])]
+
+
 def time_bound(vreg, codes):
     """Latest end of the sequence, after which a run that has not finished it fails."""
-    return WARMUP + STOP_MARGIN * SLOT_CYCLES * sum(period_estimate(vreg, code) for code in codes)
+    held = slots_held(codes)
+    return WARMUP + STOP_MARGIN * SLOT_CYCLES * sum(slots * period_estimate(vreg, code)
+                                                    for slots, code in zip(held, codes))
 
 
 def state_table(codes):
-    """d_state table that steps the band code on every slot clock and then raises DONE.
+    """d_state table clocked every half slot, which steps the band code and then raises DONE.
 
-    State 0 holds the first code through the warm-up and state k + 1 applies codes[k], so
-    the first slot clock starts the first slot without a switch. Outputs are B0..B4, DONE.
+    Outputs are B0..B4, DONE and MARK. State 0 holds the first code through the warm-up.
+    Each code then holds its slots, two states a slot, and MARK is high in the first half
+    of its first slot only, so MARK rises once a code however long it is held and the
+    last state's MARK closes the last code.
     """
-    def outputs(code, done):
-        bits = [(code >> bit) & 1 for bit in range(plan.BAND_BITS)] + [done]
+    def outputs(code, done, mark):
+        bits = [(code >> bit) & 1 for bit in range(plan.BAND_BITS)] + [done, mark]
         return " ".join(f"{bit}s" for bit in bits)
 
-    states = [(codes[0], 0)] + [(code, 0) for code in codes] + [(codes[-1], 1)]
+    codes = list(codes)
+    states = [(codes[0], 0, 0)]
+    for code, slots in zip(codes, slots_held(codes)):
+        states += [(code, 0, 1)] + [(code, 0, 0)] * (2 * slots - 1)
+    states.append((codes[-1], 1, 1))
     lines = []
-    for index, (code, done) in enumerate(states):
+    for index, (code, done, mark) in enumerate(states):
         following = min(index + 1, len(states) - 1)
-        lines += [f"{index} {outputs(code, done)} 0 -> {following}", f"  1 -> {following}"]
+        lines += [f"{index} {outputs(code, done, mark)} 0 -> {following}", f"  1 -> {following}"]
     return "\n".join(lines) + "\n"
 
 
 def sequencer(vdd, states):
-    """Band bits stepped by the ring itself, every SLOT_CYCLES cycles of the restorer output.
+    """Band bits stepped by the ring itself, every half slot of the restorer output.
 
     The count starts on the first rising edge after the warm-up, through a flop clocked on
-    the falling edge, so the first slot is whole. The bits leave through dac bridges with
-    the same edges and 100 Ohm as a logic output.
+    the falling edge, so the first slot is whole. The bits leave through dac bridges into
+    the kit-size drivers, as the logic drives them, and MARK leaves as the slot clock.
     """
     names = [f"b{bit}s" for bit in range(plan.BAND_BITS)]
     return f"""
@@ -133,15 +158,15 @@ Aseqin  [ckv seqs ones] [ckd seqa one] seqadc
 Ackn    ckd    ckdn   seqinv
 Aseqff  seqa   ckdn   null   null  seqon  null  seqdff
 Agate   [ckd seqon] slotin seqand
-Adiv    slotin slot   seqdiv
-Astate  [one]  slot   null   [{' '.join(f"{name}d" for name in names)} doned] seqstate
-Adac    [{' '.join(f"{name}d" for name in names)} doned slot] [{' '.join(names)} dones slots] seqdac
-{chr(10).join(f"R{name[:-1]}     {name}    {name[:-1]}     100" for name in names)}
+Adiv    slotin half   seqdiv
+Astate  [one]  half   null   [{' '.join(f"{name}d" for name in names)} doned markd] seqstate
+Adac    [{' '.join(f"{name}d" for name in names)} doned markd] [{' '.join(names)} dones slots] seqdac
+{chr(10).join(f"Xd{name[:-1]}    {name}    {name[:-1]}     vddb   0     drive" for name in names)}
 .model seqadc   adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
 .model seqinv   d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model seqdff   d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model seqand   d_and(rise_delay=1e-12 fall_delay=1e-12)
-.model seqdiv   d_fdiv(div_factor={SLOT_CYCLES} high_cycles={SLOT_CYCLES // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model seqdiv   d_fdiv(div_factor={SLOT_CYCLES // 2} high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .model seqstate d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{states}" reset_state=0)
 .model seqdac   dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={EDGE:.3e} t_fall={EDGE:.3e})
 """
@@ -152,8 +177,9 @@ def deck_body(vctrl, vdd, codes, states, wave, step=STEP, guess=""):
     return f"""
 {spicelib.BENCH_PARTS}
 
-* supply, enables and band bits
+* supplies, enables and band bits
 Vdd     vdd    0      {{vdd}}
+Vddb    vddb   0      {{vdd}}
 Vens    ens    0      {{vdd}}
 Ren     ens    en     100
 Vvcoens vcoens 0      pwl(0 0 {START * 1e12:.1f}p 0 {(START + EDGE) * 1e12:.1f}p {{vdd}})
@@ -183,7 +209,8 @@ Cp1     p1     0      {{cwire}}
 Cp2     p2     0      {{cwire}}
 Cckv    ckv    0      {{cwire}}
 
-* The bank's MOS capacitors hold nodes with no DC path, so the operating point needs a shunt.
+* The bank's devices hold source, drain and well on one net, and the model's internal nodes
+* of such a device have no DC path, so the operating point needs a shunt.
 .options method=trap rshunt=1e10
 {guess}
 .tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p
@@ -200,10 +227,10 @@ wrdata {wave} v(ckv) i(vring) v(vreg) v(slots)
 # ------------------------------------------------------------------------------------------
 
 def slot_figures(time, output, current, vreg, threshold, slot):
-    """Frequency, mean ring current, duty and mean VREG over the rising edges inside a slot.
+    """Frequency, mean ring current, duty and mean VREG over the last MIN_PERIODS cycles of a slot.
 
-    A slot starts just after the edge on which its code was switched, so the cycle up to
-    the first edge inside it is the settling.
+    A slot starts just after the edge on which its code was switched, and the cycles before
+    the last ones carry the band bits' settling.
     """
     start, stop = slot
     rises = measure.edge_times(time, output, threshold, "rise")
@@ -212,6 +239,7 @@ def slot_figures(time, output, current, vreg, threshold, slot):
     if rises.size < MIN_PERIODS + 1:
         raise spicelib.SimulationError(
             f"{rises.size} rising edges in the slot at {start * 1e9:.3f} ns, {MIN_PERIODS + 1} needed")
+    rises = rises[-(MIN_PERIODS + 1):]
     frequency = measure.frequency(rises)
 
     # whole cycles between the first and last rising edge
@@ -252,7 +280,7 @@ def check_settled(time, vreg, slot):
 
 
 def slot_bounds(time, clock, threshold, count):
-    """Rising edges of the slot clock, the bounds of count slots; any other number fails."""
+    """Rising edges of the slot clock, the bounds of count codes held; any other number fails."""
     edges = measure.edge_times(time, clock, threshold, "rise")
     if edges.size != count + 1:
         raise spicelib.SimulationError(f"{edges.size} slot clock edges, {count + 1} expected: the code "
@@ -264,7 +292,8 @@ def sweep(workspace, vctrl, codes, name):
     """Frequency, ring current, output duty and VREG of every code at one VCTRL, one transient.
 
     The ring sits on VREG from the regulator and bias cell, whose input is VCTRL, so the
-    workspace must hold the cells that cells() lists.
+    workspace must hold the cells that cells() lists. Each code gives one row, taken after
+    the slots that settle_slots() gives it.
     """
     workspace = merged(workspace)
     vdd = workspace.point.vdd
@@ -312,12 +341,21 @@ def ideal_code(table_at_vpreset, target_hz):
 # Figures
 # ------------------------------------------------------------------------------------------
 
+def reaching(low, high):
+    """Codes whose band, from VLO to VHI, reaches into the target range."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or low.size < 2 or not np.all(np.isfinite(low + high)):
+        raise spicelib.SimulationError("band edges must be two equal rows of finite frequencies")
+    return (high >= TARGET_LOW_HZ) & (low <= TARGET_HIGH_HZ)
+
+
 def overlap_min_pct(low, high):
     """Least overlap of adjacent bands that reach the target range, percent of the smaller span."""
-    reaching = (high >= TARGET_LOW_HZ) & (low <= TARGET_HIGH_HZ)
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    reach = reaching(low, high)
     overlaps = []
     for code in range(low.size - 1):
-        if not (reaching[code] or reaching[code + 1]):
+        if not (reach[code] or reach[code + 1]):
             continue
         shared = min(high[code], high[code + 1]) - max(low[code], low[code + 1])
         span = min(high[code] - low[code], high[code + 1] - low[code + 1])
@@ -325,6 +363,40 @@ def overlap_min_pct(low, high):
     if not overlaps:
         raise spicelib.SimulationError("no band reaches the target range")
     return min(overlaps)
+
+
+def code_steps_pct(preset):
+    """Frequency step from each code to the next at VPRESET, percent of the slower one."""
+    preset = np.asarray(preset, dtype=float)
+    if preset.ndim != 1 or preset.size < 2 or not np.all(preset > 0):
+        raise spicelib.SimulationError("code steps need two or more positive frequencies")
+    return 100 * (preset[:-1] / preset[1:] - 1)
+
+
+def used_steps_pct(low, preset, high):
+    """Smallest and largest code step between two codes that both reach the target range."""
+    reach = reaching(low, high)
+    steps = code_steps_pct(preset)
+    used = steps[reach[:-1] & reach[1:]]
+    if used.size == 0:
+        raise spicelib.SimulationError("no two adjacent bands reach the target range")
+    return float(used.min()), float(used.max())
+
+
+def gain_over_f(low, preset, high, vlo, vhi):
+    """Kvco/f per volt of VCTRL for each code, from VLO to VHI and over the VPRESET frequency."""
+    low, preset, high = (np.asarray(row, dtype=float) for row in (low, preset, high))
+    if not vhi > vlo or not np.all(preset > 0):
+        raise spicelib.SimulationError("Kvco/f needs VHI above VLO and positive frequencies")
+    return (high - low) / (vhi - vlo) / preset
+
+
+def margins_pct(preset):
+    """Distance of the fastest code above and the slowest code below the target range, percent."""
+    preset = np.asarray(preset, dtype=float)
+    if preset.size == 0 or not np.all(preset > 0):
+        raise spicelib.SimulationError("margins need positive frequencies")
+    return 100 * (preset.max() / TARGET_HIGH_HZ - 1), 100 * (1 - preset.min() / TARGET_LOW_HZ)
 
 
 def probe(workspace, vpreset, codes, started):
@@ -367,29 +439,45 @@ def main():
         print(f"ring: {error}", file=sys.stderr)
         return 1
     table = np.array([result[:, 0] for result in results])
+    try:
+        steps = code_steps_pct(table[1])
+        used_step_min, used_step_max = used_steps_pct(table[0], table[1], table[2])
+        overlap = overlap_min_pct(table[0], table[2])
+        gains = gain_over_f(table[0], table[1], table[2], low, high)
+        top_margin, bottom_margin = margins_pct(table[1])
+    except spicelib.SimulationError as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    in_use = reaching(table[0], table[2])
+    nearest = ideal_code(table[1], TARGET_HIGH_HZ)
+    currents = np.concatenate([result[:, 1] for result in results])
 
     with open(folder / "ring_tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["code", "f_vlo_hz", "f_vpreset_hz", "f_vhi_hz", "duty_vpreset", "i_vreg_vpreset_a",
-                         "vreg_vpreset_v"])
+        writer.writerow(["code", "f_vlo_hz", "f_vpreset_hz", "f_vhi_hz", "kvco_over_f_per_v", "duty_vpreset",
+                         "i_vreg_vpreset_a", "vreg_vpreset_v"])
         for code in codes:
             writer.writerow([code, f"{table[0, code]:.6e}", f"{table[1, code]:.6e}", f"{table[2, code]:.6e}",
-                             f"{results[1][code, 2]:.4f}", f"{results[1][code, 1]:.6e}",
+                             f"{gains[code]:.4f}", f"{results[1][code, 2]:.4f}", f"{results[1][code, 1]:.6e}",
                              f"{results[1][code, 3]:.6f}"])
-
-    steps = 100 * (table[1, :-1] / table[1, 1:] - 1)
-    nearest = ideal_code(table[1], TARGET_HIGH_HZ)
-    kvco = (table[2, nearest] - table[0, nearest]) / (high - low) / table[1, nearest]
 
     spicelib.figure("fmin_ghz", table[1].min() / 1e9)
     spicelib.figure("fmax_ghz", table[1].max() / 1e9)
-    spicelib.figure("overlap_min_pct", overlap_min_pct(table[0], table[2]))
+    spicelib.figure("fmax_margin_pct", top_margin)
+    spicelib.figure("fmin_margin_pct", bottom_margin)
+    spicelib.figure("overlap_min_pct", overlap)
     spicelib.figure("step_min_pct", steps.min())
     spicelib.figure("step_max_pct", steps.max())
-    spicelib.figure("kvco_per_v", kvco)
+    spicelib.figure("step_used_min_pct", used_step_min)
+    spicelib.figure("step_used_max_pct", used_step_max)
+    spicelib.figure("kvco_per_v", gains[nearest])
+    spicelib.figure("kvco_over_f_min_per_v", gains[in_use].min())
+    spicelib.figure("kvco_over_f_max_per_v", gains[in_use].max())
     spicelib.figure("fmin_window_ghz", table[0].min() / 1e9)
     spicelib.figure("fmax_window_ghz", table[2].max() / 1e9)
     spicelib.figure("ring_current_ma", results[1][nearest, 1] * 1e3)
+    spicelib.figure("ring_current_min_ma", currents.min() * 1e3)
+    spicelib.figure("ring_current_max_ma", currents.max() * 1e3)
     spicelib.figure("vreg_offset_mv", (results[1][nearest, 3] - preset) * 1e3)
     spicelib.figure("duty_min", min(result[:, 2].min() for result in results))
     spicelib.figure("duty_max", max(result[:, 2].max() for result in results))
