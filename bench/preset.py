@@ -17,6 +17,7 @@ from bench import ring, seeds, sensor, spicelib  # noqa: E402
 from model import mapper, measure, plan  # noqa: E402
 
 REPLICA_CODE = 15
+VCO_STAGES = 3
 CHECK_SUPPLIES = (0.665, 0.735)
 CODE_MARGIN = 2
 RING_PASSES = 3
@@ -97,6 +98,15 @@ def dc_error_pct(nr, control_period, table):
     return 100 * (mapper.dc_ps(nr, table) / (control_period * 1e12) - 1)
 
 
+def period_ratio(vco_hz, control_period, control_stages):
+    """VCO period over the control ring's period scaled to the VCO's stage count, so an exact
+    replica of the VCO stage with its load gives 1."""
+    if not vco_hz > 0 or not control_period > 0 or not control_stages > 0:
+        raise measure.MeasurementError(f"VCO at {vco_hz} Hz, control ring of {control_stages} stages "
+                                       f"at {control_period} s")
+    return (1 / vco_hz) / (control_period * VCO_STAGES / control_stages)
+
+
 def worst_signed(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -150,6 +160,7 @@ def main():
         space = spicelib.Workspace(folder / "ring", point, ring.cells())
         ideals, tuning = ideal_codes(space, plan.vpreset(point.vdd), presets, keep=(REPLICA_CODE,))
         worst = code_errors(presets, ideals)
+        replica_ratio = period_ratio(tuning[REPLICA_CODE], nominal["control_period"], nominal["control_stages"])
 
         # one fixed mismatch seed against the nominal ideal codes
         seeded = {}
@@ -195,10 +206,8 @@ def main():
         spicelib.figure("code_error_supply_max", max(error for _, error, _ in supplies))
         spicelib.figure("dc_error_supply_pct", worst_signed(dc_error for _, _, dc_error in supplies))
 
-    # VCO against the control ring, at the ideal code for the highest N and at the code the
-    # control ring copies
-    spicelib.figure("vco_control_ratio", 1 / tuning[ideals[max(plan.N_VALUES)]] / control_period)
-    spicelib.figure("vco_control_ratio_c15", 1 / tuning[REPLICA_CODE] / control_period)
+    # VCO against the control ring at the code the control ring copies
+    spicelib.figure("vco_ctl_period_ratio", replica_ratio)
     spicelib.figure("vddr_v", nominal["vddr"])
     for n in plan.N_VALUES:
         spicelib.figure(f"code_n{n}", presets[n])

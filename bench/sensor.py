@@ -33,7 +33,7 @@ from model import measure, plan  # noqa: E402
 
 EDGE = 20e-12
 RELEASE_AT = 0.3e-9
-# Before the control ring's first output edge at every point (0.8 ns at ff 125 C), so that
+# Before the control ring's first output edge at every point (1.07 ns at ff -40 C), so that
 # every run starts its count of control-ring edges at the same edge.
 SETTLE = 0.5e-9
 STEP_MAX = 3e-12
@@ -42,15 +42,15 @@ WINDOW_MARGIN = 1.02
 SHUNT_OHM = 1e10
 
 # Run-length bounds, never results
-# CONTROL_PERIOD_MAX is the slowest control-ring period (ss, -40 C, 0.665 V) with a margin.
-# Each divider's output rises on the first clock edge after release, so the divider check
-# runs for two rising SCKC edges and the ring's start (about ten periods). A run without it
-# can end at a margin past the time at which a run at a nearby point had all it needed. A
-# process bound or a stop hint that proves too short costs one rerun at CONTROL_PERIOD_MAX.
-# The process bounds clear the slowest period at the corner's own supply (tt 2.63 ns and
-# ff 2.20 ns, both at -40 C) by 10 % or more.
-CONTROL_PERIOD_MAX = 3.6e-9
-PROCESS_PERIOD_MAX = {"tt": 2.9e-9, "ff": 2.5e-9}
+# CONTROL_PERIOD_MAX is the slowest control-ring period (ss 125 C at 0.665 V, 3.30 ns) with
+# a margin. Each divider's output rises on the first clock edge after release, so the
+# divider check runs for two rising SCKC edges and the ring's start (about ten periods). A
+# run without it can end at a margin past the time at which a run at a nearby point had all
+# it needed. A process bound or a stop hint that proves too short costs one rerun at
+# CONTROL_PERIOD_MAX. The process bounds clear the slowest period at the corner's own
+# supply (tt 2.83 ns and ff 2.55 ns, both at 125 C) by 10 % or more.
+CONTROL_PERIOD_MAX = 4.0e-9
+PROCESS_PERIOD_MAX = {"tt": 3.2e-9, "ff": 2.9e-9}
 STOP_MARGIN = 1.25
 
 
@@ -235,17 +235,30 @@ def ring_nodes(netlist_text, cell, prefix):
     return sorted(names, key=lambda name: int(name[len(prefix):]))
 
 
+def stage_count(netlist_text, cell, prefix):
+    """Inverting stages of a sensor ring, its numbered nodes and the stage that drives OUT."""
+    nodes = ring_nodes(netlist_text, cell, prefix)
+    if not nodes:
+        raise spicelib.SimulationError(f"no stage nodes {prefix}0.. in {cell}")
+    return len(nodes) + 1
+
+
 def ring_state(netlist_text, vdd, prefix="s"):
     """Every stage node of both rings at alternate rails with one fault at the enable stage,
     so that the operating point is found with the rings held and each starts with a
     single edge."""
     preset = plan.vpreset(vdd)
     values = []
-    for instance, cell, node_prefix in ((f"x{prefix}rctl", "sring_ctl", "c"), (f"x{prefix}rref", "sring_ref", "r")):
+    rings = ((f"x{prefix}rctl", "sring_ctl", "c", f"{prefix}ctl"), (f"x{prefix}rref", "sring_ref", "r", f"{prefix}ref"))
+    for instance, cell, node_prefix, output in rings:
         nodes = ring_nodes(netlist_text, cell, node_prefix)
         if not nodes:
             raise spicelib.SimulationError(f"no stage nodes {node_prefix}0.. in {cell}")
-        values += [f"v({instance}.{node})={0.0 if index % 2 == 0 else preset:.4f}" for index, node in enumerate(nodes)]
+
+        # The ring output is held too. With it free the three-stage reference ring's
+        # operating point failed at tt -40 C.
+        nodes = [f"{instance}.{node}" for node in nodes] + [output]
+        values += [f"v({node})={0.0 if index % 2 == 0 else preset:.4f}" for index, node in enumerate(nodes)]
     return ".ic " + " ".join(values)
 
 
@@ -357,6 +370,7 @@ def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True, 
     return {
         "nr": count.nr,
         "nr_extrapolated": extrapolated,
+        "control_stages": stage_count(Path(workspace.netlist).read_text(), "sring_ctl", "c"),
         "nc": plan.SENSOR_NC,
         "ratio": count.ratio,
         "control_period": result["control_period"],

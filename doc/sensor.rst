@@ -25,9 +25,9 @@ The sensor is built from the cells in the table below.
    * - Cell
      - Role
    * - sring_ctl
-     - control ring, 33 stages scaled from the VCO stage with its bank at code 15
+     - control ring, 33 stages scaled at 1/48 from the VCO stage with its bank at code 15
    * - sring_ref
-     - reference ring, 9 stages of two-high stacks
+     - reference ring, 3 stages of two-high stacks (lvt NMOS, slvt PMOS, 90 nm)
    * - sldo
      - sensor regulator, VDDR at VPRESET
    * - lsh
@@ -35,7 +35,102 @@ The sensor is built from the cells in the table below.
    * - sdiv8
      - divide-by-8, one a ring, released by SRSTB
 
-1.1 Sensor regulator
+1.1 Control ring
+----------------
+
+The control ring is a scaled replica of the VCO stage with its load, so that its period
+follows the VCO's over process, temperature and VDDR. Each stage is the VCO's slvt inverter
+at 80 nm with 4 of its 192 fins. The bank is drawn as in the VCO, a pmos_lvt at 240 nm with
+its gate on the stage node and its source, drain and well on a bit level, so no diffusion
+sits on a stage node. The VCO's code 15 sets 150 fins of bank a stage on (bit at VDD) and
+160 off (bit at 0 V). On the same scale each stage carries 3 or 4 fins on, tied to EN, and
+3 or 4 fins off, tied to VSS. Four of the 33 on units and eleven of the off units have
+4 fins, so the ring carries 103 and 110 fins, the VCO's share to the fin. The enable stage
+is a NAND of OUT and EN with a 16-fin footer.
+
+The ring's period Dc is 2.70 ns at tt 27 °C, 2.17 ns at ff -40 °C and 3.30 ns at ss 125 °C
+(preset bench, schematic). With VDDR at VDD it falls to 1.03 ns at ff -40 °C (development
+deck), so the 128 SCKC periods of the logic's enable wait still last 1.05 µs.
+
+How closely the VCO follows the ring is printed by the preset bench as
+vco_ctl_period_ratio, the VCO period at code 15 at VPRESET through the ldo over the control
+ring's period scaled to three stages (Dc × 3/33). An exact replica gives 1. The figures
+are given in section 4.
+
+1.2 Reference ring
+------------------
+
+The reference ring has three stages of two-high stacks, lvt NMOS and slvt PMOS at 90 nm
+with 2 fins. The mapper reads Dc from Nr through one curve fitted at 27 °C, so the
+reference ring must move against the control ring in the same way whether process or
+temperature moves it. These stacks slow more than the control ring in both directions, so
+Nr falls as Dc rises, by 0.4 to 0.6 % for each 1 % from ff to ss at 27 °C and by about
+0.3 % from -40 to 125 °C (preset bench). The difference is the error at the temperature
+ends.
+
+The table below compares reference rings against the VCO's code 15 period at the nine
+points. Each figure is the error of the period predicted through a quadratic fitted at tt,
+ss and ff at 27 °C, with Nr rounded as the logic counts it. The rings ran on an ideal VDDR
+at VPRESET with the control ring of section 1.1 and, where stated, each ring output loaded
+by a restorer (development decks, schematic, VCO periods from the ring bench's tuning at
+VPRESET).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 16 20
+
+   * - Ring
+     - Nr
+     - Error at -40 °C (%)
+     - Error at 125 °C (%)
+     - Load
+   * - 9 stages, rvt NMOS and lvt PMOS, 20 nm, 1 fin, two of them lvt and slvt (earlier ring)
+     - 163 to 329
+     - +12.7 to +21.7
+     - -11.2 to -8.0
+     - none
+   * - 5 stages, lvt and slvt, 50 nm, 1 fin
+     - 268 to 351
+     - +8.3 to +9.9
+     - -3.8 to -1.6
+     - none
+   * - 3 stages, lvt and slvt, 80 nm, 1 fin
+     - 288 to 357
+     - +6.3 to +7.6
+     - -2.4 to +0.9
+     - none
+   * - 3 stages, lvt and slvt, 90 nm, 1 fin
+     - 197 to 249
+     - +6.2 to +7.5
+     - -2.9 to +0.5
+     - restorer
+   * - 3 stages, lvt and slvt, 90 nm, 2 fins (design)
+     - 246 to 298
+     - +4.8 to +5.5
+     - -1.0 to +3.5
+     - restorer
+   * - 3 stages, lvt and slvt, 100 nm, 2 fins
+     - 214 to 258
+     - +3.5 to +6.2
+     - -0.0 to +6.4
+     - restorer
+   * - 3 stages, lvt and slvt, 110 nm, 2 fins
+     - 188 to 226
+     - +2.5 to +4.1
+     - +1.1 to +7.3
+     - restorer
+
+The earlier ring of nine rvt and lvt stacks speeds up hot at VPRESET, while the control
+ring of slvt devices slows by 10 to 18 % from -40 to 125 °C. In the sensor bench it counted
+Nr 152 at ss -40 °C, below the range check. Longer stacks move the error from the cold end
+to the hot end, and 90 nm balances the two. Every stack length leaves the cold points 2.5 to
+7.5 % high, a curvature in temperature that no single kind or length removes. The restorer
+loads the last stage, and 2 fins keep that load small against the ring's own. The
+stacks' own device capacitance also holds Nr against the wire load. With every internal
+net at 0.30 fF in place of 0.15 fF, Nr at tt 27 °C is 259 against 270 (sensor bench with
+AMMR_WIRE=wire_doubled, schematic), where the earlier ring fell from 279 to 215.
+
+1.3 Sensor regulator
 --------------------
 
 The sensor regulator (sldo) is a cell of its own, sized for the rings' load of 10 to 30 µA.
@@ -53,7 +148,7 @@ can't turn off at 125 °C, where it held VDDR 21 to 108 mV above VPRESET and sti
 during the run.
 
 The table below gives the sldo at the nine points. VDDR is the mean over the nominal run of
-the preset bench (section 4). The loop figures come from an open-loop AC deck of the cell
+the preset bench (section 4) against VPRESET at its design value, 0.45/0.70 of VDD. The loop figures come from an open-loop AC deck of the cell
 with the feedback gates broken out and ring-like loads of 10, 30 and 60 µA (development
 deck, schematic), and the lowest loop gain is always at 60 µA.
 
@@ -66,39 +161,39 @@ deck, schematic), and the lowest loop gain is always at 60 µA.
      - Loop gain, 10 to 60 µA (dB)
      - Phase margin, worst (°)
    * - tt -40 °C
-     - 0.10
+     - -0.06
      - 57.8 to 44.4
      - 68.2
    * - tt 27 °C
-     - 0.16
+     - -0.03
      - 53.6 to 36.7
      - 78.7
    * - tt 125 °C
-     - 0.15
+     - -0.15
      - 47.0 to 26.9
      - 86.1
    * - ss -40 °C
-     - 0.19
+     - 0.03
      - 55.9 to 38.0
      - 76.3
    * - ss 27 °C
-     - 0.27
+     - 0.07
      - 51.6 to 28.5
      - 82.3
    * - ss 125 °C
-     - 0.32
+     - 0.01
      - 45.2 to 17.9
      - 86.9
    * - ff -40 °C
-     - 0.02
+     - -0.13
      - 59.6 to 49.0
      - 59.6
    * - ff 27 °C
-     - 0.06
+     - -0.12
      - 55.4 to 42.9
      - 70.8
    * - ff 125 °C
-     - 0.03
+     - -0.27
      - 48.7 to 34.6
      - 81.9
 
@@ -121,18 +216,21 @@ the 1.89 µs of the logic's shortest enable wait.
 2.1 Count
 ---------
 
-A count window of 512 control periods lasts about 1.3 µs and would cost more than an hour
-of CPU at a 3 ps step. The bench therefore runs a short transient and carries both divider
+A count window of 512 control periods lasts about 1.4 µs at tt and would cost more than an
+hour of CPU at a 3 ps step. The bench therefore runs a short transient and carries both divider
 edge trains on from the simulated divider phases (the first SCKC and SCKR rises) at eight
 times the simulated ring periods. Nr is then counted as the logic counts it. The ring
 periods are the least-squares slopes of the rising edges at the ring outputs (threshold
-VDDR/2) after 0.5 ns, which lies before the control ring's first output edge at every point.
+VDDR/2) after 0.5 ns, which lies before the control ring's first output edge at every point
+(1.07 ns at ff -40 °C, the fastest).
 
 The restorer outputs are not used for the periods, because the restorer's coupling network
 is still settling over the first periods and lengthens each early period. The table below
 gives 64 Dc/Dr from the first two control edges and from eleven, from a 36 ns nominal
-sensor run at each point with both ring outputs saved (schematic, 3 ps step). The ring
-outputs give the long-run ratio within 0.02 counts from a single control period.
+sensor run at each point with both ring outputs saved (schematic, 3 ps step). These runs
+were made with the rings of an earlier revision (nine reference stages, no junction areas)
+and were not repeated for the present rings. The ring outputs gave the long-run ratio
+within 0.02 counts from a single control period.
 
 .. list-table::
    :header-rows: 1
@@ -178,43 +276,47 @@ with a note, and a run at the slowest bound that still lacks them fails.
      - Ends at
      - tt 27 °C (ns)
    * - nominal, divider check
-     - 0.3 ns + 10 periods of the process bound (ss 3.6, tt 2.9, ff 2.5 ns)
-     - 29.3
+     - 0.3 ns + 10 periods of the process bound (ss 4.0, tt 3.2, ff 2.9 ns)
+     - 32.3
    * - mismatch seed
      - 1.25 times the time by which the nominal run had two control-ring edges, two
        reference-ring edges and the first rise of each divider
-     - 5.0
+     - 5.2
    * - supply ends
      - as the seed, stretched by the cube of the supply ratio at the low end
-     - 5.8 and 5.0
+     - 6.0 and 5.2
    * - any run without a hint
-     - 0.3 ns + 0.5 ns + 2 × 3.6 ns
-     - 8.0
+     - 0.3 ns + 0.5 ns + 2 × 4.0 ns
+     - 8.8
 
-Two control edges (one control period and about four reference periods) hold the ratio
+The process bounds clear the slowest control-ring period at the corner's own supply (tt
+2.83 ns and ff 2.55 ns, both at 125 °C) by 10 % or more, and the slowest bound clears ss
+125 °C (3.30 ns) by 21 %. Two control edges (one control period and about four reference
+periods) hold the ratio
 within 0.02 counts of a ten-period run, as the table in section 2.1 shows, so the count's
 resolution is still one count in Nr.
 
 2.4 Time step
 -------------
 
-The step is 3 ps. At 5 ps the nominal run at tt 27 °C gave 64 Dc/Dr = 278.28 against 278.40,
-which moves Nr from 279 to 278 at a fit point. At 6 ps (tt 27 °C) and 10 ps (ss -40 °C) the
-transient stopped with "Timestep too small" at the bias cell's enable node. The step is
-therefore kept.
+The step is 3 ps. With the rings of the earlier revision, 5 ps at tt 27 °C gave 64 Dc/Dr =
+278.28 against 278.40, which moved Nr from 279 to 278 at a fit point. At 6 ps (tt 27 °C)
+and 10 ps (ss -40 °C) the transient stopped with "Timestep too small" at the bias cell's
+enable node. The step is therefore kept.
 
 2.5 Operating point
 -------------------
 
 SEN is high from the operating point, so the regulator starts settled. Every stage node of
-both rings is held by .ic at alternate rails with one fault at the enable stage, so each ring
-starts at once with a single edge. The window comparators' flags (WLO, WHI) are held low by
+both rings and both ring outputs are held by .ic at alternate rails with one fault at the
+enable stage, so each ring starts at once with a single edge. With the output of the
+three-stage reference ring left free, gmin and source stepping failed at tt -40 °C. The window comparators' flags (WLO, WHI) are held low by
 .ic, as with VCTRL inside the window, because their set-reset holds are bistable and gmin
 stepping could stall between the two states. Without this the seed run at ss -40 °C found no
 operating point. VPRESET, VDDR, VLO and VHI have nodesets at their design values, and every
 node has a 10 GΩ shunt for the cold leakage-only nodes. With these the operating point was
-found for the nominal, seed 1 and supply-end decks at all nine points with the sldo. Seeds 2
-to 8 at tt, ss and ff at -40 and 125 °C were last run with the ldo as sensor regulator.
+found for the nominal, seed 1 and supply-end decks at all nine points with the present
+rings. Of seeds 2 to 8 only seed 2 was run, at tt 27 °C (development run).
 
 3 Preset bench
 ==============
@@ -225,18 +327,19 @@ mismatch seed 1 (delvtrand at 15 mV sigma on every device of the regulator, ring
 and dividers) and the sensor and ring at each supply end other than the corner's own. The
 row preset_band takes code_error_max, the worst code distance over N between preset and
 ideal code for the nominal devices and the seed. The supply ends are printed as
-code_error_supply_max and are not part of the row.
+code_error_supply_max and are not part of the row. vco_ctl_period_ratio is defined in
+section 1.1.
 
 4 Results
 =========
 
-The table below gives the preset bench at every point, run with the code of this revision
-(schematic). bench_cpu_s includes every ngspice run and was measured on a shared machine
-with about seven busy cores.
+The table below gives the preset bench at every point with the mapper table of this
+revision (schematic, ``python3 bench/preset.py --corner C --temp T``). bench_cpu_s includes
+every ngspice run and was measured with three benches running at once on a shared machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 10 10 10 10 10 10 10
+   :widths: 12 10 10 10 10 10 10 10 10 10
 
    * - Point
      - code_error_max
@@ -244,175 +347,131 @@ with about seven busy cores.
      - seed 1
      - supply ends
      - Nr
+     - Nr, seed 1
      - dc_error_pct
-     - vddr_v
+     - vco_ctl_period_ratio
      - bench_cpu_s
+   * - tt -40 °C
+     - 2
+     - 1
+     - 2
+     - 1, 4
+     - 274
+     - 272
+     - 5.27
+     - 0.971
+     - 248
    * - tt 27 °C
      - 1
      - 0
      - 1
-     - 3, 3
-     - 279
-     - -0.02
-     - 0.450
-     - 157
-   * - tt -40 °C
-     - 1
-     - 1
-     - 1
-     - 3, 4
-     - 271
-     - 3.32
-     - 0.450
-     - 162
+     - 2, 2
+     - 270
+     - 269
+     - -0.01
+     - 0.957
+     - 245
    * - tt 125 °C
-     - 4
+     - 1
+     - 1
+     - 1
+     - 1, 2
+     - 263
+     - 262
+     - 0.86
+     - 0.937
+     - 235
+   * - ss -40 °C
      - 3
-     - 4
-     - 1, 7
-     - 283
-     - 2.68
-     - 0.450
-     - 165
+     - 2
+     - 3
+     - 6
+     - 251
+     - 248
+     - 6.87
+     - 0.953
+     - 231
    * - ss 27 °C
      - 1
      - 0
      - 1
-     - 5
-     - 235
+     - 4
+     - 251
+     - 249
      - 0.01
-     - 0.428
-     - 150
-   * - ss -40 °C
-     - 2
-     - 1
-     - 2
-     - 7
-     - 224
-     - 4.00
-     - 0.428
-     - 162
+     - 0.941
+     - 188
    * - ss 125 °C
-     - 3
      - 2
-     - 3
-     - 8
-     - 244
-     - 2.56
-     - 0.428
-     - 145
-   * - ff 27 °C
-     - 1
-     - 0
-     - 1
-     - 6
-     - 328
-     - -0.01
-     - 0.473
-     - 133
+     - 2
+     - 2
+     - 4
+     - 246
+     - 245
+     - 3.15
+     - 0.923
+     - 209
    * - ff -40 °C
-     - 1
-     - 0
-     - 1
-     - 8
-     - 322
-     - 3.91
-     - 0.473
-     - 133
-   * - ff 125 °C
-     - 4
-     - 4
-     - 4
      - 2
-     - 328
-     - 1.38
-     - 0.473
-     - 131
+     - 2
+     - 2
+     - 4
+     - 298
+     - 298
+     - 7.48
+     - 0.992
+     - 212
+   * - ff 27 °C
+     - 0
+     - 0
+     - 0
+     - 5
+     - 292
+     - 291
+     - 0.00
+     - 0.976
+     - 187
+   * - ff 125 °C
+     - 0
+     - 0
+     - 0
+     - 4
+     - 282
+     - 282
+     - -2.30
+     - 0.955
+     - 198
 
-The row is met at tt -40 and 27 °C, ss 27 °C and ff -40 and 27 °C. Mismatch seed 1 lowers Nr
-by 2 to 5 counts and costs one code at most points. At ss -40 °C the nominal preset is one
-code off and the seed two. At the supply ends the preset misses by 1 to 8 codes.
+The row is met at tt 27 and 125 °C, ss 27 °C and ff 27 and 125 °C. It is missed by one
+code at tt -40, ss 125 and ff -40 °C and by two at ss -40 °C, where mismatch seed 1 adds the
+third code. Nr stays within 245 to 298 at every point and seed, 18 % above the range
+check's floor and 25 % below its ceiling, and the nominal preset is at most two codes off,
+within the reach of the band search. The mapper's coefficients are c0 = 14787.0 ps,
+c1 = -125379.7 ps and c2 = 313775.7 ps (``make sensor-fit``, 382 CPU-s). ``make
+sensor-check`` gives the mapper's Dc error against the control ring at the six temperature
+ends (-2.35 to +6.96 %), at tt 27 °C at 0.665 and 0.735 V (-4.66 and +4.77 %) and with seed
+1 at tt 27 °C (-2.60 %), in 719 CPU-s.
 
-At 125 °C the sensor supply is no longer the cause. The VCO regulator runs the ring bench's
-VCO above VPRESET by 2.3, 1.2 and 3.4 mV at tt, ss and ff at 27 °C but by 10.3, 6.2 and
-16.0 mV at 125 °C (mean VREG of the ring runs of the same preset benches), because of the
-ldo's driver floor (design failures, section 3.9). The VCO then runs 3 to 7 % faster
-against the control ring than at 27 °C (vco_control_ratio_c15 0.0828 against 0.0868 at
-tt), and Nr can't see this. At ff 27 and ff 125 °C Nr is 328 at both, while the ideal codes
-from N = 14 to 24 are 25, 21, 17, 14, 12, 10 and 29, 24, 20, 17, 14, 12. No mapping from Nr
-alone can meet the row at both points, whatever its fit points.
+The cold points carry most of the error. The predicted Dc is 5.3 to 7.5 % high at -40 °C,
+the reference ring's curvature in temperature of section 1.2. The VCO follows the control
+ring within 0.922 to 0.992 in period ratio. At each corner the ratio is 1.3 to 1.6 % above
+its 27 °C value at -40 °C and 1.9 to 2.2 % below it at 125 °C, so the drift takes that much
+off the sensor's error when cold and adds it when hot (ss 125 °C: 3.2 % in Dc, about 5 %
+in the VCO period). Part of the drift comes from the VCO regulator, whose VREG sits further
+above VPRESET when hot while the control ring runs on VDDR; it was not separated from the
+replica's own drift.
 
-The ring bench was rerun at 125 °C with VCTRL lowered by 8.0, 5.1 and 12.6 mV, which puts
-VREG at its 27 °C offset (development run). Against those ideal codes the nominal presets
-miss by 2 codes at tt, 1 at ss and 1 at ff. The 125 °C points therefore need a VCO
-regulator that holds VREG at 125 °C, and at tt also a smaller temperature error of the
-sensor itself (dc_error_pct 1.4 to 4.0 % at the temperature ends).
-
-The table below splits the CPU time of the bench at tt 27 °C by run, before and after the
-run-length rules of section 2.3, from two runs of the bench under the same machine load.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 16 16 16 16
-
-   * - Run
-     - Before (s)
-     - Before (ns)
-     - After (s)
-     - After (ns)
-   * - nominal, divider check
-     - 69.9
-     - 36.3
-     - 48.4
-     - 29.3
-   * - ring at VPRESET
-     - 19.1
-     - -
-     - 19.5
-     - -
-   * - mismatch seed 1
-     - 47.2
-     - 15.7
-     - 16.3
-     - 5.0
-   * - sensor at 0.665 V
-     - 31.9
-     - 15.7
-     - 10.3
-     - 5.8
-   * - ring at 0.665 V
-     - 19.1
-     - -
-     - 18.5
-     - -
-   * - sensor at 0.735 V
-     - 30.3
-     - 15.7
-     - 8.8
-     - 5.0
-   * - ring at 0.735 V, two passes
-     - 31.0
-     - -
-     - 32.3
-     - -
-   * - whole bench (bench_cpu_s)
-     - 248.8
-     - -
-     - 154.4
-     - -
-
-The ring bench runs, about 70 s at tt 27 °C, are unchanged. Each pass holds an 8 ns warm-up,
-and a supply end whose ideal codes lie two or more codes beyond its presets needs a second
-pass. The bench stays above its 90 s budget for this reason.
+The supply ends miss by 1 to 6 codes (code_error_supply_max), because Nr does not tell a
+change of supply from one of process. The sensor is not designed to hold across supply.
 
 5 Planted fault
 ===============
 
-The patch ``tests/faults/sensor_ref_stages.patch`` draws stages 4 and 8 of the reference
-ring like the other stages (rvt NMOS and lvt PMOS stacks). It is applied to a copy of the
-project only. The table below gives the preset bench at tt 27 °C with and without it, both
-with the sldo and the mapper table of this revision (the fault as a development run on a
-patched copy).
+The patch ``tests/faults/sensor_ref_stages.patch`` draws the PMOS stack of the reference
+ring's last stage as pmos_lvt, the kind of the ring's enable pull-up, in place of
+pmos_slvt. It is applied to a copy of the project only. The table below gives the preset
+bench at tt 27 °C on two copies of this revision, one with the patch and one without, both
+with the mapper table of this revision (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -423,25 +482,25 @@ patched copy).
      - With the fault
    * - code_error_max
      - 1
-     - 4
+     - 7
    * - code_error_nominal
      - 0
-     - 4
+     - 7
    * - code_error_seed1
      - 1
-     - 4
+     - 7
    * - nr
-     - 279
-     - 247
+     - 270
+     - 249
    * - nr_seed1
-     - 276
-     - 243
+     - 269
+     - 249
    * - dc_predicted_ps
-     - 2666
-     - 3074
+     - 2697
+     - 3290
    * - dc_ps
-     - 2666
-     - 2666
+     - 2697
+     - 2697
    * - bench_cpu_s
-     - 157
-     - 166
+     - 214
+     - 309

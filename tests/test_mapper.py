@@ -179,9 +179,20 @@ def test_ring_state_alternates_both_rings():
     line = sensor.ring_state(text, 0.7)
     preset = plan.vpreset(0.7)
     assert line.split()[1:] == ["v(xsrctl.c0)=0.0000", f"v(xsrctl.c1)={preset:.4f}", "v(xsrctl.c2)=0.0000",
-                                f"v(xsrctl.c10)={preset:.4f}", "v(xsrref.r0)=0.0000", f"v(xsrref.r1)={preset:.4f}"]
+                                f"v(xsrctl.c10)={preset:.4f}", "v(sctl)=0.0000", "v(xsrref.r0)=0.0000",
+                                f"v(xsrref.r1)={preset:.4f}", "v(sref)=0.0000"]
 
 
 def test_ring_state_without_ring_fails():
     with pytest.raises(spicelib.SimulationError):
         sensor.ring_state(".subckt sring_ctl VSS VDDR EN OUT\nNp1 c1 c0 VDDR VDDR pmos_lvt\n.ends\n", 0.7)
+
+
+def test_stage_count_includes_the_output_stage():
+    text = (".subckt sring_ctl VSS VDDR EN OUT\nNp0 c0 OUT VDDR VDDR pmos_lvt\nNp1 c1 c0 VDDR VDDR pmos_lvt\n"
+            "Np2 OUT c1 VDDR VDDR pmos_lvt\nCc1 c1 VSS 1f\n.ends\n")
+    assert sensor.stage_count(text, "sring_ctl", "c") == 3
+    with pytest.raises(spicelib.SimulationError):
+        sensor.stage_count(text, "sring_ref", "r")
+    with pytest.raises(spicelib.SimulationError):
+        sensor.stage_count(".subckt sring_ref VSS VDDR EN OUT\n.ends\n", "sring_ref", "r")

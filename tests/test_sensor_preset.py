@@ -122,6 +122,16 @@ def test_dc_error_sign_and_scale():
         preset.dc_error_pct(300, 0.0, table)
 
 
+def test_period_ratio_of_a_replica_and_of_a_slower_vco():
+    # 33 stages at 2.2 ns against a 3-stage VCO at 5 GHz: 200 ps both ways
+    assert preset.period_ratio(5e9, 2.2e-9, 33) == pytest.approx(1.0)
+    assert preset.period_ratio(2.5e9, 2.2e-9, 33) == pytest.approx(2.0)
+    assert preset.period_ratio(5e9, 4.4e-9, 33) == pytest.approx(0.5)
+    for arguments in ((0.0, 2.2e-9, 33), (5e9, float("nan"), 33), (5e9, 2.2e-9, 0)):
+        with pytest.raises(MeasurementError):
+            preset.period_ratio(*arguments)
+
+
 def test_fit_points_are_named():
     assert mapper.point_role(spicelib.corner("ss", temp=27)) == mapper.FIT_ROLE
     assert mapper.point_role(spicelib.corner("ss", temp=-40)) == mapper.CHECK_ROLE
