@@ -30,7 +30,6 @@ locked run leaves it out.
 
 import argparse
 import dataclasses
-import re
 import sys
 import time
 from pathlib import Path
@@ -181,32 +180,6 @@ class RingFit:
         return f"({a0:.6e}+{a1:.6e}*{delta}+{a2:.6e}*{delta}*{delta})"
 
 
-_BIT_SOURCE = re.compile(r"(?m)^Rb(\d)\s+b\1s\s+b\1\s+\S+\s*$")
-
-
-def driven_bits(body):
-    """A ring deck with each band bit resistor swapped for a kit-size driver pair."""
-    body, count = _BIT_SOURCE.subn(lambda match: f"Xdb{match[1]} b{match[1]}s b{match[1]} vdd 0 drive", body)
-    if count != plan.BAND_BITS:
-        raise spicelib.SimulationError(f"{count} band bit resistors in the ring deck, {plan.BAND_BITS} expected")
-    if spicelib.BENCH_PARTS not in body:
-        body = spicelib.BENCH_PARTS + "\n" + body
-    return body
-
-
-class DrivenBank(spicelib.Workspace):
-    """The ring bench's workspace with its band bits driven as the loop drives them.
-
-    The ring bench holds each bit through 100 Ohm from an ideal level. In the loop a
-    kit-size driver pair holds it, and through its output resistance the bank gates
-    couple the three ring nodes, which slowed the ring by 2.7 % at tt. The fit must see
-    the loop's ring, so the ring deck gets the loop's drivers.
-    """
-
-    def simulate(self, name, title, body, top=False):
-        return super().simulate(name, title, driven_bits(body), top)
-
-
 def fit_codes(code):
     return [step for step in range(code - FIT_REACH, code + FIT_REACH + 1) if 0 <= step < 2 ** plan.BAND_BITS]
 
@@ -229,7 +202,7 @@ def settled_slots(rows, codes):
 
 
 def slot_means(folder, name, codes, vdd):
-    """Mean VREG and ring current over whole ring cycles in each code's slot.
+    """Mean VREG and ring current over the cycles of each code's slot that ring.sweep() times.
 
     ring.sweep() divides by the span between the first and last edge but integrates only
     the samples inside it, which reads VREG about 2 mV low at its 2 ps step, so the means
@@ -242,14 +215,18 @@ def slot_means(folder, name, codes, vdd):
         inside = rises[(rises > start) & (rises < stop)]
         if inside.size < ring.MIN_PERIODS + 1:
             raise measure.MeasurementError(f"{inside.size} ring edges in the slot at {start * 1e9:.3f} ns")
+        inside = inside[-(ring.MIN_PERIODS + 1):]
         means.append([measure.interval_mean(wave["time"], wave[column], inside[0], inside[-1])
                       for column in ("vreg", "current")])
     return np.array(means)
 
 
 def fit_ring(point, folder, code):
-    """The transistor ring at the preset code and its neighbours on the ldo, at three VCTRL points."""
-    workspace = DrivenBank(folder / "ring_fit", point, ring.cells())
+    """The transistor ring at the preset code and its neighbours on the ldo, at three VCTRL points.
+
+    The ring deck drives its band bits through kit-size drivers, as the loop drives them.
+    """
+    workspace = spicelib.Workspace(folder / "ring_fit", point, ring.cells())
     vpreset = plan.vpreset(point.vdd)
     codes = fit_codes(code)
     sequence = fit_sequence(codes)

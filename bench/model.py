@@ -75,8 +75,8 @@ def element_value(text, name, spread):
 def filter_values(netlist, header):
     """R, R in gear, C1 and C2 of lpf at the run's spread.
 
-    The gear resistor Rg is switched across R, so R in gear is the two in parallel; the
-    switch's own 30 ohm at ss is left out.
+    The gear resistor Rg is switched across R, so R in gear is the two in parallel. The
+    switch's own resistance is left out, which reads R in gear 3 % low at ss.
     """
     match = re.search(r"(?ims)^\.subckt\s+lpf\s.*?^\.ends\b", netlist)
     if not match:
@@ -217,16 +217,16 @@ def divider_body(frequency, n):
 * supply, select, and reset through an inverter
 Vdd     vdd    0      {{vdd}}
 Vrstb   rstbs  0      pwl(0 {{vdd}} {release * 1e12:.3f}p {{vdd}} {release * 1e12 + 20:.3f}p 0)
-Nrstp   rstb   rstbs  vdd    vdd   pmos_lvt l=20n nfin=1
-Nrstn   rstb   rstbs  0      0     nmos_lvt l=20n nfin=1
+Nrstp   rstb   rstbs  vdd    vdd   pmos_lvt l=20n nfin=1 asej={{jarea(1)}} adej={{jarea(1)}} psej={{jperim(1)}} pdej={{jperim(1)}}
+Nrstn   rstb   rstbs  0      0     nmos_lvt l=20n nfin=1 asej={{jarea(1)}} adej={{jarea(1)}} psej={{jperim(1)}} pdej={{jperim(1)}}
 Crstb   rstb   0      {{cwire}}
 {selects}
 
 * clock through a kit-sized inverter, as the level restorer drives it
 Vcks    cks0   0      pulse({{vdd}} 0 0 {DIVIDER_EDGE * 1e12:g}p {DIVIDER_EDGE * 1e12:g}p {period / 2 * 1e12 - DIVIDER_EDGE * 1e12:.4f}p {period * 1e12:.4f}p)
 Rcks    cks0   cks    50
-Nckp    ckv    cks    vdd    vdd   pmos_lvt l=20n nfin=4
-Nckn    ckv    cks    0      0     nmos_lvt l=20n nfin=4
+Nckp    ckv    cks    vdd    vdd   pmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+Nckn    ckv    cks    0      0     nmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
 Cckv    ckv    0      {{cwire}}
 
 Xdiv2   vdd 0 ckv rstb q2 q2b div2
@@ -235,8 +235,8 @@ Cq2     q2     0      {{cwire}}
 Cq2b    q2b    0      {{cwire}}
 
 * load, a copy of the PFD clock input
-Nlfp    lf     fb     vdd    vdd   pmos_lvt l=20n nfin=2
-Nlfn    lf     fb     0      0     nmos_lvt l=20n nfin=2
+Nlfp    lf     fb     vdd    vdd   pmos_lvt l=20n nfin=2 asej={{jarea(2)}} adej={{jarea(2)}} psej={{jperim(2)}} pdej={{jperim(2)}}
+Nlfn    lf     fb     0      0     nmos_lvt l=20n nfin=2 asej={{jarea(2)}} adej={{jarea(2)}} psej={{jperim(2)}} pdej={{jperim(2)}}
 Clf     lf     0      {{cwire}}
 
 .options method=trap rshunt=1e10

@@ -287,13 +287,47 @@ def bank_sensitivity(wave, period, bank_step_at):
 # ------------------------------------------------------------------------------------------
 # .noise decks
 # ------------------------------------------------------------------------------------------
+def junctions(fins):
+    """Source and drain junction terms of the netlists' rule for a device of its own."""
+    return f"asej={{jarea({fins})}} adej={{jarea({fins})}} psej={{jperim({fins})}} pdej={{jperim({fins})}}"
+
+
+def vco_body(netlist):
+    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", netlist)
+    if not body:
+        raise spicelib.SimulationError("no vco cell in the netlist")
+    return body.group(0)
+
+
+_VCO_DEVICE = re.compile(r"(?im)^(N\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+l=(\S+)\s+nfin=(\d+)\b")
+
+
 def device_line(netlist, name):
     """Model, length and fins of one device of the vco cell."""
-    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", netlist)
-    match = body and re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(l=\S+\s+nfin=\S+)", body.group(0))
-    if not match:
-        raise spicelib.SimulationError(f"no device {name} in the vco cell")
-    return match.group(1), match.group(2)
+    for match in _VCO_DEVICE.finditer(vco_body(netlist)):
+        if match.group(1).lower() == name.lower():
+            return match.group(6), match.group(7), int(match.group(8))
+    raise spicelib.SimulationError(f"no device {name} in the vco cell")
+
+
+def bank_units(netlist, bit):
+    """Model, length and fins of every bank device on bit line B<bit>, with its terminals.
+
+    The bank units have their gate on a ring node and source, drain and well on the bit
+    line, so a unit is found by its drain on the bit.
+    """
+    line = f"b{bit}"
+    units = [(match.group(6), match.group(7), int(match.group(8)),
+              tuple(match.group(index).lower() for index in (2, 3, 4, 5)))
+             for match in _VCO_DEVICE.finditer(vco_body(netlist)) if match.group(2).lower() == line]
+    if not units:
+        raise spicelib.SimulationError(f"no bank device on B{bit} in the vco cell")
+    for model, _, _, terminals in units:
+        drain, gate, source, bulk = terminals
+        if gate not in ("p0", "p1", "p2") or source != line or bulk != line:
+            raise spicelib.SimulationError(f"bank unit {model} on B{bit} is not gate on a ring node with "
+                                           "source, drain and well on the bit")
+    return [(model, length, fins) for model, length, fins, _ in units]
 
 
 def read_spectrum(path):
@@ -308,20 +342,20 @@ def read_spectrum(path):
 def ring_device_noise(workspace, points):
     """Drain current noise of each stage's NMOS and PMOS at each bias point."""
     netlist = Path(workspace.netlist).read_text()
-    nmos, nsize = device_line(netlist, "Nn0")
-    pmos, psize = device_line(netlist, "Np0")
+    nmos, nlength, nfins = device_line(netlist, "Nn0")
+    pmos, plength, pfins = device_line(netlist, "Np0")
     lines = [f"""
 * one stage's devices, each drain held and its current sensed
 Vgn     gn     0      0 ac 1
 Vdn     dnx    0      0
 Vsn     dn     dnx    0
-Nn      dn     gn     0      0     {nmos} {nsize}
+Nn      dn     gn     0      0     {nmos} l={nlength} nfin={nfins} {junctions(nfins)}
 Hn      hn     0      Vsn    1
 Vgp     gp     0      0
 Vsp     sp     0      {{vdd}}
 Vdp     dpx    0      0
 Vsnp    dp     dpx    0
-Np      dp     gp     sp     sp    {pmos} {psize}
+Np      dp     gp     sp     sp    {pmos} l={plength} nfin={pfins} {junctions(pfins)}
 Hp      hp     0      Vsnp   1
 .control"""]
     plot = 1
@@ -432,8 +466,8 @@ Vi      in     0      {level / 2:.6f} ac 1
 Vo      outx   0      {level / 2:.6f}
 Vsense  out    outx   0
 Hsense  hout   0      Vsense 1
-Np      out    in     sup    sup   pmos_lvt l=20n nfin={pfins}
-Nn      out    in     0      0     nmos_lvt l=20n nfin={nfins}
+Np      out    in     sup    sup   pmos_lvt l=20n nfin={pfins} {junctions(pfins)}
+Nn      out    in     0      0     nmos_lvt l=20n nfin={nfins} {junctions(nfins)}
 .control
 noise v(hout) vi {NOISE_SWEEP}
 setplot noise1
@@ -449,21 +483,25 @@ echo "drive_p_{index} = $&vsense#branch"
 
 
 def bank_driver_noise(workspace, code, vreg):
-    """Output noise of the driver of the largest high bit, loaded by its bank devices."""
+    """Output noise of the driver of the largest high bit, loaded by its bank devices.
+
+    The load is a copy of that bit's units in the vco cell, each with its gate on a node
+    held at mid-swing of the ring and its source, drain and well on the driven bit line.
+    """
     high = [bit for bit in range(plan.BAND_BITS) if code >> bit & 1]
     if not high:
         return None
     bit = max(high)
-    fins = 18 * 2 ** bit
+    units = bank_units(Path(workspace.netlist).read_text(), bit)
+    lines = [f"Nb{index}     y      mid    y      y     {model} l={length} nfin={fins} {junctions(fins)}"
+             for index, (model, length, fins) in enumerate(units)]
     body = f"""
 {spicelib.BENCH_PARTS}
 Vdd     vdd    0      {{vdd}}
 Va      a      0      {{vdd}} ac 1
 Xd      a      y      vdd    0      drive
 Vmid    mid    0      {vreg / 2:.6f}
-Nb0     mid    y      mid    0     nmos_lvt l=160n nfin={fins}
-Nb1     mid    y      mid    0     nmos_lvt l=160n nfin={fins}
-Nb2     mid    y      mid    0     nmos_lvt l=160n nfin={fins}
+{chr(10).join(lines)}
 .control
 noise v(y) va {NOISE_SWEEP}
 setplot noise1

@@ -62,13 +62,15 @@ VCTRL by C2 against R and C1 with the pump open, and then through the regulator'
 pole. The unit test checks this path against ``.noise`` of the same network in ngspice.
 Both reach the ring through the ring's gain at VREG, taken from the model's ring curve.
 
-The bank's gates are driven to VDD, so the bank capacitance follows the supply of the logic
-that drives the bits. The kick run steps the bit drivers' supply by 10 mV with VREG held by
-the regulator, and the ring's frequency change gives the bank sensitivity. The noise on the
-bits is taken from ``.noise`` of a bench driver holding the largest high bit, loaded by its
-bank devices, and is applied to all bits at once. Noise on the chip supply itself is not
-part of the IP, so the bench prints the jitter that 1 nV/√Hz of white noise on the bank's
-supply would add (``supply_ps_per_nv``).
+Each bank unit has its gate on a ring node and its source, drain and well on the bit line,
+which the bit's driver holds at VDD for a unit that is on. The bank capacitance therefore
+follows the supply of the logic that drives the bits. The kick run steps the bit drivers'
+supply by 10 mV with VREG held by the regulator, and the ring's frequency change gives the
+bank sensitivity. The noise on the bits is taken from ``.noise`` of a bench driver holding
+the largest high bit, loaded by a copy of that bit's units read from the vco cell (gates at
+mid-swing of the ring), and is applied to all bits at once. Noise on the chip supply itself
+is not part of the IP, so the bench prints the jitter that 1 nV/√Hz of white noise on the
+bank's supply would add (``supply_ps_per_nv``).
 
 2.3 Pump, dividers and buffers
 ------------------------------
@@ -90,44 +92,43 @@ directly at the output.
 =========
 
 The table gives each contributor at ss (0.665 V) at both temperature ends, at N = 14
-(3.5 GHz, code 19 at 125 °C and code 15 at -40 °C), which gave the larger jitter at both. All
+(3.5 GHz, code 18 at -40 °C and code 16 at 125 °C), which gave the larger jitter at both. All
 figures are estimates from schematic decks and the sampled model, printed by
-``python3 bench/noise.py --corner ss --temp 125`` (216 CPU-seconds) and ``--temp -40``
-(258 CPU-seconds). The budget is the plan's share of the 4 ps rms limit.
+``python3 bench/noise.py --corner ss --temp -40`` (322 CPU-seconds) and ``--temp 125``
+(318 CPU-seconds). The budget is the plan's share of the 4 ps rms limit.
 
 ==================================  =========  =========  ====================
 Contributor (figure)                ss -40 °C  ss 125 °C  Budget
 ==================================  =========  =========  ====================
-Ring (rj_ring_ps)                   1.08 ps    1.32 ps    1.5 ps
-Regulator (rj_ldo_ps)               1.20 ps    1.48 ps    1.9 ps
-Filter R (rj_r_ps)                  1.89 ps    1.93 ps    1.5 ps
-Pump (rj_cp_ps)                     0.12 ps    0.11 ps    1.0 ps with dividers
-Dividers and PFD (rj_dividers_ps)   0.05 ps    0.08 ps
+Ring (rj_ring_ps)                   1.02 ps    1.35 ps    1.5 ps
+Regulator (rj_ldo_ps)               0.94 ps    1.02 ps    1.9 ps
+Filter R (rj_r_ps)                  1.45 ps    1.24 ps    1.5 ps
+Pump (rj_cp_ps)                     0.11 ps    0.09 ps    1.0 ps with dividers
+Dividers and PFD (rj_dividers_ps)   0.06 ps    0.10 ps
 Restorer and buffer (rj_buffer_ps)  0.02 ps    0.04 ps
-Bank supply (rj_supply_ps)          0.40 ps    0.64 ps
-Total, RSS (rj_rms_ps)              2.53 ps    2.84 ps    4 ps (limit)
+Bank supply (rj_supply_ps)          0.39 ps    0.27 ps
+Total, RSS (rj_rms_ps)              2.05 ps    2.12 ps    4 ps (limit)
 ==================================  =========  =========  ====================
 
-At N = 24 (6.0 GHz) the totals are 2.38 ps at -40 °C and 2.64 ps at 125 °C. The filter
-resistor is over its share at both ends, but the sum meets the limit with more than 1 ps to
-spare. The next table gives the sensitivities and densities behind the table above, at the
-same points.
+At N = 24 (6.0 GHz) the totals are 1.92 ps at -40 °C and 2.04 ps at 125 °C. Every source is
+within its share. The next table gives the sensitivities and densities behind the table
+above, at the same points.
 
 =============================================================  ============  ============
 Figure                                                         ss -40 °C     ss 125 °C
 =============================================================  ============  ============
-ISF rms (isf_rms_ps_per_fc)                                    0.82 ps/fC    0.73 ps/fC
+ISF rms (isf_rms_ps_per_fc)                                    0.80 ps/fC    0.90 ps/fC
 ISF DC value (isf_dc_ps_per_fc)                                -0.14 ps/fC   -0.14 ps/fC
-Linearity error, share of a typical shift (isf_linearity_pct)  3.2 %         3.3 %
-Free-running ring at 1 MHz (ring_free_dbc_1mhz)                -89.7 dBc/Hz  -89.4 dBc/Hz
-Regulator output at 10 MHz (ldo_nv_rthz_10mhz)                 1.58 nV/√Hz   2.68 nV/√Hz
-Bank sensitivity (kbank_mhz_per_mv)                            -3.84 MHz/mV  -3.43 MHz/mV
-Ring gain at VREG, from the model                              31.7 MHz/mV   19.4 MHz/mV
-Jitter per 1 nV/√Hz on the bank supply (supply_ps_per_nv)      0.092 ps      0.096 ps
+Linearity error, share of a typical shift (isf_linearity_pct)  8.5 %         8.6 %
+Free-running ring at 1 MHz (ring_free_dbc_1mhz)                -90.6 dBc/Hz  -88.7 dBc/Hz
+Regulator output at 10 MHz (ldo_nv_rthz_10mhz)                 1.64 nV/√Hz   2.79 nV/√Hz
+Bank sensitivity (kbank_mhz_per_mv)                            -3.57 MHz/mV  -1.53 MHz/mV
+Ring gain at VREG, from the model                              22.7 MHz/mV   13.9 MHz/mV
+Jitter per 1 nV/√Hz on the bank supply (supply_ps_per_nv)      0.089 ps      0.040 ps
 =============================================================  ============  ============
 
-The bank moves the ring by 12 to 18 % as much per volt as VREG does. Noise on the supply of
-the bit drivers adds about 0.1 ps rms for every nV/√Hz, so a supply noise above about
+The bank moves the ring by 11 to 16 % as much per volt as VREG does. Noise on the supply of
+the bit drivers adds 0.04 to 0.09 ps rms for every nV/√Hz, so a supply noise above about
 10 nV/√Hz in the loop band would make the bank a leading source, and the bank would then
 have to be driven from a regulated level.
 
@@ -145,7 +146,7 @@ The following are not in the estimate:
 * the noise of the chip supply and of the reference source, which are outside the IP,
 * a measured pump overlap time (the model's 30 ps reset delay is used).
 
-The pooled ISF leaves a fit residual of 9 to 11 % of its rms, because the three nodes'
+The pooled ISF leaves a fit residual of 7 to 10 % of its rms, because the three nodes'
 ISFs are not quite equal. The free-running ring at 3.5 GHz gives a figure of merit near
-166 dB (0.26 mW at 125 °C), which is at the thermal limit usually quoted for inverter rings,
+166 dB (0.23 mW at 125 °C), which is at the thermal limit usually quoted for inverter rings,
 so the ring's share is more likely to be low than high.

@@ -25,6 +25,7 @@ from model import measure, plan  # noqa: E402
 
 RING = ROOT / "build" / "work" / "vco_ring" / "tt_27C" / "ring_tuning.csv"
 SETTLING = ROOT / "build" / "work" / "loop" / "tt_27C" / "settling"
+SETTLING_COLUMNS = ["ref", "fb", "vctrl", "nc1", "vreg", "wck", "divrstb_s", "gear_s", "lock_s", "err_s"]
 
 
 def tuning(path, run):
@@ -46,11 +47,11 @@ def tuning(path, run):
 
 
 def lock(folder, run):
-    settle = spicelib.read_wrdata(Path(folder) / "settling.txt", ["ref", "fb", "vctrl", "nc1", "vreg"])
+    settle = spicelib.read_wrdata(Path(folder) / "settling.txt", SETTLING_COLUMNS)
     half = 0.35
     ref = measure.edge_times(settle["time"], settle["ref"], half)
     fb = measure.edge_times(settle["time"], settle["fb"], half)
-    times, errors = measure.paired_phase_error(ref[ref > loop.settle_release()], fb, 1 / plan.FREF_HZ)
+    times, errors = measure.nearest_phase_error(ref[ref > loop.settle_release()], fb)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(settle["time"] * 1e9, settle["vctrl"], linewidth=0.8)
     top.set_ylabel("VCTRL (V)")

@@ -29,7 +29,9 @@ NR_RANGE = (200, 400)
 # ------------------------------------------------------------------------------------------
 # Loop filter and pump
 # ------------------------------------------------------------------------------------------
-# Icp as the cp bench measures it at tt with the 39 kOhm bias resistor
+# Icp of the plan's nominal plant, which the logic bench runs against, with R/2 in gear.
+# The pump itself gives 64.8 uA at tt 27 C and rises with temperature, the filter's R in
+# gear is R/4, and the model bench measures both.
 ICP_A = 44.4e-6
 GEAR_ICP = 4
 R_OHM = 600.0

@@ -43,8 +43,8 @@ Cc gate VDD {0.3p*cspread}
 Ngoff gate EN VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * reference branch, 0.45 VDD across Rref gives 8.1 uA at tt
-* Icp follows this current. 39 kohm puts Icp*R near 26 mV, which centres the loop
-* bandwidth between ss 125 C and the -40 C points (31.5 kohm gave 16.6 MHz at ss -40 C).
+* Icp follows this current through the pump's own ratio (Icp*R near 39 mV at tt 27 C), so
+* Icp*R carries VDD but not the resistor spread. The pump sets Icp's temperature slope.
 * The 8 fins run at 1 uA a fin, close to the 1.13 uA and gm/ID 18.3 /V at VSG 0.300 V
 * (doc/sizing/gmid_pmos.csv, row pmos_lvt, l_nm 40, tt, 27, 0.300 V).
 Nref1 x gate VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}

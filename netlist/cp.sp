@@ -12,20 +12,36 @@ Ngrbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} p
 Ngrbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * ------------------------------------------------------------------------------------------
-* Sink bias, 15 uA a unit
+* Sink bias
 * ------------------------------------------------------------------------------------------
-* IBN copies, 24 uA (three 8 uA bias units at tt 27 C, schematic operating point)
+* IBN copies of two kinds. The lvt copies carry 8 uA a unit at every temperature. The rvt
+* copies sit in weak inversion at the lvt diode's VGS, so their current rises with
+* temperature (0.67, 1.00 and 1.41 times the 27 C value at -40, 27 and 125 C, alike at tt,
+* ss and ff). The ring's Kvco/f falls by about as much from -40 to 125 C, so the loop
+* bandwidth keeps its value over temperature. Icp times R carries VDD and temperature
+* but not the resistor spread.
 Nref1 rsw IBN VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nref2 rsw IBN VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nref3 rsw IBN VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt1 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt2 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt3 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt4 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt5 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt6 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt7 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt8 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt9 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt10 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrvt11 rsw IBN VSS VSS nmos_rvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrsw pd EN rsw VSS nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
-* 5:3 PMOS turn gives 15 uA into the sink diode
+* 6:3 PMOS turn into the sink diode
 Npd1 pd pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npd2 pd pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npd3 pd pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npd4 pd pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npd5 pd pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Npd6 pd pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npc1 vbn pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npc2 vbn pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Npc3 vbn pd VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
@@ -39,11 +55,12 @@ Ngnp vbng gearb vbn VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} ps
 Ngnoff vbng gearb VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * ------------------------------------------------------------------------------------------
-* Sink, 3 units (44 uA), 9 more in gear
+* Sink, 4 units, 12 more in gear as 12 devices of 1
 * ------------------------------------------------------------------------------------------
 Nsk1 sn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsk2 sn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsk3 sn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nsk4 sn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsg1 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsg2 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsg3 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
@@ -53,16 +70,20 @@ Nsg6 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej=
 Nsg7 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsg8 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nsg9 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nsg10 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nsg11 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nsg12 sn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * ------------------------------------------------------------------------------------------
-* Source, 3 units, 9 more in gear
+* Source, 4 units, 12 more in gear as 12 devices of 1
 * ------------------------------------------------------------------------------------------
-* 8 fins a unit keep 15 uA in moderate inversion for 0.1 V of headroom. At 1.85 uA a fin
-* this lies between the rows at VSG 0.300 and 0.350 V, 1.13 and 2.48 uA a fin with gm/ID
+* 8 fins a unit keep 16 uA (tt 27 C) in moderate inversion for 0.1 V of headroom. At 2 uA a
+* fin this lies between the rows at VSG 0.300 and 0.350 V, 1.13 and 2.48 uA a fin with gm/ID
 * 18.3 and 13.5 /V (doc/sizing/gmid_pmos.csv, rows pmos_lvt, l_nm 40, tt, 27).
 Nso1 sp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nso2 sp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nso3 sp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nso4 sp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nsp1 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nsp2 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nsp3 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
@@ -72,6 +93,9 @@ Nsp6 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej=
 Nsp7 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nsp8 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nsp9 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsp10 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsp11 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsp12 sp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * gear copy of the source gate
 Ngpn vbpg GEAR vbp VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
@@ -81,7 +105,7 @@ Ngpoff vbpg GEAR VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} p
 * ------------------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------------------
-* 24 PMOS fins drop about 20 mV at 54 uA against 0.155 V of headroom at VCTRL 0.51 V
+* 24 PMOS fins drop about 25 mV at 65 uA against 0.155 V of headroom at VCTRL 0.51 V
 Nup VCTRL UPB sp VDD pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
 Nupd vdum UP sp VDD pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
 Ndn VCTRL DN sn VSS nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
@@ -95,11 +119,13 @@ Ndnd vdum DNB sn VSS nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} ps
 Nrk1 rn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrk2 rn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrk3 rn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrk4 rn vbn VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrdn rep VDD rn VSS nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
 Nrup rep VSS rp VDD pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
 Nro1 rp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nro2 rp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nro3 rp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nro4 rp vbp VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * gear units of the replica, so its switches carry the same current as the main ones
 Nrkg1 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
@@ -111,6 +137,9 @@ Nrkg6 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej
 Nrkg7 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrkg8 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrkg9 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrkg10 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrkg11 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nrkg12 rn vbng VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Nrog1 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nrog2 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nrog3 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
@@ -120,6 +149,9 @@ Nrog6 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej
 Nrog7 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nrog8 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nrog9 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nrog10 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nrog11 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nrog12 rp vbpg VDD VDD pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * ------------------------------------------------------------------------------------------
 * Replica amplifier: rep onto VCTRL by the source gate

@@ -10,18 +10,29 @@ R1  VCTRL nc1 {600*rspread}
 C1  nc1   VSS {400p*cspread}
 C2  VCTRL VSS {10p*cspread}
 
-* gear path, an equal resistor in parallel
-* 4 x 128 lvt fins a side: about 30 ohm at ss, so R in gear stays within 3 % of R/2.
+* gear path, a third of R in parallel, so R in gear is R/4
+* The gear quarters the time constant of R and C1, which sets the tail of a lock from a
+* preset far inside the window (a VCTRL move near 57 mV at ss -40 C). With four times Icp
+* the gear's damping is half the normal one, about 0.9 at tt.
+* 8 x 192 lvt fins a side keep R in gear within 3 % of R/4 (185 against 180 ohm at ss).
 * slvt would halve that but leaks a few kohm across R when off at 125 C.
-Rg  VCTRL ng  {600*rspread}
-Ngp1 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngp2 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngp3 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngp4 ng gearb nc1 VDD pmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngn1 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngn2 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngn3 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
-Ngn4 ng GEAR nc1 VSS nmos_lvt l=20n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+Rg  VCTRL ng  {200*rspread}
+Ngp1 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp2 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp3 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp4 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp5 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp6 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp7 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp8 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn1 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn2 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn3 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn4 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn5 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn6 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn7 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn8 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ngbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Ngbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 

@@ -144,22 +144,6 @@ def test_reference_pwl_rises_where_asked():
     assert times[1] == pytest.approx(2e-9) and times[5] == pytest.approx(6e-9)
 
 
-def ring_deck(bits=5):
-    return "\n".join([f"Rb{bit}     b{bit}s    b{bit}     100" for bit in range(bits)] + ["Xvco vregr 0 vcoen vco"])
-
-
-def test_ring_deck_gets_a_driver_on_every_band_bit():
-    body = loop.driven_bits(ring_deck())
-    assert body.count(" drive") == 5 and "Rb" not in body
-    assert body.count(spicelib.BENCH_PARTS) == 1
-    assert loop.driven_bits(spicelib.BENCH_PARTS + "\n" + ring_deck()).count(spicelib.BENCH_PARTS) == 1
-
-
-def test_ring_deck_without_its_bit_resistors_fails():
-    with pytest.raises(spicelib.SimulationError, match="4 band bit"):
-        loop.driven_bits(ring_deck(4))
-
-
 def test_ring_fit_takes_the_last_slot_of_each_code():
     codes = [3, 4, 5]
     sequence = loop.fit_sequence(codes)

@@ -242,3 +242,80 @@ def test_shares_add_in_power():
     assert found["b"] > found["a"]
     with pytest.raises(noise.NoiseError):
         noise.shares(frequency, {})
+
+
+# ------------------------------------------------------------------------------------------
+# Junction rule on the benches' own device lines
+# ------------------------------------------------------------------------------------------
+from pathlib import Path  # noqa: E402
+
+from bench import junction, spicelib  # noqa: E402
+from bench import model as model_bench  # noqa: E402
+from bench import noise as noise_bench  # noqa: E402
+from bench.blocks import cp as cp_bench  # noqa: E402
+from bench.blocks import lpf as lpf_bench  # noqa: E402
+
+VCO_CELL = """.subckt vco VREG VSS EN B0 B1 B2 B3 B4 P0 P1 P2
+Nn0     P0     P2     VSS    VSS   nmos_slvt l=80n nfin=192 asej={jarea(192)}
+Np0     P0     P2     VREG   VREG  pmos_slvt l=80n nfin=176 asej={jarea(176)}
+Nc03    B3     P0     B3     B3    pmos_lvt l=240n nfin=80 asej={jarea(80)}
+Nc13    B3     P1     B3     B3    pmos_lvt l=240n nfin=80 asej={jarea(80)}
+Nc04    B4     P0     B4     B4    pmos_lvt l=240n nfin=160 asej={jarea(160)}
+.ends vco
+"""
+
+
+class Folder:
+    point = spicelib.corner("tt")
+
+
+def test_bench_decks_carry_the_junction_rule():
+    decks = [model_bench.divider_body(6e9, 24), cp_bench.pulse_body(100e-12, 60e-12),
+             lpf_bench.preset_body("method=gear"), lpf_bench.leakage_body(0.7),
+             noise_bench.stage_noise_one(Folder, ("buf 4", 64, 54), 0.45, 0)]
+    for deck in decks:
+        assert "jarea(" in deck
+        assert junction.check(deck, "deck") == []
+
+
+def test_ring_devices_and_bank_units_read_from_the_vco_cell():
+    assert noise_bench.device_line(VCO_CELL, "Np0") == ("pmos_slvt", "80n", 176)
+    assert noise_bench.device_line(VCO_CELL, "Nn0") == ("nmos_slvt", "80n", 192)
+    assert noise_bench.bank_units(VCO_CELL, 3) == [("pmos_lvt", "240n", 80)] * 2
+    assert noise_bench.bank_units(VCO_CELL, 4) == [("pmos_lvt", "240n", 160)]
+
+
+def test_bank_off_its_topology_or_missing_fails():
+    with pytest.raises(spicelib.SimulationError, match="no bank device on B0"):
+        noise_bench.bank_units(VCO_CELL, 0)
+    on_node = VCO_CELL.replace("Nc04    B4     P0     B4     B4", "Nc04    B4     B4     P0     B4")
+    with pytest.raises(spicelib.SimulationError, match="not gate on a ring node"):
+        noise_bench.bank_units(on_node, 4)
+    with pytest.raises(spicelib.SimulationError, match="no vco cell"):
+        noise_bench.bank_units("", 4)
+    with pytest.raises(spicelib.SimulationError, match="no device Nn9"):
+        noise_bench.device_line(VCO_CELL, "Nn9")
+
+
+def test_bank_replica_follows_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(VCO_CELL)
+    decks = {}
+
+    class Workspace:
+        point = spicelib.corner("tt")
+        folder = tmp_path
+
+        def __init__(self):
+            self.netlist = netlist
+
+        def simulate(self, name, title, body):
+            decks[name] = body
+            (tmp_path / "noise_bank.txt").write_text("\n".join(f"{10 ** (3 + k / 4):g} 1e-9" for k in range(20)))
+
+    assert noise_bench.bank_driver_noise(Workspace(), 0, 0.45) is None
+    noise_bench.bank_driver_noise(Workspace(), 0b11000, 0.45)
+    lines = [line for line in decks["noise_bank"].splitlines() if line.startswith("Nb")]
+    assert len(lines) == 1 and lines[0].split()[1:5] == ["y", "mid", "y", "y"] and "nfin=160" in lines[0]
+    assert junction.check(decks["noise_bank"]) == []
+    assert Path(netlist).exists()

@@ -309,7 +309,7 @@ def test_filter_values_from_netlist_and_header():
     r, r_gear, c1, c2, spread = bench_model.filter_values(netlist, HEADER)
     assert spread == {"rspread": 1.2, "cspread": 0.8}
     assert r == pytest.approx(1.2 * plan.R_OHM)
-    assert r_gear == pytest.approx(0.6 * plan.R_OHM)
+    assert r_gear == pytest.approx(1.2 * plan.R_OHM / 4)
     assert c1 == pytest.approx(0.8 * plan.C1_F)
     assert c2 == pytest.approx(0.8 * plan.C2_F)
 

@@ -71,10 +71,10 @@ def driver(name, source, width, active_high):
         stimulus = (f"V{name}s  {name}s  0  pulse({idle} {busy} {PULSE_START} 15p 15p "
                     f"{width - 15e-12:.4g} {PERIOD})")
     return f"""{stimulus}
-N{name}p1  {name}i  {name}s  vdd  vdd  pmos_lvt l=20n nfin=4
-N{name}n1  {name}i  {name}s  0    0    nmos_lvt l=20n nfin=4
-N{name}p2  {source}  {name}i  vdd  vdd  pmos_lvt l=20n nfin=8
-N{name}n2  {source}  {name}i  0    0    nmos_lvt l=20n nfin=8
+N{name}p1  {name}i  {name}s  vdd  vdd  pmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+N{name}n1  {name}i  {name}s  0    0    nmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+N{name}p2  {source}  {name}i  vdd  vdd  pmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+N{name}n2  {source}  {name}i  0    0    nmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
 C{name}i   {name}i  0  {{cwire}}"""
 
 

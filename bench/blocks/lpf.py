@@ -40,7 +40,7 @@ METHODS = ("method=trap xmu=0.4", "method=gear", "method=trap xmu=0.3")
 # ------------------------------------------------------------------------------------------
 
 # VCTRL carries the gates of the regulator's input pair (16 units) and the window comparators.
-VCTRL_LOAD = "\n".join(f"Nload{index}  vdd  vctrl  0  0  nmos_lvt l=40n nfin=4" for index in range(20))
+VCTRL_LOAD = "\n".join(f"Nload{index}  vdd  vctrl  0  0  nmos_lvt l=40n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}" for index in range(20))
 
 SUPPLY = """
 Vdd     vdd    0      {vdd}
@@ -60,17 +60,17 @@ def preset_body(method):
 {SUPPLY}
 * filter clear, opened at 50 ns
 Vclr    clrs   0      pwl(0 0 50n 0 {50e-9 + 20e-12} {{vdd}})
-Nclp    clr    clrs   vdd    vdd   pmos_lvt l=20n nfin=4
-Ncln    clr    clrs   0      0     nmos_lvt l=20n nfin=4
-Nclear  vctrl  clr    0      0     nmos_lvt l=20n nfin=16
+Nclp    clr    clrs   vdd    vdd   pmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+Ncln    clr    clrs   0      0     nmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+Nclear  vctrl  clr    0      0     nmos_lvt l=20n nfin=16 asej={{jarea(16)}} adej={{jarea(16)}} psej={{jperim(16)}} pdej={{jperim(16)}}
 Cclr    clr    0      {{cwire}}
 
 * PRE from kit inverters
 Vpre    pres   0      pwl(0 0 {PRE_RISE} 0 {PRE_RISE + EDGE} {{vdd}} {PRE_FALL} {{vdd}} {PRE_FALL + EDGE} 0)
-Npp1    prei   pres   vdd    vdd   pmos_lvt l=20n nfin=8
-Npn1    prei   pres   0      0     nmos_lvt l=20n nfin=8
-Npp2    pre    prei   vdd    vdd   pmos_lvt l=20n nfin=8
-Npn2    pre    prei   0      0     nmos_lvt l=20n nfin=8
+Npp1    prei   pres   vdd    vdd   pmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Npn1    prei   pres   0      0     nmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Npp2    pre    prei   vdd    vdd   pmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Npn2    pre    prei   0      0     nmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
 Cprei   prei   0      {{cwire}}
 
 * VPRESET from the ladder tap
@@ -109,10 +109,10 @@ def leakage_body(vdd):
 {SUPPLY}
 * PRE low from kit inverters
 Vpre    pres   0      0
-Npp1    prei   pres   vdd    vdd   pmos_lvt l=20n nfin=8
-Npn1    prei   pres   0      0     nmos_lvt l=20n nfin=8
-Npp2    pre    prei   vdd    vdd   pmos_lvt l=20n nfin=8
-Npn2    pre    prei   0      0     nmos_lvt l=20n nfin=8
+Npp1    prei   pres   vdd    vdd   pmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Npn1    prei   pres   0      0     nmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Npp2    pre    prei   vdd    vdd   pmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Npn2    pre    prei   0      0     nmos_lvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
 
 Vtap    tap    0      {{{PRESET_RATIO}*vdd}}
 Rtap    tap    vpre   {LADDER_OHM:g}
