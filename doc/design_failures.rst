@@ -231,7 +231,60 @@ marked as model.
    in ERR, and elsewhere the preset is 7 to 8 codes off. Planned fix: a reference ring
    whose node capacitance is held by devices, so that the ratio follows the wire load of
    both rings alike, or a mapper fitted on the extracted layout with a range check that
-   follows it. Either is a change of the architecture.
+   follows it. Either is a change of the architecture. On the junction design (2.16) the
+   sensor bench at tt 27 °C counts Nr 259 at 0.30 fF against 270 at 0.15 fF, a fall of 4 %;
+   the doubled wire-load run of every row was not made again.
+
+2.11 Bank junctions on the ring node
+   With junction areas on every device, the top of the range fell from 9.30 to 5.68 GHz at
+   tt 27 °C and from 7.03 to 3.95 GHz at ss -40 °C, so range_high failed at every point
+   (ring bench with the junction rule). The NMOS bank held its source and drain on the
+   stage node, about 30 fF of junction a node. Fix: a PMOS bank with its gate on the stage
+   node and its channel and well on the driven bit line, so no diffusion sits on a ring
+   node.
+
+2.12 lvt ring spread too wide for the bank
+   The first ring on the new bank (lvt, 40 nm) needed a bank ratio of 3.3 to 4 and gave code
+   steps of 7 to 10 % (ring exploration decks). The lvt ring's speed spreads 1.84:1 over the
+   nine points at VPRESET. Fix: slvt inverters, which spread 1.67:1, at 80 nm to bring code 0
+   near 6.5 GHz at the slowest point.
+
+2.13 Ring bench read the band bits' settling
+   With the bits driven through kit-size drivers, the cycles right after a code change read
+   up to 2.4 % fast (tt, code 3 to 4) and 22 % on the switching cycle (code 15 to 16). The
+   driver charges the gates of all three stages, a time constant near 240 ps, slower for a
+   rising bit. Fix: each code is held one to three slots by its highest changed bit, and the
+   last two cycles are measured. A code read again after settling moved by at most 0.09 %.
+
+2.14 Code steps above 5 % (open)
+   The steps between codes in use span 2.0 to 5.7 % (ring bench, nine points), above the
+   5 % of design review R8 at every point by up to 0.7 %. A binary bank's largest step is
+   about (ratio - 1)/31 and the ratio needed is near 3. Attempts: lvt ring 7 to 10 %, slvt
+   ring at 60 to 70 nm with 9 to 10-fin units 6.2 to 7.2 %, slvt at 80 nm with 10-fin units
+   5.7 %. A bank with steps under 5 % leaves range_low without margin at ff -40 °C.
+
+2.15 Sensor run bounds after junctions
+   With junctions, the control ring ran at 3.57 ns at tt, past the sensor bench's 2.9 ns tt
+   bound and 3.6 ns maximum, and at ss -40 °C the bench stopped with one rising SCKC edge.
+   The bounds were set before junctions were modelled. Fix: bounds of 4.0, 3.2 and 2.9 ns
+   for the new rings.
+
+2.16 Reference ring out of range and reversed in temperature (partly open)
+   Against the slvt replica, the nine-stage rvt/lvt reference ring counted Nr 152 at ss
+   -40 °C, below the range check, and the 27 °C fit was 13 to 22 % off cold and 8 to 11 %
+   off hot, because rvt stacks at VPRESET speed up hot while the slvt control ring slows.
+   Fix: three stages of two-high lvt NMOS and slvt PMOS stacks at 90 nm and 2 fins, Nr 246
+   to 298 at the nine points (preset bench). Dc still reads 5 to 7.5 % high at -40 °C, and
+   no stack length from 20 to 110 nm removed that curvature.
+
+2.17 Operating point of the three-stage reference ring
+   At tt -40 °C the sensor deck found no transient operating point with the reference ring's
+   output left free. Fix: the start-up .ic holds both ring outputs as well.
+
+2.18 Rebased sensor fault too strong
+   The first rebased fault drew both inner PMOS stacks of the reference ring lvt, and the
+   preset bench stopped with no ideal code inside its window (6.6). Fix: the fault draws the
+   last stage only, which moves the preset by 7 codes at tt 27 °C.
 
 3 Regulator
 ===========
@@ -417,6 +470,24 @@ marked as model.
    development run). A preset 5 to 12 codes off that stays inside the window still locks
    in 1.2 to 1.4 µs at ss -40 °C (open, band_step_reach).
 
+4.16 Loop bandwidth spread on the junction ring (model)
+   On the slvt ring with the PMOS bank, the model gave a bandwidth of 4.10 to 10.37 MHz
+   over the nine points, so bw_low failed at seven of them, and 1.64 dB of peaking at ff
+   125 °C (model bench). The ring's Kvco/f spreads about 2:1 over temperature (3.07 per volt
+   at ff 125 °C to 6.39 at ss -40 °C), while Icp followed only VDD. Fix: most of the pump's
+   reference comes from rvt copies of IBN in weak inversion, so Icp rises 23 % at 125 °C and
+   falls 17 % at -40 °C (64.8 µA at tt 27 °C). The model gives 7.06 to 12.46 MHz and
+   1.08 dB at most.
+
+4.17 Slow lock from a preset far inside the window (model)
+   At ss -40 °C, N 24, a preset 8 codes off whose locked VCTRL sits at the window's edge
+   locked in 1304 ns with R/2 in gear, and a scan of every preset inside the window gave
+   up to 1728 ns (sampled model). The phase error leaves slewing near half a REF period and
+   then needs about 5.3 time constants of R·C1 in gear. Fix: R/4 in gear (200 Ω in
+   parallel through 8 × 192-fin switches), 728 ns at ss -40 °C in the model bench and
+   1124 ns at worst in the scan. Icp × 9 with R/3 was tried and the pump's switches held
+   the gear to 5.5 to 7.9 times, and C1 of 300 pF raised the peaking to 1.40 dB.
+
 5 Dividers
 ==========
 
@@ -462,6 +533,11 @@ marked as model.
    search, widened three times, still ended at a window edge at tt 27, tt 125 and ff
    125 °C, so it stopped with no figure (doubled wire-load run). Planned fix: a last pass
    over the whole bank.
+
+6.7 Plot script behind the loop bench
+   make plots read five of the ten columns that the settling file now holds and paired a
+   REF edge that has no FB edge. Fix: the whole column list and the nearest-edge pairing
+   of the loop bench.
 
 7 Logic
 =======

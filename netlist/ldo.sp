@@ -11,7 +11,9 @@ Nenn    enb  EN   VSS  VSS  nmos_lvt  l=20n nfin=2 asej={jarea(2)} adej={jarea(2
 * The tail is switched at its drain, so the copies keep their sources at VSS and mirror IBN
 * exactly. 256 fins drop about 15 mV at 0.9 mA.
 Nswt    tail EN   tc   VSS  nmos_lvt  l=20n nfin=256 asej={jarea(256)} adej={jarea(256)} psej={jperim(256)} pdej={jperim(256)}
-Nampoff amp  enb  VSS  VSS  nmos_lvt  l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+* With EN low amp goes to VDD and dn to VSS, so the driver and its mirror carry nothing.
+Nampoff amp  EN   VDD  VDD  pmos_lvt  l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndnoff  dn   enb  VSS  VSS  nmos_lvt  l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Ngoff   gate EN   VDD  VDD  pmos_lvt  l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 Ndis    VREG enb  VSS  VSS  nmos_lvt  l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
@@ -40,15 +42,16 @@ Nbypp   IBN  bypb nb   VDD  pmos_lvt  l=20n nfin=8 asej={jarea(8)} adej={jarea(8
 * ------------------------------------------------------------------------------------------
 * Start-up hold
 * ------------------------------------------------------------------------------------------
-* Until the tail carries about half its current, Nhold keeps amp low and so the pass
-* device off. Without it the starved amplifier let amp float high at enable, the pass device
-* turned fully on, and VREG overshot to 0.59 V with only the light load to discharge it.
-* Nlive copies two bias units against Nlref (about 9 uA at tt), which is off with EN low.
+* Until the tail carries about a quarter of its current, Nhold keeps dn low and so the pass
+* device off. Without it the starved amplifier turned the pass device fully on at enable,
+* and VREG overshot to 0.59 V with only the light load to discharge it.
+* Nlive copies four bias units against Nlref (about 9 uA at tt), which is off with EN low.
 * One 160 nm fin with its gate at VSS gives 7.82 uA at VSD 0.35 V (doc/sizing/gmid_pmos.csv,
-* row pmos_lvt, l_nm 160, tt, 27, 0.700 V).
-Nlive   dead nb   VSS  VSS  nmos_lvt  l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+* row pmos_lvt, l_nm 160, tt, 27, 0.700 V). Nlref does not follow the bias current, so
+* with two units the hold stayed partly on at ff -40 C with R at 1.2 (dead at 0.39 V).
+Nlive   dead nb   VSS  VSS  nmos_lvt  l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
 Nlref   dead enb  VDD  VDD  pmos_lvt  l=160n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nhold   amp  dead VSS  VSS  nmos_lvt  l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhold   dn   dead VSS  VSS  nmos_lvt  l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * ------------------------------------------------------------------------------------------
 * Error amplifier
@@ -152,54 +155,55 @@ Ntail89 tc   nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4
 Ntail90 tc   nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * input pair, 24 units a side: 13 mV offset at 3 sigma from the pair itself
-Nref01  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref02  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref03  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref04  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref05  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref06  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref07  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref08  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref09  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref10  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref11  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref12  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref13  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref14  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref15  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref16  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref17  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref18  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref19  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref20  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref21  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref22  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref23  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nref24  mir  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb01   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb02   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb03   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb04   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb05   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb06   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb07   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb08   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb09   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb10   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb11   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb12   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb13   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb14   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb15   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb16   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb17   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb18   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb19   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb20   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb21   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb22   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb23   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
-Nfb24   amp  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+* VREG sits on the diode side, because a rising amp turns the pass device off.
+Nref01  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref02  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref03  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref04  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref05  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref06  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref07  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref08  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref09  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref10  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref11  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref12  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref13  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref14  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref15  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref16  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref17  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref18  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref19  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref20  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref21  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref22  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref23  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nref24  amp  VREF tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb01   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb02   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb03   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb04   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb05   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb06   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb07   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb08   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb09   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb10   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb11   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb12   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb13   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb14   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb15   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb16   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb17   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb18   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb19   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb20   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb21   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb22   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb23   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nfb24   mir  VREG tail VSS  nmos_lvt  l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
 
 * mirror load, 8 units a side: slvt keeps mir near 0.4 V for VREF up to 0.545 V at ss
 * A fin carries 1.63 uA at VSG 0.300 V (doc/sizing/gmid_pmos.csv, row pmos_slvt, l_nm 80,
@@ -224,11 +228,24 @@ Nlo08   amp  mir  VDD  VDD  pmos_slvt l=80n nfin=36 asej={jarea(36)} adej={jarea
 * ------------------------------------------------------------------------------------------
 * Gate driver and pass device
 * ------------------------------------------------------------------------------------------
-* rvt driver holds amp above the tail; Rg keeps the gate pole up at light load
-* A fin carries 1.87 uA at VGS 0.350 V (doc/sizing/gmid_nmos.csv, row nmos_rvt, l_nm 20,
-* tt, 27, 0.350 V), so 96 fins hold amp near 0.35 V for the driver's 0.18 mA.
+* The amplifier's output can't fall below its tail (about 0.28 V), so an NMOS driver on amp
+* never turned off at ff 125 C. The driver is a PMOS, turned off by amp rising towards VDD,
+* and its current is mirrored 1:32 onto the pass gate. At 2 mA it carries 19 uA at VSG
+* 0.30 V, 0.6 uA a fin (doc/sizing/gmid_pmos.csv, row pmos_lvt, l_nm 80, tt, 27, 0.300 V).
+Npdrv   dn   amp  VDD  VDD  pmos_lvt  l=80n nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
+Nmd     dn   dn   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmg     gate dn   VSS  VSS  nmos_lvt  l=40n nfin=128 asej={jarea(128)} adej={jarea(128)} psej={jperim(128)} pdej={jperim(128)}
+* Ndead takes the first 2 to 3 uA of the driver's current, so the driver's leakage with amp
+* high never reaches the mirror and the pass device turns off at no load when hot. rvt on the
+* lvt bias gate gives about twice the current at 125 C as at -40 C, which keeps the light-load
+* error down hot without raising the loop gain cold.
+Ndead   dn   nb   VSS  VSS  nmos_rvt  l=40n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)}
 Rg      VDD  gate {5k*rspread}
-Ndrv    gate amp  VSS  VSS  nmos_rvt  l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)}
+
+* Lag network on amp: above about 30 MHz it lowers the amplifier's gain by about three and
+* raises its output pole, so the loop keeps 45 deg at ff -40 C and 2 mA.
+Rlag    amp  lag  {2k*rspread}
+Clag    lag  VDD  {3p*cspread}
 
 * diode 1:8 with the pass device
 Ndio1   gate gate VDD  VDD  pmos_lvt  l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)}
@@ -261,15 +278,29 @@ Npass22 VREG gate VDD  VDD  pmos_lvt  l=20n nfin=20 asej={jarea(20)} adej={jarea
 Npass23 VREG gate VDD  VDD  pmos_lvt  l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)}
 Npass24 VREG gate VDD  VDD  pmos_lvt  l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)}
 
-* Minimum load of 50 uA at tt against the pass leakage at ss 125 C
-Nmin1   VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nmin2   VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nmin3   VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nmin4   VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nmin5   VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+* Minimum load, 16 bias units (about 0.13 mA at tt). With the VCO stopped it is all that
+* pulls VREG down after the overshoot at enable, so it sets the settling there (enable
+* bench, 1.1 mV still drifting at ss -40 C with 10 units).
+Nmin01  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin02  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin03  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin04  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin05  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin06  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin07  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin08  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin09  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin10  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin11  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin12  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin13  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin14  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin15  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nmin16  VREG nb   VSS  VSS  nmos_lvt  l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
-* VREG decoupling, dominant pole of the loop
-Cout    VREG VSS  {150p*cspread}
+* VREG decoupling, dominant pole of the loop, sized with the lag network for 45 deg at
+* ff -40 C and 2 mA and a 100 MHz closed loop at ss 125 C and 0.3 mA
+Cout    VREG VSS  {350p*cspread}
 
 * ------------------------------------------------------------------------------------------
 * Wire load
@@ -281,6 +312,8 @@ Cwtail   tail VSS  {cwire}
 Cwmir    mir  VSS  {cwire}
 Cwamp    amp  VSS  {cwire}
 Cwgate   gate VSS  {cwire}
+Cwdn     dn   VSS  {cwire}
+Cwlag    lag  VSS  {cwire}
 Cwenp    enp  VSS  {cwire}
 Cwdif    dif  VSS  {cwire}
 Cwbypb   bypb VSS  {cwire}

@@ -61,10 +61,11 @@ Xlsh    vdd 0 vreg p0 ckv lsh
 Xckv    ckv vdd 0 clockpin
 
 * sensor load, with a logic input in place of each divider
-Xsctl   0 vddr en sctl sring_ctl
-Xsref   0 vddr en sref sring_ref
-Xslshc  vdd 0 vddr sctl sctll lsh
-Xslshr  vdd 0 vddr sref srefl lsh
+Vrings  vddr   vddrl  0
+Xsctl   0 vddrl en sctl sring_ctl
+Xsref   0 vddrl en sref sring_ref
+Xslshc  vdd 0 vddrl sctl sctll lsh
+Xslshr  vdd 0 vddrl sref srefl lsh
 Xsckc   sctll vdd 0 clockpin
 Xsckr   srefl vdd 0 clockpin
 
@@ -83,11 +84,12 @@ Csctll  sctll  0      {{cwire}}
 Csrefl  srefl  0      {{cwire}}
 
 * The bank's MOS capacitors hold nodes with no DC path, so the operating point needs a shunt.
-.options method=trap rshunt=1e10
+* At ss -40 C the sensor rings left the matrix singular with 10 GOhm, so 1 GOhm is used.
+.options method=trap rshunt=1e9
 .tran {step * 1e12:g}p {STOP * 1e12:.0f}p 0 {step * 1e12:g}p
 .control
 run
-wrdata enable.txt v(vreg) v(vddr) v(ibn)
+wrdata enable.txt v(vreg) v(vddr) v(ibn) i(vrings)
 .endc
 """
 
@@ -148,7 +150,7 @@ def main():
     try:
         workspace.simulate_finer("enable", f"regulators from enable at {point}", lambda step: deck_body(vref, step),
                                  STEPS)
-        wave = spicelib.read_wrdata(folder / "enable.txt", ["vreg", "vddr", "ibn"])
+        wave = spicelib.read_wrdata(folder / "enable.txt", ["vreg", "vddr", "ibn", "rings"])
         figures = {}
         for name in ("vreg", "vddr"):
             final = final_value(wave["time"], wave[name], FINAL_WINDOW)
@@ -157,6 +159,7 @@ def main():
                                                             ENABLE_AT) * 1e9 if abs(final - vref) < TOLERANCE \
                 else float("nan")
             figures[f"{name}_error_mv"] = (final - vref) * 1e3
+        figures["vddr_load_ua"] = final_value(wave["time"], wave["rings"], FINAL_WINDOW) * 1e6
         # a regulator still moving at the end of the run has not settled
         earlier = wave["time"] < wave["time"][-1] - FINAL_WINDOW
         figures["drift_mv"] = max(abs(final_value(wave["time"], wave[name], FINAL_WINDOW)

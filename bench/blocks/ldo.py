@@ -2,7 +2,7 @@
 # ==========================================================================================
 # ldo.py  regulator testbench: error, dropout, loop, noise, step
 # ==========================================================================================
-"""Block testbench of ldo at one corner: python3 bench/blocks/ldo.py [--corner ss] [--temp T]."""
+"""Block testbench of ldo, or of sldo with --cell sldo: python3 bench/blocks/ldo.py [--corner ss] [--temp T]."""
 
 import argparse
 import re
@@ -17,7 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bench import spicelib  # noqa: E402
 
 PRESET_RATIO = 0.642857
-RING_LOADS_MA = [0.5, 1.0, 1.5]
+# The ring draws 0.31 mA (ss -40 C at VLO) to 1.88 mA (ff -40 C at VHI) over every code
+# (ring bench through the ldo), so the ring loads span that range at every corner.
+RING_LOADS_MA = [0.3, 0.8, 1.3, 1.9]
 HEAVY_MA = 2.0
 STOPPED_MA = 0.0
 SENSOR_MA = 0.02
@@ -36,6 +38,13 @@ DROPOUT_MAX_MV = 120.0
 ERROR_MAX_MV = 10.0
 LIGHT_ERROR_MAX_MV = 5.0
 
+# Sensor regulator. Both sensor rings draw 15 uA at ss 125 C, 22 uA at tt 27 C and 34 uA at
+# ff 125 C from VDDR (enable bench), and the loads judged are 0.8, 1 and 1.25 times that.
+SENSOR_LOAD_MA = {"ss": 0.015, "tt": 0.022, "ff": 0.034}
+SENSOR_LOAD_SPREAD = (0.8, 1.0, 1.25)
+SENSOR_SWEEP_STEP_MA = 0.001
+SENSOR_ERROR_MAX_MV = 1.0
+
 
 # ------------------------------------------------------------------------------------------
 # Decks
@@ -49,17 +58,17 @@ def bias_text(use_cell):
             "Nbias   ibn ibn 0 0 nmos_lvt l=40n nfin=4\n")
 
 
-def open_loop_cell(netlist):
-    """The ldo subcircuit with the feedback gates moved to a port FB, to break the loop."""
-    match = re.search(r"(?ims)^\.subckt\s+ldo\s.*?^\.ends\b.*?$", netlist)
+def open_loop_cell(netlist, cell="ldo"):
+    """The regulator subcircuit with the feedback gates moved to a port FB, to break the loop."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b.*?$", netlist)
     if not match:
-        raise spicelib.SimulationError("no ldo subcircuit in the netlist")
+        raise spicelib.SimulationError(f"no {cell} subcircuit in the netlist")
     text = match.group(0)
     text, count = re.subn(r"(?im)^(Nfb\w*\s+\S+\s+)VREG\b", r"\1FB", text)
     if count < 16:
-        raise spicelib.SimulationError(f"{count} feedback devices found in ldo, 16 or more expected")
-    text = re.sub(r"(?im)^\.subckt\s+ldo\s+(.*)$", r".subckt ldo_open \1 FB", text, count=1)
-    return re.sub(r"(?im)^\.ends\b.*$", ".ends ldo_open", text)
+        raise spicelib.SimulationError(f"{count} feedback devices found in {cell}, 16 or more expected")
+    text = re.sub(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", rf".subckt {cell}_open \1 FB", text, count=1)
+    return re.sub(r"(?im)^\.ends\b.*$", f".ends {cell}_open", text)
 
 
 def supplies(vref, use_cell, enable="{vdd}"):
@@ -112,9 +121,9 @@ echo "off_current = $&vsense#branch"
 """
 
 
-def ac_body(netlist, vref, load_ma, use_cell):
-    return open_loop_cell(netlist) + supplies(vref, use_cell) + ring_load(load_ma, vref) + """
-Xldo    vdd 0 en ref vreg ibn fb ldo_open
+def ac_body(netlist, vref, load_ma, use_cell, cell="ldo"):
+    return open_loop_cell(netlist, cell) + supplies(vref, use_cell) + ring_load(load_ma, vref) + f"""
+Xldo    vdd 0 en ref vreg ibn fb {cell}_open
 Vinj    fb     vreg   0 ac 0
 
 .control
@@ -124,6 +133,26 @@ alter vref acmag = 0
 alter vinj acmag = 1
 ac dec 40 10k 20g
 wrdata loop.txt v(vreg) v(fb)
+.endc
+"""
+
+
+def sensor_loads(process):
+    """No load, then the sensor rings' load of the process and its spread, on the sweep's grid."""
+    if process not in SENSOR_LOAD_MA:
+        raise spicelib.SimulationError(f"no sensor load for process {process!r}")
+    return [0.0] + [round(SENSOR_LOAD_MA[process] * factor, 3) for factor in SENSOR_LOAD_SPREAD]
+
+
+def sensor_dc_body(vref, use_cell, top_ma):
+    top = top_ma * 1e-3
+    return supplies(vref, use_cell) + f"""
+Xsldo   vdd 0 en ref vreg ibn sldo
+Iload   vreg   0      0
+
+.control
+dc iload 0 {top:g} {SENSOR_SWEEP_STEP_MA * 1e-3:g}
+wrdata sensor_loads.txt v(vreg)
 .endc
 """
 
@@ -170,17 +199,17 @@ def device_load(vco_exists):
 # Measurement
 # ------------------------------------------------------------------------------------------
 
-def points(path):
-    """(load in mA, VREG, supply current) at each load of the list, from the load sweep."""
+def points(path, loads=None, columns=4):
+    """(load in mA, VREG, last column) at each listed load, from a load sweep."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+    if data.shape[1] != columns or not np.all(np.isfinite(data)):
         raise spicelib.SimulationError(f"{path} is not a load sweep of VREG and supply current")
     found = []
-    for load in LIGHT_LOADS_MA + RING_LOADS_MA + [HEAVY_MA]:
+    for load in loads or LIGHT_LOADS_MA + RING_LOADS_MA + [HEAVY_MA]:
         row = np.argmin(np.abs(data[:, 0] - load * 1e-3))
         if abs(data[row, 0] - load * 1e-3) > 1e-9:
             raise spicelib.SimulationError(f"the load sweep has no point at {load:g} mA")
-        found.append((load, data[row, 1], data[row, 3]))
+        found.append((load, data[row, 1], data[row, -1]))
     return found
 
 
@@ -267,13 +296,55 @@ def step_response(path, vref):
 # Run
 # ------------------------------------------------------------------------------------------
 
+def sensor_main(point, started):
+    """Error and loop of the sensor regulator at the sensor rings' loads."""
+    folder = spicelib.run_folder("sldo", point)
+    workspace = spicelib.Workspace(folder, point, cells=["sldo", "bias"])
+    netlist = Path(workspace.netlist).read_text()
+    vpreset = PRESET_RATIO * point.vdd
+    print(f"# {point}, sldo, IBN from the bias cell")
+
+    loads = sensor_loads(point.process)
+    workspace.simulate("sldo_dc", f"sldo operating points at {point}", sensor_dc_body(vpreset, True, loads[-1]))
+    table = points(folder / "sensor_loads.txt", loads, columns=2)
+    errors = {load: (vreg - vpreset) * 1e3 for load, vreg, _ in table}
+    print("# error at " + ", ".join(f"{load:g} mA {errors[load]:+.3f} mV" for load in errors))
+    running = [errors[load] for load in loads if load > 0]
+    spicelib.figure("vddr_error_mv", max(running, key=abs))
+    spicelib.figure("vddr_error_stopped_mv", errors[0.0])
+
+    margins, bandwidths = [], []
+    for load in loads[1:]:
+        workspace.simulate("sldo_ac", f"sldo loop at {point}, {load:g} mA",
+                           ac_body(netlist, vpreset, load, True, "sldo"))
+        crossing, margin, low = loop_gain(folder / "loop.txt")
+        bandwidth, peaking = closed_loop(folder / "closed.txt")
+        print(f"# {load:g} mA: loop gain {low:.1f} dB, crossing {crossing / 1e6:.2f} MHz, "
+              f"margin {margin:.1f} deg, closed loop {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+        margins.append(margin)
+        bandwidths.append(bandwidth)
+    spicelib.figure("vddr_bw_mhz", min(bandwidths) / 1e6)
+    spicelib.figure("vddr_phase_margin_deg", min(margins))
+    spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
+
+    failures = [f"VDDR {error:+.2f} mV at a sensor load" for error in running if abs(error) > SENSOR_ERROR_MAX_MV]
+    if min(margins) < PM_MIN_DEG:
+        failures.append(f"phase margin {min(margins):.0f} deg")
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def main():
     started = time.process_time()
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--cell", choices=("ldo", "sldo"), default="ldo")
     arguments = parser.parse_args()
     point = spicelib.corner(arguments.corner, temp=arguments.temp)
+    if arguments.cell == "sldo":
+        return sensor_main(point, started)
     root = spicelib.ROOT / "netlist"
     use_bias = (root / "bias.sp").exists()
     use_vco = (root / "vco.sp").exists()
@@ -291,6 +362,7 @@ def main():
     errors = {load: (vreg - vpreset) * 1e3 for load, vreg, _ in table}
     ring_errors = [errors[load] for load in RING_LOADS_MA]
     dc_error = max(ring_errors, key=abs)
+    print("# error at " + ", ".join(f"{load:g} mA {errors[load]:+.2f} mV" for load in errors))
     quiescent = {load: (current - load * 1e-3) * 1e6 for load, _, current in table}
     drop, drop_vref = dropout(folder / "dropout.txt", point.vdd, errors[HEAVY_MA] * 1e-3)
     off = spicelib.measures(log, "off_current")["off_current"]
@@ -300,7 +372,7 @@ def main():
     spicelib.figure("dc_error_2ma_mv", errors[HEAVY_MA])
     spicelib.figure("dropout_mv", drop * 1e3)
     spicelib.figure("dropout_vref_v", drop_vref)
-    spicelib.figure("ua", quiescent[1.0])
+    spicelib.figure("ua", quiescent[0.8])
     spicelib.figure("off_ua", off * 1e6)
 
     # loop gain and closed-loop bandwidth over the loads

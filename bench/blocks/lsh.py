@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==========================================================================================
-# lsh.py  level restorers with their rings stopped
+# lsh.py  level restorers: duty, and rings stopped
 # ==========================================================================================
-"""Block testbench of lsh with VCOEN low and with SEN low: python3 bench/blocks/lsh.py [--corner ss] [--temp T]."""
+"""Block testbench of lsh, duty with the VCO running, then VCOEN and SEN low: python3 bench/blocks/lsh.py [--corner ss] [--temp T]."""
 
 import argparse
 import sys
@@ -14,14 +14,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from bench import spicelib  # noqa: E402
-from model import plan  # noqa: E402
+from model import measure, plan  # noqa: E402
 
 START_AT = 0.3e-9
+DUTY_FROM = 8.3e-9
 STOP_AT = 15e-9
 RUN_AFTER = 80e-9
 STEPS = (2e-12, 1e-12)
 FINAL_WINDOW = 5e-9
 RAIL_FRACTION = 0.1
+DUTY_LOW = 0.45
+DUTY_HIGH = 0.55
 RING_CODE = 16
 
 CELLS = ["bias", "ldo", "sldo", "vco", "lsh", "div2", "buf", "sring_ctl", "sring_ref", "sdiv8"]
@@ -62,7 +65,8 @@ Xdren   rens   ringen vddb   0     drive
 {levels}
 Xldo    vdd 0 vdd vref vreg ibn ldo
 Xvco    vreg 0 ringen {bits} p0 p1 p2 vco
-Xlsh    vddck 0 vreg p0 ckv lsh
+Vlsh    vddck  vddl   0
+Xlsh    vddl 0 vreg p0 ckv lsh
 Xdiv2   vddck 0 ckv vddck q2 q2b div2
 Xbuf    vddck 0 ckv ckout buf
 
@@ -84,7 +88,7 @@ Cq2b    q2b    0      {{cwire}}
 .tran {step * 1e12:g}p {stop * 1e12:.0f}p 0 {step * 1e12:g}p
 .control
 run
-wrdata ring_stop.txt v(ckout) v(ckv) i(vddck)
+wrdata ring_stop.txt v(ckout) v(ckv) i(vddck) i(vlsh)
 .endc
 """
 
@@ -153,6 +157,37 @@ def rail_time(time, voltage, vdd, start, fraction=RAIL_FRACTION):
     return (time[away[-1] + 1] - start) if away.size else 0.0
 
 
+def running_frequency(time, voltage, vdd, start, stop):
+    """Mean frequency from the rising edges between two instants."""
+    rises = measure.edge_times(time, voltage, vdd / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise spicelib.SimulationError(f"{rises.size} rising edges from {start:g} to {stop:g} s, 3 needed")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def duty_cycle(time, voltage, vdd, start, stop):
+    """Share of time above VDD/2 over the whole cycles between two instants, rise to rise."""
+    try:
+        rises = measure.edge_times(time, voltage, vdd / 2, "rise")
+        falls = measure.edge_times(time, voltage, vdd / 2, "fall")
+    except measure.MeasurementError as error:
+        raise spicelib.SimulationError(f"no duty: {error}") from None
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise spicelib.SimulationError(f"{rises.size} rising edges from {start:g} to {stop:g} s, 3 needed")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise spicelib.SimulationError("cycles more than 25 % from their median, extra or missing edges")
+    highs = []
+    for first, second in zip(rises, rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise spicelib.SimulationError(f"{inside.size} falling edges in the cycle at {first:g} s")
+        highs.append(inside[0] - first)
+    return float(np.sum(highs) / (rises[-1] - rises[0]))
+
+
 # ------------------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------------------
@@ -174,11 +209,14 @@ def main():
     try:
         workspace.simulate_finer("ring_stop", f"VCO restorer stopped at {point}", lambda step: ring_body(vref, step),
                                  STEPS)
-        ring = spicelib.read_wrdata(folder / "ring_stop.txt", ["ckout", "ckv", "current"])
+        ring = spicelib.read_wrdata(folder / "ring_stop.txt", ["ckout", "ckv", "current", "lsh"])
         log = workspace.simulate("sensor_stop", f"sensor restorers stopped at {point}", sensor_body(vref))
         sensor = spicelib.measures(log, "sensor_stopped_ctl_v", "sensor_stopped_ref_v", "sensor_stopped_clock_ua",
                                    "sensor_stopped_vddr_v")
         figures = {
+            "vco_duty": duty_cycle(ring["time"], ring["ckv"], vdd, DUTY_FROM, STOP_AT),
+            "vco_ghz": running_frequency(ring["time"], ring["ckv"], vdd, DUTY_FROM, STOP_AT) / 1e9,
+            "lsh_running_ua": mean_over(ring["time"], ring["lsh"], DUTY_FROM, STOP_AT) * 1e6,
             "vco_running_clock_ua": -mean_over(ring["time"], ring["current"], STOP_AT - 5e-9, STOP_AT) * 1e6,
             "vco_stopped_clock_ua": -mean_over(ring["time"], ring["current"], end - FINAL_WINDOW, end) * 1e6,
             "vco_stopped_ckout_v": mean_over(ring["time"], ring["ckout"], end - FINAL_WINDOW, end),
@@ -196,10 +234,13 @@ def main():
     for name, value in figures.items():
         spicelib.figure(name, value)
     spicelib.figure("bench_cpu_s", time.process_time() - started + spicelib.child_cpu_seconds())
-    failures = [name for name in ("sensor_stopped_ctl_v", "sensor_stopped_ref_v")
+    failures = [f"{name} {figures[name]:.3f} V, away from both rails"
+                for name in ("sensor_stopped_ctl_v", "sensor_stopped_ref_v")
                 if min(figures[name], vdd - figures[name]) > RAIL_FRACTION * vdd]
-    for name in failures:
-        print(f"FAIL {name} {figures[name]:.3f} V, away from both rails", file=sys.stderr)
+    if not DUTY_LOW <= figures["vco_duty"] <= DUTY_HIGH:
+        failures.append(f"duty {figures['vco_duty']:.3f} at code {RING_CODE}")
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

@@ -62,15 +62,14 @@ Xfbd    fbr    fb     vbench 0     drive
 
 Xpfd    vdd 0 ref fb en up upb dn dnb pfd
 
-* pump switch gates
-Nlup1   mid    up     vdd    vdd   pmos_lvt l=20n nfin=4
-Nlup2   mid    up     0      0     nmos_lvt l=20n nfin=4
-Nlupb1  mid    upb    vdd    vdd   pmos_lvt l=20n nfin=4
-Nlupb2  mid    upb    0      0     nmos_lvt l=20n nfin=4
-Nldn1   mid    dn     vdd    vdd   pmos_lvt l=20n nfin=4
-Nldn2   mid    dn     0      0     nmos_lvt l=20n nfin=4
-Nldnb1  mid    dnb    vdd    vdd   pmos_lvt l=20n nfin=4
-Nldnb2  mid    dnb    0      0     nmos_lvt l=20n nfin=4
+* pump switch gates, the cp's own switches: UP and UPB on 24-fin PMOS, DN and DNB on 16-fin
+* NMOS, sources near the current sources' drains and drains at mid-rail
+Vsp     sp     0      {{vdd-0.15}}
+Vsn     sn     0      0.15
+Nlup    mid    up     sp     vdd   pmos_lvt l=20n nfin=24 asej={{jarea(24)}} adej={{jarea(24)}} psej={{jperim(24)}} pdej={{jperim(24)}}
+Nlupb   mid    upb    sp     vdd   pmos_lvt l=20n nfin=24 asej={{jarea(24)}} adej={{jarea(24)}} psej={{jperim(24)}} pdej={{jperim(24)}}
+Nldn    mid    dn     sn     0     nmos_lvt l=20n nfin=16 asej={{jarea(16)}} adej={{jarea(16)}} psej={{jperim(16)}} pdej={{jperim(16)}}
+Nldnb   mid    dnb    sn     0     nmos_lvt l=20n nfin=16 asej={{jarea(16)}} adej={{jarea(16)}} psej={{jperim(16)}} pdej={{jperim(16)}}
 
 .options method=trap
 .tran 1p {stop * 1e9:.3f}n 0 1p
