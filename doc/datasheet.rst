@@ -130,9 +130,18 @@ Output load                    Eight nmos_lvt sampling switches of 16 fins and a
 VCTRL window                   VLO 0.39, VPRESET 0.45, VHI 0.51 V at 0.70 V, ratiometric to VDD
 Sensor count window            64 SCKC periods, Nr range 200 to 400
 Wire load                      0.15 fF (cwire) on every net inside the IP
+Junction areas                 Every transistor, by the rule below
 Resistor and capacitor spread  ±20 % (rspread and cspread)
 Mismatch                       15 mV sigma threshold offset on every device (delvtrand)
 =============================  =================================================================
+
+Every source and drain is a diffusion nfin fin pitches wide and half a contacted gate pitch
+long, 27 nm by 54 nm / 2 on ASAP7 ("ASAP7: A 7-nm FinFET Predictive Process Design Kit",
+section on front-end design rules), so its area is nfin × 27 nm × 27 nm and its perimeter
+2 × (nfin × 27 nm + 27 nm). The model cards set no junction parameters and BSIM-CMG's
+defaults apply (CJS 5e-4 F/m², CJSWS 5e-10 F/m), which gives about 27 aF a fin and terminal.
+Two devices of a stack that share a diffusion count it once. The rule is defined once, in
+netlist/junction.sp, and every deck includes it.
 
 The sign-off corners are given in the next table. Each corner runs at its own supply and
 spread. The rows of the ring, preset and model benches are judged at -40, 27 and 125 °C at
