@@ -45,18 +45,18 @@ Cell       Function
 =========  ==================================================================================
 bias       Reference current from a resistor of the filter's kind, mirrors for every block
 pfd        TSPC tri-state phase-frequency detector with reset delay
-cp         Current-steering charge pump, four times the current in the gear
-lpf        Second-order passive filter (R 600 Ω, C1 400 pF, C2 10 pF) and the preset buffer
-ldo        PMOS-pass regulator, VREG follows VCTRL
+cp         Charge pump, 65 µA at tt 27 °C rising with temperature, four times in the gear
+lpf        Second-order passive filter (R 600 Ω, C1 400 pF, C2 10 pF), R/4 in the gear, preset buffer
+ldo        PMOS-pass regulator with a PMOS-driven gate, VREG follows VCTRL
 sldo       Sensor regulator, PMOS pass gate driven by its amplifier, VDDR follows VPRESET
-vco        Three-stage ring with the 5-bit MOS-capacitor bank on each stage
+vco        Three-stage slvt ring, 5-bit PMOS capacitor bank with its gate on each stage node
 lsh        Level restorer from the VREG or VDDR swing to VDD
 buf        Inverter chain into the converter's sampling switches
 div2       TSPC divide-by-2
 pdiv       Programmable divide-by-7 to 12
 win        Ladder for VLO, VPRESET and VHI, and two clocked window comparators
-sring_ctl  Sensor control ring, 33 stages scaled from the VCO stage at code 15
-sring_ref  Sensor reference ring, 9 stages of two-high stacks
+sring_ctl  Sensor control ring, 33 stages, a 1/48 replica of the VCO stage at code 15
+sring_ref  Sensor reference ring, 3 stages of two-high lvt and slvt stacks
 sdiv8      TSPC divide-by-8 after each sensor ring
 =========  ==================================================================================
 
@@ -77,7 +77,7 @@ VCOEN         in     VCO ring enabled, low while the sensor counts
 B0 to B4      in     Band code (BAND), B0 is the least significant bit, a higher code is slower
 S0 to S3      in     Divide ratio of pdiv (DIVSEL = N/2), S0 is the least significant bit
 PRE           in     Preset buffer drives C1 and C2 to VPRESET
-GEAR          in     Fast-lock gear, pump current times 4 and R halved
+GEAR          in     Fast-lock gear, pump current times 4 and R quartered
 CPEN          in     Charge pump and PFD enabled
 DIVRSTB       in     Dividers released
 SEN           in     Sensor rings and sensor regulator enabled
@@ -191,8 +191,8 @@ and the preset split in ``doc/results/``. The tables of this section and of sect
 are generated and are not edited by hand.
 
 The Source column says how each figure was made. A schematic figure comes from the
-transistor netlists of this repository in ngspice, without junction areas and with the
-estimated wire load. A model figure comes from the sampled loop model with block parameters
+transistor netlists of this repository in ngspice, with junction areas by the rule of
+section 4 and with the estimated wire load. A model figure comes from the sampled loop model with block parameters
 that the same run measured on the schematic decks at that point. The loop rows are judged
 by the two runs that the specification allows: a settling run with a behavioural ring and
 dividers fitted at the corner, and a locked run with the whole core on transistors, over
@@ -204,35 +204,35 @@ an extracted layout, because no analog block is drawn.
 
 .. results-begin
 
-Every figure in this section was printed in one run, the CI rehearsal of commit 3d02024,
-started 2026-12-22 (.ci/run on a fresh clone, schematic). The Run column names the bench of
-that run which printed it. The first table gives each row's worst figure and the number of
-its points that meet the limit.
+Every figure in this section was printed in one run, the CI rehearsal of commit f559284,
+started 2026-12-23 (.ci/run on a fresh clone, schematic with junction areas). The Run column
+names the bench of that run which printed it. The first table gives each row's worst figure
+and the number of its points that meet the limit.
 
 ================  ====================  ============  =========  ===============  ==============================
 Row               Limit                 Worst         At         Points met       Run
 ================  ====================  ============  =========  ===============  ==============================
-range_low         at most 3.5 GHz       3.36 GHz      ff 125 °C  9 of 9           ring
-range_high        at least 6 GHz        7.03 GHz      ss -40 °C  9 of 9           ring
-band_overlap      at least 20 %         89.6 %        ff 27 °C   9 of 9           ring
-preset_band       at most 1 code        4 codes       tt 125 °C  5 of 9           preset
-lock_time         at most 1200 ns       1136 ns       tt -40 °C  9 of 9           model
-bw_low            at least 6 MHz        6.37 MHz      ss 125 °C  9 of 9           model
-bw_high           at most 15 MHz        14.0 MHz      tt -40 °C  9 of 9           model
-peaking           at most 1.5 dB        1.18 dB       ff 125 °C  9 of 9           model
-ref_spur          at most -30 dBc       -59.1 dBc     ss 125 °C  3 of 3           loop, locked run
-det_jitter        at most 5 ps          2.00 ps       ss 125 °C  3 of 3           loop, locked run
-random_jitter     at most 4 ps          2.84 ps       ss 125 °C  2 of 2           noise
-power             at most 20 mW         1.56 mW       tt 27 °C   1 of 1           loop, locked run
-lock_tt           at most 10 ps         3.58 ps       tt 27 °C   1 of 1           loop, settling and locked runs
-lock_corners      at most 10 ps         4.11 ps       ss 125 °C  3 of 3           loop, settling and locked runs
-model_agreement   at most 20 %          4.05 %        tt 27 °C   3 of 3           loop, locked run
+range_low         at most 3.5 GHz       3.26 GHz      ff -40 °C  9 of 9           ring
+range_high        at least 6 GHz        6.46 GHz      ss 125 °C  9 of 9           ring
+band_overlap      at least 20 %         85.3 %        ff 125 °C  9 of 9           ring
+preset_band       at most 1 code        3 codes       ss -40 °C  5 of 9           preset
+lock_time         at most 1200 ns       764 ns        tt 125 °C  9 of 9           model
+bw_low            at least 6 MHz        7.06 MHz      ss 125 °C  9 of 9           model
+bw_high           at most 15 MHz        12.5 MHz      ff -40 °C  9 of 9           model
+peaking           at most 1.5 dB        1.08 dB       ff 125 °C  9 of 9           model
+ref_spur          at most -30 dBc       -54.3 dBc     ss 125 °C  3 of 3           loop, locked run
+det_jitter        at most 5 ps          3.57 ps       ss 125 °C  3 of 3           loop, locked run
+random_jitter     at most 4 ps          2.12 ps       ss 125 °C  2 of 2           noise
+power             at most 20 mW         1.65 mW       tt 27 °C   1 of 1           loop, locked run
+lock_tt           at most 10 ps         2.54 ps       tt 27 °C   1 of 1           loop, settling and locked runs
+lock_corners      at most 10 ps         3.00 ps       ss 125 °C  3 of 3           loop, settling and locked runs
+model_agreement   at most 20 %          7.20 %        tt 27 °C   3 of 3           loop, locked run
 logic_bench       at most 0 checks      0 checks      tt 27 °C   1 of 1           rtl
 logic_reset       at most 0 outputs     0 outputs     tt 27 °C   1 of 1           rtl
 logic_route       at most 0 violations  0 violations  tt 27 °C   1 of 1           flow
-logic_setup       at least 0 ps         180 ps        tt 27 °C   1 of 1           flow
-logic_hold        at least 0 ps         18.9 ps       tt 27 °C   1 of 1           flow
-ref_spur_stretch  at most -35 dBc       -59.1 dBc     ss 125 °C  3 of 3, stretch  loop, locked run
+logic_setup       at least 0 ps         128 ps        tt 27 °C   1 of 1           flow
+logic_hold        at least 0 ps         19.2 ps       tt 27 °C   1 of 1           flow
+ref_spur_stretch  at most -35 dBc       -54.3 dBc     ss 125 °C  3 of 3, stretch  loop, locked run
 ================  ====================  ============  =========  ===============  ==============================
 
 The table below gives every row at every point that it names. A point that the run did not
@@ -241,102 +241,102 @@ report is shown as not in the run.
 ================  =========  ============  ====================  =============  ==================================================  ==============================
 Row               Point      Figure        Limit                 Verdict        Source                                              Run
 ================  =========  ============  ====================  =============  ==================================================  ==============================
-range_low         tt -40 °C  2.65 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         tt 27 °C   2.74 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         tt 125 °C  3.06 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         ss -40 °C  2.21 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         ss 27 °C   2.33 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         ss 125 °C  2.64 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         ff -40 °C  2.98 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         ff 27 °C   3.02 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_low         ff 125 °C  3.36 GHz      at most 3.5 GHz       met            schematic                                           ring
-range_high        tt -40 °C  9.53 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        tt 27 °C   9.30 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        tt 125 °C  9.58 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        ss -40 °C  7.03 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        ss 27 °C   7.10 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        ss 125 °C  7.56 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        ff -40 °C  12.2 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        ff 27 °C   11.6 GHz      at least 6 GHz        met            schematic                                           ring
-range_high        ff 125 °C  11.7 GHz      at least 6 GHz        met            schematic                                           ring
-band_overlap      tt -40 °C  92.0 %        at least 20 %         met            schematic                                           ring
-band_overlap      tt 27 °C   90.2 %        at least 20 %         met            schematic                                           ring
-band_overlap      tt 125 °C  90.2 %        at least 20 %         met            schematic                                           ring
-band_overlap      ss -40 °C  94.5 %        at least 20 %         met            schematic                                           ring
-band_overlap      ss 27 °C   92.8 %        at least 20 %         met            schematic                                           ring
-band_overlap      ss 125 °C  90.2 %        at least 20 %         met            schematic                                           ring
-band_overlap      ff -40 °C  91.1 %        at least 20 %         met            schematic                                           ring
-band_overlap      ff 27 °C   89.6 %        at least 20 %         met            schematic                                           ring
-band_overlap      ff 125 °C  91.5 %        at least 20 %         met            schematic                                           ring
-preset_band       tt -40 °C  1 code        at most 1 code        met            schematic                                           preset
+range_low         tt -40 °C  2.97 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         tt 27 °C   2.80 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         tt 125 °C  2.76 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ss -40 °C  2.56 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ss 27 °C   2.44 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ss 125 °C  2.46 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ff -40 °C  3.26 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ff 27 °C   3.04 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_low         ff 125 °C  2.94 GHz      at most 3.5 GHz       met            schematic                                           ring
+range_high        tt -40 °C  9.04 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        tt 27 °C   8.31 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        tt 125 °C  7.81 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ss -40 °C  7.14 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ss 27 °C   6.68 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ss 125 °C  6.46 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ff -40 °C  10.9 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ff 27 °C   9.92 GHz      at least 6 GHz        met            schematic                                           ring
+range_high        ff 125 °C  9.11 GHz      at least 6 GHz        met            schematic                                           ring
+band_overlap      tt -40 °C  89.9 %        at least 20 %         met            schematic                                           ring
+band_overlap      tt 27 °C   88.4 %        at least 20 %         met            schematic                                           ring
+band_overlap      tt 125 °C  85.8 %        at least 20 %         met            schematic                                           ring
+band_overlap      ss -40 °C  91.8 %        at least 20 %         met            schematic                                           ring
+band_overlap      ss 27 °C   90.2 %        at least 20 %         met            schematic                                           ring
+band_overlap      ss 125 °C  87.7 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff -40 °C  91.0 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff 27 °C   87.8 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff 125 °C  85.3 %        at least 20 %         met            schematic                                           ring
+preset_band       tt -40 °C  2 codes       at most 1 code        unmet          schematic                                           preset
 preset_band       tt 27 °C   1 code        at most 1 code        met            schematic                                           preset
-preset_band       tt 125 °C  4 codes       at most 1 code        unmet          schematic                                           preset
-preset_band       ss -40 °C  2 codes       at most 1 code        unmet          schematic                                           preset
+preset_band       tt 125 °C  1 code        at most 1 code        met            schematic                                           preset
+preset_band       ss -40 °C  3 codes       at most 1 code        unmet          schematic                                           preset
 preset_band       ss 27 °C   1 code        at most 1 code        met            schematic                                           preset
-preset_band       ss 125 °C  3 codes       at most 1 code        unmet          schematic                                           preset
-preset_band       ff -40 °C  1 code        at most 1 code        met            schematic                                           preset
-preset_band       ff 27 °C   1 code        at most 1 code        met            schematic                                           preset
-preset_band       ff 125 °C  4 codes       at most 1 code        unmet          schematic                                           preset
-lock_time         tt -40 °C  1136 ns       at most 1200 ns       met            model                                               model
-lock_time         tt 27 °C   928 ns        at most 1200 ns       met            model                                               model
-lock_time         tt 125 °C  724 ns        at most 1200 ns       met            model                                               model
-lock_time         ss -40 °C  1104 ns       at most 1200 ns       met            model                                               model
-lock_time         ss 27 °C   1040 ns       at most 1200 ns       met            model                                               model
-lock_time         ss 125 °C  1032 ns       at most 1200 ns       met            model                                               model
-lock_time         ff -40 °C  564 ns        at most 1200 ns       met            model                                               model
-lock_time         ff 27 °C   584 ns        at most 1200 ns       met            model                                               model
-lock_time         ff 125 °C  712 ns        at most 1200 ns       met            model                                               model
-bw_low            tt -40 °C  9.44 MHz      at least 6 MHz        met            model                                               model
-bw_low            tt 27 °C   8.05 MHz      at least 6 MHz        met            model                                               model
-bw_low            tt 125 °C  6.55 MHz      at least 6 MHz        met            model                                               model
-bw_low            ss -40 °C  9.76 MHz      at least 6 MHz        met            model                                               model
-bw_low            ss 27 °C   8.01 MHz      at least 6 MHz        met            model                                               model
-bw_low            ss 125 °C  6.37 MHz      at least 6 MHz        met            model                                               model
-bw_low            ff -40 °C  8.95 MHz      at least 6 MHz        met            model                                               model
-bw_low            ff 27 °C   7.90 MHz      at least 6 MHz        met            model                                               model
-bw_low            ff 125 °C  7.45 MHz      at least 6 MHz        met            model                                               model
-bw_high           tt -40 °C  14.0 MHz      at most 15 MHz        met            model                                               model
-bw_high           tt 27 °C   10.1 MHz      at most 15 MHz        met            model                                               model
-bw_high           tt 125 °C  9.81 MHz      at most 15 MHz        met            model                                               model
-bw_high           ss -40 °C  13.8 MHz      at most 15 MHz        met            model                                               model
-bw_high           ss 27 °C   11.3 MHz      at most 15 MHz        met            model                                               model
-bw_high           ss 125 °C  9.21 MHz      at most 15 MHz        met            model                                               model
-bw_high           ff -40 °C  12.9 MHz      at most 15 MHz        met            model                                               model
-bw_high           ff 27 °C   10.8 MHz      at most 15 MHz        met            model                                               model
-bw_high           ff 125 °C  10.1 MHz      at most 15 MHz        met            model                                               model
-peaking           tt -40 °C  0.684 dB      at most 1.5 dB        met            model                                               model
-peaking           tt 27 °C   0.764 dB      at most 1.5 dB        met            model                                               model
-peaking           tt 125 °C  0.917 dB      at most 1.5 dB        met            model                                               model
-peaking           ss -40 °C  0.524 dB      at most 1.5 dB        met            model                                               model
-peaking           ss 27 °C   0.598 dB      at most 1.5 dB        met            model                                               model
-peaking           ss 125 °C  0.719 dB      at most 1.5 dB        met            model                                               model
-peaking           ff -40 °C  0.978 dB      at most 1.5 dB        met            model                                               model
-peaking           ff 27 °C   1.07 dB       at most 1.5 dB        met            model                                               model
-peaking           ff 125 °C  1.18 dB       at most 1.5 dB        met            model                                               model
-ref_spur          tt 27 °C   -81.0 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ss 125 °C  -59.1 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ff -40 °C  -65.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-det_jitter        tt 27 °C   0.438 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ss 125 °C  2.00 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ff -40 °C  0.945 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
-random_jitter     ss -40 °C  2.53 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
-random_jitter     ss 125 °C  2.84 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
-power             tt 27 °C   1.56 mW       at most 20 mW         met            schematic                                           loop, locked run
-lock_tt           tt 27 °C   3.58 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      tt 27 °C   3.58 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ss 125 °C  4.11 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ff -40 °C  3.78 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-model_agreement   tt 27 °C   4.05 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ss 125 °C  1.56 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ff -40 °C  3.79 %        at most 20 %          met            schematic and model                                 loop, locked run
+preset_band       ss 125 °C  2 codes       at most 1 code        unmet          schematic                                           preset
+preset_band       ff -40 °C  2 codes       at most 1 code        unmet          schematic                                           preset
+preset_band       ff 27 °C   0 codes       at most 1 code        met            schematic                                           preset
+preset_band       ff 125 °C  0 codes       at most 1 code        met            schematic                                           preset
+lock_time         tt -40 °C  576 ns        at most 1200 ns       met            model                                               model
+lock_time         tt 27 °C   632 ns        at most 1200 ns       met            model                                               model
+lock_time         tt 125 °C  764 ns        at most 1200 ns       met            model                                               model
+lock_time         ss -40 °C  728 ns        at most 1200 ns       met            model                                               model
+lock_time         ss 27 °C   748 ns        at most 1200 ns       met            model                                               model
+lock_time         ss 125 °C  604 ns        at most 1200 ns       met            model                                               model
+lock_time         ff -40 °C  580 ns        at most 1200 ns       met            model                                               model
+lock_time         ff 27 °C   580 ns        at most 1200 ns       met            model                                               model
+lock_time         ff 125 °C  692 ns        at most 1200 ns       met            model                                               model
+bw_low            tt -40 °C  8.42 MHz      at least 6 MHz        met            model                                               model
+bw_low            tt 27 °C   8.31 MHz      at least 6 MHz        met            model                                               model
+bw_low            tt 125 °C  7.68 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss -40 °C  8.04 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss 27 °C   8.43 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss 125 °C  7.06 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff -40 °C  8.51 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff 27 °C   7.89 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff 125 °C  7.86 MHz      at least 6 MHz        met            model                                               model
+bw_high           tt -40 °C  12.1 MHz      at most 15 MHz        met            model                                               model
+bw_high           tt 27 °C   11.4 MHz      at most 15 MHz        met            model                                               model
+bw_high           tt 125 °C  10.3 MHz      at most 15 MHz        met            model                                               model
+bw_high           ss -40 °C  11.4 MHz      at most 15 MHz        met            model                                               model
+bw_high           ss 27 °C   12.0 MHz      at most 15 MHz        met            model                                               model
+bw_high           ss 125 °C  11.2 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff -40 °C  12.5 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff 27 °C   12.1 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff 125 °C  10.6 MHz      at most 15 MHz        met            model                                               model
+peaking           tt -40 °C  0.743 dB      at most 1.5 dB        met            model                                               model
+peaking           tt 27 °C   0.753 dB      at most 1.5 dB        met            model                                               model
+peaking           tt 125 °C  0.804 dB      at most 1.5 dB        met            model                                               model
+peaking           ss -40 °C  0.602 dB      at most 1.5 dB        met            model                                               model
+peaking           ss 27 °C   0.590 dB      at most 1.5 dB        met            model                                               model
+peaking           ss 125 °C  0.673 dB      at most 1.5 dB        met            model                                               model
+peaking           ff -40 °C  1.02 dB       at most 1.5 dB        met            model                                               model
+peaking           ff 27 °C   1.08 dB       at most 1.5 dB        met            model                                               model
+peaking           ff 125 °C  1.08 dB       at most 1.5 dB        met            model                                               model
+ref_spur          tt 27 °C   -65.6 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ss 125 °C  -54.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ff -40 °C  -66.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+det_jitter        tt 27 °C   1.00 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ss 125 °C  3.57 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ff -40 °C  0.840 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
+random_jitter     ss -40 °C  2.05 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
+random_jitter     ss 125 °C  2.12 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
+power             tt 27 °C   1.65 mW       at most 20 mW         met            schematic                                           loop, locked run
+lock_tt           tt 27 °C   2.54 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      tt 27 °C   2.54 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ss 125 °C  3.00 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ff -40 °C  2.15 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+model_agreement   tt 27 °C   7.20 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ss 125 °C  1.75 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ff -40 °C  0.308 %       at most 20 %          met            schematic and model                                 loop, locked run
 logic_bench       tt 27 °C   0 checks      at most 0 checks      met            RTL and model                                       rtl
 logic_reset       tt 27 °C   0 outputs     at most 0 outputs     met            RTL                                                 rtl
 logic_route       tt 27 °C   0 violations  at most 0 violations  met            routed layout                                       flow
-logic_setup       tt 27 °C   180 ps        at least 0 ps         met            routed layout                                       flow
-logic_hold        tt 27 °C   18.9 ps       at least 0 ps         met            routed layout                                       flow
-ref_spur_stretch  tt 27 °C   -81.0 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ss 125 °C  -59.1 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ff -40 °C  -65.3 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+logic_setup       tt 27 °C   128 ps        at least 0 ps         met            routed layout                                       flow
+logic_hold        tt 27 °C   19.2 ps       at least 0 ps         met            routed layout                                       flow
+ref_spur_stretch  tt 27 °C   -65.6 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ss 125 °C  -54.3 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ff -40 °C  -66.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
 ================  =========  ============  ====================  =============  ==================================================  ==============================
 
 The rows that are unmet or missing at some point are listed below, each with the first
@@ -350,8 +350,8 @@ clause of its entry on the pending list.
      - Points
      - Pending entry
    * - preset_band
-     - unmet at tt 125 °C, ss -40 °C, ss 125 °C, ff 125 °C
-     - the preset misses by 3 to 4 codes at 125 C (tt 4, ss 3, ff 4, nominal and seed 1) and by 2 at ss -40 C (seed 1; 1 nominal)
+     - unmet at tt -40 °C, ss -40 °C, ss 125 °C, ff -40 °C
+     - the preset misses by 2 to 3 codes at four of nine points with junction areas: tt -40 C 2, ss -40 C 3, ss 125 C 2, ff -40 C 2 (worst of nominal and seed 1; met at tt 27, tt 125, ss 27, ff 27 and ff 125 C), preset bench, schematic, development runs of the junction design
 
 .. results-end
 
@@ -418,43 +418,42 @@ in ``doc/results/preset_split.csv``.
 .. preset-split-begin
 
 The split below was computed from the preset and ring benches of the CI rehearsal of commit
-3d02024, started 2026-12-22 (.ci/run on a fresh clone, schematic), on the nominal devices.
-Every term is in percent and taken as its largest over N.
+f559284, started 2026-12-23 (.ci/run on a fresh clone, schematic with junction areas), on
+the nominal devices. Every term is in percent and taken as its largest over N.
 
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 Point      Nr   Code error  Modelling  1/Nr   Quantisation  Resolution  Sum   RSS   Preset error  Bounded
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
-tt -40 °C  271  1           3.32       0.369  0.400         3.23        6.94  4.65  3.47          yes
-tt 27 °C   279  0           0.0182     0.358  0.375         2.92        3.32  2.95  1.08          yes
-tt 125 °C  283  3           2.68       0.353  0.381         2.15        5.21  3.46  9.75          no
-ss -40 °C  224  1           4.00       0.446  0.627         3.02        7.65  5.05  5.99          yes
-ss 27 °C   235  0           0.00570    0.426  0.579         2.82        3.40  2.88  2.31          yes
-ss 125 °C  244  2           2.56       0.410  0.544         2.32        5.43  3.50  6.47          no
-ff -40 °C  322  0           3.91       0.311  0.215         2.27        6.40  4.53  1.82          yes
-ff 27 °C   328  0           0.0122     0.305  0.218         2.22        2.45  2.23  1.86          yes
-ff 125 °C  328  4           1.38       0.305  0.218         2.12        3.71  2.53  11.0          no
+tt -40 °C  274  1           5.27       0.365  0.687         2.37        8.32  5.82  4.80          yes
+tt 27 °C   270  0           0.0121     0.370  0.742         2.16        2.91  2.28  1.60          yes
+tt 125 °C  263  1           0.858      0.380  0.875         2.20        3.93  2.51  3.60          yes
+ss -40 °C  251  2           6.87       0.398  1.09          2.50        10.5  7.39  6.72          yes
+ss 27 °C   251  0           0.00822    0.398  1.09          2.47        3.57  2.70  1.42          yes
+ss 125 °C  246  2           3.15       0.407  1.17          2.44        6.77  4.16  6.24          yes
+ff -40 °C  298  2           7.48       0.336  0.257         2.09        9.83  7.77  8.23          yes
+ff 27 °C   292  0           0.000758   0.342  0.378         2.28        2.66  2.31  1.76          yes
+ff 125 °C  282  0           2.30       0.355  0.521         2.30        5.12  3.29  1.60          yes
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 
-The worst-case sum bounds the preset error at 6 of 9 points and falls short at tt 125 °C, ss
-125 °C, ff 125 °C.
+The worst-case sum bounds the preset error at every point of the run.
 
 The next table splits the preset error of the N with the largest error at each point into
 its three measured factors. Their product gives the ring bench's error of the same code,
-which differs from the preset bench's own figure by at most 0.0570 % in this run.
+which differs from the preset bench's own figure by at most 0.0317 % in this run.
 
-=========  ==  ============  ==========  =========  ==========  =======  ============
-Point      N   Code / ideal  Tracking    Modelling  Resolution  Product  Preset bench
-=========  ==  ============  ==========  =========  ==========  =======  ============
-tt -40 °C  20  10 / 11       -1.27       +3.21      +1.55       +3.47    +3.47
-tt 27 °C   24  7 / 7         +0.000183   -0.0195    +1.13       +1.11    +1.08
-tt 125 °C  16  17 / 20       +6.83       +2.21      +0.520      +9.76    +9.75
-ss -40 °C  22  3 / 4         +1.09       +4.37      +0.456      +5.99    +5.99
-ss 27 °C   14  15 / 15       -0.0000691  +0.00541   +2.30       +2.31    +2.31
-ss 125 °C  14  17 / 19       +5.15       +2.25      -0.951      +6.50    +6.47
-ff -40 °C  20  14 / 14       -2.04       +3.28      +0.618      +1.80    +1.82
-ff 27 °C   20  14 / 14       +0.0000244  -0.0103    +1.88       +1.87    +1.86
-ff 125 °C  14  25 / 29       +9.76       +0.906     +0.211      +11.0    +11.0
-=========  ==  ============  ==========  =========  ==========  =======  ============
+=========  ==  ============  ========  =========  ==========  =======  ============
+Point      N   Code / ideal  Tracking  Modelling  Resolution  Product  Preset bench
+=========  ==  ============  ========  =========  ==========  =======  ============
+tt -40 °C  20  11 / 12       -0.699    +4.93      +0.615      +4.83    +4.80
+tt 27 °C   20  10 / 10       -0.00727  -0.0118    +1.61       +1.59    +1.60
+tt 125 °C  16  15 / 16       +1.51     +0.765     +1.27       +3.59    +3.60
+ss -40 °C  24  2 / 3         -1.07     +7.70      +0.158      +6.72    +6.72
+ss 27 °C   18  9 / 9         -0.0148   +0.00805   -1.42       -1.42    -1.42
+ss 125 °C  14  14 / 16       +1.81     +3.03      +1.28       +6.24    +6.24
+ff -40 °C  22  11 / 13       -0.625    +6.84      +1.95       +8.24    +8.23
+ff 27 °C   20  13 / 13       -0.0114   +0.000732  +1.78       +1.77    +1.76
+ff 125 °C  24  8 / 8         +1.34     -2.34      -0.597      -1.63    -1.60
+=========  ==  ============  ========  =========  ==========  =======  ============
 
 .. preset-split-end
 
@@ -486,6 +485,9 @@ the benches named in each title, not from the run of section 6.
 ===================
 
 The documents below give the detail behind this datasheet.
+
+The mismatch, crossing, static-offset, wire-load and chosen-band documents were made on the
+design before junction areas were added, and their runs have not been made again on it.
 
 =========================================================  ==================================
 Document                                                   Contents

@@ -323,7 +323,7 @@ marked as model.
 3.8 One-shot node without an operating point
    An RC one-shot node lost the operating point. Fix: a differentiator that rests at VSS.
 
-3.9 Light loads at ff 125 °C (open)
+3.9 Light loads at ff 125 °C (mended by 3.18)
    The rvt gate driver can't turn off, because the amplifier output can't go below its
    tail (0.28 V), so the pass gate sits at 0.53 V. VREG is 14 mV above VCTRL at the ring's
    load, 55 mV at 0.5 mA and about 250 mV with the VCO stopped (ldo and enable benches).
@@ -332,7 +332,7 @@ marked as model.
    At ss and tt -40 °C Gmin and source stepping failed in the bias cell's enable inverter
    (ldo bench). Fix: a nodeset on VREG and the bias enable node and a 10 GOhm shunt.
 
-3.11 Gate driver turned by the amplifier's rising output (not landed)
+3.11 Gate driver turned by the amplifier's rising output (landed as 3.18)
    A PMOS stage into a 1:16 NMOS mirror onto the pass gate, with a lag network and 220 pF
    at the output, holds VREG within 2.5 mV of its reference from 0 to 2 mA at all nine
    points of the ldo bench, ff 125 °C included. After EN at ss 125 °C it was still 15 mV
@@ -344,13 +344,13 @@ marked as model.
    run). Fix in the bench: the load points come from a DC sweep of the load, and the
    dropout sweep reaches 2 mA by a ramp from no load.
 
-3.14 Start-up hold not released with rspread 1.2 (open)
+3.14 Start-up hold not released with rspread 1.2 (mended by 3.23)
    At ff with rspread and cspread 1.2 the ldo's output noise is 17 nV/√Hz against 3.5
    (crossing run). Node dead sits at 0.39 V against 0.07 V with rspread 0.8, because
    Nlref is a fixed device while Nlive follows the bias current, so the hold stays
    partly on. Planned fix: reference Nlref to the bias current, or more Nlive units.
 
-3.15 Driver floor at ss with rspread 0.8 and at ff 125 °C (open)
+3.15 Driver floor at ss with rspread 0.8 and at ff 125 °C (mended by 3.18)
    VREG is 14.1 mV high at no load at ss with rspread 0.8, and 137 mV high at ff 125 °C,
    where the regulator does not switch off with EN low (415 µA, crossing runs). The
    amplifier output can't go below about 0.22 to 0.30 V, so the rvt driver keeps
@@ -378,7 +378,7 @@ marked as model.
    eight seeds is 5.0 mV against 67 mV before (development runs). The mapper was refitted
    at the same three fit points.
 
-3.17 VCO regulator error hot shifts the ideal codes (open)
+3.17 VCO regulator error hot shifts the ideal codes (regulator part mended by 3.18)
    With the sensor supply mended, the preset still misses by 3 to 4 codes at 125 °C. In
    the preset bench's ring runs VREG sits above VPRESET by 2.3, 1.2 and 3.4 mV at tt, ss
    and ff 27 °C, and by 10.3, 6.2 and 16.0 mV at 125 °C, so the VCO runs 3 to 7 % faster
@@ -386,6 +386,42 @@ marked as model.
    codes 2 to 4 apart, so no mapper fit can serve both. With VCTRL lowered in a copy of
    the ring bench so that VREG keeps its 27 °C offset, the presets miss by 2, 1 and 1
    (development runs). Planned fix: the VCO regulator's hot drive (3.9, 3.11, 3.15).
+
+3.18 PMOS gate driver landed
+   The rvt NMOS driver could not turn off at ff 125 °C because amp can't fall below the
+   tail, so VREG sat 55 mV high at 0.02 mA, 6 to 16 mV high at the ring's load at 125 °C,
+   and 415 to 630 µA flowed with EN low. Fix: VREG on the diode side of the pair and a
+   32-fin pmos_lvt driver that a rising amp turns off, mirrored 1:32 onto the pass gate.
+   VREG is now within +1.41 and -1.23 mV of VPRESET from 0 to 2 mA at the nine points (ldo
+   bench), and 7.2 µA flows with EN low at ff 125 °C.
+
+3.19 Driver leakage hot
+   The first try (slvt driver, 12 fins, 1:16) still sat 14.9 mV high at no load at ff
+   125 °C. The pair's gain compresses hot, so a 10 mV error lifts amp only to 0.61 V, and
+   slvt conducts at VSG 0.1 V. Fix: an lvt driver and a dead-zone sink (rvt on the lvt bias
+   gate) that takes the first 2 to 3 µA.
+
+3.20 Phase margin cold with the mirrored driver
+   ff -40 °C gave 20° at 2 mA, with the amplifier's output pole near the 1.2 GHz crossing.
+   Fix: a lag network on amp (2 kΩ, 3 pF) and 350 pF on VREG, 53.9° at ff -40 °C and a
+   135 MHz closed loop at ss 125 °C and 0.3 mA.
+
+3.21 Dropout of the mirrored driver
+   173 to 178 mV at 2 mA with a 16-fin driver and a 1:16 mirror. Fix: 32 fins and 1:32,
+   75 to 114 mV at the nine points.
+
+3.22 Settling after enable with the larger output capacitor
+   VREG overshot about 20 mV at enable and only the minimum load pulled it back, so at ss
+   125 °C it was still 7.6 mV off and drifting at 320 ns (enable bench). Fix: a minimum load
+   of 16 bias units, settled in 175 to 183 ns at ss.
+
+3.23 Start-up hold partly on at ff with R and C at 1.2
+   The hold's node sat at 0.39 V, giving 35°, 4.14 nV/√Hz and 141 mV of dropout. Fix: the
+   hold's live copy of four bias units, 62.6°, 1.54 nV/√Hz and 75 mV.
+
+3.24 Enable bench without an operating point at ss -40 °C
+   With the new sensor rings, gmin and source stepping failed with a 10 GΩ shunt. Fix: a
+   1 GΩ shunt in the enable bench.
 
 4 Bias, charge pump and filter
 ==============================
@@ -502,6 +538,11 @@ marked as model.
 5.3 pdiv device count
    The first pdiv had 132 devices at 3.3 ms of CPU a time point. Fix: flops chained
    through their output stages, reset only where needed, 117 devices.
+
+5.4 PFD bench loads
+   UP and DN were loaded with 8-fin inverter gates. They now carry the pump's own switch
+   gates (24-fin PMOS, 16-fin NMOS). The reset overlap is 52 ps at ss -40 °C and 61 ps at
+   ss 125 °C, with no dead zone (pfd bench).
 
 6 Measurement code
 ==================

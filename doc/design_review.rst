@@ -102,7 +102,9 @@ test does not exist yet and the item stands in ``signoff/pending``.
      - Bank steps of 2 to 5 %, modelling error at most 1.5 % and quantisation at most 0.5 %.
      - preset bench prints the code error at every corner, temperature end and N; ring bench
        prints its smallest and largest code step.
-     - ring bench prints steps of 2.3 to 7.6 % at tt (over the 5 % aim at low codes); preset bench in
+     - open: on the junction ring the steps between codes in use are 2.0 to 5.7 % at the nine
+       points, over the 5 % aim by up to 0.7 % (ring bench, code_step); the preset bench
+       prints the code error at every point and N
    * - R9
      - high
      - REF stops while locked; the lock detector runs on REF, so LOCK stays high while VCTRL
@@ -284,7 +286,7 @@ next step.
      - The settling run samples the window at the logic's counted time, with the logic
        driving it through d_cosim.
      - Loop bench settling run: VCTRL step at the sampling edge (kickback_mv).
-     - fixed: 0.76, 0.02 and 0.20 mV at the sampling edge at tt, ss 125 °C and ff -40 °C,
+     - open again until the run of W1 stands; before it: 0.76, 0.02 and 0.20 mV at the sampling edge at tt, ss 125 °C and ff -40 °C,
        8.1, 6.2 and 16.1 mV worst over WCK edges against 8.0, 5.3 and 13.9 mV across REF
        edges without a WCK edge, so the pump's corrections dominate (loop bench, CI run,
        schematic)
@@ -322,10 +324,10 @@ next step.
      - The ring bench drives the ring through the ldo from VCTRL, and the settling run's ring
        is fitted to that; the ring rows are rerun and the mapper refitted.
      - Ring bench through the ldo; first probe of the locked run within 0.5 % of its target.
-     - fixed in the loop bench (band bits through kit-size drivers, each code fitted on
-       its settled slot, first probe within 0.03 % at tt, ss 125 °C and ff -40 °C); open
-       in the ring bench, whose band bits are still held through 100 Ohm and whose slots
-       still carry the band bits' settling (ring_fit_gap)
+     - fixed: the ring bench drives the band bits through kit-size drivers and holds each
+       code by its highest changed bit, and the loop bench fits the same settled cycles;
+       first probe within 0.018 % at tt, ss 125 °C and ff -40 °C (loop bench, development
+       runs of the junction design)
    * - D13
      - high
      - The control sensor ring did not follow the VCO over temperature (at tt the VCO 4.6 %
@@ -437,3 +439,108 @@ cases, P1 to P5, and how each is carried.
        0.30 fF and calibration ends in ERR at four points; the redesign it prompts
        (design failures 2.10) is not made, so the lock table and the datasheet describe the
        design signed off at 0.15 fF and say so (open, wire_doubled)
+
+5 Review of the corners, the wire load and the flow
+===================================================
+
+The design closed at every corner was read again with short runs at tt and a probe of every
+netlist with junction areas added by the sizing tables' rule. Two faults were found, each shown
+failing. D8 is open again until W1's run stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - W1
+     - high
+     - The logic runs WCK at fref/8 in LOCKED, but the locked run ties WCK low through its ten
+       held REF cycles, so det_jitter and the spur are judged without it. Each WCK rise
+       swings the reset devices of the win cell's VCTRL-side inputs rail to rail and draws
+       2.45 fC from VCTRL at tt (2.11 fC at ss 125 °C, 2.95 fC at ff -40 °C), returned at
+       the fall. In the settling run at tt after LOCK, FB minus REF moves 5.74 ps peak to
+       peak over the last 24 REF edges against the 5 ps row.
+     - The window's reading made to cost the loop no jitter, by an input stage that isolates
+       VCTRL or comparators stopped in LOCKED, with what then watches the window written down.
+     - Locked run with WCK driven as the logic drives it in LOCKED over a whole WCK period,
+       TIE over it and the largest sideband at k·fref/8; kick charge per WCK edge from the
+       win bench at every corner.
+     - open: the next step of the work
+   * - J1
+     - high
+     - The schematics carried no junction areas. With the sizing tables' rule on every device
+       the ring's top frequency fell from 9.30 to 5.68 GHz at tt 27 °C and from 7.03 to
+       3.95 GHz at ss -40 °C, so range_high failed at every point, and the preset at tt 27 °C
+       missed Dc by -29 %. The bank's capacitors held source and drain on the ring node,
+       about 30 fF of junction a node.
+     - One junction rule, defined once and used by every netlist and by the sizing tables,
+       with a shared diffusion of a stack counted once. The bank's diffusion off the ring
+       node. Ring, regulator, sensor rings, model and mapper closed again on it.
+     - tests/test_junction.py fails on any transistor line in netlist/ off the rule and on a
+       garbled or missing rule; ring, preset, model, noise and loop benches at every point
+       with junctions.
+     - fixed: the rule is in netlist/junction.sp and on every transistor line, checked by
+       tests/test_junction.py; the bank is a PMOS with its gate on the stage node and its
+       channel and well on the bit line. The ring reaches 2.44 to 3.26 GHz at the bottom and
+       6.46 to 10.94 GHz at the top at the nine points, overlap 85.3 % or more (ring bench,
+       CI rehearsal of commit f559284, schematic), and 6.44 GHz at ss 125 °C at 0.30 fF
+       (ring bench, development run)
+
+6 Review of the steps after the corners
+=======================================
+
+The steps that answer J1 and W1 were read once more for faults between them. Five were found,
+and the table gives each with the step that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Failing case
+     - Fix
+     - State
+   * - Q1
+     - Junction parameters rewrite every device line, so the circuit fault patches no longer
+       apply by their context lines. A fault that signoff cannot plant fails CI.
+     - Both circuit patches rebased on the junction netlists and the faults run before
+       landing; the logic and flow faults checked again after the logic is resized; the
+       sensor fault rewritten for a new reference ring.
+     - carried for the junction step: both circuit patches rebased on the junction
+       netlists and applying with no fuzz; in the CI rehearsal of commit f559284
+       bias_mirror_ratio, logic_missing_ref and flow_hold_repair were caught (bw_high 22.5
+       to 27.6 MHz with the fault), and sensor_ref_stages stays listed until preset_band
+       passes everywhere; the logic is not resized yet, so its faults are unchanged
+   * - Q2
+     - A preset 6 to 9 codes off settles inside the window and takes no band step. At ss
+       -40 °C, N 24, the model locks in 1240 ns (6 codes off) and 1404 ns (9 off), over
+       1.2 µs, and the supply ends and 0.30 fF give presets that far off.
+     - Lock from any preset the sensor can give is a model case of lock_time, and the band
+       search reaches a VCTRL settled far inside the window.
+     - open: step of the preset (band_step_reach)
+   * - Q3
+     - With WCK running, each 8-cycle phase step of the locked run holds one WCK rise and one
+       fall, and the decay trend fitted to the held cycles cannot follow a periodic pattern.
+     - The held response one WCK period earlier subtracted, or the win bench's kick charge in
+       the sampled model.
+     - open: step of the window
+   * - Q4
+     - Each fault reruns its row at every point, so the faults cost about 60 CPU-minutes
+       against the 38 planned, and the fixed-seed mismatch run in CI covers only the sensor.
+     - Each circuit fault aimed at a row of the project's own at tt 27 °C with the
+       specification's limit, and the saving spent on a fixed-seed run of ldo, win and cp.
+     - open: steps of the window and of the preset
+   * - Q5
+     - The control sensor ring carried the VCO's code-15 bank at 1/66 scale with source and
+       drain on its node. If the VCO's bank changed topology and the copy did not, the
+       control ring would keep about 0.5 fF a node of junction that the VCO loses.
+     - The control ring's bank units redrawn in the VCO's new topology and scale in the same
+       change, and the VCO-to-control-ring period ratio printed at the nine points.
+     - fixed: the control ring is a 1/48 replica of the new stage with its PMOS bank units
+       at code 15; the preset bench prints vco_ctl_period_ratio, 0.923 to 0.992 at the nine
+       points (CI rehearsal of commit f559284, schematic)

@@ -30,32 +30,32 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 
 <!-- results-begin -->
 
-Figures from the CI rehearsal of commit 3d02024, started 2026-12-22 (.ci/run on a fresh
-clone, schematic).
+Figures from the CI rehearsal of commit f559284, started 2026-12-23 (.ci/run on a fresh
+clone, schematic with junction areas).
 
 | Row | Limit | Figure at tt 27 °C | Over the points the row names | Run | Source |
 |---|---|---|---|---|---|
-| Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.74 GHz | 2.21 to 3.36 GHz at 9 points | ring | schematic |
-| Highest band frequency at VPRESET (range_high) | at least 6 GHz | 9.30 GHz | 7.03 to 12.2 GHz at 9 points | ring | schematic |
-| Least overlap of adjacent bands (band_overlap) | at least 20 % | 90.2 % | 89.6 to 94.5 % at 9 points | ring | schematic |
-| Preset code error, worst over N, nominal and seed 1 (preset_band) | at most 1 code | 1 code | 1 to 4 codes at 9 points, unmet at tt 125 °C, ss -40 °C, ss 125 °C, ff 125 °C | preset | schematic |
-| Lock time from a valid REF, worst (lock_time) | at most 1200 ns | 928 ns | 564 to 1136 ns at 9 points | model | model |
-| Least closed-loop bandwidth (bw_low) | at least 6 MHz | 8.05 MHz | 6.37 to 9.76 MHz at 9 points | model | model |
-| Greatest closed-loop bandwidth (bw_high) | at most 15 MHz | 10.1 MHz | 9.21 to 14.0 MHz at 9 points | model | model |
-| Closed-loop peaking (peaking) | at most 1.5 dB | 0.764 dB | 0.524 to 1.18 dB at 9 points | model | model |
-| Reference spur (ref_spur) | at most -30 dBc | -81.0 dBc | -81.0 to -59.1 dBc at 3 points | loop, locked run | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 0.438 ps | 0.438 to 2.00 ps at 3 points | loop, locked run | schematic, noiseless |
-| Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps | not judged at tt | 2.53 to 2.84 ps at 2 points | noise | estimate from schematic device noise and the model |
-| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.56 mW | judged at tt 27 °C only | loop, locked run | schematic |
-| Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 3.58 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
-| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 3.58 ps | 3.58 to 4.11 ps at 3 points | loop, settling and locked runs | schematic |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 4.05 % | 1.56 to 4.05 % at 3 points | loop, locked run | schematic and model |
+| Lowest band frequency at VPRESET (range_low) | at most 3.5 GHz | 2.80 GHz | 2.44 to 3.26 GHz at 9 points | ring | schematic |
+| Highest band frequency at VPRESET (range_high) | at least 6 GHz | 8.31 GHz | 6.46 to 10.9 GHz at 9 points | ring | schematic |
+| Least overlap of adjacent bands (band_overlap) | at least 20 % | 88.4 % | 85.3 to 91.8 % at 9 points | ring | schematic |
+| Preset code error, worst over N, nominal and seed 1 (preset_band) | at most 1 code | 1 code | 0 to 3 codes at 9 points, unmet at tt -40 °C, ss -40 °C, ss 125 °C, ff -40 °C | preset | schematic |
+| Lock time from a valid REF, worst (lock_time) | at most 1200 ns | 632 ns | 576 to 764 ns at 9 points | model | model |
+| Least closed-loop bandwidth (bw_low) | at least 6 MHz | 8.31 MHz | 7.06 to 8.51 MHz at 9 points | model | model |
+| Greatest closed-loop bandwidth (bw_high) | at most 15 MHz | 11.4 MHz | 10.3 to 12.5 MHz at 9 points | model | model |
+| Closed-loop peaking (peaking) | at most 1.5 dB | 0.753 dB | 0.590 to 1.08 dB at 9 points | model | model |
+| Reference spur (ref_spur) | at most -30 dBc | -65.6 dBc | -66.8 to -54.3 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 1.00 ps | 0.840 to 3.57 ps at 3 points | loop, locked run | schematic, noiseless |
+| Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps | not judged at tt | 2.05 to 2.12 ps at 2 points | noise | estimate from schematic device noise and the model |
+| Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.65 mW | judged at tt 27 °C only | loop, locked run | schematic |
+| Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 2.54 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
+| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 2.54 ps | 2.15 to 3.00 ps at 3 points | loop, settling and locked runs | schematic |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 7.20 % | 0.308 to 7.20 % at 3 points | loop, locked run | schematic and model |
 | Failed checks of the logic benches (logic_bench) | at most 0 checks | 0 checks | one logic bench run | rtl | RTL and model |
 | Unknown outputs after reset (logic_reset) | at most 0 outputs | 0 outputs | one logic bench run | rtl | RTL |
 | Routing violations of the logic (logic_route) | at most 0 violations | 0 violations | one flow run | flow | routed layout |
-| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 180 ps | one flow run, timed at the slow Liberty | flow | routed layout |
-| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 18.9 ps | one flow run, timed at the fast Liberty | flow | routed layout |
-| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -81.0 dBc | -81.0 to -59.1 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 128 ps | one flow run, timed at the slow Liberty | flow | routed layout |
+| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 19.2 ps | one flow run, timed at the fast Liberty | flow | routed layout |
+| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -65.6 dBc | -66.8 to -54.3 dBc at 3 points | loop, locked run | schematic, noiseless |
 
 <!-- results-end -->
 
@@ -74,9 +74,9 @@ preset bench Nr is extrapolated: the sensor transient runs until both dividers h
 their first edges, the ring periods are fitted to the ring outputs' rising edges, and Nr is
 counted as the logic counts it over divider edge trains carried on at eight ring periods
 (`doc/sensor.rst`). `make sensor-window` runs the whole window in one
-transient; at tt 27 °C it counted Nr = 278 on the schematic against 279 extrapolated
-(3200 CPU-seconds), before the sensor had a regulator of its own, and it was not run again
-since.
+transient. It counted Nr = 278 at tt 27 °C against 279 extrapolated on an earlier sensor,
+without junction areas and before the sensor had a regulator of its own, and it has not been
+run on the present sensor (Nr 270 extrapolated at tt 27 °C).
 
 The loop is judged by the two runs that the specification allows. The settling run has the
 bias, window, PFD, pump, filter and regulator on transistors and a behavioural ring and
@@ -85,8 +85,8 @@ logic pll_ctrl runs in Icarus through d_cosim from its re-acquire command at the
 (`doc/logic.rst`, section 8.1), so release, gear, window clock and band step come from the
 logic itself; the run starts with a phase error and stops eleven reference cycles after the
 logic asserts LOCK. The
-locked run has the whole core on transistors (pll_core, 774 devices merged to about 370
-instances): after a lead-in of about 4.5 reference cycles from the dividers' release it holds
+locked run has the whole core on transistors (pll_core, its repeated
+units merged): after a lead-in of about 4.5 reference cycles from the dividers' release it holds
 ten cycles, over which the held error, the TIE, the spur and the power are measured, and then
 REF moves 20 ps later with GEAR low. The comparison with the model uses that step: eight
 cycles of FB minus REF on transistors against the sampled model's phase_step_response(), with
@@ -161,23 +161,23 @@ The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a
 on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45,
 Icarus Verilog 13 with cocotb for the logic, and the kit's stock OpenROAD flow for its
 layout. The same benches run alone at one point with the make targets above. `.ci/run`
-prints every run's CPU and their sum. The last rehearsal, of commit f5d4d25, took 2579 s on
-8 cores and 225 CPU-minutes, tests and faults included, and printed the same figures as the
-one the tables come from; the CPU column gives the range over the points of each bench
-there.
+prints every run's CPU and their sum. The rehearsal that the tables come from, of commit
+f559284, took 2809 s on 8 cores and 240 CPU-minutes, tests and faults included (benches
+163.7 CPU-minutes, faults phase 860 s); the CPU column gives the range over the points of
+each bench there.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 78 to 116 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 123 to 169 s |
-| model | `make model CORNER=tt` | every corner and temperature | 69 to 88 s |
-| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 230 to 256 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1408 s at tt, 1281 s at ss, 1498 s at ff |
-| rtl | `make rtl` | once | 28 s |
-| flow | `make flow` | once | 1975 s (four threads) |
-| wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI) | 131 CPU-minutes in all |
-| lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI) | 58 to 65 s |
-| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI) | 512 to 548 s |
+| ring | `make ring CORNER=tt` | every corner and temperature | 127 to 150 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 144 to 193 s |
+| model | `make model CORNER=tt` | every corner and temperature | 88 to 102 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 221 to 229 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1327 s at tt, 1233 s at ss, 1424 s at ff |
+| rtl | `make rtl` | once | 26 s |
+| flow | `make flow` | once | 1725 s (four threads) |
+| wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI, last run before the junction design) | 131 CPU-minutes in all |
+| lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI, last run before the junction design) | 58 to 65 s |
+| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI, last run before the junction design) | 512 to 548 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
