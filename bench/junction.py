@@ -64,6 +64,11 @@ def rule(text):
     return area, perimeter
 
 
+def parameters(fins):
+    """Source and drain terms of the rule for a device line that a bench writes itself."""
+    return f"asej={{jarea({fins})}} adej={{jarea({fins})}} psej={{jperim({fins})}} pdej={{jperim({fins})}}"
+
+
 # ------------------------------------------------------------------------------------------
 # Device lines
 # ------------------------------------------------------------------------------------------

@@ -211,11 +211,8 @@ def slot_means(folder, name, codes, vdd):
     wave = spicelib.read_wrdata(Path(folder) / f"{name}_wave.txt", ["out", "current", "vreg", "slot"])
     rises = measure.edge_times(wave["time"], wave["out"], vdd / 2)
     means = []
-    for start, stop in ring.slot_bounds(wave["time"], wave["slot"], vdd / 2, len(codes)):
-        inside = rises[(rises > start) & (rises < stop)]
-        if inside.size < ring.MIN_PERIODS + 1:
-            raise measure.MeasurementError(f"{inside.size} ring edges in the slot at {start * 1e9:.3f} ns")
-        inside = inside[-(ring.MIN_PERIODS + 1):]
+    for slot in ring.slot_bounds(wave["time"], wave["slot"], vdd / 2, len(codes)):
+        inside = ring.timed_rises(rises, slot)
         means.append([measure.interval_mean(wave["time"], wave[column], inside[0], inside[-1])
                       for column in ("vreg", "current")])
     return np.array(means)

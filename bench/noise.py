@@ -22,7 +22,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import model as model_bench  # noqa: E402
-from bench import ring, spicelib  # noqa: E402
+from bench import junction, ring, spicelib  # noqa: E402
 from bench.blocks import ldo as ldo_bench  # noqa: E402
 from model import measure, noise, plan, sampled  # noqa: E402
 
@@ -287,11 +287,6 @@ def bank_sensitivity(wave, period, bank_step_at):
 # ------------------------------------------------------------------------------------------
 # .noise decks
 # ------------------------------------------------------------------------------------------
-def junctions(fins):
-    """Source and drain junction terms of the netlists' rule for a device of its own."""
-    return f"asej={{jarea({fins})}} adej={{jarea({fins})}} psej={{jperim({fins})}} pdej={{jperim({fins})}}"
-
-
 def vco_body(netlist):
     body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", netlist)
     if not body:
@@ -349,13 +344,13 @@ def ring_device_noise(workspace, points):
 Vgn     gn     0      0 ac 1
 Vdn     dnx    0      0
 Vsn     dn     dnx    0
-Nn      dn     gn     0      0     {nmos} l={nlength} nfin={nfins} {junctions(nfins)}
+Nn      dn     gn     0      0     {nmos} l={nlength} nfin={nfins} {junction.parameters(nfins)}
 Hn      hn     0      Vsn    1
 Vgp     gp     0      0
 Vsp     sp     0      {{vdd}}
 Vdp     dpx    0      0
 Vsnp    dp     dpx    0
-Np      dp     gp     sp     sp    {pmos} l={plength} nfin={pfins} {junctions(pfins)}
+Np      dp     gp     sp     sp    {pmos} l={plength} nfin={pfins} {junction.parameters(pfins)}
 Hp      hp     0      Vsnp   1
 .control"""]
     plot = 1
@@ -466,8 +461,8 @@ Vi      in     0      {level / 2:.6f} ac 1
 Vo      outx   0      {level / 2:.6f}
 Vsense  out    outx   0
 Hsense  hout   0      Vsense 1
-Np      out    in     sup    sup   pmos_lvt l=20n nfin={pfins} {junctions(pfins)}
-Nn      out    in     0      0     nmos_lvt l=20n nfin={nfins} {junctions(nfins)}
+Np      out    in     sup    sup   pmos_lvt l=20n nfin={pfins} {junction.parameters(pfins)}
+Nn      out    in     0      0     nmos_lvt l=20n nfin={nfins} {junction.parameters(nfins)}
 .control
 noise v(hout) vi {NOISE_SWEEP}
 setplot noise1
@@ -493,7 +488,7 @@ def bank_driver_noise(workspace, code, vreg):
         return None
     bit = max(high)
     units = bank_units(Path(workspace.netlist).read_text(), bit)
-    lines = [f"Nb{index}     y      mid    y      y     {model} l={length} nfin={fins} {junctions(fins)}"
+    lines = [f"Nb{index}     y      mid    y      y     {model} l={length} nfin={fins} {junction.parameters(fins)}"
              for index, (model, length, fins) in enumerate(units)]
     body = f"""
 {spicelib.BENCH_PARTS}

@@ -226,6 +226,16 @@ wrdata {wave} v(ckv) i(vring) v(vreg) v(slots)
 # Measurement
 # ------------------------------------------------------------------------------------------
 
+def timed_rises(rises, slot):
+    """The last MIN_PERIODS + 1 rising edges inside a slot, the cycles that a code is timed on."""
+    start, stop = slot
+    inside = rises[(rises > start) & (rises < stop)]
+    if inside.size < MIN_PERIODS + 1:
+        raise spicelib.SimulationError(
+            f"{inside.size} rising edges in the slot at {start * 1e9:.3f} ns, {MIN_PERIODS + 1} needed")
+    return inside[-(MIN_PERIODS + 1):]
+
+
 def slot_figures(time, output, current, vreg, threshold, slot):
     """Frequency, mean ring current, duty and mean VREG over the last MIN_PERIODS cycles of a slot.
 
@@ -233,13 +243,8 @@ def slot_figures(time, output, current, vreg, threshold, slot):
     the last ones carry the band bits' settling.
     """
     start, stop = slot
-    rises = measure.edge_times(time, output, threshold, "rise")
+    rises = timed_rises(measure.edge_times(time, output, threshold, "rise"), slot)
     falls = measure.edge_times(time, output, threshold, "fall")
-    rises = rises[(rises > start) & (rises < stop)]
-    if rises.size < MIN_PERIODS + 1:
-        raise spicelib.SimulationError(
-            f"{rises.size} rising edges in the slot at {start * 1e9:.3f} ns, {MIN_PERIODS + 1} needed")
-    rises = rises[-(MIN_PERIODS + 1):]
     frequency = measure.frequency(rises)
 
     # whole cycles between the first and last rising edge

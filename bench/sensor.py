@@ -235,12 +235,17 @@ def ring_nodes(netlist_text, cell, prefix):
     return sorted(names, key=lambda name: int(name[len(prefix):]))
 
 
-def stage_count(netlist_text, cell, prefix):
-    """Inverting stages of a sensor ring, its numbered nodes and the stage that drives OUT."""
+def stage_nodes(netlist_text, cell, prefix):
+    """The numbered stage nodes of a sensor ring; a ring without them fails."""
     nodes = ring_nodes(netlist_text, cell, prefix)
     if not nodes:
         raise spicelib.SimulationError(f"no stage nodes {prefix}0.. in {cell}")
-    return len(nodes) + 1
+    return nodes
+
+
+def stage_count(netlist_text, cell, prefix):
+    """Inverting stages of a sensor ring, its numbered nodes and the stage that drives OUT."""
+    return len(stage_nodes(netlist_text, cell, prefix)) + 1
 
 
 def ring_state(netlist_text, vdd, prefix="s"):
@@ -251,9 +256,7 @@ def ring_state(netlist_text, vdd, prefix="s"):
     values = []
     rings = ((f"x{prefix}rctl", "sring_ctl", "c", f"{prefix}ctl"), (f"x{prefix}rref", "sring_ref", "r", f"{prefix}ref"))
     for instance, cell, node_prefix, output in rings:
-        nodes = ring_nodes(netlist_text, cell, node_prefix)
-        if not nodes:
-            raise spicelib.SimulationError(f"no stage nodes {node_prefix}0.. in {cell}")
+        nodes = stage_nodes(netlist_text, cell, node_prefix)
 
         # The ring output is held too. With it free the three-stage reference ring's
         # operating point failed at tt -40 C.

@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bench import spicelib  # noqa: E402
+from bench import junction, spicelib  # noqa: E402
 
 OUTPUT = spicelib.ROOT / "doc" / "sizing"
 FOLDER = spicelib.ROOT / "build" / "work" / "blocks" / "sizing"
@@ -83,9 +83,9 @@ def gmid_body(kinds, vdd, wave):
         name = device_name(kind)
         model, length = kind
         if model.startswith("n"):
-            lines.append(f"{name}  drain  gn     0      0     {model} l={length}n nfin=1{junction_parameters(1)}")
+            lines.append(f"{name}  drain  gn     0      0     {model} l={length}n nfin=1 {junction.parameters(1)}")
         else:
-            lines.append(f"{name}  drain  gp     vdd    vdd   {model} l={length}n nfin=1{junction_parameters(1)}")
+            lines.append(f"{name}  drain  gp     vdd    vdd   {model} l={length}n nfin=1 {junction.parameters(1)}")
         saves += [f"@{name.lower()}[{quantity}]" for quantity in ("ids", "gm", "gds", "vth")]
     stop = np.floor(vdd / VGS_STEP + 1e-9) * VGS_STEP
     return "\n".join(lines + [
@@ -138,7 +138,7 @@ def stage(length, fins):
 
 
 def inverter(name, input_node, output_node, length, fins, extra=None):
-    extra = junction_parameters(fins) if extra is None else extra
+    extra = f" {junction.parameters(fins)}" if extra is None else extra
     return [f"Np{name}  {output_node}  {input_node}  vdd  vdd  pmos_lvt l={length}n nfin={fins}{extra}",
             f"Nn{name}  {output_node}  {input_node}  0    0    nmos_lvt l={length}n nfin={fins}{extra}"]
 
@@ -183,11 +183,6 @@ def delay_tables(workspace, corner_name, temp):
 # Junction areas
 # ------------------------------------------------------------------------------------------
 
-def junction_parameters(fins):
-    """Source and drain by the netlists' junction rule, which every deck's header includes."""
-    return f" asej={{jarea({fins})}} adej={{jarea({fins})}} psej={{jperim({fins})}} pdej={{jperim({fins})}}"
-
-
 def junction_body(extra):
     """A 4-fin inverter driving a copy of itself, and one NMOS biased for its capacitances."""
     lines = ["Vdd     vdd    0      {vdd}",
@@ -209,7 +204,7 @@ def junction_body(extra):
 
 def junction_rows(workspace):
     rows = []
-    for case, extra in (("none", ""), ("rule", junction_parameters(4))):
+    for case, extra in (("none", ""), ("rule", f" {junction.parameters(4)}")):
         log = workspace.simulate(f"junction_{case}", f"junction areas {case}, {workspace.point}", junction_body(extra))
         found = spicelib.measures(log, "cdd", "cjdt", "lh", "hl")
         rows.append([case, extra.strip() or "-", f"{found['cdd'] * 1e18:.4g}", f"{found['cjdt'] * 1e18:.4g}",

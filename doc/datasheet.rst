@@ -45,7 +45,7 @@ Cell       Function
 =========  ==================================================================================
 bias       Reference current from a resistor of the filter's kind, mirrors for every block
 pfd        TSPC tri-state phase-frequency detector with reset delay
-cp         Charge pump, 65 µA at tt 27 °C rising with temperature, four times in the gear
+cp         Charge pump whose current rises with temperature, four times in the gear
 lpf        Second-order passive filter (R 600 Ω, C1 400 pF, C2 10 pF), R/4 in the gear, preset buffer
 ldo        PMOS-pass regulator with a PMOS-driven gate, VREG follows VCTRL
 sldo       Sensor regulator, PMOS pass gate driven by its amplifier, VDDR follows VPRESET

@@ -180,6 +180,11 @@ marked as model.
    held window is under 10 ps would end it before the logic asserts LOCK and read the held
    error at 9.4 to 9.9 ps by construction, so it was not landed (loop_cpu).
 
+1.27 Model bench offset deck with no operating point at ff -40 °C
+   The model bench's regulator offset deck stopped with "Transient op failed" after about
+   8 CPU-minutes, on a regulator revision that was still being changed. Fix: the landed
+   regulator (3.18 to 3.23) finds it, and the deck ran in 113 CPU-s.
+
 2 Oscillator and level restorer
 ===============================
 

@@ -208,3 +208,15 @@ def test_margins_of_the_fastest_and_slowest_codes():
     assert bottom == pytest.approx(-10.0)
     with pytest.raises(spicelib.SimulationError):
         ring.margins_pct(np.array([]))
+
+
+def test_timed_rises_are_the_last_cycles_of_the_slot():
+    rises = np.arange(10) * 1e-10
+    timed = ring.timed_rises(rises, (0.15e-9, 0.75e-9))
+    assert timed.size == ring.MIN_PERIODS + 1
+    assert timed[-1] == pytest.approx(7e-10) and timed[0] == pytest.approx((7 - ring.MIN_PERIODS) * 1e-10)
+
+
+def test_timed_rises_of_a_short_slot_fail():
+    with pytest.raises(spicelib.SimulationError):
+        ring.timed_rises(np.arange(10) * 1e-10, (0.15e-9, 0.25e-9))

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bench import sizing
+from bench import junction, sizing
 
 THERMAL = 0.02585
 
@@ -98,7 +98,7 @@ def test_double_run_is_recognised():
 
 def test_every_deck_runs_once():
     bodies = [sizing.gmid_body([("nmos_lvt", 20), ("pmos_lvt", 20)], 0.7, "gmid.txt"), sizing.delay_body(),
-              sizing.junction_body(""), sizing.junction_body(sizing.junction_parameters(4))]
+              sizing.junction_body(""), sizing.junction_body(" " + junction.parameters(4))]
     assert not any(runs_twice(body) for body in bodies)
 
 
@@ -123,7 +123,7 @@ def test_table_says_it_is_generated(tmp_path):
 
 
 def test_decks_take_the_netlists_junction_rule():
-    assert sizing.junction_parameters(4) == " asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}"
+    assert junction.parameters(4) == "asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}"
     assert all("asej={jarea(" in line for line in sizing.inverter("x", "a", "y", 20, 8))
     assert all("asej" not in line for line in sizing.inverter("x", "a", "y", 20, 8, extra=""))
     gmid = sizing.gmid_body([("nmos_lvt", 20), ("pmos_lvt", 40)], 0.7, "gmid.txt")
