@@ -252,8 +252,10 @@ module sequencer (
       pre          <= !released_next;
       cpen         <= released_next;
       divrstb      <= released_next;
-      // WCK restarts with a step, so that the first read after it comes from a fresh edge
-      if (!released_next)
+      // WCK restarts with a step, so that the first read after it comes from a fresh edge.
+      // It stops in LOCKED, where nothing reads the window, because each comparator edge
+      // kicks VCTRL by about 0.24 mV and would modulate the output at fref/8.
+      if (!released_next || next == LOCKED)
         wck_phase <= 3'd0;
       else if (band_step_taken)
         wck_phase <= 3'd1;
