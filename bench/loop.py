@@ -20,12 +20,14 @@ its run:
   locked       the whole loop on transistors (pll_core), started in lock at the filter
                voltage that an open-loop probe trims from the settled one, with REF placed
                on the probe's FB edges: ten held cycles, then a REF phase step with GEAR
-               low, compared cycle by cycle with the sampled model (probe_*, locked_*, step_*)
+               low, compared cycle by cycle with the sampled model (probe_*, locked_*, step_*);
+               PRE, CPEN and WCK repeat what the logic drove in LOCKED in the settling run,
+               cycle by cycle on the run's own REF edges
 
 held_phase_error_ps is the larger of the two runs' figures over their held cycles. The
-TIE, spur and power come from the held cycles of the locked run alone, after the lead-in
-has settled and before the step. The sensor is switched off while the loop runs, and the
-locked run leaves it out.
+TIE, spur, WCK sidebands and power come from the held cycles of the locked run alone, after
+the lead-in has settled and before the step. The sensor is switched off while the loop
+runs, and the locked run leaves it out.
 """
 
 import argparse
@@ -55,12 +57,20 @@ FIT_OFFSETS        = (-0.03, 0.0, 0.03)
 FIT_REACH          = 1
 FIT_SLOTS          = 2
 
-# settling run, which stops HELD_CYCLES + 1 reference cycles after the logic asserts LOCK
-# and at the latest 12 reference cycles after the gear
+# logic in LOCKED, read over two WCK periods after LOCK
+WCK_CYCLES         = 8
+LOGIC_CYCLES       = 2 * WCK_CYCLES
+REPLAYED_NETS      = ("pre", "cpen", "wck")
+
+# settling run, which stops one reference cycle after the held and logic cycles that follow
+# LOCK, and at the latest 12 reference cycles after the gear
 SETTLE_NS          = plan.GEAR_NS + 48
-SETTLE_STEP        = 20e-12
+SETTLE_STEP        = 40e-12
+SETTLE_TRTOL       = 3
 SETTLE_CHGTOL      = 1e-18
-AFTER_LOCK         = (HELD_CYCLES + 1) * TREF
+TIGHT_STEP         = 20e-12
+TIGHT_TRTOL        = 1
+AFTER_LOCK         = (max(HELD_CYCLES, LOGIC_CYCLES) + 1) * TREF
 SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
 LOGIC_NETS         = ["pre", "gear", "cpen", "divrstb", "wck"] + [f"b{bit}" for bit in range(plan.BAND_BITS)]
 KICK_BEFORE        = 50e-12
@@ -68,7 +78,7 @@ KICK_AFTER         = 1e-9
 
 # locked run; REF follows the probe's FB edges up to GRID_EDGE and runs on their grid after
 LOCKED_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo", "vco", "lsh", "buf", "div2", "pdiv"]
-STEPS_PER_CYCLE    = 100
+STEPS_PER_CYCLE    = 80
 VCO_START          = 0.5e-9
 DIVIDER_RELEASE    = 2e-9
 PROBE_CYCLES       = 3
@@ -295,7 +305,8 @@ def settling(point, folder, fits, code, n, settle):
 
     # FB comes START_ERROR after the divider's release at the preset frequency
     phase = (-fit.hz(fit.vreg) * START_ERROR) % n
-    columns = ["ref", "fb", "vctrl", "nc1", "vreg", "wck", "divrstb_s", "gear_s", "lock_s", "err_s"]
+    columns = ["ref", "fb", "vctrl", "nc1", "vreg", "wck", "pre_s", "cpen_s", "wck_s", "divrstb_s", "gear_s",
+               "lock_s", "err_s"]
     vectors = " ".join(f"v({column})" for column in columns).replace("v(nc1)", "v(xlpf.nc1)")
 
     # The bit levels are wanted at the end only, so they stay out of the waveform file. They are
@@ -307,9 +318,14 @@ def settling(point, folder, fits, code, n, settle):
     # Kit device charges lie far below ngspice's default chgtol (1e-14 C), so the step control
     # never saw a kit edge. The run crossed one in a single full step and Newton then failed at
     # every smaller step ("Timestep too small" at band bit edges, the release and FB edges,
-    # most often at ff -40 C). At SETTLE_CHGTOL each kit edge sets its own step and SETTLE_STEP
-    # only bounds the quiet stretches. Note that 1e-17 C still stalled at ff with this step.
-    def deck(scale):
+    # most often at ff -40 C). At SETTLE_CHGTOL each kit edge sets its own step and the maximum
+    # step only bounds the quiet stretches. Note that 1e-17 C still stalled at ff at 20 ps.
+    #
+    # The logic's A devices make ngspice cut trtol from 7 to 1 unless xtrtol is set. At tt,
+    # trtol 3 with a 40 ps step took 35 % less CPU than trtol 1 with 20 ps, and the settled
+    # figures moved by 0.005 ps or less. At trtol 7 the run stalled just after the release,
+    # so a stall at trtol 3 reruns at the tight settings, which every corner has passed.
+    def deck(scale, step=SETTLE_STEP, trtol=SETTLE_TRTOL):
         body = spicelib.merge_parallel("\n".join([
             SUPPLIES,
             "xbias vdd 0 en ibp ibn bias",
@@ -333,14 +349,25 @@ def settling(point, folder, fits, code, n, settle):
             cosim.instance(vvp, code, n, None, REF_DELAY, folder=workspace.folder),
             cosim.drives(LOGIC_NETS),
             f".ic v(vctrl)={vpreset:.5f} v(xlpf.nc1)={vpreset:.5f} v(vreg)={fit.vreg:.5f}",
-            f".tran {SETTLE_STEP * scale:.3e} {stop:.6e} 0 {SETTLE_STEP * scale:.3e}",
+            f".tran {step * scale:.3e} {stop:.6e} 0 {step * scale:.3e}",
             f"{OPTIONS} chgtol={SETTLE_CHGTOL:g}",
-            ".control", f"stop when v(locktime) > {AFTER_LOCK * 1e9:.1f}", "run", *finals,
-            f"wrdata settling.txt {vectors}", ".endc",
+            f".save {vectors} v(locktime) {' '.join(f'v({net})' for net in held_nets)}",
+            ".control", f"set xtrtol={trtol}", f"stop when v(locktime) > {AFTER_LOCK * 1e9:.1f}", "run",
+            *finals, f"wrdata settling.txt {vectors}", ".endc",
         ]))
         return body
 
-    log = workspace.simulate_finer("settling", f"ammratioring settling, behavioural ring, {point}", deck, STEP_SCALES)
+    title = f"ammratioring settling, behavioural ring, {point}"
+    try:
+        log = workspace.simulate_finer("settling", title, deck, STEP_SCALES[:1])
+    except spicelib.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"note: settling stalled at trtol {SETTLE_TRTOL}, run again at trtol {TIGHT_TRTOL}", flush=True)
+
+        def tight(scale):
+            return deck(scale, TIGHT_STEP, TIGHT_TRTOL)
+        log = workspace.simulate_finer("settling", title, tight, STEP_SCALES)
     cosim.check_log(log, workspace.folder / "settling.log")
     levels = spicelib.measures(log, *[f"end_{net}" for net in held_nets])
     wave = spicelib.read_wrdata(workspace.folder / "settling.txt", columns)
@@ -437,6 +464,161 @@ def settling_figures(wave, levels, release, vdd):
 
 
 # ------------------------------------------------------------------------------------------
+# Logic outputs in LOCKED
+# ------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Pattern:
+    """A logic output over one WCK period of LOCKED, cycle 0 on the REF edge that asserts LOCK.
+
+    delay runs from the REF pin's rise to the midpoint of the logic's edge at its bridge.
+    """
+
+    levels: tuple
+    delay: float = float("nan")
+
+    @property
+    def constant(self):
+        return len(set(self.levels)) == 1
+
+    @property
+    def edges(self):
+        """Edges in one period."""
+        return sum(level != before for level, before in zip(self.levels, self.levels[-1:] + self.levels[:-1]))
+
+    def text(self):
+        return "".join(str(level) for level in self.levels)
+
+
+@dataclasses.dataclass(frozen=True)
+class LockedLogic:
+    """The replayed outputs, and the delay from REF's source edge to its pin."""
+
+    patterns: dict
+    ref_delay: float
+
+
+def cycle_levels(time, volts, rises, threshold):
+    """Level in each whole REF cycle from the given rises, and each edge's delay after its rise.
+
+    The logic is REF-synchronous, so an output may change once a cycle, in its first half.
+    """
+    rises = np.asarray(rises, dtype=float)
+    end = time[-1]
+    whole = rises[rises + TREF <= end]
+    if whole.size == 0:
+        return np.zeros(0, dtype=int), np.zeros(0)
+    up, down = cosim.transitions(time, volts, threshold)
+    edges = np.sort(np.concatenate([up, down]))
+    edges = edges[(edges >= whole[0]) & (edges < whole[-1] + TREF)]
+    cycle = np.searchsorted(whole, edges, side="right") - 1
+    delays = edges - whole[cycle]
+    if np.any(delays > TREF / 2):
+        late = edges[np.argmax(delays)]
+        raise measure.MeasurementError(f"a logic edge at {late * 1e9:.3f} ns comes late in its REF cycle")
+    if np.unique(cycle).size != cycle.size:
+        raise measure.MeasurementError("a logic output changes twice in one REF cycle")
+    levels = (np.interp(whole + TREF / 2, time, volts) > threshold).astype(int)
+    return levels, delays
+
+
+def repeating_pattern(levels, period=WCK_CYCLES, periods=2):
+    """One period of a pattern that is constant or repeats every period cycles."""
+    levels = tuple(int(level) for level in levels)
+    if len(levels) < periods * period:
+        raise measure.MeasurementError(f"{len(levels)} REF cycles after LOCK, {periods * period} needed "
+                                       f"to tell a pattern of {period}")
+    if any(levels[index] != levels[index - period] for index in range(period, len(levels))):
+        raise measure.MeasurementError(f"pattern {''.join(map(str, levels))} is neither constant nor "
+                                       f"repeating every {period} REF cycles")
+    return levels[:period]
+
+
+def locked_logic(wave, vdd):
+    """What the logic drives in LOCKED, read from the settling run after LOCK.
+
+    PRE, CPEN and WCK are replayed in the locked run. DIVRSTB must stay high, since the
+    locked run releases the dividers once at its start, and GEAR may only end, since the
+    locked run is judged after the gear, with GEAR low.
+    """
+    half = vdd / 2
+    time = wave["time"]
+    lock = cosim.transitions(time, wave["lock_s"], half)[0]
+    if lock.size != 1:
+        raise measure.MeasurementError(f"LOCK rose {lock.size} times in the settling run, once expected")
+    rises = window_edges(wave, "ref", half)
+    first = int(np.searchsorted(rises, lock[0])) - 1
+    if first < 0:
+        raise measure.MeasurementError("LOCK rose before the first REF edge")
+    rises = rises[first:]
+
+    patterns = {}
+    for net in REPLAYED_NETS:
+        levels, delays = cycle_levels(time, wave[f"{net}_s"], rises, half)
+        pattern = repeating_pattern(levels)
+        patterns[net] = Pattern(pattern, float(np.median(delays)) if delays.size else float("nan"))
+
+    divrstb, _ = cycle_levels(time, wave["divrstb_s"], rises, half)
+    if divrstb.size < LOGIC_CYCLES or not np.all(divrstb == 1):
+        raise measure.MeasurementError("DIVRSTB does not stay high in LOCKED")
+    gear, _ = cycle_levels(time, wave["gear_s"], rises, half)
+    if np.any(np.diff(gear) > 0):
+        raise measure.MeasurementError("GEAR rose in LOCKED")
+
+    # REF's source rises at REF_DELAY and every TREF after
+    sources = REF_DELAY + TREF * np.rint((rises - REF_DELAY) / TREF)
+    return LockedLogic(patterns, float(np.median(rises - sources)))
+
+
+def replayed_edges(pattern, pins):
+    """Times and new levels of a pattern's edges, cycle 0 on the first of the REF pin rises."""
+    times, levels = [], []
+    level = pattern.levels[-1]
+    for index, rise in enumerate(pins):
+        wanted = pattern.levels[index % len(pattern.levels)]
+        if wanted != level:
+            times.append(rise + pattern.delay)
+            levels.append(wanted)
+            level = wanted
+    return np.array(times), np.array(levels, dtype=int)
+
+
+def replay(name, pattern, pins):
+    """A logic output as the logic drives it, through the same driver as in the settling run."""
+    if pattern.constant:
+        return static(name, pattern.levels[0])
+    if not np.isfinite(pattern.delay):
+        raise measure.MeasurementError(f"{name.upper()} toggles with no delay after REF")
+    rail = {0: "0", 1: "vdd"}
+    points = [(0.0, rail[pattern.levels[-1]])]
+    for when, level in zip(*replayed_edges(pattern, pins)):
+        points += [(when - EDGE / 2, rail[1 - level]), (when + EDGE / 2, rail[level])]
+    return pwl(name, points)
+
+
+def logic_lines(logic, pins, closed):
+    """PRE, CPEN, GEAR and WCK of a run started in lock; with the loop open CPEN stays low."""
+    patterns = logic.patterns
+    return [replay("pre", patterns["pre"], pins),
+            replay("cpen", patterns["cpen"], pins) if closed else static("cpen", 0),
+            static("gear", 0),
+            replay("wck", patterns["wck"], pins)]
+
+
+def toggles_between(logic, pins, start, stop):
+    """Edges of the replayed outputs between start and stop, by net."""
+    found = {}
+    for net, pattern in logic.patterns.items():
+        if pattern.constant:
+            continue
+        times, levels = replayed_edges(pattern, pins)
+        inside = (times > start) & (times < stop)
+        if np.any(inside):
+            found[net] = levels[inside]
+    return found
+
+
+# ------------------------------------------------------------------------------------------
 # Locked run on transistors
 # ------------------------------------------------------------------------------------------
 
@@ -456,12 +638,14 @@ class Timing:
         return self.held_from + HELD_CYCLES * TREF
 
 
-def locked_deck(point, code, n, state, reference, cpen, stop, scale=1.0):
-    """The whole core on transistors at a 100th of a VCO cycle.
+def locked_deck(point, code, n, state, reference, logic, stop, scale=1.0):
+    """The whole core on transistors at an 80th of a VCO cycle.
 
-    A 200th took 60 % more CPU, and at tt the figures moved by 0.22 ps or less (TIE 1.83
-    and 1.81 ps, step response). The ring runs about 180 ppm faster at this step, which the
-    probes see too, since they run at the same step.
+    A 100th took 17 % more CPU, and at tt the figures moved by 0.10 ps or less (held error
+    1.54 and 1.64 ps, TIE 1.25 and 1.34 ps), 0.7 dB (spur) and 0.55 % of the step (model
+    agreement). A 200th moved them by 0.22 ps or less from a 100th. The ring's frequency
+    moves with the step (160 ppm from a 100th to an 80th), which the probes see too, since
+    they run at the same step.
     """
     step = 1 / plan.target_hz(n) / STEPS_PER_CYCLE * scale
     return spicelib.merge_parallel("\n".join([
@@ -470,15 +654,20 @@ def locked_deck(point, code, n, state, reference, cpen, stop, scale=1.0):
         "xload ckout 0 sampling_load",
         "cw1 vpreset 0 {cwire}", "cw2 ibn 0 {cwire}",
         static("en", 1), *band_bits(code), *divide_bits(n),
-        rising("vcoen", VCO_START), rising("divrstb", DIVIDER_RELEASE), static("cpen", cpen),
-        static("pre", 0), static("gear", 0), static("wck", 0),
+        rising("vcoen", VCO_START), rising("divrstb", DIVIDER_RELEASE),
+        *logic,
         reference,
         # The restorer's input stage output (a) starts at its running mean, half VREG. From the
         # stopped ring's low level the coupling capacitor lifted the mean of x 94 mV above its
         # bias over the first 6 ns, and the restorer's delay then drifted for 20 ns through the
         # held cycles (TIE 8.5 against 3.5 ps at ss 125 C).
+        # The PFD's flops start reset (YU and YD high), as between two edges in lock. With CPEN
+        # high its reset loop has only a mid-rail operating point, which resolved into UP alone
+        # or UP and DN together depending on the deck's line order, and UP alone put 0.2 mV on
+        # VCTRL before the first REF edge (TIE 3.9 against 1.0 ps at tt).
         f".ic v(xcore.vctrl)={state['vctrl']:.6f} v(xcore.xlpf.nc1)={state['nc1']:.6f} "
-        f"v(xcore.vreg)={state['vreg']:.6f} v(xcore.xlsh.a)={state['vreg'] / 2:.6f}",
+        f"v(xcore.vreg)={state['vreg']:.6f} v(xcore.xlsh.a)={state['vreg'] / 2:.6f} "
+        f"v(xcore.xpfd.yu)={point.vdd:.4f} v(xcore.xpfd.yd)={point.vdd:.4f}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         OPTIONS,
         ".save v(ref) v(fb) v(ckout) v(xcore.vctrl) v(xcore.vreg) i(vdd)",
@@ -491,14 +680,16 @@ def locked_wave(workspace, name, build):
     return spicelib.read_wrdata(workspace.folder / "locked.txt", ["ref", "fb", "ckout", "vctrl", "vreg", "idd"])
 
 
-def probe(workspace, code, n, state, name):
+def probe(workspace, code, n, state, logic, name):
     """Loop open, ring and dividers running: FB edges and the ring's frequency."""
     stop = DIVIDER_RELEASE + (PROBE_CYCLES + 0.5) * TREF
     reference = f"xrefclock ref vddb 0 refclock params: delay={REF_DELAY:.6e}"
+    pins = REF_DELAY + logic.ref_delay + TREF * np.arange(int(stop / TREF) + 1)
+    lines = logic_lines(logic, pins, closed=False)
 
     # the locked run's own step, so that its FB edges fall where the probe saw them
     def deck(scale):
-        return locked_deck(workspace.point, code, n, state, reference, False, stop, scale)
+        return locked_deck(workspace.point, code, n, state, reference, lines, stop, scale)
 
     wave = locked_wave(workspace, name, deck)
     half = workspace.point.vdd / 2
@@ -525,7 +716,7 @@ class Trim:
     probes: int
 
 
-def trim(workspace, code, n, fit, settled):
+def trim(workspace, code, n, fit, settled, logic):
     """Filter voltage at which the transistor ring runs at N times the reference.
 
     The probe runs at the settled voltage, and VCTRL is then moved by the fitted gain. Each
@@ -537,7 +728,7 @@ def trim(workspace, code, n, fit, settled):
     """
     target = plan.target_hz(n)
     state = {key: settled[key] for key in ("vctrl", "nc1", "vreg")}
-    fb, ref, frequency, first_vreg = probe(workspace, code, n, state, "probe_1")
+    fb, ref, frequency, first_vreg = probe(workspace, code, n, state, logic, "probe_1")
     first_error = frequency / target - 1
     error = first_error
     gain = fit.vctrl_gain
@@ -545,7 +736,7 @@ def trim(workspace, code, n, fit, settled):
     while probes < MAX_PROBES and abs(error) > (SECOND_PROBE_ERROR if probes == 1 else LATER_PROBE_ERROR):
         shift = (target - frequency) / gain
         moved = {key: value + shift for key, value in state.items()}
-        fb, ref, moved_frequency, _ = probe(workspace, code, n, moved, f"probe_{probes + 1}")
+        fb, ref, moved_frequency, _ = probe(workspace, code, n, moved, logic, f"probe_{probes + 1}")
         gain = (moved_frequency - frequency) / shift
         state, frequency = moved, moved_frequency
         probes += 1
@@ -575,27 +766,55 @@ def place_reference(feedback, offset, delay):
     return Timing(rises, feedback[-1] + TREF / 2, later[-1] + TREF / 2)
 
 
-def locked(workspace, code, n, trimmed, offset):
+def locked(workspace, code, n, trimmed, offset, logic):
     """Close the loop in lock, hold it, then step REF.
 
     The last probe's FB edges are moved to the trimmed frequency about the ring's start,
     and REF is placed on them up to GRID_EDGE, after which the ring's start-up has settled
     to within 40 ppm. The pump and PFD are enabled from the operating point on,
-    since the pump's enable transient would throw the loop out of lock.
+    since the pump's enable transient would throw the loop out of lock. The logic's
+    outputs start from the cycle that asserted LOCK on the first REF edge.
     """
     if trimmed.fb.size <= GRID_EDGE:
         raise measure.MeasurementError(f"{trimmed.fb.size} FB edges in the probe, {GRID_EDGE + 1} needed")
     feedback = VCO_START + (trimmed.fb[:GRID_EDGE + 1] - VCO_START) * trimmed.frequency / plan.target_hz(n)
-    timing = place_reference(feedback, offset, trimmed.ref[0] - REF_DELAY)
+    delay = trimmed.ref[0] - REF_DELAY
+    timing = place_reference(feedback, offset, delay)
     reference = reference_edges(timing.rises, timing.stop)
+    pins = np.array(timing.rises) + delay
+    lines = logic_lines(logic, pins, closed=True)
+
+    # a toggling WCK must show both its edges in the held window
+    held = toggles_between(logic, pins, timing.held_from, timing.held_to)
+    for net, pattern in logic.patterns.items():
+        if not pattern.constant and set(held.get(net, [])) != {0, 1}:
+            raise measure.MeasurementError(f"the held window misses a rise or a fall of {net.upper()}")
+    periodic = bool(toggles_between(logic, pins, timing.held_to, timing.stop))
 
     def deck(scale):
-        return locked_deck(workspace.point, code, n, trimmed.state, reference, True, timing.stop, scale)
+        return locked_deck(workspace.point, code, n, trimmed.state, reference, lines, timing.stop, scale)
 
-    return locked_wave(workspace, "locked", deck), timing
+    return locked_wave(workspace, "locked", deck), timing, periodic
 
 
-def locked_figures(wave, n, vdd, timing):
+def step_baseline(held_errors, cycles, periodic):
+    """The phase errors that the step's cycles would have held without the step.
+
+    The held cycles can still carry the tail of the start, which would run on under the
+    step response, so a decay trend fitted to them is continued. A logic output that
+    toggles through the step makes a periodic pattern that no trend follows, so the held
+    response one WCK period earlier is taken instead.
+    """
+    if not periodic:
+        return measure.decay_trend(held_errors, cycles)
+    held = np.asarray(held_errors, dtype=float)
+    if held.size < WCK_CYCLES or cycles > WCK_CYCLES:
+        raise measure.MeasurementError(f"{held.size} held and {cycles} stepped cycles give no baseline "
+                                       f"one WCK period ({WCK_CYCLES} cycles) earlier")
+    return held[held.size - WCK_CYCLES:held.size - WCK_CYCLES + cycles]
+
+
+def locked_figures(wave, n, vdd, timing, periodic):
     half = vdd / 2
     ref = window_edges(wave, "ref", half)
     fb = measure.edge_times(wave["time"], wave["fb"], half)
@@ -608,15 +827,15 @@ def locked_figures(wave, n, vdd, timing):
         raise measure.MeasurementError(f"{held_errors.size} held and {stepped.size} stepped reference edges, "
                                        f"{HELD_CYCLES} and {STEP_CYCLES} expected")
     offset = float(np.mean(held_errors))
+    baseline = step_baseline(held_errors, STEP_CYCLES, periodic)
 
-    # The held cycles can still carry the tail of the start, which would run on under the
-    # step response, so the response is taken from the tail's continuation.
-    baseline = measure.decay_trend(held_errors, STEP_CYCLES)
-
-    # jitter, spur and power over the held cycles only
+    # jitter, spur, sidebands and power over the held cycles only
     clock = window_edges(wave, "ckout", half, timing.held_from)
     held_clock = clock[clock < timing.held_to]
     period = 1 / plan.target_hz(n)
+    wck_period = held_clock[-WCK_CYCLES * n:]
+    sidebands = measure.sideband_levels(wck_period, period, plan.FREF_HZ, WCK_CYCLES)
+    sideband, harmonic = measure.sideband_dbc(wck_period, period, plan.FREF_HZ, WCK_CYCLES)
     inside = (wave["time"] >= timing.held_from) & (wave["time"] <= timing.held_to)
     span = wave["time"][inside][-1] - wave["time"][inside][0]
     power = -np.trapezoid(wave["idd"][inside], wave["time"][inside]) / span * vdd
@@ -635,11 +854,13 @@ def locked_figures(wave, n, vdd, timing):
         "static_offset_ps": offset * 1e12,
         "tie_pp_ps": measure.peak_to_peak(measure.tie(held_clock, period)) * 1e12,
         "ref_spur_dbc": measure.ref_spur_dbc(held_clock, period, plan.FREF_HZ),
+        "wck_sideband_dbc": sideband,
+        "wck_sideband_k": harmonic,
         "power_mw": power * 1e3,
         "fb_count": int(counts[0]),
         "correction_sign_ok": 1,
         "correction_edges": edges,
-    }, stepped - baseline
+    }, stepped - baseline, sidebands
 
 
 # ------------------------------------------------------------------------------------------
@@ -698,12 +919,19 @@ def run(point, folder, n, settle, code=None, until="locked"):
     if code not in fits:
         raise measure.MeasurementError(f"the logic holds band code {code}, which has no ring fit")
     fit = fits[code]
+    logic = locked_logic(wave, point.vdd)
+    patterns = ", ".join(f"{net.upper()} {pattern.text()}" for net, pattern in logic.patterns.items())
+    print(f"note: logic in LOCKED by REF cycle from the LOCK edge, settling run: {patterns}", flush=True)
+    spicelib.figure("settle_locked_wck_edges", logic.patterns["wck"].edges)
+    for net, pattern in logic.patterns.items():
+        if not pattern.constant:
+            spicelib.figure(f"settle_{net}_delay_ps", pattern.delay * 1e12)
     watch.lap("settling")
     if until == "settling":
         return
 
     workspace = spicelib.Workspace(folder / "locked", point, LOCKED_CELLS, merged=True)
-    trimmed = trim(workspace, code, n, fit, settled)
+    trimmed = trim(workspace, code, n, fit, settled, logic)
     first_hz = plan.target_hz(n) * (1 + trimmed.first_error)
     spicelib.figure("probe_error_pct", trimmed.first_error * 100)
     spicelib.figure("probe_fit_error_pct", (first_hz / fit.hz(settled["vreg"]) - 1) * 100)
@@ -718,10 +946,14 @@ def run(point, folder, n, settle, code=None, until="locked"):
 
     # An unlocked settling run's offset means nothing, so REF is then placed on FB.
     offset = settled["static_offset_ps"] * 1e-12 if np.isfinite(settled["lock_ns"]) else 0.0
-    wave, timing = locked(workspace, code, n, trimmed, offset)
-    figures, response = locked_figures(wave, n, point.vdd, timing)
+    wave, timing, periodic = locked(workspace, code, n, trimmed, offset, logic)
+    figures, response, sidebands = locked_figures(wave, n, point.vdd, timing, periodic)
+    top = ("tie_pp_ps", "ref_spur_dbc", "wck_sideband_dbc", "power_mw")
     for name, value in figures.items():
-        spicelib.figure(name if name in ("tie_pp_ps", "ref_spur_dbc", "power_mw") else f"locked_{name}", value)
+        spicelib.figure(name if name in top else f"locked_{name}", value)
+    print(f"note: sidebands at k fref/{WCK_CYCLES}, k = 1 to {WCK_CYCLES - 1} (dBc): "
+          + " ".join(f"{level:.1f}" for level in sidebands), flush=True)
+    spicelib.figure("step_baseline_periodic", int(periodic))
     spicelib.figure("held_phase_error_ps", max(settled["held_error_ps"], figures["held_error_ps"]))
     spicelib.figure("step_ps", PHASE_STEP * 1e12)
     print(f"note: step response, transistors (ps): {picoseconds(response)}", flush=True)

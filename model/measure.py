@@ -1,5 +1,5 @@
 # ==========================================================================================
-# measure.py  edge times, TIE, spur and count ratio
+# measure.py  edge times, TIE, spurs and count ratio
 # ==========================================================================================
 """Measurements on ngspice waveforms and edge trains, shared by the benches and the model."""
 
@@ -222,16 +222,30 @@ def settling_time(times, values, tolerance):
 
 
 # ------------------------------------------------------------------------------------------
-# Reference spur
+# Reference spur and sidebands
 # ------------------------------------------------------------------------------------------
-def ref_spur_dbc(edges, period, fref):
-    """Reference sideband in dBc from the phase modulation of an edge train at fref."""
-    period = _scalar(period, "period", positive=True)
-    fref = _scalar(fref, "fref", positive=True)
+def _edges_per_reference(period, fref):
     edges_per_reference = 1.0 / (fref * period)
     if edges_per_reference < 3.0:
         raise MeasurementError(
             f"{edges_per_reference:.3g} edges a reference period is too few to resolve fref")
+    return edges_per_reference
+
+
+def _sideband(phase, period, frequency):
+    """Narrowband FM sideband in dBc of a phase tone, sampled on the ideal edge grid."""
+    grid = np.arange(phase.size) * period
+    beta = abs(2.0 / phase.size * np.sum(phase * np.exp(-2j * math.pi * frequency * grid)))
+    if beta == 0.0:
+        return -math.inf
+    return 20.0 * math.log10(beta / 2.0)
+
+
+def ref_spur_dbc(edges, period, fref):
+    """Reference sideband in dBc from the phase modulation of an edge train at fref."""
+    period = _scalar(period, "period", positive=True)
+    fref = _scalar(fref, "fref", positive=True)
+    edges_per_reference = _edges_per_reference(period, fref)
     error = tie(edges, period)
 
     # last whole number of reference periods
@@ -244,14 +258,38 @@ def ref_spur_dbc(edges, period, fref):
     if periods < 2:
         raise MeasurementError("fewer than 2 whole reference periods of edges")
     error = error[-count:]
+    return _sideband(2.0 * math.pi * error / period, period, fref)
 
-    # tone at fref on the ideal grid, narrowband FM sideband
+
+def sideband_levels(edges, period, fref, cycles):
+    """Sidebands at k fref / cycles (k = 1 to cycles - 1) in dBc, as ref_spur_dbc reads fref.
+
+    The edges must span a whole number of periods of cycles reference cycles, so that
+    every sideband falls on a bin, and fref itself is left out.
+    """
+    period = _scalar(period, "period", positive=True)
+    fref = _scalar(fref, "fref", positive=True)
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 2:
+        raise MeasurementError(f"cycles must be an integer of at least 2, got {cycles!r}")
+    edges_per_reference = _edges_per_reference(period, fref)
+    per_window = cycles * edges_per_reference
+    if abs(per_window - round(per_window)) > 1e-6 * per_window:
+        raise MeasurementError(f"{per_window:.6g} edges in {cycles} reference cycles, not a whole number")
+    per_window = int(round(per_window))
+    error = tie(edges, period)
+    if error.size < per_window:
+        raise MeasurementError(f"{error.size} edges, one period of {cycles} reference cycles needs {per_window}")
+    if error.size % per_window:
+        raise MeasurementError(f"{error.size} edges are not a whole number of periods of {per_window}")
     phase = 2.0 * math.pi * error / period
-    grid = np.arange(count) * period
-    beta = abs(2.0 / count * np.sum(phase * np.exp(-2j * math.pi * fref * grid)))
-    if beta == 0.0:
-        return -math.inf
-    return 20.0 * math.log10(beta / 2.0)
+    return np.array([_sideband(phase, period, harmonic * fref / cycles) for harmonic in range(1, cycles)])
+
+
+def sideband_dbc(edges, period, fref, cycles):
+    """Largest sideband at k fref / cycles in dBc, and its k."""
+    levels = sideband_levels(edges, period, fref, cycles)
+    worst = int(np.argmax(levels))
+    return float(levels[worst]), worst + 1
 
 
 # ------------------------------------------------------------------------------------------
@@ -384,3 +422,17 @@ def steps_across(time, values, instants, before, after):
     if np.any(instants - before < time[0]) or np.any(instants + after > time[-1]):
         raise MeasurementError("an instant is too close to the ends of the waveform")
     return np.interp(instants + after, time, values) - np.interp(instants - before, time, values)
+
+
+# ------------------------------------------------------------------------------------------
+# Charge per edge
+# ------------------------------------------------------------------------------------------
+def edge_charges(time, current, edges, before, after):
+    """Charge a current carries from before each edge to after it, one window an edge."""
+    edges = _edges(edges, "edges")
+    before = _scalar(before, "before", positive=True)
+    after = _scalar(after, "after", positive=True)
+    if np.any(edges[1:] - before < edges[:-1] + after):
+        raise MeasurementError("the windows of neighbouring edges overlap")
+    return np.array([interval_mean(time, current, edge - before, edge + after) * (before + after)
+                     for edge in edges])

@@ -113,6 +113,7 @@ def block_decks():
     static_offset, pump_offset, cp = load("static_offset"), load("pump_offset"), load("cp")
     netlist = (ROOT / "netlist" / "ldo.sp").read_text()
     yield "win", win.deck_body(0.39, 0.51)
+    yield "win kick", win.kick_body(0.7, 10e-12)
     yield "lsh ring", lsh.ring_body(0.45, 2e-12)
     yield "lsh sensor", lsh.sensor_body(0.45)
     for method in lpf.METHODS:

@@ -163,10 +163,11 @@ def test_ring_fit_with_slots_missing_fails():
 
 def test_locked_deck_starts_the_restorer_at_its_running_mean():
     state = {"vctrl": 0.45, "nc1": 0.451, "vreg": 0.46}
-    deck = loop.locked_deck(spicelib.corner("tt"), 7, 24, state, "", True, 84e-9)
+    deck = loop.locked_deck(spicelib.corner("tt"), 7, 24, state, "", [], 84e-9)
     start = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert len(start) == 1
     assert "v(xcore.xlsh.a)=0.230000" in start[0] and "v(xcore.vreg)=0.460000" in start[0]
+    assert "v(xcore.xpfd.yu)=0.7000" in start[0] and "v(xcore.xpfd.yd)=0.7000" in start[0]
     assert f".tran {1 / 6e9 / loop.STEPS_PER_CYCLE:.4e}" in deck
 
 
@@ -237,3 +238,153 @@ def test_logic_figures_fail_on_a_release_off_its_edge():
     wave["divrstb_s"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError, match="DIVRSTB"):
         loop.logic_figures(wave, levels(), 89e-9, VDD)
+
+
+# ------------------------------------------------------------------------------------------
+# Logic outputs in LOCKED
+# ------------------------------------------------------------------------------------------
+LOCK_EDGE = 30
+REF_DELAY_S = loop.REF_DELAY
+REF_PIN_DELAY = 25e-12
+LOGIC_DELAY = 35e-12
+
+
+def stepped_wave(time, rises, levels, delay=LOGIC_DELAY, before=None):
+    """A logic output that takes levels[k] at rises[k] + delay, with 20 ps edges."""
+    level = levels[0] if before is None else before
+    points, values = [0.0], [level * VDD]
+    for rise, wanted in zip(rises, levels):
+        if wanted != level:
+            points += [rise + delay - 10e-12, rise + delay + 10e-12]
+            values += [level * VDD, wanted * VDD]
+            level = wanted
+    return np.interp(time, points + [time[-1]], values + [level * VDD])
+
+
+def settled_wave(wck=(0,) * 8, after=17, pre=(0,) * 8, cpen=(1,) * 8, gear=None, divrstb=None):
+    """A settling run's logic nets: LOCK on REF edge LOCK_EDGE, then patterns of 8 cycles repeated."""
+    cycles = LOCK_EDGE + after
+    time = np.arange(0.0, REF_DELAY_S + (cycles + 0.3) * TREF, 2e-12)
+    rises = REF_DELAY_S + 10e-12 + REF_PIN_DELAY + TREF * np.arange(cycles)
+    ref = np.where(((time - rises[0]) % TREF < TREF / 2) & (time >= rises[0]), VDD, 0.0)
+    after_lock = np.arange(cycles) - LOCK_EDGE
+
+    def net(pattern, before):
+        levels = [pattern[index % len(pattern)] if index >= 0 else before for index in after_lock]
+        return stepped_wave(time, rises, levels, before=before)
+    return {"time": time, "ref": ref,
+            "lock_s": net((1,), 0), "wck_s": net(wck, 1), "pre_s": net(pre, 0), "cpen_s": net(cpen, 1),
+            "gear_s": net(gear or (1,), 1), "divrstb_s": net(divrstb or (1,), 1)}
+
+
+def test_locked_logic_reads_a_stopped_window_clock():
+    logic = loop.locked_logic(settled_wave(), VDD)
+    assert logic.patterns["wck"].levels == (0,) * 8 and logic.patterns["wck"].constant
+    assert logic.patterns["pre"].levels == (0,) * 8
+    assert logic.patterns["cpen"].levels == (1,) * 8
+    assert logic.patterns["wck"].edges == 0
+    assert logic.ref_delay == pytest.approx(10e-12 + REF_PIN_DELAY, abs=3e-12)
+
+
+@pytest.mark.parametrize("wck", [(1, 1, 1, 1, 0, 0, 0, 0), (0, 0, 0, 1, 1, 1, 1, 0)])
+def test_locked_logic_reads_a_running_window_clock(wck):
+    logic = loop.locked_logic(settled_wave(wck=wck), VDD)
+    pattern = logic.patterns["wck"]
+    assert pattern.levels == wck and not pattern.constant and pattern.edges == 2
+    assert pattern.delay == pytest.approx(LOGIC_DELAY, abs=3e-12)
+
+
+def test_locked_logic_needs_two_periods_after_lock():
+    loop.locked_logic(settled_wave(after=16), VDD)
+    with pytest.raises(MeasurementError, match="15 REF cycles after LOCK"):
+        loop.locked_logic(settled_wave(after=15), VDD)
+
+
+@pytest.mark.parametrize("wck", [(1, 1, 1, 0, 0, 0), (1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0)])
+def test_locked_logic_rejects_another_period(wck):
+    with pytest.raises(MeasurementError, match="neither constant nor repeating"):
+        loop.locked_logic(settled_wave(wck=wck, after=18), VDD)
+
+
+def test_locked_logic_rejects_what_the_locked_run_cannot_hold():
+    with pytest.raises(MeasurementError, match="GEAR rose"):
+        loop.locked_logic(settled_wave(gear=(0, 0, 0, 0, 1, 1, 1, 1)), VDD)
+    with pytest.raises(MeasurementError, match="DIVRSTB"):
+        loop.locked_logic(settled_wave(divrstb=(1, 1, 1, 1, 1, 1, 1, 0)), VDD)
+    wave = settled_wave()
+    wave["lock_s"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError, match="LOCK rose 0 times"):
+        loop.locked_logic(wave, VDD)
+
+
+def test_locked_logic_rejects_an_edge_late_in_its_cycle():
+    wave = settled_wave()
+    rises = REF_DELAY_S + 10e-12 + REF_PIN_DELAY + TREF * np.arange(LOCK_EDGE + 17)
+    wave["wck_s"] = stepped_wave(wave["time"], rises, [0] * (LOCK_EDGE + 4) + [1] * 13, delay=TREF * 0.6)
+    with pytest.raises(MeasurementError, match="late in its REF cycle"):
+        loop.locked_logic(wave, VDD)
+
+
+def test_gear_may_end_in_locked():
+    loop.locked_logic(settled_wave(gear=(1,) * 5 + (0,) * 30), VDD)
+
+
+def test_replay_of_a_constant_and_a_running_output():
+    pins = 2e-9 + TREF * np.arange(20)
+    assert loop.replay("wck", loop.Pattern((0,) * 8), pins) == loop.static("wck", 0)
+    running = loop.Pattern((0, 0, 1, 1, 1, 1, 0, 0), 30e-12)
+    times, levels = loop.replayed_edges(running, pins)
+    np.testing.assert_allclose(times, pins[[2, 6, 10, 14, 18]] + 30e-12, atol=1e-18)
+    assert levels.tolist() == [1, 0, 1, 0, 1]
+    text = loop.replay("wck", running, pins)
+    values = text.split("pwl(")[1].split(")")[0].split()
+    assert values[:2] == ["0.000000e+00", "{0}"]
+    assert float(values[2]) == pytest.approx(pins[2] + 20e-12) and values[5] == "{vdd}"
+    assert "xdwck wck_s wck vddb 0 drive" in text
+
+
+def test_locked_deck_drives_a_running_window_clock():
+    logic = loop.LockedLogic({"pre": loop.Pattern((0,) * 8), "cpen": loop.Pattern((1,) * 8),
+                              "wck": loop.Pattern((1, 1, 1, 1, 0, 0, 0, 0), 30e-12)}, 25e-12)
+    pins = 2e-9 + TREF * np.arange(20)
+    state = {"vctrl": 0.45, "nc1": 0.451, "vreg": 0.46}
+    deck = loop.locked_deck(spicelib.corner("tt"), 7, 24, state, "", loop.logic_lines(logic, pins, True), 84e-9)
+    assert "vwck wck_s 0 pwl(" in deck and "vcpen cpen_s 0 {vdd}" in deck and "vgear gear_s 0 {0}" in deck
+    opened = loop.logic_lines(logic, pins, False)
+    assert "vcpen cpen_s 0 {0}" in opened[1]
+    held = loop.toggles_between(logic, pins, pins[3], pins[13])
+    assert set(held["wck"]) == {0, 1}
+    assert loop.toggles_between(logic, pins, pins[4] + 0.1e-9, pins[7]) == {}
+
+
+# ------------------------------------------------------------------------------------------
+# Baseline of the phase step
+# ------------------------------------------------------------------------------------------
+def test_periodic_baseline_takes_out_a_window_clock_pattern():
+    kick = 1e-12 * np.array([0.0, 0.6, 1.0, 0.8, 0.0, -0.6, -1.0, -0.8])
+    cycles = np.arange(loop.HELD_CYCLES + loop.STEP_CYCLES)
+    errors = 0.5e-12 + kick[(cycles + 3) % 8]
+    response = decaying_step(-20e-12)
+    stepped = errors[loop.HELD_CYCLES:] + response
+    baseline = loop.step_baseline(errors[:loop.HELD_CYCLES], loop.STEP_CYCLES, periodic=True)
+    np.testing.assert_allclose(stepped - baseline, response, atol=1e-18)
+
+    # a trend can't follow it
+    trend = loop.step_baseline(errors[:loop.HELD_CYCLES], loop.STEP_CYCLES, periodic=False)
+    assert np.max(np.abs(stepped - trend - response)) > 0.5e-12
+
+
+def test_trend_baseline_continues_the_start_tail():
+    cycles = np.arange(loop.HELD_CYCLES + loop.STEP_CYCLES)
+    tail = 0.4e-12 + 3e-12 * 0.8 ** cycles
+    response = decaying_step(20e-12)
+    stepped = tail[loop.HELD_CYCLES:] + response
+    baseline = loop.step_baseline(tail[:loop.HELD_CYCLES], loop.STEP_CYCLES, periodic=False)
+    np.testing.assert_allclose(stepped - baseline, response, atol=0.01e-12)
+
+
+def test_periodic_baseline_needs_a_whole_period_of_held_cycles():
+    with pytest.raises(MeasurementError, match="one WCK period"):
+        loop.step_baseline(np.zeros(7), 8, periodic=True)
+    with pytest.raises(MeasurementError, match="one WCK period"):
+        loop.step_baseline(np.zeros(10), 9, periodic=True)

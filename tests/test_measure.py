@@ -1,5 +1,5 @@
 # ==========================================================================================
-# test_measure.py  edge, TIE, phase, spur and count checks
+# test_measure.py  edge, TIE, phase, spur, sideband and count checks
 # ==========================================================================================
 import math
 from pathlib import Path
@@ -252,6 +252,88 @@ def test_spur_needs_two_reference_periods():
         measure.ref_spur_dbc(edges, TREF / 16, FREF)
     with pytest.raises(MeasurementError):
         measure.ref_spur_dbc(edges, TREF / 16, 0.0)
+
+
+# ------------------------------------------------------------------------------------------
+# Sidebands at a fraction of fref
+# ------------------------------------------------------------------------------------------
+WCK = 8
+
+
+def tone_edges(n, tones, count, start=1e-9):
+    """Edges with one sinusoidal phase modulation for each (harmonic of fref/8, beta)."""
+    period = TREF / n
+    grid = np.arange(count) * period
+    deviation = sum(beta / (2.0 * math.pi) * period * np.sin(2.0 * math.pi * harmonic * FREF / WCK * grid + 0.7)
+                    for harmonic, beta in tones)
+    return start + grid + deviation
+
+
+@pytest.mark.parametrize("harmonic", [1, 3])
+@pytest.mark.parametrize("beta", [0.01, 0.04])
+def test_sideband_of_known_modulation(harmonic, beta):
+    n = 24
+    level, found = measure.sideband_dbc(tone_edges(n, [(harmonic, beta)], n * WCK), TREF / n, FREF, WCK)
+    assert found == harmonic
+    assert level == pytest.approx(20.0 * math.log10(beta / 2.0), abs=0.5)
+
+
+def test_sideband_catches_a_doubled_amplitude():
+    n = 24
+    single, _ = measure.sideband_dbc(tone_edges(n, [(1, 0.01)], n * WCK), TREF / n, FREF, WCK)
+    double, _ = measure.sideband_dbc(tone_edges(n, [(1, 0.02)], n * WCK), TREF / n, FREF, WCK)
+    assert double - single == pytest.approx(6.02, abs=0.1)
+
+
+def test_sideband_levels_sit_in_their_own_bins_over_two_periods():
+    n = 14
+    levels = measure.sideband_levels(tone_edges(n, [(2, 0.02), (5, 0.005)], 2 * n * WCK), TREF / n, FREF, WCK)
+    assert levels.size == WCK - 1
+    assert levels[1] == pytest.approx(20.0 * math.log10(0.01), abs=0.5)
+    assert levels[4] == pytest.approx(20.0 * math.log10(0.0025), abs=0.5)
+    assert np.all(np.delete(levels, [1, 4]) < -100)
+
+
+@pytest.mark.parametrize("tones", [[(2, 0.03), (6, 0.01)], [(2, 0.01), (6, 0.03)]])
+def test_largest_of_two_sidebands_in_both_orders(tones):
+    n = 24
+    level, found = measure.sideband_dbc(tone_edges(n, tones, n * WCK), TREF / n, FREF, WCK)
+    harmonic, beta = max(tones, key=lambda tone: tone[1])
+    assert found == harmonic
+    assert level == pytest.approx(20.0 * math.log10(beta / 2.0), abs=0.5)
+
+
+def test_sideband_leaves_the_reference_spur_out():
+    n = 24
+    reference = modulated_edges(n, 0.05, n * WCK) - modulated_edges(n, 0.0, n * WCK)
+    edges = tone_edges(n, [(3, 0.002)], n * WCK) + reference
+    level, found = measure.sideband_dbc(edges, TREF / n, FREF, WCK)
+    assert found == 3
+    assert level == pytest.approx(20.0 * math.log10(0.001), abs=0.5)
+
+
+def test_sideband_of_a_clean_train_is_very_low():
+    n = 24
+    assert measure.sideband_dbc(np.arange(n * WCK) * TREF / n, TREF / n, FREF, WCK)[0] < -150
+
+
+def test_sideband_rejects_short_partial_and_garbled_windows():
+    n = 24
+    edges = tone_edges(n, [(1, 0.02)], n * WCK)
+    with pytest.raises(MeasurementError, match="needs 192"):
+        measure.sideband_dbc(edges[:-n], TREF / n, FREF, WCK)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.sideband_dbc(tone_edges(n, [(1, 0.02)], n * WCK + n), TREF / n, FREF, WCK)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.sideband_dbc(edges, TREF / 23.5, FREF, WCK)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.sideband_dbc(np.where(np.arange(edges.size) == 40, math.nan, edges), TREF / n, FREF, WCK)
+    with pytest.raises(MeasurementError, match="increasing"):
+        measure.sideband_dbc(edges[::-1], TREF / n, FREF, WCK)
+    with pytest.raises(MeasurementError):
+        measure.sideband_dbc([], TREF / n, FREF, WCK)
+    with pytest.raises(MeasurementError):
+        measure.sideband_dbc(edges, TREF / n, FREF, 1)
 
 
 # ------------------------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================================
-# win.py  window testbench: ladder taps, comparator trip points
+# win.py  window testbench: taps, trip points, kick on VCTRL
 # ==========================================================================================
 """Block testbench of win at one corner: python3 bench/blocks/win.py [--corner ss] [--temp T]."""
 
@@ -14,13 +14,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from bench import seeds, spicelib  # noqa: E402
-from model import plan  # noqa: E402
+from model import measure, plan  # noqa: E402
 
 SPAN = 0.032
 STEPS = 6
 RISE = 0.1e-9
 STOP = 1.2e-9
 TRIP_LIMIT_MV = 16.0
+
+# WCK is bit 2 of a counter on REF
+WCK_PERIOD = 8 / plan.FREF_HZ
+WCK_START = 2e-9
+WCK_PERIODS = 2
+KICK_BEFORE = 1e-9
+KICK_AFTER = WCK_PERIOD / 2 - 2e-9
+KICK_STEPS = (10e-12, 5e-12, 2e-12)
+KICK_BIASES = (("vlo", plan.VLO_RATIO), ("vpreset", plan.VPRESET_RATIO), ("vhi", plan.VHI_RATIO))
 
 
 # ------------------------------------------------------------------------------------------
@@ -69,9 +78,95 @@ Xlwhi   whi    vddb   0     clockpin
 """
 
 
+def kick_body(vdd, step):
+    """WCK at fref/8 on three copies of the cell, VCTRL of each held at one bias."""
+    stop = WCK_START + (WCK_PERIODS - 0.5) * WCK_PERIOD + KICK_AFTER + 0.5e-9
+    high = WCK_PERIOD / 2 - 20e-12
+    lines = [spicelib.BENCH_PARTS, "",
+             "* bench supply and fref/8 clock",
+             "Vbench  vbench 0      {vdd}",
+             f"Vck     cks    0      pulse(0 {{vdd}} {WCK_START * 1e9:g}n 20p 20p {high * 1e12:.0f}p "
+             f"{WCK_PERIOD * 1e12:.0f}p)"]
+    saved = ["time"]
+
+    # The bench source stands for C1 of the filter, which a kick of a few fC moves by microvolts.
+    for bias, ratio in KICK_BIASES:
+        lines += ["", f"* VCTRL at {bias}",
+                  f"Vdd{bias} vdd{bias} 0 {{vdd}}",
+                  f"Xd{bias} cks ck{bias} vbench 0 drive",
+                  f"Vs{bias} s{bias} 0 {ratio * vdd:.6f}",
+                  f"Rf{bias} s{bias} vc{bias} {{600*rspread}}",
+                  f"Cf{bias} vc{bias} 0 {{10p*cspread}}",
+                  f"Cw{bias} vc{bias} 0 {{cwire}}",
+                  f"Xw{bias} vdd{bias} 0 ck{bias} vc{bias} vlo{bias} vpre{bias} vhi{bias} wlo{bias} whi{bias} win",
+                  f"Np{bias}a vdd{bias} vpre{bias} 0 0 nmos_lvt l=40n nfin=4",
+                  f"Np{bias}b vdd{bias} vpre{bias} 0 0 nmos_lvt l=40n nfin=4",
+                  f"Xl{bias} wlo{bias} vdd{bias} 0 clockpin",
+                  f"Xh{bias} whi{bias} vdd{bias} 0 clockpin"]
+        saved += [f"v(ck{bias})", f"i(Vs{bias})", f"@cf{bias}[i]", f"@cw{bias}[i]"]
+    vectors = " ".join(saved[1:])
+    lines += ["", ".options method=trap",
+              f".tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:g}p",
+              ".control", f"save {vectors}", "run", f"wrdata kick.txt {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
+def kick_columns():
+    return [column for bias, _ in KICK_BIASES
+            for column in (f"ck_{bias}", f"source_{bias}", f"filter_{bias}", f"wire_{bias}")]
+
+
 # ------------------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------------------
+
+def kick_charges(wave, vdd):
+    """Charge drawn from VCTRL at each WCK rise and fall, {bias: (rises, falls)}.
+
+    The pin current is the filter resistor's current less what the filter capacitor and the
+    wire take. R C2 is 6 ns, so the resistor alone would leave part of each kick on C2 at
+    the end of the window.
+    """
+    charges = {}
+    time = wave["time"]
+    for bias, _ in KICK_BIASES:
+        pin = -wave[f"source_{bias}"] - wave[f"filter_{bias}"] - wave[f"wire_{bias}"]
+        try:
+            found = []
+            for edge in ("rise", "fall"):
+                edges = measure.edge_times(time, wave[f"ck_{bias}"], vdd / 2, edge)
+                edges = edges[edges + KICK_AFTER <= time[-1]]
+                if edges.size != WCK_PERIODS:
+                    raise measure.MeasurementError(f"{edges.size} whole WCK {edge} windows, {WCK_PERIODS} expected")
+                found.append(measure.edge_charges(time, pin, edges, KICK_BEFORE, KICK_AFTER))
+        except measure.MeasurementError as error:
+            raise spicelib.SimulationError(f"kick at {bias}: {error}") from error
+        charges[bias] = tuple(found)
+    return charges
+
+
+def kick_figures(charges):
+    """Worst rise and fall charge at each bias and over all, in fC, signs kept."""
+    figures = {}
+    for bias, (rises, falls) in charges.items():
+        figures[f"kick_rise_{bias}_fc"] = measure.worst(rises) * 1e15
+        figures[f"kick_fall_{bias}_fc"] = measure.worst(falls) * 1e15
+    for edge in ("rise", "fall"):
+        figures[f"kick_{edge}_fc"] = measure.worst([figures[f"kick_{edge}_{bias}_fc"] for bias in charges])
+    figures["kick_worst_fc"] = measure.worst([figures["kick_rise_fc"], figures["kick_fall_fc"]])
+    return figures
+
+
+def read_kick(path, vdd):
+    return kick_figures(kick_charges(spicelib.read_wrdata(path, kick_columns()), vdd))
+
+
+def kick(workspace, vdd):
+    """Kick charges of the nominal cell, from one run at fref/8."""
+    workspace.simulate_finer("win_kick", f"win kick testbench at {workspace.point}",
+                             lambda step: kick_body(vdd, step), KICK_STEPS)
+    return read_kick(workspace.folder / "kick.txt", vdd)
+
 
 def bisect(decide, low, high, steps):
     """Trip points of several comparators searched together, one decision each a step.
@@ -153,6 +248,7 @@ def main():
     trip, found = trips(workspace, vdd, "win")
     taps = {name: found[f"{name}_tap"] for name in ("vlo", "vpreset", "vhi")}
     ladder_current = -found["ladder_current"]
+    kicks = kick(workspace, vdd)
 
     # mismatch, one fixed seed a search
     nominal_netlist = workspace.netlist
@@ -178,6 +274,8 @@ def main():
     if errors_lo:
         spicelib.figure("trip_worst_seed_mv", max(np.abs(errors_lo + errors_hi)) * 1e3)
     spicelib.figure("ladder_ua", ladder_current * 1e6)
+    for name, value in kicks.items():
+        spicelib.figure(name, value)
     spicelib.figure("bench_cpu_s", process_time() - started + spicelib.child_cpu_seconds())
 
     failures = []
