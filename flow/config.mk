@@ -33,10 +33,14 @@ export HOLD_SLACK_MARGIN    = 20
 # ------------------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------------------
-export CORE_UTILIZATION     = 45
-export CORE_ASPECT_RATIO    = 1
-export CORE_MARGIN          = 2
-export PLACE_DENSITY        = 0.60
+# Detailed route takes most of the run. A sparse placement with one free site beside each
+# cell leaves the router fewer M2 end-of-line conflicts at the pins to clean up.
+export CORE_UTILIZATION                   = 30
+export CORE_ASPECT_RATIO                  = 1
+export CORE_MARGIN                        = 2
+export PLACE_DENSITY                      = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ------------------------------------------------------------------------------------------
 # Run time

@@ -38,8 +38,9 @@ foreach path_end [find_timing_paths -path_delay $path_delay -group_path_count 1 
 }
 
 # Parasitics of every loaded net
-# Drivers with nothing on their net (the tree's dummy loads, unused adder outputs) have no
-# parasitics to read and are not counted.
+# Drivers with nothing on their net (the tree's dummy loads, unused adder outputs, WDATA bits
+# above the widest field) have no parasitics to read and are not counted. A port's own net
+# lists only its loads, an instance pin's net its driver as well.
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
@@ -50,8 +51,20 @@ set unannotated 0
 foreach line [split $annotation "\n"] {
   set name [string trim $line]
   if {$name eq "" || [string match "Found *" $name]} continue
-  set net [[get_pins $name] net]
-  if {$net ne "NULL" && [llength [get_pins -of_objects $net]] > 1} {
+  set pin [get_pins -quiet $name]
+  if {[llength $pin] == 1} {
+    set net [$pin net]
+    set loads [expr {$net eq "NULL" ? 0 : [llength [get_pins -of_objects $net]] - 1}]
+  } elseif {[llength [get_ports -quiet $name]] == 1} {
+    set net [get_nets -quiet $name]
+    if {[llength $net] != 1} {
+      error "unannotated port $name has no net of its own name"
+    }
+    set loads [llength [get_pins -quiet -of_objects $net]]
+  } else {
+    error "unannotated driver $name is neither a pin nor a port"
+  }
+  if {$loads > 0} {
     incr unannotated
   }
 }

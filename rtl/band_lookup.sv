@@ -1,7 +1,9 @@
 // ==========================================================================================
 // band_lookup.sv  band code from N and Dc
 // ==========================================================================================
-module band_lookup (
+module band_lookup #(
+  parameter bit HOLD_INPUTS = 1'b1
+) (
   input  logic        clock,
   input  logic        reset_n,
   input  logic        start,
@@ -17,32 +19,48 @@ module band_lookup (
   logic [BAND_INDEX_BITS-1:0] index;
   logic [4:0]                 n_held;
   logic [15:0]                dc_held;
+  logic                       above;
 
   // thresholds rise, so the walk stops at the first one above Dc
+  assign above = index < band_limit(n_held) && dc_held >= band_threshold(n_held, index);
+
+  // The index rests at its last value after done, so the code holds until the next start.
+  assign code  = band_code(n_held, index);
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      busy    <= 1'b0;
-      index   <= '0;
-      n_held  <= '0;
-      dc_held <= '0;
-      done    <= 1'b0;
-      code    <= 5'(BAND_RESET);
+      busy <= 1'b0;
+      done <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        busy    <= 1'b1;
-        index   <= '0;
-        n_held  <= n;
-        dc_held <= dc;
-      end else if (busy) begin
-        if (index < band_limit(n_held) && dc_held >= band_threshold(n_held, index)) begin
-          index <= index + 1'b1;
-        end else begin
-          busy <= 1'b0;
-          done <= 1'b1;
-          code <= band_code(n_held, index);
-        end
+        busy <= 1'b1;
+      end else if (busy && !above) begin
+        busy <= 1'b0;
+        done <= 1'b1;
       end
     end
+
+  // loaded on every start, so without reset
+  always_ff @(posedge clock)
+    if (start)
+      index <= '0;
+    else if (busy && above)
+      index <= index + 1'b1;
+
+  // ----------------------------------------------------------------------------------------
+  // Inputs
+  // ----------------------------------------------------------------------------------------
+  // Without the hold, N and Dc must stay unchanged from the start until the code is read.
+  if (HOLD_INPUTS) begin : g_hold
+    always_ff @(posedge clock)
+      if (start) begin
+        n_held  <= n;
+        dc_held <= dc;
+      end
+  end else begin : g_direct
+    assign n_held  = n;
+    assign dc_held = dc;
+  end
 
 endmodule

@@ -6,9 +6,10 @@ module calibrator (
   input  logic               reset_n,
   input  logic               hold,
   input  logic [4:0]         n,
-  input  logic signed [31:0] c0,
-  input  logic signed [31:0] c1,
-  input  logic signed [31:0] c2,
+  input  logic signed [28:0] c0,
+  input  logic signed [28:0] c1,
+  input  logic signed [28:0] c2,
+  input  logic               changing,
   output logic               accept,
 
   output logic               count_start,
@@ -37,7 +38,7 @@ module calibrator (
   localparam int WAIT_BITS   = $clog2(ENABLE_WAIT_SCKC + 1);
   localparam int SETTLE_BITS = $clog2(PRESET_SETTLE_SCKC + 1);
 
-  typedef enum logic [2:0] {WAIT, COUNT, MAP, STORE, NEXT, FROZEN, FAILED} phase_t;
+  typedef enum logic [2:0] {WAIT, COUNT, READY, MAP, STORE, NEXT, FROZEN, FAILED} phase_t;
 
   phase_t                 phase;
   logic [WAIT_BITS-1:0]   waited;
@@ -47,14 +48,16 @@ module calibrator (
   logic                   map_start;
   logic                   map_done;
   logic [15:0]            map_dc;
-  logic [4:0]             map_code;
-  logic [4:0]             map_n;
-  logic [9:0]             nr;
+  logic                   lookup_done;
+  logic [4:0]             lookup_code;
   logic [2:0]             cause;
 
   assign settled       = (settle == SETTLE_BITS'(PRESET_SETTLE_SCKC));
   assign release_ready = hold && valid && settled;
-  assign accept        = (phase != MAP);
+  // N and the coefficients come straight from the crossing's bundle, which changes only
+  // after an acknowledge given while accept is high. Accept is low from READY until the
+  // look-up ends, so that a change acknowledged at the same edge can't meet a pass.
+  assign accept        = (phase != READY && phase != MAP);
 
   // ----------------------------------------------------------------------------------------
   // Preset settling, counted from PRE asserted
@@ -76,8 +79,6 @@ module calibrator (
       count_start  <= 1'b0;
       count_abort  <= 1'b0;
       map_start    <= 1'b0;
-      map_n        <= '0;
-      nr           <= '0;
       cause        <= CAUSE_NONE;
       valid        <= 1'b0;
       acknowledge  <= 1'b0;
@@ -107,7 +108,6 @@ module calibrator (
             phase       <= FROZEN;
             count_abort <= 1'b1;
           end else if (count_done) begin
-            nr <= count_nr;
             if (count_sckr_stopped) begin
               phase <= STORE;
               cause <= CAUSE_SCKR;
@@ -118,26 +118,34 @@ module calibrator (
               phase <= STORE;
               cause <= CAUSE_RANGE;
             end else begin
-              phase     <= MAP;
-              cause     <= CAUSE_NONE;
-              map_start <= 1'b1;
-              map_n     <= n;
+              phase <= READY;
+              cause <= CAUSE_NONE;
             end
           end
 
+        // a bundle change in progress ends before the pass starts
+        READY:
+          if (release_ready) begin
+            phase <= FROZEN;
+          end else if (!changing) begin
+            phase     <= MAP;
+            map_start <= 1'b1;
+          end
+
+        // the band look-up follows the mapper in this phase
         MAP:
           if (release_ready)
             phase <= FROZEN;
-          else if (map_done)
+          else if (lookup_done)
             phase <= STORE;
 
         STORE: begin
           valid        <= 1'b1;
-          result_nr    <= nr;
-          result_n     <= map_n;
+          result_nr    <= count_nr;
+          result_n     <= n;
           result_cause <= cause;
           result_dc    <= (cause == CAUSE_NONE) ? map_dc : 16'd0;
-          result_code  <= (cause == CAUSE_NONE) ? map_code : 5'(BAND_RESET);
+          result_code  <= (cause == CAUSE_NONE) ? lookup_code : 5'(BAND_RESET);
           if (cause != CAUSE_NONE) begin
             phase <= FAILED;
             error <= 1'b1;
@@ -172,14 +180,23 @@ module calibrator (
     .clock   (clock),
     .reset_n (reset_n),
     .start   (map_start),
-    .nr      (nr),
-    .n       (map_n),
+    .nr      (count_nr),
     .c0      (c0),
     .c1      (c1),
     .c2      (c2),
     .done    (map_done),
+    .dc      (map_dc)
+  );
+
+  // Dc holds from the mapper's done and N from READY, so the look-up needs no copy of them
+  band_lookup #(.HOLD_INPUTS(1'b0)) u_band_lookup (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .start   (map_done),
+    .n       (n),
     .dc      (map_dc),
-    .code    (map_code)
+    .done    (lookup_done),
+    .code    (lookup_code)
   );
 
 endmodule

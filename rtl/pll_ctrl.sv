@@ -74,37 +74,39 @@ module pll_ctrl (
   logic               override;
   logic [4:0]         override_code;
   logic               band_written;
-  logic signed [31:0] c0;
-  logic signed [31:0] c1;
-  logic signed [31:0] c2;
+  logic               coefficient_written;
+  logic signed [28:0] c0;
+  logic signed [28:0] c1;
+  logic signed [28:0] c2;
 
   regs u_regs (
-    .clock         (REF),
-    .reset_n       (ref_reset_n),
-    .addr          (ADDR),
-    .wdata         (WDATA),
-    .we            (WE),
-    .rdata         (RDATA),
-    .state         (state_code),
-    .lock          (LOCK),
-    .lol           (LOL),
-    .err           (ERR),
-    .calibrated    (calibrated),
-    .stepped       (stepped),
-    .cause         (cause_read),
-    .band          (band),
-    .nr            (nr),
-    .dc            (dc),
-    .reacquire     (reacquire),
-    .recalibrate   (recalibrate),
-    .n             (n),
-    .n_written     (n_written),
-    .override      (override),
-    .override_code (override_code),
-    .band_written  (band_written),
-    .c0            (c0),
-    .c1            (c1),
-    .c2            (c2)
+    .clock               (REF),
+    .reset_n             (ref_reset_n),
+    .addr                (ADDR),
+    .wdata               (WDATA),
+    .we                  (WE),
+    .rdata               (RDATA),
+    .state               (state_code),
+    .lock                (LOCK),
+    .lol                 (LOL),
+    .err                 (ERR),
+    .calibrated          (calibrated),
+    .stepped             (stepped),
+    .cause               (cause_read),
+    .band                (band),
+    .nr                  (nr),
+    .dc                  (dc),
+    .reacquire           (reacquire),
+    .recalibrate         (recalibrate),
+    .n                   (n),
+    .n_written           (n_written),
+    .override            (override),
+    .override_code       (override_code),
+    .band_written        (band_written),
+    .coefficient_written (coefficient_written),
+    .c0                  (c0),
+    .c1                  (c1),
+    .c2                  (c2)
   );
 
   // ----------------------------------------------------------------------------------------
@@ -113,10 +115,11 @@ module pll_ctrl (
   logic               hold;
   logic               hold_sckc;
   logic               accept;
+  logic               changing;
   logic [4:0]         n_sckc;
-  logic signed [31:0] c0_sckc;
-  logic signed [31:0] c1_sckc;
-  logic signed [31:0] c2_sckc;
+  logic signed [28:0] c0_sckc;
+  logic signed [28:0] c1_sckc;
+  logic signed [28:0] c2_sckc;
   logic               count_start;
   logic               count_abort;
   logic               counting;
@@ -137,6 +140,7 @@ module pll_ctrl (
   config_cross u_config_cross (
     .ref_clock    (REF),
     .ref_reset_n  (ref_reset_n),
+    .written      (coefficient_written | n_written),
     .n            (n),
     .c0           (c0),
     .c1           (c1),
@@ -144,6 +148,7 @@ module pll_ctrl (
     .sckc         (SCKC),
     .sckc_reset_n (config_reset_n),
     .accept       (accept),
+    .changing     (changing),
     .n_sckc       (n_sckc),
     .c0_sckc      (c0_sckc),
     .c1_sckc      (c1_sckc),
@@ -175,6 +180,7 @@ module pll_ctrl (
     .c0                 (c0_sckc),
     .c1                 (c1_sckc),
     .c2                 (c2_sckc),
+    .changing           (changing),
     .accept             (accept),
     .count_start        (count_start),
     .count_abort        (count_abort),

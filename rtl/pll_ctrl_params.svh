@@ -31,9 +31,11 @@ localparam int NR_HIGH                              = 400;
 localparam int RATIO_BITS                           = 16;
 localparam int COEFFICIENT_BITS                     = 8;
 localparam int DIVIDEND_BITS                        = 23;
-localparam logic signed [31:0] C0_DEFAULT           = 32'sd3785466;
-localparam logic signed [31:0] C1_DEFAULT           = -32'sd32097198;
-localparam logic signed [31:0] C2_DEFAULT           = 32'sd80326582;
+localparam int RATIO_WIDTH                          = 15;
+localparam int COEFFICIENT_WIDTH                    = 29;
+localparam logic signed [28:0] C0_DEFAULT           = 29'sd3785466;
+localparam logic signed [28:0] C1_DEFAULT           = -29'sd32097198;
+localparam logic signed [28:0] C2_DEFAULT           = 29'sd80326582;
 
 // ------------------------------------------------------------------------------------------
 // Frequency plan

@@ -27,9 +27,10 @@ module regs (
   output logic               override,
   output logic [4:0]         override_code,
   output logic               band_written,
-  output logic signed [31:0] c0,
-  output logic signed [31:0] c1,
-  output logic signed [31:0] c2
+  output logic               coefficient_written,
+  output logic signed [28:0] c0,
+  output logic signed [28:0] c1,
+  output logic signed [28:0] c2
 );
 
   `include "pll_ctrl_params.svh"
@@ -54,21 +55,23 @@ module regs (
   // An odd or out-of-range N is ignored so that DIVSEL never leaves 7 to 12.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      reacquire     <= 1'b0;
-      recalibrate   <= 1'b0;
-      n             <= 5'(N_RESET);
-      n_written     <= 1'b0;
-      override      <= 1'b0;
-      override_code <= 5'(BAND_RESET);
-      band_written  <= 1'b0;
-      c0            <= C0_DEFAULT;
-      c1            <= C1_DEFAULT;
-      c2            <= C2_DEFAULT;
+      reacquire           <= 1'b0;
+      recalibrate         <= 1'b0;
+      n                   <= 5'(N_RESET);
+      n_written           <= 1'b0;
+      override            <= 1'b0;
+      override_code       <= 5'(BAND_RESET);
+      band_written        <= 1'b0;
+      coefficient_written <= 1'b0;
+      c0                  <= C0_DEFAULT;
+      c1                  <= C1_DEFAULT;
+      c2                  <= C2_DEFAULT;
     end else begin
-      reacquire    <= we && addr == ADDR_COMMAND && wdata[0];
-      recalibrate  <= we && addr == ADDR_COMMAND && wdata[1];
-      n_written    <= we && addr == ADDR_NDIV && n_valid;
-      band_written <= we && addr == ADDR_BAND;
+      reacquire           <= we && addr == ADDR_COMMAND && wdata[0];
+      recalibrate         <= we && addr == ADDR_COMMAND && wdata[1];
+      n_written           <= we && addr == ADDR_NDIV && n_valid;
+      band_written        <= we && addr == ADDR_BAND;
+      coefficient_written <= we && (addr == ADDR_C0 || addr == ADDR_C1 || addr == ADDR_C2);
 
       if (we) begin
         case (addr)
@@ -77,9 +80,9 @@ module regs (
             override      <= wdata[5];
           end
           ADDR_NDIV: if (n_valid) n <= wdata[4:0];
-          ADDR_C0:   c0 <= wdata;
-          ADDR_C1:   c1 <= wdata;
-          ADDR_C2:   c2 <= wdata;
+          ADDR_C0:   c0 <= wdata[28:0];
+          ADDR_C1:   c1 <= wdata[28:0];
+          ADDR_C2:   c2 <= wdata[28:0];
           default:   ;
         endcase
       end
@@ -88,6 +91,7 @@ module regs (
   // ----------------------------------------------------------------------------------------
   // Reads
   // ----------------------------------------------------------------------------------------
+  // The coefficients read back sign-extended, whatever was written to bits 31 to 29.
   always_comb
     case (addr)
       ADDR_STATUS: rdata = {20'd0, cause, stepped, calibrated, err, lol, lock, state};
@@ -95,9 +99,9 @@ module regs (
       ADDR_NDIV:   rdata = {27'd0, n};
       ADDR_NR:     rdata = {22'd0, nr};
       ADDR_DC:     rdata = {16'd0, dc};
-      ADDR_C0:     rdata = c0;
-      ADDR_C1:     rdata = c1;
-      ADDR_C2:     rdata = c2;
+      ADDR_C0:     rdata = 32'(c0);
+      ADDR_C1:     rdata = 32'(c1);
+      ADDR_C2:     rdata = 32'(c2);
       default:     rdata = 32'd0;
     endcase
 

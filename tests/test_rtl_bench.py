@@ -139,6 +139,29 @@ def test_events():
     assert record.codes_between(0, 650) == [16, 7, 6]
 
 
+def test_changes_while_counts_only_changes_inside_the_flag():
+    record = Record()
+    record.events = [(0, "WCK", 0), (0, "LOCK", 0), (100, "WCK", 1), (200, "WCK", 0), (200, "LOCK", 1),
+                     (300, "WCK", 1), (400, "WCK", 0), (500, "LOCK", 0), (500, "WCK", 1), (600, "WCK", 0)]
+    assert record.changes_while("WCK", "LOCK") == [300, 400]
+
+
+def test_changes_while_either_order_at_one_time():
+    first = Record()
+    first.events = [(0, "LOCK", 0), (100, "LOCK", 1), (100, "WCK", 0), (150, "WCK", 1)]
+    second = Record()
+    second.events = [(0, "LOCK", 0), (100, "WCK", 0), (100, "LOCK", 1), (150, "WCK", 1)]
+    assert first.changes_while("WCK", "LOCK") == second.changes_while("WCK", "LOCK") == [150]
+
+
+def test_changes_while_flag_never_high():
+    record = Record()
+    record.events = [(0, "LOCK", 0), (100, "WCK", 1), (200, "WCK", 0), (250, "LOCK", None)]
+    assert record.changes_while("WCK", "LOCK") == []
+    record.events.append((300, "WCK", 1))
+    assert record.changes_while("WCK", "LOCK") == []
+
+
 def test_vctrl_from():
     record = Record()
     record.samples = [(0, 0.45), (4000, 0.46), (8000, 0.47)]

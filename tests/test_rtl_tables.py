@@ -2,10 +2,13 @@
 # test_rtl_tables.py  generated logic parameters
 # ==========================================================================================
 import copy
+import re
 
 import pytest
 
 from model import mapper, rtl_tables
+
+RTL = rtl_tables.ROOT / "rtl"
 
 
 @pytest.fixture(scope="module")
@@ -59,3 +62,45 @@ def test_check_mode_fails_on_a_stale_file(tmp_path, monkeypatch):
     stale.write_text("// stale\n")
     monkeypatch.setattr(rtl_tables, "OUTPUT", stale)
     assert rtl_tables.main(["--check"]) == 1
+
+
+def test_coefficient_without_a_spare_bit_fails(table):
+    broken = copy.deepcopy(table)
+    broken["fixed_point"]["coefficients"][2] = 2 ** (rtl_tables.COEFFICIENT_WIDTH - 2)
+    with pytest.raises(rtl_tables.TableError, match="spare bit"):
+        rtl_tables.render(broken)
+    broken["fixed_point"]["coefficients"][2] = -(2 ** (rtl_tables.COEFFICIENT_WIDTH - 2)) - 1
+    with pytest.raises(rtl_tables.TableError, match="spare bit"):
+        rtl_tables.render(broken)
+
+
+def test_widest_coefficients_with_a_spare_bit_pass(table):
+    wide = copy.deepcopy(table)
+    limit = 2 ** (rtl_tables.COEFFICIENT_WIDTH - 2)
+    wide["fixed_point"]["coefficients"] = [limit - 1, -limit, limit - 1]
+    text = rtl_tables.render(wide)
+    assert f"C1_DEFAULT           = -{rtl_tables.COEFFICIENT_WIDTH}'sd{limit};" in text
+
+
+def test_ratio_width_follows_the_range(table):
+    assert rtl_tables.ratio_width(200) == 15
+    assert rtl_tables.ratio_width(128) == 16
+    assert rtl_tables.ratio_width(129) == 15
+    assert "localparam int RATIO_WIDTH                          = 15;" in rtl_tables.render(table)
+
+
+def test_range_with_a_ratio_of_one_half_fails(table):
+    broken = copy.deepcopy(table)
+    broken["nr_range"] = [128, 400]
+    with pytest.raises(rtl_tables.TableError, match="one half"):
+        rtl_tables.render(broken)
+
+
+def test_coefficient_ports_have_the_generated_width():
+    width = rtl_tables.COEFFICIENT_WIDTH
+    found = {}
+    for path in sorted(RTL.glob("*.sv")):
+        for match in re.finditer(r"logic\s+signed\s+\[(\d+):0\]\s+(c[012]\w*)", path.read_text()):
+            found[f"{path.name} {match.group(2)}"] = int(match.group(1)) + 1
+    assert len(found) >= 12
+    assert {name: bits for name, bits in found.items() if bits != width} == {}

@@ -40,6 +40,7 @@ CASES = (
     "step_end_err",
     "n_change",
     "reacquire",
+    "coefficient_write",
     "window_plus",
     "window_minus",
 )

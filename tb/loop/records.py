@@ -1,6 +1,8 @@
 # ==========================================================================================
 # records.py  output events, plant samples and edge times of one case
 # ==========================================================================================
+import bisect
+
 LOCK_EDGES = 10
 
 
@@ -31,6 +33,21 @@ class Record:
     def first(self, name, value, after=0, before=None):
         found = self.changes(name, value, after, before)
         return found[0] if found else None
+
+    def changes_while(self, name, flag):
+        """Times at which name changed with flag at 1 both just before and at the change.
+        A change on the very edge where flag rises or falls is not counted."""
+        flag_times = [time_ps for time_ps, event_name, _ in self.events if event_name == flag]
+        flag_values = [value for _, event_name, value in self.events if event_name == flag]
+        found = []
+        for time_ps, event_name, _ in self.events:
+            if event_name != name:
+                continue
+            before = bisect.bisect_left(flag_times, time_ps)
+            at = bisect.bisect_right(flag_times, time_ps)
+            if before and at and flag_values[before - 1] == 1 and flag_values[at - 1] == 1:
+                found.append(time_ps)
+        return found
 
     def codes_between(self, start, end):
         codes = [self.value_at("BAND", start)]

@@ -1,6 +1,7 @@
 # ==========================================================================================
 # test_loop.py  pll_ctrl closed around the sampled loop model
 # ==========================================================================================
+import copy
 import json
 import os
 import traceback
@@ -35,17 +36,20 @@ STUCK_OFFSET_V             = 1.0
 START_CODE                 = 16
 NR_FULL                    = 2 ** 10 - 1
 OVERRUN                    = 1.25
+C0_SHIFT                   = 4 << mapper.COEFFICIENT_BITS
+UPPER_BITS                 = 7 << 29
 
 # LOCK may come as late as the specified lock time, or the model's own lock time where that
 # is longer, plus one detector window.
 LOCK_TIME_NS = 1200.0
 
-REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5}
+REGISTER = {"STATUS": 0, "COMMAND": 1, "BAND": 2, "NDIV": 3, "NR": 4, "DC": 5, "C0": 6, "C1": 7,
+            "C2": 8}
 CAUSE = {"none": 0, "nr_range": 1, "nr_saturated": 2, "sckc_stopped": 3, "sckr_stopped": 4,
          "band_step": 5, "timeout": 6}
 
 WATCHED = ("EN", "SEN", "SRSTB", "VCOEN", "BAND", "DIVSEL", "PRE", "GEAR", "CPEN", "DIVRSTB",
-           "LOCK", "LOL", "ERR")
+           "WCK", "LOCK", "LOL", "ERR")
 
 TABLE = mapper.load_table()
 ACTIVE = []
@@ -469,6 +473,7 @@ async def check_acquisition(harness, since, n, allowed, *, override=None):
                       f"bound {ns(bound - release):.0f} ns (model {outcome.lock_ns:.0f} ns)"):
         harness.figures["lock_ns"] = ns(lock - release)
         harness.expect(not harness.changes("LOCK", 0, after=lock, before=end), "LOCK dropped after lock")
+        check_wck_stopped(harness)
     harness.expect(harness.value_at("LOL", end) == 0, "LOL high at the end")
     errors = harness.phase_errors()
     worst = max((abs(error) for error in errors), default=None)
@@ -476,6 +481,15 @@ async def check_acquisition(harness, since, n, allowed, *, override=None):
     harness.expect(worst is not None and len(errors) == LOCK_EDGES and worst < LOCK_ERROR_S,
                    f"plant phase error {harness.figures['phase_error_ps']} ps at the end")
     return release
+
+
+def check_wck_stopped(harness):
+    """No WCK edge anywhere in the case while LOCK is high."""
+    moved = harness.changes_while("WCK", "LOCK")
+    harness.figures["wck_edges_locked"] = len(moved)
+    if moved:
+        harness.miss(f"WCK moved {len(moved)} times while LOCK was high, first "
+                     f"{ns(moved[0] - harness.reset_done):.1f} ns after reset")
 
 
 def check_held(harness, since, end=None):
@@ -531,7 +545,9 @@ async def late_start(dut):
     await harness.wait_any([("LOCK", 1), ("ERR", 1)], 2_000_000 + 20 * REF_PERIOD_PS)
     await Timer(HOLD_PS, "ps")
     await check_calibration(harness, 24)
-    await check_acquisition(harness, arrival, 24, TT.codes(24, TABLE))
+    release = await check_acquisition(harness, arrival, 24, TT.codes(24, TABLE))
+    if release is not None:
+        harness.figures["ref_release_ns"] = ns(release - arrival)
     check_known(harness)
     return harness
 
@@ -582,6 +598,7 @@ async def outage(dut, n, stuck, moved):
     await check_calibration(harness, n, moved)
     release = await check_acquisition(harness, back, n, moved.codes(n, TABLE))
     if release is not None:
+        harness.figures["ref_release_ns"] = ns(release - back)
         harness.figures["relock_ns"] = harness.figures.get("lock_ns", 0.0) + ns(release - back)
     check_known(harness)
     return harness
@@ -821,6 +838,35 @@ async def case_reacquire(dut):
     harness, since, code = await locked_then(dut, action)
     harness.expect(harness.first("PRE", 1, after=since) is not None, "PRE not asserted by re-acquire")
     await check_acquisition(harness, since, 24, [code], override=code)
+    check_known(harness)
+    return harness
+
+
+# C0 is moved by 4 ps through the crossing while the sensor runs. C2 is written with its
+# upper three bits set, which the 29-bit field ignores.
+async def case_coefficient_write(dut):
+    harness = Harness(dut, TT, n=24)
+    await harness.start()
+    await harness.reset()
+    since = harness.reset_done
+    table = copy.deepcopy(TABLE)
+    c0, _, c2 = table["fixed_point"]["coefficients"]
+    table["fixed_point"]["coefficients"][0] = c0 + C0_SHIFT
+    await harness.write("C0", (c0 + C0_SHIFT) & 0xFFFFFFFF)
+    await harness.write("C2", (c2 & 0xFFFFFFFF) | UPPER_BITS)
+    await harness.wait_any([("LOCK", 1), ("ERR", 1)], lock_limit(TT))
+    await Timer(HOLD_PS, "ps")
+
+    for name, value in (("C0", c0 + C0_SHIFT), ("C2", c2)):
+        read = await harness.read(name)
+        harness.expect(read == value & 0xFFFFFFFF, f"{name} reads {read}, {value & 0xFFFFFFFF} expected")
+    nr = await harness.read("NR")
+    dc = await harness.read("DC")
+    harness.figures["nr"], harness.figures["dc"] = nr, dc
+    if harness.expect(nr in TT.counts(), f"NR reads {nr}, the model counts {TT.counts()}"):
+        harness.expect(dc == mapper.dc_ps(nr, table) != mapper.dc_ps(nr, TABLE),
+                       f"DC reads {dc}, the written C0 gives {mapper.dc_ps(nr, table)} ps")
+    await check_acquisition(harness, since, 24, TT.codes(24, table))
     check_known(harness)
     return harness
 

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 RTL = ROOT / "rtl"
-SOURCES = ("mapper.sv", "band_lookup.sv")
+SOURCES = (RTL / "mapper.sv", RTL / "band_lookup.sv", HERE / "mapper_chain.sv")
 
 
 def run(build_dir):
@@ -26,10 +26,10 @@ def run(build_dir):
         results.unlink()
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL / name for name in SOURCES], includes=[RTL], hdl_toplevel="mapper",
+        runner.build(sources=list(SOURCES), includes=[RTL], hdl_toplevel="mapper_chain",
                      build_dir=build_dir, always=True, build_args=["-Wall"],
                      timescale=("1ns", "1ps"))
-        runner.test(test_module="mapper_cases", hdl_toplevel="mapper", build_dir=build_dir,
+        runner.test(test_module="mapper_cases", hdl_toplevel="mapper_chain", build_dir=build_dir,
                     test_dir=HERE, results_xml=str(results))
     except SystemExit as error:
         raise RuntimeError(f"mapper testbench stopped: exit {error.code}") from error
