@@ -26,6 +26,7 @@ RESULTS = ROOT / "doc" / "results"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 README = ROOT / "README.md"
 LIMITS = ROOT / "signoff" / "ammratioring.limits.toml"
+CONFIG = ROOT / "signoff" / "ammratioring.toml"
 PENDING = ROOT / "signoff" / "pending"
 PROJECT = "ammratioring"
 
@@ -66,6 +67,9 @@ TITLES = {
     "logic_setup":      "Setup slack of the logic, slow corner",
     "logic_hold":       "Hold slack of the logic, fast corner",
     "ref_spur_stretch": "Reference spur, stretch goal",
+    "wck_sideband":     "Largest sideband at k fref/8, window clock as in LOCKED",
+    "preset_band_tt":   "Preset code error at tt 27 °C, planted sensor fault's row",
+    "bw_high_tt":       "Greatest closed-loop bandwidth at tt 27 °C, planted bias fault's row",
 }
 
 # {netlist} is the netlist column of the run (schematic or extracted)
@@ -81,6 +85,7 @@ BENCH_SOURCES = {
 ROW_SOURCES = {
     "ref_spur":         "{netlist}, noiseless",
     "ref_spur_stretch": "{netlist}, noiseless",
+    "wck_sideband":     "{netlist}, noiseless",
     "det_jitter":       "{netlist}, noiseless",
     "model_agreement":  "{netlist} and model",
     "logic_bench":      "RTL and model",
@@ -114,13 +119,24 @@ class DatasheetError(ValueError):
 # Limits and pending list
 # ------------------------------------------------------------------------------------------
 
-def load_limits(path=LIMITS):
+def load_limits(path=LIMITS, config=None):
+    """Corners and rows of the locked limits, and the configuration's own rows after them."""
     try:
         limits = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"can't read the limits {path}: {error}") from error
     corners = {corner["name"]: corner for corner in limits.get("corner", [])}
     specs = limits.get("spec", [])
+    if config is not None:
+        try:
+            own = tomllib.loads(Path(config).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"can't read the configuration {config}: {error}") from error
+        names = {spec.get("name") for spec in specs}
+        for spec in own:
+            if spec.get("name") in names:
+                raise DatasheetError(f"row {spec.get('name')} is in both the limits and {config}")
+        specs = specs + own
     if not corners or not specs:
         raise DatasheetError(f"the limits {path} hold no corners or no rows")
     for spec in specs:
@@ -139,6 +155,8 @@ def expected_points(spec, corners):
     temps = spec.get("at", {}).get("temp")
     if temps is None:
         return list(names)
+    if not isinstance(temps, list):
+        temps = [temps]
     return [f"{name} temp={temp:g}" for name in names for temp in temps]
 
 
@@ -704,9 +722,9 @@ def replace_between(text, markers, body, name):
 # Main
 # ------------------------------------------------------------------------------------------
 
-def collect(values_path, label, results, limits, preset_folder, ring_folder, table_path):
+def collect(values_path, label, results, limits, config, preset_folder, ring_folder, table_path):
     """Copy a run into the results folder."""
-    corners, specs = load_limits(limits)
+    corners, specs = load_limits(limits, config)
     load_values(values_path, specs)
     if not label.strip():
         raise DatasheetError("the run label is empty")
@@ -727,10 +745,10 @@ def collect(values_path, label, results, limits, preset_folder, ring_folder, tab
     (results / "README").write_text(GENERATED_NOTE)
 
 
-def render(results, limits, pending, datasheet, readme):
+def render(results, limits, config, pending, datasheet, readme):
     """Rewrite the marked parts of the datasheet and README from the results folder."""
     results = Path(results)
-    corners, specs = load_limits(limits)
+    corners, specs = load_limits(limits, config)
     values = load_values(results / "values.csv", specs)
     try:
         label = (results / "run.txt").read_text().strip()
@@ -764,6 +782,7 @@ def main(argv=None):
     parser.add_argument("--ring", help="ring bench folders of the run (default: beside the values)")
     parser.add_argument("--mapper-table", default=str(mapper.TABLE))
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--config", default=str(CONFIG), help="configuration whose own rows join the tables")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--results", default=str(RESULTS))
     parser.add_argument("--datasheet", default=str(DATASHEET))
@@ -775,10 +794,10 @@ def main(argv=None):
     try:
         if arguments.values:
             spec_folder = Path(arguments.values).parent
-            collect(arguments.values, arguments.label, arguments.results, arguments.limits,
+            collect(arguments.values, arguments.label, arguments.results, arguments.limits, arguments.config,
                     arguments.preset or spec_folder / "preset",
                     arguments.ring or spec_folder / "ring", arguments.mapper_table)
-        render(arguments.results, arguments.limits, arguments.pending, arguments.datasheet,
+        render(arguments.results, arguments.limits, arguments.config, arguments.pending, arguments.datasheet,
                arguments.readme)
     except (DatasheetError, mapper.MapperError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

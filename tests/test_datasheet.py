@@ -313,7 +313,7 @@ def test_split_short_tuning_table_fails(tmp_path, table):
 def generator_paths(tmp_path):
     for name in ("datasheet.rst", "README.md"):
         shutil.copyfile(CASES / name, tmp_path / name)
-    return ["--limits", str(CASES / "limits.toml"), "--pending", str(CASES / "pending"),
+    return ["--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"), "--pending", str(CASES / "pending"),
             "--results", str(tmp_path / "results"), "--datasheet", str(tmp_path / "datasheet.rst"),
             "--readme", str(tmp_path / "README.md")]
 
@@ -410,3 +410,21 @@ def test_committed_tables_match_results():
     for line in datasheet.md_results(table, corners, label).splitlines():
         if line.startswith("| "):
             assert line in front
+
+
+def test_own_rows_join_the_limits(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "own_tt"\nabout = "own row"\nfigure = "ring.fmin_ghz"\n'
+                      'min = 1\nunit = "GHz"\ncorners = ["tt"]\nat = {temp = 27}\n')
+    _, specs = datasheet.load_limits(CASES / "limits.toml", config)
+    own = [spec for spec in specs if spec["name"] == "own_tt"]
+    assert len(own) == 1 and own[0]["points"] == ["tt temp=27"]
+
+
+def test_own_row_named_as_a_locked_row_fails(tmp_path):
+    _, specs = datasheet.load_limits(CASES / "limits.toml")
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[spec]]\nname = "{specs[0]["name"]}"\nabout = "again"\nfigure = "ring.fmin_ghz"\n'
+                      'min = 1\nunit = "GHz"\n')
+    with pytest.raises(datasheet.DatasheetError, match="both"):
+        datasheet.load_limits(CASES / "limits.toml", config)

@@ -1,0 +1,1 @@
+# own rows of the test configuration: none, so the tables hold the limits rows alone
