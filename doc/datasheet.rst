@@ -82,7 +82,7 @@ CPEN          in     Charge pump and PFD enabled
 DIVRSTB       in     Dividers released
 SEN           in     Sensor rings and sensor regulator enabled
 SRSTB         in     Sensor dividers released
-WCK           in     Window comparator clock, REF/8 while the loop is released
+WCK           in     Window comparator clock, REF/8 while released, low in LOCKED
 CKOUT         out    Sampling clock, 3.5 to 6.0 GHz
 FB            out    Divider output to the PFD and pll_ctrl
 SCKC          out    Control sensor ring after its divide-by-8
@@ -177,6 +177,13 @@ sample for 160 REF cycles after VCTRL is first found inside. While VCTRL stays b
 VHI the band steps toward the centre of the window by 1, 2 and then 4 codes, 15 REF cycles
 apart, as given in the pll_ctrl control logic document, section 2.2. LOCK is asserted from edge counts of FB against REF, so it is a
 frequency lock. The phase error is judged by the loop bench and the sampled model.
+
+The window comparators are clocked only while the band search can read them. WCK stops low
+when LOCK is asserted, because each comparator edge draws about 2.5 fC from VCTRL and would
+modulate the output at REF/8. In lock the loop is watched by the lock detector and the
+missing-reference counter. The window budget keeps 15 mV of VCTRL for temperature drift in
+lock. A larger drift is not flagged while the loop still holds its phase. Once VCTRL runs
+out of range the loop slips, clears LOCK, sets LOL and restarts from calibration.
 
 A missing reference, an Nr outside its range, a stopped sensor clock and a calibration
 time-out are handled by the logic as given in the pll_ctrl control logic document,

@@ -491,7 +491,11 @@ marked as model.
    Three of eight seeds never set WHI within 96 mV of the nominal trip (mismatch bench).
    Both first-stage outputs discharge to the tail before the latch regenerates, so the
    latch's single-fin devices decide. Planned fix: end the integration before the common
-   mode collapses (a tail capacitor) or a stronger latch.
+   mode collapses (a tail capacitor) or a stronger latch. On the junction design the win
+   bench's eight seeds give a high trip error of 24.9 mV at 3 sigma at tt 125 °C (9.4 to
+   10.9 mV elsewhere at tt and ss), and at ff 125 °C seed 2 never sets WHI even 165 mV
+   above VHI. With mismatch on the latch and hold devices alone, seed 2 at tt 125 °C still
+   trips 20 mV high, so the latch's offset decides (win bench, schematic, development runs).
 
 4.13 Pump UP/DN mismatch (open)
    The pump's UP/DN mismatch is 60 to 89 % at 3 sigma (mean shift plus three sample
@@ -610,3 +614,11 @@ marked as model.
    The sampled model held the gear one REF cycle past the logic's GEAR, which the band
    search's cycle-by-cycle comparison showed. Fix: the model ends the gear on the logic's
    cycle. Only the model bench's offset figure at ss -40 °C moved (984 to 1124 ns).
+
+7.6 Window comparators clocked in lock
+   WCK ran at REF/8 in LOCKED, where nothing reads the window. Each rise drew 2.45 fC from
+   VCTRL at tt (2.11 to 2.95 fC over the corners) and the fall returned it, so VCTRL stepped
+   by about 0.24 mV every 16 ns and FB-REF moved 5.74 ps peak to peak over 24 REF edges of
+   the settling run at tt, against the 5 ps row. The locked run tied WCK low and did not see
+   it. Fix: WCK stops low on the edge that enters LOCKED, and the locked run replays the
+   logic's outputs as the settling run saw them after LOCK.

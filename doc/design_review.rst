@@ -286,10 +286,10 @@ next step.
      - The settling run samples the window at the logic's counted time, with the logic
        driving it through d_cosim.
      - Loop bench settling run: VCTRL step at the sampling edge (kickback_mv).
-     - open again until the run of W1 stands; before it: 0.76, 0.02 and 0.20 mV at the sampling edge at tt, ss 125 °C and ff -40 °C,
-       8.1, 6.2 and 16.1 mV worst over WCK edges against 8.0, 5.3 and 13.9 mV across REF
-       edges without a WCK edge, so the pump's corrections dominate (loop bench, CI run,
-       schematic)
+     - fixed with W1's run: the settling run reads the window through d_cosim, and VCTRL
+       steps 0.07, 1.14 and 0.45 mV at the sampling edge at tt, ss 125 °C and ff -40 °C
+       (kickback_mv, loop bench, CI rehearsal of commit 3c8477f, schematic); in LOCKED WCK is stopped, so the
+       kick no longer reaches the locked loop
    * - D9
      - medium
      - The sensor bench took VPRESET from an ideal source through 10 kΩ, and the sensor
@@ -445,7 +445,7 @@ cases, P1 to P5, and how each is carried.
 
 The design closed at every corner was read again with short runs at tt and a probe of every
 netlist with junction areas added by the sizing tables' rule. Two faults were found, each shown
-failing. D8 is open again until W1's run stands.
+failing. D8 was open again until W1's run stood.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +470,16 @@ failing. D8 is open again until W1's run stands.
      - Locked run with WCK driven as the logic drives it in LOCKED over a whole WCK period,
        TIE over it and the largest sideband at k·fref/8; kick charge per WCK edge from the
        win bench at every corner.
-     - open: the next step of the work
+     - fixed: WCK stops low on the edge that enters LOCKED (nothing reads the window there),
+       and the datasheet says that the lock detector and the missing-reference counter
+       watch the locked loop. The locked run replays the logic's outputs as the settling run
+       saw them over 16 REF cycles after LOCK (PRE low, CPEN high, WCK low), and gives TIE
+       1.34, 0.48 and 0.84 ps, the reference spur -62.7, -86.8 and -68.8 dBc and the largest
+       sideband at k·fref/8 -45.3, -52.5 and -50.9 dBc at tt, ss 125 °C and ff -40 °C (loop
+       bench, CI rehearsal of commit 3c8477f, schematic, noiseless). The kick is 2.23 to 3.37 fC a rise at the nine
+       points (win bench, development runs). With WCK forced to run in LOCKED the locked run
+       at tt gave TIE 6.24 ps and a sideband of -24.9 dBc (development run), so the bench
+       sees a logic that toggles it.
    * - J1
      - high
      - The schematics carried no junction areas. With the sizing tables' rule on every device
@@ -528,13 +537,20 @@ and the table gives each with the step that carries it.
        fall, and the decay trend fitted to the held cycles cannot follow a periodic pattern.
      - The held response one WCK period earlier subtracted, or the win bench's kick charge in
        the sampled model.
-     - open: step of the window
+     - fixed: with WCK stopped in LOCKED the step holds no WCK edge; the loop bench takes the
+       held response one WCK period earlier as the step's baseline whenever a replayed output
+       toggles inside the step, and the decay trend otherwise (step_baseline_periodic,
+       tests/test_loop_checks.py); model_agreement 8.06, 6.28 and 1.88 % at tt, ss 125 °C
+       and ff -40 °C (loop bench, CI rehearsal of commit 3c8477f)
    * - Q4
      - Each fault reruns its row at every point, so the faults cost about 60 CPU-minutes
        against the 38 planned, and the fixed-seed mismatch run in CI covers only the sensor.
      - Each circuit fault aimed at a row of the project's own at tt 27 °C with the
        specification's limit, and the saving spent on a fixed-seed run of ldo, win and cp.
-     - open: steps of the window and of the preset
+     - partly fixed: sensor_ref_stages is aimed at preset_band_tt and bias_mirror_ratio at
+       bw_high_tt, both at tt 27 °C with the specification's limits, and the README's CPU
+       table gives each fault's reruns; the fixed-seed run of ldo, win and cp in CI is left
+       for the preset step (mismatch_offsets)
    * - Q5
      - The control sensor ring carried the VCO's code-15 bank at 1/66 scale with source and
        drain on its node. If the VCO's bank changed topology and the copy did not, the

@@ -22,6 +22,12 @@ one by default. Timing repair after the clock tree and after global routing sees
 slow and the fast Liberty (``CORNERS = slow fast``) with 20 ps of setup and hold margin.
 The SDC is in ps and fF, as the platform's Liberty is.
 
+The core is sized for 30 % utilisation (CORE_UTILIZATION), global placement aims at a
+density of 0.45 (PLACE_DENSITY), and global and detailed placement keep one free site beside
+each cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT). Detailed
+routing takes most of the run, and the sparse placement leaves the router fewer end-of-line
+conflicts on M2 at the pins to clean up.
+
 2 Clocks
 ========
 
@@ -35,12 +41,13 @@ REF    4000 ps     250 MHz reference
 FB     1000 ps     The fastest band at VPRESET reaches 12.2 GHz over the corners
                    (ring bench), which gives 871 MHz (1148 ps) at N = 14. The
                    margin covers VCTRL above VPRESET during acquisition.
-SCKC   10000 ps    Eight control-ring periods are 14.8 ns at the top of the fitted
-                   Nr range (Dc 1849 ps). The margin keeps the count correct for a
-                   sensor well past that end.
-SCKR   1500 ps     Eight reference-ring periods are 8 × 64 × 1849 ps / 400 = 2367 ps
-                   at the same end. At 1500 ps the counter counts true up to Nr 630,
-                   far into the out-of-range error.
+SCKC   10000 ps    Eight control-ring periods are at least 18.1 ns over the fitted
+                   Nr range (Dc 2262 ps at Nr 319, mapper table). The margin keeps
+                   the count correct for a sensor well past the range.
+SCKR   1500 ps     Eight reference-ring periods, 8 × 64 × Dc / Nr, are at least
+                   3433 ps over the fitted range (Nr 359). At 1500 ps the counter
+                   counts true up to Nr 772 at the fastest SCKC, far into the
+                   out-of-range error.
 =====  ==========  ================================================================
 
 Every clock carries 50 ps of setup and 20 ps of hold uncertainty.
@@ -87,7 +94,8 @@ DIVRSTB, WCK, LOCK, LOL, ERR (outputs)
 VCOEN (output)                                         SCKC    1000      0
 =====================================================  ======  ========  ========
 
-EN is RSTN itself and has no timed path.
+EN is RSTN itself and has no timed path. WDATA[31:29] drive nothing, because the widest
+register field ends at bit 28.
 
 5 Corners and parasitics
 ========================
@@ -98,55 +106,36 @@ Liberty (SS, 0.63 V, 100 °C) and hold with its fast Liberty (FF, 0.77 V, 0 °C)
 Both sessions read the committed SDC, propagate the clocks, set a derate of 0.95 early and
 1.05 late, and read the parasitics that OpenRCX extracted from the routed layout with the
 platform's rules (``6_final.spef``). A session fails when a driver with a load has no
-parasitics. The figure is the worst slack over the path groups of every capture clock,
-including recovery, removal and the output checks.
+parasitics. Drivers and input ports that drive nothing (WDATA[31:29] among them) have none
+to read and are not counted. The figure is the worst slack over the path groups of every
+capture clock, including recovery, removal and the output checks.
 
 6 Results
 =========
 
 The figures below come from the extracted layout (routed, OpenRCX parasitics). They were
-made by ``python3 bench/flow.py`` with NUM_CORES=1 on 22 December 2026, in a copy of the
-tree at commit 32ba55b that holds the band search of the logic description (section 2.2)
-and the flow files of this note. The sha256 of the RTL (``rtl/*.sv`` and ``rtl/*.svh`` in
-name order, concatenated) was f9a92269...62eb. The run took 1801 s of CPU (bench_cpu_s),
-almost all of it in OpenROAD, and the detailed routing step alone took 1467 s. The limits
-are those of the specification's rows logic_route, logic_setup and logic_hold. The CI
-rehearsal of commit 3d02024 (NUM_CORES=2, inside ``signoff run``) printed the same three
-figures with 1930 s of CPU, and a run of the same commit with NUM_CORES=4, the script's
-default since, printed them again with 1870 s of CPU in 11 minutes.
+made by a development run of ``python3 bench/flow.py`` on the committed RTL of the logic
+description, in which the band look-up of every calibration runs on SCKC and N crosses
+with the coefficients, and on the flow files of this note. The CI run's figures will
+replace them. The run took 1176 s of CPU (bench_cpu_s), almost all of it in OpenROAD.
+Development runs on the logic with the look-up on REF took 973.4 s of CPU for 5613 cells
+with these placement settings and 1531 s for 6903 cells with the earlier ones (utilisation
+45 %, density 0.60, no padding). The limits are those of the specification's rows
+logic_route, logic_setup and logic_hold.
 
 =======================================  ==========  ==========  ===================
 Figure                                   Value       Limit       Worst path group
 =======================================  ==========  ==========  ===================
 Routing violations after detailed route  0           at most 0
-Setup slack, slow Liberty                180.4 ps    at least 0  REF output setup
-Hold slack, fast Liberty                 18.9 ps     at least 0  SCKC hold
+Setup slack, slow Liberty                173.7 ps    at least 0  REF output setup
+Hold slack, fast Liberty                 18.7 ps     at least 0  SCKC hold
 =======================================  ==========  ==========  ===================
 
-The worst slack of each path group and check is given in the next table. The setup figure
-is set by the combinational read path from ADDR to RDATA, whose port delays take 3000 ps of
-the REF period. Timing repair inserted 681 hold buffers after the clock tree and 4 after
-global routing. Those on ADDR, which fix its hold to the write registers, also lie on this
-read path.
-
-=============  ======================  ==========
-Path group     Check                   Slack (ps)
-=============  ======================  ==========
-REF            output setup            180.4
-FB             setup                   424.1
-FB             recovery                657.0
-SCKR           recovery                763.0
-SCKR           setup                   837.4
-SCKC           setup                   7971.5
-SCKC           hold                    18.9
-REF            hold                    19.8
-FB             hold                    19.8
-SCKR           hold                    19.9
-SCKC           removal                 22.6
-=============  ======================  ==========
-
-The routed design holds 8615 standard cells (taps, ties and buffers included, fill
-excluded) in 1047.9 µm² of cell area.
+The REF output group holds the combinational read path from ADDR to RDATA, whose port
+delays take 3000 ps of the REF period. The hold buffers that timing repair places on ADDR,
+to fix its hold to the write registers, also lie on this path. In the same run the routed
+design holds 6384 standard cells (taps, ties and buffers included, fill excluded) in
+741.2 µm² of cell area.
 
 7 Planted fault
 ===============
@@ -154,6 +143,8 @@ excluded) in 1047.9 µm² of cell area.
 ``tests/faults/flow_hold_repair.patch`` switches off the timing repair after the clock tree
 and after global routing (``SKIP_CTS_REPAIR_TIMING = 1``, ``SKIP_INCREMENTAL_REPAIR = 1``).
 Without the hold buffers the register port inputs reach their registers before the REF tree
-does. The flow bench on a patched copy of the same tree (NUM_CORES=1, same date) gave a hold
-slack of -108.9 ps (WDATA to the C2 register), so row logic_hold fails. Routing violations
-(0) and setup slack (423.8 ps) stayed within their limits, and the run took 1712 s of CPU.
+does. The fault has not been run on the logic with the look-up on SCKC. Its last run, a
+development run of the flow bench on a patched copy of the logic with the look-up on REF
+(routed layout), gave a hold slack of -115.5 ps on its worst path, which starts at
+WDATA[15], so row logic_hold failed. Routing violations (0) and setup slack (399.3 ps)
+stayed within their limits, and the run took 878.4 s of CPU.

@@ -1,3 +1,7 @@
+.. ==========================================================================================
+.. logic.rst  control logic pll_ctrl
+.. ==========================================================================================
+
 =====================================
 pll_ctrl control logic
 =====================================
@@ -6,22 +10,24 @@ pll_ctrl control logic
 ========
 
 pll_ctrl is the control logic of ammratioring. It brings the loop up from reset without a
-reference, presets the band from the relative delay ratio sensor, releases the loop, corrects
-the band from the window comparators and reports lock. It is synthesisable SystemVerilog in ``rtl/``, one module
-a file, and runs in four clock domains: the two sensor clocks SCKC and SCKR, the reference
-REF and the divider output FB.
+reference, presets the band from the relative delay ratio sensor, releases the loop,
+corrects the band from the window comparators and reports lock. It is synthesisable
+SystemVerilog in ``rtl/``, one module a file, and runs in four clock domains: the two sensor
+clocks SCKC and SCKR, the reference REF and the divider output FB.
 
 The sensor side (SCKC and SCKR) calibrates over and over for as long as the REF side has not
-taken a result, so the latest calibration is ready whenever REF arrives. The REF side holds
-the registers, the sequencer, the band search and the lock detector. The FB side counts FB
-edges for the lock detector and watches for a missing reference, which it must handle alone
-because the REF domain stops with REF.
+taken a result, so the latest calibration and its band code are ready whenever REF arrives.
+The REF side holds the registers, the sequencer, a second band look-up for N changes, the
+band search and the lock detector. The FB side counts FB edges for the lock detector and
+watches for a missing reference, which it must handle alone because the REF domain stops
+with REF.
 
-The sequencer counts, the default coefficients, the fitted Nr range and the band table are
-generated into ``rtl/pll_ctrl_params.svh`` by ``python3 -m model.rtl_tables`` from the plan
-and the mapper table. Every module includes that file, so a compile needs ``-I rtl``. The two
-band search constants (STEP_CHECK_REF_CYCLES and STEP_CODES_MAX) are localparams of
-``band_step.sv``, and a test holds them equal to the plan.
+The sequencer counts, the default coefficients, the mapper widths, the fitted Nr range and
+the band table are generated into ``rtl/pll_ctrl_params.svh`` by
+``python3 -m model.rtl_tables`` from the plan and the mapper table. Every module includes
+that file, so a compile needs ``-I rtl``. The two band search constants
+(STEP_CHECK_REF_CYCLES and STEP_CODES_MAX) are localparams of ``band_step.sv``, and a test
+holds them equal to the plan.
 
 2 Operation
 ===========
@@ -35,16 +41,24 @@ these steps.
 
 1. Enable wait of ENABLE_WAIT_SCKC periods, so that the regulators have settled.
 2. Count. VCOEN is low while SCKR is counted over 64 SCKC periods.
-3. Range check of Nr, then R = 64/Nr by a restoring divider and Dc by Horner's rule.
-4. Band look-up for the N last sent from REF.
+3. Range check of Nr. A handshake of N and the coefficients in progress is waited out
+   (section 5), then R = 64/Nr is found by a restoring divider and Dc by Horner's rule
+   (section 7).
+4. Band look-up of Dc in the table for the N held by the crossing (section 7).
 5. The result (Nr, Dc, band code, N, error cause) is stored, and the count starts again
    unless REF holds the sensor.
 
 The preset settling count (PRESET_SETTLE_SCKC) starts with the SCKC domain, which never
 starts before PRE is asserted. The REF side waits in CALIBRATE until a result is valid, then
 asserts a hold. The SCKC side acknowledges once the preset has settled, stopping any count
-in progress, and the result is held until SEN falls. REF takes it, applies the band code
-(or runs its own look-up if N has been written meanwhile) and moves to ACQUIRE.
+in progress, and the result is held until SEN falls. REF takes it, applies its band code and
+moves to ACQUIRE. If the N of the result differs from the N in use, because N was written
+after the calibration read it, REF first runs its own look-up in LOOKUP. With the band
+override enabled the override code is used and no look-up runs on REF.
+
+The look-up runs on SCKC because REF may be absent at power-up. A look-up that waited for
+REF would be spent from the lock budget after REF arrives (ammratioring design review
+findings, section 2, item S5).
 
 2.2 Acquisition
 ---------------
@@ -84,6 +98,14 @@ or 31 stops at that code. The search raises ERR with cause 5 when WLO and WHI ar
 when a step would go against an earlier step, or when a step is needed at code 0 or 31. LOCK
 is not asserted while the search still reads, so it never rises before a late step.
 
+WCK stops low on the edge that enters LOCKED and stays low until the next release. Nothing
+reads the window in LOCKED, and each comparator edge draws about 2.5 fC from VCTRL, which
+would modulate the output at REF/8. In LOCKED the loop is watched by the lock detector and
+the missing-reference counter alone. VCTRL may drift inside its window with temperature by
+the 15 mV reserve of the window budget. A drift beyond it is not flagged while the loop holds
+its phase, and once VCTRL runs out of range it shows as a slip that clears LOCK and restarts
+from calibration.
+
 2.3 Lock detection
 ------------------
 
@@ -110,8 +132,10 @@ say that the phase error is under 10 ps, which the sampled model and the loop be
   STATUS cause field shows their cause until REF has taken it. The error stays until a
   recalibrate command. With both sensor clocks and REF stopped no clock runs, so ERR stays
   low, but the reset values still hold the preset and keep the pump off.
-* N change. A valid write to NDIV restarts from the REF look-up with the latest Dc, holds the
-  preset for PRESET_SETTLE_REF cycles when the loop had been released, and acquires again.
+* N change. A valid write to NDIV after a calibration has been taken restarts from the REF
+  look-up with the latest Dc, holds the preset for PRESET_SETTLE_REF cycles when the loop had
+  been released, and acquires again. With the override enabled only the preset is held. The
+  write also carries N to SCKC (section 5), so later calibrations look up the new N.
 * Re-acquire command. The loop is released from the band code in use, with the preset taken
   as already held. A relock and a later retarget enter here, and so does a settling run that
   starts the logic from reset without calibrating. If the loop had been released, PRE is
@@ -149,7 +173,7 @@ PRE        out    1      Preset buffer drives the filter to VPRESET
 GEAR       out    1      Fast-lock gear
 CPEN       out    1      Charge pump and PFD enabled
 DIVRSTB    out    1      Dividers released
-WCK        out    1      Window comparator clock, REF/8 while the loop is released
+WCK        out    1      Window comparator clock, REF/8 while released, low in LOCKED
 LOCK       out    1      Lock detected
 LOL        out    1      Loss of lock seen, until the next release
 ERR        out    1      Calibration or band search failed
@@ -173,15 +197,21 @@ Addr   Name     Access  Bits
 3      NDIV     RW      [4:0] N, even 14 to 24, reset 24. Other values are ignored
 4      NR       RO      [9:0] last Nr taken by REF
 5      DC       RO      [15:0] last Dc in ps taken by REF
-6      C0       RW      Signed, ps with 8 fraction bits
-7      C1       RW      Signed, ps with 8 fraction bits
-8      C2       RW      Signed, ps with 8 fraction bits
+6      C0       RW      [28:0] c0, signed, ps with 8 fraction bits
+7      C1       RW      [28:0] c1, signed, ps with 8 fraction bits
+8      C2       RW      [28:0] c2, signed, ps with 8 fraction bits
 =====  =======  ======  ==================================================================
 
 A write to BAND with the override enabled puts the override code in use at once, and every
 later calibration or look-up result is replaced by it. A band step still moves the code in
-use. New coefficients and a new N reach the SCKC domain by a handshake and take effect from
-the next count.
+use.
+
+Writes to bits 31:29 of C0, C1 and C2 are ignored, and a read returns bit 28 in them, so a
+coefficient reads back sign-extended. New coefficients and a new N reach the SCKC domain by
+a handshake (section 5) and take effect from the next mapper pass that starts after it. A
+pass in progress and its look-up end with the values that they started with. Values written
+on consecutive REF edges travel in one handshake, because the acknowledge takes at least two
+SCKC cycles to come back. A valid write to NDIV also acts on REF at once (section 2.4).
 
 The state field takes the values in the following table.
 
@@ -218,15 +248,15 @@ Cause  Name                 Detected by
 Each domain has its own reset synchroniser, as the table shows. RSTN asserts every reset
 asynchronously.
 
-==========  ==============  ============================================================
-Domain      Clock           Reset released by
-==========  ==============  ============================================================
-REF         REF             RSTN, two REF edges
-FB          FB              RSTN, two FB edges
-SCKC        SCKC            SEN (RSTN and the sensor enable), two SCKC edges
-SCKC copy   SCKC            RSTN, two SCKC edges (N and coefficients only)
-SCKR        SCKR            SEN, two SCKR edges
-==========  ==============  ============================================================
+==============  ==============  ============================================================
+Domain          Clock           Reset released by
+==============  ==============  ============================================================
+REF             REF             RSTN, two REF edges
+FB              FB              RSTN, two FB edges
+SCKC            SCKC            SEN (RSTN and the sensor enable), two SCKC edges
+SCKC handshake  SCKC            RSTN, two SCKC edges (N and coefficient acknowledge only)
+SCKR            SCKR            SEN, two SCKR edges
+==============  ==============  ============================================================
 
 Every signal that crosses between domains is listed in the next table. No multi-bit value
 crosses without a handshake that holds it, apart from the Gray-coded FB count.
@@ -243,13 +273,26 @@ Hold                        REF to SCKC         Two-flop synchroniser
 Result valid, acknowledge   SCKC to REF         Two-flop synchronisers
 Result bundle               SCKC to REF         Held from the acknowledge until SEN falls
 SCKC stopped flag           SCKR to REF         Two-flop synchroniser
-N and coefficients          REF to SCKC         Four-phase handshake, bundle held on REF
+Configuration request       REF to SCKC         Two-flop synchroniser
+Configuration acknowledge   SCKC to REF         Two-flop synchroniser
+N, coefficients (92 bits)   REF to SCKC         Read from the REF bundle, which changes only
+                                                while SCKC acknowledges
 FB count                    FB to REF           8-bit Gray code, two-flop synchroniser
 Missing REF flag            FB to REF           Two-flop synchroniser
 Missing REF flag clear      REF to FB           Asynchronous clear of the flag
 REF level                   REF to FB           Asynchronous clear of the missing-edge counters
 WLO, WHI                    Comparators to REF  Two-flop synchronisers
 ==========================  ==================  ===============================================
+
+N and the three coefficients cross as one bundle of 5 + 3 × 29 bits that is held in the
+REF domain and resets to N_RESET and the default coefficients. The SCKC domain keeps no copy
+of it and reads the REF-held value directly. A valid write to NDIV or a write to C0, C1 or
+C2 raises a flag that starts a four-phase handshake, and REF loads the bundle from the
+registers on the edge where it sees the acknowledge. SCKC acknowledges only while the
+calibrator is neither starting nor running a mapper pass or its band look-up, and a pass
+that is ready to start waits until the acknowledge has fallen, so SCKC never reads the
+bundle while it changes. A write that comes with the acknowledge is carried by one more
+handshake.
 
 Note that the missing-REF counters and their flag have REF-driven asynchronous clears. Their
 release can fall anywhere in an FB cycle and costs at most one count, so these paths are
@@ -259,17 +302,18 @@ LOCK, LOL and SEN.
 6 Counts and times
 ==================
 
-The counts come from the plan. The SCKC period is eight control-ring periods, 14.8 ns at the
-highest Nr of the fitted range (Dc 1849 ps) and 33.0 ns at the lowest (Dc 4120 ps). REF
-counts are at 4 ns.
+The counts come from the plan. The times are taken from the mapper table (model). The SCKC
+period is eight control-ring periods, 18.1 ns at the fastest SCKC of the fitted range
+(Dc 2262 ps at Nr 319) and 54.4 ns at the slowest (Dc 6796 ps at Nr 200). REF counts are
+at 4 ns.
 
 ==========================  =====  ======  ==========================================
 Count                       Value  Clock   Time
 ==========================  =====  ======  ==========================================
-ENABLE_WAIT_SCKC            128    SCKC    1.89 to 4.22 µs
-Count window (SENSOR_NC)    64     SCKC    0.95 to 2.11 µs
-PRESET_SETTLE_SCKC          256    SCKC    3.79 to 8.44 µs
-PRESET_SETTLE_REF           940    REF     3.76 µs, PRESET_SETTLE_SCKC at the fastest
+ENABLE_WAIT_SCKC            128    SCKC    2.32 to 6.96 µs
+Count window (SENSOR_NC)    64     SCKC    1.16 to 3.48 µs
+PRESET_SETTLE_SCKC          256    SCKC    4.63 to 13.92 µs
+PRESET_SETTLE_REF           1159   REF     4.64 µs, PRESET_SETTLE_SCKC at the fastest
                                            SCKC of the range
 REF_EDGES_BEFORE_RELEASE    16     REF     64 ns
 GEAR_REF_CYCLES             250    REF     1000 ns
@@ -281,46 +325,126 @@ LOCK_WINDOWS                4      window  LOCK at least 5 windows (640 ns) afte
                                            check
 MISSING_REF_FB              4      FB      16 ns at 250 MHz
 SENSOR_OFF_REF              8      REF     32 ns
-CALIBRATION_TIMEOUT_REF     5488   REF     22.0 µs, 1.5 times the enable wait, count
+CALIBRATION_TIMEOUT_REF     9134   REF     36.5 µs, 1.5 times the enable wait, count
                                            window and 256 cycles at the slowest SCKC
-SCKR_TIMEOUT_SCKC           16     SCKC    0.24 to 0.53 µs
+SCKR_TIMEOUT_SCKC           16     SCKC    0.29 to 0.87 µs
 SCKC_TIMEOUT_SCKR           256    SCKR    41 SCKC periods at Nr 400
 ==========================  =====  ======  ==========================================
 
 These values follow the plan and the mapper table, and ``python3 -m model.rtl_tables``
 must be run again after either changes.
 
-7 Mapper arithmetic
-===================
+7 Mapper arithmetic and band look-up
+====================================
 
-The mapper evaluates exactly the integer arithmetic of the model's ``dc_ps()``. The ratio is
-``(64 << 16) / Nr``, truncated, from a 23-step restoring divider. Dc is then found by two
-Horner steps ``total = c + ((total * ratio) >>> 16)``, starting from c2, each by a 23-step
-shift-and-add multiply into a 64-bit product. The result is ``(total + 128) >>> 8``,
-limited to 0 to 65535. The widths hold any 32-bit coefficients at every Nr from 1 to 1023.
-The band code is the code after the last threshold that Dc reaches, found by a walk through
-the table for N, one threshold a cycle. A calibration spends about 80 SCKC cycles in the
-mapper and up to 30 in the look-up.
+The mapper evaluates exactly the integer arithmetic of the model's ``dc_ps()``, with the
+fixed point of the mapper table (16 fraction bits in the ratio, 8 in the coefficients). Its
+registers are listed in the following table.
+
+==========  =====  ===========================================================
+Register    Bits   Content
+==========  =====  ===========================================================
+ratio       15     ``(64 << 16) / Nr``, truncated
+remainder   10     Divider remainder
+product     30     Partial product, signed
+total       30     Horner total, signed
+==========  =====  ===========================================================
+
+The ratio comes from a 15-step restoring divider, one quotient bit a SCKC cycle, whose
+remainder starts from the dividend bits above the ratio width. The calibrator maps no Nr
+outside the fitted range, and every Nr of 129 or more gives a ratio below one half, which
+15 bits hold.
+
+Dc is then found by two Horner steps ``total = c + ((total * ratio) >>> 16)``, starting
+from c2 and adding c1 and then c0. Each multiply is a 16-cycle shift and add that starts
+from the low ratio bit and halves the partial product every cycle. The bits shifted out are
+dropped, and the result is still the floor of the full product over 2^16. One 30-bit adder
+does the shift and add and then the coefficient add of each step. Because the ratio is below
+one half, one bit over the 29-bit coefficients holds every total for any values the
+registers take. Dc is ``(total + 128) >>> 8``, limited to 0 to 65535, and is decoded from
+the total, which holds from the end of a pass until the next start. The calibrator stores
+it with the result, so the mapper has no Dc register. The datapath registers have no reset,
+because every pass loads them before it reads them. A pass takes about 50 SCKC cycles, and
+a calibration spends at least one more cycle in READY before it.
+
+The fitted c0, c1 and c2 take 23, 26 and 28 bits with their sign, so the 29-bit registers
+keep one bit spare, which ``python3 -m model.rtl_tables`` requires of every table. In the
+model, over Nr 150 to 400 at every N, 7 coefficient fraction bits still give the band codes
+of the table's fixed point, 6 change one code and 15 ratio fraction bits change two. The
+table's 8 and 16 fraction bits are kept.
+
+The band code is the code after the last threshold that Dc reaches in the table for N. It
+is found by a walk through that table, one threshold a cycle, and is decoded from N and the
+walk's index, so it holds from the end of the walk until the next start. The module
+(``band_lookup.sv``) takes copies of N and Dc at the start by default (HOLD_INPUTS = 1), and
+reads them directly with HOLD_INPUTS = 0. Its two instances are listed in the following
+table.
+
+=========  ===========  ===========================  ===================================
+Domain     HOLD_INPUTS  Started by                   Runs
+=========  ===========  ===========================  ===================================
+SCKC       0            Mapper done, in MAP          In every calibration that maps Nr
+REF        1            Sequencer, in LOOKUP         When N was written after the
+                                                     calibration, with the override off
+=========  ===========  ===========================  ===================================
+
+The SCKC look-up reads the mapper's Dc, which holds from the end of a pass, and the N of
+the crossing's bundle, which can't change until the calibrator accepts a handshake after
+MAP. MAP ends on the look-up's done, and STORE registers the code and N with the result.
+The walk adds up to 28 SCKC cycles to a calibration.
+
+With the override off, REF runs its own look-up on the Dc that it has taken when the N of a
+captured result differs from the N in use, or on a valid write to NDIV after a calibration
+has been taken. It then spends up to 28 REF cycles (112 ns) before ACQUIRE or SETTLE.
 
 8 Verification
 ==============
 
-The checks below were run on the committed RTL with Icarus Verilog 13, cocotb 2.1 and
-Yosys 0.69. None of them involves a transistor corner.
+The checks below are development runs on the committed RTL of this description, with the
+band look-up on SCKC, using Icarus Verilog 13, cocotb 2.1 and Yosys 0.69. They have not yet
+been repeated in CI, and none of them involves a transistor corner.
 
 =============================================  ==========================================
 Check                                          Result
 =============================================  ==========================================
-Mapper testbench (``tb/mapper/run.py``), Dc    Equal to the model at every Nr of 200 to
-and band code at every Nr of the fitted range  400 and every N (1206 points), and with
-and every N, and Dc with written coefficients  written coefficients
-Logic bench (``bench/rtl.py``), reset test     No unknown output, 25 of 25 cases pass
-and closed-loop cases around the sampled
-model
+Mapper testbench (``tb/mapper/run.py``), the   4 of 4 tests pass. Equal to the model at
+mapper followed by the band look-up. Dc and    every Nr of 150 to 400 and every N (1506
+band code at every Nr of 150 to 400 and        points) and in every other case
+every N, Dc with written coefficients across
+the range and at Nr 129 and 1023, and Dc
+with the widest coefficients of either sign
+Logic bench (``bench/rtl.py``), reset test     No unknown output (reset_x_outputs 0),
+and closed-loop cases around the sampled       26 of 26 cases pass (failures 0),
+model                                          23.4 s of CPU
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis of pll_ctrl (``read_slang``,         5600 cells, no warnings
-``synth``)
+Synthesis of pll_ctrl (``read_slang``,         4496 cells, 650 flip-flops, no warnings
+``synth``)                                     from read_slang
 =============================================  ==========================================
+
+Every case of the logic bench that reaches lock fails on any WCK edge while LOCK is high,
+and none saw one. The case coefficient_write moves C0 by 4 ps through the crossing while the
+sensor runs, writes C2 with bits 31:29 set, and checks the read-back values, the Dc that REF
+takes and the lock. The case n_change writes NDIV in lock and checks that the loop acquires
+again at the new N without a calibration.
+
+Of the 650 flip-flops of the synthesis run, the crossing of N and the coefficients
+(``config_cross.sv``) holds 95, the calibrator 73 besides its mapper and look-up, the SCKC
+look-up 7 and the REF look-up 28.
+
+The times from REF to release in the same logic bench run are listed in the next table.
+They include no band look-up, because REF takes the code with the calibration.
+
+==========  ===================  =================  ==================
+Case        Measured from        To release (ns)    To LOCK (ns)
+==========  ===================  =================  ==================
+ref_late    First REF edge       175.6
+outage_n24  REF return           172.6              1069
+outage_n14  REF return           153.1              1049
+==========  ===================  =================  ==================
+
+No case of the logic bench yet makes REF run its own look-up at the capture, which happens
+when N is written during the last mapper pass of the calibration that REF takes. That path
+is not covered.
 
 8.1 In the transistor loop
 --------------------------
