@@ -211,10 +211,10 @@ an extracted layout, because no analog block is drawn.
 
 .. results-begin
 
-Every figure in this section was printed in one run, the CI rehearsal of commit f559284,
-started 2026-12-23 (.ci/run on a fresh clone, schematic with junction areas). The Run column
-names the bench of that run which printed it. The first table gives each row's worst figure
-and the number of its points that meet the limit.
+Every figure in this section was printed in one run, the CI rehearsal of commit 3c8477f
+(.ci/run on a fresh clone, 8 cores), schematic with junction areas. The Run column names the
+bench of that run which printed it. The first table gives each row's worst figure and the
+number of its points that meet the limit.
 
 ================  ====================  ============  =========  ===============  ==============================
 Row               Limit                 Worst         At         Points met       Run
@@ -227,19 +227,22 @@ lock_time         at most 1200 ns       764 ns        tt 125 °C  9 of 9        
 bw_low            at least 6 MHz        7.06 MHz      ss 125 °C  9 of 9           model
 bw_high           at most 15 MHz        12.5 MHz      ff -40 °C  9 of 9           model
 peaking           at most 1.5 dB        1.08 dB       ff 125 °C  9 of 9           model
-ref_spur          at most -30 dBc       -54.3 dBc     ss 125 °C  3 of 3           loop, locked run
-det_jitter        at most 5 ps          3.57 ps       ss 125 °C  3 of 3           loop, locked run
+ref_spur          at most -30 dBc       -62.7 dBc     tt 27 °C   3 of 3           loop, locked run
+det_jitter        at most 5 ps          1.34 ps       tt 27 °C   3 of 3           loop, locked run
 random_jitter     at most 4 ps          2.12 ps       ss 125 °C  2 of 2           noise
 power             at most 20 mW         1.65 mW       tt 27 °C   1 of 1           loop, locked run
-lock_tt           at most 10 ps         2.54 ps       tt 27 °C   1 of 1           loop, settling and locked runs
-lock_corners      at most 10 ps         3.00 ps       ss 125 °C  3 of 3           loop, settling and locked runs
-model_agreement   at most 20 %          7.20 %        tt 27 °C   3 of 3           loop, locked run
+lock_tt           at most 10 ps         1.64 ps       tt 27 °C   1 of 1           loop, settling and locked runs
+lock_corners      at most 10 ps         3.33 ps       ss 125 °C  3 of 3           loop, settling and locked runs
+model_agreement   at most 20 %          8.06 %        tt 27 °C   3 of 3           loop, locked run
 logic_bench       at most 0 checks      0 checks      tt 27 °C   1 of 1           rtl
 logic_reset       at most 0 outputs     0 outputs     tt 27 °C   1 of 1           rtl
 logic_route       at most 0 violations  0 violations  tt 27 °C   1 of 1           flow
-logic_setup       at least 0 ps         128 ps        tt 27 °C   1 of 1           flow
-logic_hold        at least 0 ps         19.2 ps       tt 27 °C   1 of 1           flow
-ref_spur_stretch  at most -35 dBc       -54.3 dBc     ss 125 °C  3 of 3, stretch  loop, locked run
+logic_setup       at least 0 ps         174 ps        tt 27 °C   1 of 1           flow
+logic_hold        at least 0 ps         18.7 ps       tt 27 °C   1 of 1           flow
+ref_spur_stretch  at most -35 dBc       -62.7 dBc     tt 27 °C   3 of 3, stretch  loop, locked run
+wck_sideband      at most -30 dBc       -45.3 dBc     tt 27 °C   3 of 3           loop, locked run
+preset_band_tt    at most 1 code        1 code        tt 27 °C   1 of 1           preset
+bw_high_tt        at most 15 MHz        11.4 MHz      tt 27 °C   1 of 1           model
 ================  ====================  ============  =========  ===============  ==============================
 
 The table below gives every row at every point that it names. A point that the run did not
@@ -320,30 +323,35 @@ peaking           ss 125 °C  0.673 dB      at most 1.5 dB        met           
 peaking           ff -40 °C  1.02 dB       at most 1.5 dB        met            model                                               model
 peaking           ff 27 °C   1.08 dB       at most 1.5 dB        met            model                                               model
 peaking           ff 125 °C  1.08 dB       at most 1.5 dB        met            model                                               model
-ref_spur          tt 27 °C   -65.6 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ss 125 °C  -54.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ff -40 °C  -66.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-det_jitter        tt 27 °C   1.00 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ss 125 °C  3.57 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+ref_spur          tt 27 °C   -62.7 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ss 125 °C  -86.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ff -40 °C  -68.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+det_jitter        tt 27 °C   1.34 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ss 125 °C  0.478 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
 det_jitter        ff -40 °C  0.840 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
 random_jitter     ss -40 °C  2.05 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
 random_jitter     ss 125 °C  2.12 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
 power             tt 27 °C   1.65 mW       at most 20 mW         met            schematic                                           loop, locked run
-lock_tt           tt 27 °C   2.54 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      tt 27 °C   2.54 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ss 125 °C  3.00 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ff -40 °C  2.15 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-model_agreement   tt 27 °C   7.20 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ss 125 °C  1.75 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ff -40 °C  0.308 %       at most 20 %          met            schematic and model                                 loop, locked run
+lock_tt           tt 27 °C   1.64 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      tt 27 °C   1.64 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ss 125 °C  3.33 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ff -40 °C  1.06 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+model_agreement   tt 27 °C   8.06 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ss 125 °C  6.28 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ff -40 °C  1.88 %        at most 20 %          met            schematic and model                                 loop, locked run
 logic_bench       tt 27 °C   0 checks      at most 0 checks      met            RTL and model                                       rtl
 logic_reset       tt 27 °C   0 outputs     at most 0 outputs     met            RTL                                                 rtl
 logic_route       tt 27 °C   0 violations  at most 0 violations  met            routed layout                                       flow
-logic_setup       tt 27 °C   128 ps        at least 0 ps         met            routed layout                                       flow
-logic_hold        tt 27 °C   19.2 ps       at least 0 ps         met            routed layout                                       flow
-ref_spur_stretch  tt 27 °C   -65.6 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ss 125 °C  -54.3 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ff -40 °C  -66.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+logic_setup       tt 27 °C   174 ps        at least 0 ps         met            routed layout                                       flow
+logic_hold        tt 27 °C   18.7 ps       at least 0 ps         met            routed layout                                       flow
+ref_spur_stretch  tt 27 °C   -62.7 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ss 125 °C  -86.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ff -40 °C  -68.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+wck_sideband      tt 27 °C   -45.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+wck_sideband      ss 125 °C  -52.5 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+wck_sideband      ff -40 °C  -50.9 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+preset_band_tt    tt 27 °C   1 code        at most 1 code        met            schematic                                           preset
+bw_high_tt        tt 27 °C   11.4 MHz      at most 15 MHz        met            model                                               model
 ================  =========  ============  ====================  =============  ==================================================  ==============================
 
 The rows that are unmet or missing at some point are listed below, each with the first
@@ -425,8 +433,8 @@ in ``doc/results/preset_split.csv``.
 .. preset-split-begin
 
 The split below was computed from the preset and ring benches of the CI rehearsal of commit
-f559284, started 2026-12-23 (.ci/run on a fresh clone, schematic with junction areas), on
-the nominal devices. Every term is in percent and taken as its largest over N.
+3c8477f (.ci/run on a fresh clone, 8 cores), schematic with junction areas, on the nominal
+devices. Every term is in percent and taken as its largest over N.
 
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 Point      Nr   Code error  Modelling  1/Nr   Quantisation  Resolution  Sum   RSS   Preset error  Bounded

@@ -185,6 +185,19 @@ marked as model.
    8 CPU-minutes, on a regulator revision that was still being changed. Fix: the landed
    regulator (3.18 to 3.23) finds it, and the deck ran in 113 CPU-s.
 
+1.28 Locked run's PFD started metastable
+   With CPEN high from the operating point, the PFD's reset loop has only a mid-rail DC
+   solution (RST about 0.33 V), and the order of the deck's lines decided how it resolved.
+   UP alone put about 0.2 mV on VCTRL before the first REF edge and gave TIE 3.86 ps, a
+   spur of -53.9 dBc and a held error of 3.92 ps at tt, against 1.25 ps, -63.4 dBc and
+   1.54 ps from the reset state. Fix: an initial condition puts both PFD flops in their
+   reset state, as between edges in lock (loop bench, development runs).
+
+1.29 Settling run stall at trtol 3
+   The settling run at trtol 3 and a 40 ps step took 496 against 764 CPU-s at tt with the
+   figures moved by 0.005 ps or less, but stalled after the release at ff -40 °C in CI.
+   Fix: on a stall the run is made again at trtol 1 and 20 ps (921 CPU-s at ff).
+
 2 Oscillator and level restorer
 ===============================
 
@@ -622,3 +635,15 @@ marked as model.
    the settling run at tt, against the 5 ps row. The locked run tied WCK low and did not see
    it. Fix: WCK stops low on the edge that enters LOCKED, and the locked run replays the
    logic's outputs as the settling run saw them after LOCK.
+
+7.7 Band look-up of a calibration moved to REF
+   Sizing the logic first moved the band look-up of every calibration onto REF, so that N
+   need not cross. Powered up without REF, the look-up then waited for REF and added up to
+   28 REF cycles before release (REF return to release 173 to 249 ns in outage_n24, re-lock
+   1069 to 1145 ns), which the model's lock time does not count (design review S5). Fix:
+   the look-up runs on SCKC again, with N in the one configuration bundle.
+
+7.8 Slack script stopped by unloaded inputs
+   After the coefficients were narrowed to 29 bits, WDATA[31:29] drive nothing, and the
+   flow's slack script looked them up as cell pins ("Empty command name"). Fix: the script
+   counts a port's loads and skips a port that drives nothing.

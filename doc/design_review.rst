@@ -524,7 +524,10 @@ and the table gives each with the step that carries it.
        netlists and applying with no fuzz; in the CI rehearsal of commit f559284
        bias_mirror_ratio, logic_missing_ref and flow_hold_repair were caught (bw_high 22.5
        to 27.6 MHz with the fault), and sensor_ref_stages stays listed until preset_band
-       passes everywhere; the logic is not resized yet, so its faults are unchanged
+       passes everywhere; for the window step the logic and flow faults were rebased on the
+       resized logic and caught in the CI rehearsal of commit 3c8477f (outage_n14 fails,
+       hold slack -113.4 ps), and sensor_ref_stages, aimed at preset_band_tt, was caught
+       there with a code error of 7
    * - Q2
      - A preset 6 to 9 codes off settles inside the window and takes no band step. At ss
        -40 °C, N 24, the model locks in 1240 ns (6 codes off) and 1404 ns (9 off), over

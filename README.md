@@ -30,8 +30,8 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 
 <!-- results-begin -->
 
-Figures from the CI rehearsal of commit f559284, started 2026-12-23 (.ci/run on a fresh
-clone, schematic with junction areas).
+Figures from the CI rehearsal of commit 3c8477f (.ci/run on a fresh clone, 8 cores),
+schematic with junction areas.
 
 | Row | Limit | Figure at tt 27 °C | Over the points the row names | Run | Source |
 |---|---|---|---|---|---|
@@ -43,19 +43,22 @@ clone, schematic with junction areas).
 | Least closed-loop bandwidth (bw_low) | at least 6 MHz | 8.31 MHz | 7.06 to 8.51 MHz at 9 points | model | model |
 | Greatest closed-loop bandwidth (bw_high) | at most 15 MHz | 11.4 MHz | 10.3 to 12.5 MHz at 9 points | model | model |
 | Closed-loop peaking (peaking) | at most 1.5 dB | 0.753 dB | 0.590 to 1.08 dB at 9 points | model | model |
-| Reference spur (ref_spur) | at most -30 dBc | -65.6 dBc | -66.8 to -54.3 dBc at 3 points | loop, locked run | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 1.00 ps | 0.840 to 3.57 ps at 3 points | loop, locked run | schematic, noiseless |
+| Reference spur (ref_spur) | at most -30 dBc | -62.7 dBc | -86.8 to -62.7 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 1.34 ps | 0.478 to 1.34 ps at 3 points | loop, locked run | schematic, noiseless |
 | Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps | not judged at tt | 2.05 to 2.12 ps at 2 points | noise | estimate from schematic device noise and the model |
 | Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.65 mW | judged at tt 27 °C only | loop, locked run | schematic |
-| Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 2.54 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
-| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 2.54 ps | 2.15 to 3.00 ps at 3 points | loop, settling and locked runs | schematic |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 7.20 % | 0.308 to 7.20 % at 3 points | loop, locked run | schematic and model |
+| Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 1.64 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
+| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 1.64 ps | 1.06 to 3.33 ps at 3 points | loop, settling and locked runs | schematic |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 8.06 % | 1.88 to 8.06 % at 3 points | loop, locked run | schematic and model |
 | Failed checks of the logic benches (logic_bench) | at most 0 checks | 0 checks | one logic bench run | rtl | RTL and model |
 | Unknown outputs after reset (logic_reset) | at most 0 outputs | 0 outputs | one logic bench run | rtl | RTL |
 | Routing violations of the logic (logic_route) | at most 0 violations | 0 violations | one flow run | flow | routed layout |
-| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 128 ps | one flow run, timed at the slow Liberty | flow | routed layout |
-| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 19.2 ps | one flow run, timed at the fast Liberty | flow | routed layout |
-| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -65.6 dBc | -66.8 to -54.3 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 174 ps | one flow run, timed at the slow Liberty | flow | routed layout |
+| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 18.7 ps | one flow run, timed at the fast Liberty | flow | routed layout |
+| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -62.7 dBc | -86.8 to -62.7 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Largest sideband at k fref/8, window clock as in LOCKED (wck_sideband) | at most -30 dBc | -45.3 dBc | -52.5 to -45.3 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Preset code error at tt 27 °C, planted sensor fault's row (preset_band_tt) | at most 1 code | 1 code | judged at tt 27 °C only | preset | schematic |
+| Greatest closed-loop bandwidth at tt 27 °C, planted bias fault's row (bw_high_tt) | at most 15 MHz | 11.4 MHz | judged at tt 27 °C only | model | model |
 
 <!-- results-end -->
 
@@ -161,20 +164,35 @@ The figures above were printed by `signoff run` in a rehearsal of `.ci/run` on a
 on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in ngspice 45,
 Icarus Verilog 13 with cocotb for the logic, and the kit's stock OpenROAD flow for its
 layout. The same benches run alone at one point with the make targets above. `.ci/run`
-prints every run's CPU and their sum. The rehearsal that the tables come from, of commit
-f559284, took 2809 s on 8 cores and 240 CPU-minutes, tests and faults included (benches
-163.7 CPU-minutes, faults phase 860 s); the CPU column gives the range over the points of
-each bench there.
+prints every run's CPU, the planted faults' reruns and the sum of the whole run. The rehearsal
+that the tables come from, of commit 3c8477f, took 2385 s on 8 cores and 167.5 CPU-minutes,
+tests and faults included (sign-off runs 142.2 CPU-minutes, fault reruns 23.8). The CPU
+column gives the range over the points of each bench there.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 127 to 150 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 144 to 193 s |
-| model | `make model CORNER=tt` | every corner and temperature | 88 to 102 s |
-| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 221 to 229 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1327 s at tt, 1233 s at ss, 1424 s at ff |
-| rtl | `make rtl` | once | 26 s |
-| flow | `make flow` | once | 1725 s (four threads) |
+| ring | `make ring CORNER=tt` | every corner and temperature | 125 to 145 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 143 to 184 s |
+| model | `make model CORNER=tt` | every corner and temperature | 88 to 101 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 220 to 230 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1002 s at tt, 935 s at ss, 1421 s at ff (settling run again at trtol 1) |
+| rtl | `make rtl` | once | 22 s |
+| flow | `make flow` | once | 1158 s (four threads) |
+
+Each planted fault reruns only the row that it is aimed at, at the points that row names.
+The rehearsal's reruns are given in the next table.
+
+| Fault | Row | Rerun | CPU |
+|---|---|---|---|
+| sensor_ref_stages | preset_band_tt (code error 7 against 1) | preset at tt 27 °C | 220 s |
+| bias_mirror_ratio | bw_high_tt (26.8 MHz against 15) | model at tt 27 °C | 99 s |
+| logic_missing_ref | case outage_n14 fails | one logic bench case | seconds |
+| flow_hold_repair | logic_hold (-113.4 ps) | whole flow | 1107 s (four threads) |
+
+Longer runs outside CI are listed below.
+
+| Run | Command | Points | CPU a point |
+|---|---|---|---|
 | wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI, last run before the junction design) | 131 CPU-minutes in all |
 | lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI, last run before the junction design) | 58 to 65 s |
 | mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI, last run before the junction design) | 512 to 548 s |
