@@ -179,7 +179,7 @@ apart, as given in the pll_ctrl control logic document, section 2.2. LOCK is ass
 frequency lock. The phase error is judged by the loop bench and the sampled model.
 
 The window comparators are clocked only while the band search can read them. WCK stops low
-when LOCK is asserted, because each comparator edge draws about 2.5 fC from VCTRL and would
+when LOCK is asserted, because each comparator edge draws 2.2 to 3.4 fC from VCTRL (win bench, schematic, development runs at the nine points) and would
 modulate the output at REF/8. In lock the loop is watched by the lock detector and the
 missing-reference counter. The window budget keeps 15 mV of VCTRL for temperature drift in
 lock. A larger drift is not flagged while the loop still holds its phase. Once VCTRL runs

@@ -198,6 +198,12 @@ marked as model.
    figures moved by 0.005 ps or less, but stalled after the release at ff -40 °C in CI.
    Fix: on a stall the run is made again at trtol 1 and 20 ps (921 CPU-s at ff).
 
+1.30 Shorter ring warm-up in the preset bench
+   Cutting the ring warm-up of the preset bench's ideal-code runs from 8 to 3 ns raised the
+   first codes' frequency by up to 0.14 % at tt 27 °C (code 5 at 6.318 against 6.309 GHz)
+   with VREG flat to 0.02 mV, because the ring keeps settling after its regulator. Fix: the
+   8 ns warm-up stays (preset bench, schematic, development runs).
+
 2 Oscillator and level restorer
 ===============================
 
@@ -632,8 +638,8 @@ marked as model.
    WCK ran at REF/8 in LOCKED, where nothing reads the window. Each rise drew 2.45 fC from
    VCTRL at tt (2.11 to 2.95 fC over the corners) and the fall returned it, so VCTRL stepped
    by about 0.24 mV every 16 ns and FB-REF moved 5.74 ps peak to peak over 24 REF edges of
-   the settling run at tt, against the 5 ps row. The locked run tied WCK low and did not see
-   it. Fix: WCK stops low on the edge that enters LOCKED, and the locked run replays the
+   the settling run at tt, against the 5 ps row (design review W1, from CI's settling run at
+   tt, schematic). The locked run tied WCK low and did not see it. Fix: WCK stops low on the edge that enters LOCKED, and the locked run replays the
    logic's outputs as the settling run saw them after LOCK.
 
 7.7 Band look-up of a calibration moved to REF

@@ -99,7 +99,7 @@ when a step would go against an earlier step, or when a step is needed at code 0
 is not asserted while the search still reads, so it never rises before a late step.
 
 WCK stops low on the edge that enters LOCKED and stays low until the next release. Nothing
-reads the window in LOCKED, and each comparator edge draws about 2.5 fC from VCTRL, which
+reads the window in LOCKED, and each comparator edge draws 2.2 to 3.4 fC from VCTRL (win bench, schematic, development runs), which
 would modulate the output at REF/8. In LOCKED the loop is watched by the lock detector and
 the missing-reference counter alone. VCTRL may drift inside its window with temperature by
 the 15 mV reserve of the window budget. A drift beyond it is not flagged while the loop holds
