@@ -608,6 +608,12 @@ marked as model.
    REF edge that has no FB edge. Fix: the whole column list and the nearest-edge pairing
    of the loop bench.
 
+6.8 Committed tables checked against the locked rows alone
+   Once the results held the configuration's own rows (wck_sideband, preset_band_tt,
+   bw_high_tt), the test of the committed tables read the locked limits alone and failed
+   with "no row 'wck_sideband' in the limits" in make test. Fix: the test reads the
+   configuration's own rows as the generator does.
+
 7 Logic
 =======
 

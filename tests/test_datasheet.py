@@ -393,7 +393,7 @@ def test_generator_needs_label_with_values(tmp_path):
 
 def test_committed_tables_match_results():
     results = ROOT / "doc" / "results"
-    corners, specs = datasheet.load_limits(datasheet.LIMITS)
+    corners, specs = datasheet.load_limits(datasheet.LIMITS, datasheet.CONFIG)
     values = datasheet.load_values(results / "values.csv", specs)
     label = (results / "run.txt").read_text().strip()
     table = datasheet.entries(specs, values)
