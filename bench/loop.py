@@ -11,7 +11,8 @@ its run:
 
   calibration  sensor transient on transistors; its count ratio goes through the mapper
                to the band code (sensor_nr, preset_code)
-  model        the block decks at this corner and the sampled model built from them
+  model        the block decks at this corner and the sampled model built from them, run
+               in a second process beside the other runs
   settling     bias, window, PFD, pump, filter and regulator on transistors with the ring
                and dividers behavioural, fitted at this corner to the ring driven through
                the ldo from VCTRL; pll_ctrl runs in Icarus through d_cosim from its
@@ -32,6 +33,10 @@ runs, and the locked run leaves it out.
 
 import argparse
 import dataclasses
+import multiprocessing
+import os
+import re
+import signal
 import sys
 import time
 from pathlib import Path
@@ -65,11 +70,9 @@ REPLAYED_NETS      = ("pre", "cpen", "wck")
 # settling run, which stops one reference cycle after the held and logic cycles that follow
 # LOCK, and at the latest 12 reference cycles after the gear
 SETTLE_NS          = plan.GEAR_NS + 48
-SETTLE_STEP        = 40e-12
-SETTLE_TRTOL       = 3
 SETTLE_CHGTOL      = 1e-18
-TIGHT_STEP         = 20e-12
-TIGHT_TRTOL        = 1
+# largest step and trtol, tried in turn while the run stalls
+SETTLE_TRIES       = ((40e-12, 3), (40e-12, 2), (20e-12, 1))
 AFTER_LOCK         = (max(HELD_CYCLES, LOGIC_CYCLES) + 1) * TREF
 SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
 LOGIC_NETS         = ["pre", "gear", "cpen", "divrstb", "wck"] + [f"b{bit}" for bit in range(plan.BAND_BITS)]
@@ -152,6 +155,48 @@ class Stopwatch:
         now = self.now()
         spicelib.figure(f"{stage}_cpu_s", now - self.last)
         self.last = now
+
+
+def _run_beside(sender, function, arguments):
+    os.setpgid(0, 0)
+    try:
+        sender.send(("value", function(*arguments)))
+    except Exception as error:
+        sender.send(("error", error))
+
+
+class Beside:
+    """A stage that needs nothing from the others, run in a forked process for the wall time.
+
+    Its CPU and that of its simulations reach this process's child usage only when it is
+    joined, so the stage that takes the result is charged with all of it. The process leads
+    its own group, so that a stop also ends the simulation it is running.
+    """
+
+    def __init__(self, function, *arguments):
+        context = multiprocessing.get_context("fork")
+        self.receiver, sender = context.Pipe(duplex=False)
+        self.process = context.Process(target=_run_beside, args=(sender, function, arguments))
+        self.process.start()
+        sender.close()
+
+    def result(self):
+        try:
+            kind, value = self.receiver.recv()
+        except EOFError:
+            kind, value = "error", measure.MeasurementError("a stage run beside the others ended with no result")
+        self.process.join()
+        if kind == "error":
+            raise value
+        return value
+
+    def stop(self):
+        if self.process.is_alive():
+            try:
+                os.killpg(self.process.pid, signal.SIGTERM)
+            except ProcessLookupError:
+                self.process.terminate()
+        self.process.join()
 
 
 # ------------------------------------------------------------------------------------------
@@ -294,6 +339,30 @@ def ring_lines(fits, code, n, phase, vdd):
     ]
 
 
+def stall_time(log):
+    """Simulated time at which ngspice gave up with "Timestep too small"."""
+    found = re.findall(r"Timestep too small; time = ([-+0-9.eE]+)", log)
+    return float(found[-1]) if found else float("nan")
+
+
+def settle_tries(workspace, title, deck):
+    """Run the settling deck at each of SETTLE_TRIES in turn until one gets through."""
+    for index, (step, trtol) in enumerate(SETTLE_TRIES):
+        last = index == len(SETTLE_TRIES) - 1
+        started = spicelib.child_cpu_seconds()
+        try:
+            return workspace.simulate_finer("settling", title,
+                                            lambda scale, step=step, trtol=trtol: deck(scale, step, trtol),
+                                            STEP_SCALES if last else STEP_SCALES[:1])
+        except spicelib.SimulationError as error:
+            if last or "Timestep too small" not in str(error):
+                raise
+            when = stall_time((workspace.folder / "settling.log").read_text(errors="replace"))
+            after, again = spicelib.child_cpu_seconds() - started, SETTLE_TRIES[index + 1]
+            print(f"note: settling stalled at trtol {trtol} and {step * 1e12:g} ps at {when * 1e9:.2f} ns "
+                  f"after {after:.0f} CPU-s, run again at trtol {again[1]} and {again[0] * 1e12:g} ps", flush=True)
+
+
 def settling(point, folder, fits, code, n, settle):
     """Transistor pump, filter and regulator with the behavioural ring and the logic in Icarus."""
     workspace = spicelib.Workspace(folder / "settling", point, SETTLE_CELLS, merged=True)
@@ -323,9 +392,11 @@ def settling(point, folder, fits, code, n, settle):
     #
     # The logic's A devices make ngspice cut trtol from 7 to 1 unless xtrtol is set. At tt,
     # trtol 3 with a 40 ps step took 35 % less CPU than trtol 1 with 20 ps, and the settled
-    # figures moved by 0.005 ps or less. At trtol 7 the run stalled just after the release,
-    # so a stall at trtol 3 reruns at the tight settings, which every corner has passed.
-    def deck(scale, step=SETTLE_STEP, trtol=SETTLE_TRTOL):
+    # figures moved by 0.005 ps or less. At trtol 7 the run stalled just after the release.
+    # At ff -40 C trtol 3 stalls again and again after the release (133.8 ns, and 148.6 ns
+    # once that stretch ran at trtol 1), so a stalled run is made again at the next settings
+    # of SETTLE_TRIES. The last of them has passed at every corner.
+    def deck(scale, step, trtol):
         body = spicelib.merge_parallel("\n".join([
             SUPPLIES,
             "xbias vdd 0 en ibp ibn bias",
@@ -357,17 +428,7 @@ def settling(point, folder, fits, code, n, settle):
         ]))
         return body
 
-    title = f"ammratioring settling, behavioural ring, {point}"
-    try:
-        log = workspace.simulate_finer("settling", title, deck, STEP_SCALES[:1])
-    except spicelib.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"note: settling stalled at trtol {SETTLE_TRTOL}, run again at trtol {TIGHT_TRTOL}", flush=True)
-
-        def tight(scale):
-            return deck(scale, TIGHT_STEP, TIGHT_TRTOL)
-        log = workspace.simulate_finer("settling", title, tight, STEP_SCALES)
+    log = settle_tries(workspace, f"ammratioring settling, behavioural ring, {point}", deck)
     cosim.check_log(log, workspace.folder / "settling.log")
     levels = spicelib.measures(log, *[f"end_{net}" for net in held_nets])
     wave = spicelib.read_wrdata(workspace.folder / "settling.txt", columns)
@@ -887,6 +948,15 @@ STAGES = ("calibration", "fit", "settling", "probe", "locked")
 
 
 def run(point, folder, n, settle, code=None, until="locked"):
+    model = Beside(characterise, point, folder / "model") if until == STAGES[-1] else None
+    try:
+        return stages(point, folder, n, settle, code, until, model)
+    finally:
+        if model is not None:
+            model.stop()
+
+
+def stages(point, folder, n, settle, code, until, model):
     watch = Stopwatch()
     if code is None:
         result, code = calibrate(point, folder, n)
@@ -959,7 +1029,7 @@ def run(point, folder, n, settle, code=None, until="locked"):
     print(f"note: step response, transistors (ps): {picoseconds(response)}", flush=True)
     watch.lap("locked")
 
-    parameters = characterise(point, folder / "model")
+    parameters = model.result()
     watch.lap("model")
 
     expected, model_offset = model_response(parameters, n, code)

@@ -19,63 +19,130 @@ from model import mapper, measure, plan  # noqa: E402
 REPLICA_CODE = 15
 VCO_STAGES = 3
 CHECK_SUPPLIES = (0.665, 0.735)
-CODE_MARGIN = 2
 RING_PASSES = 3
+WIDEN_CODES = 4
+
+# Spread of a predicted ring frequency, either way. A spread too small costs another ring
+# run, never a wrong code. The mapper's code model at the simulated control-ring period
+# came within 1.9 % of the ring bench at the nine points (schematic, the datasheet's preset
+# split). At the other supply ends the nominal ring's frequencies, scaled by the control
+# rings' periods, came within 0.2 % at tt 27 C and 0.4 % at ss -40 C (schematic, preset
+# bench development runs).
+MODEL_SPREAD = 0.025
+SUPPLY_SPREAD = 0.01
 
 
 # ------------------------------------------------------------------------------------------
 # Ideal codes
 # ------------------------------------------------------------------------------------------
 
-def code_window(codes, margin=CODE_MARGIN):
-    """Codes from the lowest to the highest given code, widened by margin on both sides."""
-    low = max(0, min(codes) - margin)
-    high = min(len(plan.CODES) - 1, max(codes) + margin)
+def candidate_codes(predicted, target_hz, spread):
+    """Codes from the last one surely faster than the target to the first one surely slower,
+    for predicted frequencies that can be off by spread either way."""
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.shape != (len(plan.CODES),) or not np.all(np.isfinite(predicted) & (predicted > 0)):
+        raise measure.MeasurementError(f"a predicted table of {predicted.size} codes, "
+                                       f"{len(plan.CODES)} positive frequencies needed")
+    codes = np.arange(predicted.size)
+    faster = codes[predicted / (1 + spread) > target_hz]
+    low = int(faster.max()) if faster.size else 0
+    slower = codes[(predicted * (1 + spread) < target_hz) & (codes > low)]
+    high = int(slower.min()) if slower.size else codes[-1]
     return list(range(low, high + 1))
 
 
-def nearest_inside(frequencies, target_hz):
-    """The code nearest the target, or None when it sits at an edge of the simulated window
-    that is not an end of the bank, where a code beyond the window could be nearer."""
-    codes = sorted(frequencies)
-    best = min(codes, key=lambda code: abs(frequencies[code] - target_hz))
-    at_edge = (best == codes[0] and best > 0) or (best == codes[-1] and best < len(plan.CODES) - 1)
-    return None if at_edge else best
+def bracketed(frequencies, target_hz):
+    """The nearest code to the target, taken from two simulated neighbours on either side of
+    it or from an end of the bank, or None while the simulated codes hold neither."""
+    last = len(plan.CODES) - 1
+    if 0 in frequencies and frequencies[0] <= target_hz:
+        return 0
+    if last in frequencies and frequencies[last] >= target_hz:
+        return last
+    for code in sorted(frequencies):
+        if code + 1 in frequencies and frequencies[code] >= target_hz > frequencies[code + 1]:
+            nearer = frequencies[code] - target_hz <= target_hz - frequencies[code + 1]
+            return code if nearer else code + 1
+    return None
 
 
-def ideal_codes(workspace, vctrl, presets, keep=()):
-    """The ring bench's ideal code for every N, from the codes around the presets.
+def unbracketed_codes(frequencies, target_hz):
+    """Codes that can hold the target's bracket when the simulated ones don't: the gap between
+    the slowest faster code and the fastest slower one, else WIDEN_CODES past the end."""
+    faster = [code for code in frequencies if frequencies[code] >= target_hz]
+    slower = [code for code in frequencies if frequencies[code] < target_hz]
+    if faster and slower:
+        return set(range(max(faster) + 1, min(slower)))
+    if faster:
+        return set(range(max(faster) + 1, min(max(faster) + WIDEN_CODES, len(plan.CODES) - 1) + 1))
+    return set(range(max(0, min(slower) - WIDEN_CODES), min(slower)))
 
-    Frequency falls with the code, so the nearest code to a target inside a contiguous window
-    is the nearest of the whole bank. A window whose edge holds a nearest code is widened and
-    run again, at most RING_PASSES times in all.
+
+def check_falling(frequencies):
+    values = [frequencies[code] for code in sorted(frequencies)]
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) >= 0):
+        raise measure.MeasurementError("the ring's frequency does not fall with every code step")
+
+
+def ideal_codes(workspace, vctrl, predicted, spread, keep=()):
+    """The ring bench's ideal code for every N, and the frequency of each code it ran.
+
+    Frequency falls with the code, so a target between two neighbouring codes has the nearer
+    of them as the nearest of the whole bank. Only the codes that the prediction can't
+    place on one side of some target are run, with those in keep. A target left without
+    its two neighbours gets the codes that can hold them in another run, at most
+    RING_PASSES runs in all.
     """
     frequencies = {}
-    wanted = code_window(list(presets.values()) + list(keep))
+    wanted = set(keep)
+    for n in plan.N_VALUES:
+        wanted |= set(candidate_codes(predicted, plan.target_hz(n), spread))
     for _ in range(RING_PASSES):
-        codes = [code for code in wanted if code not in frequencies]
+        codes = sorted(wanted - set(frequencies))
         if codes:
-            table = ring.tuning(workspace, [vctrl], codes)[0]
-            frequencies.update(zip(codes, (float(value) for value in table)))
-        window = {code: frequencies[code] for code in code_window(wanted, margin=0)}
-        values = [window[code] for code in sorted(window)]
-        if not np.all(np.isfinite(values)) or np.any(np.diff(values) >= 0):
-            raise measure.MeasurementError("the ring's frequency does not fall with every code step")
-        found = {n: nearest_inside(window, plan.target_hz(n)) for n in plan.N_VALUES}
-        if all(code is not None for code in found.values()):
-            return found, window
-        wanted = code_window(wanted, margin=2 * CODE_MARGIN)
-    raise measure.MeasurementError(f"no ideal code inside codes {wanted[0]} to {wanted[-1]}")
+            table = np.asarray(ring.tuning(workspace, [vctrl], codes), dtype=float)
+            if table.shape != (1, len(codes)):
+                raise measure.MeasurementError(f"a ring table of shape {table.shape} for {len(codes)} codes")
+            frequencies.update(zip(codes, (float(value) for value in table[0])))
+        check_falling(frequencies)
+        found = {n: bracketed(frequencies, plan.target_hz(n)) for n in plan.N_VALUES}
+        missing = [n for n, code in found.items() if code is None]
+        if not missing:
+            return found, frequencies
+        for n in missing:
+            wanted |= unbracketed_codes(frequencies, plan.target_hz(n))
+    raise measure.MeasurementError(f"no ideal code for N = {missing} inside codes {sorted(frequencies)}")
+
+
+def model_prediction(table, control_period):
+    """Every code's frequency from the mapper's code model at a simulated control-ring period."""
+    model = table.get("code_model")
+    if not model or len(model.get("log_f", ())) != len(plan.CODES):
+        raise mapper.MapperError(f"the mapper table has no code model of {len(plan.CODES)} codes")
+    if not control_period > 0:
+        raise measure.MeasurementError(f"control-ring period of {control_period} s")
+    return mapper.code_frequencies(model, control_period * 1e12)
+
+
+def supply_prediction(tuning, predicted, scale):
+    """Every code at another supply: the nominal ring's frequencies where it ran, and the
+    model's elsewhere, corrected as at the nearest codes that ran, all times scale."""
+    predicted = np.asarray(predicted, dtype=float)
+    codes = sorted(tuning)
+    if not codes or predicted.shape != (len(plan.CODES),) or not scale > 0:
+        raise measure.MeasurementError("a supply prediction needs the nominal ring, the model and a scale")
+    error = np.interp(plan.CODES, codes, [np.log(tuning[code] / predicted[code]) for code in codes])
+    return predicted * np.exp(error) * scale
 
 
 # ------------------------------------------------------------------------------------------
 # One supply
 # ------------------------------------------------------------------------------------------
 
-def calibrate(folder, point, table, seed=None, dividers=True, stop_hint=None):
+def calibrate(folder, point, table, seed=None, dividers=True):
     """Sensor run and mapper: Nr, the control-ring period and the preset code for every N."""
     space = sensor.workspace(folder, point, seed)
-    result = sensor.run_sensor(space, dividers=dividers, stop_hint=stop_hint)
+    result = sensor.run_sensor(space, dividers=dividers)
     if not mapper.in_range(result["nr"], table):
         raise mapper.MapperError(f"Nr = {result['nr']} fails the range check {table['nr_range']}")
     result["presets"] = {n: mapper.preset_code(result["nr"], n, table) for n in plan.N_VALUES}
@@ -115,17 +182,19 @@ def worst_signed(values):
     return max(values, key=abs)
 
 
-def supply_check(folder, point, vdd, table, stop_hint):
-    """Sensor and ring at another supply, both taken from the same VDD."""
+def supply_check(folder, point, vdd, table, nominal, tuning, predicted):
+    """Sensor and ring at another supply, both taken from the same VDD.
+
+    The ring's codes are placed by the nominal ring's frequencies, scaled by the nominal
+    control-ring period over this supply's.
+    """
     moved = spicelib.corner(point.name, temp=point.temp, vdd=vdd)
     label = f"v{round(vdd * 1000):04d}"
-
-    # The sensor rings run up to a third slower at the low supply end (ff -40 C), so the
-    # hint is stretched by the cube of the supply ratio to avoid a rerun.
-    stretched = stop_hint * max(1.0, point.vdd / vdd) ** 3
-    result = calibrate(folder / f"sensor_{label}", moved, table, dividers=False, stop_hint=stretched)
+    result = calibrate(folder / f"sensor_{label}", moved, table, dividers=False)
+    scale = nominal["control_period"] / result["control_period"]
     space = spicelib.Workspace(folder / f"ring_{label}", moved, ring.cells())
-    ideals, _ = ideal_codes(space, plan.vpreset(vdd), result["presets"])
+    ideals, _ = ideal_codes(space, plan.vpreset(vdd), supply_prediction(tuning, predicted, scale),
+                            SUPPLY_SPREAD)
     return label, code_errors(result["presets"], ideals), result["dc_error_pct"]
 
 
@@ -154,20 +223,20 @@ def main():
     try:
         table = mapper.load_table()
 
-        # sensor with the divider check, then the ring at VPRESET
+        # sensor with the divider check, then the ring at VPRESET, its codes placed by the model
         nominal = calibrate(folder / "sensor", point, table)
         presets = nominal["presets"]
+        predicted = model_prediction(table, nominal["control_period"])
         space = spicelib.Workspace(folder / "ring", point, ring.cells())
-        ideals, tuning = ideal_codes(space, plan.vpreset(point.vdd), presets, keep=(REPLICA_CODE,))
+        ideals, tuning = ideal_codes(space, plan.vpreset(point.vdd), predicted, MODEL_SPREAD,
+                                     keep={REPLICA_CODE, *presets.values()})
         worst = code_errors(presets, ideals)
         replica_ratio = period_ratio(tuning[REPLICA_CODE], nominal["control_period"], nominal["control_stages"])
 
         # one fixed mismatch seed against the nominal ideal codes
         seeded = {}
-        hint = nominal["needed_until"]
         for seed in seed_list:
-            result = calibrate(folder / f"sensor_seed{seed}", point, table, seed=seed, dividers=False,
-                               stop_hint=hint)
+            result = calibrate(folder / f"sensor_seed{seed}", point, table, seed=seed, dividers=False)
             seeded[seed] = (result, code_errors(result["presets"], ideals))
 
         # the same point at the other supply ends
@@ -175,7 +244,7 @@ def main():
         if not arguments.no_supply:
             for vdd in CHECK_SUPPLIES:
                 if abs(vdd - point.vdd) > 1e-6:
-                    supplies.append(supply_check(folder, point, vdd, table, hint))
+                    supplies.append(supply_check(folder, point, vdd, table, nominal, tuning, predicted))
     except (spicelib.SimulationError, measure.MeasurementError, mapper.MapperError) as error:
         print(f"preset bench failed: {error}", file=sys.stderr)
         return 1

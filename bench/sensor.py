@@ -11,11 +11,12 @@ import run_sensor().
 
 A 3 ps step gives ring periods within 0.05 % of those at 1.5 ps, and even so the whole
 window of 512 control periods costs more than an hour of CPU. By default the transient
-runs until both dividers have shown a whole output period, each half of it checked
-against the restorer's edges, and the window is counted over divider edge trains carried
-on at the ring periods from the simulated divider phases. The ring periods are taken at
-the ring outputs, since the restorers' coupling is still settling over the first periods.
---simulated-window follows that run with a transient over the whole window.
+stops on the second rising SCKC edge, once both dividers have shown a whole output period,
+each half of it checked against the restorer's edges, and the window is counted over
+divider edge trains carried on at the ring periods from the simulated divider phases. The
+ring periods are taken at the ring outputs, since the restorers' coupling is still
+settling over the first periods. --simulated-window follows that run with a transient over
+the whole window.
 """
 
 import argparse
@@ -41,21 +42,25 @@ MIN_CONTROL_EDGES = 2
 WINDOW_MARGIN = 1.02
 SHUNT_OHM = 1e10
 
-# Run-length bounds, never results
+# Run-length bound, never a result
 # CONTROL_PERIOD_MAX is the slowest control-ring period (ss 125 C at 0.665 V, 3.30 ns) with
 # a margin. Each divider's output rises on the first clock edge after release, so the
-# divider check runs for two rising SCKC edges and the ring's start (about ten periods). A
-# run without it can end at a margin past the time at which a run at a nearby point had all
-# it needed. A process bound or a stop hint that proves too short costs one rerun at
-# CONTROL_PERIOD_MAX. The process bounds clear the slowest period at the corner's own
-# supply (tt 2.83 ns and ff 2.55 ns, both at 125 C) by 10 % or more.
+# divider check runs for two rising SCKC edges and the ring's start (about ten periods).
+# A calibration run stops earlier, on the edges that it counts (edge_stops()).
 CONTROL_PERIOD_MAX = 4.0e-9
-PROCESS_PERIOD_MAX = {"tt": 3.2e-9, "ff": 2.9e-9}
-STOP_MARGIN = 1.25
+
+# Stop levels, fractions of the swing, on either side of the half-swing crossings that the
+# measurement takes
+STOP_LOW = 0.4
+STOP_HIGH = 0.6
 
 
 class ShortRun(measure.MeasurementError):
     """A transient that ended before the edges it was run for."""
+
+
+class EarlyStop(ShortRun):
+    """A run that stopped on its edge sequence before all the edges that it measures."""
 
 
 # ------------------------------------------------------------------------------------------
@@ -192,30 +197,44 @@ def reference_lines():
             "Cwhi    whi 0 {cwire}"]
 
 
-def planned_stop(point, dividers=True, stop_hint=None):
-    """End of a calibration run: the process bound with the divider check, else a margin
-    past the hint, and never past the end at CONTROL_PERIOD_MAX."""
-    longest = stop_time(dividers=dividers)
-    if dividers:
-        return stop_time(bound=PROCESS_PERIOD_MAX.get(point.process, CONTROL_PERIOD_MAX))
-    if stop_hint is None:
-        return longest
-    if not stop_hint > 0:
-        raise measure.MeasurementError(f"stop hint of {stop_hint} s")
-    return min(STOP_MARGIN * stop_hint, longest)
-
-
-def stop_time(control_period=None, dividers=True, bound=CONTROL_PERIOD_MAX):
-    """End of the transient: one whole SCKC period at the bound period, or a whole window.
+def stop_time(control_period=None, dividers=True):
+    """End of the transient: one whole SCKC period at the slowest period, or a whole window.
 
     Without the divider check the run ends once the control ring has given the periods
     that its mean needs.
     """
     if control_period is None and not dividers:
-        return RELEASE_AT + SETTLE + MIN_CONTROL_EDGES * bound
+        return RELEASE_AT + SETTLE + MIN_CONTROL_EDGES * CONTROL_PERIOD_MAX
     if control_period is None:
-        return RELEASE_AT + (plan.SENSOR_DIVIDE + 2) * bound
+        return RELEASE_AT + (plan.SENSOR_DIVIDE + 2) * CONTROL_PERIOD_MAX
     return RELEASE_AT + WINDOW_MARGIN * (plan.SENSOR_NC + 2) * plan.SENSOR_DIVIDE * control_period
+
+
+def edge_stops(vdd, dividers=True):
+    """Control lines that run the transient and stop it on the edges that a calibration needs.
+
+    With the divider check the run stops on the second rising SCKR edge and then on the
+    second rising SCKC edge. Without it, the run stops on the control ring's second rising
+    output edge and then on the first SCKC rise. Each step waits for its level from the
+    point where the previous one stopped, so an edge order other than the usual one can
+    only make the run longer. The control ring's output is held low at the start, and its
+    first rise comes after SETTLE. Faster edges are left to the measurement, which raises
+    EarlyStop if they are missing.
+    """
+    ring = plan.vpreset(vdd)
+    rises = [("sckr", vdd)] * 2 + [("sckc", vdd)] * 2 if dividers else [("sctl", ring)] * 2 + [("sckc", vdd)]
+    steps = []
+    for index, (node, swing) in enumerate(rises):
+        again = index > 0 and rises[index - 1][0] == node
+        if again:
+            steps.append(f"v({node}) < {STOP_LOW * swing:.4f}")
+        steps.append(f"v({node}) > {STOP_HIGH * swing:.4f}")
+    lines = []
+    for index, condition in enumerate(steps):
+        if index:
+            lines.append("delete all")
+        lines += [f"stop when {condition}", "resume" if index else "run"]
+    return lines
 
 
 def nodeset_line(vdd):
@@ -265,9 +284,10 @@ def ring_state(netlist_text, vdd, prefix="s"):
     return ".ic " + " ".join(values)
 
 
-def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINAL_NAMES, stop=None):
+def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINAL_NAMES, stop=None,
+              on_edges=False):
     """SEN is high from the operating point, with the rings held in a state that starts
-    them at once, so the regulator starts settled."""
+    them at once, so the regulator starts settled. on_edges ends the run at edge_stops()."""
     stop = stop_time(control_period, dividers) if stop is None else stop
     return "\n".join([
         spicelib.BENCH_PARTS,
@@ -293,7 +313,7 @@ def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINA
         f".tran {STEP_MAX * 1e12:g}p {stop:.6e} 0 {STEP_MAX * 1e12:g}p",
         ".save v(sckc) v(sckr) v(sctll) v(srefl) v(vddr) v(sctl) v(sref)",
         ".control",
-        "run",
+        *(edge_stops(vdd, dividers) if on_edges else ["run"]),
         f"wrdata {wave} v(sckc) v(sckr) v(sctll) v(srefl) v(vddr) v(sctl) v(sref)",
         ".endc",
     ])
@@ -343,23 +363,20 @@ def check_divider(name, clock_rises, divided_rises, divided_falls, clock_period)
     return counts
 
 
-def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True, stop_hint=None):
+def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True):
     """One calibration at the workspace's corner.
 
     Returns nr, nc, ratio, control_period and reference_period (s, each ring's own period
     before its divider), the window length and the mean of VDDR. With simulated_window the
     short run is followed by a transient over the whole window. Without dividers the run
     stops before a whole SCKC period and the divider check is left out, for the checks
-    that repeat a point whose dividers have been checked. stop_hint, the needed_until of
-    such a run at a nearby point, shortens a run without dividers.
+    that repeat a point whose dividers have been checked. The run stops on its edges, and
+    one that stopped before all of them is run again to the slowest period's end.
     """
-    stop = planned_stop(workspace.point, dividers, stop_hint)
     try:
-        short = simulate_sensor(workspace, name, dividers=dividers, stop=stop)
-    except ShortRun as error:
-        if stop >= stop_time(dividers=dividers):
-            raise
-        print(f"note: {name} ended early ({error}), run again at the slowest period", flush=True)
+        short = simulate_sensor(workspace, name, dividers=dividers, on_edges=True)
+    except EarlyStop as error:
+        print(f"note: {name} stopped early ({error}), run again at the slowest period", flush=True)
         short = simulate_sensor(workspace, name, dividers=dividers)
     period_c = plan.SENSOR_DIVIDE * short["control_period"]
     period_r = plan.SENSOR_DIVIDE * short["reference_period"]
@@ -380,7 +397,6 @@ def run_sensor(workspace, name="sensor", simulated_window=False, dividers=True, 
         "reference_period": result["reference_period"],
         "window": count.stop - count.start,
         "vddr": result["vddr"],
-        "needed_until": short["needed_until"],
     }
 
 
@@ -392,21 +408,31 @@ def rising_edges(time_axis, voltage, threshold):
     return measure.edge_times(time_axis, voltage, threshold, "rise")
 
 
-def simulate_sensor(workspace, name, control_period=None, dividers=True, stop=None):
+def simulate_sensor(workspace, name, control_period=None, dividers=True, stop=None, on_edges=False):
     """One transient: ring periods, checked divider edges and the mean of VDDR.
 
-    Missing edges raise ShortRun, wrong ones MeasurementError. needed_until is the time by
-    which the run held the ring edges and first divider edges that a run without the
-    divider check needs.
+    Missing edges raise ShortRun, or EarlyStop when an on_edges run stopped before its end
+    time, and wrong ones raise MeasurementError.
     """
     wave = f"{name}_wave.txt"
     vdd = workspace.point.vdd
     text = Path(workspace.netlist).read_text()
     state = ring_state(text, vdd)
+    stop = stop_time(control_period, dividers) if stop is None else stop
     workspace.simulate(name, f"relative delay ratio sensor, {workspace.point}",
-                       deck_body(wave, vdd, state, control_period, dividers, cell_names(text), stop))
+                       deck_body(wave, vdd, state, control_period, dividers, cell_names(text), stop, on_edges))
     data = spicelib.read_wrdata(workspace.folder / wave,
                                 ["sckc", "sckr", "ctl", "ref", "vddr", "ring_ctl", "ring_ref"])
+    try:
+        return sensor_edges(data, vdd, dividers)
+    except ShortRun as error:
+        if on_edges and data["time"][-1] < stop - STEP_MAX:
+            raise EarlyStop(str(error)) from error
+        raise
+
+
+def sensor_edges(data, vdd, dividers=True):
+    """Ring periods, checked divider edges and the mean of VDDR from one run's waveforms."""
     time_axis = data["time"]
     half = vdd / 2
     held = time_axis >= SETTLE
@@ -435,10 +461,8 @@ def simulate_sensor(workspace, name, control_period=None, dividers=True, stop=No
             check_divider("control" if clock == "sckc" else "reference", clock_edges, rises, falls, period)
         divided[clock] = rises
 
-    needed = max(ring_c[MIN_CONTROL_EDGES - 1], ring_r[MIN_CONTROL_EDGES - 1],
-                 divided["sckc"][0], divided["sckr"][0])
     return {"control_period": control_period, "reference_period": reference_period,
-            "sckc": divided["sckc"], "sckr": divided["sckr"], "vddr": vddr, "needed_until": float(needed)}
+            "sckc": divided["sckc"], "sckr": divided["sckr"], "vddr": vddr}
 
 
 # ------------------------------------------------------------------------------------------

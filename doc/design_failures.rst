@@ -196,13 +196,39 @@ marked as model.
 1.29 Settling run stall at trtol 3
    The settling run at trtol 3 and a 40 ps step took 496 against 764 CPU-s at tt with the
    figures moved by 0.005 ps or less, but stalled after the release at ff -40 °C in CI.
-   Fix: on a stall the run is made again at trtol 1 and 20 ps (921 CPU-s at ff).
+   Fix: on a stall the run is made again at trtol 1 and 20 ps (921 CPU-s at ff), since
+   replaced by the settings list of 1.33.
 
 1.30 Shorter ring warm-up in the preset bench
    Cutting the ring warm-up of the preset bench's ideal-code runs from 8 to 3 ns raised the
    first codes' frequency by up to 0.14 % at tt 27 °C (code 5 at 6.318 against 6.309 GHz)
    with VREG flat to 0.02 mV, because the ring keeps settling after its regulator. Fix: the
    8 ns warm-up stays (preset bench, schematic, development runs).
+
+1.31 Preset bench ring runs around the presets
+   At the supply ends the presets sit 2 to 6 codes off, so the code window around them
+   ended at an edge and the bench ran the ring again (22 to 25 CPU-s at tt 27, ss -40,
+   ff 125 and ss 125 °C). Fix: the codes are placed from a prediction (the mapper's code
+   model, and the nominal ring scaled by the control-ring periods at a supply end), and
+   a code is taken only with simulated neighbours on both sides of the target. Every code
+   error and Nr stayed the same at the four points run, and the bench fell from 181 to
+   221 CPU-s to 131 to 152 (preset bench, schematic, development runs on a shared
+   machine).
+
+1.32 Sensor runs to a fixed end
+   The divider check ran to a process bound (32.3 ns at tt 27 °C) against the 25.7 ns that
+   it needed, and the short runs to 1.25 times a hint from a nearby point. Fix: ngspice
+   stop conditions on the counted edges, with one rerun to the slowest bound for a run that
+   stopped before it held every edge (preset bench, schematic, development runs).
+
+1.33 Settling run stalls again and again at trtol 3 at ff -40 °C
+   The trtol 3 run stalled at 133.8 ns, 45 ns after the release, and at the same point with
+   itl4 at 30. Run at trtol 1 over that stretch only, it stalled again at 148.6 ns, and
+   after 250 ns at trtol 1 at 301 ns, so tight stretches around each stall would need many
+   reruns from zero. Fix: a stall reruns at trtol 2 with a 40 ps step, which passed at ff
+   (861 against 982 CPU-s for the settling stage), and trtol 1 with a 20 ps step stays as
+   the last setting. The figures moved by 0.02 ps, 0.2 dB and 0.02 % at most (loop bench,
+   schematic, development runs on a shared machine).
 
 2 Oscillator and level restorer
 ===============================

@@ -264,37 +264,20 @@ dividers have been checked.
 2.3 Run length
 --------------
 
-Each run ends as soon as it has what it is judged on. Its length is set by the rules in the
-table below. A run that ends before it has its edges is repeated once at the slowest bound
-with a note, and a run at the slowest bound that still lacks them fails.
+Each run ends on the edges that it is judged on, through ngspice's stop conditions. The
+run with the divider check stops on the second rising SCKR edge and then on the second
+rising SCKC edge. A run without it (mismatch seed, supply ends) stops on the control
+ring's second rising output edge and then on the first SCKC rise. Each stop waits for its
+level (60 % of the swing, after a fall below 40 % where the same node rose before) from
+the point where the previous one stopped, so another order of the edges only makes the
+run longer. The transient's own end is the bound at the slowest control-ring period
+(40.3 ns with the divider check, 8.8 ns without). A run that stopped before it holds
+every edge that it measures is repeated once to that bound with a note, and a run at the
+bound that still lacks them fails.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 52 14
-
-   * - Run
-     - Ends at
-     - tt 27 °C (ns)
-   * - nominal, divider check
-     - 0.3 ns + 10 periods of the process bound (ss 4.0, tt 3.2, ff 2.9 ns)
-     - 32.3
-   * - mismatch seed
-     - 1.25 times the time by which the nominal run had two control-ring edges, two
-       reference-ring edges and the first rise of each divider
-     - 5.2
-   * - supply ends
-     - as the seed, stretched by the cube of the supply ratio at the low end
-     - 6.0 and 5.2
-   * - any run without a hint
-     - 0.3 ns + 0.5 ns + 2 × 4.0 ns
-     - 8.8
-
-The process bounds clear the slowest control-ring period at the corner's own supply (tt
-2.83 ns and ff 2.55 ns, both at 125 °C) by 10 % or more, and the slowest bound clears ss
-125 °C (3.30 ns) by 21 %. Two control edges (one control period and about four reference
-periods) hold the ratio
-within 0.02 counts of a ten-period run, as the table in section 2.1 shows, so the count's
-resolution is still one count in Nr.
+At tt 27 °C the divider check stops at 25.7 ns. Two control edges (one control period
+and about four reference periods) hold the ratio within 0.02 counts of a ten-period run,
+as the table in section 2.1 shows, so the count's resolution is still one count in Nr.
 
 2.4 Time step
 -------------
@@ -322,13 +305,22 @@ rings. Of seeds 2 to 8 only seed 2 was run, at tt 27 °C (development run).
 ==============
 
 The preset bench (``python3 bench/preset.py --corner tt --temp 27``) runs the nominal
-sensor, the ring bench at VPRESET over a window of codes around the presets, the sensor with
+sensor, the ring bench at VPRESET over the codes that can be nearest each N's target, the sensor with
 mismatch seed 1 (delvtrand at 15 mV sigma on every device of the regulator, rings, restorers
 and dividers) and the sensor and ring at each supply end other than the corner's own. The
 row preset_band takes code_error_max, the worst code distance over N between preset and
 ideal code for the nominal devices and the seed. The supply ends are printed as
 code_error_supply_max and are not part of the row. vco_ctl_period_ratio is defined in
 section 1.1.
+
+The ring runs only the codes that a prediction cannot place on one side of a target. At the
+nominal supply the prediction is the mapper's code model at the simulated control-ring
+period, with a ±2.5 % spread, and at a supply end it is the nominal ring's frequencies
+scaled by the ratio of the control-ring periods, with a ±1 % spread. A code is taken as the
+ideal code only with simulated neighbours on both sides of the target, or at an end of the
+bank. A gap is simulated in a further ring run, and after three runs the bench stops with
+no ideal code rather than guess. A spread that is too small costs one more ring run, never
+a wrong code. The presets and code 15 are always simulated.
 
 4 Results
 =========

@@ -2,6 +2,10 @@
 # test_loop_checks.py  output cycle count and correction sign
 # ==========================================================================================
 import math
+import os
+import subprocess
+import sys
+import time
 
 import numpy as np
 import pytest
@@ -159,6 +163,99 @@ def test_ring_fit_with_slots_missing_fails():
         loop.settled_slots(np.ones((5, 2)), [3, 4, 5])
     with pytest.raises(MeasurementError):
         loop.settled_slots(np.ones((0, 2)), [3, 4, 5])
+
+
+class StallingWorkspace:
+    """Stands in for a settling workspace whose runs stall a given number of times."""
+
+    def __init__(self, folder, stalls, failure="Timestep too small"):
+        self.folder = folder
+        self.stalls = stalls
+        self.failure = failure
+        self.decks = []
+
+    def simulate_finer(self, name, title, build, steps):
+        self.decks.append(build(steps[0]))
+        (self.folder / f"{name}.log").write_text(
+            f"doAnalyses: TRAN:  Timestep too small; time = {len(self.decks) * 1.3e-7:g}, timestep = 5e-23\n")
+        if len(self.decks) <= self.stalls:
+            raise spicelib.SimulationError(f"ngspice failed: {self.failure} (see {name}.log)")
+        return "settled"
+
+
+def settings(scale, step, trtol):
+    return (scale, step, trtol)
+
+
+def test_stall_time_from_the_log():
+    line = "doAnalyses: TRAN:  Timestep too small; time = 1.33773e-07, timestep = 5e-23: cause unrecorded."
+    assert loop.stall_time(f"note\n{line}\n") == pytest.approx(1.33773e-07)
+    assert math.isnan(loop.stall_time("simulation aborted\n"))
+
+
+def test_settling_tries_tighten_until_a_run_gets_through(tmp_path, capsys):
+    steps = [step for step, _ in loop.SETTLE_TRIES]
+    trtols = [trtol for _, trtol in loop.SETTLE_TRIES]
+    assert steps == sorted(steps, reverse=True) and trtols == sorted(trtols, reverse=True)
+    assert loop.SETTLE_TRIES[0] != loop.SETTLE_TRIES[-1]
+
+    passing = StallingWorkspace(tmp_path, 0)
+    assert loop.settle_tries(passing, "t", settings) == "settled"
+    assert passing.decks == [(1.0, *loop.SETTLE_TRIES[0])]
+
+    stalling = StallingWorkspace(tmp_path, 1)
+    assert loop.settle_tries(stalling, "t", settings) == "settled"
+    assert stalling.decks == [(1.0, *loop.SETTLE_TRIES[0]), (1.0, *loop.SETTLE_TRIES[1])]
+    assert "at 130.00 ns" in capsys.readouterr().out
+
+
+def test_settling_tries_stop_on_a_stall_at_the_last_settings_or_another_fault(tmp_path):
+    stalling = StallingWorkspace(tmp_path, len(loop.SETTLE_TRIES))
+    with pytest.raises(spicelib.SimulationError, match="Timestep too small"):
+        loop.settle_tries(stalling, "t", settings)
+    assert [deck[1:] for deck in stalling.decks] == list(loop.SETTLE_TRIES)
+
+    broken = StallingWorkspace(tmp_path, 1, failure="Transient op failed")
+    with pytest.raises(spicelib.SimulationError, match="op failed"):
+        loop.settle_tries(broken, "t", settings)
+    assert len(broken.decks) == 1
+
+
+def spin(seconds):
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                    "while time.process_time() < end: pass"], check=True)
+    return seconds * 2
+
+
+def fail(text):
+    raise MeasurementError(text)
+
+
+def vanish():
+    os._exit(3)
+
+
+def test_stage_beside_returns_its_result_and_its_cpu_when_joined():
+    before = spicelib.child_cpu_seconds()
+    stage = loop.Beside(spin, 0.4)
+    assert stage.result() == 0.8
+    assert spicelib.child_cpu_seconds() - before > 0.35
+    stage.stop()
+
+
+def test_stage_beside_passes_on_a_failure_or_a_lost_process():
+    with pytest.raises(MeasurementError, match="no ring"):
+        loop.Beside(fail, "no ring").result()
+    with pytest.raises(MeasurementError, match="no result"):
+        loop.Beside(vanish).result()
+
+
+def test_stopped_stage_beside_ends_its_simulation(tmp_path):
+    stage = loop.Beside(subprocess.run, ["sleep", "30"])
+    time.sleep(0.3)
+    started = time.monotonic()
+    stage.stop()
+    assert time.monotonic() - started < 5 and not stage.process.is_alive()
 
 
 def test_locked_deck_starts_the_restorer_at_its_running_mean():

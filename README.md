@@ -93,7 +93,8 @@ units merged): after a lead-in of about 4.5 reference cycles from the dividers' 
 ten cycles, over which the held error, the TIE, the spur and the power are measured, and then
 REF moves 20 ps later with GEAR low. The comparison with the model uses that step: eight
 cycles of FB minus REF on transistors against the sampled model's phase_step_response(), with
-parameters that the same bench run measured through the model bench's characterise(). The
+parameters that the same bench run measured through the model bench's characterise(), which
+runs in a second process beside the calibration, ring fit and settling runs. The
 settling tail is continued from the held cycles and subtracted, and the model's own offset is
 removed.
 
