@@ -180,37 +180,24 @@ def transient(workspace, vctrl, code, kicks, period, bank_step_at, stop, name):
     return wave
 
 
-def ring_period(wave, start, stop):
-    """Mean period of p0's rising edges between start and stop."""
-    rises = measure.edge_times(wave["time"], wave["p0"], float(np.median(wave["p0"])), "rise")
-    rises = rises[(rises > start) & (rises < stop)]
-    if rises.size < 3:
-        raise measure.MeasurementError(f"{rises.size} rising edges of p0 from {start * 1e9:.3f} to "
-                                       f"{stop * 1e9:.3f} ns, 3 needed")
-    return float(np.mean(np.diff(rises)))
-
-
-def locked_kick_run(workspace, vctrl, code, carrier, slope, name):
-    """The kicked transient at the VCTRL where the ring runs at the carrier in this deck.
+def locked_point(workspace, vctrl, code, carrier, slope, name):
+    """VCTRL at which the ring runs at the carrier in this deck, by Newton steps on short
+    runs from the model's VCTRL, and the ring's period there.
 
     The model's ring curve comes from the ring bench's short code slots and can be a few
-    percent off this steady run. One short run at the model's VCTRL gives a Newton step, and
-    the kick run's clean cycles before its first kick confirm the frequency. A miss takes
-    another step and another kick run.
+    percent off this steady run, so the locked point is found here.
     """
-    stop = WARMUP + PERIOD_RUN_CYCLES / carrier
-    wave = transient(workspace, vctrl, code, [], 1.0 / carrier, 2 * stop, stop, f"{name}_period")
-    period = ring_period(wave, WARMUP, stop)
-    print(f"# {name}: VCTRL {vctrl * 1e3:.2f} mV gives {1e-9 / period:.4f} GHz", flush=True)
-    for _ in range(LOCK_STEPS):
-        if abs(period * carrier - 1.0) >= LOCK_TOLERANCE:
-            vctrl += (carrier - 1.0 / period) / slope
-            period = 1.0 / carrier
-        wave, kicks, charge, bank_step_at = kick_run(workspace, vctrl, code, period, name)
-        period = ring_period(wave, WARMUP, kicks[0][1])
-        print(f"# {name}: VCTRL {vctrl * 1e3:.2f} mV gives {1e-9 / period:.4f} GHz in the kick run", flush=True)
-        if abs(period * carrier - 1.0) < LOCK_TOLERANCE:
-            return vctrl, period, wave, kicks, charge, bank_step_at
+    estimate = 1.0 / carrier
+    for attempt in range(LOCK_STEPS):
+        stop = WARMUP + PERIOD_RUN_CYCLES * estimate
+        wave = transient(workspace, vctrl, code, [], estimate, 2 * stop, stop, f"{name}_period")
+        rises = measure.edge_times(wave["time"], wave["p0"], float(np.median(wave["p0"])), "rise")
+        period = float(np.mean(np.diff(rises[rises > WARMUP])))
+        miss = period * carrier - 1.0
+        print(f"# {name}: VCTRL {vctrl * 1e3:.2f} mV gives {1e-9 / period:.4f} GHz", flush=True)
+        if abs(miss) < LOCK_TOLERANCE:
+            return vctrl, period
+        vctrl += (carrier - 1.0 / period) / slope
     raise measure.MeasurementError(f"ring at {1e-9 / period:.4f} GHz after {LOCK_STEPS} VCTRL steps, "
                                    f"{carrier / 1e9:.4f} GHz wanted")
 
@@ -534,8 +521,8 @@ def estimate(workspace, parameters, n):
 
     # locked point, kicks, linearity and the bank step
     name = f"noise_kicks_n{n}"
-    vctrl, period, wave, kicks, charge, bank_step_at = locked_kick_run(workspace, model_vctrl, code, carrier,
-                                                                       gain * p.ldo_gain, name)
+    vctrl, period = locked_point(workspace, model_vctrl, code, carrier, gain * p.ldo_gain, name)
+    wave, kicks, charge, bank_step_at = kick_run(workspace, vctrl, code, period, name)
     isf, linearity, phases, sensitivity = isf_from_kicks(wave, kicks, period)
     if linearity > LINEARITY_MAX:
         raise measure.MeasurementError(f"a kick of {LINEARITY_RATIO:g} times the charge is {100 * linearity:.1f} % "

@@ -640,6 +640,14 @@ marked as model.
    with "no row 'wck_sideband' in the limits" in make test. Fix: the test reads the
    configuration's own rows as the generator does.
 
+6.9 Noise bench kick run without its confirming period run
+   The noise bench's second period run, which only confirms the ring frequency at the
+   model's VCTRL, was dropped and the kick run's own first cycles confirmed it in its place,
+   saving 30 CPU-s a point with the ss 125 °C figures unchanged. At ss -40 °C in a CI
+   rehearsal the kick run came at VCTRL 434.10 mV (6.0004 GHz) and the two kick sizes
+   differed by 10.6 % of a typical shift against the bench's 10 %, so the bench failed.
+   Fix: the confirming run is back (noise bench, schematic).
+
 7 Logic
 =======
 

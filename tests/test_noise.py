@@ -322,63 +322,6 @@ def test_bank_replica_follows_the_netlist(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------
-# Ring period and the locked kick run
-# ------------------------------------------------------------------------------------------
-def ring_wave(frequency, stop, step=1e-12):
-    time = np.arange(0.0, stop, step)
-    return {"time": time, "p0": 0.35 + 0.3 * np.sin(2 * math.pi * frequency * time)}
-
-
-@pytest.mark.parametrize("period", [PERIOD, 2 * PERIOD])
-def test_ring_period_of_a_known_wave(period):
-    wave = ring_wave(1.0 / period, 3e-9)
-    assert noise_bench.ring_period(wave, 0.5e-9, 2.5e-9) == pytest.approx(period, rel=1e-4)
-
-
-def test_ring_period_needs_three_edges():
-    wave = ring_wave(1.0 / PERIOD, 3e-9)
-    with pytest.raises(measure.MeasurementError, match="3 needed"):
-        noise_bench.ring_period(wave, 1e-9, 1e-9 + 1.5 * PERIOD)
-
-
-def fake_ring(monkeypatch, hz_at):
-    """transient() replaced by a sine at hz_at(VCTRL); records (VCTRL, kick count) of each run."""
-    runs = []
-
-    def transient(workspace, vctrl, code, kicks, period, bank_step_at, stop, name):
-        runs.append((vctrl, len(kicks)))
-        return ring_wave(hz_at(vctrl), stop, step=2e-12)
-
-    monkeypatch.setattr(noise_bench, "transient", transient)
-    return runs
-
-
-@pytest.mark.parametrize("slope_error, kick_runs", [(1.1, 1), (2.0, 3)])
-def test_locked_kick_run_steps_to_the_carrier(monkeypatch, slope_error, kick_runs):
-    carrier = 6e9
-    runs = fake_ring(monkeypatch, lambda vctrl: carrier * (1.0 + 3.0 * (vctrl - 0.440)))
-    vctrl, period, _, kicks, _, _ = noise_bench.locked_kick_run(None, 0.437, 2, carrier,
-                                                                slope_error * 3.0 * carrier, "k")
-    assert abs(period * carrier - 1.0) < noise_bench.LOCK_TOLERANCE
-    assert vctrl == pytest.approx(0.440, abs=0.7e-3) and vctrl < 0.440
-    assert runs[0] == (0.437, 0) and all(count == len(kicks) for _, count in runs[1:])
-    assert len(runs) == 1 + kick_runs
-
-
-def test_locked_kick_run_on_the_carrier_takes_no_step(monkeypatch):
-    runs = fake_ring(monkeypatch, lambda vctrl: 6e9)
-    vctrl, _, _, _, _, _ = noise_bench.locked_kick_run(None, 0.437, 2, 6e9, 1.8e10, "k")
-    assert vctrl == 0.437 and [value for value, _ in runs] == [0.437, 0.437]
-
-
-def test_locked_kick_run_that_never_reaches_the_carrier_fails(monkeypatch):
-    runs = fake_ring(monkeypatch, lambda vctrl: 5.8e9)
-    with pytest.raises(measure.MeasurementError, match="VCTRL steps"):
-        noise_bench.locked_kick_run(None, 0.437, 2, 6e9, 1.8e10, "k")
-    assert len(runs) == 1 + noise_bench.LOCK_STEPS
-
-
-# ------------------------------------------------------------------------------------------
 # Divider delay
 # ------------------------------------------------------------------------------------------
 def rising_wave(time, period, first, vdd=0.7):
