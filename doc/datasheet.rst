@@ -211,7 +211,7 @@ an extracted layout, because no analog block is drawn.
 
 .. results-begin
 
-Every figure in this section was printed in one run, the CI rehearsal of commit 3c8477f
+Every figure in this section was printed in one run, the CI rehearsal of commit b548d9f
 (.ci/run on a fresh clone, 8 cores), schematic with junction areas. The Run column names the
 bench of that run which printed it. The first table gives each row's worst figure and the
 number of its points that meet the limit.
@@ -325,10 +325,10 @@ peaking           ff 27 °C   1.08 dB       at most 1.5 dB        met           
 peaking           ff 125 °C  1.08 dB       at most 1.5 dB        met            model                                               model
 ref_spur          tt 27 °C   -62.7 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
 ref_spur          ss 125 °C  -86.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ff -40 °C  -68.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ff -40 °C  -69.0 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
 det_jitter        tt 27 °C   1.34 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
 det_jitter        ss 125 °C  0.478 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ff -40 °C  0.840 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ff -40 °C  0.829 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
 random_jitter     ss -40 °C  2.05 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
 random_jitter     ss 125 °C  2.12 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
 power             tt 27 °C   1.65 mW       at most 20 mW         met            schematic                                           loop, locked run
@@ -338,7 +338,7 @@ lock_corners      ss 125 °C  3.33 ps       at most 10 ps         met           
 lock_corners      ff -40 °C  1.06 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
 model_agreement   tt 27 °C   8.06 %        at most 20 %          met            schematic and model                                 loop, locked run
 model_agreement   ss 125 °C  6.28 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ff -40 °C  1.88 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ff -40 °C  1.87 %        at most 20 %          met            schematic and model                                 loop, locked run
 logic_bench       tt 27 °C   0 checks      at most 0 checks      met            RTL and model                                       rtl
 logic_reset       tt 27 °C   0 outputs     at most 0 outputs     met            RTL                                                 rtl
 logic_route       tt 27 °C   0 violations  at most 0 violations  met            routed layout                                       flow
@@ -346,10 +346,10 @@ logic_setup       tt 27 °C   174 ps        at least 0 ps         met           
 logic_hold        tt 27 °C   18.7 ps       at least 0 ps         met            routed layout                                       flow
 ref_spur_stretch  tt 27 °C   -62.7 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
 ref_spur_stretch  ss 125 °C  -86.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ff -40 °C  -68.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ff -40 °C  -69.0 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
 wck_sideband      tt 27 °C   -45.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
 wck_sideband      ss 125 °C  -52.5 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-wck_sideband      ff -40 °C  -50.9 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+wck_sideband      ff -40 °C  -51.0 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
 preset_band_tt    tt 27 °C   1 code        at most 1 code        met            schematic                                           preset
 bw_high_tt        tt 27 °C   11.4 MHz      at most 15 MHz        met            model                                               model
 ================  =========  ============  ====================  =============  ==================================================  ==============================
@@ -433,20 +433,20 @@ in ``doc/results/preset_split.csv``.
 .. preset-split-begin
 
 The split below was computed from the preset and ring benches of the CI rehearsal of commit
-3c8477f (.ci/run on a fresh clone, 8 cores), schematic with junction areas, on the nominal
+b548d9f (.ci/run on a fresh clone, 8 cores), schematic with junction areas, on the nominal
 devices. Every term is in percent and taken as its largest over N.
 
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 Point      Nr   Code error  Modelling  1/Nr   Quantisation  Resolution  Sum   RSS   Preset error  Bounded
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
-tt -40 °C  274  1           5.27       0.365  0.687         2.37        8.32  5.82  4.80          yes
-tt 27 °C   270  0           0.0121     0.370  0.742         2.16        2.91  2.28  1.60          yes
-tt 125 °C  263  1           0.858      0.380  0.875         2.20        3.93  2.51  3.60          yes
-ss -40 °C  251  2           6.87       0.398  1.09          2.50        10.5  7.39  6.72          yes
-ss 27 °C   251  0           0.00822    0.398  1.09          2.47        3.57  2.70  1.42          yes
-ss 125 °C  246  2           3.15       0.407  1.17          2.44        6.77  4.16  6.24          yes
-ff -40 °C  298  2           7.48       0.336  0.257         2.09        9.83  7.77  8.23          yes
-ff 27 °C   292  0           0.000758   0.342  0.378         2.28        2.66  2.31  1.76          yes
+tt -40 °C  274  1           5.27       0.365  0.687         2.37        8.32  5.82  4.79          yes
+tt 27 °C   270  0           0.0140     0.370  0.742         2.16        2.91  2.28  1.59          yes
+tt 125 °C  263  1           0.854      0.380  0.875         2.20        3.92  2.51  3.59          yes
+ss -40 °C  251  2           6.86       0.398  1.09          2.50        10.5  7.39  6.70          yes
+ss 27 °C   251  0           0.00209    0.398  1.09          2.47        3.56  2.70  1.42          yes
+ss 125 °C  246  2           3.14       0.407  1.17          2.44        6.76  4.15  6.25          yes
+ff -40 °C  298  2           7.48       0.336  0.257         2.09        9.83  7.77  8.28          yes
+ff 27 °C   292  0           0.000593   0.342  0.378         2.28        2.66  2.31  1.75          yes
 ff 125 °C  282  0           2.30       0.355  0.521         2.30        5.12  3.29  1.60          yes
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 
@@ -454,20 +454,20 @@ The worst-case sum bounds the preset error at every point of the run.
 
 The next table splits the preset error of the N with the largest error at each point into
 its three measured factors. Their product gives the ring bench's error of the same code,
-which differs from the preset bench's own figure by at most 0.0317 % in this run.
+which differs from the preset bench's own figure by at most 0.0470 % in this run.
 
 =========  ==  ============  ========  =========  ==========  =======  ============
 Point      N   Code / ideal  Tracking  Modelling  Resolution  Product  Preset bench
 =========  ==  ============  ========  =========  ==========  =======  ============
-tt -40 °C  20  11 / 12       -0.699    +4.93      +0.615      +4.83    +4.80
-tt 27 °C   20  10 / 10       -0.00727  -0.0118    +1.61       +1.59    +1.60
-tt 125 °C  16  15 / 16       +1.51     +0.765     +1.27       +3.59    +3.60
-ss -40 °C  24  2 / 3         -1.07     +7.70      +0.158      +6.72    +6.72
-ss 27 °C   18  9 / 9         -0.0148   +0.00805   -1.42       -1.42    -1.42
-ss 125 °C  14  14 / 16       +1.81     +3.03      +1.28       +6.24    +6.24
-ff -40 °C  22  11 / 13       -0.625    +6.84      +1.95       +8.24    +8.23
-ff 27 °C   20  13 / 13       -0.0114   +0.000732  +1.78       +1.77    +1.76
-ff 125 °C  24  8 / 8         +1.34     -2.34      -0.597      -1.63    -1.60
+tt -40 °C  20  11 / 12       -0.699    +4.93      +0.615      +4.83    +4.79
+tt 27 °C   20  10 / 10       -0.00548  -0.0136    +1.61       +1.59    +1.59
+tt 125 °C  16  15 / 16       +1.51     +0.761     +1.27       +3.59    +3.59
+ss -40 °C  24  2 / 3         -1.07     +7.70      +0.158      +6.72    +6.70
+ss 27 °C   18  9 / 9         -0.00888  +0.00217   -1.42       -1.42    -1.42
+ss 125 °C  14  14 / 16       +1.82     +3.02      +1.28       +6.24    +6.25
+ff -40 °C  22  11 / 13       -0.626    +6.84      +1.95       +8.24    +8.28
+ff 27 °C   20  13 / 13       -0.0110   +0.000366  +1.78       +1.77    +1.75
+ff 125 °C  24  8 / 8         +1.34     -2.35      -0.597      -1.63    -1.60
 =========  ==  ============  ========  =========  ==========  =======  ============
 
 .. preset-split-end

@@ -28,6 +28,15 @@ each cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMEN
 routing takes most of the run, and the sparse placement leaves the router fewer end-of-line
 conflicts on M2 at the pins to clean up.
 
+In a development run on HEAD's settings (1276 CPU-s and 496 s of wall time with four
+threads, on a shared machine) detailed routing took 1020 CPU-s. Its first two iterations
+each route the whole design again (367 and 391 CPU-s), since the first leaves 1155
+violations, most of them M2 end-of-line keep-outs. Two threads saved 3 % of its CPU and
+lengthened it from 309 to 518 s. Padding of two sites with signals up to M5
+(MAX_ROUTING_LAYER) shortened detailed routing to 868 CPU-s but took setup slack from 173.7
+to 133.3 ps, and the whole run did not come out shorter, so the settings above stay.
+Stopping before the GDS merge saves about 3 s.
+
 2 Clocks
 ========
 
@@ -113,15 +122,11 @@ capture clock, including recovery, removal and the output checks.
 6 Results
 =========
 
-The figures below come from the extracted layout (routed, OpenRCX parasitics). They were
-made by a development run of ``python3 bench/flow.py`` on the committed RTL of the logic
-description, in which the band look-up of every calibration runs on SCKC and N crosses
-with the coefficients, and on the flow files of this note. The CI run's figures will
-replace them. The run took 1176 s of CPU (bench_cpu_s), almost all of it in OpenROAD.
-Development runs on the logic with the look-up on REF took 973.4 s of CPU for 5613 cells
-with these placement settings and 1531 s for 6903 cells with the earlier ones (utilisation
-45 %, density 0.60, no padding). The limits are those of the specification's rows
-logic_route, logic_setup and logic_hold.
+The figures below come from the extracted layout (routed, OpenRCX parasitics) and were
+printed by the flow bench in the CI rehearsals of commits 3c8477f and 3831480 (.ci/run on
+a fresh clone), which gave the same figures. The flow took 1158 and 1487 CPU-s
+(bench_cpu_s) in the two, almost all of it in OpenROAD. The limits are those of the
+specification's rows logic_route, logic_setup and logic_hold.
 
 =======================================  ==========  ==========  ===================
 Figure                                   Value       Limit       Worst path group
@@ -143,8 +148,7 @@ design holds 6384 standard cells (taps, ties and buffers included, fill excluded
 ``tests/faults/flow_hold_repair.patch`` switches off the timing repair after the clock tree
 and after global routing (``SKIP_CTS_REPAIR_TIMING = 1``, ``SKIP_INCREMENTAL_REPAIR = 1``).
 Without the hold buffers the register port inputs reach their registers before the REF tree
-does. The fault has not been run on the logic with the look-up on SCKC. Its last run, a
-development run of the flow bench on a patched copy of the logic with the look-up on REF
-(routed layout), gave a hold slack of -115.5 ps on its worst path, which starts at
-WDATA[15], so row logic_hold failed. Routing violations (0) and setup slack (399.3 ps)
-stayed within their limits, and the run took 878.4 s of CPU.
+does. In the rehearsal of commit 3831480 the fault's rerun of the flow (routed layout) gave a
+hold slack of -113.4 ps on REF hold, so row logic_hold failed, with 0 routing violations,
+386.0 ps of setup slack and 5759 cells, in 1183 CPU-s. The rehearsal of commit 3c8477f gave
+the same hold slack in 1107 CPU-s.

@@ -30,7 +30,7 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 
 <!-- results-begin -->
 
-Figures from the CI rehearsal of commit 3c8477f (.ci/run on a fresh clone, 8 cores),
+Figures from the CI rehearsal of commit b548d9f (.ci/run on a fresh clone, 8 cores),
 schematic with junction areas.
 
 | Row | Limit | Figure at tt 27 °C | Over the points the row names | Run | Source |
@@ -49,7 +49,7 @@ schematic with junction areas.
 | Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.65 mW | judged at tt 27 °C only | loop, locked run | schematic |
 | Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 1.64 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
 | Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 1.64 ps | 1.06 to 3.33 ps at 3 points | loop, settling and locked runs | schematic |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 8.06 % | 1.88 to 8.06 % at 3 points | loop, locked run | schematic and model |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 8.06 % | 1.87 to 8.06 % at 3 points | loop, locked run | schematic and model |
 | Failed checks of the logic benches (logic_bench) | at most 0 checks | 0 checks | one logic bench run | rtl | RTL and model |
 | Unknown outputs after reset (logic_reset) | at most 0 outputs | 0 outputs | one logic bench run | rtl | RTL |
 | Routing violations of the logic (logic_route) | at most 0 violations | 0 violations | one flow run | flow | routed layout |
@@ -166,29 +166,31 @@ on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in n
 Icarus Verilog 13 with cocotb for the logic, and the kit's stock OpenROAD flow for its
 layout. The same benches run alone at one point with the make targets above. `.ci/run`
 prints every run's CPU, the planted faults' reruns and the sum of the whole run. The rehearsal
-that the tables come from, of commit 3c8477f, took 2385 s on 8 cores and 167.5 CPU-minutes,
-tests and faults included (sign-off runs 142.2 CPU-minutes, fault reruns 23.8). The CPU
-column gives the range over the points of each bench there.
+that the tables come from, of commit b548d9f, took 2320 s on 8 cores and 187.3 CPU-minutes,
+tests and faults included (sign-off runs 161.7 CPU-minutes, fault reruns 23.6). The CPU
+column gives the range over the points of each bench there. The same benches read 15 to
+30 % more CPU on a busy machine than on a quiet one (ring 125 to 145 s a point in the
+rehearsal of commit 3c8477f, 144 to 192 s in this one), so the sums move with the machine.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 125 to 145 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 143 to 184 s |
-| model | `make model CORNER=tt` | every corner and temperature | 88 to 101 s |
-| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 220 to 230 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1002 s at tt, 935 s at ss, 1421 s at ff (settling run again at trtol 1) |
-| rtl | `make rtl` | once | 22 s |
-| flow | `make flow` | once | 1158 s (four threads) |
+| ring | `make ring CORNER=tt` | every corner and temperature | 144 to 192 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 121 to 184 s |
+| model | `make model CORNER=tt` | every corner and temperature | 105 to 127 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 278 to 286 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1219 s at tt, 1125 s at ss, 1399 s at ff (settling run again at trtol 2) |
+| rtl | `make rtl` | once | 41 s |
+| flow | `make flow` | once | 1424 s (four threads) |
 
 Each planted fault reruns only the row that it is aimed at, at the points that row names.
 The rehearsal's reruns are given in the next table.
 
 | Fault | Row | Rerun | CPU |
 |---|---|---|---|
-| sensor_ref_stages | preset_band_tt (code error 7 against 1) | preset at tt 27 °C | 220 s |
-| bias_mirror_ratio | bw_high_tt (26.8 MHz against 15) | model at tt 27 °C | 99 s |
+| sensor_ref_stages | preset_band_tt (code error 7 against 1) | preset at tt 27 °C | 142 s |
+| bias_mirror_ratio | bw_high_tt (26.8 MHz against 15) | model at tt 27 °C | 109 s |
 | logic_missing_ref | case outage_n14 fails | one logic bench case | seconds |
-| flow_hold_repair | logic_hold (-113.4 ps) | whole flow | 1107 s (four threads) |
+| flow_hold_repair | logic_hold (-113.4 ps) | whole flow | 1166 s (four threads) |
 
 Longer runs outside CI are listed below.
 
