@@ -61,8 +61,7 @@ def bracketed(frequencies, target_hz):
         return last
     for code in sorted(frequencies):
         if code + 1 in frequencies and frequencies[code] >= target_hz > frequencies[code + 1]:
-            nearer = frequencies[code] - target_hz <= target_hz - frequencies[code + 1]
-            return code if nearer else code + 1
+            return code + ring.ideal_code([frequencies[code], frequencies[code + 1]], target_hz)
     return None
 
 

@@ -28,8 +28,8 @@ each cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMEN
 routing takes most of the run, and the sparse placement leaves the router fewer end-of-line
 conflicts on M2 at the pins to clean up.
 
-In a development run on HEAD's settings (1276 CPU-s and 496 s of wall time with four
-threads, on a shared machine) detailed routing took 1020 CPU-s. Its first two iterations
+In a development run with the settings above (routed layout, 1276 CPU-s and 496 s of wall
+time with four threads, on a shared machine) detailed routing took 1020 CPU-s. Its first two iterations
 each route the whole design again (367 and 391 CPU-s), since the first leaves 1155
 violations, most of them M2 end-of-line keep-outs. Two threads saved 3 % of its CPU and
 lengthened it from 309 to 518 s. Padding of two sites with signals up to M5

@@ -275,7 +275,7 @@ run longer. The transient's own end is the bound at the slowest control-ring per
 every edge that it measures is repeated once to that bound with a note, and a run at the
 bound that still lacks them fails.
 
-At tt 27 °C the divider check stops at 25.7 ns. Two control edges (one control period
+At tt 27 °C the divider check stops at 25.7 ns (preset bench, schematic, development run). Two control edges (one control period
 and about four reference periods) hold the ratio within 0.02 counts of a ten-period run,
 as the table in section 2.1 shows, so the count's resolution is still one count in Nr.
 
@@ -327,7 +327,10 @@ a wrong code. The presets and code 15 are always simulated.
 
 The table below gives the preset bench at every point with the mapper table of this
 revision (schematic, ``python3 bench/preset.py --corner C --temp T``). bench_cpu_s includes
-every ngspice run and was measured with three benches running at once on a shared machine.
+every ngspice run and was measured with three benches running at once on a shared machine,
+before the ring runs were cut to the codes near each target and the sensor runs to their
+counted edges (sections 2.3 and 3). In the CI rehearsal of commit b548d9f the bench took
+121 to 184 CPU-s a point with the same code_error_max and Nr at every point.
 
 .. list-table::
    :header-rows: 1

@@ -207,6 +207,18 @@ def locked_vctrl(parameters, n, code, offset=0.0):
 # ------------------------------------------------------------------------------------------
 # Filter and regulator, exact solution
 # ------------------------------------------------------------------------------------------
+def _phi1(rate, span):
+    x = rate * span
+    return np.where(np.abs(x) < 1e-8, span * (1.0 + 0.5 * x), np.expm1(x) / np.where(rate == 0.0, 1.0, rate))
+
+
+def _phi2(rate, span):
+    x = rate * span
+    small = span * span * (0.5 + x / 6.0 + x * x / 24.0)
+    large = (np.expm1(x) - x) / np.where(rate == 0.0, 1.0, rate) ** 2
+    return np.where(np.abs(x) < 1e-4, small, large)
+
+
 @dataclasses.dataclass(frozen=True)
 class Network:
     """State [V1, VCTRL, VREG] of the filter and regulator in its eigen-coordinates."""
@@ -216,13 +228,6 @@ class Network:
     inverse: np.ndarray
     current_column: np.ndarray
     offset_column: np.ndarray
-    divisor: np.ndarray = dataclasses.field(init=False, repr=False)
-    divisor_squared: np.ndarray = dataclasses.field(init=False, repr=False)
-
-    def __post_init__(self):
-        divisor = np.where(self.rates == 0.0, 1.0, self.rates)
-        object.__setattr__(self, "divisor", divisor)
-        object.__setattr__(self, "divisor_squared", divisor ** 2)
 
     @classmethod
     def build(cls, parameters, r):
@@ -242,14 +247,8 @@ class Network:
         """State after span and the integral of VREG over it."""
         z = self.inverse @ state
         drive = self.current_column * current + self.offset_column * constant
-        x = self.rates * span
-        growth = np.exp(x)
-        change = np.expm1(x)
-        size = np.abs(x)
-
-        # (exp(x) - 1) / rate and (exp(x) - 1 - x) / rate^2, by series where x is small
-        one = np.where(size < 1e-8, span * (1.0 + 0.5 * x), change / self.divisor)
-        two = np.where(size < 1e-4, span * span * (0.5 + x / 6.0 + x * x / 24.0), (change - x) / self.divisor_squared)
+        growth = np.exp(self.rates * span)
+        one, two = _phi1(self.rates, span), _phi2(self.rates, span)
         after = self.vectors @ (growth * z + drive * one)
         area = self.vectors[2] @ (z * one + drive * two)
         return after, float(area)

@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import measure, noise, sampled
+from model import noise, sampled
 
 PERIOD = 170e-12
 CHARGE = 1e-15
@@ -319,37 +319,3 @@ def test_bank_replica_follows_the_netlist(tmp_path):
     assert len(lines) == 1 and lines[0].split()[1:5] == ["y", "mid", "y", "y"] and "nfin=160" in lines[0]
     assert junction.check(decks["noise_bank"]) == []
     assert Path(netlist).exists()
-
-
-# ------------------------------------------------------------------------------------------
-# Divider delay
-# ------------------------------------------------------------------------------------------
-def rising_wave(time, period, first, vdd=0.7):
-    """A steep clipped sine rising through vdd/2 at first + k period."""
-    return vdd * np.clip(0.5 + 20.0 * np.sin(2 * math.pi * (time - first) / period), 0.0, 1.0)
-
-
-@pytest.mark.parametrize("fb_cycles, message", [(24, None), (22, "FB periods"), (60, "FB edges")])
-def test_divider_delay_of_known_edges(tmp_path, fb_cycles, message):
-    n = model_bench.DIVIDER_N
-    ring = 1.0 / sampled.plan.target_hz(n)
-    stop = (2.3 + 2.0 + model_bench.DIVIDER_FB_PERIODS * n) * ring
-    time = np.arange(0.0, stop, 0.2e-12)
-    waves = [rising_wave(time, ring, 0.0), rising_wave(time, 2 * ring, ring + 10e-12),
-             rising_wave(time, fb_cycles * ring, 3 * ring + 30e-12)]
-
-    class Workspace:
-        point = spicelib.corner("tt")
-        folder = tmp_path
-
-        def simulate(self, name, title, body):
-            columns = []
-            for wave in waves:
-                columns += [time, wave]
-            np.savetxt(tmp_path / "model_div.txt", np.column_stack(columns))
-
-    if message is None:
-        assert model_bench.dividers(Workspace(), 0.7) == pytest.approx(30e-12, abs=0.2e-12)
-    else:
-        with pytest.raises(measure.MeasurementError, match=message):
-            model_bench.dividers(Workspace(), 0.7)

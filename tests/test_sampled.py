@@ -337,6 +337,40 @@ def test_stage_delay_known_answer_and_order():
         bench_model.stage_delay(clock + 200e-12, output)
 
 
+def rising_wave(time, period, first, vdd=0.7):
+    """A steep clipped sine rising through vdd/2 at first + k period."""
+    return vdd * np.clip(0.5 + 20.0 * np.sin(2 * math.pi * (time - first) / period), 0.0, 1.0)
+
+
+@pytest.mark.parametrize("fb_cycles, message", [(24, None), (22, "FB periods"), (60, "FB edges")])
+def test_divider_delay_of_known_edges(tmp_path, fb_cycles, message):
+    from bench import model as bench_model
+    from bench import spicelib
+
+    n = bench_model.DIVIDER_N
+    ring = 1.0 / plan.target_hz(n)
+    stop = (2.3 + 1.5 + bench_model.DIVIDER_FB_PERIODS * n) * ring
+    time = np.arange(0.0, stop, 0.2e-12)
+    waves = [rising_wave(time, ring, 0.0), rising_wave(time, 2 * ring, ring + 10e-12),
+             rising_wave(time, fb_cycles * ring, 3 * ring + 30e-12)]
+
+    class Workspace:
+        point = spicelib.corner("tt")
+        folder = tmp_path
+
+        def simulate(self, name, title, body):
+            columns = []
+            for wave in waves:
+                columns += [time, wave]
+            np.savetxt(tmp_path / "model_div.txt", np.column_stack(columns))
+
+    if message is None:
+        assert bench_model.dividers(Workspace(), 0.7) == pytest.approx(30e-12, abs=0.2e-12)
+    else:
+        with pytest.raises(measure.MeasurementError, match=message):
+            bench_model.dividers(Workspace(), 0.7)
+
+
 def test_window_margin_known_answer_and_order():
     from bench import model as bench_model
 
