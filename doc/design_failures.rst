@@ -336,6 +336,17 @@ marked as model.
    preset bench stopped with no ideal code inside its window (6.6). Fix: the fault draws the
    last stage only, which moves the preset by 7 codes at tt 27 °C.
 
+2.19 Ring bench slot after a B3 rise at ff 125 °C (open)
+   At ff 125 °C and VHI the ring bench read code 8 about 0.1 % fast. After the B3 rise
+   from code 7 the error decays only about threefold a cycle, and the cycle pair before
+   the timed one was still +0.088 % off. A sweep in Gray order from code 0, with holds set
+   by the flipped bit, put code 8 after a B0 fall and cut the time points by 6 %, but
+   moved the restorer's duty_max by up to 0.85 points (ss -40 °C), because the duty
+   depends on the codes run before, and moved the VREG and current means by up to 2.5 mV
+   and 0.7 %, because they are taken on the time grid. It was not landed. Planned fix: the
+   means taken with interpolated interval ends, and a longer hold after a B3 rise (ring
+   bench, schematic, development runs).
+
 3 Regulator
 ===========
 
