@@ -14,27 +14,71 @@ C2  VCTRL VSS {10p*cspread}
 * The gear quarters the time constant of R and C1, which sets the tail of a lock from a
 * preset far inside the window (a VCTRL move near 57 mV at ss -40 C). With four times Icp
 * the gear's damping is half the normal one, about 0.9 at tt.
-* 8 x 192 lvt fins a side keep R in gear within 3 % of R/4 (185 against 180 ohm at ss).
-* slvt would halve that but leaks a few kohm across R when off at 125 C.
 Rg  VCTRL ng  {200*rspread}
-Ngp1 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp2 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp3 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp4 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp5 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp6 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp7 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngp8 ng gearb nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn1 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn2 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn3 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn4 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn5 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn6 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn7 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngn8 ng GEAR nc1 VSS nmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
-Ngbp gearb GEAR VDD VDD pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
-Ngbn gearb GEAR VSS VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+
+* gear switch
+* 8 x 192 lvt PMOS fins keep R in gear within 3 % of R/4 (185 against 180 ohm at ss).
+* slvt would halve that but leaks a few kohm across R when off at 125 C. The NMOS side
+* carries little at VCTRL near VDD - 0.25 V. Its fins are set so that its gate's fall on ng
+* cancels the PMOS gate's rise after the PMOS has turned off, which would otherwise reach
+* VCTRL through Rg and leave R1 as a VCTRL step of about 5 mV.ns (216 against 192 fins,
+* within 0.25 mV.ns over the window and the nine points, lpf bench).
+Ngp1 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp2 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp3 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp4 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp5 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp6 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp7 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngp8 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ngn1 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn2 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn3 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn4 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn5 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn6 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn7 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ngn8 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+
+* dummies on C1, gates swapped
+* Each switch device has a twin on C1 whose gate swings the other way, so the channel and
+* overlap charge of the exit is returned to the filter as a whole (9 fC without them).
+* On C1 their own transient leaves no mark on VCTRL.
+Ndp1 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp2 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp3 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp4 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp5 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp6 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp7 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndp8 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Ndn1 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn2 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn3 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn4 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn5 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn6 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn7 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+Ndn8 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
+
+* gate ramps
+* The two gate lines ramp over about 2 ns through equal RC, so the PMOS channel drains into
+* C1 while the switch still conducts and the lines stay in step within a few per cent. The
+* 1 pF caps swamp the gates' own capacitance, which differs between the lines in time.
+* GEAR sees one 2-fin inverter.
+Ngip gearb GEAR VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ngin gearb GEAR VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ngbp gearp gearb VDD VDD pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ngbn gearp gearb VSS VSS nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+* 24-fin drivers keep their own resistance near a tenth of the 2 kohm
+Nrnp dn gearb VDD VDD pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nrnn dn gearb VSS VSS nmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nrpp dp gearp VDD VDD pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nrpn dp gearp VSS VSS nmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Rrn dn gn  {2k*rspread}
+Crn gn VSS {1p*cspread}
+Rrp dp gp  {2k*rspread}
+Crp gp VSS {1p*cspread}
 
 * ------------------------------------------------------------------------------------------
 * Preset control
@@ -186,6 +230,11 @@ Nhsn vpb predb vhold VSS nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} p
 Cw1  nc1   VSS {cwire}
 Cw2  ng    VSS {cwire}
 Cw3  gearb VSS {cwire}
+Cw24 gn    VSS {cwire}
+Cw25 gp    VSS {cwire}
+Cw26 gearp VSS {cwire}
+Cw27 dn    VSS {cwire}
+Cw28 dp    VSS {cwire}
 Cw4  preb  VSS {cwire}
 Cw5  pred  VSS {cwire}
 Cw6  predb VSS {cwire}

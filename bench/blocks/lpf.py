@@ -26,6 +26,10 @@ SETTLE_BAND = 1e-3
 STEP_WINDOW = 100e-9
 PROBE_HZ = 10e6
 LEAK_HOT = 125.0
+GEAR_EDGE_AT = 10e-9
+GEAR_RUN = 200e-9
+GEAR_STEP = 20e-12
+HOLD_OHM = 1e6
 
 SETTLE_MAX_NS = 2000.0
 STEP_MAX_MV = 1.0
@@ -165,6 +169,36 @@ ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let zr = real(v(vctrl))
 let zi = imag(v(vctrl))
 print zr zi
+.endc
+"""
+
+
+def gear_exit_body(level):
+    """GEAR falls through a kit-size driver with the filter held at a level by 1 Mohm.
+
+    The hold resistor sets the operating point and moves less than a nanoampere over the run,
+    against the filter's time constant of 400 us with it.
+    """
+    rise = GEAR_EDGE_AT
+    return f"""
+{SUPPLY}
+{spicelib.BENCH_PARTS}
+Vpre    pre    0      0
+Vtap    vpre   0      {{{PRESET_RATIO}*vdd}}
+Vlevel  level  0      {level}
+Rhold   level  vctrl  {HOLD_OHM:g}
+
+* GEAR from the logic's kind of driver
+Vgears  gears  0      pwl(0 {{vdd}} {rise} {{vdd}} {rise + EDGE} 0)
+Xgdrv   gears  gear   vdd    0     drive
+Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
+{VCTRL_LOAD}
+
+.options method=trap
+.tran {GEAR_STEP:g} {rise + GEAR_RUN:g} 0 {GEAR_STEP:g}
+.control
+run
+wrdata lpf_gear_exit.txt v(vctrl) v(xlpf.nc1) v(gear) v(xlpf.gn) v(xlpf.gp)
 .endc
 """
 
