@@ -2,9 +2,16 @@
 # ==========================================================================================
 # lpf.py  loop filter testbench: preset settling, release step, gear
 # ==========================================================================================
-"""Block testbench of lpf at one corner: python3 bench/blocks/lpf.py [--corner ss] [--temp T]."""
+"""Block testbench of lpf at one corner: python3 bench/blocks/lpf.py [--corner ss] [--temp T].
 
+python3 bench/blocks/lpf.py --table runs it at the nine points and writes doc/lpf.rst.
+"""
+
+import argparse
 import dataclasses
+import json
+import resource
+import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -13,7 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from bench import spicelib  # noqa: E402
+from bench import crossings, spicelib  # noqa: E402
 from model import plan  # noqa: E402
 
 PRESET_RATIO = plan.VPRESET_RATIO
@@ -28,11 +35,20 @@ PROBE_HZ = 10e6
 LEAK_HOT = 125.0
 GEAR_EDGE_AT = 10e-9
 GEAR_RUN = 200e-9
+GEAR_RUN_MIN = 150e-9
 GEAR_STEP = 20e-12
 HOLD_OHM = 1e6
+BEFORE_WINDOW = (5e-9, 0.2e-9)
+SETTLED_WINDOW = 20e-9
+SETTLED_SPREAD_V = 2e-6
 
 SETTLE_MAX_NS = 2000.0
 STEP_MAX_MV = 1.0
+# At Kvco/f up to 6.7 per volt, 0.5 mV.ns moves FB by 3.4 ps. The net charge is returned by
+# the pump over the loop's settling, about 0.4 ps a femtocoulomb.
+GEAR_AREA_MAX_MV_NS = 0.5
+GEAR_PEAK_MAX_MV = 0.1
+GEAR_CHARGE_MAX_FC = 2.0
 
 # The kit model stalls Newton at the PRE edge with one integration method or another,
 # depending on the corner, so a stalled preset run is repeated with the next method.
@@ -207,6 +223,49 @@ wrdata lpf_gear_exit.txt v(vctrl) v(xlpf.nc1) v(gear) v(xlpf.gn) v(xlpf.gp)
 # Measurement
 # ------------------------------------------------------------------------------------------
 
+def exit_step(time, vctrl, edge, capacitance):
+    """Net charge into the filter (C), VCTRL area about its settled value (V.s) and the signed
+    VCTRL peak from its level before the edge (V), for a GEAR edge at a time.
+
+    The charge is the settled step times the filter's capacitance, so the area holds only the
+    transient that the step leaves out.
+    """
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    if time.shape != vctrl.shape or time.ndim != 1 or time.size < 100:
+        raise spicelib.SimulationError(f"gear-exit waveform of {time.size} times and {vctrl.size} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl))) or np.any(np.diff(time) <= 0):
+        raise spicelib.SimulationError("gear-exit waveform has a bad value or a time out of order")
+    if not np.isfinite(edge) or not capacitance > 0:
+        raise spicelib.SimulationError(f"gear edge at {edge} s with {capacitance} F")
+    before = (time > edge - BEFORE_WINDOW[0]) & (time < edge - BEFORE_WINDOW[1])
+    settled = time > time[-1] - SETTLED_WINDOW
+    if time[0] > edge - BEFORE_WINDOW[0] or time[-1] < edge + GEAR_RUN_MIN or before.sum() < 10 or settled.sum() < 10:
+        raise spicelib.SimulationError(f"gear-exit waveform from {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns "
+                                       f"does not hold the windows about the edge at {edge * 1e9:.1f} ns")
+    level = np.mean(vctrl[before])
+    final = np.mean(vctrl[settled])
+    spread = np.ptp(vctrl[settled])
+    if spread > SETTLED_SPREAD_V:
+        raise spicelib.SimulationError(f"VCTRL moves {spread * 1e6:.1f} uV over the last "
+                                       f"{SETTLED_WINDOW * 1e9:.0f} ns after the gear exit")
+    after = time >= edge
+    area = np.trapezoid(vctrl[after] - final, time[after])
+    excursion = vctrl[after] - level
+    peak = excursion[np.argmax(np.abs(excursion))]
+    return (final - level) * capacitance, area, peak
+
+
+def gear_exit(workspace):
+    """Charge (C), area (V.s) and peak (V) of the gear exit at VPRESET, in a workspace that
+    holds bias and lpf."""
+    point = workspace.point
+    workspace.simulate("lpf_gear_exit", f"lpf gear exit at {point}",
+                       gear_exit_body(f"{PRESET_RATIO * point.vdd:.6f}"))
+    wave = spicelib.read_wrdata(workspace.folder / "lpf_gear_exit.txt", ["vctrl", "nc1", "gear", "gn", "gp"])
+    edge = crossing(wave["time"], wave["gear"], 0.5 * point.vdd, 0.5 * GEAR_EDGE_AT)
+    return exit_step(wave["time"], wave["vctrl"], edge, (plan.C1_F + plan.C2_F) * point.cspread)
+
+
 def crossing(time, voltage, level, after):
     """First time after a time when a waveform crosses a level."""
     above = voltage > level
@@ -238,7 +297,137 @@ def series_resistance(text, point):
     return (branch - 1 / (1j * omega * 400e-12 * point.cspread)).real
 
 
+# ------------------------------------------------------------------------------------------
+# Nine-point table
+# ------------------------------------------------------------------------------------------
+PROCESSES = ("tt", "ss", "ff")
+TEMPERATURES = (-40.0, 27.0, 125.0)
+TABLE_FOLDER = spicelib.ROOT / "build" / "work" / "blocks" / "lpf_table"
+RESULTS = TABLE_FOLDER / "results.json"
+DOCUMENT = spicelib.ROOT / "doc" / "lpf.rst"
+TABLE_FIGURES = ("preset_settle_ns", "preset_error_mv", "release_step_mv", "r_gear_ratio", "leak_window_na",
+                 "leak_125c_window_na", "gear_exit_charge_fc", "gear_exit_area_mv_ns", "gear_exit_peak_mv",
+                 "bench_cpu_s")
+HEADINGS = ("Preset settling (ns)", "Preset error (mV)", "Release step (mV)", "R in gear / R",
+            "Leak, window (nA)", "Leak at 125 C, window (nA)", "Exit charge (fC)", "Exit area (mV.ns)",
+            "Exit peak (mV)", "CPU (s)")
+
+
+def point_name(process, temp):
+    return f"{process}_{temp:g}C"
+
+
+def table_entry(point):
+    """This bench run at one point in a process of its own, with its figures and exit code."""
+    folder = TABLE_FOLDER / point_name(point.process, point.temp)
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([sys.executable, "bench/blocks/lpf.py"], cwd=spicelib.ROOT,
+                          env=crossings.environment(point, folder), capture_output=True, text=True, check=False)
+    (folder / "output.txt").write_text(done.stdout + done.stderr)
+    figures = crossings.figures_of(done.stdout)
+    job = crossings.Job("lpf", "bench/blocks/lpf.py", (), (), ("bias", "lpf"))
+    failures = [line.strip()[5:] for line in done.stderr.split("\n") if line.startswith("FAIL ")]
+    if done.returncode and not failures:
+        failures = [f"exit code {done.returncode}: " + (done.stderr.strip().split("\n") or [""])[-1]]
+    return {"process": point.process, "temp": point.temp, "vdd": point.vdd, "exit": done.returncode,
+            "figures": {name: figures.get(name) for name in TABLE_FIGURES}, "failures": failures,
+            "commit": crossings.commit_of(job)}
+
+
+def number(value):
+    return "none" if value is None else f"{value:.3g}"
+
+
+def render(results):
+    lines = [".. generated by bench/blocks/lpf.py (--table) from its recorded runs, do not edit", "",
+             "=======================", "ammratioring loop filter", "=======================", "",
+             "1 Design", "========", "",
+             "The filter is R (600 ohm) in series with C1 (400 pF), with C2 (10 pF) across both. In the gear "
+             "Rg (200 ohm) is switched across R, so R in gear is R/4. The switch is 8 x 192 lvt PMOS fins and "
+             "8 x 216 lvt NMOS fins between Rg and C1, and a twin of each device with its gate on the other "
+             "line sits on C1. The two gate lines ramp over about 2 ns through equal RC, so the channel charge "
+             "drains into C1 while the switch still conducts. After the PMOS has turned off, the rest of its "
+             "gate's rise reaches Rg through the overlap capacitance, and the NMOS gate's fall on the same "
+             "node cancels it. The twins return the switch's channel and overlap charge, so the exit leaves "
+             "almost no net charge in the filter.", "",
+             "The lpf bench drives GEAR through the bench's kit-size driver with the filter held at VPRESET "
+             "through 1 Mohm, and takes VCTRL for 200 ns after the edge. The exit charge is the settled VCTRL "
+             "step times C1 + C2, the area is VCTRL's integral about its settled value, and the peak is "
+             "VCTRL's largest move from its level before the edge. All figures come from the schematic "
+             "netlists with the ASAP7 BSIM-CMG models in ngspice.", "",
+             "2 Results", "=========", "",
+             "The table gives the lpf bench's figures at the nine points, each at its corner's supply and "
+             "spread. The leakage is the largest current into VCTRL over the window with PRE and GEAR low.",
+             ""]
+    keys = sorted(results, key=lambda key: (PROCESSES.index(results[key]["process"]),
+                                            TEMPERATURES.index(results[key]["temp"])))
+    rows = [["Point", "VDD (V)", *HEADINGS]]
+    for key in keys:
+        entry = results[key]
+        rows.append([key.replace("_", " "), f"{entry['vdd']:g}"]
+                    + [number(entry["figures"].get(name)) for name in TABLE_FIGURES])
+    lines += crossings.table(rows, (10, 6) + (8,) * len(TABLE_FIGURES))
+    judged = [results[key]["figures"] for key in keys]
+    ranges = []
+    for name, unit in (("gear_exit_charge_fc", "fC"), ("gear_exit_area_mv_ns", "mV.ns"), ("gear_exit_peak_mv", "mV")):
+        values = [figures[name] for figures in judged if figures.get(name) is not None]
+        if values:
+            ranges.append(f"{min(values):.3g} to {max(values):.3g} {unit}")
+    if ranges:
+        lines += ["", f"Over the recorded points the exit charge is {ranges[0]}"
+                  + (f", the area {ranges[1]}" if len(ranges) > 1 else "")
+                  + (f" and the peak {ranges[2]}" if len(ranges) > 2 else "") + "."]
+    missing = [point_name(process, temp) for process in PROCESSES for temp in TEMPERATURES
+               if point_name(process, temp) not in results]
+    notes = [f"* {key.replace('_', ' ')}: " + "; ".join(results[key]["failures"]) for key in keys
+             if results[key]["exit"] or results[key]["failures"]]
+    if missing:
+        notes.append("* Not recorded: " + ", ".join(name.replace("_", " ") for name in missing) + ".")
+    if notes:
+        lines += ["", "3 Misses", "========", "", "These points missed a check of the bench or were not run.", ""]
+        lines += notes
+    commits = sorted({results[key]["commit"] for key in keys})
+    lines += ["", f"The runs were made on commit {', '.join(commits)} (marked + where the bench or a netlist it "
+              "reads had uncommitted changes)."]
+    return "\n".join(lines) + "\n"
+
+
+def load():
+    return json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
+
+
+def table(chosen):
+    """The bench at each chosen point in turn, kept in the results file, then the document."""
+    TABLE_FOLDER.mkdir(parents=True, exist_ok=True)
+    for process in PROCESSES:
+        for temp in TEMPERATURES:
+            if chosen and point_name(process, temp) not in chosen:
+                continue
+            entry = table_entry(spicelib.corner(process, temp=temp))
+            RESULTS.write_text(json.dumps(load() | {point_name(process, temp): entry}, indent=1))
+            print(f"{point_name(process, temp):10s} exit {entry['exit']} {json.dumps(entry['figures'])}", flush=True)
+    results = load()
+    DOCUMENT.write_text(render(results))
+    return 0 if all(entry["exit"] == 0 for entry in results.values()) else 1
+
+
+# ------------------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------------------
+
 def main():
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--table", action="store_true")
+    parser.add_argument("--points")
+    parser.add_argument("--render", action="store_true")
+    arguments, rest = parser.parse_known_args()
+    if arguments.render:
+        DOCUMENT.write_text(render(load()))
+        return 0
+    if arguments.table:
+        return table(arguments.points.split(",") if arguments.points else None)
+    sys.argv[1:] = rest
+
     started = clock.process_time()
     point, folder, workspace = spicelib.block_workspace("bias_cp_lpf", ["bias", "lpf"], "lpf")
 
@@ -277,6 +466,8 @@ def main():
     else:
         leak_hot, leak_hot_worst = leak, leak_worst
 
+    charge, area, peak = gear_exit(workspace)
+
     spicelib.figure("preset_settle_ns", settle * 1e9)
     spicelib.figure("preset_error_mv", error * 1e3)
     spicelib.figure("release_step_mv", step * 1e3)
@@ -288,12 +479,21 @@ def main():
     spicelib.figure("leak_window_na", leak_worst * 1e9)
     spicelib.figure("leak_125c_vpreset_na", leak_hot * 1e9)
     spicelib.figure("leak_125c_window_na", leak_hot_worst * 1e9)
+    spicelib.figure("gear_exit_charge_fc", charge * 1e15)
+    spicelib.figure("gear_exit_area_mv_ns", area * 1e12)
+    spicelib.figure("gear_exit_peak_mv", peak * 1e3)
     spicelib.figure("bench_cpu_s", clock.process_time() - started + spicelib.child_cpu_seconds())
 
     if settle * 1e9 > SETTLE_MAX_NS:
         failures.append(f"preset settles in {settle * 1e9:.0f} ns")
     if abs(step) * 1e3 > STEP_MAX_MV:
         failures.append(f"release step of {step * 1e3:.2f} mV")
+    if abs(area) * 1e12 > GEAR_AREA_MAX_MV_NS:
+        failures.append(f"gear exit leaves {area * 1e12:.2f} mV.ns on VCTRL")
+    if abs(peak) * 1e3 > GEAR_PEAK_MAX_MV:
+        failures.append(f"gear exit moves VCTRL by {peak * 1e3:.3f} mV")
+    if abs(charge) * 1e15 > GEAR_CHARGE_MAX_FC:
+        failures.append(f"gear exit leaves {charge * 1e15:.2f} fC in the filter")
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
     return 1 if failures else 0
