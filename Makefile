@@ -94,6 +94,10 @@ mismatch: $(STAMP)
 static-offset: $(STAMP)
 	$(PYTHON) bench/blocks/static_offset.py --table
 
+.PHONY: lpf-table
+lpf-table: $(STAMP)
+	$(PYTHON) bench/blocks/lpf.py --table
+
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py
 

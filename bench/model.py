@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 from bench import mismatch, ring, seeds, spicelib  # noqa: E402
 from bench.blocks import cp as cp_bench  # noqa: E402
 from bench.blocks import ldo as ldo_bench  # noqa: E402
+from bench.blocks import lpf as lpf_bench  # noqa: E402
 from model import measure, plan, sampled  # noqa: E402
 
 VCTRL_SPREAD = sampled.VCTRL_SPREAD_V
@@ -300,6 +301,7 @@ def characterise_blocks(point, folder):
     print(f"# ring gain measured at codes {', '.join(map(str, measured))}, interpolated between", flush=True)
     gain, pole, offset = regulator(workspace, vpreset, load)
     delay = dividers(workspace, point.vdd)
+    exit_charge = lpf_bench.gear_exit(workspace)[0]
     parameters = sampled.Parameters(
         source=f"model, block parameters from schematic decks at {point.name} {point.temp:g} C",
         corner=point.name, temp=point.temp, vdd=point.vdd,
@@ -307,7 +309,7 @@ def characterise_blocks(point, folder):
         icp_up_gear=currents["up_gear"], icp_dn_gear=-currents["dn_gear"],
         leakage=currents["idle"], r=r, r_gear=r_gear, c1=c1, c2=c2,
         ldo_gain=gain, ldo_pole_hz=pole, ldo_offset=offset,
-        divider_delay=delay, pfd_reset=sampled.PFD_RESET_S, ring=curves)
+        divider_delay=delay, pfd_reset=sampled.PFD_RESET_S, ring=curves, gear_exit_charge_c=exit_charge)
     return parameters, load
 
 

@@ -17,12 +17,12 @@ C2  VCTRL VSS {10p*cspread}
 Rg  VCTRL ng  {200*rspread}
 
 * gear switch
-* 8 x 192 lvt PMOS fins keep R in gear within 3 % of R/4 (185 against 180 ohm at ss).
+* 8 x 192 lvt PMOS fins keep R in gear within 2 % of R/4 (at most 0.254 R, lpf bench).
 * slvt would halve that but leaks a few kohm across R when off at 125 C. The NMOS side
 * carries little at VCTRL near VDD - 0.25 V. Its fins are set so that its gate's fall on ng
-* cancels the PMOS gate's rise after the PMOS has turned off, which would otherwise reach
-* VCTRL through Rg and leave R1 as a VCTRL step of about 5 mV.ns (216 against 192 fins,
-* within 0.25 mV.ns over the window and the nine points, lpf bench).
+* cancels the rise of the PMOS gate after the PMOS has turned off, which would otherwise
+* pass through Rg and R1 into C1 and put about 5 mV.ns on VCTRL. With 216 against 192 fins
+* the exit leaves 0.3 mV.ns at most over the nine points and over the window at tt.
 Ngp1 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ngp2 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ngp3 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
@@ -42,8 +42,9 @@ Ngn8 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} p
 
 * dummies on C1, gates swapped
 * Each switch device has a twin on C1 whose gate swings the other way, so the channel and
-* overlap charge of the exit is returned to the filter as a whole (9 fC without them).
-* On C1 their own transient leaves no mark on VCTRL.
+* overlap charge of the exit is taken back from the filter as a whole (9 fC without them).
+* On C1 their own transient leaves no mark on VCTRL. The PMOS twins are on in lock and add
+* about 1.5 nA of gate leakage out of C1.
 Ndp1 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ndp2 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ndp3 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
@@ -62,7 +63,7 @@ Ndn7 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} 
 Ndn8 nc1 gp nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} psej={jperim(216)} pdej={jperim(216)}
 
 * gate ramps
-* The two gate lines ramp over about 2 ns through equal RC, so the PMOS channel drains into
+* The two gate lines ramp through equal RC (about 2.4 ns), so the PMOS channel drains into
 * C1 while the switch still conducts and the lines stay in step within a few per cent. The
 * 1 pF caps swamp the gates' own capacitance, which differs between the lines in time.
 * GEAR sees one 2-fin inverter.

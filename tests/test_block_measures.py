@@ -120,6 +120,8 @@ def block_decks():
         yield f"lpf preset {method}", lpf.preset_body(method)
     yield "lpf leakage", lpf.leakage_body(0.7)
     yield "lpf gear", lpf.gear_body(True)
+    yield "lpf gear exit", lpf.gear_exit_body("0.45")
+    yield "lpf gear pin", lpf.gear_pin_body(True)
     yield "ldo dc", ldo.dc_body(0.45, True, 0.7)
     yield "ldo ac", ldo.ac_body(netlist, 0.45, 1.0, True)
     yield "ldo noise", ldo.noise_body(0.45, 1.0, True)
