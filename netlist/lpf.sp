@@ -43,8 +43,9 @@ Ngn8 ng gn nc1 VSS nmos_lvt l=20n nfin=216 asej={jarea(216)} adej={jarea(216)} p
 * dummies on C1, gates swapped
 * Each switch device has a twin on C1 whose gate swings the other way, so the channel and
 * overlap charge of the exit is taken back from the filter as a whole (9 fC without them).
-* On C1 their own transient leaves no mark on VCTRL. The PMOS twins are on in lock and add
-* about 1.5 nA of gate leakage out of C1.
+* On C1 their own transient leaves no mark on VCTRL. The PMOS twins are on in lock, and with
+* the larger NMOS side the filter leaks 1.4 nA (tt 27 C) to 2.9 nA (ff 125 C) more than the
+* plain switch did.
 Ndp1 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ndp2 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ndp3 nc1 gn nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
