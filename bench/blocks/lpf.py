@@ -230,6 +230,8 @@ Vtap    vpre   0      {{{PRESET_RATIO}*vdd}}
 Vctrl   vctrl  0      {{{PRESET_RATIO}*vdd}}
 Vgear   gear   0      dc {level} ac 1
 Xlpf    vdd 0 vctrl pre gear vpre ibn lpf
+* as in the R deck, the operating point needs a shunt at some points (10 GOhm)
+.options rshunt=1e10
 .control
 op
 ac lin 1 {PIN_HZ:g} {PIN_HZ:g}
