@@ -366,7 +366,9 @@ def table_entry(point):
 
 
 def number(value):
-    return "none" if value is None else f"{value:.3g}"
+    if value is None:
+        return "none"
+    return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
 
 
 def render(results):
