@@ -109,3 +109,19 @@ def test_gear_exit_deck_runs_once():
     words = [line.split()[0].lower() for line in body.split("\n") if line.split()]
     assert ".control" in words and not any(word.startswith(".meas") for word in words)
     assert "drive" in body and "Rhold" in body
+
+
+# ------------------------------------------------------------------------------------------
+# GEAR pin load
+# ------------------------------------------------------------------------------------------
+
+def test_pin_capacitance_of_a_known_current():
+    current = -2 * np.pi * lpf.PIN_HZ * 56e-15
+    assert lpf.pin_capacitance(f"Note: done\npin = {current:.9e}\n") == pytest.approx(56e-15, rel=1e-6)
+    assert lpf.pin_capacitance(f"pin = {current / 2:.9e}\n") == pytest.approx(28e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["pin = 3.5e-07\n", "pin = 0\n", "no figure here\n", "pin = nan\n"])
+def test_pin_capacitance_of_a_bad_log_fails(text):
+    with pytest.raises(spicelib.SimulationError):
+        lpf.pin_capacitance(text)

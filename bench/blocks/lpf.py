@@ -241,13 +241,23 @@ print pin
 """
 
 
+def pin_capacitance(text):
+    """Capacitance (F) from the imaginary current through the pin's source at 1 V.
+
+    The source's current runs from its plus node through itself, so a capacitive pin gives
+    a negative value, and anything else is not a gate load.
+    """
+    current = spicelib.measures(text, "pin")["pin"]
+    if not current < 0:
+        raise spicelib.SimulationError(f"GEAR pin current {current:.3g} A is not capacitive")
+    return -current / (2 * np.pi * PIN_HZ)
+
+
 def gear_pin_capacitance(workspace):
     """The larger of the GEAR pin's capacitance at its two levels (F)."""
-    found = []
-    for high in (False, True):
-        text = workspace.simulate(f"lpf_gear_pin_{int(high)}", f"lpf GEAR pin at {workspace.point}", gear_pin_body(high))
-        found.append(abs(spicelib.measures(text, "pin")["pin"]) / (2 * np.pi * PIN_HZ))
-    return max(found)
+    return max(pin_capacitance(workspace.simulate(f"lpf_gear_pin_{int(high)}", f"lpf GEAR pin at {workspace.point}",
+                                                  gear_pin_body(high)))
+               for high in (False, True))
 
 
 # ------------------------------------------------------------------------------------------
