@@ -22,7 +22,8 @@ Rg  VCTRL ng  {200*rspread}
 * carries little at VCTRL near VDD - 0.25 V. Its fins are set so that its gate's fall on ng
 * cancels the rise of the PMOS gate after the PMOS has turned off, which would otherwise
 * pass through Rg and R1 into C1 and put about 5 mV.ns on VCTRL. With 216 against 192 fins
-* the exit leaves 0.3 mV.ns at most over the nine points and over the window at tt.
+* the exit leaves 0.23 mV.ns at most at VPRESET over the nine points, and 0.43 mV.ns at the
+* window ends of ss and ff at -40 and 125 C.
 Ngp1 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ngp2 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Ngp3 ng gp nc1 VDD pmos_lvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
