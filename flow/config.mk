@@ -42,6 +42,12 @@ export PLACE_DENSITY                      = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Timing-driven placement rebuffers every net, and its rebuffer aborts (RSZ-2008) on an
+# output whose load no single buffer of its fast set drives within the Liberty's slew limit
+# (GEAR, BAND[3] and BAND[4]). Placement is wirelength-driven, and the port buffers of those
+# outputs are sized by the repair that follows placement.
+export GPL_TIMING_DRIVEN                  = 0
+
 # ------------------------------------------------------------------------------------------
 # Run time
 # ------------------------------------------------------------------------------------------

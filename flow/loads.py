@@ -166,10 +166,11 @@ def device_entry(fields):
     if "l" not in params or "nfin" not in params:
         raise LoadError(f"device {fields[0]} gives no l or nfin")
     length_nm = value(params["l"], {}) * 1e9
-    fins = value(params["nfin"], {}) * value(params.get("m", "1"), {})
-    if length_nm <= 0 or fins <= 0 or fins != int(fins) or abs(length_nm - round(length_nm)) > 1e-6:
-        raise LoadError(f"device {fields[0]} has l {length_nm} nm and {fins} fins")
-    return fields[5], int(round(length_nm)), int(fins)
+    fins, copies = value(params["nfin"], {}), value(params.get("m", "1"), {})
+    if length_nm <= 0 or abs(length_nm - round(length_nm)) > 1e-6 or \
+            not all(number > 0 and number == int(number) for number in (fins, copies)):
+        raise LoadError(f"device {fields[0]} has l {length_nm} nm, {fins} fins and m {copies}")
+    return fields[5], int(round(length_nm)), int(fins * copies)
 
 
 def net_load(subcircuits, name, port, path=""):
@@ -424,6 +425,15 @@ def measure_body(keys, vdd):
     return "\n".join(lines), names
 
 
+def per_fin_af(integral, vdd):
+    """Charge per fin and volt in aF from the integral of a driving source's current.
+
+    ngspice gives a source's current from its positive node through the source, so the
+    charge that flows out into the device is the negative of the integral.
+    """
+    return -integral / vdd / MEASURE_FINS * 1e18
+
+
 def needed_keys(subcircuits, outputs):
     keys = set()
     top_ports = subcircuits[TOP][0]
@@ -448,7 +458,7 @@ def measure(table=TABLE):
         log = workspace.simulate("fin_cap", f"capacitance per fin, {point}", body)
         charges = spicelib.measures(log, *(name for name, _ in names))
         for name, (model, length_nm, role, bias) in names:
-            per_fin = -charges[name] / point.vdd / MEASURE_FINS * 1e18
+            per_fin = per_fin_af(charges[name], point.vdd)
             if not per_fin > 0:
                 raise LoadError(f"{name} at {point} gives {per_fin} aF a fin")
             rows.append({"model": model, "l_nm": length_nm, "role": role, "bias": bias, "corner": corner,
