@@ -26,7 +26,11 @@ The core is sized for 30 % utilisation (CORE_UTILIZATION), global placement aims
 density of 0.45 (PLACE_DENSITY), and global and detailed placement keep one free site beside
 each cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT). Detailed
 routing takes most of the run, and the sparse placement leaves the router fewer end-of-line
-conflicts on M2 at the pins to clean up.
+conflicts on M2 at the pins to clean up. Global placement is wirelength-driven
+(GPL_TIMING_DRIVEN = 0). The timing-driven mode rebuffers every net and aborts
+(RSZ-2008, wire step options empty) on an output whose load no buffer of its fast set can
+drive within the Liberty's slew limit, which GEAR, BAND[3] and BAND[4] exceed (section 5).
+The port buffers of those outputs are sized by the repair that follows placement.
 
 In a development run with the settings above (routed layout, 1276 CPU-s and 496 s of wall
 time with four threads, on a shared machine) detailed routing took 1020 CPU-s. Its first two iterations
@@ -92,7 +96,7 @@ From WLO, WHI                      False. The comparators latch on WCK, hold the
 The register port is driven by a master on REF, as in the transistor loop's wrapper. ADDR and
 WDATA are held around a write, and WE is sampled on one REF rising edge, so these inputs are
 timed against REF with the port delays in the table below. Every input is driven by a
-BUFx2 cell, and every output is loaded with 4 fF.
+BUFx2 cell, and every output carries the load of section 5.
 
 =====================================================  ======  ========  ========
 Ports                                                  Clock   Max (ps)  Min (ps)
@@ -106,7 +110,80 @@ VCOEN (output)                                         SCKC    1000      0
 EN is RSTN itself and has no timed path. WDATA[31:29] drive nothing, because the widest
 register field ends at bit 28.
 
-5 Corners and parasitics
+5 Output loads
+==============
+
+Each output of pll_ctrl that stays inside the IP is loaded with what pll_top connects to it.
+``flow/loads.py`` writes these loads into the SDC between the lines ``# loads-begin`` and
+``# loads-end``. It follows each output from its pin of pll_top (BAND[i] is Bi, DIVSEL[i] is
+Si, the other outputs have their own names) through the subcircuits of ``netlist/`` and
+sums the fins of every kit device on the net by model, length and role, the capacitors on
+the net, and one wire load (cwire of ``netlist/wire.sp``) for the route from the logic. A
+device with only its gate on the net is a gate load. A device with source, drain and well on
+the net is a channel load, as in the bank bits of the VCO and of the control sensor ring.
+Any other connection, a resistor on the net or an unreadable device line stops the
+generator with an error.
+
+The charge per fin of each device kind is measured by ``python3 flow/loads.py measure``
+(schematic, kit models). It drives one 16-fin device with the junction rule from 0 to VDD
+through its own source and integrates the source current, at the nine corner points (tt, ss
+and ff at -40, 27 and 125 °C, each at its own supply), and writes ``flow/fin_cap.csv``.
+Two biases bound the charge. At the max bias the channel inverts over the swing: a gate load
+has its source at VSS (NMOS) or VDD (PMOS) and its drain moving against the gate as in an
+inverter, and a channel load has its gate at the level that inverts it. At the min bias the
+channel stays off. The charge per fin was the same at 1, 4, 16 and 64 fins and with a ramp
+four times slower. The measured values are given in the table below.
+
+==========================  ==================  =================  =================
+Device kind and role        Max bias, tt 27 °C  Max bias, range    Min bias, range
+==========================  ==================  =================  =================
+nmos_lvt 20 nm, gate        57.3 aF             49.8 to 68.2 aF    21.1 to 24.0 aF
+nmos_lvt 40 nm, gate        79.7 aF             65.9 to 101.4 aF   21.1 to 24.0 aF
+pmos_lvt 20 nm, gate        59.0 aF             50.5 to 71.4 aF    21.1 to 24.0 aF
+pmos_lvt 240 nm, channel    311.1 aF            224.0 to 459.4 aF  21.1 to 24.2 aF
+==========================  ==================  =================  =================
+
+``set_load -max`` is the largest sum over the nine points, which synthesis repair and the
+setup check see, and ``set_load -min`` the smallest, which the hold check sees. The
+largest sums come from ff, whose thinner gate oxide carries the most charge, so the setup
+check at the slow Liberty sees more load than the slow process would give. The loads of
+the present netlists are listed in the following table.
+
+=======================  ========  ========  ========  ==========================================
+Output                   Pin of    Max (fF)  Min (fF)  Devices on the net (fins)
+                         pll_top
+=======================  ========  ========  ========  ==========================================
+BAND[4]                  B4        220.7     10.3      VCO bank bits, pmos_lvt 240 nm channel 480
+BAND[3]                  B3        110.4     5.2       VCO bank bits, channel 240
+BAND[2]                  B2        55.3      2.7       VCO bank bits, channel 120
+BAND[1]                  B1        27.7      1.4       VCO bank bits, channel 60
+BAND[0]                  B0        13.9      0.8       VCO bank bits, channel 30
+GEAR                     GEAR      106.7     33.1      gear switch and its inverter (lpf), pump
+                                                       gear switches, nmos gate 1550, pmos gate 12
+SEN                      SEN       49.9      3.1       sensor regulator and ring enables, control
+                                                       ring bank, channel 103, gates 36
+EN                       EN        19.1      6.0       bias and regulator enables, gates 278
+VCOEN                    VCOEN     13.5      4.3       ring footer and pull-up, gates 196
+PRE                      PRE       11.1      3.5       preset switches and inverter (lpf), gates 160
+CPEN                     CPEN      1.1       0.45      PFD and pump enables, gates 14
+DIVRSTB                  DIVRSTB   1.1       0.45      divider resets, gates 14
+WCK                      WCK       1.3       0.49      window comparators' clock, gates 16
+SRSTB                    SRSTB     1.0       0.40      sensor divider resets, gates 12
+DIVSEL[3:0]              S3 to S0  0.43      0.23      modulus decode, gates 4 (6 on DIVSEL[2],
+                                                       0.57 and 0.28 fF)
+RDATA, LOCK, LOL, ERR    none      4         4         outside the IP
+=======================  ========  ========  ========  ==========================================
+
+RDATA, LOCK, LOL and ERR leave the IP for the converter's logic, which no netlist here
+holds, so they keep 4 fF (a few gate inputs and their wire). EN is RSTN itself and is not
+timed (section 3), but carries its load all the same.
+
+After a change to a cell, ``python3 flow/loads.py`` rewrites the block. A new device kind,
+length or role needs ``python3 flow/loads.py measure`` first, and the generator names the
+missing entry. ``flow/run.sh`` and the unit tests stop when the SDC's loads differ from the
+netlists (``python3 flow/loads.py check``).
+
+6 Corners and parasitics
 ========================
 
 The routed design (``6_final.odb``) is timed with one Liberty corner loaded in each session,
@@ -119,7 +196,7 @@ parasitics. Drivers and input ports that drive nothing (WDATA[31:29] among them)
 to read and are not counted. The figure is the worst slack over the path groups of every
 capture clock, including recovery, removal and the output checks.
 
-6 Results
+7 Results
 =========
 
 The figures below come from the extracted layout (routed, OpenRCX parasitics) and were
@@ -142,7 +219,7 @@ to fix its hold to the write registers, also lie on this path. In the same run t
 design holds 6384 standard cells (taps, ties and buffers included, fill excluded) in
 741.2 µm² of cell area.
 
-7 Planted fault
+8 Planted fault
 ===============
 
 ``tests/faults/flow_hold_repair.patch`` switches off the timing repair after the clock tree

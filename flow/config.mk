@@ -30,6 +30,10 @@ export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN   = 20
 export HOLD_SLACK_MARGIN    = 20
 
+# GEAR (107 fF) and BAND[3] (110 fF) came out of repair at 340 and 295 ps of slew against
+# the slow Liberty's 320 ps. Repair to 80 % of the limit leaves room for the routed wire.
+export SLEW_MARGIN          = 20
+
 # ------------------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------------------

@@ -20,6 +20,9 @@ for tool in make openroad yosys; do
 done
 [ -f "$flow_home/Makefile" ] || { echo "run.sh: no ORFS flow in $flow_home" >&2; exit 2; }
 
+# Output loads must match the netlists that the logic drives
+python3 "$root/flow/loads.py" check || { echo "run.sh: output loads out of date" >&2; exit 2; }
+
 # ------------------------------------------------------------------------------------------
 # Stock flow from a clean folder
 # ------------------------------------------------------------------------------------------
