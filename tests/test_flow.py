@@ -234,6 +234,8 @@ def test_loads_block_written(tmp_path):
 def test_loads_committed_sdc_current():
     old, new = loads.generated_sdc()
     assert old == new, "run python3 flow/loads.py: the SDC's loads differ from the netlists"
+    assert loads.main(["check"]) == 0
+    assert loads.main(["write"]) == 2
 
 
 def test_loads_measure_bias():
