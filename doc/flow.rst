@@ -32,14 +32,17 @@ conflicts on M2 at the pins to clean up. Global placement is wirelength-driven
 drive within the Liberty's slew limit, which GEAR, BAND[3] and BAND[4] exceed (section 5).
 The port buffers of those outputs are sized by the repair that follows placement.
 
-In a development run with the settings above (routed layout, 1276 CPU-s and 496 s of wall
-time with four threads, on a shared machine) detailed routing took 1020 CPU-s. Its first two iterations
+In a development run of the earlier settings (timing-driven placement, 4 fF on every
+output, routed layout, 1276 CPU-s and 496 s of wall time with four threads, on a shared
+machine) detailed routing took 1020 CPU-s. Its first two iterations
 each route the whole design again (367 and 391 CPU-s), since the first leaves 1155
 violations, most of them M2 end-of-line keep-outs. Two threads saved 3 % of its CPU and
 lengthened it from 309 to 518 s. Padding of two sites with signals up to M5
 (MAX_ROUTING_LAYER) shortened detailed routing to 868 CPU-s but took setup slack from 173.7
 to 133.3 ps, and the whole run did not come out shorter, so the settings above stay.
-Stopping before the GDS merge saves about 3 s.
+Stopping before the GDS merge saves about 3 s. With the present settings and two threads
+(NUM_CORES = 2) the run of section 7 took 1578 CPU-s and 917 s, of which detailed routing
+took 1328 CPU-s and 702 s.
 
 2 Clocks
 ========
@@ -200,24 +203,35 @@ capture clock, including recovery, removal and the output checks.
 =========
 
 The figures below come from the extracted layout (routed, OpenRCX parasitics) and were
-printed by the flow bench in the CI rehearsals of commits 3c8477f and 3831480 (.ci/run on
-a fresh clone), which gave the same figures. The flow took 1158 and 1487 CPU-s
-(bench_cpu_s) in the two, almost all of it in OpenROAD. The limits are those of the
+printed by the flow bench on commit 0704d4b in a development run with two threads
+(bench_cpu_s 1578, almost all of it in OpenROAD). The limits are those of the
 specification's rows logic_route, logic_setup and logic_hold.
 
 =======================================  ==========  ==========  ===================
 Figure                                   Value       Limit       Worst path group
 =======================================  ==========  ==========  ===================
 Routing violations after detailed route  0           at most 0
-Setup slack, slow Liberty                173.7 ps    at least 0  REF output setup
-Hold slack, fast Liberty                 18.7 ps     at least 0  SCKC hold
+Setup slack, slow Liberty                111.6 ps    at least 0  REF output setup
+Hold slack, fast Liberty                 18.5 ps     at least 0  REF hold
 =======================================  ==========  ==========  ===================
 
 The REF output group holds the combinational read path from ADDR to RDATA, whose port
 delays take 3000 ps of the REF period. The hold buffers that timing repair places on ADDR,
-to fix its hold to the write registers, also lie on this path. In the same run the routed
-design holds 6384 standard cells (taps, ties and buffers included, fill excluded) in
-741.2 µm² of cell area.
+to fix its hold to the write registers, also lie on this path. The routed design holds
+6709 standard cells (taps, ties and buffers included, fill excluded) in 770.5 µm² of cell
+area.
+
+The heavily loaded outputs keep wide margins. In the same layout at the slow Liberty,
+BAND[4] is driven by a BUFx24 that repair placed after its port buffer (211 ps of slew at
+the pin, 2374 ps of setup slack) and GEAR by a BUFx8 (233 ps, 2331 ps). No pin exceeds
+the slew or capacitance limit of either Liberty. At the fast Liberty the least output hold
+slack is 110 ps (VCOEN).
+
+The CI rehearsals of commits 3c8477f and 3831480, with 4 fF on every output and
+timing-driven placement, gave 0 violations, 173.7 ps of setup slack and 18.7 ps of hold
+slack (SCKC hold). A run of d31c791, with the netlists' loads and wirelength-driven
+placement but without the slew margin, gave 111.2 ps of setup slack on the same read path,
+whose RDATA loads did not change, so the lower setup slack follows the placement mode.
 
 8 Planted fault
 ===============
