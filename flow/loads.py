@@ -404,7 +404,7 @@ def bias_nets(model, role, bias):
     return "q", gate, "q", "q"
 
 
-def measure_body(keys, vdd):
+def measure_body(keys):
     lines = ["Vdd   vdd  0  {vdd}",
              "Vramp ramp 0  PWL(0 0 200p 0 1200p {vdd} 2n {vdd})",
              "Einv  inv  0  vdd ramp 1"]
@@ -454,7 +454,7 @@ def measure(table=TABLE):
         point = spicelib.corner(corner, temp=temp)
         workspace = spicelib.Workspace(ROOT / "build" / "work" / "loads" / f"{corner}_{temp}C", point,
                                        cells=[])
-        body, names = measure_body(keys, point.vdd)
+        body, names = measure_body(keys)
         log = workspace.simulate("fin_cap", f"capacitance per fin, {point}", body)
         charges = spicelib.measures(log, *(name for name, _ in names))
         for name, (model, length_nm, role, bias) in names:

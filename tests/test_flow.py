@@ -323,7 +323,7 @@ def test_loads_measure_known_capacitor(tmp_path):
     from bench import spicelib
 
     point = spicelib.corner("tt")
-    body, names = loads.measure_body([("nmos_lvt", 20, "gate")], point.vdd)
+    body, names = loads.measure_body([("nmos_lvt", 20, "gate")])
     fins = loads.MEASURE_FINS
     body = body.replace(".tran", f"Vknown known ramp 0\nCknown known 0 {fins * 50}a\n.tran")
     body += "\n.meas tran known integ i(Vknown) from=0 to=2n"
