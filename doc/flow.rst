@@ -242,4 +242,7 @@ Without the hold buffers the register port inputs reach their registers before t
 does. In the rehearsal of commit 3831480 the fault's rerun of the flow (routed layout) gave a
 hold slack of -113.4 ps on REF hold, so row logic_hold failed, with 0 routing violations,
 386.0 ps of setup slack and 5759 cells, in 1183 CPU-s. The rehearsal of commit 3c8477f gave
-the same hold slack in 1107 CPU-s.
+the same hold slack in 1107 CPU-s. With the netlists' output loads (patch applied to a copy
+of commit fdda913, development run with two threads) the fault gave -118.9 ps on REF hold,
+from WDATA[23] to its control register, with 0 routing violations, 409.8 ps of setup slack
+and 6034 cells, in 1409 CPU-s.
