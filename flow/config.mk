@@ -30,6 +30,10 @@ export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN   = 20
 export HOLD_SLACK_MARGIN    = 20
 
+# GEAR (107 fF) and BAND[3] (110 fF) came out of repair at 340 and 295 ps of slew against
+# the slow Liberty's 320 ps. Repair to 80 % of the limit leaves room for the routed wire.
+export SLEW_MARGIN          = 20
+
 # ------------------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------------------
@@ -41,6 +45,12 @@ export CORE_MARGIN                        = 2
 export PLACE_DENSITY                      = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Timing-driven placement rebuffers every net, and its rebuffer aborts (RSZ-2008) on an
+# output whose load no single buffer of its fast set drives within the Liberty's slew limit
+# (GEAR, BAND[3] and BAND[4]). Placement is wirelength-driven, and the port buffers of those
+# outputs are sized by the repair that follows placement.
+export GPL_TIMING_DRIVEN                  = 0
 
 # ------------------------------------------------------------------------------------------
 # Run time
