@@ -104,9 +104,9 @@ set_load -min    0.23 [get_ports {DIVSEL[3]}]
 #   PRE: nmos_lvt l=20n gate 152, pmos_lvt l=20n gate 8 fins
 set_load -max   11.06 [get_ports {PRE}]
 set_load -min    3.53 [get_ports {PRE}]
-#   GEAR: nmos_lvt l=20n gate 1550, pmos_lvt l=20n gate 12 fins
-set_load -max  106.69 [get_ports {GEAR}]
-set_load -min   33.14 [get_ports {GEAR}]
+#   GEAR: nmos_lvt l=20n gate 8, pmos_lvt l=20n gate 6 fins
+set_load -max    1.12 [get_ports {GEAR}]
+set_load -min    0.45 [get_ports {GEAR}]
 #   CPEN: nmos_lvt l=20n gate 8, pmos_lvt l=20n gate 6 fins
 set_load -max    1.12 [get_ports {CPEN}]
 set_load -min    0.45 [get_ports {CPEN}]
