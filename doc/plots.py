@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import loop, spicelib  # noqa: E402
+from bench import loop_settling, spicelib  # noqa: E402
 from model import measure, plan  # noqa: E402
 
 RING = ROOT / "build" / "work" / "vco_ring" / "tt_27C" / "ring_tuning.csv"
@@ -51,7 +51,7 @@ def lock(folder, run):
     half = 0.35
     ref = measure.edge_times(settle["time"], settle["ref"], half)
     fb = measure.edge_times(settle["time"], settle["fb"], half)
-    times, errors = measure.nearest_phase_error(ref[ref > loop.settle_release()], fb)
+    times, errors = measure.nearest_phase_error(ref[ref > loop_settling.settle_release()], fb)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(settle["time"] * 1e9, settle["vctrl"], linewidth=0.8)
     top.set_ylabel("VCTRL (V)")
@@ -62,7 +62,7 @@ def lock(folder, run):
     low, high = float(np.min(errors)) * 1e12, float(np.max(errors)) * 1e12
     bottom.set_ylim(low - 0.1 * (high - low) - 20, high + 0.1 * (high - low) + 20)
     for axis in (top, bottom):
-        axis.axvline((loop.settle_release() + plan.GEAR_NS * 1e-9) * 1e9, color="0.5", linestyle=":",
+        axis.axvline((loop_settling.settle_release() + plan.GEAR_NS * 1e-9) * 1e9, color="0.5", linestyle=":",
                      linewidth=0.8)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("FB - REF (ps)")

@@ -110,37 +110,37 @@ def test_correction_rejects_garbled_input():
 # ------------------------------------------------------------------------------------------
 # Loop bench pieces
 # ------------------------------------------------------------------------------------------
-from bench import loop, spicelib  # noqa: E402
+from bench import loop, loop_common, loop_locked, loop_replay, loop_ring_fit, loop_settling, spicelib  # noqa: E402
 
 
 def test_reference_follows_the_probe_then_its_grid_and_steps():
     feedback = np.array([2.16e-9, 6.31e-9 + 15e-12, 10.47e-9 + 15e-12])
-    timing = loop.place_reference(feedback, -1e-12, 30e-12)
+    timing = loop_locked.place_reference(feedback, -1e-12, 30e-12)
     rises = np.array(timing.rises)
     np.testing.assert_allclose(rises[:3], feedback + 1e-12 - 30e-12, atol=1e-18)
     grid = rises[3:] - rises[2]
-    np.testing.assert_allclose(grid[:loop.HELD_CYCLES], TREF * np.arange(1, loop.HELD_CYCLES + 1), atol=1e-18)
-    np.testing.assert_allclose(grid[loop.HELD_CYCLES:] - loop.PHASE_STEP,
-                               TREF * np.arange(loop.HELD_CYCLES + 1, loop.HELD_CYCLES + loop.STEP_CYCLES + 1),
-                               atol=1e-18)
+    cycles, stepped_cycles = loop_common.HELD_CYCLES, loop_locked.STEP_CYCLES
+    np.testing.assert_allclose(grid[:cycles], TREF * np.arange(1, cycles + 1), atol=1e-18)
+    np.testing.assert_allclose(grid[cycles:] - loop_locked.PHASE_STEP,
+                               TREF * np.arange(cycles + 1, cycles + stepped_cycles + 1), atol=1e-18)
     pins = rises + 30e-12
     held = pins[(pins > timing.held_from) & (pins < timing.held_to)]
     stepped = pins[pins > timing.held_to]
-    assert held.size == loop.HELD_CYCLES and stepped.size == loop.STEP_CYCLES
+    assert held.size == cycles and stepped.size == stepped_cycles
     assert stepped[-1] < timing.stop
 
 
 def test_reference_placement_rejects_bad_edges():
     with pytest.raises(MeasurementError):
-        loop.place_reference([2e-9], 0.0, 30e-12)
+        loop_locked.place_reference([2e-9], 0.0, 30e-12)
     with pytest.raises(MeasurementError):
-        loop.place_reference([2e-9, 3e-9], 0.0, 30e-12)
+        loop_locked.place_reference([2e-9, 3e-9], 0.0, 30e-12)
     with pytest.raises(MeasurementError):
-        loop.place_reference([10e-12, 4.01e-9], 0.0, 30e-12)
+        loop_locked.place_reference([10e-12, 4.01e-9], 0.0, 30e-12)
 
 
 def test_reference_pwl_rises_where_asked():
-    text = loop.reference_edges([2e-9, 6e-9], 20e-9)
+    text = loop_common.reference_edges([2e-9, 6e-9], 20e-9)
     values = text.split("pwl(")[1].split(")")[0].split()
     times = np.array([float(word) for word in values[0::2]])
     assert np.all(np.diff(times) >= 0)
@@ -150,19 +150,19 @@ def test_reference_pwl_rises_where_asked():
 
 def test_ring_fit_takes_the_last_slot_of_each_code():
     codes = [3, 4, 5]
-    sequence = loop.fit_sequence(codes)
-    assert sequence == [code for code in codes for _ in range(loop.FIT_SLOTS)]
+    sequence = loop_ring_fit.fit_sequence(codes)
+    assert sequence == [code for code in codes for _ in range(loop_ring_fit.FIT_SLOTS)]
     slots = np.array([[6.34e9, 1.1e-3], [6.33e9, 1.2e-3], [6.09e9, 1.3e-3], [6.02e9, 1.4e-3],
                       [5.80e9, 1.5e-3], [5.74e9, 1.6e-3]])
-    np.testing.assert_allclose(loop.settled_slots(slots, codes), slots[1::2])
-    np.testing.assert_allclose(loop.settled_slots(slots[::-1], codes), slots[::-1][1::2])
+    np.testing.assert_allclose(loop_ring_fit.settled_slots(slots, codes), slots[1::2])
+    np.testing.assert_allclose(loop_ring_fit.settled_slots(slots[::-1], codes), slots[::-1][1::2])
 
 
 def test_ring_fit_with_slots_missing_fails():
     with pytest.raises(MeasurementError, match="5 ring slots"):
-        loop.settled_slots(np.ones((5, 2)), [3, 4, 5])
+        loop_ring_fit.settled_slots(np.ones((5, 2)), [3, 4, 5])
     with pytest.raises(MeasurementError):
-        loop.settled_slots(np.ones((0, 2)), [3, 4, 5])
+        loop_ring_fit.settled_slots(np.ones((0, 2)), [3, 4, 5])
 
 
 class StallingWorkspace:
@@ -189,35 +189,35 @@ def settings(scale, step, trtol):
 
 def test_stall_time_from_the_log():
     line = "doAnalyses: TRAN:  Timestep too small; time = 1.33773e-07, timestep = 5e-23: cause unrecorded."
-    assert loop.stall_time(f"note\n{line}\n") == pytest.approx(1.33773e-07)
-    assert math.isnan(loop.stall_time("simulation aborted\n"))
+    assert loop_settling.stall_time(f"note\n{line}\n") == pytest.approx(1.33773e-07)
+    assert math.isnan(loop_settling.stall_time("simulation aborted\n"))
 
 
 def test_settling_tries_tighten_until_a_run_gets_through(tmp_path, capsys):
-    steps = [step for step, _ in loop.SETTLE_TRIES]
-    trtols = [trtol for _, trtol in loop.SETTLE_TRIES]
+    steps = [step for step, _ in loop_settling.SETTLE_TRIES]
+    trtols = [trtol for _, trtol in loop_settling.SETTLE_TRIES]
     assert steps == sorted(steps, reverse=True) and trtols == sorted(trtols, reverse=True)
-    assert loop.SETTLE_TRIES[0] != loop.SETTLE_TRIES[-1]
+    assert loop_settling.SETTLE_TRIES[0] != loop_settling.SETTLE_TRIES[-1]
 
     passing = StallingWorkspace(tmp_path, 0)
-    assert loop.settle_tries(passing, "t", settings) == "settled"
-    assert passing.decks == [(1.0, *loop.SETTLE_TRIES[0])]
+    assert loop_settling.settle_tries(passing, "t", settings) == "settled"
+    assert passing.decks == [(1.0, *loop_settling.SETTLE_TRIES[0])]
 
     stalling = StallingWorkspace(tmp_path, 1)
-    assert loop.settle_tries(stalling, "t", settings) == "settled"
-    assert stalling.decks == [(1.0, *loop.SETTLE_TRIES[0]), (1.0, *loop.SETTLE_TRIES[1])]
+    assert loop_settling.settle_tries(stalling, "t", settings) == "settled"
+    assert stalling.decks == [(1.0, *loop_settling.SETTLE_TRIES[0]), (1.0, *loop_settling.SETTLE_TRIES[1])]
     assert "at 130.00 ns" in capsys.readouterr().out
 
 
 def test_settling_tries_stop_on_a_stall_at_the_last_settings_or_another_fault(tmp_path):
-    stalling = StallingWorkspace(tmp_path, len(loop.SETTLE_TRIES))
+    stalling = StallingWorkspace(tmp_path, len(loop_settling.SETTLE_TRIES))
     with pytest.raises(spicelib.SimulationError, match="Timestep too small"):
-        loop.settle_tries(stalling, "t", settings)
-    assert [deck[1:] for deck in stalling.decks] == list(loop.SETTLE_TRIES)
+        loop_settling.settle_tries(stalling, "t", settings)
+    assert [deck[1:] for deck in stalling.decks] == list(loop_settling.SETTLE_TRIES)
 
     broken = StallingWorkspace(tmp_path, 1, failure="Transient op failed")
     with pytest.raises(spicelib.SimulationError, match="op failed"):
-        loop.settle_tries(broken, "t", settings)
+        loop_settling.settle_tries(broken, "t", settings)
     assert len(broken.decks) == 1
 
 
@@ -260,12 +260,12 @@ def test_stopped_stage_beside_ends_its_simulation(tmp_path):
 
 def test_locked_deck_starts_the_restorer_at_its_running_mean():
     state = {"vctrl": 0.45, "nc1": 0.451, "vreg": 0.46}
-    deck = loop.locked_deck(spicelib.corner("tt"), 7, 24, state, "", [], 84e-9)
+    deck = loop_locked.locked_deck(spicelib.corner("tt"), 7, 24, state, "", [], 84e-9)
     start = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert len(start) == 1
     assert "v(xcore.xlsh.a)=0.230000" in start[0] and "v(xcore.vreg)=0.460000" in start[0]
     assert "v(xcore.xpfd.yu)=0.7000" in start[0] and "v(xcore.xpfd.yd)=0.7000" in start[0]
-    assert f".tran {1 / 6e9 / loop.STEPS_PER_CYCLE:.4e}" in deck
+    assert f".tran {1 / 6e9 / loop_locked.STEPS_PER_CYCLE:.4e}" in deck
 
 
 # ------------------------------------------------------------------------------------------
@@ -297,11 +297,11 @@ def logic_wave(release=89e-9, stop=400e-9, kick=1e-3, ripple=0.1e-3):
 
 def test_kickback_at_the_window_clock_against_plain_ref_edges():
     wave = logic_wave()
-    figures = loop.kickback(wave, 89e-9 + 40e-12, VDD)
+    figures = loop_settling.kickback(wave, 89e-9 + 40e-12, VDD)
     assert figures["kickback_mv"] == pytest.approx(1.0, abs=0.15)
     assert figures["kickback_ref_mv"] == pytest.approx(0.1, abs=0.02)
     assert figures["kickback_edges"] > 10
-    quiet = loop.kickback(logic_wave(kick=0.5e-3), 89e-9 + 40e-12, VDD)
+    quiet = loop_settling.kickback(logic_wave(kick=0.5e-3), 89e-9 + 40e-12, VDD)
     assert quiet["kickback_mv"] == pytest.approx(0.5, abs=0.15)
 
 
@@ -309,7 +309,7 @@ def test_kickback_without_a_window_clock_fails():
     wave = logic_wave()
     wave["wck"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError, match="window clock"):
-        loop.kickback(wave, 89e-9, VDD)
+        loop_settling.kickback(wave, 89e-9, VDD)
 
 
 def levels(code=7, divsel=12):
@@ -319,29 +319,29 @@ def levels(code=7, divsel=12):
 
 def test_logic_figures_read_release_gear_lock_and_code():
     wave = logic_wave()
-    released, figures = loop.logic_figures(wave, levels(9), 89e-9, VDD)
+    released, figures = loop_settling.logic_figures(wave, levels(9), 89e-9, VDD)
     assert released == pytest.approx(89.04e-9, abs=10e-12)
     assert figures["gear_ns"] == pytest.approx(200, abs=0.1)
     assert figures["logic_lock_ns"] == pytest.approx(250, abs=0.1)
     assert figures["band_code"] == 9 and figures["divsel"] == 12
     assert figures["logic_lock"] == 1 and figures["logic_err"] == 0
-    assert loop.logic_figures(wave, levels(22), 89e-9, VDD)[1]["band_code"] == 22
+    assert loop_settling.logic_figures(wave, levels(22), 89e-9, VDD)[1]["band_code"] == 22
 
 
 def test_logic_figures_fail_on_a_release_off_its_edge():
     wave = logic_wave()
     with pytest.raises(MeasurementError, match="released"):
-        loop.logic_figures(wave, levels(), 85e-9, VDD)
+        loop_settling.logic_figures(wave, levels(), 85e-9, VDD)
     wave["divrstb_s"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError, match="DIVRSTB"):
-        loop.logic_figures(wave, levels(), 89e-9, VDD)
+        loop_settling.logic_figures(wave, levels(), 89e-9, VDD)
 
 
 # ------------------------------------------------------------------------------------------
 # Logic outputs in LOCKED
 # ------------------------------------------------------------------------------------------
 LOCK_EDGE = 30
-REF_DELAY_S = loop.REF_DELAY
+REF_DELAY_S = loop_common.REF_DELAY
 REF_PIN_DELAY = 25e-12
 LOGIC_DELAY = 35e-12
 
@@ -375,7 +375,7 @@ def settled_wave(wck=(0,) * 8, after=17, pre=(0,) * 8, cpen=(1,) * 8, gear=None,
 
 
 def test_locked_logic_reads_a_stopped_window_clock():
-    logic = loop.locked_logic(settled_wave(), VDD)
+    logic = loop_replay.locked_logic(settled_wave(), VDD)
     assert logic.patterns["wck"].levels == (0,) * 8 and logic.patterns["wck"].constant
     assert logic.patterns["pre"].levels == (0,) * 8
     assert logic.patterns["cpen"].levels == (1,) * 8
@@ -385,33 +385,33 @@ def test_locked_logic_reads_a_stopped_window_clock():
 
 @pytest.mark.parametrize("wck", [(1, 1, 1, 1, 0, 0, 0, 0), (0, 0, 0, 1, 1, 1, 1, 0)])
 def test_locked_logic_reads_a_running_window_clock(wck):
-    logic = loop.locked_logic(settled_wave(wck=wck), VDD)
+    logic = loop_replay.locked_logic(settled_wave(wck=wck), VDD)
     pattern = logic.patterns["wck"]
     assert pattern.levels == wck and not pattern.constant and pattern.edges == 2
     assert pattern.delay == pytest.approx(LOGIC_DELAY, abs=3e-12)
 
 
 def test_locked_logic_needs_two_periods_after_lock():
-    loop.locked_logic(settled_wave(after=16), VDD)
+    loop_replay.locked_logic(settled_wave(after=16), VDD)
     with pytest.raises(MeasurementError, match="15 REF cycles after LOCK"):
-        loop.locked_logic(settled_wave(after=15), VDD)
+        loop_replay.locked_logic(settled_wave(after=15), VDD)
 
 
 @pytest.mark.parametrize("wck", [(1, 1, 1, 0, 0, 0), (1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0)])
 def test_locked_logic_rejects_another_period(wck):
     with pytest.raises(MeasurementError, match="neither constant nor repeating"):
-        loop.locked_logic(settled_wave(wck=wck, after=18), VDD)
+        loop_replay.locked_logic(settled_wave(wck=wck, after=18), VDD)
 
 
 def test_locked_logic_rejects_what_the_locked_run_cannot_hold():
     with pytest.raises(MeasurementError, match="GEAR rose"):
-        loop.locked_logic(settled_wave(gear=(0, 0, 0, 0, 1, 1, 1, 1)), VDD)
+        loop_replay.locked_logic(settled_wave(gear=(0, 0, 0, 0, 1, 1, 1, 1)), VDD)
     with pytest.raises(MeasurementError, match="DIVRSTB"):
-        loop.locked_logic(settled_wave(divrstb=(1, 1, 1, 1, 1, 1, 1, 0)), VDD)
+        loop_replay.locked_logic(settled_wave(divrstb=(1, 1, 1, 1, 1, 1, 1, 0)), VDD)
     wave = settled_wave()
     wave["lock_s"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError, match="LOCK rose 0 times"):
-        loop.locked_logic(wave, VDD)
+        loop_replay.locked_logic(wave, VDD)
 
 
 def test_locked_logic_rejects_an_edge_late_in_its_cycle():
@@ -419,21 +419,21 @@ def test_locked_logic_rejects_an_edge_late_in_its_cycle():
     rises = REF_DELAY_S + 10e-12 + REF_PIN_DELAY + TREF * np.arange(LOCK_EDGE + 17)
     wave["wck_s"] = stepped_wave(wave["time"], rises, [0] * (LOCK_EDGE + 4) + [1] * 13, delay=TREF * 0.6)
     with pytest.raises(MeasurementError, match="late in its REF cycle"):
-        loop.locked_logic(wave, VDD)
+        loop_replay.locked_logic(wave, VDD)
 
 
 def test_gear_may_end_in_locked():
-    loop.locked_logic(settled_wave(gear=(1,) * 5 + (0,) * 30), VDD)
+    loop_replay.locked_logic(settled_wave(gear=(1,) * 5 + (0,) * 30), VDD)
 
 
 def test_replay_of_a_constant_and_a_running_output():
     pins = 2e-9 + TREF * np.arange(20)
-    assert loop.replay("wck", loop.Pattern((0,) * 8), pins) == loop.static("wck", 0)
-    running = loop.Pattern((0, 0, 1, 1, 1, 1, 0, 0), 30e-12)
-    times, levels = loop.replayed_edges(running, pins)
+    assert loop_replay.replay("wck", loop_replay.Pattern((0,) * 8), pins) == loop_common.static("wck", 0)
+    running = loop_replay.Pattern((0, 0, 1, 1, 1, 1, 0, 0), 30e-12)
+    times, levels = loop_replay.replayed_edges(running, pins)
     np.testing.assert_allclose(times, pins[[2, 6, 10, 14, 18]] + 30e-12, atol=1e-18)
     assert levels.tolist() == [1, 0, 1, 0, 1]
-    text = loop.replay("wck", running, pins)
+    text = loop_replay.replay("wck", running, pins)
     values = text.split("pwl(")[1].split(")")[0].split()
     assert values[:2] == ["0.000000e+00", "{0}"]
     assert float(values[2]) == pytest.approx(pins[2] + 20e-12) and values[5] == "{vdd}"
@@ -441,17 +441,18 @@ def test_replay_of_a_constant_and_a_running_output():
 
 
 def test_locked_deck_drives_a_running_window_clock():
-    logic = loop.LockedLogic({"pre": loop.Pattern((0,) * 8), "cpen": loop.Pattern((1,) * 8),
-                              "wck": loop.Pattern((1, 1, 1, 1, 0, 0, 0, 0), 30e-12)}, 25e-12)
+    logic = loop_replay.LockedLogic({"pre": loop_replay.Pattern((0,) * 8), "cpen": loop_replay.Pattern((1,) * 8),
+                                     "wck": loop_replay.Pattern((1, 1, 1, 1, 0, 0, 0, 0), 30e-12)}, 25e-12)
     pins = 2e-9 + TREF * np.arange(20)
     state = {"vctrl": 0.45, "nc1": 0.451, "vreg": 0.46}
-    deck = loop.locked_deck(spicelib.corner("tt"), 7, 24, state, "", loop.logic_lines(logic, pins, True), 84e-9)
+    lines = loop_replay.logic_lines(logic, pins, True)
+    deck = loop_locked.locked_deck(spicelib.corner("tt"), 7, 24, state, "", lines, 84e-9)
     assert "vwck wck_s 0 pwl(" in deck and "vcpen cpen_s 0 {vdd}" in deck and "vgear gear_s 0 {0}" in deck
-    opened = loop.logic_lines(logic, pins, False)
+    opened = loop_replay.logic_lines(logic, pins, False)
     assert "vcpen cpen_s 0 {0}" in opened[1]
-    held = loop.toggles_between(logic, pins, pins[3], pins[13])
+    held = loop_replay.toggles_between(logic, pins, pins[3], pins[13])
     assert set(held["wck"]) == {0, 1}
-    assert loop.toggles_between(logic, pins, pins[4] + 0.1e-9, pins[7]) == {}
+    assert loop_replay.toggles_between(logic, pins, pins[4] + 0.1e-9, pins[7]) == {}
 
 
 # ------------------------------------------------------------------------------------------
@@ -459,29 +460,29 @@ def test_locked_deck_drives_a_running_window_clock():
 # ------------------------------------------------------------------------------------------
 def test_periodic_baseline_takes_out_a_window_clock_pattern():
     kick = 1e-12 * np.array([0.0, 0.6, 1.0, 0.8, 0.0, -0.6, -1.0, -0.8])
-    cycles = np.arange(loop.HELD_CYCLES + loop.STEP_CYCLES)
+    cycles = np.arange(loop_common.HELD_CYCLES + loop_locked.STEP_CYCLES)
     errors = 0.5e-12 + kick[(cycles + 3) % 8]
     response = decaying_step(-20e-12)
-    stepped = errors[loop.HELD_CYCLES:] + response
-    baseline = loop.step_baseline(errors[:loop.HELD_CYCLES], loop.STEP_CYCLES, periodic=True)
+    stepped = errors[loop_common.HELD_CYCLES:] + response
+    baseline = loop_locked.step_baseline(errors[:loop_common.HELD_CYCLES], loop_locked.STEP_CYCLES, periodic=True)
     np.testing.assert_allclose(stepped - baseline, response, atol=1e-18)
 
     # a trend can't follow it
-    trend = loop.step_baseline(errors[:loop.HELD_CYCLES], loop.STEP_CYCLES, periodic=False)
+    trend = loop_locked.step_baseline(errors[:loop_common.HELD_CYCLES], loop_locked.STEP_CYCLES, periodic=False)
     assert np.max(np.abs(stepped - trend - response)) > 0.5e-12
 
 
 def test_trend_baseline_continues_the_start_tail():
-    cycles = np.arange(loop.HELD_CYCLES + loop.STEP_CYCLES)
+    cycles = np.arange(loop_common.HELD_CYCLES + loop_locked.STEP_CYCLES)
     tail = 0.4e-12 + 3e-12 * 0.8 ** cycles
     response = decaying_step(20e-12)
-    stepped = tail[loop.HELD_CYCLES:] + response
-    baseline = loop.step_baseline(tail[:loop.HELD_CYCLES], loop.STEP_CYCLES, periodic=False)
+    stepped = tail[loop_common.HELD_CYCLES:] + response
+    baseline = loop_locked.step_baseline(tail[:loop_common.HELD_CYCLES], loop_locked.STEP_CYCLES, periodic=False)
     np.testing.assert_allclose(stepped - baseline, response, atol=0.01e-12)
 
 
 def test_periodic_baseline_needs_a_whole_period_of_held_cycles():
     with pytest.raises(MeasurementError, match="one WCK period"):
-        loop.step_baseline(np.zeros(7), 8, periodic=True)
+        loop_locked.step_baseline(np.zeros(7), 8, periodic=True)
     with pytest.raises(MeasurementError, match="one WCK period"):
-        loop.step_baseline(np.zeros(10), 9, periodic=True)
+        loop_locked.step_baseline(np.zeros(10), 9, periodic=True)
