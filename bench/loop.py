@@ -17,7 +17,9 @@ its run:
                and dividers behavioural, fitted at this corner to the ring driven through
                the ldo from VCTRL; pll_ctrl runs in Icarus through d_cosim from its
                re-acquire command at the preset code, and drives release, gear, window
-               clock and band code through kit-size drivers (settle_*, kickback_*)
+               clock and band code through kit-size drivers; the run goes on until LOCK
+               is high and the gear has ended, so its held cycles come after GEAR's fall
+               and the gear exit's move is seen (settle_*, kickback_*, gear_exit_move_ps)
   locked       the whole loop on transistors (pll_core), started in lock at the filter
                voltage that an open-loop probe trims from the settled one, with REF placed
                on the probe's FB edges: ten held cycles, then a REF phase step with GEAR
@@ -150,11 +152,15 @@ def stages(point, folder, n, settle, code, until, model):
         return
 
     wave, levels, release = settling(point, folder, fits, code, n, settle)
-    settled, kicks = settling_figures(wave, levels, release, point.vdd)
+    settled, kicks, gear_exit = settling_figures(wave, levels, release, point.vdd)
     for name, value in settled.items():
         spicelib.figure(f"settle_{name}", value)
     for name, value in kicks.items():
         spicelib.figure(name, value)
+    print(f"note: gear exit, FB-REF {gear_exit.before * 1e12:+.2f} ps on the REF edge before GEAR falls "
+          f"{gear_exit.fall * 1e9 - settled['release_ns']:.1f} ns after the release, largest move on REF cycle "
+          f"{gear_exit.cycle} after the fall", flush=True)
+    spicelib.figure("gear_exit_move_ps", gear_exit.move * 1e12)
     if settled["divsel"] != n // 2:
         raise measure.MeasurementError(f"the logic holds DIVSEL {settled['divsel']}, {n // 2} expected")
     code = settled["band_code"]

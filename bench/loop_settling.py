@@ -1,6 +1,7 @@
 # ==========================================================================================
 # loop_settling.py  settling run with the logic in Icarus
 # ==========================================================================================
+import dataclasses
 import re
 
 import numpy as np
@@ -13,13 +14,18 @@ from model import measure, plan
 START_ERROR        = 1e-9
 LOCK_PS            = 10.0
 
-# settling run, which stops one reference cycle after the held and logic cycles that follow
-# LOCK, and at the latest 12 reference cycles after the gear
-SETTLE_NS          = plan.GEAR_NS + 48
+# The settling run stops once LOCK has been high with GEAR low for the held and logic cycles
+# and a cycle more, and GEAR has been low for the exit's cycles and a cycle more. It stops at
+# the latest SETTLE_CYCLES after the release, which leaves room for a gear restarted by one
+# band step (its end near cycle 330) and five lock windows after it.
+SETTLE_CYCLES      = 600
+SETTLE_NS          = SETTLE_CYCLES * TREF * 1e9
 SETTLE_CHGTOL      = 1e-18
 # largest step and trtol, tried in turn while the run stalls
 SETTLE_TRIES       = ((40e-12, 3), (40e-12, 2), (20e-12, 1))
 AFTER_LOCK         = (max(HELD_CYCLES, LOGIC_CYCLES) + 1) * TREF
+EXIT_CYCLES        = 40
+AFTER_GEAR         = max(AFTER_LOCK, (EXIT_CYCLES + 1) * TREF)
 SETTLE_CELLS       = ["bias", "win", "pfd", "cp", "lpf", "ldo"]
 LOGIC_NETS         = ["pre", "gear", "cpen", "divrstb", "wck"] + [f"b{bit}" for bit in range(plan.BAND_BITS)]
 KICK_BEFORE        = 50e-12
@@ -57,10 +63,24 @@ def ring_lines(fits, code, n, phase, vdd):
         "rfb fbraw fbin 100",
         "xfbdrv fbin fb vddb 0 drive",
         f".ic v(phase)={phase:.6f}",
-        "* time since LOCK, in ns, for the end of the run",
-        f"blocktime 0 locktime i={level('lock_s', vdd)}",
-        "clocktime locktime 0 1n",
     ]
+
+
+def stop_lines(vdd):
+    """Clocks in ns for the end of the run, and the node done that turns positive at the end.
+
+    settled runs while LOCK is high and GEAR low, and ungeared while the loop is released
+    and GEAR low. Each is emptied (1 ns time constant) while its condition is false, so a
+    gear that a band step restarts, or a LOCK that falls, starts its count again.
+    """
+    gear_low = f"(1-{level('gear_s', vdd)})"
+    conditions = {"settled": f"{level('lock_s', vdd)}*{gear_low}",
+                  "ungeared": f"{level('divrstb_s', vdd)}*{gear_low}"}
+    lines = ["* time with LOCK high and GEAR low, and since GEAR's fall, for the end of the run"]
+    for name, condition in conditions.items():
+        lines += [f"b{name} 0 {name} i={condition}-(1-{condition})*v({name})", f"c{name} {name} 0 1n"]
+    lines.append(f"bdone done 0 v=min(v(settled)-{AFTER_LOCK * 1e9:.1f},v(ungeared)-{AFTER_GEAR * 1e9:.1f})")
+    return lines
 
 
 def stall_time(log):
@@ -130,6 +150,7 @@ def settling(point, folder, fits, code, n, settle):
             "xlpf vdd 0 vctrl pre gear vpreset ibn lpf",
             "xldo vdd 0 en vctrl vreg ibn ldo",
             *ring_lines(fits, code, n, phase, point.vdd),
+            *stop_lines(point.vdd),
             "* logic inputs",
             "xwlopin wlo vdd 0 clockpin",
             "xwhipin whi vdd 0 clockpin",
@@ -146,8 +167,8 @@ def settling(point, folder, fits, code, n, settle):
             f".ic v(vctrl)={vpreset:.5f} v(xlpf.nc1)={vpreset:.5f} v(vreg)={fit.vreg:.5f}",
             f".tran {step * scale:.3e} {stop:.6e} 0 {step * scale:.3e}",
             f"{OPTIONS} chgtol={SETTLE_CHGTOL:g}",
-            f".save {vectors} v(locktime) {' '.join(f'v({net})' for net in held_nets)}",
-            ".control", f"set xtrtol={trtol}", f"stop when v(locktime) > {AFTER_LOCK * 1e9:.1f}", "run",
+            f".save {vectors} v(settled) v(ungeared) v(done) {' '.join(f'v({net})' for net in held_nets)}",
+            ".control", f"set xtrtol={trtol}", "stop when v(done) > 0", "run",
             *finals, f"wrdata settling.txt {vectors}", ".endc",
         ]))
         return body
@@ -160,11 +181,90 @@ def settling(point, folder, fits, code, n, settle):
 
 
 def held(times, errors, stop):
-    """Phase errors of the last HELD_CYCLES reference cycles."""
-    last = errors[times > stop - (HELD_CYCLES + 0.5) * TREF]
-    if last.size < HELD_CYCLES:
-        raise measure.MeasurementError(f"only {last.size} reference cycles in the held window")
-    return last[-HELD_CYCLES:]
+    """REF edges and phase errors of the last HELD_CYCLES reference cycles."""
+    inside = times > stop - (HELD_CYCLES + 0.5) * TREF
+    if np.count_nonzero(inside) < HELD_CYCLES:
+        raise measure.MeasurementError(f"only {np.count_nonzero(inside)} reference cycles in the held window")
+    return times[inside][-HELD_CYCLES:], errors[inside][-HELD_CYCLES:]
+
+
+# ------------------------------------------------------------------------------------------
+# End of the gear
+# ------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class GearExit:
+    """FB-REF on the REF edge before GEAR's fall, and its largest move in the cycles after.
+
+    cycle counts the REF edges after the fall, from 1.
+    """
+
+    fall: float
+    before: float
+    move: float
+    cycle: int
+
+
+def gear_end(time, gear, threshold, released):
+    """GEAR's last fall after the release; a GEAR that never falls or ends high fails."""
+    rises, falls = cosim.transitions(time, gear, threshold)
+    falls = falls[falls > released]
+    if falls.size == 0:
+        raise measure.MeasurementError(f"GEAR never falls after the release at {released * 1e9:.3f} ns")
+    if gear[-1] > threshold or (rises.size and rises[-1] > falls[-1]):
+        raise measure.MeasurementError(f"GEAR is high at the end of the run, after a fall at {falls[-1] * 1e9:.3f} ns")
+    return float(falls[-1])
+
+
+def gear_exit_move(times, errors, fall, cycles=EXIT_CYCLES):
+    """The gear exit's move: the largest change of FB-REF within cycles REF edges after the fall."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or not np.all(np.isfinite(times) & np.isfinite(errors)):
+        raise measure.MeasurementError("the gear exit needs finite REF edge times and phase errors of equal length")
+    if not np.isfinite(fall):
+        raise measure.MeasurementError("the gear exit needs a finite time of GEAR's fall")
+    earlier = np.flatnonzero(times < fall)
+    if earlier.size == 0 or fall - times[earlier[-1]] > TREF:
+        raise measure.MeasurementError(f"no REF edge in the cycle before GEAR's fall at {fall * 1e9:.3f} ns")
+    later = np.flatnonzero((times > fall) & (times < fall + (cycles + 0.5) * TREF))
+    if later.size < cycles:
+        raise measure.MeasurementError(f"{later.size} REF edges after GEAR's fall at {fall * 1e9:.3f} ns, "
+                                       f"{cycles} needed")
+    before = errors[earlier[-1]]
+    moves = errors[later[:cycles]] - before
+    largest = int(np.argmax(np.abs(moves)))
+    return GearExit(fall, float(before), float(moves[largest]), largest + 1)
+
+
+def check_stop(time, lock, gear, threshold, released):
+    """GEAR's last fall, once the run is shown to have ended on its stop rather than its cap.
+
+    The end must follow LOCK's rise and GEAR's fall by AFTER_LOCK, and GEAR's fall by
+    AFTER_GEAR, less a quarter of a REF cycle for the smoothed levels that the stop reads.
+    """
+    end = time[-1]
+    rises = cosim.transitions(time, lock, threshold)[0]
+    after = f"the settling run ended {(end - released) * 1e9:.1f} ns after the release"
+    if lock[-1] <= threshold or rises.size == 0:
+        raise measure.MeasurementError(f"{after} with LOCK low")
+    fall = gear_end(time, gear, threshold, released)
+    settled = end - max(rises[-1], fall)
+    if settled < AFTER_LOCK - TREF / 4 or end - fall < AFTER_GEAR - TREF / 4:
+        raise measure.MeasurementError(f"{after}, {settled * 1e9:.1f} ns after LOCK high and GEAR low and "
+                                       f"{(end - fall) * 1e9:.1f} ns after GEAR's fall, {AFTER_LOCK * 1e9:.0f} "
+                                       f"and {AFTER_GEAR * 1e9:.0f} ns needed")
+    return fall
+
+
+def check_held_after_gear(time, gear, threshold, held_times, fall):
+    """The held cycles, each from one REF edge before its own, lie wholly after GEAR's fall."""
+    start = held_times[0] - TREF
+    if start <= fall:
+        raise measure.MeasurementError(f"the held cycles start at {start * 1e9:.3f} ns, before GEAR's fall at "
+                                       f"{fall * 1e9:.3f} ns")
+    if np.any(np.asarray(gear)[np.asarray(time) >= start] > threshold):
+        raise measure.MeasurementError("GEAR is high in the held cycles")
 
 
 def logic_figures(wave, levels, release, vdd):
@@ -222,12 +322,14 @@ def kickback(wave, released, vdd):
 
 def settling_figures(wave, levels, release, vdd):
     released, logic = logic_figures(wave, levels, release, vdd)
+    fall = check_stop(wave["time"], wave["lock_s"], wave["gear_s"], vdd / 2, released)
     ref = window_edges(wave, "ref", vdd / 2, released)
     fb = measure.edge_times(wave["time"], wave["fb"], vdd / 2)
 
     # a preset code away from the ideal one can slip cycles before lock
     times, errors = measure.nearest_phase_error(ref, fb)
-    last = held(times, errors, wave["time"][-1])
+    held_times, last = held(times, errors, wave["time"][-1])
+    check_held_after_gear(wave["time"], wave["gear_s"], vdd / 2, held_times, fall)
     late = np.flatnonzero(np.abs(errors) >= LOCK_PS * 1e-12)
     if not late.size:
         lock = 0.0
@@ -245,4 +347,4 @@ def settling_figures(wave, levels, release, vdd):
         "nc1": float(np.mean(wave["nc1"][tail])),
         "vreg": float(np.mean(wave["vreg"][tail])),
         **logic,
-    }, kickback(wave, released, vdd)
+    }, kickback(wave, released, vdd), gear_exit_move(times, errors, fall)

@@ -486,3 +486,168 @@ def test_periodic_baseline_needs_a_whole_period_of_held_cycles():
         loop_locked.step_baseline(np.zeros(7), 8, periodic=True)
     with pytest.raises(MeasurementError, match="one WCK period"):
         loop_locked.step_baseline(np.zeros(10), 9, periodic=True)
+
+
+# ------------------------------------------------------------------------------------------
+# End of the gear in the settling run
+# ------------------------------------------------------------------------------------------
+GEAR_FALL = 1089.035e-9
+
+
+def exit_errors(moves, before=1.6e-12, start=1000e-9, cycles=80):
+    """REF edges from start, FB-REF held at before until GEAR_FALL, then before plus moves."""
+    times = start + 0.025e-9 + TREF * np.arange(cycles)
+    errors = np.full(cycles, before)
+    after = np.flatnonzero(times > GEAR_FALL)
+    errors[after[:len(moves)]] += np.asarray(moves)
+    return times, errors
+
+
+def test_gear_exit_move_known_answer():
+    kick = -15.4e-12 * np.array([0.3, 0.8, 1.0, 0.7, 0.4, 0.2, 0.1])
+    times, errors = exit_errors(kick)
+    gear_exit = loop_settling.gear_exit_move(times, errors, GEAR_FALL)
+    assert gear_exit.before == pytest.approx(1.6e-12, abs=1e-18)
+    assert gear_exit.move == pytest.approx(-15.4e-12, abs=1e-18)
+    assert gear_exit.cycle == 3
+    assert gear_exit.fall == GEAR_FALL
+
+
+def test_gear_exit_move_keeps_its_sign_and_takes_the_edge_before_the_fall():
+    times, errors = exit_errors([9e-12, 4e-12, 2e-12], before=-3e-12)
+    gear_exit = loop_settling.gear_exit_move(times, errors, GEAR_FALL)
+    assert gear_exit.move == pytest.approx(9e-12, abs=1e-18) and gear_exit.cycle == 1
+    assert gear_exit.before == pytest.approx(-3e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("first, second, move, cycle", [(5e-12, -8e-12, -8e-12, 10), (-5e-12, 8e-12, 8e-12, 10),
+                                                        (8e-12, -5e-12, 8e-12, 2), (-8e-12, 5e-12, -8e-12, 2)])
+def test_gear_exit_move_takes_the_larger_excursion_in_either_order(first, second, move, cycle):
+    moves = np.zeros(12)
+    moves[1], moves[9] = first, second
+    times, errors = exit_errors(moves)
+    gear_exit = loop_settling.gear_exit_move(times, errors, GEAR_FALL)
+    assert gear_exit.move == pytest.approx(move, abs=1e-18) and gear_exit.cycle == cycle
+
+
+def test_gear_exit_move_looks_only_within_its_cycles():
+    moves = np.zeros(loop_settling.EXIT_CYCLES + 1)
+    moves[3], moves[-1] = 2e-12, 20e-12
+    times, errors = exit_errors(moves)
+    assert loop_settling.gear_exit_move(times, errors, GEAR_FALL).move == pytest.approx(2e-12, abs=1e-18)
+
+
+def test_gear_exit_move_needs_its_cycles_and_the_edge_before():
+    times, errors = exit_errors([], cycles=40)
+    with pytest.raises(MeasurementError, match="REF edges after GEAR's fall"):
+        loop_settling.gear_exit_move(times, errors, GEAR_FALL)
+    times, errors = exit_errors([], start=GEAR_FALL + 1e-9)
+    with pytest.raises(MeasurementError, match="cycle before GEAR's fall"):
+        loop_settling.gear_exit_move(times, errors, GEAR_FALL)
+    times, errors = exit_errors([])
+    gap = np.abs(times - GEAR_FALL) > TREF
+    with pytest.raises(MeasurementError, match="cycle before GEAR's fall"):
+        loop_settling.gear_exit_move(times[gap], errors[gap], GEAR_FALL)
+
+
+def test_gear_exit_move_rejects_garbled_input():
+    times, errors = exit_errors([5e-12])
+    with pytest.raises(MeasurementError):
+        loop_settling.gear_exit_move(times, errors[:-1], GEAR_FALL)
+    errors[50] = math.nan
+    with pytest.raises(MeasurementError):
+        loop_settling.gear_exit_move(times, errors, GEAR_FALL)
+    with pytest.raises(MeasurementError):
+        loop_settling.gear_exit_move([], [], GEAR_FALL)
+    with pytest.raises(MeasurementError):
+        loop_settling.gear_exit_move(*exit_errors([5e-12]), math.nan)
+
+
+RELEASED = 89.04e-9
+
+
+def run_end_wave(lock_at, falls, rises=(), stop=None):
+    """LOCK, GEAR and the end of a settling run; GEAR rises at the release and at rises."""
+    stop = stop or max(lock_at + loop_settling.AFTER_LOCK, falls[-1] + loop_settling.AFTER_GEAR) + 0.1e-9
+    time = np.arange(0.0, stop, 10e-12)
+    lock = np.where(time > lock_at, VDD, 0.0)
+    edges = sorted([(RELEASED, 1)] + [(when, 0) for when in falls] + [(when, 1) for when in rises])
+    gear = np.zeros_like(time)
+    for when, high in edges:
+        gear = np.where(time > when, VDD * high, gear)
+    return time, lock, gear
+
+
+@pytest.mark.parametrize("lock_at, fall", [(985e-9, 1089e-9), (1300e-9, 1089e-9)])
+def test_run_end_after_lock_and_gear_in_either_order(lock_at, fall):
+    time, lock, gear = run_end_wave(lock_at, [fall])
+    assert loop_settling.check_stop(time, lock, gear, VDD / 2, RELEASED) == pytest.approx(fall, abs=10e-12)
+
+
+def test_run_end_fails_without_lock_or_gear_fall_or_when_cut_short():
+    time, lock, gear = run_end_wave(985e-9, [1089e-9])
+    with pytest.raises(MeasurementError, match="with LOCK low"):
+        loop_settling.check_stop(time, np.zeros_like(lock), gear, VDD / 2, RELEASED)
+    held_gear = np.where(time > RELEASED, VDD, 0.0)
+    with pytest.raises(MeasurementError, match="GEAR never falls"):
+        loop_settling.check_stop(time, lock, held_gear, VDD / 2, RELEASED)
+    with pytest.raises(MeasurementError, match="GEAR never falls"):
+        loop_settling.check_stop(time, lock, np.zeros_like(gear), VDD / 2, RELEASED)
+    time, lock, gear = run_end_wave(985e-9, [1089e-9], stop=1200e-9)
+    with pytest.raises(MeasurementError, match="ns needed"):
+        loop_settling.check_stop(time, lock, gear, VDD / 2, RELEASED)
+
+
+def test_run_end_takes_the_last_fall_of_a_restarted_gear():
+    time, lock, gear = run_end_wave(985e-9, [500e-9, 1320e-9], rises=[520e-9])
+    assert loop_settling.check_stop(time, lock, gear, VDD / 2, RELEASED) == pytest.approx(1320e-9, abs=10e-12)
+    time, lock, gear = run_end_wave(985e-9, [500e-9], rises=[1320e-9], stop=1500e-9)
+    with pytest.raises(MeasurementError, match="GEAR is high at the end"):
+        loop_settling.check_stop(time, lock, gear, VDD / 2, RELEASED)
+
+
+def test_held_cycles_after_the_gear_pass_and_fail_with_gear_high():
+    time, lock, gear = run_end_wave(985e-9, [1089e-9])
+    edges = 1e-9 + TREF * np.arange(int(time[-1] / TREF) + 1)
+    held = edges[-loop_common.HELD_CYCLES:]
+    loop_settling.check_held_after_gear(time, gear, VDD / 2, held, 1089e-9)
+    with pytest.raises(MeasurementError, match="before GEAR's fall"):
+        loop_settling.check_held_after_gear(time, gear, VDD / 2, held, held[0] - 0.5 * TREF)
+    pulse = np.where((time > held[4]) & (time < held[4] + 1e-9), VDD, gear)
+    with pytest.raises(MeasurementError, match="GEAR is high in the held cycles"):
+        loop_settling.check_held_after_gear(time, pulse, VDD / 2, held, 1089e-9)
+
+
+def stop_time(tmp_path, lock_at, gear_edges, stop=3e-6):
+    """End of a run of the settling deck's stop lines, LOCK and GEAR from PWL sources."""
+    def source(name, edges, start=0):
+        points = [(0.0, start)] + [point for when, high in edges
+                                   for point in ((when, 1 - high), (when + 20e-12, high))]
+        text = " ".join(f"{when:.6e} {high * VDD:g}" for when, high in points)
+        return f"v{name} {name} 0 pwl({text})"
+    workspace = spicelib.Workspace(tmp_path, spicelib.corner("tt"), cells=[])
+    body = "\n".join([
+        source("divrstb_s", [(RELEASED, 1)]),
+        source("lock_s", [(lock_at, 1)] if lock_at else []),
+        source("gear_s", [(RELEASED, 1), *gear_edges]),
+        *loop_settling.stop_lines(VDD),
+        f".tran 40p {stop:.6e} 0 40p",
+        ".control", "stop when v(done) > 0", "run", "let end_time = time[length(time)-1]", "print end_time",
+        ".endc",
+    ])
+    log = workspace.simulate("stop", "stop lines", body)
+    return spicelib.measures(log, "end_time")["end_time"]
+
+
+@pytest.mark.parametrize("lock_at, gear_edges, end", [
+    (985e-9, [(1089e-9, 0)], 1089e-9 + loop_settling.AFTER_GEAR),
+    (1300e-9, [(1089e-9, 0)], 1300e-9 + loop_settling.AFTER_LOCK),
+    (985e-9, [(500e-9, 0), (520e-9, 1), (1320e-9, 0)], 1320e-9 + loop_settling.AFTER_GEAR),
+])
+def test_stop_lines_end_the_run_after_lock_and_the_gear(tmp_path, lock_at, gear_edges, end):
+    assert stop_time(tmp_path, lock_at, gear_edges) == pytest.approx(end, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("lock_at, gear_edges", [(985e-9, []), (None, [(1089e-9, 0)])])
+def test_stop_lines_never_end_a_run_without_lock_or_gear_fall(tmp_path, lock_at, gear_edges):
+    assert stop_time(tmp_path, lock_at, gear_edges, stop=2e-6) == pytest.approx(2e-6, abs=1e-12)

@@ -86,9 +86,12 @@ bias, window, PFD, pump, filter and regulator on transistors and a behavioural r
 dividers fitted at the corner to the ring deck, which drives the ring through the ldo. The
 logic pll_ctrl runs in Icarus through d_cosim from its re-acquire command at the preset code
 (`doc/logic.rst`, section 8.1), so release, gear, window clock and band step come from the
-logic itself; the run starts with a phase error and stops eleven reference cycles after the
-logic asserts LOCK. The
-locked run has the whole core on transistors (pll_core, its repeated
+logic itself. The run starts with a phase error and stops once LOCK has been high with GEAR
+low for 17 reference cycles and GEAR has been low for 41. A run that reaches 600 reference
+cycles after the release without that fails. The last ten cycles are held, after GEAR's
+fall, and the gear exit's move is the largest change of FB minus REF over the 40 cycles
+after the fall.
+The locked run has the whole core on transistors (pll_core, its repeated
 units merged): after a lead-in of about 4.5 reference cycles from the dividers' release it holds
 ten cycles, over which the held error, the TIE, the spur and the power are measured, and then
 REF moves 20 ps later with GEAR low. The comparison with the model uses that step: eight
