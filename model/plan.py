@@ -38,6 +38,11 @@ R_OHM = 600.0
 C1_F = 400e-12
 C2_F = 10e-12
 
+# Charge that the gear switch leaves on C2 as it opens, positive into VCTRL. The design
+# review's filter run with bias and a kit-size gear driver gave +0.52 to +1.12 mV on the
+# 10 pF C2 at the nine points (+5.2 to +11.2 fC), and the largest is taken.
+GEAR_EXIT_CHARGE_C = 11.2e-15
+
 
 def vpreset(vdd):
     return VPRESET_RATIO * vdd
@@ -58,13 +63,14 @@ def target_hz(n):
 ENABLE_WAIT_SCKC         = 128
 PRESET_SETTLE_SCKC       = 256
 REF_EDGES_BEFORE_RELEASE = 16
-GEAR_REF_CYCLES          = 250
+GEAR_REF_CYCLES          = 120
 CHECK_REF_CYCLES         = 62
 MISSING_REF_FB           = 4
 LOCK_WINDOW_REF          = 32
 
-# The gear runs for 1 us, because after a 300 ns gear the slow R-C1 tail at ss held lock
-# back to 1.3 to 1.6 us in the sampled model.
+# The gear's exit charge moves the phase by up to about 25 ps, so lock can come no sooner
+# than some 50 ns after the gear, and the gear is kept short. Below about 100 cycles the
+# slow R-C1 tail at ss -40 C holds a preset six codes off back by 500 ns in the sampled model.
 GEAR_NS = GEAR_REF_CYCLES * 1e9 / FREF_HZ
 
 # ------------------------------------------------------------------------------------------

@@ -39,7 +39,9 @@ CALIBRATION_EXTRA_SCKC = 256
 CALIBRATION_MARGIN = 1.5
 SCKR_TIMEOUT_SCKC = 16
 SCKC_TIMEOUT_SCKR = 256
-LOCK_WINDOWS = 4
+# Three windows after the gear keep LOCK near 220 REF cycles from release.
+LOCK_WINDOWS = 3
+WCK_REF_CYCLES = 8
 SENSOR_OFF_REF = 8
 
 
@@ -58,6 +60,12 @@ def _counts(plan_module):
         value = getattr(plan_module, name, None)
         _require(isinstance(value, int) and value > 0, f"plan has no positive count {name}")
         counts[name] = value
+
+    # The band search's reads end with the gear, so every check must be read while it runs
+    longest_check = max(counts["CHECK_REF_CYCLES"], getattr(plan_module, "STEP_CHECK_REF_CYCLES", 0))
+    _require(counts["GEAR_REF_CYCLES"] > longest_check + WCK_REF_CYCLES,
+             f"GEAR_REF_CYCLES {counts['GEAR_REF_CYCLES']} ends before the check read at "
+             f"{longest_check} cycles and one window clock period")
     return counts
 
 

@@ -36,7 +36,7 @@ HELD_CYCLES = 64
 WCK_REF_CYCLES = 8
 WCK_FIRST_EDGE_REF = 3
 WINDOW_SYNC_REF_CYCLES = 3
-WATCH_REF_CYCLES = (rtl_tables.LOCK_WINDOWS + 1) * plan.LOCK_WINDOW_REF
+LOCK_AFTER_GEAR_REF = rtl_tables.LOCK_WINDOWS * plan.LOCK_WINDOW_REF
 SETTLE_CYCLES = 400
 NEWTON_STEPS = 8
 
@@ -101,6 +101,7 @@ class Parameters:
     divider_delay: float
     pfd_reset: float
     ring: dict
+    gear_exit_charge_c: float = plan.GEAR_EXIT_CHARGE_C
 
     POSITIVE = ("vdd", "icp_up", "icp_dn", "icp_up_gear", "icp_dn_gear", "r", "r_gear", "c1", "c2",
                 "ldo_gain", "ldo_pole_hz")
@@ -272,6 +273,7 @@ class Plant:
         self.time = 0.0
         self.up = False
         self.down = False
+        self.gear = False
         self._reset_at = None
         self._fb_pending = []
         self._remaining = float(self.n)
@@ -354,6 +356,11 @@ class Plant:
             raise ValueError("REF edges must be increasing and within [0, duration)")
         self._check_code(code)
         self.code = code
+
+        # The gear switch dumps its channel charge on C2 as it opens
+        if self.gear and not gear and not pre:
+            self.state[1] += self.parameters.gear_exit_charge_c / self.parameters.c2
+        self.gear = bool(gear)
         if int(n) != self.n:
             self._remaining += int(n) - self.n
             self.n = int(n)
@@ -536,7 +543,7 @@ class BandSearch:
     """The band check of band_step.sv, decided at REF edge counts from release.
 
     The window is first read CHECK_REF_CYCLES after release and STEP_CHECK_REF_CYCLES after a
-    step. Once VCTRL is found inside, every sample is read for WATCH_REF_CYCLES more. VCTRL
+    step. Once VCTRL is found inside, every sample is read until the gear ends. VCTRL
     beyond an edge moves the code toward the centre by one code, then two, then up to
     STEP_CODES_MAX while it stays beyond, and a sample inside starts again from one. ERR comes
     from both comparators high, a step against an earlier one, or a step asked for past code
@@ -564,7 +571,7 @@ class BandSearch:
             self.size = 1
             if self.checking:
                 self.checking = False
-                self.watch_until = count + WATCH_REF_CYCLES
+                self.watch_until = self.gear_until
             return True
         way = 1 if low else -1
         end = 2 ** plan.BAND_BITS - 1 if way > 0 else 0

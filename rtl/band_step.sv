@@ -24,11 +24,8 @@ module band_step (
   localparam int STEP_CHECK_REF_CYCLES = 15;
   localparam int STEP_CODES_MAX        = 4;
 
-  // Reads go on until the lock detector could first assert LOCK
-  localparam int WATCH_REF_CYCLES = (LOCK_WINDOWS + 1) * LOCK_WINDOW_REF;
-
   localparam int GEAR_BITS = $clog2(GEAR_REF_CYCLES + 1);
-  localparam int READ_MAX  = (CHECK_REF_CYCLES > WATCH_REF_CYCLES) ? CHECK_REF_CYCLES : WATCH_REF_CYCLES;
+  localparam int READ_MAX  = (CHECK_REF_CYCLES > STEP_CHECK_REF_CYCLES) ? CHECK_REF_CYCLES : STEP_CHECK_REF_CYCLES;
   localparam int READ_BITS = $clog2(READ_MAX + 1);
   localparam int SIZE_BITS = $clog2(STEP_CODES_MAX + 1);
 
@@ -45,8 +42,10 @@ module band_step (
   logic                 at_end;
   logic [5:0]           raised;
   logic [5:0]           lowered;
+  logic                 gear_ending;
 
-  assign searching = checking || watching;
+  assign searching   = checking || watching;
+  assign gear_ending = gear && gear_count == GEAR_BITS'(GEAR_REF_CYCLES - 1);
   assign read      = sample && (watching || (checking && read_count == '0));
 
   // A higher code is a slower ring, so VCTRL above VHI calls for a lower code.
@@ -89,20 +88,20 @@ module band_step (
         moved_up   <= 1'b0;
         moved_down <= 1'b0;
       end else begin
-        // gear timing
+        // gear timing, and the reads end with the gear
         if (gear) begin
-          if (gear_count == GEAR_BITS'(GEAR_REF_CYCLES - 1))
-            gear <= 1'b0;
-          else
+          if (gear_ending) begin
+            gear     <= 1'b0;
+            watching <= 1'b0;
+          end else begin
             gear_count <= gear_count + 1'b1;
+          end
         end
         if (read_count != '0)
           read_count <= read_count - 1'b1;
-        else
-          watching <= 1'b0;
 
-        // Samples are still read after VCTRL is first found inside, because a preset far off
-        // can still be slewing VCTRL toward an edge at the first check.
+        // Samples are still read after VCTRL is first found inside, up to the gear's end,
+        // because a preset far off can still be slewing VCTRL toward an edge at the first check.
         if (read) begin
           if (wlo && whi) begin
             checking <= 1'b0;
@@ -129,10 +128,9 @@ module band_step (
           end else begin
             size <= SIZE_BITS'(1);
             if (checking) begin
-              checking   <= 1'b0;
-              watching   <= 1'b1;
-              read_count <= READ_BITS'(WATCH_REF_CYCLES - 1);
-              in_window  <= 1'b1;
+              checking  <= 1'b0;
+              watching  <= gear && !gear_ending;
+              in_window <= 1'b1;
             end
           end
         end

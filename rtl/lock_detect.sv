@@ -83,7 +83,6 @@ module lock_detect (
   logic [GRAY_BITS-1:0]   fb_last;
   logic [GRAY_BITS-1:0]   fb_window;
   logic [WINDOW_BITS-1:0] window;
-  logic                   started;
   logic [GOOD_BITS-1:0]   good;
   logic signed [9:0]      slip;
   logic signed [9:0]      slip_next;
@@ -101,11 +100,11 @@ module lock_detect (
   assign slip_next = slip + 10'($signed(fb_window - GRAY_BITS'(LOCK_WINDOW_REF)));
 
   // A slip of one cycle is the sampling uncertainty of the count, so lock needs
-  // LOCK_WINDOWS windows in a row within one cycle and clears at two.
+  // LOCK_WINDOWS windows in a row within one cycle and clears at two. The count is taken
+  // while the detector is off, so the first window after enable already counts.
   always_ff @(posedge ref_clock or negedge ref_reset_n)
     if (!ref_reset_n) begin
       window  <= '0;
-      started <= 1'b0;
       fb_last <= '0;
       good    <= '0;
       slip    <= '0;
@@ -115,7 +114,7 @@ module lock_detect (
       lost <= 1'b0;
       if (!enable) begin
         window  <= '0;
-        started <= 1'b0;
+        fb_last <= fb_seen;
         good    <= '0;
         slip    <= '0;
         lock    <= 1'b0;
@@ -124,11 +123,7 @@ module lock_detect (
         if (window == WINDOW_BITS'(LOCK_WINDOW_REF - 1)) begin
           window  <= '0;
           fb_last <= fb_seen;
-          started <= 1'b1;
-          if (!started) begin
-            slip <= '0;
-            good <= '0;
-          end else if (slip_next >= -10'sd1 && slip_next <= 10'sd1) begin
+          if (slip_next >= -10'sd1 && slip_next <= 10'sd1) begin
             slip <= slip_next;
             if (good == GOOD_BITS'(LOCK_WINDOWS - 1))
               lock <= 1'b1;

@@ -10,7 +10,7 @@
 localparam int ENABLE_WAIT_SCKC                     = 128;
 localparam int PRESET_SETTLE_SCKC                   = 256;
 localparam int REF_EDGES_BEFORE_RELEASE             = 16;
-localparam int GEAR_REF_CYCLES                      = 250;
+localparam int GEAR_REF_CYCLES                      = 120;
 localparam int CHECK_REF_CYCLES                     = 62;
 localparam int MISSING_REF_FB                       = 4;
 localparam int LOCK_WINDOW_REF                      = 32;
@@ -18,7 +18,7 @@ localparam int PRESET_SETTLE_REF                    = 1159;
 localparam int CALIBRATION_TIMEOUT_REF              = 9134;
 localparam int SCKR_TIMEOUT_SCKC                    = 16;
 localparam int SCKC_TIMEOUT_SCKR                    = 256;
-localparam int LOCK_WINDOWS                         = 4;
+localparam int LOCK_WINDOWS                         = 3;
 localparam int SENSOR_OFF_REF                       = 8;
 
 // ------------------------------------------------------------------------------------------

@@ -253,16 +253,17 @@ module sequencer (
       cpen         <= released_next;
       divrstb      <= released_next;
       // WCK restarts with a step, so that the first read after it comes from a fresh edge.
-      // It stops in LOCKED, where nothing reads the window, because each comparator edge
+      // It stops once the band search has stopped reading, because each comparator edge
       // kicks VCTRL by about 0.24 mV and would modulate the output at fref/8.
-      if (!released_next || next == LOCKED)
+      if (!released_next || next == LOCKED || (next == LOCK_WAIT && !searching))
         wck_phase <= 3'd0;
       else if (band_step_taken)
         wck_phase <= 3'd1;
       else
         wck_phase <= wck_phase + 1'b1;
       lock         <= (next == LOCKED);
-      lock_enable  <= (next == LOCK_WAIT || next == LOCKED);
+      // the lock windows are counted only after the gear and the reads have ended
+      lock_enable  <= (next == LOCK_WAIT && !searching) || next == LOCKED;
       lookup_start <= lookup_go;
 
       if (settle_set)

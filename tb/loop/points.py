@@ -38,6 +38,7 @@ CASES = (
     "step_up",
     "step_far",
     "step_end_err",
+    "lock_after_gear",
     "n_change",
     "reacquire",
     "coefficient_write",

@@ -37,6 +37,7 @@ START_CODE                 = 16
 NR_FULL                    = 2 ** 10 - 1
 OVERRUN                    = 1.25
 C0_SHIFT                   = 4 << mapper.COEFFICIENT_BITS
+LOCK_LATENCY_REF           = 4
 UPPER_BITS                 = 7 << 29
 
 # LOCK may come as late as the specified lock time, or the model's own lock time where that
@@ -443,6 +444,7 @@ async def check_acquisition(harness, since, n, allowed, *, override=None):
         cycles = (gear_off - release) / REF_PERIOD_PS
         harness.expect(abs(cycles - plan.GEAR_REF_CYCLES) <= 1 or len(outcome.codes) > 1,
                        f"GEAR high for {cycles:.1f} REF cycles, {plan.GEAR_REF_CYCLES} planned")
+    check_lock_after_gear(harness, release, end)
 
     # band codes and the outcome
     codes = harness.codes_between(release, end)
@@ -462,11 +464,11 @@ async def check_acquisition(harness, since, n, allowed, *, override=None):
         return release
     harness.expect(not harness.changes("ERR", 1, after=release, before=end),
                    "ERR rose where the model predicts no error")
-    # LOCK is held until the band search has stopped reading, which a late step moves on
+    # LOCK is counted after the gear, which a late step moves on
     lock = harness.first("LOCK", 1, after=release, before=end)
     moved = [time_ps for time_ps, name, _ in harness.events if name == "BAND" and release < time_ps <= end]
-    search_end = max(moved, default=release) + (plan.STEP_CHECK_REF_CYCLES + sampled.WATCH_REF_CYCLES) * REF_PERIOD_PS
-    bound = (max(release + max(outcome.lock_ns, LOCK_TIME_NS) * 1000, search_end)
+    gear_end = max(moved, default=release) + plan.GEAR_REF_CYCLES * REF_PERIOD_PS
+    bound = (max(release + max(outcome.lock_ns, LOCK_TIME_NS) * 1000, gear_end + sampled.LOCK_AFTER_GEAR_REF * REF_PERIOD_PS)
              + plan.LOCK_WINDOW_REF * REF_PERIOD_PS)
     if harness.expect(lock is not None and lock <= bound,
                       f"LOCK at {None if lock is None else ns(lock - release)} ns after release, "
@@ -481,6 +483,20 @@ async def check_acquisition(harness, since, n, allowed, *, override=None):
     harness.expect(worst is not None and len(errors) == LOCK_EDGES and worst < LOCK_ERROR_S,
                    f"plant phase error {harness.figures['phase_error_ps']} ps at the end")
     return release
+
+
+def check_lock_after_gear(harness, since, end):
+    """LOCK never rises while GEAR is high, nor before the lock windows after the gear."""
+    windows = sampled.LOCK_AFTER_GEAR_REF * REF_PERIOD_PS
+    for lock in harness.changes("LOCK", 1, after=since, before=end):
+        gear_fall = max(harness.changes("GEAR", 0, after=since, before=lock), default=None)
+        if harness.value_at("GEAR", lock) != 0 or gear_fall is None:
+            harness.miss(f"LOCK rose with GEAR high, {ns(lock - since):.0f} ns after release")
+        elif lock - gear_fall < windows:
+            harness.miss(f"LOCK rose {ns(lock - gear_fall):.0f} ns after GEAR fell, the lock windows "
+                         f"take {ns(windows):.0f} ns")
+        else:
+            harness.figures["gear_to_lock_ns"] = ns(lock - gear_fall)
 
 
 def check_wck_stopped(harness):
@@ -819,6 +835,20 @@ async def case_step_end_err(dut):
     code = 2 ** plan.BAND_BITS - 2
     harness = await normal_start(dut, 14, code=code, offsets=(STUCK_OFFSET_V, 0.0))
     harness.figures["override"] = code
+    return harness
+
+
+# LOCK must come from the lock windows counted after the gear, so that the gear's exit
+# charge lands before it. The preset is one that the model steps, so the gear runs twice.
+async def case_lock_after_gear(dut):
+    harness = await stepping(dut, 24, 1)
+    if "override" not in harness.figures:
+        return harness
+    found = harness.figures.get("gear_to_lock_ns")
+    windows = ns(sampled.LOCK_AFTER_GEAR_REF * REF_PERIOD_PS)
+    if harness.expect(found is not None, "no LOCK after the gear's end"):
+        harness.expect(found <= windows + ns(LOCK_LATENCY_REF * REF_PERIOD_PS),
+                       f"LOCK {found:.0f} ns after GEAR fell, the lock windows take {windows:.0f} ns")
     return harness
 
 
