@@ -35,6 +35,8 @@ OFFSET_PHASES = (-0.9, 0.0, 0.9)
 OFFSET_PRESETS = ("ideal", "neighbours")
 OFFSET_SIGMAS = 3.0
 OFFSET_N_VALUES = (14, 24)
+FAR_CODES = (6, 8, 9)
+FAR_PHASES = (-0.9, 0.0, 0.9)
 PRESET_ERROR_V = 0.006
 DRIFT_RESERVE_V = 0.015
 OP_NUDGES_V = (0.0, 1e-4, -1e-4)
@@ -350,9 +352,10 @@ def offset_verdict(cases):
 # Loop figures
 # ------------------------------------------------------------------------------------------
 def lock_cases(parameters, sigmas):
-    """Lock runs by kind: the ideal preset at every N, one code off and the band step at both
-    ends of N, and the ideal preset and one code off with the regulator and comparator
-    offsets at +-3 sigma at N = 14 and 24.
+    """Lock runs by kind: the ideal preset at every N, one code off, the band step and presets
+    FAR_CODES off at both ends of N, and the ideal preset and one code off with the regulator
+    and comparator offsets at +-3 sigma at N = 14 and 24. Every run carries the gear's exit
+    charge of the parameters.
 
     A positive regulator offset lowers the locked VCTRL and a positive comparator offset
     raises both thresholds, so equal signs push VCTRL toward a window edge.
@@ -361,6 +364,7 @@ def lock_cases(parameters, sigmas):
     kinds = {"ideal": sampled.lock_sweep(parameters, plan.N_VALUES, LOCK_PHASES_EVERY_N, presets="ideal"),
              "one code off": sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours"),
              "band step": sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step"),
+             "far preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=FAR_CODES),
              "offsets": []}
     for sign in (-1, 1):
         offsets = {key: sign * OFFSET_SIGMAS * sigma for key, sigma in sigmas.items()}
@@ -370,6 +374,24 @@ def lock_cases(parameters, sigmas):
             kinds["offsets"] += [sampled.Case(case.value, f"{case.where}, {label}", case.steps, case.error)
                                  for case in found]
     return kinds
+
+
+def far_lines(cases):
+    """The slowest start phase of each far preset, one line each."""
+    slowest = {}
+    for case in cases:
+        key = case.where.split(", start")[0]
+        if key not in slowest or lock_figure(case) > lock_figure(slowest[key]):
+            slowest[key] = case
+    lines = []
+    for key, case in slowest.items():
+        found = re.search(r"preset (\d+) \(ideal (\d+)\)", key)
+        if not found:
+            raise measure.MeasurementError(f"far preset case {case.where!r} names no preset and ideal code")
+        distance = int(found.group(1)) - int(found.group(2))
+        lines.append(f"# lock, far preset {distance:+d} codes, {key}: {lock_figure(case):.0f} ns, "
+                     f"{case.where.split(', ', 3)[-1]}")
+    return lines
 
 
 def print_parameters(parameters):
@@ -420,7 +442,7 @@ def main():
         sigmas = offset_sigmas(point, folder / "offsets", load)
         bandwidths, peakings = sampled.bandwidth_sweep(parameters)
         kinds = lock_cases(parameters, sigmas)
-        locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"]
+        locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"] + kinds["far preset"]
         low, high = sampled.worst(bandwidths, highest=False), sampled.worst(bandwidths)
         peak, slow = sampled.worst(peakings), sampled.worst(locks)
         offset = sampled.worst(kinds["offsets"])
@@ -442,6 +464,11 @@ def main():
         worst = sampled.worst(cases) if cases else None
         print(f"# lock, {kind}: {len(cases)} runs" + (f", worst {worst.value:.0f} ns at {worst.where}" if worst else ""),
               flush=True)
+    for line in far_lines(kinds["far preset"]):
+        print(line, flush=True)
+    spicelib.figure("gear_exit_charge_fc", parameters.gear_exit_charge_c * 1e15)
+    print(f"# gear exit charge on C2 {'from the plan' if parameters.gear_exit_charge_c == plan.GEAR_EXIT_CHARGE_C else 'measured'}",
+          flush=True)
 
     # the offsets check the step count and ERR; the row's scope has no offsets
     print(f"# offsets: regulator first order from group shifts of ldo at {load * 1e3:.2f} mA, "

@@ -732,8 +732,12 @@ def step_code(parameters, n, ideal):
 
 
 def preset_codes(parameters, n, kind):
-    """Preset codes of one kind for N: the ideal one, its two neighbours, or the band step's."""
+    """Preset codes of one kind for N: the ideal one, its two neighbours, the band step's, or
+    for a tuple of distances the codes that far from the ideal one on either side."""
     ideal = codes_in_use(parameters, n)[1]
+    if isinstance(kind, tuple):
+        return [code for distance in kind for code in (ideal - distance, ideal + distance)
+                if code in parameters.ring], ideal
     if kind == "ideal":
         return [ideal], ideal
     if kind == "neighbours":

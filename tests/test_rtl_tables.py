@@ -3,10 +3,11 @@
 # ==========================================================================================
 import copy
 import re
+import types
 
 import pytest
 
-from model import mapper, rtl_tables
+from model import mapper, plan, rtl_tables
 
 RTL = rtl_tables.ROOT / "rtl"
 
@@ -104,3 +105,16 @@ def test_coefficient_ports_have_the_generated_width():
             found[f"{path.name} {match.group(2)}"] = int(match.group(1)) + 1
     assert len(found) >= 12
     assert {name: bits for name, bits in found.items() if bits != width} == {}
+
+
+@pytest.mark.parametrize("gear, passes", [(plan.CHECK_REF_CYCLES + rtl_tables.WCK_REF_CYCLES, False),
+                                          (plan.CHECK_REF_CYCLES + rtl_tables.WCK_REF_CYCLES + 1, True)])
+def test_gear_must_outlast_the_first_check(table, gear, passes):
+    values = {name: getattr(plan, name) for name in rtl_tables.COUNT_NAMES}
+    values.update(GEAR_REF_CYCLES=gear, STEP_CHECK_REF_CYCLES=plan.STEP_CHECK_REF_CYCLES)
+    short = types.SimpleNamespace(**values)
+    if passes:
+        assert f"GEAR_REF_CYCLES                      = {gear};" in rtl_tables.render(table, short)
+    else:
+        with pytest.raises(rtl_tables.TableError, match="GEAR_REF_CYCLES"):
+            rtl_tables.render(table, short)

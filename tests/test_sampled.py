@@ -179,6 +179,37 @@ def test_pump_moves_vctrl_the_right_way(typical):
     assert charge == pytest.approx(typical.icp_up * TREF, rel=0.02)
 
 
+@pytest.mark.parametrize("charge", [5e-15, -11e-15])
+def test_gear_exit_leaves_its_charge_on_c2(typical, charge):
+    parameters = dataclasses.replace(typical, gear_exit_charge_c=charge)
+    code = sampled.codes_in_use(parameters, 24)[1]
+    plant = sampled.Plant(parameters, 24, code, parameters.vpreset)
+    settings = dict(ref_edges=[], cpen=False, pre=False, code=code, n=24, divrstb=False)
+    plant.run(1e-12, gear=True, **settings)
+    assert plant.vctrl == pytest.approx(parameters.vpreset, abs=1e-9)
+    plant.run(1e-12, gear=False, **settings)
+    assert plant.vctrl - parameters.vpreset == pytest.approx(charge / parameters.c2, rel=0.01)
+
+    # the charge spreads over C1 and C2 and stays, and nothing more comes with GEAR low
+    plant.run(50 * TREF, gear=False, **settings)
+    total = (plant.state[0] - parameters.vpreset) * parameters.c1 + (plant.vctrl - parameters.vpreset) * parameters.c2
+    assert total == pytest.approx(charge, rel=0.01)
+
+
+def test_gear_exit_charge_is_dropped_under_the_preset(typical):
+    code = sampled.codes_in_use(typical, 24)[1]
+    plant = sampled.Plant(typical, 24, code, typical.vpreset)
+    settings = dict(ref_edges=[], cpen=False, pre=True, code=code, n=24, divrstb=False)
+    plant.run(TREF, gear=True, **settings)
+    plant.run(TREF, gear=False, **settings)
+    assert plant.vctrl == pytest.approx(typical.vpreset)
+
+
+def test_gear_exit_charge_must_be_a_number(typical):
+    with pytest.raises(sampled.ParameterError):
+        dataclasses.replace(typical, gear_exit_charge_c=float("nan"))
+
+
 def test_acquire_from_one_code_off_locks_within_limit(typical):
     ideal = sampled.codes_in_use(typical, 24)[1]
     result = sampled.acquire(typical, 24, ideal + 1, 0.45 * TREF)
@@ -259,12 +290,12 @@ def test_search_settles_after_a_step():
     assert search.gear_until == FIRST + plan.GEAR_REF_CYCLES
 
 
-@pytest.mark.parametrize("after, steps", [(sampled.WATCH_REF_CYCLES, True), (sampled.WATCH_REF_CYCLES + 8, False)])
-def test_search_reads_until_the_watch_ends(after, steps):
+@pytest.mark.parametrize("at, steps", [(plan.GEAR_REF_CYCLES, True), (plan.GEAR_REF_CYCLES + 8, False)])
+def test_search_reads_until_the_gear_ends(at, steps):
     codes = [10]
     search = sampled.BandSearch(codes)
     assert search.decide(FIRST, False, False)
-    assert search.decide(FIRST + after, True, False)
+    assert search.decide(at, True, False)
     assert codes == ([10, 11] if steps else [10])
 
 
