@@ -70,17 +70,15 @@ through two-flop synchronisers, so each comparator sample is read three REF cycl
 WCK edge (cycles 6, 14, 22 and so on).
 
 The band search first reads the sample of cycle 59, at cycle 62 (CHECK_REF_CYCLES). With
-VCTRL inside the window the lock detector is enabled, and every sample is still read for the
-next 160 REF cycles, the (LOCK_WINDOWS + 1) detector windows before LOCK can first be
-asserted. The later reads are needed because a preset far off can still be moving VCTRL
-toward an edge at cycle 62. WHI moves BAND down (a faster band, since a higher code is
-slower) and WLO moves it up. The first step is one code. While VCTRL stays beyond the same
-edge each further step doubles, up to STEP_CODES_MAX codes, and a sample inside the window
-brings the size back to one. Every step restarts the gear, returns the sequencer to CHECK
-(which disables the lock detector) and waits STEP_CHECK_REF_CYCLES before the next first
-read. WCK restarts from the edge that applies the new code, so that read comes from the WCK
-edge 11 cycles after it. The table below lists the steps of a search in which every read
-finds VCTRL beyond the same edge.
+VCTRL inside the window the sequencer moves to LOCK_WAIT, and every sample is still read until
+the gear ends, because a preset far off can still be moving VCTRL toward an edge at cycle 62.
+WHI moves BAND down (a faster band, since a higher code is slower) and WLO moves it up. The
+first step is one code. While VCTRL stays beyond the same edge each further step doubles, up
+to STEP_CODES_MAX codes, and a sample inside the window brings the size back to one. Every
+step restarts the gear, returns the sequencer to CHECK and waits STEP_CHECK_REF_CYCLES before
+the next first read. WCK restarts from the edge that applies the new code, so that read comes
+from the WCK edge 11 cycles after it. The table below lists the steps of a search in which
+every read finds VCTRL beyond the same edge.
 
 =====  ===========  ==========  ================================
 Step   Read at      Step size   Codes moved in total
@@ -95,30 +93,63 @@ Step   Read at      Step size   Codes moved in total
 A step is limited to four codes because the window spans 11 or more codes at every corner,
 temperature and N of the model bench, so a step can't cross it. A step that would pass code 0
 or 31 stops at that code. The search raises ERR with cause 5 when WLO and WHI are both high,
-when a step would go against an earlier step, or when a step is needed at code 0 or 31. LOCK
-is not asserted while the search still reads, so it never rises before a late step.
+when a step would go against an earlier step, or when a step is needed at code 0 or 31.
 
-WCK stops low on the edge that enters LOCKED and stays low until the next release. Nothing
-reads the window in LOCKED, and each comparator edge draws 2.2 to 3.4 fC from VCTRL (win bench, schematic, development runs), which
-would modulate the output at REF/8. In LOCKED the loop is watched by the lock detector and
-the missing-reference counter alone. VCTRL may drift inside its window with temperature by
-the 15 mV reserve of the window budget. A drift beyond it is not flagged while the loop holds
-its phase, and once VCTRL runs out of range it shows as a slip that clears LOCK and restarts
-from calibration.
+The search stops reading on the edge where GEAR falls, and the lock detector is enabled on
+the next edge, so LOCK never rises while GEAR is high or before a late step. Opening the gear
+switch leaves its channel charge on C2 (+5 to +11 fC on the present filter), which moves
+FB−REF by up to about 25 ps for some tens of ns. The lock windows are therefore counted only
+after that kick. The gear is kept to 120 REF cycles (480 ns), so that LOCK still comes about
+218 REF cycles (872 ns) after release without a step, as it did with the earlier 1 µs gear.
 
-2.3 Lock detection
+WCK stops low on the edge after the search stops reading and stays low until the next
+release. Nothing reads the window in LOCK_WAIT after the gear or in LOCKED, and each
+comparator edge draws 2.2 to 3.4 fC from VCTRL (win bench, schematic, development runs), which
+would modulate the output at REF/8. The lock windows and LOCKED are watched by the lock
+detector and the missing-reference counter alone. VCTRL may drift inside its window with
+temperature by the 15 mV reserve of the window budget. A drift beyond it is not flagged while
+the loop holds its phase, and once VCTRL runs out of range it shows as a slip that clears
+LOCK and restarts from calibration.
+
+2.3 Presets far off
+-------------------
+
+A preset that the sensor gets 6 to 9 codes wrong (at a supply end, at the doubled wire load
+or with mismatch) can put the locked VCTRL inside the window but near an edge, so the band
+search takes no step. Such a preset is handled by the gear alone. The gear's 120 cycles are
+long enough for the integral path to carry C1 to the far locked voltage, so the lock time
+does not depend on how far inside the window VCTRL settles. Below about 100 cycles the slow
+R-C1 tail returns, and at ss -40 °C, N 24, a preset 6 codes off then locks 500 ns later in
+the sampled model. The model bench runs presets 6, 8 and 9 codes off at both ends of N as
+lock_time cases at every point.
+
+Two ways of reaching such a VCTRL with the band search were weighed and not taken, since the
+window cell and its two comparators stay as they are. A count of FB against REF with the loop
+open at the preset, before release, would give the frequency error and so the size of a
+first step. The count would need the dividers running with the pump off for at least 32 REF
+cycles, since one FB count is about 3 % and a code 2 to 5 %, and a divider reset before the
+release. That adds at least 136 ns to every lock from a valid REF and to the loop bench's
+transistor settling run, and a step table by code to the logic. A longer gear alone costs
+lock time at its exit, because the exit charge moves the phase beyond 10 ps. The present
+search therefore leaves a far preset locked near the edge of its window, with less than the
+15 mV drift reserve on that part. The drift then shows as a slip that restarts from
+calibration.
+
+2.4 Lock detection
 ------------------
 
 FB edges are counted in the FB domain and passed to REF as an 8-bit Gray code through a
-two-flop synchroniser. At the end of every LOCK_WINDOW_REF-cycle window the REF side adds the
-FB count minus the REF count to a running slip. The sampled count is uncertain by one cycle,
-so a slip within one cycle is taken as no slip. LOCK is asserted after LOCK_WINDOWS windows in
-a row with the slip within one cycle. A slip of two cycles clears LOCK, sets LOL and restarts
+two-flop synchroniser. The REF side keeps taking the count while the detector is disabled, so
+the first window after the enable already counts. At the end of every LOCK_WINDOW_REF-cycle
+window the REF side adds the FB count minus the REF count to a running slip. The sampled
+count is uncertain by one cycle, so a slip within one cycle is taken as no slip. LOCK is
+asserted after LOCK_WINDOWS windows in a row with the slip within one cycle, which is
+LOCK_WINDOWS × LOCK_WINDOW_REF + 2 REF cycles after GEAR falls. A slip of two cycles clears LOCK, sets LOL and restarts
 from calibration, because the temperature may have moved since the last one. LOL stays set
 until the next release. Note that LOCK is a frequency lock from edge counts. It does not
 say that the phase error is under 10 ps, which the sampled model and the loop bench judge.
 
-2.4 Special cases
+2.5 Special cases
 -----------------
 
 * Missing reference. Two FB counters are held clear by REF high and by REF low. If one of
@@ -211,7 +242,7 @@ coefficient reads back sign-extended. New coefficients and a new N reach the SCK
 a handshake (section 5) and take effect from the next mapper pass that starts after it. A
 pass in progress and its look-up end with the values that they started with. Values written
 on consecutive REF edges travel in one handshake, because the acknowledge takes at least two
-SCKC cycles to come back. A valid write to NDIV also acts on REF at once (section 2.4).
+SCKC cycles to come back. A valid write to NDIV also acts on REF at once (section 2.5).
 
 The state field takes the values in the following table.
 
@@ -316,13 +347,13 @@ PRESET_SETTLE_SCKC          256    SCKC    4.63 to 13.92 µs
 PRESET_SETTLE_REF           1159   REF     4.64 µs, PRESET_SETTLE_SCKC at the fastest
                                            SCKC of the range
 REF_EDGES_BEFORE_RELEASE    16     REF     64 ns
-GEAR_REF_CYCLES             250    REF     1000 ns
+GEAR_REF_CYCLES             120    REF     480 ns
 CHECK_REF_CYCLES            62     REF     248 ns
 STEP_CHECK_REF_CYCLES       15     REF     60 ns
 STEP_CODES_MAX              4      code    Largest band step
 LOCK_WINDOW_REF             32     REF     128 ns
-LOCK_WINDOWS                4      window  LOCK at least 5 windows (640 ns) after the
-                                           check
+LOCK_WINDOWS                3      window  LOCK 3 windows and 2 cycles (392 ns) after
+                                           GEAR falls
 MISSING_REF_FB              4      FB      16 ns at 250 MHz
 SENSOR_OFF_REF              8      REF     32 ns
 CALIBRATION_TIMEOUT_REF     9134   REF     36.5 µs, 1.5 times the enable wait, count

@@ -67,11 +67,18 @@ GEAR_REF_CYCLES          = 120
 CHECK_REF_CYCLES         = 62
 MISSING_REF_FB           = 4
 LOCK_WINDOW_REF          = 32
+LOCK_WINDOWS             = 3
 
 # The gear's exit charge moves the phase by up to about 25 ps, so lock can come no sooner
 # than some 50 ns after the gear, and the gear is kept short. Below about 100 cycles the
 # slow R-C1 tail at ss -40 C holds a preset six codes off back by 500 ns in the sampled model.
 GEAR_NS = GEAR_REF_CYCLES * 1e9 / FREF_HZ
+
+# LOCK without a band step comes from LOCK_WINDOWS windows counted after the gear, the
+# detector's enable and the sequencer adding two cycles. Three windows keep it near the
+# 225 cycles of the earlier 1 us gear, which the loop bench's settling run waits for.
+LOCK_REF_CYCLES = GEAR_REF_CYCLES + LOCK_WINDOWS * LOCK_WINDOW_REF + 2
+LOCK_NS = LOCK_REF_CYCLES * 1e9 / FREF_HZ
 
 # ------------------------------------------------------------------------------------------
 # Band search

@@ -681,6 +681,9 @@ async def case_start_n24(dut):
     harness.expect(pre is not None and pre - harness.reset_done >= settle,
                    f"PRE held {None if pre is None else ns(pre - harness.reset_done)} ns from reset, "
                    f"the settling count alone is {ns(settle):.0f} ns")
+    lock = harness.figures.get("lock_ns")
+    harness.expect(lock is not None and abs(lock - plan.LOCK_NS) <= ns(REF_PERIOD_PS),
+                   f"LOCK {lock} ns after release without a step, the plan gives {plan.LOCK_NS:.0f} ns")
     return harness
 
 
