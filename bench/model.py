@@ -35,7 +35,8 @@ OFFSET_PHASES = (-0.9, 0.0, 0.9)
 OFFSET_PRESETS = ("ideal", "neighbours")
 OFFSET_SIGMAS = 3.0
 OFFSET_N_VALUES = (14, 24)
-FAR_CODES = (6, 8, 9)
+SENSOR_CODES_OFF = (6,)
+FARTHER_CODES = (8, 9)
 FAR_PHASES = (-0.9, 0.0, 0.9)
 PRESET_ERROR_V = 0.006
 DRIFT_RESERVE_V = 0.015
@@ -352,10 +353,11 @@ def offset_verdict(cases):
 # Loop figures
 # ------------------------------------------------------------------------------------------
 def lock_cases(parameters, sigmas):
-    """Lock runs by kind: the ideal preset at every N, one code off, the band step and presets
-    FAR_CODES off at both ends of N, and the ideal preset and one code off with the regulator
-    and comparator offsets at +-3 sigma at N = 14 and 24. Every run carries the gear's exit
-    charge of the parameters.
+    """Lock runs by kind: the ideal preset at every N, one code off, the band step, the
+    farthest preset that the sensor gives (SENSOR_CODES_OFF) and presets FARTHER_CODES off at
+    both ends of N, and the ideal preset and one code off with the regulator and comparator
+    offsets at +-3 sigma at N = 14 and 24. Every run carries the gear's exit charge of the
+    parameters. The farther presets are printed and judge no row.
 
     A positive regulator offset lowers the locked VCTRL and a positive comparator offset
     raises both thresholds, so equal signs push VCTRL toward a window edge.
@@ -364,7 +366,8 @@ def lock_cases(parameters, sigmas):
     kinds = {"ideal": sampled.lock_sweep(parameters, plan.N_VALUES, LOCK_PHASES_EVERY_N, presets="ideal"),
              "one code off": sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours"),
              "band step": sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step"),
-             "far preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=FAR_CODES),
+             "sensor's farthest preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=SENSOR_CODES_OFF),
+             "farther preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=FARTHER_CODES),
              "offsets": []}
     for sign in (-1, 1):
         offsets = {key: sign * OFFSET_SIGMAS * sigma for key, sigma in sigmas.items()}
@@ -442,7 +445,7 @@ def main():
         sigmas = offset_sigmas(point, folder / "offsets", load)
         bandwidths, peakings = sampled.bandwidth_sweep(parameters)
         kinds = lock_cases(parameters, sigmas)
-        locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"] + kinds["far preset"]
+        locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"] + kinds["sensor's farthest preset"]
         low, high = sampled.worst(bandwidths, highest=False), sampled.worst(bandwidths)
         peak, slow = sampled.worst(peakings), sampled.worst(locks)
         offset = sampled.worst(kinds["offsets"])
@@ -464,7 +467,7 @@ def main():
         worst = sampled.worst(cases) if cases else None
         print(f"# lock, {kind}: {len(cases)} runs" + (f", worst {worst.value:.0f} ns at {worst.where}" if worst else ""),
               flush=True)
-    for line in far_lines(kinds["far preset"]):
+    for line in far_lines(kinds["sensor's farthest preset"] + kinds["farther preset"]):
         print(line, flush=True)
     spicelib.figure("gear_exit_charge_fc", parameters.gear_exit_charge_c * 1e15)
     print(f"# gear exit charge on C2 {'from the plan' if parameters.gear_exit_charge_c == plan.GEAR_EXIT_CHARGE_C else 'measured'}",

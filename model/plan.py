@@ -64,7 +64,7 @@ ENABLE_WAIT_SCKC         = 128
 PRESET_SETTLE_SCKC       = 256
 REF_EDGES_BEFORE_RELEASE = 16
 GEAR_REF_CYCLES          = 120
-CHECK_REF_CYCLES         = 62
+CHECK_REF_CYCLES         = 30
 MISSING_REF_FB           = 4
 LOCK_WINDOW_REF          = 32
 LOCK_WINDOWS             = 3
@@ -73,6 +73,10 @@ LOCK_WINDOWS             = 3
 # than some 50 ns after the gear, and the gear is kept short. Below about 100 cycles the
 # slow R-C1 tail at ss -40 C holds a preset six codes off back by 500 ns in the sampled model.
 GEAR_NS = GEAR_REF_CYCLES * 1e9 / FREF_HZ
+
+# The first window read comes at cycle 30, since the reads go on to the gear's end anyway.
+# From 62 cycles a preset eight or nine codes off at 125 C, N 24, stepped late and the gear's
+# restarts took lock to 1.23 us (tt) and 1.49 us (ss) in the sampled model.
 
 # LOCK without a band step comes from LOCK_WINDOWS windows counted after the gear, the
 # detector's enable and the sequencer adding two cycles. Three windows keep it near the

@@ -423,3 +423,32 @@ def test_offset_verdict():
     assert bench_model.offset_verdict([Case(math.inf, "c", 1, True), Case(600.0, "a", 0)]) == (1, 1, False)
     with pytest.raises(measure.MeasurementError):
         bench_model.offset_verdict([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_far_lines_give_the_slowest_phase_of_each_preset(order):
+    from bench import model as bench_model
+
+    cases = [sampled.Case(700.0, "N 24, preset 12 (ideal 4), start -0.90 Tref, codes 12-11"),
+             sampled.Case(900.0, "N 24, preset 12 (ideal 4), start +0.90 Tref, codes 12-11-9"),
+             sampled.Case(math.inf, "N 14, preset 9 (ideal 18), start +0.00 Tref, codes 9, not locked"),
+             sampled.Case(600.0, "N 14, preset 9 (ideal 18), start -0.90 Tref, codes 9")][::order]
+    lines = bench_model.far_lines(cases)
+    assert len(lines) == 2
+    first = next(line for line in lines if "preset 12" in line)
+    second = next(line for line in lines if "preset 9" in line)
+    assert "+8 codes" in first and ": 900 ns, codes 12-11-9" in first
+    assert "-9 codes" in second and f": {sampled.acquire_span_ns():.0f} ns" in second
+
+
+def test_far_lines_fail_on_a_case_without_its_codes():
+    from bench import model as bench_model
+
+    with pytest.raises(measure.MeasurementError):
+        bench_model.far_lines([sampled.Case(700.0, "N 24, start -0.90 Tref")])
+
+
+def test_preset_codes_at_distances_keep_to_the_bank(typical):
+    codes, ideal = sampled.preset_codes(typical, 24, (6, 8))
+    expected = [code for code in (ideal - 6, ideal + 6, ideal - 8, ideal + 8) if 0 <= code < 32]
+    assert codes == expected
