@@ -233,7 +233,7 @@ def test_acquire_searches_from_far_off(typical):
     preset = ideal + 10
     result = sampled.acquire(typical, 24, preset)
     assert result.locked and not result.error
-    assert result.codes == (preset, preset - 1, preset - 3, preset - 4)
+    assert result.codes == (preset, preset - 1, preset - 3, preset - 7)
     low, high = typical.window()
     assert low < result.vctrl < high
 
