@@ -69,9 +69,9 @@ REF/8 from the same edge and rises 3, 11, 19 and so on REF cycles after it. WLO 
 through two-flop synchronisers, so each comparator sample is read three REF cycles after its
 WCK edge (cycles 6, 14, 22 and so on).
 
-The band search first reads the sample of cycle 59, at cycle 62 (CHECK_REF_CYCLES). With
+The band search first reads the sample of cycle 27, at cycle 30 (CHECK_REF_CYCLES). With
 VCTRL inside the window the sequencer moves to LOCK_WAIT, and every sample is still read until
-the gear ends, because a preset far off can still be moving VCTRL toward an edge at cycle 62.
+the gear ends, because a preset far off can still be moving VCTRL toward an edge at cycle 30.
 WHI moves BAND down (a faster band, since a higher code is slower) and WLO moves it up. The
 first step is one code. While VCTRL stays beyond the same edge each further step doubles, up
 to STEP_CODES_MAX codes, and a sample inside the window brings the size back to one. Every
@@ -83,11 +83,11 @@ every read finds VCTRL beyond the same edge.
 =====  ===========  ==========  ================================
 Step   Read at      Step size   Codes moved in total
 =====  ===========  ==========  ================================
-1      cycle 62     1           1
-2      cycle 77     2           3
-3      cycle 92     4           7
-4      cycle 107    4           11
-5      cycle 122    4           15
+1      cycle 30     1           1
+2      cycle 45     2           3
+3      cycle 60     4           7
+4      cycle 75     4           11
+5      cycle 90     4           15
 =====  ===========  ==========  ================================
 
 A step is limited to four codes because the window spans 11 or more codes at every corner,
@@ -100,7 +100,7 @@ the next edge, so LOCK never rises while GEAR is high or before a late step. Ope
 switch leaves its channel charge on C2 (+5 to +11 fC on the present filter), which moves
 FB−REF by up to about 25 ps for some tens of ns. The lock windows are therefore counted only
 after that kick. The gear is kept to 120 REF cycles (480 ns), so that LOCK still comes about
-218 REF cycles (872 ns) after release without a step, as it did with the earlier 1 µs gear.
+218 REF cycles (872 ns) after release without a step.
 
 WCK stops low on the edge after the search stops reading and stays low until the next
 release. Nothing reads the window in LOCK_WAIT after the gear or in LOCKED, and each
@@ -115,39 +115,68 @@ LOCK and restarts from calibration.
 -------------------
 
 A preset that the sensor gets 6 to 9 codes wrong (at a supply end, at the doubled wire load
-or with mismatch) can put the locked VCTRL inside the window but near an edge, so the band
-search takes no step. Such a preset is handled by the gear alone. The gear's 120 cycles are
-long enough for the integral path to carry C1 to the far locked voltage, so the lock time
-does not depend on how far inside the window VCTRL settles. Below about 100 cycles the slow
-R-C1 tail returns, and at ss -40 °C, N 24, a preset 6 codes off then locks 500 ns later in
-the sampled model. The model bench runs presets 6, 8 and 9 codes off at both ends of N as
-lock_time cases at every point.
+or with mismatch) either puts the locked VCTRL inside the window but near an edge, or beyond
+it by a few codes. The band search reaches both kinds by reading early and reading on. The
+first read comes at cycle 30, and every sample is then read to the end of the gear, so a
+VCTRL still slewing toward an edge is stepped from while the gear runs. Each step restarts
+the gear, so the phase settles about 130 REF cycles after the last step and LOCK follows 218
+cycles after it, and an early first read keeps that step early. With the first read at cycle
+62, a preset 9 codes off at 125 °C, N 24, stepped four times and locked in 1232 ns at tt and
+1492 ns at ss in the sampled model. With the read at cycle 30 every preset 8 or 9 codes off
+locks within 1012 ns at the nine points (table below). A preset that settles inside the
+window is handled by the gear itself. Its 120 cycles are long enough for the integral path
+to carry C1 to the far locked voltage, and below about 100 cycles the slow R-C1 tail returns
+(at ss -40 °C, N 24, a preset 6 codes off then locks 500 ns later in the sampled model). The
+model bench runs presets 6 codes off at both ends of N as lock_time cases at every point,
+and prints presets 8 and 9 codes off.
 
-Two ways of reaching such a VCTRL with the band search were weighed and not taken, since the
-window cell and its two comparators stay as they are. A count of FB against REF with the loop
-open at the preset, before release, would give the frequency error and so the size of a
-first step. The count would need the dividers running with the pump off for at least 32 REF
-cycles, since one FB count is about 3 % and a code 2 to 5 %, and a divider reset before the
-release. That adds at least 136 ns to every lock from a valid REF and to the loop bench's
-transistor settling run, and a step table by code to the logic. A longer gear alone costs
-lock time at its exit, because the exit charge moves the phase beyond 10 ps. The present
-search therefore leaves a far preset locked near the edge of its window, with less than the
-15 mV drift reserve on that part. The drift then shows as a slip that restarts from
-calibration.
+The lock times of the model bench with this logic are given in the next table (sampled
+model with block parameters from schematic decks, ``make model`` at each point, development
+runs, gear-exit charge +11.2 fC). The row's cases are the ideal preset, one code off, the
+band step and 6 codes off. The farther presets are 8 and 9 codes off at N 14 and 24.
+
+=========  ==============  ======================
+Point      lock_time (ns)  Farther presets (ns)
+=========  ==============  ======================
+tt -40 °C  800             800
+tt 27 °C   800             796
+tt 125 °C  792             1012
+ss -40 °C  864             904
+ss 27 °C   828             924
+ss 125 °C  832             924
+ff -40 °C  756             756
+ff 27 °C   752             848
+ff 125 °C  844             904
+=========  ==============  ======================
+
+At ss -40 °C, N 24, the ideal code is 4, and presets 6, 8 and 9 codes above it lock in 604,
+844 and 904 ns at their slowest start phase.
+
+Two other ways were weighed and not taken, since the window cell and its two comparators stay
+as they are. A count of FB against REF with the loop open at the preset, before release,
+would give the frequency error and so the size of a first step. It needs the dividers running
+with the pump off for at least 32 REF cycles (one FB count is about 3 % and a code 2 to 5 %)
+and a divider reset before the release. That adds at least 136 ns to every lock from a valid
+REF and to the transistor settling run of the loop bench, and a step table by code to the
+logic. A longer gear at the start costs lock time at its exit, because the exit charge moves
+the phase beyond 10 ps. The search that was kept leaves a preset that settles inside the
+window locked near the window's edge, with less than the 15 mV drift reserve on that part.
+A drift past the edge then shows as a slip that restarts from calibration.
 
 2.4 Lock detection
 ------------------
 
 FB edges are counted in the FB domain and passed to REF as an 8-bit Gray code through a
-two-flop synchroniser. The REF side keeps taking the count while the detector is disabled, so
-the first window after the enable already counts. At the end of every LOCK_WINDOW_REF-cycle
-window the REF side adds the FB count minus the REF count to a running slip. The sampled
-count is uncertain by one cycle, so a slip within one cycle is taken as no slip. LOCK is
-asserted after LOCK_WINDOWS windows in a row with the slip within one cycle, which is
-LOCK_WINDOWS × LOCK_WINDOW_REF + 2 REF cycles after GEAR falls. A slip of two cycles clears LOCK, sets LOL and restarts
-from calibration, because the temperature may have moved since the last one. LOL stays set
-until the next release. Note that LOCK is a frequency lock from edge counts. It does not
-say that the phase error is under 10 ps, which the sampled model and the loop bench judge.
+two-flop synchroniser. The REF side keeps taking the count while the detector is disabled,
+so the first window after the enable already counts. At the end of every
+LOCK_WINDOW_REF-cycle window the REF side adds the FB count minus the REF count to a running
+slip. The sampled count is uncertain by one cycle, so a slip within one cycle is taken as no
+slip. LOCK is asserted after LOCK_WINDOWS windows in a row with the slip within one cycle,
+which is LOCK_WINDOWS × LOCK_WINDOW_REF + 2 REF cycles after GEAR falls. A slip of two
+cycles clears LOCK, sets LOL and restarts from calibration, because the temperature may have
+moved since the last one. LOL stays set until the next release. Note that LOCK is a
+frequency lock from edge counts. It does not say that the phase error is under 10 ps, which
+the sampled model and the loop bench judge.
 
 2.5 Special cases
 -----------------
@@ -348,7 +377,7 @@ PRESET_SETTLE_REF           1159   REF     4.64 µs, PRESET_SETTLE_SCKC at the f
                                            SCKC of the range
 REF_EDGES_BEFORE_RELEASE    16     REF     64 ns
 GEAR_REF_CYCLES             120    REF     480 ns
-CHECK_REF_CYCLES            62     REF     248 ns
+CHECK_REF_CYCLES            30     REF     120 ns
 STEP_CHECK_REF_CYCLES       15     REF     60 ns
 STEP_CODES_MAX              4      code    Largest band step
 LOCK_WINDOW_REF             32     REF     128 ns
@@ -445,20 +474,24 @@ every N, Dc with written coefficients across
 the range and at Nr 129 and 1023, and Dc
 with the widest coefficients of either sign
 Logic bench (``bench/rtl.py``), reset test     No unknown output (reset_x_outputs 0),
-and closed-loop cases around the sampled       26 of 26 cases pass (failures 0),
-model                                          23.4 s of CPU
+and closed-loop cases around the sampled       27 of 27 cases pass (failures 0),
+model                                          34.0 s of CPU
 ``iverilog -g2012 -Wall -I rtl rtl/*.sv``      No warnings
-Synthesis of pll_ctrl (``read_slang``,         4496 cells, 650 flip-flops, no warnings
+Synthesis of pll_ctrl (``read_slang``,         4492 cells, 644 flip-flops, no warnings
 ``synth``)                                     from read_slang
 =============================================  ==========================================
 
 Every case of the logic bench that reaches lock fails on any WCK edge while LOCK is high,
-and none saw one. The case coefficient_write moves C0 by 4 ps through the crossing while the
+on a LOCK that rises while GEAR is high, and on a LOCK that comes sooner than the lock
+windows after GEAR falls, and none saw one. The case lock_after_gear starts from a preset
+that the model steps, so that the gear runs twice, and also fails when LOCK comes more than
+four REF cycles after those windows. The case start_n24 holds LOCK within one REF cycle of
+LOCK_NS of the plan (872 ns after release). The case coefficient_write moves C0 by 4 ps through the crossing while the
 sensor runs, writes C2 with bits 31:29 set, and checks the read-back values, the Dc that REF
 takes and the lock. The case n_change writes NDIV in lock and checks that the loop acquires
 again at the new N without a calibration.
 
-Of the 650 flip-flops of the synthesis run, the crossing of N and the coefficients
+Of the 644 flip-flops of the synthesis run, the crossing of N and the coefficients
 (``config_cross.sv``) holds 95, the calibrator 73 besides its mapper and look-up, the SCKC
 look-up 7 and the REF look-up 28.
 
@@ -468,9 +501,9 @@ They include no band look-up, because REF takes the code with the calibration.
 ==========  ===================  =================  ==================
 Case        Measured from        To release (ns)    To LOCK (ns)
 ==========  ===================  =================  ==================
-ref_late    First REF edge       175.6
-outage_n24  REF return           172.6              1069
-outage_n14  REF return           153.1              1049
+ref_late    First REF edge       175.6              1048
+outage_n24  REF return           172.6              1045
+outage_n14  REF return           153.1              1025
 ==========  ===================  =================  ==================
 
 No case of the logic bench yet makes REF run its own look-up at the capture, which happens

@@ -46,7 +46,7 @@ module band_step (
 
   assign searching   = checking || watching;
   assign gear_ending = gear && gear_count == GEAR_BITS'(GEAR_REF_CYCLES - 1);
-  assign read      = sample && (watching || (checking && read_count == '0));
+  assign read        = sample && (watching || (checking && read_count == '0));
 
   // A higher code is a slower ring, so VCTRL above VHI calls for a lower code.
   assign beyond    = wlo ^ whi;
