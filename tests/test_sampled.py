@@ -179,6 +179,37 @@ def test_pump_moves_vctrl_the_right_way(typical):
     assert charge == pytest.approx(typical.icp_up * TREF, rel=0.02)
 
 
+@pytest.mark.parametrize("charge", [5e-15, -11e-15])
+def test_gear_exit_leaves_its_charge_on_c2(typical, charge):
+    parameters = dataclasses.replace(typical, gear_exit_charge_c=charge)
+    code = sampled.codes_in_use(parameters, 24)[1]
+    plant = sampled.Plant(parameters, 24, code, parameters.vpreset)
+    settings = dict(ref_edges=[], cpen=False, pre=False, code=code, n=24, divrstb=False)
+    plant.run(1e-12, gear=True, **settings)
+    assert plant.vctrl == pytest.approx(parameters.vpreset, abs=1e-9)
+    plant.run(1e-12, gear=False, **settings)
+    assert plant.vctrl - parameters.vpreset == pytest.approx(charge / parameters.c2, rel=0.01)
+
+    # the charge spreads over C1 and C2 and stays, and nothing more comes with GEAR low
+    plant.run(50 * TREF, gear=False, **settings)
+    total = (plant.state[0] - parameters.vpreset) * parameters.c1 + (plant.vctrl - parameters.vpreset) * parameters.c2
+    assert total == pytest.approx(charge, rel=0.01)
+
+
+def test_gear_exit_charge_is_dropped_under_the_preset(typical):
+    code = sampled.codes_in_use(typical, 24)[1]
+    plant = sampled.Plant(typical, 24, code, typical.vpreset)
+    settings = dict(ref_edges=[], cpen=False, pre=True, code=code, n=24, divrstb=False)
+    plant.run(TREF, gear=True, **settings)
+    plant.run(TREF, gear=False, **settings)
+    assert plant.vctrl == pytest.approx(typical.vpreset)
+
+
+def test_gear_exit_charge_must_be_a_number(typical):
+    with pytest.raises(sampled.ParameterError):
+        dataclasses.replace(typical, gear_exit_charge_c=float("nan"))
+
+
 def test_acquire_from_one_code_off_locks_within_limit(typical):
     ideal = sampled.codes_in_use(typical, 24)[1]
     result = sampled.acquire(typical, 24, ideal + 1, 0.45 * TREF)
@@ -202,7 +233,7 @@ def test_acquire_searches_from_far_off(typical):
     preset = ideal + 10
     result = sampled.acquire(typical, 24, preset)
     assert result.locked and not result.error
-    assert result.codes == (preset, preset - 1, preset - 3, preset - 4)
+    assert result.codes == (preset, preset - 1, preset - 3, preset - 7)
     low, high = typical.window()
     assert low < result.vctrl < high
 
@@ -259,12 +290,12 @@ def test_search_settles_after_a_step():
     assert search.gear_until == FIRST + plan.GEAR_REF_CYCLES
 
 
-@pytest.mark.parametrize("after, steps", [(sampled.WATCH_REF_CYCLES, True), (sampled.WATCH_REF_CYCLES + 8, False)])
-def test_search_reads_until_the_watch_ends(after, steps):
+@pytest.mark.parametrize("at, steps", [(plan.GEAR_REF_CYCLES, True), (plan.GEAR_REF_CYCLES + 8, False)])
+def test_search_reads_until_the_gear_ends(at, steps):
     codes = [10]
     search = sampled.BandSearch(codes)
     assert search.decide(FIRST, False, False)
-    assert search.decide(FIRST + after, True, False)
+    assert search.decide(at, True, False)
     assert codes == ([10, 11] if steps else [10])
 
 
@@ -392,3 +423,32 @@ def test_offset_verdict():
     assert bench_model.offset_verdict([Case(math.inf, "c", 1, True), Case(600.0, "a", 0)]) == (1, 1, False)
     with pytest.raises(measure.MeasurementError):
         bench_model.offset_verdict([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_far_lines_give_the_slowest_phase_of_each_preset(order):
+    from bench import model as bench_model
+
+    cases = [sampled.Case(700.0, "N 24, preset 12 (ideal 4), start -0.90 Tref, codes 12-11"),
+             sampled.Case(900.0, "N 24, preset 12 (ideal 4), start +0.90 Tref, codes 12-11-9"),
+             sampled.Case(math.inf, "N 14, preset 9 (ideal 18), start +0.00 Tref, codes 9, not locked"),
+             sampled.Case(600.0, "N 14, preset 9 (ideal 18), start -0.90 Tref, codes 9")][::order]
+    lines = bench_model.far_lines(cases)
+    assert len(lines) == 2
+    first = next(line for line in lines if "preset 12" in line)
+    second = next(line for line in lines if "preset 9" in line)
+    assert "+8 codes" in first and ": 900 ns, codes 12-11-9" in first
+    assert "-9 codes" in second and f": {sampled.acquire_span_ns():.0f} ns" in second
+
+
+def test_far_lines_fail_on_a_case_without_its_codes():
+    from bench import model as bench_model
+
+    with pytest.raises(measure.MeasurementError):
+        bench_model.far_lines([sampled.Case(700.0, "N 24, start -0.90 Tref")])
+
+
+def test_preset_codes_at_distances_keep_to_the_bank(typical):
+    codes, ideal = sampled.preset_codes(typical, 24, (6, 8))
+    expected = [code for code in (ideal - 6, ideal + 6, ideal - 8, ideal + 8) if 0 <= code < 32]
+    assert codes == expected
