@@ -22,6 +22,7 @@ CELLS = ["bias", "cp", "ldo", "win"]
 RING_LOAD_MA = 1.0
 SHIFT_V = 0.005
 PUMP_STEP_V = 0.005
+PUMP_COPIES_A_DECK = 4
 
 WIN_NOMINAL_SPAN_V = 0.032
 WIN_NOMINAL_STEPS = 7
@@ -31,6 +32,7 @@ WIN_SEED_STEPS = 9
 LDO_BUDGET_MV = 16.0
 WIN_BUDGET_MV = 16.0
 PUMP_BUDGET_PCT = 5.0
+ICP_BUDGET_PCT = 12.0
 
 
 class MismatchError(RuntimeError):
@@ -236,8 +238,9 @@ def pump_body(up, down, low, high):
     return body.replace(sweep, f"dc Vctrl {low:.5f} {high + 1e-6:.6f} {PUMP_STEP_V:g}")
 
 
-def pump_mismatch(workspace, name, low, high):
-    """VCTRL points of the window and the UP/DN mismatch (%) at each."""
+def pump_mismatch(workspace, name, low, high, vpreset=None):
+    """VCTRL points of the window and the UP/DN mismatch (%) at each, and with vpreset given
+    Icp there (A), the mean of UP and DN."""
     currents = {}
     for tag, up, down in (("up", True, False), ("dn", False, True)):
         wave = workspace.folder / "static.txt"
@@ -247,7 +250,100 @@ def pump_mismatch(workspace, name, low, high):
         currents[tag] = (data["time"], data["current"])
     if not np.array_equal(currents["up"][0], currents["dn"][0]):
         raise MismatchError("UP and DN sweeps on different VCTRL points")
-    return currents["up"][0], pump_mismatch_pct(currents["up"][1], currents["dn"][1])
+    vctrl, gap = currents["up"][0], pump_mismatch_pct(currents["up"][1], currents["dn"][1])
+    if vpreset is None:
+        return vctrl, gap
+    if not vctrl[0] <= vpreset <= vctrl[-1]:
+        raise MismatchError(f"VPRESET {vpreset:.3f} V outside the pump sweep")
+    return vctrl, gap, 0.5 * float(np.interp(vpreset, vctrl, currents["up"][1] - currents["dn"][1]))
+
+
+def pump_at(workspace, name, vctrl):
+    """Icp up and down (A, both positive) at one VCTRL, from the cp bench's static deck."""
+    found = {}
+    for tag, up, down in (("up", True, False), ("dn", False, True)):
+        wave = workspace.folder / "static.txt"
+        wave.unlink(missing_ok=True)
+        workspace.simulate(f"{name}_{tag}", f"cp {tag} current at {workspace.point}",
+                           pump_body(up, down, vctrl - PUMP_STEP_V, vctrl + PUMP_STEP_V))
+        data = spicelib.read_wrdata(wave, ["current"])
+        found[tag] = float(np.interp(vctrl, data["time"], data["current"]))
+    if not (found["up"] > 0.0 > found["dn"]):
+        raise MismatchError(f"{name}: UP {found['up']:.3g} A and DN {found['dn']:.3g} A at {vctrl:.3f} V")
+    return found["up"], -found["dn"]
+
+
+def pump_group_body(copies, vctrl):
+    """Every cp and bias copy of the list on its own nominal partner, UP and DN held in turn.
+
+    copies holds (cell, copy name); a cp copy takes IBN from one shared nominal bias, and a
+    bias copy feeds one nominal cp for each direction.
+    """
+    lines = ["Vdd     vdd    0      {vdd}",
+             "Ven     en     0      {vdd}",
+             "Vlo     lo     0      0",
+             "Vhi     hi     0      {vdd}",
+             f"Vctrl   vctrl  0      {vctrl:.5f}",
+             "Xbias   vdd 0 en ibp ibn bias",
+             ".options rshunt=1e10"]
+    probes = []
+    for number, (cell, name) in enumerate(copies):
+        ibn = "ibn"
+        if cell == "bias":
+            ibn = f"ibn{number}"
+            lines.append(f"Xb{number}  vdd 0 en ibp{number} {ibn} {name}")
+        pump = name if cell == "cp" else "cp"
+        for tag, gates in (("up", "hi lo lo hi"), ("dn", "lo hi hi lo")):
+            lines.append(f"V{tag}{number}  vctrl  c{tag}{number}  0")
+            lines.append(f"Xc{tag}{number}  vdd 0 {gates} en lo {ibn} c{tag}{number} {pump}")
+            probes.append(f"{tag}{number}")
+    lines += [".control", "op"]
+    lines += [f'echo "i{probe} = $&v{probe}#branch"' for probe in probes]
+    lines.append(".endc")
+    return "\n".join(lines), probes
+
+
+def pump_first_order(workspace, vctrl, name="cp_groups"):
+    """First-order sigma of Icp (relative) and of the UP/DN mismatch (%), from group shifts.
+
+    Every unit group of bias and cp is shifted by +-SHIFT_V in turn, a few copies a deck,
+    because one operating point of every copy took 13 CPU-minutes at tt. Returns both sigmas
+    and {group: (relative Icp slope, mismatch slope, units)}.
+    """
+    nominal = Path(workspace.netlist).read_text()
+    texts, entries = [], []
+    for cell in ("bias", "cp"):
+        copies, index = seeds.shifted_copies(nominal, cell, SHIFT_V)
+        texts.append(copies)
+        entries += [(cell,) + entry for entry in index]
+    path = workspace.folder / f"{name}_cells.spice"
+    path.write_text("".join(texts))
+    values = {}
+    for first in range(0, len(entries), PUMP_COPIES_A_DECK):
+        chunk = entries[first:first + PUMP_COPIES_A_DECK]
+        body, probes = pump_group_body([(cell, copy) for cell, copy, *_ in chunk], vctrl)
+        log = workspace.simulate(f"{name}_{first // PUMP_COPIES_A_DECK}",
+                                 f"bias and cp group shifts at {workspace.point}", f'.include "{path}"\n' + body)
+        found = spicelib.measures(log, *(f"i{probe}" for probe in probes))
+        for number in range(len(chunk)):
+            values[first + number] = (-found[f"iup{number}"], found[f"idn{number}"])
+    up0, dn0 = pump_at(workspace, f"{name}_nominal", vctrl)
+    icp0 = 0.5 * (up0 + dn0)
+
+    slopes = {}
+    for number, (cell, _, label, count, shift) in enumerate(entries):
+        # the ammeter reads the current out of VCTRL into the copy's pump
+        up, down = values[number]
+        if not (up > 0.0 and down > 0.0):
+            raise MismatchError(f"group {cell} {label}: UP {up:.3g} A and DN {down:.3g} A")
+        icp = 0.5 * (up + down) / icp0 - 1.0
+        gap = 100.0 * (up - down) / (0.5 * (up + down))
+        entry = slopes.setdefault(f"{cell} {label}", [0.0, 0.0, count])
+        entry[0] += icp * np.sign(shift) / (2 * SHIFT_V)
+        entry[1] += gap * np.sign(shift) / (2 * SHIFT_V)
+    icp_sigma = seeds.first_order_sigma({key: (value[0], value[2]) for key, value in slopes.items()})
+    gap_sigma = seeds.first_order_sigma({key: (value[1], value[2]) for key, value in slopes.items()})
+    return icp_sigma, gap_sigma, {key: tuple(value) for key, value in slopes.items()}
 
 
 # ------------------------------------------------------------------------------------------
@@ -289,7 +385,8 @@ def nominal_runs(workspace, sensor_folder, point, window):
     vdd, vpreset = point.vdd, plan.vpreset(point.vdd)
     found = {"vreg": regulator_vreg(workspace, "ldo_nominal", vpreset)}
     found["first_order"], found["slopes"] = regulator_first_order(workspace, vpreset)
-    found["vctrl"], found["pump"] = pump_mismatch(workspace, "cp_nominal", *window)
+    found["vctrl"], found["pump"], found["icp"] = pump_mismatch(workspace, "cp_nominal", *window, vpreset)
+    found["icp_first_order"], found["pump_first_order"], _ = pump_first_order(workspace, vpreset)
     taps = {"lo": window[0], "hi": window[1]}
     found["trips"] = window_trips(workspace, "win_nominal", vdd, taps, WIN_NOMINAL_SPAN_V, WIN_NOMINAL_STEPS)
     found["ratio"], found["vddr"] = sensor_ratio(sensor.workspace(sensor_folder, point), "sensor_nominal")
@@ -302,7 +399,7 @@ def seed_runs(workspace, sensor_folder, point, window, nominal, nominal_text, se
     drawn = seeds.offsets(Path(workspace.netlist).read_text())
     found = {"vreg": regulator_vreg(workspace, f"ldo_seed{seed}", vpreset),
              "predicted": nominal["vreg"] + first_order_offset(nominal["slopes"], nominal_text, drawn)}
-    vctrl, found["pump"] = pump_mismatch(workspace, f"cp_seed{seed}", *window)
+    vctrl, found["pump"], found["icp"] = pump_mismatch(workspace, f"cp_seed{seed}", *window, vpreset)
     if not np.array_equal(vctrl, nominal["vctrl"]):
         raise MismatchError(f"seed {seed}: pump swept on other VCTRL points")
     trips = window_trips(workspace, f"win_seed{seed}", vdd, nominal["trips"], WIN_SEED_SPAN_V, WIN_SEED_STEPS,
@@ -331,6 +428,7 @@ def main():
         nominal = nominal_runs(workspace, folder / "sensor", point, window)
         print(f"# nominal: VREG {nominal['vreg'] * 1e3:.2f} mV, trips {nominal['trips']['lo'] * 1e3:.2f} and "
               f"{nominal['trips']['hi'] * 1e3:.2f} mV, pump {np.max(np.abs(nominal['pump'])):.2f} %, "
+              f"Icp {nominal['icp'] * 1e6:.2f} uA, "
               f"R {nominal['ratio']:.5f}, VDDR {nominal['vddr'] * 1e3:.2f} mV", flush=True)
 
         # seeds
@@ -345,7 +443,7 @@ def main():
             print(f"# seed {seed}: ldo {(found['vreg'] - nominal['vreg']) * 1e3:+.2f} mV "
                   f"(first order {(found['predicted'] - nominal['vreg']) * 1e3:+.2f}), "
                   f"trips {trips[0]} and {trips[1]} mV, "
-                  f"pump {np.max(np.abs(found['pump'])):.2f} %, "
+                  f"pump {np.max(np.abs(found['pump'])):.2f} %, Icp {found['icp'] * 1e6:.2f} uA, "
                   f"R {100 * (found['ratio'] / nominal['ratio'] - 1):+.3f} %, "
                   f"VDDR {(found['vddr'] - nominal['vddr']) * 1e3:+.2f} mV", flush=True)
         workspace.netlist = nominal_netlist
@@ -360,6 +458,7 @@ def main():
         trip_lo = spread(trips_lo, nominal["trips"]["lo"])
         trip_hi = spread(trips_hi, nominal["trips"]["hi"])
         where, pump_mean, pump_sigma = pump_worst(column("pump"))
+        icp = spread(100.0 * np.array(column("icp")) / nominal["icp"], 100.0)
         ratio = spread(100.0 * np.array(column("ratio")) / nominal["ratio"], 100.0)
         units = window_unit_sigma(nominal_text)
     except (spicelib.SimulationError, measure.MeasurementError, seeds.NetlistError, MismatchError) as error:
@@ -374,8 +473,13 @@ def main():
     spicelib.figure("win_hi_beyond_seeds", beyond_hi)
     spicelib.figure("cp_nominal_pct", nominal["pump"][where])
     print_spread("cp", pump_mean - nominal["pump"][where], pump_sigma, "pct", 1.0)
+    spicelib.figure("cp_mismatch_worst_pct", abs(pump_mean) + 3 * pump_sigma)
+    spicelib.figure("icp_nominal_ua", nominal["icp"] * 1e6)
+    print_spread("icp", *icp, "pct", 1.0)
     print_spread("sensor_ratio", *ratio, "pct", 1.0)
     spicelib.figure("ldo_vco_first_order_sigma_mv", nominal["first_order"] * 1e3)
+    spicelib.figure("icp_first_order_sigma_pct", nominal["icp_first_order"] * 100)
+    spicelib.figure("cp_first_order_sigma_pct", nominal["pump_first_order"])
     spicelib.figure("win_lo_unit_sigma_mv", units["lo"] * 1e3)
     spicelib.figure("win_hi_unit_sigma_mv", units["hi"] * 1e3)
     spicelib.figure("seeds", len(chosen))
@@ -393,6 +497,8 @@ def main():
         if beyond:
             failures.append(f"{name} trip of {beyond} seeds beyond +-{WIN_SEED_SPAN_V * 1e3:g} mV, "
                             "left out of its sigma")
+    if 3 * icp[1] > ICP_BUDGET_PCT:
+        failures.append(f"Icp 3 sigma {3 * icp[1]:.1f} % over {ICP_BUDGET_PCT:g} %")
     if abs(pump_mean) + 3 * pump_sigma > PUMP_BUDGET_PCT:
         failures.append(f"pump mismatch {abs(pump_mean):.2f} % and 3 sigma {3 * pump_sigma:.2f} % "
                         f"over {PUMP_BUDGET_PCT:g} %")
