@@ -303,6 +303,28 @@ def pump_group_body(copies, vctrl):
     return "\n".join(lines), probes
 
 
+def pump_slopes(entries, currents, icp0):
+    """{group: [relative Icp slope, mismatch slope in % a volt, units]} from shifted copies.
+
+    entries holds (cell, group, units, shift) and currents the (UP, DN) pair of each copy,
+    both positive.
+    """
+    if len(entries) != len(currents) or not entries:
+        raise MismatchError(f"{len(entries)} shifted copies and {len(currents)} current pairs")
+    if not (np.isfinite(icp0) and icp0 > 0.0):
+        raise MismatchError(f"nominal Icp {icp0!r}")
+    slopes = {}
+    for (cell, label, count, shift), (up, down) in zip(entries, currents):
+        if not (np.isfinite(up) and np.isfinite(down) and up > 0.0 and down > 0.0):
+            raise MismatchError(f"group {cell} {label}: UP {up!r} A and DN {down!r} A")
+        icp = 0.5 * (up + down) / icp0 - 1.0
+        gap = 100.0 * (up - down) / (0.5 * (up + down))
+        entry = slopes.setdefault(f"{cell} {label}", [0.0, 0.0, count])
+        entry[0] += icp * np.sign(shift) / (2 * abs(shift))
+        entry[1] += gap * np.sign(shift) / (2 * abs(shift))
+    return slopes
+
+
 def pump_first_order(workspace, vctrl, name="cp_groups"):
     """First-order sigma of Icp (relative) and of the UP/DN mismatch (%), from group shifts.
 
@@ -328,19 +350,8 @@ def pump_first_order(workspace, vctrl, name="cp_groups"):
         for number in range(len(chunk)):
             values[first + number] = (-found[f"iup{number}"], found[f"idn{number}"])
     up0, dn0 = pump_at(workspace, f"{name}_nominal", vctrl)
-    icp0 = 0.5 * (up0 + dn0)
-
-    slopes = {}
-    for number, (cell, _, label, count, shift) in enumerate(entries):
-        # the ammeter reads the current out of VCTRL into the copy's pump
-        up, down = values[number]
-        if not (up > 0.0 and down > 0.0):
-            raise MismatchError(f"group {cell} {label}: UP {up:.3g} A and DN {down:.3g} A")
-        icp = 0.5 * (up + down) / icp0 - 1.0
-        gap = 100.0 * (up - down) / (0.5 * (up + down))
-        entry = slopes.setdefault(f"{cell} {label}", [0.0, 0.0, count])
-        entry[0] += icp * np.sign(shift) / (2 * SHIFT_V)
-        entry[1] += gap * np.sign(shift) / (2 * SHIFT_V)
+    slopes = pump_slopes([(cell, label, count, shift) for cell, _, label, count, shift in entries],
+                         [values[number] for number in range(len(entries))], 0.5 * (up0 + dn0))
     icp_sigma = seeds.first_order_sigma({key: (value[0], value[2]) for key, value in slopes.items()})
     gap_sigma = seeds.first_order_sigma({key: (value[1], value[2]) for key, value in slopes.items()})
     return icp_sigma, gap_sigma, {key: tuple(value) for key, value in slopes.items()}

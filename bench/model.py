@@ -8,6 +8,7 @@ The loop bench imports characterise() from here.
 """
 
 import argparse
+import dataclasses
 import re
 import resource
 import sys
@@ -39,6 +40,8 @@ PRESET_ERROR_V = 0.006
 DRIFT_RESERVE_V = 0.015
 OP_NUDGES_V = (0.0, 1e-4, -1e-4)
 GAIN_N_VALUES = (14, 18, 24)
+ICP_SIGMAS = 3.0
+RIPPLE_STEPS = 400
 
 
 # ------------------------------------------------------------------------------------------
@@ -347,6 +350,116 @@ def offset_verdict(cases):
 
 
 # ------------------------------------------------------------------------------------------
+# Pump spread
+# ------------------------------------------------------------------------------------------
+def cell_text(netlist, names):
+    """The named subcircuits of a netlist, in the given order."""
+    found = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", netlist)
+        if not match:
+            raise seeds.NetlistError(f"no subcircuit {name} in the netlist")
+        found.append(match.group(0))
+    return "\n".join(found) + "\n"
+
+
+def pump_spread(point, folder):
+    """Icp and the UP/DN mismatch at the fixed seed, and their first-order sigmas.
+
+    The seed draws on bias and cp alone, in netlist order, which are the mismatch bench's
+    first draws of the same seed.
+    """
+    workspace = spicelib.Workspace(folder, point, cells=["bias", "cp"])
+    vpreset = plan.vpreset(point.vdd)
+    window = plan.window(point.vdd)
+    text = cell_text(Path(workspace.netlist).read_text(), ["bias", "cp"])
+    nominal = workspace.folder / "pump_cells.spice"
+    nominal.write_text(text)
+    workspace.netlist = nominal
+    found = {}
+    found["icp_sigma"], found["gap_sigma"], _ = mismatch.pump_first_order(workspace, vpreset, "model_cp_groups")
+    seed = seeds.SEEDS_CI[0]
+    workspace.netlist = workspace.folder / f"pump_cells_seed{seed}.spice"
+    workspace.netlist.write_text(seeds.with_mismatch(text, seed))
+    _, gap, found["seed_icp"] = mismatch.pump_mismatch(workspace, f"model_cp_seed{seed}", *window, vpreset)
+    found["seed_gap"] = float(gap[np.argmax(np.abs(gap))])
+    found["seed"] = seed
+    return found
+
+
+def with_pump(parameters, scale=1.0, gap_pct=0.0):
+    """The parameters with Icp in both gears scaled, and UP above DN by gap_pct of their mean."""
+    up, down = 1.0 + gap_pct / 200.0, 1.0 - gap_pct / 200.0
+    if not (scale > 0.0 and down > 0.0):
+        raise sampled.ParameterError(f"Icp scaled by {scale:.3f} with UP/DN {up:.3f}/{down:.3f}")
+    p = parameters
+    mean = 0.5 * (p.icp_up + p.icp_dn)
+    gear = 0.5 * (p.icp_up_gear + p.icp_dn_gear)
+    return dataclasses.replace(p, icp_up=mean * scale * up, icp_dn=mean * scale * down,
+                               icp_up_gear=gear * scale * up, icp_dn_gear=gear * scale * down)
+
+
+def spur_dbc(frequencies, fref=plan.FREF_HZ):
+    """Sideband at fref of a ring whose frequency runs over one reference period as given.
+
+    The deviation's fundamental a1 is a phase modulation of index a1 / fref, and each
+    sideband holds half of it.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 8 or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasurementError("ripple of fewer than 8 finite points")
+    phase = np.exp(-2j * np.pi * np.arange(frequencies.size) / frequencies.size)
+    first = 2.0 * abs(np.mean(frequencies * phase))
+    return 20.0 * np.log10(max(first / fref / 2.0, 1e-300))
+
+
+def locked_ripple(parameters, n, code, vctrl):
+    """Static phase offset (FB minus REF, s) and the ring's frequency over one locked period."""
+    errors = sampled.phase_step_response(parameters, n, code, vctrl, 0.0, 4)
+    plant = sampled.Plant(parameters, n, code, vctrl)
+    settings = dict(cpen=True, gear=False, pre=False, code=code, n=n, divrstb=True)
+    plant._remaining = plant.frequency_hz * (sampled.TREF_S - parameters.divider_delay)
+    plant.run(sampled.TREF_S, ref_edges=[], **settings)
+    for _ in range(sampled.SETTLE_CYCLES):
+        plant.run(sampled.TREF_S, ref_edges=[0.0], **settings)
+    span = sampled.TREF_S / RIPPLE_STEPS
+    ripple = []
+    for step in range(RIPPLE_STEPS):
+        plant.run(span, ref_edges=[0.0] if step == 0 else [], **settings)
+        ripple.append(plant.frequency_hz)
+    return float(np.mean(errors)), np.array(ripple)
+
+
+def pump_cases(parameters, spread):
+    """bw, peaking and lock at Icp +-3 sigma, and the static offset and spur at 3 sigma UP/DN.
+
+    Returns {label: figures} for the Icp cases (None where Icp would not be positive) and
+    {sign: (offset, spur)} for the mismatch, each at N = 24 on its ideal code at VPRESET.
+    """
+    cases = {}
+    for label, sign in (("plus", 1), ("minus", -1)):
+        scale = 1.0 + sign * ICP_SIGMAS * spread["icp_sigma"]
+        if scale <= 0.0:
+            cases[label] = None
+            continue
+        moved = with_pump(parameters, scale)
+        bandwidths, peakings = sampled.bandwidth_sweep(moved)
+        kinds = lock_cases(moved, None)
+        locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"]
+        cases[label] = {"scale": scale, "bw_low": sampled.worst(bandwidths, highest=False),
+                        "bw_high": sampled.worst(bandwidths), "peaking": sampled.worst(peakings),
+                        "lock": sampled.worst(locks)}
+    n = max(plan.N_VALUES)
+    _, ideal = sampled.codes_in_use(parameters, n)
+    offsets = {}
+    for label, sign in (("plus", 1), ("minus", -1)):
+        moved = with_pump(parameters, 1.0, sign * ICP_SIGMAS * spread["gap_sigma"])
+        offset, ripple = locked_ripple(moved, n, ideal, parameters.vpreset)
+        offsets[label] = (offset, spur_dbc(ripple))
+    return cases, offsets
+
+
+# ------------------------------------------------------------------------------------------
 # Loop figures
 # ------------------------------------------------------------------------------------------
 def lock_cases(parameters, sigmas):
@@ -362,7 +475,7 @@ def lock_cases(parameters, sigmas):
              "one code off": sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours"),
              "band step": sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step"),
              "offsets": []}
-    for sign in (-1, 1):
+    for sign in (-1, 1) if sigmas else ():
         offsets = {key: sign * OFFSET_SIGMAS * sigma for key, sigma in sigmas.items()}
         label = ", ".join(f"{key} {value * 1e3:+.1f} mV" for key, value in offsets.items())
         for presets in OFFSET_PRESETS:
@@ -397,6 +510,37 @@ def print_parameters(parameters):
               f"Kvco/f {curve.gain(vreg) / curve.hz(vreg):.2f} per volt", flush=True)
 
 
+def print_pump_cases(spread, cases, offsets):
+    """Fixed-seed pump figures, and the loop with Icp and the UP/DN mismatch at 3 sigma."""
+    seed = spread["seed"]
+    spicelib.figure(f"icp_seed{seed}_ua", spread["seed_icp"] * 1e6)
+    spicelib.figure(f"cp_seed{seed}_mismatch_pct", spread["seed_gap"])
+    print(f"# Icp and UP/DN sigma to first order from group shifts of bias and cp at VPRESET", flush=True)
+    spicelib.figure("icp_3sigma_pct", ICP_SIGMAS * spread["icp_sigma"] * 100)
+    spicelib.figure("cp_mismatch_3sigma_pct", ICP_SIGMAS * spread["gap_sigma"])
+    limits = {"bw_low": (6.0, None), "bw_high": (None, 15.0), "peaking": (None, 1.5), "lock": (None, 1200.0)}
+    held = True
+    for label, found in cases.items():
+        if found is None:
+            held = False
+            print(f"note: Icp {label} 3 sigma NOT run: Icp would not be positive "
+                  f"({1 - ICP_SIGMAS * spread['icp_sigma']:.2f} of nominal)", flush=True)
+            continue
+        spicelib.figure(f"icp_{label}_3sigma_scale", found["scale"])
+        values = {"bw_low": found["bw_low"].value / 1e6, "bw_high": found["bw_high"].value / 1e6,
+                  "peaking": found["peaking"].value, "lock": lock_figure(found["lock"])}
+        units = {"bw_low": "mhz", "bw_high": "mhz", "peaking": "db", "lock": "ns"}
+        for key, value in values.items():
+            spicelib.figure(f"{key}_icp_{label}_3sigma_{units[key]}", value)
+            low, high = limits[key]
+            held &= (low is None or value >= low) and (high is None or value <= high)
+            print(f"note: {key}_icp_{label}_3sigma at {found[key].where}", flush=True)
+    print(f"note: loop rows with Icp at +-3 sigma {'met' if held else 'NOT met'}", flush=True)
+    for label, (offset, spur) in offsets.items():
+        spicelib.figure(f"static_offset_cp_{label}_3sigma_ps", offset * 1e12)
+        spicelib.figure(f"spur_cp_{label}_3sigma_dbc", spur)
+
+
 def lock_figure(case):
     """The lock time, or for a run that never locks the span it ran, a lower bound."""
     return case.value if np.isfinite(case.value) else sampled.acquire_span_ns()
@@ -425,6 +569,8 @@ def main():
         peak, slow = sampled.worst(peakings), sampled.worst(locks)
         offset = sampled.worst(kinds["offsets"])
         steps, errors, held = offset_verdict(kinds["offsets"])
+        spread = pump_spread(point, folder / "pump")
+        icp_cases, pump_offsets = pump_cases(parameters, spread)
     except (spicelib.SimulationError, measure.MeasurementError, sampled.ParameterError, mismatch.MismatchError,
             seeds.NetlistError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -457,6 +603,7 @@ def main():
     print(f"note: R2 and R3 {'met' if held else 'NOT met'} with 3 sigma offsets at N 14 and 24: "
           f"{steps} band steps at most and {errors} ERR runs of {len(kinds['offsets'])}, "
           "at most one step and no ERR allowed", flush=True)
+    print_pump_cases(spread, icp_cases, pump_offsets)
     print(f"# {len(bandwidths)} bandwidth points", flush=True)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     spicelib.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + spicelib.child_cpu_seconds())

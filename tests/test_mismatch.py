@@ -96,6 +96,45 @@ def test_pump_deck_refuses_a_changed_cp_bench(monkeypatch):
         mismatch.pump_body(True, False, 0.37, 0.48)
 
 
+def test_pump_slopes_known_answer():
+    # a +-5 mV shift of group a moves Icp by +-2 % with UP and DN alike, of group b moves UP alone
+    entries = [("cp", "a", 4, 0.005), ("cp", "a", 4, -0.005), ("bias", "b", 1, 0.005), ("bias", "b", 1, -0.005)]
+    currents = [(51e-6, 51e-6), (49e-6, 49e-6), (51e-6, 50e-6), (49e-6, 50e-6)]
+    slopes = mismatch.pump_slopes(entries, currents, 50e-6)
+    assert slopes["cp a"] == [pytest.approx(4.0), pytest.approx(0.0), 4]
+    assert slopes["bias b"][0] == pytest.approx(2.0, rel=1e-3)
+    assert slopes["bias b"][1] == pytest.approx(100.0 * (1 / 50.5 + 1 / 49.5) / 0.01, rel=1e-6)
+
+
+def test_pump_slopes_keep_their_sign_in_either_order():
+    entries = [("cp", "a", 2, 0.005), ("cp", "a", 2, -0.005)]
+    forward = mismatch.pump_slopes(entries, [(52e-6, 50e-6), (48e-6, 50e-6)], 50e-6)
+    backward = mismatch.pump_slopes(entries[::-1], [(48e-6, 50e-6), (52e-6, 50e-6)], 50e-6)
+    assert forward["cp a"][0] == pytest.approx(backward["cp a"][0]) == pytest.approx(4.0)
+    assert forward["cp a"][1] > 0.0
+
+
+@pytest.mark.parametrize("currents, icp0", [
+    ([(50e-6, -50e-6)], 50e-6),
+    ([(float("nan"), 50e-6)], 50e-6),
+    ([(50e-6, 50e-6)], 0.0),
+    ([], 50e-6),
+])
+def test_pump_slopes_refuse_garbled(currents, icp0):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.pump_slopes([("cp", "a", 1, 0.005)], currents, icp0)
+
+
+def test_pump_group_deck_holds_each_copy_both_ways():
+    body, probes = mismatch.pump_group_body([("cp", "cp_g0p"), ("bias", "bias_g3m")], 0.45)
+    assert probes == ["up0", "dn0", "up1", "dn1"]
+    assert "Xcup0  vdd 0 hi lo lo hi en lo ibn cup0 cp_g0p" in body
+    assert "Xcdn0  vdd 0 lo hi hi lo en lo ibn cdn0 cp_g0p" in body
+    assert "Xb1  vdd 0 en ibp1 ibn1 bias_g3m" in body
+    assert "Xcup1  vdd 0 hi lo lo hi en lo ibn1 cup1 cp" in body
+    assert "Vctrl   vctrl  0      0.45000" in body
+
+
 # ------------------------------------------------------------------------------------------
 # Trip search
 # ------------------------------------------------------------------------------------------
