@@ -46,18 +46,34 @@ Ngoff gate EN VDD VDD pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej
 * Icp follows this current through the pump's own ratio (Icp*R near 39 mV at tt 27 C), so
 * Icp*R carries VDD but not the resistor spread. The pump sets Icp's temperature slope.
 * The 8 fins run at 1 uA a fin, close to the 1.13 uA and gm/ID 18.3 /V at VSG 0.300 V
-* (doc/sizing/gmid_pmos.csv, row pmos_lvt, l_nm 40, tt, 27, 0.300 V).
-Nref1 x gate VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nref2 x gate VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+* (doc/sizing/gmid_pmos.csv, row pmos_lvt, l_nm 40, tt, 27, 0.300 V). Mismatch is drawn per
+* instance whatever its fins, so the mirror and the diode below are one-fin units.
+Nref1 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref2 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref3 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref4 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref5 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref6 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref7 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nref8 x gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Rref x VSS {39k*rspread}
 
 * copy into the IBN diode
 * Vref near the diode's Vgs keeps the two PMOS pairs at equal Vds. At 2 uA a fin the diode
 * sits just above VGS 0.300 V, where a fin carries 1.62 uA (doc/sizing/gmid_nmos.csv, row
 * nmos_lvt, l_nm 40, tt, 27, 0.300 V).
-Ncpy1 IBN gate VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Ncpy2 IBN gate VDD VDD pmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nibn IBN IBN VSS VSS nmos_lvt l=40n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ncpy1 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy2 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy3 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy4 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy5 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy6 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy7 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncpy8 IBN gate VDD VDD pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nibn1 IBN IBN VSS VSS nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nibn2 IBN IBN VSS VSS nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nibn3 IBN IBN VSS VSS nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nibn4 IBN IBN VSS VSS nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nibnoff IBN enb VSS VSS nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * IBP diode
