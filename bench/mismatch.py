@@ -285,7 +285,8 @@ def pump_group_body(copies, vctrl):
              "Vhi     hi     0      {vdd}",
              f"Vctrl   vctrl  0      {vctrl:.5f}",
              "Xbias   vdd 0 en ibp ibn bias",
-             ".options rshunt=1e10"]
+             "* gmin stepping at once, which the replica loops reach sooner than a plain Newton",
+             ".options rshunt=1e10 noopiter"]
     probes = []
     for number, (cell, name) in enumerate(copies):
         ibn = "ibn"
@@ -332,7 +333,8 @@ def pump_first_order(workspace, vctrl, name="cp_groups"):
     because one operating point of every copy took 13 CPU-minutes at tt. Returns both sigmas
     and {group: (relative Icp slope, mismatch slope, units)}.
     """
-    nominal = Path(workspace.netlist).read_text()
+    nominal_path = Path(workspace.netlist)
+    nominal = nominal_path.read_text()
     texts, entries = [], []
     for cell in ("bias", "cp"):
         copies, index = seeds.shifted_copies(nominal, cell, SHIFT_V)
@@ -340,18 +342,26 @@ def pump_first_order(workspace, vctrl, name="cp_groups"):
         entries += [(cell,) + entry for entry in index]
     path = workspace.folder / f"{name}_cells.spice"
     path.write_text("".join(texts))
-    values = {}
-    for first in range(0, len(entries), PUMP_COPIES_A_DECK):
-        chunk = entries[first:first + PUMP_COPIES_A_DECK]
-        body, probes = pump_group_body([(cell, copy) for cell, copy, *_ in chunk], vctrl)
-        log = workspace.simulate(f"{name}_{first // PUMP_COPIES_A_DECK}",
-                                 f"bias and cp group shifts at {workspace.point}", f'.include "{path}"\n' + body)
-        found = spicelib.measures(log, *(f"i{probe}" for probe in probes))
-        for number in range(len(chunk)):
-            values[first + number] = (-found[f"iup{number}"], found[f"idn{number}"])
-    up0, dn0 = pump_at(workspace, f"{name}_nominal", vctrl)
+
+    # nominal partners merged, which takes most of the cost out of each operating point
+    merged = workspace.folder / f"{name}_nominal_merged.spice"
+    merged.write_text(spicelib.merge_parallel(nominal))
+    values = []
+    workspace.netlist = merged
+    try:
+        for first in range(0, len(entries), PUMP_COPIES_A_DECK):
+            chunk = entries[first:first + PUMP_COPIES_A_DECK]
+            body, probes = pump_group_body([(cell, copy) for cell, copy, *_ in chunk], vctrl)
+            log = workspace.simulate(f"{name}_{first // PUMP_COPIES_A_DECK}",
+                                     f"bias and cp group shifts at {workspace.point}",
+                                     f'.include "{path}"\n' + body)
+            found = spicelib.measures(log, *(f"i{probe}" for probe in probes))
+            values += [(-found[f"iup{number}"], found[f"idn{number}"]) for number in range(len(chunk))]
+        up0, dn0 = pump_at(workspace, f"{name}_nominal", vctrl)
+    finally:
+        workspace.netlist = nominal_path
     slopes = pump_slopes([(cell, label, count, shift) for cell, _, label, count, shift in entries],
-                         [values[number] for number in range(len(entries))], 0.5 * (up0 + dn0))
+                         values, 0.5 * (up0 + dn0))
     icp_sigma = seeds.first_order_sigma({key: (value[0], value[2]) for key, value in slopes.items()})
     gap_sigma = seeds.first_order_sigma({key: (value[1], value[2]) for key, value in slopes.items()})
     return icp_sigma, gap_sigma, {key: tuple(value) for key, value in slopes.items()}

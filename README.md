@@ -138,7 +138,7 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make loop` | loop bench (calibration, settling run, locked run) |
 | `make ring` | ring bench, every code at VPRESET, VLO and VHI |
 | `make preset` | preset bench, sensor and mapper against the ring's ideal code |
-| `make model` | model bench: block decks at the corner, own ±3 sigma offsets, then the sampled loop model over every N |
+| `make model` | model bench: block decks at the corner, own ±3 sigma offsets, Icp at ±3 sigma and the pump at the fixed seed, then the sampled loop model over every N |
 | `make noise` | random-jitter estimate at the corner: ring ISF from charge kicks, .noise of every source, the sampled model's transfer functions |
 | `make rtl` | logic benches: Icarus reset test, cocotb cases around the sampled model, mapper check |
 | `make rtl-tables` | regenerates `rtl/pll_ctrl_params.svh` from `model/plan.py` and the mapper table |
@@ -147,7 +147,7 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make sensor-window` | the sensor's whole count window in one transient |
 | `make behavioural` | behavioural loop (model) that fixed the filter values |
 | `make blocks` | the block benches, the enable, restorer and pump-offset benches among them |
-| `make mismatch` | regulator, comparator and pump offsets and the sensor ratio's spread over eight fixed seeds (doc/mismatch.rst) |
+| `make mismatch` | regulator, comparator and pump offsets, Icp's spread and the sensor ratio's spread over eight fixed seeds (doc/mismatch.rst) |
 | `make preset-seeds` | the preset bench over eight fixed mismatch seeds, without the supply ends |
 | `make static-offset` | DC currents into the filter and the pump's net charge at the nine points (doc/static_offset.rst) |
 | `make crossings` | each block's shortest bench at the four corner crossings (doc/crossings.rst) |
