@@ -33,6 +33,8 @@ win_lo, win_hi       Trip point of each comparator           Bisection on the wi
                                                              and 0.375 mV (seeds)
 cp                   UP/DN mismatch, % of the mean current   DC sweep of VCTRL over the point's window in
                                                              5 mV steps, UP or DN held on
+icp                  Icp, mean of UP and DN at VPRESET       The same sweeps, read at VPRESET, in % of the
+                                                             nominal run
 sensor_ratio         R, reference over control ring period   Sensor's short transient, no divider check
 ===================  ======================================  ==============================================
 
@@ -49,14 +51,22 @@ Quantity                                   Budget
 Regulator offset, 3 sigma, each regulator  16 mV
 Comparator trip error, 3 sigma, each       16 mV
 Pump UP/DN mismatch, mean plus 3 sigma     5 %
+Icp, 3 sigma                               12 %
 =========================================  ======
+
+The pump's mismatch is also printed as ``cp_mismatch_worst_pct``, the mean plus 3 sigma that
+the budget judges.
 
 Two estimates made without seeds are printed as well, because the model bench uses them
 (section 3). ``ldo_vco_first_order_sigma_mv`` comes from one operating point of ldo copies,
 each with one group of parallel units shifted by ±5 mV. With S the change of VREG per volt of
 a group's common shift and k its unit count, the sigma is 15 mV times the root of the sum of
 S²/k over the groups. ``win_lo_unit_sigma_mv`` and ``win_hi_unit_sigma_mv`` count the input
-pair only, 15 mV × √(1/28 + 1/28) = 4.0 mV.
+pair only, 15 mV × √(1/28 + 1/28) = 4.0 mV. ``icp_first_order_sigma_pct`` and
+``cp_first_order_sigma_pct`` come the same way from copies of bias and cp, each with one
+group shifted by ±5 mV, at VPRESET. A bias copy drives a nominal pump, and a pump copy takes
+IBN from a nominal bias. The copies run four to a deck on merged nominal partners, because
+one deck of every copy took 13 CPU-minutes at tt.
 
 2 Results
 =========
@@ -118,7 +128,69 @@ ss -40 °C   17.7 mV            12.0 mV             6.3 mV  0, 0         met    
 ff 125 °C   23.8 mV            12.0 mV             6.2 mV  0, 0         met         75
 ==========  =================  ==================  ======  ===========  ==========  ===========
 
-4 Limits of the estimates
+3.1 Icp and the pump in the model bench
+---------------------------------------
+
+The model bench also finds the pump's spread at its own point. It prints Icp at VPRESET and
+the largest UP/DN mismatch over the window with seed 1 drawn on bias and cp alone
+(``icp_seed1_ua``, ``cp_seed1_mismatch_pct``). These are the first draws of the mismatch
+bench's seed 1, because bias and cp come first in its netlist. It then takes both
+first-order sigmas of section 1 (``icp_3sigma_pct``, ``cp_mismatch_3sigma_pct``) and runs
+the sampled loop twice more, with Icp in both gears scaled by 1 ± 3 sigma. Each run gives
+the bandwidth, peaking and lock figures of the nominal loop
+(``bw_low_icp_plus_3sigma_mhz`` and so on). A scale that would not be positive is reported as
+not run. With UP above and below DN by the 3 sigma mismatch, the loop is settled at the
+ideal code of N = 24 at VPRESET, and the bench prints the static phase offset (FB minus REF)
+and the reference spur of the ring's frequency ripple over one locked period
+(``static_offset_cp_plus_3sigma_ps``, ``spur_cp_plus_3sigma_dbc`` and their minus forms).
+A note states whether the four loop rows hold at both Icp cases. These figures are not
+sign-off rows.
+
+4 Icp and the pump
+==================
+
+Icp is set by a chain of copies. The bias cell's amplifier holds 0.45 VDD across Rref, a PMOS
+mirror copies that current into the IBN diode, and the pump mirrors IBN through lvt copies and
+weak-inversion rvt copies (which give Icp its temperature slope), a PMOS turn and the sink
+diode onto the sink units. The source follows the sink through the replica branch and its
+amplifier. The kit draws one offset per instance whatever its fins, so every device of the
+chain and the pump's outputs are drawn as one-fin units (two-fin at the source). That halved
+both first-order sigmas at tt 27 °C, Icp's from 55.2 to 28.2 % and the UP/DN mismatch's from
+20.7 to 10.5 %, with the nominal currents unchanged (64.86 µA at tt 27 °C).
+
+The groups that set the first-order sigmas at tt 27 °C after the split are listed below, each
+as its share of the sigma (the group's slope times 15 mV over the root of its unit count).
+
+======================  =====  ================  ====================
+Group                   Units  Share of Icp      Share of UP/DN
+======================  =====  ================  ====================
+bias, IBN diode         4      16.2 %            0.0 %
+bias, copy into IBN     8      11.5 %            0.0 %
+bias, reference mirror  8      11.4 %            0.0 %
+cp, sink diode          4      10.0 %            0.0 %
+cp, PMOS turn output    12     7.0 %             0.0 %
+cp, PMOS turn diode     24     4.9 %             0.0 %
+cp, lvt copies of IBN   8      4.5 %             0.0 %
+cp, rvt copies of IBN   44     3.1 %             0.0 %
+cp, sink                16     2.6 %             5.2 %
+cp, replica sink        16     2.6 %             5.2 %
+cp, source              16     2.6 %             5.1 %
+cp, replica source      16     2.6 %             5.1 %
+======================  =====  ================  ====================
+
+Unit counts alone can't reach the budgets. Every mirror of the chain runs at a gm/ID near
+18 /V, so one 15 mV offset moves its current by about 27 %, and the rvt copies and the IBN
+diode that sets their gate move it by about 44 % (15 mV over n kT/q). For 3 sigma of 12 % each
+of about eight such stages would need some hundreds of units a side. The UP/DN mismatch is
+the sink against the replica sink and the source against the replica source, which the
+replica loop can't see. For 5 % at 3 sigma each of these four groups would need about 600
+units. The steering switches and the dummy buffer add under 1 % each. A design that meets both budgets
+needs the mirrors degenerated by resistors (which carry no mismatch in the kit), a reference
+whose amplifier offset is small against the voltage across Rref, a temperature slope that no
+weak-inversion device sets, and a pump that matches UP to DN through its own output devices
+rather than through a replica.
+
+5 Limits of the estimates
 =========================
 
 The model bench's offsets are smaller than those of the seeds, most of all at ff 125 °C, for
