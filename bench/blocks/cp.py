@@ -146,6 +146,11 @@ def main():
     point, _, workspace = spicelib.block_workspace("bias_cp_lpf", ["bias", "cp"], "cp")
     vdd = point.vdd
 
+    # nominal units merged, since the pump's one-fin units would double the transients' cost
+    merged = workspace.folder / "cells_merged.spice"
+    merged.write_text(spicelib.merge_parallel(Path(workspace.netlist).read_text()))
+    workspace.netlist = merged
+
     # static currents over the window
     vctrl, up = sweep(workspace, "cp_up", True, False)
     _, down = sweep(workspace, "cp_dn", False, True)

@@ -141,6 +141,11 @@ def offset_figures(charges):
 def main():
     started = clock.process_time()
     point, folder, workspace = spicelib.block_workspace("bias_cp_lpf", ["bias", "pfd", "cp"], "pump_offset")
+
+    # nominal units merged, since the pump's one-fin units would double the transients' cost
+    merged = workspace.folder / "cells_merged.spice"
+    merged.write_text(spicelib.merge_parallel(Path(workspace.netlist).read_text()))
+    workspace.netlist = merged
     stop = reference_edges()[-1] + TREF
     workspace.simulate("pump", f"pfd and cp at zero phase error, {point}", deck_body(stop))
     wave = spicelib.read_wrdata(folder / "pump.txt", ["current", "ref", "fb", "up", "dn", "vctrl"])
