@@ -102,6 +102,47 @@ by more than a factor of ten. The comparators hold 16 mV at tt and ss -40 °C wi
 spare, and the low comparator is just over it at ff 125 °C. At ff 125 °C the high comparator of seeds 4, 6 and 8 stays clear at 96 mV above its
 nominal trip, so its sigma there is taken over five seeds and is a lower bound.
 
+2.1 Icp and the pump
+--------------------
+
+The pump row of the table above is from an earlier design. The runs below give the pump and
+Icp on the design before the split into one-fin units (commit 97f45b9 netlists) and after it
+(commit 00e2c1f), with the bench of commit 3233ea2 and later. The ff 125 °C point was run
+after the split only.
+
+=================================================================  =========  ======  ===========
+Command                                                            Netlists   Point   bench_cpu_s
+=================================================================  =========  ======  ===========
+``python3 bench/mismatch.py --corner tt``                          97f45b9    tt 27   708
+``python3 bench/mismatch.py --corner ss --temp -40``               97f45b9    ss -40  738
+``python3 bench/mismatch.py --corner tt``                          00e2c1f    tt 27   679
+``python3 bench/mismatch.py --corner ss --temp -40``               00e2c1f    ss -40  641
+``python3 bench/mismatch.py --corner ff --temp 125``                00e2c1f    ff 125  FF_CPU
+=================================================================  =========  ======  ===========
+
+The results are given as mean shift, sigma and 3 sigma over seeds 1 to 8 (schematic), then
+the first-order sigma. The budgets are 12 % for Icp at 3 sigma and 5 % for the pump's mean
+plus 3 sigma, and every run misses both.
+
+===============================  ======================  ======================  ======================  ======================  ======================
+Quantity                         tt 27 °C, before        ss -40 °C, before       tt 27 °C, after         ss -40 °C, after        ff 125 °C, after
+===============================  ======================  ======================  ======================  ======================  ======================
+Icp, nominal                     64.83 µA                40.64 µA                64.83 µA                40.64 µA                FF_ICP
+Icp                              +19.0, 65.8, 197.4 %    +29.0, 83.8, 251.4 %    +29.7, 17.0, 50.9 %     +39.2, 21.8, 65.5 %     FF_ICPS
+Icp, first-order sigma           55.2 %                  69.5 %                  28.2 %                  35.3 %                  FF_ICPF
+Pump UP/DN mismatch              +3.8, 35.4, 106.3 %     -3.6, 35.3, 105.8 %     +15.9, 15.4, 46.1 %     +14.6, 11.9, 35.8 %     FF_CP
+Pump, mean plus 3 sigma          110.3 %                 109.4 %                 62.2 %                  50.4 %                  FF_CPW
+Pump, first-order sigma          20.7 %                  27.2 %                  10.5 %                  13.7 %                  FF_CPF
+VCTRL of the pump figures        0.510 V                 0.480 V                 0.510 V                 0.480 V                 FF_V
+===============================  ======================  ======================  ======================  ======================  ======================
+
+Seeds 1 to 8 fall high for Icp. Seeds 9 to 20 at tt 27 °C after the split gave a mean of
+-0.5 % and a sigma of 25.8 % (DC runs of the cp bench's static deck on bias and cp alone).
+Seed draws follow netlist order and bias and cp come first, so the split also changed the
+draws of ldo and win, and their figures of these runs differ from the table above for that
+reason alone (VCO regulator 3 sigma 22.9 mV against 15.3 mV at tt 27 °C with an unchanged
+ldo).
+
 3 Offsets in the model bench
 ============================
 
@@ -145,6 +186,35 @@ and the reference spur of the ring's frequency ripple over one locked period
 (``static_offset_cp_plus_3sigma_ps``, ``spur_cp_plus_3sigma_dbc`` and their minus forms).
 A note states whether the four loop rows hold at both Icp cases. These figures are not
 sign-off rows.
+
+The model bench gave the pump figures below at the three points of the model rows' widest
+spread, with ``python3 bench/model.py --corner C --temp T`` on commit 00e2c1f (model with
+block parameters from schematic decks). Icp at -3 sigma is not run where 1 - 3 sigma is not
+positive. The nominal figures of these runs are unchanged by the split.
+
+==========================================  ======================  ======================  ======================
+Figure                                      tt 27 °C                ff -40 °C               ss 125 °C
+==========================================  ======================  ======================  ======================
+Icp and UP/DN mismatch at seed 1            99.98 µA, 10.4 %        127.0 µA, 9.5 %         81.6 µA, 9.1 %
+Icp and UP/DN mismatch, first-order 3σ      84.6 %, 31.6 %          104.6 %, 39.7 %         62.7 %, 25.4 %
+Icp +3σ: bw low to high, peaking, lock      16.5 to 21.8 MHz,       19.6 to 26.8 MHz,       12.1 to 17.8 MHz,
+                                            0.51 dB, 620 ns         0.59 dB, 452 ns         0.93 dB, 616 ns
+Icp -3σ: bw low to high, peaking, lock      1.54 to 1.88 MHz,       not run (scale -0.05)   2.50 to 3.77 MHz,
+                                            2.86 dB, not locked                             1.39 dB, 2028 ns
+Static offset, UP/DN at +3σ and -3σ         -11.4 and +11.1 ps      -14.9 and +14.9 ps      -3.4 and +13.6 ps
+Spur, UP/DN at +3σ and -3σ                  -90.4 and -90.3 dBc     -83.2 and -83.2 dBc     -76.2 and -77.0 dBc
+Nominal bw low to high, peaking, lock       8.31 to 11.38 MHz,      8.72 to 11.71 MHz,      7.06 to 11.24 MHz,
+                                            0.75 dB, 632 ns         1.00 dB, 612 ns         0.67 dB, 604 ns
+bench_cpu_s                                 154                     201                     152
+==========================================  ======================  ======================  ======================
+
+The ff -40 °C and ss 125 °C runs predate the group decks on merged partners, which cut the
+pump's part from about 87 to 27 CPU-s at tt. With Icp at +3 sigma bw_high exceeds 15 MHz at
+every point, and at -3 sigma bw_low falls far below 6 MHz and the loop does not lock within
+its span at tt, so the loop rows do not hold with Icp's present spread. The static offset of
+the 3 sigma UP/DN mismatch reaches 11 to 15 ps at tt 27 °C and ff -40 °C, above the 10 ps
+that the held-error rows allow, since they take the largest phase error of the held cycles.
+The spurs stay far below -30 dBc.
 
 4 Icp and the pump
 ==================
