@@ -117,7 +117,7 @@ Command                                                            Netlists   Po
 ``python3 bench/mismatch.py --corner ss --temp -40``               97f45b9    ss -40  738
 ``python3 bench/mismatch.py --corner tt``                          00e2c1f    tt 27   679
 ``python3 bench/mismatch.py --corner ss --temp -40``               00e2c1f    ss -40  641
-``python3 bench/mismatch.py --corner ff --temp 125``                00e2c1f    ff 125  FF_CPU
+``python3 bench/mismatch.py --corner ff --temp 125``                00e2c1f    ff 125  701
 =================================================================  =========  ======  ===========
 
 The results are given as mean shift, sigma and 3 sigma over seeds 1 to 8 (schematic), then
@@ -127,13 +127,13 @@ plus 3 sigma, and every run misses both.
 ===============================  ======================  ======================  ======================  ======================  ======================
 Quantity                         tt 27 °C, before        ss -40 °C, before       tt 27 °C, after         ss -40 °C, after        ff 125 °C, after
 ===============================  ======================  ======================  ======================  ======================  ======================
-Icp, nominal                     64.83 µA                40.64 µA                64.83 µA                40.64 µA                FF_ICP
-Icp                              +19.0, 65.8, 197.4 %    +29.0, 83.8, 251.4 %    +29.7, 17.0, 50.9 %     +39.2, 21.8, 65.5 %     FF_ICPS
-Icp, first-order sigma           55.2 %                  69.5 %                  28.2 %                  35.3 %                  FF_ICPF
-Pump UP/DN mismatch              +3.8, 35.4, 106.3 %     -3.6, 35.3, 105.8 %     +15.9, 15.4, 46.1 %     +14.6, 11.9, 35.8 %     FF_CP
-Pump, mean plus 3 sigma          110.3 %                 109.4 %                 62.2 %                  50.4 %                  FF_CPW
-Pump, first-order sigma          20.7 %                  27.2 %                  10.5 %                  13.7 %                  FF_CPF
-VCTRL of the pump figures        0.510 V                 0.480 V                 0.510 V                 0.480 V                 FF_V
+Icp, nominal                     64.83 µA                40.64 µA                64.83 µA                40.64 µA                109.71 µA
+Icp                              +19.0, 65.8, 197.4 %    +29.0, 83.8, 251.4 %    +29.7, 17.0, 50.9 %     +39.2, 21.8, 65.5 %     +20.9, 12.6, 37.7 %
+Icp, first-order sigma           55.2 %                  69.5 %                  28.2 %                  35.3 %                  21.0 %
+Pump UP/DN mismatch              +3.8, 35.4, 106.3 %     -3.6, 35.3, 105.8 %     +15.9, 15.4, 46.1 %     +14.6, 11.9, 35.8 %     +15.6, 18.9, 56.8 %
+Pump, mean plus 3 sigma          110.3 %                 109.4 %                 62.2 %                  50.4 %                  73.5 %
+Pump, first-order sigma          20.7 %                  27.2 %                  10.5 %                  13.7 %                  8.0 %
+VCTRL of the pump figures        0.510 V                 0.480 V                 0.510 V                 0.480 V                 0.534 V
 ===============================  ======================  ======================  ======================  ======================  ======================
 
 Seeds 1 to 8 fall high for Icp. Seeds 9 to 20 at tt 27 °C after the split gave a mean of
