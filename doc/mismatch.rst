@@ -117,7 +117,7 @@ Command                                                            Netlists   Po
 ``python3 bench/mismatch.py --corner ss --temp -40``               97f45b9    ss -40  738
 ``python3 bench/mismatch.py --corner tt``                          00e2c1f    tt 27   679
 ``python3 bench/mismatch.py --corner ss --temp -40``               00e2c1f    ss -40  641
-``python3 bench/mismatch.py --corner ff --temp 125``                00e2c1f    ff 125  701
+``python3 bench/mismatch.py --corner ff --temp 125``               00e2c1f    ff 125  701
 =================================================================  =========  ======  ===========
 
 The results are given as mean shift, sigma and 3 sigma over seeds 1 to 8 (schematic), then
