@@ -33,6 +33,8 @@ win_lo, win_hi       Trip point of each comparator           Bisection on the wi
                                                              and 0.375 mV (seeds)
 cp                   UP/DN mismatch, % of the mean current   DC sweep of VCTRL over the point's window in
                                                              5 mV steps, UP or DN held on
+icp                  Icp, mean of UP and DN at VPRESET       The same sweeps, read at VPRESET, in % of the
+                                                             nominal run
 sensor_ratio         R, reference over control ring period   Sensor's short transient, no divider check
 ===================  ======================================  ==============================================
 
@@ -49,14 +51,22 @@ Quantity                                   Budget
 Regulator offset, 3 sigma, each regulator  16 mV
 Comparator trip error, 3 sigma, each       16 mV
 Pump UP/DN mismatch, mean plus 3 sigma     5 %
+Icp, 3 sigma                               12 %
 =========================================  ======
+
+The pump's mismatch is also printed as ``cp_mismatch_worst_pct``, the mean plus 3 sigma that
+the budget judges.
 
 Two estimates made without seeds are printed as well, because the model bench uses them
 (section 3). ``ldo_vco_first_order_sigma_mv`` comes from one operating point of ldo copies,
 each with one group of parallel units shifted by ±5 mV. With S the change of VREG per volt of
 a group's common shift and k its unit count, the sigma is 15 mV times the root of the sum of
 S²/k over the groups. ``win_lo_unit_sigma_mv`` and ``win_hi_unit_sigma_mv`` count the input
-pair only, 15 mV × √(1/28 + 1/28) = 4.0 mV.
+pair only, 15 mV × √(1/28 + 1/28) = 4.0 mV. ``icp_first_order_sigma_pct`` and
+``cp_first_order_sigma_pct`` come the same way from copies of bias and cp, each with one
+group shifted by ±5 mV, at VPRESET. A bias copy drives a nominal pump, and a pump copy takes
+IBN from a nominal bias. The copies run four to a deck on merged nominal partners, because
+one deck of every copy took 13 CPU-minutes at tt.
 
 2 Results
 =========
@@ -92,6 +102,47 @@ by more than a factor of ten. The comparators hold 16 mV at tt and ss -40 °C wi
 spare, and the low comparator is just over it at ff 125 °C. At ff 125 °C the high comparator of seeds 4, 6 and 8 stays clear at 96 mV above its
 nominal trip, so its sigma there is taken over five seeds and is a lower bound.
 
+2.1 Icp and the pump
+--------------------
+
+The pump row of the table above is from an earlier design. The runs below give the pump and
+Icp on the design before the split into one-fin units (commit 97f45b9 netlists) and after it
+(commit 00e2c1f), with the bench of commit 3233ea2 and later. The ff 125 °C point was run
+after the split only.
+
+=================================================================  =========  ======  ===========
+Command                                                            Netlists   Point   bench_cpu_s
+=================================================================  =========  ======  ===========
+``python3 bench/mismatch.py --corner tt``                          97f45b9    tt 27   708
+``python3 bench/mismatch.py --corner ss --temp -40``               97f45b9    ss -40  738
+``python3 bench/mismatch.py --corner tt``                          00e2c1f    tt 27   679
+``python3 bench/mismatch.py --corner ss --temp -40``               00e2c1f    ss -40  641
+``python3 bench/mismatch.py --corner ff --temp 125``               00e2c1f    ff 125  701
+=================================================================  =========  ======  ===========
+
+The results are given as mean shift, sigma and 3 sigma over seeds 1 to 8 (schematic), then
+the first-order sigma. The budgets are 12 % for Icp at 3 sigma and 5 % for the pump's mean
+plus 3 sigma, and every run misses both.
+
+===============================  ======================  ======================  ======================  ======================  ======================
+Quantity                         tt 27 °C, before        ss -40 °C, before       tt 27 °C, after         ss -40 °C, after        ff 125 °C, after
+===============================  ======================  ======================  ======================  ======================  ======================
+Icp, nominal                     64.83 µA                40.64 µA                64.83 µA                40.64 µA                109.71 µA
+Icp                              +19.0, 65.8, 197.4 %    +29.0, 83.8, 251.4 %    +29.7, 17.0, 50.9 %     +39.2, 21.8, 65.5 %     +20.9, 12.6, 37.7 %
+Icp, first-order sigma           55.2 %                  69.5 %                  28.2 %                  35.3 %                  21.0 %
+Pump UP/DN mismatch              +3.8, 35.4, 106.3 %     -3.6, 35.3, 105.8 %     +15.9, 15.4, 46.1 %     +14.6, 11.9, 35.8 %     +15.6, 18.9, 56.8 %
+Pump, mean plus 3 sigma          110.3 %                 109.4 %                 62.2 %                  50.4 %                  73.5 %
+Pump, first-order sigma          20.7 %                  27.2 %                  10.5 %                  13.7 %                  8.0 %
+VCTRL of the pump figures        0.510 V                 0.480 V                 0.510 V                 0.480 V                 0.534 V
+===============================  ======================  ======================  ======================  ======================  ======================
+
+Seeds 1 to 8 fall high for Icp. Seeds 9 to 20 at tt 27 °C after the split gave a mean of
+-0.5 % and a sigma of 25.8 % (DC runs of the cp bench's static deck on bias and cp alone).
+Seed draws follow netlist order and bias and cp come first, so the split also changed the
+draws of ldo and win, and their figures of these runs differ from the table above for that
+reason alone (VCO regulator 3 sigma 22.9 mV against 15.3 mV at tt 27 °C with an unchanged
+ldo).
+
 3 Offsets in the model bench
 ============================
 
@@ -118,7 +169,98 @@ ss -40 °C   17.7 mV            12.0 mV             6.3 mV  0, 0         met    
 ff 125 °C   23.8 mV            12.0 mV             6.2 mV  0, 0         met         75
 ==========  =================  ==================  ======  ===========  ==========  ===========
 
-4 Limits of the estimates
+3.1 Icp and the pump in the model bench
+---------------------------------------
+
+The model bench also finds the pump's spread at its own point. It prints Icp at VPRESET and
+the largest UP/DN mismatch over the window with seed 1 drawn on bias and cp alone
+(``icp_seed1_ua``, ``cp_seed1_mismatch_pct``). These are the first draws of the mismatch
+bench's seed 1, because bias and cp come first in its netlist. It then takes both
+first-order sigmas of section 1 (``icp_3sigma_pct``, ``cp_mismatch_3sigma_pct``) and runs
+the sampled loop twice more, with Icp in both gears scaled by 1 ± 3 sigma. Each run gives
+the bandwidth, peaking and lock figures of the nominal loop
+(``bw_low_icp_plus_3sigma_mhz`` and so on). A scale that would not be positive is reported as
+not run. With UP above and below DN by the 3 sigma mismatch, the loop is settled at the
+ideal code of N = 24 at VPRESET, and the bench prints the static phase offset (FB minus REF)
+and the reference spur of the ring's frequency ripple over one locked period
+(``static_offset_cp_plus_3sigma_ps``, ``spur_cp_plus_3sigma_dbc`` and their minus forms).
+A note states whether the four loop rows hold at both Icp cases. These figures are not
+sign-off rows.
+
+The model bench gave the pump figures below at the three points of the model rows' widest
+spread, with ``python3 bench/model.py --corner C --temp T`` on commit 00e2c1f (model with
+block parameters from schematic decks). Icp at -3 sigma is not run where 1 - 3 sigma is not
+positive. The nominal figures of these runs are unchanged by the split.
+
+==========================================  ======================  ======================  ======================
+Figure                                      tt 27 °C                ff -40 °C               ss 125 °C
+==========================================  ======================  ======================  ======================
+Icp and UP/DN mismatch at seed 1            99.98 µA, 10.4 %        127.0 µA, 9.5 %         81.6 µA, 9.1 %
+Icp and UP/DN mismatch, first-order 3σ      84.6 %, 31.6 %          104.6 %, 39.7 %         62.7 %, 25.4 %
+Icp +3σ: bw low to high, peaking, lock      16.5 to 21.8 MHz,       19.6 to 26.8 MHz,       12.1 to 17.8 MHz,
+                                            0.51 dB, 620 ns         0.59 dB, 452 ns         0.93 dB, 616 ns
+Icp -3σ: bw low to high, peaking, lock      1.54 to 1.88 MHz,       not run (scale -0.05)   2.50 to 3.77 MHz,
+                                            2.86 dB, not locked                             1.39 dB, 2028 ns
+Static offset, UP/DN at +3σ and -3σ         -11.4 and +11.1 ps      -14.9 and +14.9 ps      -3.4 and +13.6 ps
+Spur, UP/DN at +3σ and -3σ                  -90.4 and -90.3 dBc     -83.2 and -83.2 dBc     -76.2 and -77.0 dBc
+Nominal bw low to high, peaking, lock       8.31 to 11.38 MHz,      8.72 to 11.71 MHz,      7.06 to 11.24 MHz,
+                                            0.75 dB, 632 ns         1.00 dB, 612 ns         0.67 dB, 604 ns
+bench_cpu_s                                 154                     201                     152
+==========================================  ======================  ======================  ======================
+
+The ff -40 °C and ss 125 °C runs predate the group decks on merged partners, which cut the
+pump's part from about 87 to 27 CPU-s at tt. With Icp at +3 sigma bw_high exceeds 15 MHz at
+every point, and at -3 sigma bw_low falls far below 6 MHz and the loop does not lock within
+its span at tt, so the loop rows do not hold with Icp's present spread. The static offset of
+the 3 sigma UP/DN mismatch reaches 11 to 15 ps at tt 27 °C and ff -40 °C, above the 10 ps
+that the held-error rows allow, since they take the largest phase error of the held cycles.
+The spurs stay far below -30 dBc.
+
+4 Icp and the pump
+==================
+
+Icp is set by a chain of copies. The bias cell's amplifier holds 0.45 VDD across Rref, a PMOS
+mirror copies that current into the IBN diode, and the pump mirrors IBN through lvt copies and
+weak-inversion rvt copies (which give Icp its temperature slope), a PMOS turn and the sink
+diode onto the sink units. The source follows the sink through the replica branch and its
+amplifier. The kit draws one offset per instance whatever its fins, so every device of the
+chain and the pump's outputs are drawn as one-fin units (two-fin at the source). That halved
+both first-order sigmas at tt 27 °C, Icp's from 55.2 to 28.2 % and the UP/DN mismatch's from
+20.7 to 10.5 %, with the nominal currents unchanged (64.86 µA at tt 27 °C).
+
+The groups that set the first-order sigmas at tt 27 °C after the split are listed below, each
+as its share of the sigma (the group's slope times 15 mV over the root of its unit count).
+
+======================  =====  ================  ====================
+Group                   Units  Share of Icp      Share of UP/DN
+======================  =====  ================  ====================
+bias, IBN diode         4      16.2 %            0.0 %
+bias, copy into IBN     8      11.5 %            0.0 %
+bias, reference mirror  8      11.4 %            0.0 %
+cp, sink diode          4      10.0 %            0.0 %
+cp, PMOS turn output    12     7.0 %             0.0 %
+cp, PMOS turn diode     24     4.9 %             0.0 %
+cp, lvt copies of IBN   8      4.5 %             0.0 %
+cp, rvt copies of IBN   44     3.1 %             0.0 %
+cp, sink                16     2.6 %             5.2 %
+cp, replica sink        16     2.6 %             5.2 %
+cp, source              16     2.6 %             5.1 %
+cp, replica source      16     2.6 %             5.1 %
+======================  =====  ================  ====================
+
+Unit counts alone can't reach the budgets. Every mirror of the chain runs at a gm/ID near
+18 /V, so one 15 mV offset moves its current by about 27 %, and the rvt copies and the IBN
+diode that sets their gate move it by about 44 % (15 mV over n kT/q). For 3 sigma of 12 % each
+of about eight such stages would need some hundreds of units a side. The UP/DN mismatch is
+the sink against the replica sink and the source against the replica source, which the
+replica loop can't see. For 5 % at 3 sigma each of these four groups would need about 600
+units. The steering switches and the dummy buffer add under 1 % each. A design that meets both budgets
+needs the mirrors degenerated by resistors (which carry no mismatch in the kit), a reference
+whose amplifier offset is small against the voltage across Rref, a temperature slope that no
+weak-inversion device sets, and a pump that matches UP to DN through its own output devices
+rather than through a replica.
+
+5 Limits of the estimates
 =========================
 
 The model bench's offsets are smaller than those of the seeds, most of all at ff 125 °C, for

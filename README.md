@@ -141,7 +141,7 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make loop` | loop bench (calibration, settling run, locked run) |
 | `make ring` | ring bench, every code at VPRESET, VLO and VHI |
 | `make preset` | preset bench, sensor and mapper against the ring's ideal code |
-| `make model` | model bench: block decks at the corner, own ±3 sigma offsets, then the sampled loop model over every N |
+| `make model` | model bench: block decks at the corner, own ±3 sigma offsets, Icp at ±3 sigma and the pump at the fixed seed, then the sampled loop model over every N |
 | `make noise` | random-jitter estimate at the corner: ring ISF from charge kicks, .noise of every source, the sampled model's transfer functions |
 | `make rtl` | logic benches: Icarus reset test, cocotb cases around the sampled model, mapper check |
 | `make rtl-tables` | regenerates `rtl/pll_ctrl_params.svh` from `model/plan.py` and the mapper table |
@@ -150,7 +150,7 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make sensor-window` | the sensor's whole count window in one transient |
 | `make behavioural` | behavioural loop (model) that fixed the filter values |
 | `make blocks` | the block benches, the enable, restorer and pump-offset benches among them |
-| `make mismatch` | regulator, comparator and pump offsets and the sensor ratio's spread over eight fixed seeds (doc/mismatch.rst) |
+| `make mismatch` | regulator, comparator and pump offsets, Icp's spread and the sensor ratio's spread over eight fixed seeds (doc/mismatch.rst) |
 | `make preset-seeds` | the preset bench over eight fixed mismatch seeds, without the supply ends |
 | `make static-offset` | DC currents into the filter and the pump's net charge at the nine points (doc/static_offset.rst) |
 | `make crossings` | each block's shortest bench at the four corner crossings (doc/crossings.rst) |
@@ -201,7 +201,7 @@ Longer runs outside CI are listed below.
 |---|---|---|---|
 | wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI, last run before the junction design) | 131 CPU-minutes in all |
 | lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI, last run before the junction design) | 58 to 65 s |
-| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI, last run before the junction design) | 512 to 548 s |
+| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI, doc/mismatch.rst, section 2.1) | 641 to 701 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
