@@ -122,7 +122,7 @@ echo "off_current = $&vsense#branch"
 
 
 def ac_body(netlist, vref, load_ma, use_cell, cell="ldo"):
-    return open_loop_cell(netlist, cell) + supplies(vref, use_cell) + ring_load(load_ma, vref) + f"""
+    return spicelib.merge_parallel(open_loop_cell(netlist, cell)) + supplies(vref, use_cell) + ring_load(load_ma, vref) + f"""
 Xldo    vdd 0 en ref vreg ibn fb {cell}_open
 Vinj    fb     vreg   0 ac 0
 
@@ -352,6 +352,10 @@ def main():
     folder = spicelib.run_folder("ldo", point)
     workspace = spicelib.Workspace(folder, point, cells=cells)
     netlist = Path(workspace.netlist).read_text()
+
+    # The regulator holds hundreds of repeated units, which m= merges exactly on kit devices.
+    workspace.netlist = folder / "cells_merged.spice"
+    workspace.netlist.write_text(spicelib.merge_parallel(netlist))
     vpreset = PRESET_RATIO * point.vdd
     failures = []
     print(f"# {point}, IBN from {'the bias cell' if use_bias else 'a bench source'}")
