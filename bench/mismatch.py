@@ -5,6 +5,7 @@
 """Mismatch bench: python3 bench/mismatch.py --corner tt [--temp T] [--seeds 1,2,3]."""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -27,6 +28,8 @@ WIN_NOMINAL_SPAN_V = 0.032
 WIN_NOMINAL_STEPS = 7
 WIN_SEED_SPAN_V = 0.096
 WIN_SEED_STEPS = 9
+FIXED_SEED_SPAN_V = 0.020
+FIXED_SEED_STEPS = 5
 
 LDO_BUDGET_MV = 16.0
 WIN_BUDGET_MV = 16.0
@@ -189,17 +192,55 @@ def flag_state(level, vdd):
     return None
 
 
-def window_trips(workspace, name, vdd, centre, span, steps, beyond=False):
+def halved_window(netlist_text):
+    """The win cell of the netlist as two cells of one comparator each, win_lo and win_hi.
+
+    Each keeps the ladder and the clock inverter. The win bench's deck loads one comparator
+    of each copy only, so this halves the devices of a trip search.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+win\b.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise seeds.NetlistError("no subcircuit win in the netlist")
+    cells = []
+    for side, other in (("lo", "hi"), ("hi", "lo")):
+        kept, dropped = [], 0
+        for line in match.group(0).split("\n"):
+            words = line.split()
+            if words and (words[0].lower().startswith(f"n{other}_")
+                          or (words[0].lower().startswith("cw") and words[1].lower().startswith(f"{other}_"))):
+                dropped += 1
+                continue
+            kept.append(line)
+        if dropped < 20:
+            raise seeds.NetlistError(f"win: {dropped} lines of the {other} comparator found")
+        text = "\n".join(kept)
+        text = re.sub(r"(?im)^(\.subckt\s+)win\b", rf"\g<1>win_{side}", text, count=1)
+        cells.append(re.sub(r"(?im)^\.ends\b.*$", f".ends win_{side}", text))
+    return "\n".join(cells) + "\n"
+
+
+def halved_deck(body):
+    """The win bench's deck on win_lo and win_hi."""
+    for old, new in (("wlo wnc1 win\n", "wlo wnc1 win_lo\n"), ("wnc2 whi win\n", "wnc2 whi win_hi\n")):
+        if body.count(old) != 1:
+            raise MismatchError(f"no single '{old.strip()}' instance in the win bench's deck")
+        body = body.replace(old, new)
+    return body
+
+
+def window_trips(workspace, name, vdd, centre, span, steps, beyond=False, halved=False):
     """Both trip points of the cell in the workspace's netlist, on the win bench's deck.
 
-    A trip beyond the search span raises, or with beyond set is returned as None.
+    A trip beyond the search span raises, or with beyond set is returned as None. With halved
+    set the deck runs the netlist's win_lo and win_hi (halved_window()).
     """
     count = [0]
 
     def decide(middle):
         lo, hi = middle.get("lo", centre["lo"]), middle.get("hi", centre["hi"])
+        body = win_bench.deck_body(lo, hi)
         log = workspace.simulate(f"{name}_{count[0]}", f"win trip search at {workspace.point}",
-                                 win_bench.deck_body(lo, hi))
+                                 halved_deck(body) if halved else body)
         count[0] += 1
         found = spicelib.measures(log, "wlo_end", "whi_end")
         low_flag, high_flag = flag_state(found["wlo_end"], vdd), flag_state(found["whi_end"], vdd)
@@ -222,6 +263,51 @@ def found_trips(values):
     """The trips that a search found, and the count of those beyond it (None)."""
     found = [value for value in values if value is not None]
     return found, len(values) - len(found)
+
+
+# ------------------------------------------------------------------------------------------
+# Fixed seed
+# ------------------------------------------------------------------------------------------
+def seed_netlist(netlist_text, seed):
+    """The cells of this bench, in its order, with the seed's offsets.
+
+    Drawing on these cells alone gives every device the value that this bench's own seed
+    run gives it, whatever other cells the netlist holds.
+    """
+    blocks = []
+    for cell in CELLS:
+        match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", netlist_text)
+        if not match:
+            raise seeds.NetlistError(f"no subcircuit {cell} in the netlist")
+        blocks.append(match.group(0))
+    return seeds.with_mismatch("\n".join(blocks) + "\n", seed)
+
+
+def fixed_seed_offsets(workspace, load_ma, seed=seeds.SEEDS_CI[0]):
+    """VREG shift and both trip errors (V) of one seed at the workspace's point.
+
+    The regulator's figure is the shift from the nominal VREG at VPRESET and the load. The trip
+    errors are taken from the taps' nominal values, so they hold the nominal error as well. A
+    trip beyond the search span is returned as None.
+    """
+    point, nominal = workspace.point, Path(workspace.netlist)
+    vdd, vpreset = point.vdd, plan.vpreset(point.vdd)
+    before = regulator_vreg(workspace, "ldo_fixed_nominal", vpreset, load_ma)
+    drawn = workspace.folder / f"cells_fixed_seed{seed}.spice"
+    text = seed_netlist(nominal.read_text(), seed)
+    drawn.write_text(text + halved_window(text))
+    workspace.netlist = drawn
+    try:
+        after = regulator_vreg(workspace, f"ldo_fixed_seed{seed}", vpreset, load_ma)
+        taps = {"lo": plan.VLO_RATIO * vdd, "hi": plan.VHI_RATIO * vdd}
+        trips = window_trips(workspace, f"win_fixed_seed{seed}", vdd, taps, FIXED_SEED_SPAN_V, FIXED_SEED_STEPS,
+                             beyond=True, halved=True)
+    finally:
+        workspace.netlist = nominal
+    found = {"ldo": after - before}
+    for side in ("lo", "hi"):
+        found[f"window_{side}"] = None if trips[side] is None else trips[side] - taps[side]
+    return found
 
 
 # ------------------------------------------------------------------------------------------

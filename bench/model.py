@@ -40,6 +40,11 @@ DRIFT_RESERVE_V = 0.015
 OP_NUDGES_V = (0.0, 1e-4, -1e-4)
 GAIN_N_VALUES = (14, 18, 24)
 
+# Three-sigma offsets over seeds 1 to 8 of the mismatch bench, the worst of tt 27 C,
+# ss -40 C and ff 125 C (schematic, Mismatch offsets, section 2).
+OFFSET_KEYS = ("ldo", "window_lo", "window_hi")
+SEED_3SIGMA_V = {"ldo": 0.0, "window_lo": 0.0, "window_hi": 0.0}
+
 
 # ------------------------------------------------------------------------------------------
 # Filter values from the netlist text
@@ -315,17 +320,37 @@ def characterise_blocks(point, folder):
 # Mismatch offsets
 # ------------------------------------------------------------------------------------------
 def offset_sigmas(point, folder, load_a):
-    """Sigma of the regulator offset and of each comparator trip at this point.
+    """First-order sigmas and the fixed seed's offsets (V) at this point.
 
-    The regulator's comes from its own deck of ldo copies with each unit group shifted, at
-    VPRESET and the ring's load. The comparators' comes from the unit counts of their input
-    pairs, which leaves out the latch.
+    The regulator's sigma comes from its own deck of ldo copies with each unit group shifted,
+    at VPRESET and the ring's load. The comparators' comes from the unit counts of their input
+    pairs, which leaves out the latch. The fixed seed is drawn as the mismatch bench draws it.
     """
-    workspace = spicelib.Workspace(folder, point, cells=["bias", "ldo", "win"])
+    workspace = spicelib.Workspace(folder, point, cells=mismatch.CELLS)
     ldo, _ = mismatch.regulator_first_order(workspace, plan.vpreset(point.vdd), load_a * 1e3,
                                             name="model_ldo_groups")
     window = mismatch.window_unit_sigma(Path(workspace.netlist).read_text())
-    return {"ldo": ldo, "window_lo": window["lo"], "window_hi": window["hi"]}
+    first = {"ldo": ldo, "window_lo": window["lo"], "window_hi": window["hi"]}
+    return first, mismatch.fixed_seed_offsets(workspace, load_a * 1e3)
+
+
+def applied_sigmas(first, fixed, recorded=None):
+    """Sigma of each offset for the lock cases, a third of the largest three-sigma figure.
+
+    The figures are the first-order estimate, the mismatch bench's eight seeds and the fixed
+    seed's own offset. A fixed seed beyond its search counts at the search span.
+    """
+    recorded = SEED_3SIGMA_V if recorded is None else recorded
+    if set(first) != set(OFFSET_KEYS) or set(fixed) != set(OFFSET_KEYS) or set(recorded) != set(OFFSET_KEYS):
+        raise measure.MeasurementError(f"offsets of {sorted(first)}, {sorted(fixed)} and {sorted(recorded)}")
+    found = {}
+    for key in OFFSET_KEYS:
+        seed = mismatch.FIXED_SEED_SPAN_V if fixed[key] is None else abs(fixed[key])
+        values = (OFFSET_SIGMAS * first[key], recorded[key], seed)
+        if not all(np.isfinite(value) and value >= 0.0 for value in values):
+            raise measure.MeasurementError(f"{key}: three-sigma figures {values}")
+        found[key] = max(values) / OFFSET_SIGMAS
+    return found
 
 
 def window_margin(vdd, sigmas):
@@ -417,7 +442,8 @@ def main():
     try:
         parameters, load = characterise_blocks(point, folder)
         print_parameters(parameters)
-        sigmas = offset_sigmas(point, folder / "offsets", load)
+        first, fixed = offset_sigmas(point, folder / "offsets", load)
+        sigmas = applied_sigmas(first, fixed)
         bandwidths, peakings = sampled.bandwidth_sweep(parameters)
         kinds = lock_cases(parameters, sigmas)
         locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"]
@@ -425,6 +451,8 @@ def main():
         peak, slow = sampled.worst(peakings), sampled.worst(locks)
         offset = sampled.worst(kinds["offsets"])
         steps, errors, held = offset_verdict(kinds["offsets"])
+        beyond = [key for key, value in fixed.items() if value is None]
+        held = held and not beyond
     except (spicelib.SimulationError, measure.MeasurementError, sampled.ParameterError, mismatch.MismatchError,
             seeds.NetlistError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -444,8 +472,19 @@ def main():
               flush=True)
 
     # the offsets check the step count and ERR; the row's scope has no offsets
-    print(f"# offsets: regulator first order from group shifts of ldo at {load * 1e3:.2f} mA, "
-          "comparators from their input pairs' unit counts", flush=True)
+    print(f"# offsets: the largest of the first order (ldo group shifts at {load * 1e3:.2f} mA, "
+          "comparator input pairs' unit counts), the mismatch bench's eight seeds and seed "
+          f"{seeds.SEEDS_CI[0]} here", flush=True)
+    spicelib.figure("seed_ldo_mv", fixed["ldo"] * 1e3)
+    for key, name in (("window_lo", "win_lo"), ("window_hi", "win_hi")):
+        if fixed[key] is None:
+            print(f"note: seed {seeds.SEEDS_CI[0]}: {name} trip beyond +-{mismatch.FIXED_SEED_SPAN_V * 1e3:g} mV "
+                  "of its tap, counted at the span", flush=True)
+        else:
+            spicelib.figure(f"seed_{name}_mv", fixed[key] * 1e3)
+    spicelib.figure("first_order_ldo_3sigma_mv", OFFSET_SIGMAS * first["ldo"] * 1e3)
+    spicelib.figure("first_order_win_lo_3sigma_mv", OFFSET_SIGMAS * first["window_lo"] * 1e3)
+    spicelib.figure("first_order_win_hi_3sigma_mv", OFFSET_SIGMAS * first["window_hi"] * 1e3)
     spicelib.figure("offset_ldo_3sigma_mv", OFFSET_SIGMAS * sigmas["ldo"] * 1e3)
     spicelib.figure("offset_win_lo_3sigma_mv", OFFSET_SIGMAS * sigmas["window_lo"] * 1e3)
     spicelib.figure("offset_win_hi_3sigma_mv", OFFSET_SIGMAS * sigmas["window_hi"] * 1e3)
@@ -456,7 +495,8 @@ def main():
     print(f"note: lock_offsets_ns at {offset.where}", flush=True)
     print(f"note: R2 and R3 {'met' if held else 'NOT met'} with 3 sigma offsets at N 14 and 24: "
           f"{steps} band steps at most and {errors} ERR runs of {len(kinds['offsets'])}, "
-          "at most one step and no ERR allowed", flush=True)
+          "at most one step and no ERR allowed"
+          + (f", seed trip beyond its search for {', '.join(beyond)}" if beyond else ""), flush=True)
     print(f"# {len(bandwidths)} bandwidth points", flush=True)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     spicelib.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + spicelib.child_cpu_seconds())

@@ -181,8 +181,8 @@ def test_ring_ratio_refuses_garbled(control, reference):
 # ------------------------------------------------------------------------------------------
 def test_window_unit_sigma_of_the_netlist():
     found = mismatch.window_unit_sigma(netlist("win"))
-    assert found["lo"] == pytest.approx(0.015 * math.sqrt(2.0 / 28.0))
-    assert found["hi"] == pytest.approx(0.015 * math.sqrt(2.0 / 28.0))
+    assert found["lo"] == pytest.approx(0.015 * math.sqrt(2.0 / 56.0))
+    assert found["hi"] == pytest.approx(0.015 * math.sqrt(2.0 / 56.0))
 
 
 def test_window_unit_sigma_follows_the_unit_count():
@@ -190,8 +190,8 @@ def test_window_unit_sigma_follows_the_unit_count():
     fewer = "\n".join(line for line in text.split("\n")
                       if not (line.startswith("Nhi_a") and int(line[5:7]) > 7))
     found = mismatch.window_unit_sigma(fewer)
-    assert found["lo"] == pytest.approx(0.015 * math.sqrt(2.0 / 28.0))
-    assert found["hi"] == pytest.approx(0.015 * math.sqrt(1.0 / 7.0 + 1.0 / 28.0))
+    assert found["lo"] == pytest.approx(0.015 * math.sqrt(2.0 / 56.0))
+    assert found["hi"] == pytest.approx(0.015 * math.sqrt(1.0 / 7.0 + 1.0 / 56.0))
 
 
 def test_window_unit_sigma_refuses_a_missing_pair():
@@ -204,16 +204,16 @@ def test_first_order_offset_known_answer():
     text = netlist("ldo")
     groups = seeds.unit_groups(text, "ldo")
     slopes = {label: (0.0, len(units)) for label, (units, _) in groups.items()}
-    slopes["Nref01x24"] = (1.0, 24)
-    slopes["Nfb01x24"] = (-1.0, 24)
+    slopes["Nref01x72"] = (1.0, 72)
+    slopes["Nfb01x72"] = (-1.0, 72)
     drawn = {("ldo", unit): 0.0 for units, _ in groups.values() for unit in units}
-    drawn.update({("ldo", unit): 0.004 for unit in groups["Nref01x24"][0]})
-    drawn.update({("ldo", unit): 0.001 for unit in groups["Nfb01x24"][0]})
-    drawn[("ldo", "Nref01")] = 0.028
+    drawn.update({("ldo", unit): 0.004 for unit in groups["Nref01x72"][0]})
+    drawn.update({("ldo", unit): 0.001 for unit in groups["Nfb01x72"][0]})
+    drawn[("ldo", "Nref01")] = 0.076
     # the reference side's units average 5 mV, the feedback side's 1 mV
     assert mismatch.first_order_offset(slopes, text, drawn) == pytest.approx(0.005 - 0.001)
 
-    del slopes["Nfb01x24"]
+    del slopes["Nfb01x72"]
     with pytest.raises(mismatch.MismatchError):
         mismatch.first_order_offset(slopes, text, drawn)
 

@@ -76,8 +76,8 @@ def test_sigma_of_many_devices():
 def test_project_cells_take_mismatch():
     text = "".join((ROOT / "netlist" / f"{name}.sp").read_text() + "\n" for name in ("ldo", "win"))
     drawn = seeds.offsets(seeds.with_mismatch(text, 1))
-    assert sum(cell == "ldo" for cell, _ in drawn) == 220
-    assert sum(cell == "win" for cell, _ in drawn) == 164
+    assert sum(cell == "ldo" for cell, _ in drawn) == 384
+    assert sum(cell == "win" for cell, _ in drawn) == 292
 
 
 @pytest.mark.parametrize("text", [
@@ -123,8 +123,8 @@ def test_unit_groups_by_connection_and_size():
 
 def test_unit_groups_of_the_regulator():
     groups = seeds.unit_groups((ROOT / "netlist" / "ldo.sp").read_text(), "ldo")
-    assert sum(len(units) for units, _ in groups.values()) == 220
-    assert len(groups["Nref01x24"][0]) == 24 and len(groups["Nfb01x24"][0]) == 24
+    assert sum(len(units) for units, _ in groups.values()) == 384
+    assert len(groups["Nref01x72"][0]) == 72 and len(groups["Nfb01x72"][0]) == 72
     assert len(groups["Ntail01x90"][0]) == 90
 
 
