@@ -43,7 +43,7 @@ GAIN_N_VALUES = (14, 18, 24)
 # Three-sigma offsets over seeds 1 to 8 of the mismatch bench, the worst of tt 27 C,
 # ss -40 C and ff 125 C (schematic, Mismatch offsets, section 2).
 OFFSET_KEYS = ("ldo", "window_lo", "window_hi")
-SEED_3SIGMA_V = {"ldo": 0.0, "window_lo": 0.0, "window_hi": 0.0}
+SEED_3SIGMA_V = {"ldo": 0.0075, "window_lo": 0.0121, "window_hi": 0.0126}
 
 
 # ------------------------------------------------------------------------------------------
