@@ -83,7 +83,7 @@ pair only, 15 mV × √(1/56 + 1/56) = 2.8 mV.
 =========
 
 The three runs below used seeds 1 to 8 on the schematic netlists with junction areas, at
-commit 0e7e3b1 of the regulator and comparators (``make mismatch``).
+commit d670e6a of the regulator and comparators (``make mismatch``).
 
 ====================================================  ======  ======  =======  ===========
 Command                                               Corner  Temp.   VDD      bench_cpu_s
