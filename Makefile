@@ -10,6 +10,9 @@ STAMP   := build/.requirements
 
 temp_flag := $(if $(TEMP),--temp $(TEMP),)
 
+# TEMP names the temperature here, but iverilog and other tools read it as their scratch folder
+unexport TEMP
+
 .PHONY: main setup test loop ring preset model noise rtl rtl-tables sensor-fit sensor-check sensor-window behavioural blocks sizing crossings preset-seeds mismatch static-offset signoff plots datasheet clean
 
 # ------------------------------------------------------------------------------------------
