@@ -474,7 +474,8 @@ def pump_cases(parameters, spread):
             continue
         moved = with_pump(parameters, scale)
         bandwidths, peakings = sampled.bandwidth_sweep(moved)
-        kinds = lock_cases(moved, None)
+        # the far presets are left out here, as the row's own cases run them at the nominal Icp
+        kinds = lock_cases(moved, None, far=False)
         locks = kinds["ideal"] + kinds["one code off"] + kinds["band step"]
         cases[label] = {"scale": scale, "bw_low": sampled.worst(bandwidths, highest=False),
                         "bw_high": sampled.worst(bandwidths), "peaking": sampled.worst(peakings),
@@ -492,12 +493,13 @@ def pump_cases(parameters, spread):
 # ------------------------------------------------------------------------------------------
 # Loop figures
 # ------------------------------------------------------------------------------------------
-def lock_cases(parameters, sigmas):
+def lock_cases(parameters, sigmas, far=True):
     """Lock runs by kind: the ideal preset at every N, one code off, the band step, the
     farthest preset that the sensor gives (SENSOR_CODES_OFF) and presets FARTHER_CODES off at
     both ends of N, and the ideal preset and one code off with the regulator and comparator
     offsets at +-3 sigma at N = 14 and 24. Every run carries the gear's exit charge of the
-    parameters. The farther presets are printed and judge no row.
+    parameters. The farther presets are printed and judge no row. With far False the far
+    presets are left out and their kinds are empty.
 
     A positive regulator offset lowers the locked VCTRL and a positive comparator offset
     raises both thresholds, so equal signs push VCTRL toward a window edge.
@@ -506,8 +508,9 @@ def lock_cases(parameters, sigmas):
     kinds = {"ideal": sampled.lock_sweep(parameters, plan.N_VALUES, LOCK_PHASES_EVERY_N, presets="ideal"),
              "one code off": sampled.lock_sweep(parameters, ends, sampled.START_PHASES, presets="neighbours"),
              "band step": sampled.lock_sweep(parameters, ends, STEP_PHASES, presets="step"),
-             "sensor's farthest preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=SENSOR_CODES_OFF),
-             "farther preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=FARTHER_CODES),
+             "sensor's farthest preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=SENSOR_CODES_OFF)
+             if far else [],
+             "farther preset": sampled.lock_sweep(parameters, ends, FAR_PHASES, presets=FARTHER_CODES) if far else [],
              "offsets": []}
     for sign in (-1, 1) if sigmas else ():
         offsets = {key: sign * OFFSET_SIGMAS * sigma for key, sigma in sigmas.items()}
