@@ -50,7 +50,7 @@ RIPPLE_STEPS = 400
 # Three-sigma offsets over seeds 1 to 8 of the mismatch bench, the worst of tt 27 C,
 # ss -40 C and ff 125 C (schematic, Mismatch offsets, section 2).
 OFFSET_KEYS = ("ldo", "window_lo", "window_hi")
-SEED_3SIGMA_V = {"ldo": 0.0075, "window_lo": 0.0121, "window_hi": 0.0126}
+SEED_3SIGMA_V = {"ldo": 0.0082, "window_lo": 0.0074, "window_hi": 0.0119}
 
 
 # ------------------------------------------------------------------------------------------

@@ -420,13 +420,18 @@ marked as model.
    bench's 5 mV check. Planned fix: the PMOS-driven gate driver of 3.11 and a larger
    Nampoff.
 
-3.12 Regulator offset over its budget (open)
+3.12 Regulator offset over its budget
    Over eight seeds the VCO regulator's offset is 20.6, 22.1 and 27.2 mV at 3 sigma at
    tt 27, ss -40 and ff 125 °C against the 16 mV budget (mismatch bench). The PMOS mirror
    load of 8 units a side adds about 3 mV sigma a side to the pair's 3.1 mV, the single
    gate driver adds 4.4 mV at ff 125 °C, and the start-up hold engages when the bias cell
-   lowers IBN. Planned fix: a larger load or lower gm/ID, a gate driver of repeated units,
-   and a hold threshold with margin against IBN spread.
+   lowers IBN. Fix: the input pair cut into 72 units of 8 fins a side and the mirror load
+   into 36, with the gate driver, its mirror and Ndead as 4 units each, all at the same total
+   fins and currents. The first-order 3 sigma is 9.4 mV, and over eight seeds the offset is
+   7.3, 7.5 and 7.1 mV at 3 sigma at tt 27, ss -40 and ff 125 °C (mismatch bench at commit
+   d670e6a, schematic). The ldo bench simulates the netlist with its repeated units merged
+   by m= (exact on kit devices), since the unmerged bench took 222 CPU-s at ff -40 °C
+   against 18.
 
 3.16 Sensor supply above VPRESET at light load hot
    The sensor regulator was a copy of the VCO's ldo. With the sensor rings' 10 to 46 µA it
@@ -543,7 +548,7 @@ marked as model.
    diode Nlp runs at 268 mV VSD against 234 mV at the output mirrors. Planned fix: hold
    the diode's drain at VPRESET with a cascode, or longer mirror devices.
 
-4.12 High window comparator that never sets at ff 125 °C (open)
+4.12 High window comparator that never sets at ff 125 °C
    Three of eight seeds never set WHI within 96 mV of the nominal trip (mismatch bench).
    Both first-stage outputs discharge to the tail before the latch regenerates, so the
    latch's single-fin devices decide. Planned fix: end the integration before the common
@@ -552,12 +557,22 @@ marked as model.
    10.9 mV elsewhere at tt and ss), and at ff 125 °C seed 2 never sets WHI even 165 mV
    above VHI. With mismatch on the latch and hold devices alone, seed 2 at tt 125 °C still
    trips 20 mV high, so the latch's offset decides (win bench, schematic, development runs).
+   SRAM-threshold latch inputs alone, on the 28-unit pair, let every seed set but left
+   16.7 to 18.8 mV at 3 sigma at tt and ff 125 °C (development run, eight seeds). Fix: that
+   change with input pairs of 56 one-fin units a side and latch inputs of 8 one-fin
+   nmos_sram units. The higher threshold releases the latch while the first stage still has
+   gain. Over eight seeds the trip error is 9.6 to 12.6 mV at 3 sigma, with every seed set
+   (mismatch bench at commit d670e6a, schematic).
 
 4.13 Pump UP/DN mismatch (open)
    The pump's UP/DN mismatch is 60 to 89 % at 3 sigma (mean shift plus three sample
    sigma, mismatch bench) against the 5 % of the plan, because the main and replica
    sources and sinks are three units each at gm/ID of 13 to 18 /V. Planned fix: many more
-   units at lower gm/ID, or a trim.
+   units at lower gm/ID, or a trim. The pump's output and replica devices cut into one-fin
+   units (4.21) took the first-order sigma from 20.7 to 10.5 % at tt 27 °C, and the eight
+   seeds still give 82.5 to 106 % (mismatch bench). The mismatch lies between each output
+   device and its replica, which the replica loop cannot see, and 5 % would take about 600
+   units a group (open, mismatch_offsets).
 
 4.15 Band step short of the band from a preset far off (model)
    A preset 9 to 14 codes off settles VCTRL beyond the window, and the one-code step could
@@ -569,7 +584,8 @@ marked as model.
    (1, 2, then 4 codes, 15 REF cycles apart). Lock then took 1104 ns at ss -40 °C and
    1040 ns at ss 27 °C, 1136 ns at worst over the nine points (tt -40 °C, model bench,
    development run). A preset 5 to 12 codes off that stays inside the window still locks
-   in 1.2 to 1.4 µs at ss -40 °C (open, band_step_reach).
+   in 1.2 to 1.4 µs at ss -40 °C. Fix: the first window read at cycle 30 and reads on to
+   the gear's end, with a gear long enough to carry C1 to the far locked voltage (7.10).
 
 4.16 Loop bandwidth spread on the junction ring (model)
    On the slvt ring with the PMOS bank, the model gave a bandwidth of 4.10 to 10.37 MHz
@@ -588,6 +604,57 @@ marked as model.
    parallel through 8 × 192-fin switches), 728 ns at ss -40 °C in the model bench and
    1124 ns at worst in the scan. Icp × 9 with R/3 was tried and the pump's switches held
    the gear to 5.5 to 7.9 times, and C1 of 300 pF raised the peaking to 1.40 dB.
+
+4.18 Gear gate ramped by current sources
+   The first ramped gear exit drove both gate lines of the switch from four-unit current
+   sources on ibt, for ramps of about 1.6 ns. At tt 27 °C VCTRL still moved by 1.15 mV·ns and
+   0.17 mV (lpf bench, development run). Each gate line's capacitance peaks at a different part
+   of its swing (the PMOS switch is inverted at the start of its gate's rise and its twin at the
+   end of the other line's fall), so one line lagged the other by about 0.1 V around the PMOS
+   turn-off. Fix: equal RC ramps of 2 kΩ and 1 pF a line, which swamp the gate capacitance
+   (-0.19 to +0.23 mV·ns over the nine points, lpf bench, make lpf-table).
+
+4.19 Half-size dummies on the gear switch's filter side
+   Classic half-size dummies on ng with 20 ps gate edges left -1.3 mV·ns at tt 27 °C and
+   +2.0 mV·ns with 5 ps of skew between the lines (lpf bench deck, development runs). The
+   switch's channel charge drains into C1 while it still conducts, even on a 20 ps edge, so
+   the dummies took charge from ng that the switch never put there. Fix: twins with swapped
+   gates on C1 return the net charge, and the NMOS side, 216 fins a unit against the PMOS
+   side's 192, cancels the PMOS overlap charge on ng.
+
+4.20 Ramped gate on the old gear switch alone
+   Ramping the gates of the old switch brought the VCTRL area to 0.27 to 0.32 mV·ns but left
+   the net charge at 9.2 fC, 22 µV on C1 and C2 (lpf bench, development run). A ramp changes
+   where the charge lands, not how much there is, and 9 fC alone moves FB by a few ps while the
+   pump returns it (linear estimate). Fix: the swapped-gate twins of 4.19.
+
+4.21 Icp's spread from one-device groups
+   The first Icp mismatch run gave 197 % at 3 sigma at tt 27 °C (first-order sigma 55 %).
+   Icp hung on single-instance diodes (IBN and the sink), on two-instance mirrors at gm/ID
+   near 18 /V and on weak-inversion rvt copies (mismatch bench, schematic). Every device of
+   the chain drawn as one-fin units (two-fin at the source) at the same total fins gave 28 %
+   first order and 37.7 to 65.5 % at 3 sigma over eight seeds at tt 27, ss -40 and
+   ff 125 °C. The rvt copies and the IBN diode still carry about 44 % a unit, so the budget
+   of 12 % would need some hundreds of units a stage (open, icp_spread).
+
+4.22 Icp's temperature slope from a CTAT-subtracted sink
+   A sink of (α·VDD − VGS)/R from 16 units was swept over α 0.40 to 0.70, R 0.5 to 4 kΩ,
+   lvt, rvt and slvt and 1 to 4 fins (DC operating points at the nine points, schematic).
+   The best bandwidth spread it predicts over the nine points is 1.89, where 6 to 15 MHz
+   allows 1.786 and the rvt copies give 1.77. ss fell 7 to 19 % too low and ff -40 °C rose
+   8 to 25 % too high. Not built.
+
+4.23 Icp's temperature slope from a PTAT and flat mix (analysis)
+   a·VDD + (1 − a)·(T/300)^e gives a bandwidth spread of 1.771 at best, no better than the
+   rvt copies, and its ΔVGS would need 36 or more units a side and a low-offset amplifier.
+   Not built.
+
+4.24 One-fin units doubled the pump benches' CPU
+   The cp and pump-offset benches went from 109 to 202 CPU-s and from 105 to 168 CPU-s at
+   tt with the one-fin units, and a deck of every pump group shift for the first-order
+   sigmas took 13 CPU-minutes. Fix: transients on merged nominal units (55 and 62 CPU-s,
+   figures checked against unmerged runs) and four shifted copies a deck on merged nominal
+   partners with gmin stepping at once (27 CPU-s).
 
 5 Dividers
 ==========
@@ -704,3 +771,29 @@ marked as model.
    After the coefficients were narrowed to 29 bits, WDATA[31:29] drive nothing, and the
    flow's slack script looked them up as cell pins ("Empty command name"). Fix: the script
    counts a port's loads and skips a port that drives nothing.
+
+7.9 Gear exit after LOCK
+   The gear ran 250 REF cycles and LOCK came near cycle 225, so the gear switch's exit charge
+   landed after LOCK and moved FB minus REF from +1.6 ps to -15.3 ps three cycles after GEAR
+   fell (loop bench at tt 27 °C, settling run carried past the gear, development run). The
+   lock windows were counted from the window check, not from the gear's end, and the model
+   switched R without charge. Fix: a 120-cycle gear, reads ending with the gear, three lock
+   windows counted only after it, the exit charge in the sampled model, and the ramped,
+   charge-returning gear switch of 4.18 to 4.20.
+
+7.10 Far presets stepped late after the first read moved
+   With the exit charge in the model and the first window read at cycle 62, presets 8 and 9
+   codes off at 125 °C, N 24, stepped late and each step restarted the gear: 1232 ns at tt
+   and 1492 ns at ss (codes 11, 10, 8, 4, 0; sampled model). Fix: the first read at cycle 30.
+   The worst far preset over the nine points is then 1012 ns (model bench, development runs).
+
+7.11 Output loads broke timing-driven placement
+   With the netlists' loads in the flow's constraints (then up to 107 fF on GEAR and 221 fF
+   on BAND[4]), timing-driven global placement aborted with RSZ-2008 (wire step options
+   empty) at GEAR's port buffer. Its rebuffering keeps only options that its strongest fast
+   buffer can drive within the slow Liberty's slew limit less 20 %, and no single buffer
+   drives that load so fast. Fix: wirelength-driven placement (GPL_TIMING_DRIVEN = 0). Repair
+   after placement then left GEAR at 340 ps against the 320 ps limit (350 ps routed), and a
+   slew margin of 20 % in repair sized its buffer to BUFx8 (233 ps routed). Setup slack on the
+   unchanged ADDR-to-RDATA path fell from 173.7 to 111.6 ps with the placement mode (flow
+   bench, development runs). The ramped gear switch later took GEAR's load to 1.1 fF.

@@ -534,7 +534,12 @@ and the table gives each with the step that carries it.
        1.2 µs, and the supply ends and 0.30 fF give presets that far off.
      - Lock from any preset the sensor can give is a model case of lock_time, and the band
        search reaches a VCTRL settled far inside the window.
-     - open: step of the preset (band_step_reach)
+     - fixed: the first window read at REF cycle 30 and reads on to the gear's end, with a
+       120-cycle gear; lock_time's cases include the sensor's farthest preset, 6 codes off
+       either side at N 14 and 24, and the model bench prints presets 8 and 9 codes off. At
+       ss -40 °C, N 24, presets 6, 8 and 9 codes off lock in 604, 844 and 904 ns, and the
+       farthest presets lock in 1012 ns at worst over the nine points (model bench, sampled
+       model, development runs)
    * - Q3
      - With WCK running, each 8-cycle phase step of the locked run holds one WCK rise and one
        fall, and the decay trend fitted to the held cycles cannot follow a periodic pattern.
@@ -550,10 +555,11 @@ and the table gives each with the step that carries it.
        against the 38 planned, and the fixed-seed mismatch run in CI covers only the sensor.
      - Each circuit fault aimed at a row of the project's own at tt 27 °C with the
        specification's limit, and the saving spent on a fixed-seed run of ldo, win and cp.
-     - partly fixed: sensor_ref_stages is aimed at preset_band_tt and bias_mirror_ratio at
+     - fixed: sensor_ref_stages is aimed at preset_band_tt and bias_mirror_ratio at
        bw_high_tt, both at tt 27 °C with the specification's limits, and the README's CPU
-       table gives each fault's reruns; the fixed-seed run of ldo, win and cp in CI is left
-       for the preset step (mismatch_offsets)
+       table gives each fault's reruns; the model bench runs ldo, win, bias and cp at the
+       fixed seed at every point and prints the regulator offset, both trip errors, Icp and
+       the pump's UP/DN mismatch
    * - Q5
      - The control sensor ring carried the VCO's code-15 bank at 1/66 scale with source and
        drain on its node. If the VCO's bank changed topology and the copy did not, the
@@ -563,3 +569,88 @@ and the table gives each with the step that carries it.
      - fixed: the control ring is a 1/48 replica of the new stage with its PMOS bank units
        at code 15; the preset bench prints vco_ctl_period_ratio, 0.923 to 0.992 at the nine
        points (CI rehearsal of commit f559284, schematic)
+
+7 Review of the junction and window landings
+============================================
+
+The junction and window steps were read again with the loop bench's settling run carried past
+the gear's end, one-sigma offsets on the bias cell's devices through the model's own sweep, and
+the preset bench's eight-seed sweep at three points. Four faults were found, and the table gives
+each with the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - E1
+     - high
+     - The gear runs 250 REF cycles after release and LOCK comes near cycle 225, so GEAR
+       falls about 25 cycles after LOCK at every corner. Opening the gear switch kicks VCTRL
+       by +0.52 to +1.12 mV (3.7 to 5.2 mV·ns), 12 to 26 ps at FB by a linear estimate. The
+       settling run at tt carried on to 1.3 µs shows FB minus REF moving from +1.6 ps to
+       -13.8 ps 104 ns after LOCK. The settling run stopped before the exit, the locked run
+       held GEAR low and the model switched R without charge.
+     - A gear exit that leaves the locked loop within its budget, and LOCK counted only
+       after the gear has ended, in the logic and the model alike.
+     - lpf bench prints the gear-exit charge and VCTRL area at the nine points; the settling
+       run goes past the gear's end with its held cycles after it; the model's lock cases
+       carry the measured charge; a logic case fails if LOCK rises while GEAR is high.
+     - fixed: the gear switch ramps its gates through equal RC and returns its channel and
+       overlap charge through swapped-gate twins on C1 (design failures 4.18 to 4.20), for an
+       exit area of -0.19 to +0.23 mV·ns and a peak of 0.020 to 0.067 mV at the nine points
+       (lpf bench, make lpf-table, schematic). The gear is 120 REF cycles, and the lock
+       windows are counted only after it, so LOCK comes 872 ns after the release, 392 ns
+       after GEAR falls (logic bench, RTL). The settling run stops only with GEAR low for 41
+       cycles and LOCK high for 17, its held cycles follow GEAR's fall, and FB minus REF moves
+       by +1.73 ps after the fall at tt 27 °C and ff -40 °C (loop bench, settling run,
+       development runs at commits 1deb97c and 98d80f3, behavioural ring). The sampled model
+       carries the measured exit charge (0.69 fC at tt 27 °C) in every lock case
+   * - E2
+     - high
+     - Icp hung on one 4-fin IBN diode and on weak-inversion rvt copies. One sigma (15 mV)
+       on the diode alone moves Icp by ×1.26 to ×1.47 and ×0.65 to ×0.77 over six points,
+       which takes bw_high at ff -40 °C to about 19.5 MHz and bw_low at ss 125 °C to about
+       5.3 MHz (model estimate). No mismatch run looked at Icp's size.
+     - Every device that sets Icp built from repeated units at moderate gm/ID, with Icp's
+       three-sigma spread budgeted inside the bandwidth, peaking and lock rows.
+     - Mismatch run prints Icp and its sigma; the model bench gives bw_low, bw_high, peaking
+       and lock_time with Icp at ±3 sigma.
+     - partly fixed, open (icp_spread): every device that sets Icp is drawn as one-fin units
+       (two-fin at the source), which brought Icp's first-order sigma from 55 to 28 % at
+       tt 27 °C; over eight seeds Icp's 3 sigma is 50.9, 65.5 and 37.7 % at tt 27, ss -40
+       and ff 125 °C against 12 % (mismatch bench, schematic, development runs). The model
+       bench prints bw, peaking and lock with Icp at ±3 sigma first order: at tt 27 °C
+       16.5 to 21.8 MHz at +3 sigma and 1.54 to 1.88 MHz, unlocked, at -3 sigma (sampled
+       model, development run). Icp's temperature slope still comes from weak-inversion rvt
+       copies, and the two other slopes tried are in design failures 4.22 and 4.23
+   * - E3
+     - high
+     - The preset budget has no mismatch term. Over the preset bench's eight seeds the
+       sensor's error of Dc has a sigma of 5.3 % at tt 27 °C, 9.8 % at ss -40 °C and 2.9 % at
+       ff 125 °C, and the code error reaches 3 codes at tt 27 °C and 6 at ss -40 °C, while
+       the row judges the fixed seed only.
+     - A reference ring whose offset averages over many more units or runs at a larger
+       overdrive, so that the sensor's sigma of Dc is at most 1 %, and a mismatch term in the
+       preset split.
+     - make preset-seeds at the nine points with the sigma of Dc and the worst code error;
+       the datasheet's split of the preset error with a mismatch term.
+     - open: carried by the sensor step (sensor_mismatch in signoff/pending)
+   * - E4
+     - low
+     - The flow's constraints put 4 fF on every output, while B4 drives about 160 fF of bank
+       bit line and GEAR about 56 fF.
+     - Output loads in the constraints from the netlists' gate and bit-line loads.
+     - Flow rows (logic_route, logic_setup, logic_hold) with those loads.
+     - fixed: flow/loads.py follows each output of pll_ctrl through the netlists and writes
+       its largest and smallest load into the constraints from a per-fin charge measured
+       with ngspice (BAND[4] 220.7 fF, BAND[3] 110.4 fF, SEN 49.9 fF, GEAR 1.1 fF after the
+       ramped gear switch); flow/run.sh fails when the constraints no longer match the
+       netlists. The flow gives 0 routing violations, setup slack 132.5 ps at the slow
+       Liberty and hold slack 19.4 ps at the fast Liberty (flow bench, routed layout,
+       development run on the merged logic, two threads)

@@ -93,14 +93,16 @@ one deck of every copy took 13 CPU-minutes at tt.
 =========
 
 The three runs below used seeds 1 to 8 on the schematic netlists with junction areas, at
-commit d670e6a of the regulator and comparators (``make mismatch``).
+commit 75b2ddd, which holds the repeated-unit regulator and comparators and the one-fin pump
+and bias units (``make mismatch``). Each run exits 1, because the pump and Icp miss their
+budgets (section 2.1).
 
 ====================================================  ======  ======  =======  ===========
 Command                                               Corner  Temp.   VDD      bench_cpu_s
 ====================================================  ======  ======  =======  ===========
-``make mismatch CORNER=tt TEMP=27``                   tt      27 °C   0.700 V  959
-``make mismatch CORNER=ss TEMP=-40``                  ss      -40 °C  0.665 V  1021
-``make mismatch CORNER=ff TEMP=125``                  ff      125 °C  0.735 V  973
+``make mismatch CORNER=tt TEMP=27``                   tt      27 °C   0.700 V  1085
+``make mismatch CORNER=ss TEMP=-40``                  ss      -40 °C  0.665 V  1098
+``make mismatch CORNER=ff TEMP=125``                  ff      125 °C  0.735 V  1061
 ====================================================  ======  ======  =======  ===========
 
 The results are given as mean shift, sigma and 3 sigma.
@@ -108,26 +110,26 @@ The results are given as mean shift, sigma and 3 sigma.
 =========================================  =====================  =====================  =====================
 Quantity                                   tt 27 °C               ss -40 °C              ff 125 °C
 =========================================  =====================  =====================  =====================
-VCO regulator offset                       -1.4, 2.4, 7.3 mV      -1.5, 2.5, 7.5 mV      -1.2, 2.4, 7.1 mV
+VCO regulator offset                       +1.5, 2.7, 8.0 mV      +1.5, 2.6, 7.9 mV      +1.6, 2.7, 8.2 mV
 First-order sigma of that offset at 1 mA   3.1 mV                 3.1 mV                 3.1 mV
 Sensor regulator offset                    2.5, 4.9, 14.6 mV      2.6, 5.0, 14.9 mV      2.4, 4.7, 14.2 mV
-Low comparator trip                        -0.7, 3.9, 11.8 mV     -0.7, 4.0, 12.1 mV     -0.6, 4.0, 11.9 mV
-High comparator trip                       -0.6, 3.3, 9.9 mV      -0.6, 3.2, 9.6 mV      -0.7, 4.2, 12.6 mV
+Low comparator trip                        +1.1, 2.4, 7.3 mV      +1.2, 2.5, 7.4 mV      +0.9, 2.4, 7.3 mV
+High comparator trip                       +0.1, 3.3, 9.9 mV      +0.1, 3.2, 9.6 mV      -0.6, 4.0, 11.9 mV
 Comparator seeds beyond ±96 mV             0                      0                      0
-Pump UP/DN mismatch                        3.8, 35.4, 106.3 %     -3.6, 35.3, 105.8 %    6.0, 27.5, 82.5 %
-VCTRL of the pump figures                  0.510 V                0.480 V                0.534 V
 Sensor ratio R                             0.4, 2.1, 6.3 %        0.4, 3.0, 9.0 %        0.3, 1.5, 4.4 %
 =========================================  =====================  =====================  =====================
 
 The VCO regulator and both comparators are within their 16 mV at every point, and every
-comparator of every seed sets. The sensor regulator is within its 16 mV as well. Each run still fails on the pump's UP/DN
-mismatch, which is over its 5 % budget by more than a factor of ten.
+comparator of every seed sets. The sensor regulator is within its 16 mV as well. The same
+design with the bias and pump at their earlier unit counts, whose seeds drew other offsets
+for ldo and win, gave 7.1 to 7.5 mV for the regulator and 9.6 to 12.6 mV for the comparators
+(runs at commit d670e6a). The pump and Icp figures of these runs are those of section 2.1
+after the split, to the printed digit.
 
 2.1 Icp and the pump
 --------------------
 
-The pump row of the table above is from an earlier design. The runs below give the pump and
-Icp on the design before the split into one-fin units (commit 97f45b9 netlists) and after it
+The runs below give the pump and Icp on the design before the split into one-fin units (commit 97f45b9 netlists) and after it
 (commit 00e2c1f), with the bench of commit 3233ea2 and later. The ff 125 °C point was run
 after the split only.
 
@@ -174,7 +176,7 @@ constants. Three figures are formed for each offset.
 * The first-order three sigma: for the regulator the group shifts of section 1 at VPRESET with
   the ring's current at the fastest code in use as the load, for the comparators the unit
   count of the input pair.
-* The worst three sigma of the three runs of section 2 (7.5, 12.1 and 12.6 mV for the
+* The worst three sigma of the three runs of section 2 (8.2, 7.4 and 11.9 mV for the
   regulator, the low and the high comparator).
 * The offset of seed 1, drawn on bias, cp, ldo and win as the mismatch bench draws it, so each
   device carries the same value as in seed 1 of section 2. The regulator's is the shift of
@@ -194,7 +196,11 @@ The design review's items R2 and R3 are met when none of these 36 runs takes mor
 band step or ends in ERR. The bench also prints the margin that the half-window keeps after
 the preset error (6 mV), the drift reserve (15 mV) and both applied offsets
 (``offset_margin_mv``). The table gives the model bench's figures with
-``make model CORNER=C TEMP=T`` at commit 8d14ad2, on the design of section 2.
+``make model CORNER=C TEMP=T`` at commit 8d14ad2, on the regulator and comparators of
+section 2 with the bias and pump at their earlier unit counts, and with the recorded figures
+of the runs at commit d670e6a (7.5, 12.1 and 12.6 mV). The present recorded figures are
+smaller for the low comparator, so its applied figure becomes the unit-count estimate of
+8.5 mV.
 
 The columns give seed 1's regulator offset and low and high trip errors, the applied
 three-sigma figures of the regulator and of the low and high comparators, and the margin.

@@ -150,6 +150,7 @@ Other targets, one corner at a time (`CORNER=tt|ss|ff`, `TEMP=-40|27|125`):
 | `make sensor-window` | the sensor's whole count window in one transient |
 | `make behavioural` | behavioural loop (model) that fixed the filter values |
 | `make blocks` | the block benches, the enable, restorer and pump-offset benches among them |
+| `make lpf-table` | the loop filter bench at the nine points, gear exit included, into doc/lpf.rst |
 | `make mismatch` | regulator, comparator and pump offsets, Icp's spread and the sensor ratio's spread over eight fixed seeds (doc/mismatch.rst) |
 | `make preset-seeds` | the preset bench over eight fixed mismatch seeds, without the supply ends |
 | `make static-offset` | DC currents into the filter and the pump's net charge at the nine points (doc/static_offset.rst) |
