@@ -40,7 +40,7 @@ SETTLE = 0.5e-9
 STEP_MAX = 3e-12
 MIN_CONTROL_EDGES = 2
 WINDOW_MARGIN = 1.02
-SHUNT_OHM = 1e10
+SHUNT_OHM = 1e9
 
 # Run-length bound, never a result
 # CONTROL_PERIOD_MAX is the slowest control-ring period (ss 125 C at 0.665 V, 3.30 ns) with
@@ -308,7 +308,8 @@ def deck_body(wave, vdd, state, control_period=None, dividers=True, names=NOMINA
         "* with VCTRL inside the window.",
         ".ic v(wlo)=0 v(whi)=0",
         "* At -40 C the idle comparators' stacked and switched-off nodes have no DC path but",
-        "* leakage, and the operating point fails without a shunt on every node.",
+        "* leakage, and the operating point fails without a shunt on every node. 10 Gohm was",
+        "* not enough at tt -40 C and 0.665 V with the SRAM-threshold latch inputs.",
         f".options method=trap rshunt={SHUNT_OHM:g}",
         f".tran {STEP_MAX * 1e12:g}p {stop:.6e} 0 {STEP_MAX * 1e12:g}p",
         ".save v(sckc) v(sckr) v(sctll) v(srefl) v(vddr) v(sctl) v(sref)",

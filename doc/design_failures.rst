@@ -230,6 +230,14 @@ marked as model.
    the last setting. The figures moved by 0.02 ps, 0.2 dB and 0.02 % at most (loop bench,
    schematic, development runs on a shared machine).
 
+1.34 Sensor deck with no operating point at tt -40 °C and 0.665 V
+   With the window comparators' SRAM-threshold latch inputs, the preset bench's sensor run
+   at the low supply end at tt -40 °C failed its operating point through gmin and source
+   stepping with a 10 GΩ shunt on every node, so the bench stopped (CI rehearsal of commit
+   f6b671b). The idle comparator that loads VPRESET has more nodes held by leakage alone.
+   Fix: a 1 GΩ shunt in the sensor deck, as in the enable bench (3.24), with which the same
+   deck ran through.
+
 2 Oscillator and level restorer
 ===============================
 
