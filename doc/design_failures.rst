@@ -238,6 +238,14 @@ marked as model.
    Fix: a 1 GΩ shunt in the sensor deck, as in the enable bench (3.24), with which the same
    deck ran through.
 
+1.35 Noise bench kicks out of their linear range at ss 125 °C
+   With the repeated-unit regulator, the noise bench's pair of 1 fC and 2 fC kicks at N 24
+   differed by 10.3 % of a typical shift at ss 125 °C against the bench's 10 %, so the bench
+   failed (CI rehearsal of commit f6b671b, reproduced in a development run). Halving both
+   kicks took the error to 3.3 %, a third of it, so the miss was the ring's own nonlinearity
+   and not the step size. Fix: kicks of 0.5 fC at 6.0 GHz, scaled with the period. The
+   random jitter at ss 125 °C came out at 2.12 ps (noise bench, development run).
+
 2 Oscillator and level restorer
 ===============================
 

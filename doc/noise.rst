@@ -34,7 +34,7 @@ sum of squares of the sources, integrated from 10 kHz to 125 MHz.
 
 The impulse sensitivity function (ISF) is taken from one transient. Twelve charge kicks
 are placed on each of the three ring nodes at evenly spread phases, seven periods apart, each
-a triangle of 1/40 of a period holding 1 fC at 6.0 GHz (scaled with the period). The shift
+a triangle of 1/40 of a period holding 0.5 fC at 6.0 GHz (scaled with the period). The shift
 that a kick leaves on the later edges is fitted as a step in a straight line through three
 edges before the kick and three edges from two periods after it. The median over the three
 nodes is used, because the kicked node's own edge is disturbed when the kick lands on it.
