@@ -211,7 +211,7 @@ an extracted layout, because no analog block is drawn.
 
 .. results-begin
 
-Every figure in this section was printed in one run, the CI rehearsal of commit b548d9f
+Every figure in this section was printed in one run, the CI rehearsal of commit 9ce42af
 (.ci/run on a fresh clone, 8 cores), schematic with junction areas. The Run column names the
 bench of that run which printed it. The first table gives each row's worst figure and the
 number of its points that meet the limit.
@@ -223,24 +223,24 @@ range_low         at most 3.5 GHz       3.26 GHz      ff -40 °C  9 of 9        
 range_high        at least 6 GHz        6.46 GHz      ss 125 °C  9 of 9           ring
 band_overlap      at least 20 %         85.3 %        ff 125 °C  9 of 9           ring
 preset_band       at most 1 code        3 codes       ss -40 °C  5 of 9           preset
-lock_time         at most 1200 ns       764 ns        tt 125 °C  9 of 9           model
+lock_time         at most 1200 ns       684 ns        ss -40 °C  9 of 9           model
 bw_low            at least 6 MHz        7.06 MHz      ss 125 °C  9 of 9           model
-bw_high           at most 15 MHz        12.5 MHz      ff -40 °C  9 of 9           model
-peaking           at most 1.5 dB        1.08 dB       ff 125 °C  9 of 9           model
-ref_spur          at most -30 dBc       -62.7 dBc     tt 27 °C   3 of 3           loop, locked run
-det_jitter        at most 5 ps          1.34 ps       tt 27 °C   3 of 3           loop, locked run
+bw_high           at most 15 MHz        12.9 MHz      tt -40 °C  9 of 9           model
+peaking           at most 1.5 dB        1.10 dB       ff -40 °C  9 of 9           model
+ref_spur          at most -30 dBc       -59.1 dBc     tt 27 °C   3 of 3           loop, locked run
+det_jitter        at most 5 ps          2.05 ps       tt 27 °C   3 of 3           loop, locked run
 random_jitter     at most 4 ps          2.12 ps       ss 125 °C  2 of 2           noise
 power             at most 20 mW         1.65 mW       tt 27 °C   1 of 1           loop, locked run
-lock_tt           at most 10 ps         1.64 ps       tt 27 °C   1 of 1           loop, settling and locked runs
-lock_corners      at most 10 ps         3.33 ps       ss 125 °C  3 of 3           loop, settling and locked runs
-model_agreement   at most 20 %          8.06 %        tt 27 °C   3 of 3           loop, locked run
+lock_tt           at most 10 ps         2.78 ps       tt 27 °C   1 of 1           loop, settling and locked runs
+lock_corners      at most 10 ps         4.34 ps       ss 125 °C  3 of 3           loop, settling and locked runs
+model_agreement   at most 20 %          10.2 %        ss 125 °C  3 of 3           loop, locked run
 logic_bench       at most 0 checks      0 checks      tt 27 °C   1 of 1           rtl
 logic_reset       at most 0 outputs     0 outputs     tt 27 °C   1 of 1           rtl
 logic_route       at most 0 violations  0 violations  tt 27 °C   1 of 1           flow
-logic_setup       at least 0 ps         174 ps        tt 27 °C   1 of 1           flow
-logic_hold        at least 0 ps         18.7 ps       tt 27 °C   1 of 1           flow
-ref_spur_stretch  at most -35 dBc       -62.7 dBc     tt 27 °C   3 of 3, stretch  loop, locked run
-wck_sideband      at most -30 dBc       -45.3 dBc     tt 27 °C   3 of 3           loop, locked run
+logic_setup       at least 0 ps         132 ps        tt 27 °C   1 of 1           flow
+logic_hold        at least 0 ps         19.4 ps       tt 27 °C   1 of 1           flow
+ref_spur_stretch  at most -35 dBc       -59.1 dBc     tt 27 °C   3 of 3, stretch  loop, locked run
+wck_sideband      at most -30 dBc       -41.9 dBc     tt 27 °C   3 of 3           loop, locked run
 preset_band_tt    at most 1 code        1 code        tt 27 °C   1 of 1           preset
 bw_high_tt        at most 15 MHz        11.4 MHz      tt 27 °C   1 of 1           model
 ================  ====================  ============  =========  ===============  ==============================
@@ -275,7 +275,7 @@ band_overlap      tt 125 °C  85.8 %        at least 20 %         met           
 band_overlap      ss -40 °C  91.8 %        at least 20 %         met            schematic                                           ring
 band_overlap      ss 27 °C   90.2 %        at least 20 %         met            schematic                                           ring
 band_overlap      ss 125 °C  87.7 %        at least 20 %         met            schematic                                           ring
-band_overlap      ff -40 °C  91.0 %        at least 20 %         met            schematic                                           ring
+band_overlap      ff -40 °C  91.1 %        at least 20 %         met            schematic                                           ring
 band_overlap      ff 27 °C   87.8 %        at least 20 %         met            schematic                                           ring
 band_overlap      ff 125 °C  85.3 %        at least 20 %         met            schematic                                           ring
 preset_band       tt -40 °C  2 codes       at most 1 code        unmet          schematic                                           preset
@@ -287,69 +287,69 @@ preset_band       ss 125 °C  2 codes       at most 1 code        unmet         
 preset_band       ff -40 °C  2 codes       at most 1 code        unmet          schematic                                           preset
 preset_band       ff 27 °C   0 codes       at most 1 code        met            schematic                                           preset
 preset_band       ff 125 °C  0 codes       at most 1 code        met            schematic                                           preset
-lock_time         tt -40 °C  576 ns        at most 1200 ns       met            model                                               model
-lock_time         tt 27 °C   632 ns        at most 1200 ns       met            model                                               model
-lock_time         tt 125 °C  764 ns        at most 1200 ns       met            model                                               model
-lock_time         ss -40 °C  728 ns        at most 1200 ns       met            model                                               model
-lock_time         ss 27 °C   748 ns        at most 1200 ns       met            model                                               model
-lock_time         ss 125 °C  604 ns        at most 1200 ns       met            model                                               model
-lock_time         ff -40 °C  580 ns        at most 1200 ns       met            model                                               model
-lock_time         ff 27 °C   580 ns        at most 1200 ns       met            model                                               model
-lock_time         ff 125 °C  692 ns        at most 1200 ns       met            model                                               model
+lock_time         tt -40 °C  600 ns        at most 1200 ns       met            model                                               model
+lock_time         tt 27 °C   612 ns        at most 1200 ns       met            model                                               model
+lock_time         tt 125 °C  596 ns        at most 1200 ns       met            model                                               model
+lock_time         ss -40 °C  684 ns        at most 1200 ns       met            model                                               model
+lock_time         ss 27 °C   660 ns        at most 1200 ns       met            model                                               model
+lock_time         ss 125 °C  600 ns        at most 1200 ns       met            model                                               model
+lock_time         ff -40 °C  448 ns        at most 1200 ns       met            model                                               model
+lock_time         ff 27 °C   564 ns        at most 1200 ns       met            model                                               model
+lock_time         ff 125 °C  584 ns        at most 1200 ns       met            model                                               model
 bw_low            tt -40 °C  8.42 MHz      at least 6 MHz        met            model                                               model
 bw_low            tt 27 °C   8.31 MHz      at least 6 MHz        met            model                                               model
 bw_low            tt 125 °C  7.68 MHz      at least 6 MHz        met            model                                               model
 bw_low            ss -40 °C  8.04 MHz      at least 6 MHz        met            model                                               model
-bw_low            ss 27 °C   8.43 MHz      at least 6 MHz        met            model                                               model
+bw_low            ss 27 °C   8.42 MHz      at least 6 MHz        met            model                                               model
 bw_low            ss 125 °C  7.06 MHz      at least 6 MHz        met            model                                               model
-bw_low            ff -40 °C  8.51 MHz      at least 6 MHz        met            model                                               model
-bw_low            ff 27 °C   7.89 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff -40 °C  7.62 MHz      at least 6 MHz        met            model                                               model
+bw_low            ff 27 °C   8.06 MHz      at least 6 MHz        met            model                                               model
 bw_low            ff 125 °C  7.86 MHz      at least 6 MHz        met            model                                               model
-bw_high           tt -40 °C  12.1 MHz      at most 15 MHz        met            model                                               model
+bw_high           tt -40 °C  12.9 MHz      at most 15 MHz        met            model                                               model
 bw_high           tt 27 °C   11.4 MHz      at most 15 MHz        met            model                                               model
 bw_high           tt 125 °C  10.3 MHz      at most 15 MHz        met            model                                               model
 bw_high           ss -40 °C  11.4 MHz      at most 15 MHz        met            model                                               model
 bw_high           ss 27 °C   12.0 MHz      at most 15 MHz        met            model                                               model
 bw_high           ss 125 °C  11.2 MHz      at most 15 MHz        met            model                                               model
 bw_high           ff -40 °C  12.5 MHz      at most 15 MHz        met            model                                               model
-bw_high           ff 27 °C   12.1 MHz      at most 15 MHz        met            model                                               model
+bw_high           ff 27 °C   11.2 MHz      at most 15 MHz        met            model                                               model
 bw_high           ff 125 °C  10.6 MHz      at most 15 MHz        met            model                                               model
 peaking           tt -40 °C  0.743 dB      at most 1.5 dB        met            model                                               model
 peaking           tt 27 °C   0.753 dB      at most 1.5 dB        met            model                                               model
 peaking           tt 125 °C  0.804 dB      at most 1.5 dB        met            model                                               model
 peaking           ss -40 °C  0.602 dB      at most 1.5 dB        met            model                                               model
-peaking           ss 27 °C   0.590 dB      at most 1.5 dB        met            model                                               model
+peaking           ss 27 °C   0.589 dB      at most 1.5 dB        met            model                                               model
 peaking           ss 125 °C  0.673 dB      at most 1.5 dB        met            model                                               model
-peaking           ff -40 °C  1.02 dB       at most 1.5 dB        met            model                                               model
-peaking           ff 27 °C   1.08 dB       at most 1.5 dB        met            model                                               model
+peaking           ff -40 °C  1.10 dB       at most 1.5 dB        met            model                                               model
+peaking           ff 27 °C   1.06 dB       at most 1.5 dB        met            model                                               model
 peaking           ff 125 °C  1.08 dB       at most 1.5 dB        met            model                                               model
-ref_spur          tt 27 °C   -62.7 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ss 125 °C  -86.8 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-ref_spur          ff -40 °C  -69.0 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-det_jitter        tt 27 °C   1.34 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ss 125 °C  0.478 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
-det_jitter        ff -40 °C  0.829 ps      at most 5 ps          met            schematic, noiseless                                loop, locked run
-random_jitter     ss -40 °C  2.05 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
+ref_spur          tt 27 °C   -59.1 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ss 125 °C  -64.4 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+ref_spur          ff -40 °C  -62.9 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+det_jitter        tt 27 °C   2.05 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ss 125 °C  1.26 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+det_jitter        ff -40 °C  1.45 ps       at most 5 ps          met            schematic, noiseless                                loop, locked run
+random_jitter     ss -40 °C  2.06 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
 random_jitter     ss 125 °C  2.12 ps       at most 4 ps          met            estimate from schematic device noise and the model  noise
 power             tt 27 °C   1.65 mW       at most 20 mW         met            schematic                                           loop, locked run
-lock_tt           tt 27 °C   1.64 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      tt 27 °C   1.64 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ss 125 °C  3.33 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-lock_corners      ff -40 °C  1.06 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
-model_agreement   tt 27 °C   8.06 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ss 125 °C  6.28 %        at most 20 %          met            schematic and model                                 loop, locked run
-model_agreement   ff -40 °C  1.87 %        at most 20 %          met            schematic and model                                 loop, locked run
+lock_tt           tt 27 °C   2.78 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      tt 27 °C   2.78 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ss 125 °C  4.34 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+lock_corners      ff -40 °C  1.93 ps       at most 10 ps         met            schematic                                           loop, settling and locked runs
+model_agreement   tt 27 °C   8.21 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ss 125 °C  10.2 %        at most 20 %          met            schematic and model                                 loop, locked run
+model_agreement   ff -40 °C  2.75 %        at most 20 %          met            schematic and model                                 loop, locked run
 logic_bench       tt 27 °C   0 checks      at most 0 checks      met            RTL and model                                       rtl
 logic_reset       tt 27 °C   0 outputs     at most 0 outputs     met            RTL                                                 rtl
 logic_route       tt 27 °C   0 violations  at most 0 violations  met            routed layout                                       flow
-logic_setup       tt 27 °C   174 ps        at least 0 ps         met            routed layout                                       flow
-logic_hold        tt 27 °C   18.7 ps       at least 0 ps         met            routed layout                                       flow
-ref_spur_stretch  tt 27 °C   -62.7 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ss 125 °C  -86.8 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-ref_spur_stretch  ff -40 °C  -69.0 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
-wck_sideband      tt 27 °C   -45.3 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-wck_sideband      ss 125 °C  -52.5 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
-wck_sideband      ff -40 °C  -51.0 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+logic_setup       tt 27 °C   132 ps        at least 0 ps         met            routed layout                                       flow
+logic_hold        tt 27 °C   19.4 ps       at least 0 ps         met            routed layout                                       flow
+ref_spur_stretch  tt 27 °C   -59.1 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ss 125 °C  -64.4 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+ref_spur_stretch  ff -40 °C  -62.9 dBc     at most -35 dBc       met (stretch)  schematic, noiseless                                loop, locked run
+wck_sideband      tt 27 °C   -41.9 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+wck_sideband      ss 125 °C  -43.7 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
+wck_sideband      ff -40 °C  -45.1 dBc     at most -30 dBc       met            schematic, noiseless                                loop, locked run
 preset_band_tt    tt 27 °C   1 code        at most 1 code        met            schematic                                           preset
 bw_high_tt        tt 27 °C   11.4 MHz      at most 15 MHz        met            model                                               model
 ================  =========  ============  ====================  =============  ==================================================  ==============================
@@ -433,41 +433,41 @@ in ``doc/results/preset_split.csv``.
 .. preset-split-begin
 
 The split below was computed from the preset and ring benches of the CI rehearsal of commit
-b548d9f (.ci/run on a fresh clone, 8 cores), schematic with junction areas, on the nominal
+9ce42af (.ci/run on a fresh clone, 8 cores), schematic with junction areas, on the nominal
 devices. Every term is in percent and taken as its largest over N.
 
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 Point      Nr   Code error  Modelling  1/Nr   Quantisation  Resolution  Sum   RSS   Preset error  Bounded
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
-tt -40 °C  274  1           5.27       0.365  0.687         2.37        8.32  5.82  4.79          yes
-tt 27 °C   270  0           0.0140     0.370  0.742         2.16        2.91  2.28  1.59          yes
-tt 125 °C  263  1           0.854      0.380  0.875         2.20        3.92  2.51  3.59          yes
-ss -40 °C  251  2           6.86       0.398  1.09          2.50        10.5  7.39  6.70          yes
-ss 27 °C   251  0           0.00209    0.398  1.09          2.47        3.56  2.70  1.42          yes
-ss 125 °C  246  2           3.14       0.407  1.17          2.44        6.76  4.15  6.25          yes
-ff -40 °C  298  2           7.48       0.336  0.257         2.09        9.83  7.77  8.28          yes
-ff 27 °C   292  0           0.000593   0.342  0.378         2.28        2.66  2.31  1.75          yes
-ff 125 °C  282  0           2.30       0.355  0.521         2.30        5.12  3.29  1.60          yes
+tt -40 °C  274  1           5.22       0.365  0.687         2.37        8.28  5.78  4.79          yes
+tt 27 °C   270  0           0.0492     0.370  0.742         2.16        2.95  2.28  1.59          yes
+tt 125 °C  263  1           0.827      0.380  0.875         2.20        3.90  2.50  3.59          yes
+ss -40 °C  251  2           6.80       0.398  1.09          2.50        10.4  7.33  6.70          yes
+ss 27 °C   251  0           0.0429     0.398  1.09          2.47        3.60  2.70  1.42          yes
+ss 125 °C  246  2           3.11       0.407  1.17          2.44        6.72  4.12  6.25          yes
+ff -40 °C  298  2           7.45       0.336  0.257         2.10        9.80  7.74  8.30          yes
+ff 27 °C   292  0           0.0259     0.342  0.378         2.27        2.67  2.30  1.75          yes
+ff 125 °C  282  0           2.32       0.355  0.521         2.30        5.14  3.31  1.60          yes
 =========  ===  ==========  =========  =====  ============  ==========  ====  ====  ============  =======
 
 The worst-case sum bounds the preset error at every point of the run.
 
 The next table splits the preset error of the N with the largest error at each point into
 its three measured factors. Their product gives the ring bench's error of the same code,
-which differs from the preset bench's own figure by at most 0.0470 % in this run.
+which differs from the preset bench's own figure by at most 0.0385 % in this run.
 
 =========  ==  ============  ========  =========  ==========  =======  ============
 Point      N   Code / ideal  Tracking  Modelling  Resolution  Product  Preset bench
 =========  ==  ============  ========  =========  ==========  =======  ============
-tt -40 °C  20  11 / 12       -0.699    +4.93      +0.615      +4.83    +4.79
-tt 27 °C   20  10 / 10       -0.00548  -0.0136    +1.61       +1.59    +1.59
-tt 125 °C  16  15 / 16       +1.51     +0.761     +1.27       +3.59    +3.59
-ss -40 °C  24  2 / 3         -1.07     +7.70      +0.158      +6.72    +6.70
-ss 27 °C   18  9 / 9         -0.00888  +0.00217   -1.42       -1.42    -1.42
-ss 125 °C  14  14 / 16       +1.82     +3.02      +1.28       +6.24    +6.25
-ff -40 °C  22  11 / 13       -0.626    +6.84      +1.95       +8.24    +8.28
-ff 27 °C   20  13 / 13       -0.0110   +0.000366  +1.78       +1.77    +1.75
-ff 125 °C  24  8 / 8         +1.34     -2.35      -0.597      -1.63    -1.60
+tt -40 °C  20  11 / 12       -0.697    +4.89      +0.615      +4.79    +4.79
+tt 27 °C   20  10 / 10       +0.0287   -0.0477    +1.61       +1.59    +1.59
+tt 125 °C  16  15 / 16       +1.54     +0.737     +1.27       +3.59    +3.59
+ss -40 °C  24  2 / 3         -1.00     +7.63      +0.158      +6.72    +6.70
+ss 27 °C   18  9 / 9         +0.0360   -0.0427    -1.42       -1.42    -1.42
+ss 125 °C  14  14 / 16       +1.86     +2.99      +1.28       +6.24    +6.25
+ff -40 °C  22  11 / 13       -0.584    +6.81      +1.95       +8.26    +8.30
+ff 27 °C   20  13 / 13       +0.00795  -0.0227    +1.78       +1.76    +1.75
+ff 125 °C  24  8 / 8         +1.36     -2.37      -0.597      -1.63    -1.60
 =========  ==  ============  ========  =========  ==========  =======  ============
 
 .. preset-split-end

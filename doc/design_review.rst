@@ -608,8 +608,9 @@ each with the run or test that covers it.
        windows are counted only after it, so LOCK comes 872 ns after the release, 392 ns
        after GEAR falls (logic bench, RTL). The settling run stops only with GEAR low for 41
        cycles and LOCK high for 17, its held cycles follow GEAR's fall, and FB minus REF moves
-       by +1.73 ps after the fall at tt 27 °C and ff -40 °C (loop bench, settling run,
-       development runs at commits 1deb97c and 98d80f3, behavioural ring). The sampled model
+       by +1.75, -4.28 and +1.73 ps after the fall at tt 27 °C, ss 125 °C and ff -40 °C
+       against 5 ps (loop bench, settling run, CI rehearsal of commit 9ce42af, behavioural
+       ring). The sampled model
        carries the measured exit charge (0.69 fC at tt 27 °C) in every lock case
    * - E2
      - high

@@ -30,7 +30,7 @@ with block parameters from schematic decks. The runs are listed under *Runs* bel
 
 <!-- results-begin -->
 
-Figures from the CI rehearsal of commit b548d9f (.ci/run on a fresh clone, 8 cores),
+Figures from the CI rehearsal of commit 9ce42af (.ci/run on a fresh clone, 8 cores),
 schematic with junction areas.
 
 | Row | Limit | Figure at tt 27 °C | Over the points the row names | Run | Source |
@@ -39,24 +39,24 @@ schematic with junction areas.
 | Highest band frequency at VPRESET (range_high) | at least 6 GHz | 8.31 GHz | 6.46 to 10.9 GHz at 9 points | ring | schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 20 % | 88.4 % | 85.3 to 91.8 % at 9 points | ring | schematic |
 | Preset code error, worst over N, nominal and seed 1 (preset_band) | at most 1 code | 1 code | 0 to 3 codes at 9 points, unmet at tt -40 °C, ss -40 °C, ss 125 °C, ff -40 °C | preset | schematic |
-| Lock time from a valid REF, worst (lock_time) | at most 1200 ns | 632 ns | 576 to 764 ns at 9 points | model | model |
-| Least closed-loop bandwidth (bw_low) | at least 6 MHz | 8.31 MHz | 7.06 to 8.51 MHz at 9 points | model | model |
-| Greatest closed-loop bandwidth (bw_high) | at most 15 MHz | 11.4 MHz | 10.3 to 12.5 MHz at 9 points | model | model |
-| Closed-loop peaking (peaking) | at most 1.5 dB | 0.753 dB | 0.590 to 1.08 dB at 9 points | model | model |
-| Reference spur (ref_spur) | at most -30 dBc | -62.7 dBc | -86.8 to -62.7 dBc at 3 points | loop, locked run | schematic, noiseless |
-| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 1.34 ps | 0.478 to 1.34 ps at 3 points | loop, locked run | schematic, noiseless |
-| Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps | not judged at tt | 2.05 to 2.12 ps at 2 points | noise | estimate from schematic device noise and the model |
+| Lock time from a valid REF, worst (lock_time) | at most 1200 ns | 612 ns | 448 to 684 ns at 9 points | model | model |
+| Least closed-loop bandwidth (bw_low) | at least 6 MHz | 8.31 MHz | 7.06 to 8.42 MHz at 9 points | model | model |
+| Greatest closed-loop bandwidth (bw_high) | at most 15 MHz | 11.4 MHz | 10.3 to 12.9 MHz at 9 points | model | model |
+| Closed-loop peaking (peaking) | at most 1.5 dB | 0.753 dB | 0.589 to 1.10 dB at 9 points | model | model |
+| Reference spur (ref_spur) | at most -30 dBc | -59.1 dBc | -64.4 to -59.1 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Deterministic jitter, TIE peak to peak (det_jitter) | at most 5 ps | 2.05 ps | 1.26 to 2.05 ps at 3 points | loop, locked run | schematic, noiseless |
+| Random jitter, 10 kHz to 125 MHz (random_jitter) | at most 4 ps | not judged at tt | 2.06 to 2.12 ps at 2 points | noise | estimate from schematic device noise and the model |
 | Supply power at 6.0 GHz, sensor off (power) | at most 20 mW | 1.65 mW | judged at tt 27 °C only | loop, locked run | schematic |
-| Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 1.64 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
-| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 1.64 ps | 1.06 to 3.33 ps at 3 points | loop, settling and locked runs | schematic |
-| Model against transistors, phase step (model_agreement) | at most 20 % | 8.06 % | 1.87 to 8.06 % at 3 points | loop, locked run | schematic and model |
+| Held phase error at tt, last 10 reference cycles (lock_tt) | at most 10 ps | 2.78 ps | judged at tt 27 °C only | loop, settling and locked runs | schematic |
+| Held phase error, last 10 reference cycles (lock_corners) | at most 10 ps | 2.78 ps | 1.93 to 4.34 ps at 3 points | loop, settling and locked runs | schematic |
+| Model against transistors, phase step (model_agreement) | at most 20 % | 8.21 % | 2.75 to 10.2 % at 3 points | loop, locked run | schematic and model |
 | Failed checks of the logic benches (logic_bench) | at most 0 checks | 0 checks | one logic bench run | rtl | RTL and model |
 | Unknown outputs after reset (logic_reset) | at most 0 outputs | 0 outputs | one logic bench run | rtl | RTL |
 | Routing violations of the logic (logic_route) | at most 0 violations | 0 violations | one flow run | flow | routed layout |
-| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 174 ps | one flow run, timed at the slow Liberty | flow | routed layout |
-| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 18.7 ps | one flow run, timed at the fast Liberty | flow | routed layout |
-| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -62.7 dBc | -86.8 to -62.7 dBc at 3 points | loop, locked run | schematic, noiseless |
-| Largest sideband at k fref/8, window clock as in LOCKED (wck_sideband) | at most -30 dBc | -45.3 dBc | -52.5 to -45.3 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Setup slack of the logic, slow corner (logic_setup) | at least 0 ps | 132 ps | one flow run, timed at the slow Liberty | flow | routed layout |
+| Hold slack of the logic, fast corner (logic_hold) | at least 0 ps | 19.4 ps | one flow run, timed at the fast Liberty | flow | routed layout |
+| Reference spur, stretch goal (ref_spur_stretch) | at most -35 dBc | -59.1 dBc | -64.4 to -59.1 dBc at 3 points | loop, locked run | schematic, noiseless |
+| Largest sideband at k fref/8, window clock as in LOCKED (wck_sideband) | at most -30 dBc | -41.9 dBc | -45.1 to -41.9 dBc at 3 points | loop, locked run | schematic, noiseless |
 | Preset code error at tt 27 °C, planted sensor fault's row (preset_band_tt) | at most 1 code | 1 code | judged at tt 27 °C only | preset | schematic |
 | Greatest closed-loop bandwidth at tt 27 °C, planted bias fault's row (bw_high_tt) | at most 15 MHz | 11.4 MHz | judged at tt 27 °C only | model | model |
 
@@ -170,31 +170,31 @@ on the schematic netlists of this repository with the ASAP7 BSIM-CMG models in n
 Icarus Verilog 13 with cocotb for the logic, and the kit's stock OpenROAD flow for its
 layout. The same benches run alone at one point with the make targets above. `.ci/run`
 prints every run's CPU, the planted faults' reruns and the sum of the whole run. The rehearsal
-that the tables come from, of commit b548d9f, took 2320 s on 8 cores and 187.3 CPU-minutes,
-tests and faults included (sign-off runs 161.7 CPU-minutes, fault reruns 23.6). The CPU
-column gives the range over the points of each bench there. The same benches read 15 to
-30 % more CPU on a busy machine than on a quiet one (ring 125 to 145 s a point in the
-rehearsal of commit 3c8477f, 144 to 192 s in this one), so the sums move with the machine.
+that the tables come from, of commit 9ce42af, took 2731 s on 8 cores and 218.9 CPU-minutes,
+tests and faults included (sign-off runs 184.8 CPU-minutes, fault reruns 31.9), which is over
+the 200 CPU-minutes aimed at (signoff/pending, ci_cpu). The CPU column gives the range over the
+points of each bench there. The same benches read 15 to 30 % more CPU on a busy machine than
+on a quiet one, so the sums move with the machine.
 
 | Run | Command | Points | CPU a point |
 |---|---|---|---|
-| ring | `make ring CORNER=tt` | every corner and temperature | 144 to 192 s |
-| preset | `make preset CORNER=tt` | every corner and temperature | 121 to 184 s |
-| model | `make model CORNER=tt` | every corner and temperature | 105 to 127 s |
-| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 278 to 286 s |
-| loop | `make loop CORNER=tt` | tt, ss, ff | 1219 s at tt, 1125 s at ss, 1399 s at ff (settling run again at trtol 2) |
-| rtl | `make rtl` | once | 41 s |
-| flow | `make flow` | once | 1424 s (four threads) |
+| ring | `make ring CORNER=tt` | every corner and temperature | 160 to 192 s |
+| preset | `make preset CORNER=tt` | every corner and temperature | 125 to 201 s |
+| model | `make model CORNER=tt` | every corner and temperature | 183 to 209 s |
+| noise | `make noise CORNER=ss TEMP=125` | ss at -40 and 125 °C | 328 to 343 s |
+| loop | `make loop CORNER=tt` | tt, ss, ff | 1331 s at tt, 1243 s at ss, 1610 s at ff (settling run again at trtol 2) |
+| rtl | `make rtl` | once | 37 s |
+| flow | `make flow` | once | 1429 s (four threads) |
 
 Each planted fault reruns only the row that it is aimed at, at the points that row names.
 The rehearsal's reruns are given in the next table.
 
 | Fault | Row | Rerun | CPU |
 |---|---|---|---|
-| sensor_ref_stages | preset_band_tt (code error 7 against 1) | preset at tt 27 °C | 142 s |
-| bias_mirror_ratio | bw_high_tt (26.8 MHz against 15) | model at tt 27 °C | 109 s |
+| sensor_ref_stages | preset_band_tt (code error 7 against 1) | preset at tt 27 °C | 204 s |
+| bias_mirror_ratio | bw_high_tt (26.8 MHz against 15) | model at tt 27 °C | 221 s |
 | logic_missing_ref | case outage_n14 fails | one logic bench case | seconds |
-| flow_hold_repair | logic_hold (-113.4 ps) | whole flow | 1166 s (four threads) |
+| flow_hold_repair | logic_hold (-111.8 ps) | whole flow | 1491 s (four threads) |
 
 Longer runs outside CI are listed below.
 
@@ -202,7 +202,8 @@ Longer runs outside CI are listed below.
 |---|---|---|---|
 | wire-doubled | `make wire-doubled` | every row at 0.30 fF (outside CI, last run before the junction design) | 131 CPU-minutes in all |
 | lock-band | `make lock-band FROM=...` | nine points, codes from a sign-off run (outside CI, last run before the junction design) | 58 to 65 s |
-| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI, doc/mismatch.rst, section 2.1) | 641 to 701 s |
+| mismatch | `make mismatch CORNER=tt` | tt 27, ss -40 and ff 125 °C, eight seeds (outside CI, doc/mismatch.rst, section 2) | 1061 to 1098 s |
+| lpf-table | `make lpf-table` | the nine points (outside CI, doc/lpf.rst) | 25 to 39 s |
 | behavioural | `make behavioural` | Kvco/f 4 to 6.7 per volt, N 14 and 24, R and C spread | seconds |
 
 ## Repository
