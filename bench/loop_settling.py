@@ -257,14 +257,21 @@ def check_stop(time, lock, gear, threshold, released):
     return fall
 
 
-def check_held_after_gear(time, gear, threshold, held_times, fall):
-    """The held cycles, each from one REF edge before its own, lie wholly after GEAR's fall."""
+def check_held_after_gear(time, gear, threshold, held_times, fall, wck=None):
+    """The held cycles, each from one REF edge before its own, lie wholly after GEAR's fall and
+    after the window clock's last edge. A band step restarts the gear in the logic, so GEAR's
+    last fall also follows the last band step."""
     start = held_times[0] - TREF
     if start <= fall:
         raise measure.MeasurementError(f"the held cycles start at {start * 1e9:.3f} ns, before GEAR's fall at "
                                        f"{fall * 1e9:.3f} ns")
     if np.any(np.asarray(gear)[np.asarray(time) >= start] > threshold):
         raise measure.MeasurementError("GEAR is high in the held cycles")
+    if wck is not None:
+        edges = np.concatenate(cosim.transitions(time, wck, threshold))
+        if np.any(edges >= start):
+            raise measure.MeasurementError(f"the window clock has an edge at {edges.max() * 1e9:.3f} ns, in the held "
+                                           f"cycles from {start * 1e9:.3f} ns")
 
 
 def logic_figures(wave, levels, release, vdd):
@@ -329,7 +336,7 @@ def settling_figures(wave, levels, release, vdd):
     # a preset code away from the ideal one can slip cycles before lock
     times, errors = measure.nearest_phase_error(ref, fb)
     held_times, last = held(times, errors, wave["time"][-1])
-    check_held_after_gear(wave["time"], wave["gear_s"], vdd / 2, held_times, fall)
+    check_held_after_gear(wave["time"], wave["gear_s"], vdd / 2, held_times, fall, wave["wck"])
     late = np.flatnonzero(np.abs(errors) >= LOCK_PS * 1e-12)
     if not late.size:
         lock = 0.0

@@ -200,13 +200,11 @@ def halved_window(netlist_text):
     Each keeps the ladder and the clock inverter. The win bench's deck loads one comparator
     of each copy only, so this halves the devices of a trip search.
     """
-    match = re.search(r"(?ims)^\.subckt\s+win\b.*?^\.ends\b[^\n]*", netlist_text)
-    if not match:
-        raise seeds.NetlistError("no subcircuit win in the netlist")
+    block = seeds.subcircuit(netlist_text, "win")
     cells = []
     for side, other in (("lo", "hi"), ("hi", "lo")):
         kept, dropped = [], 0
-        for line in match.group(0).split("\n"):
+        for line in block.split("\n"):
             words = line.split()
             if words and (words[0].lower().startswith(f"n{other}_")
                           or (words[0].lower().startswith("cw") and words[1].lower().startswith(f"{other}_"))):
@@ -276,13 +274,7 @@ def seed_netlist(netlist_text, seed):
     Drawing on these cells alone gives every device the value that this bench's own seed
     run gives it, whatever other cells the netlist holds.
     """
-    blocks = []
-    for cell in CELLS:
-        match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", netlist_text)
-        if not match:
-            raise seeds.NetlistError(f"no subcircuit {cell} in the netlist")
-        blocks.append(match.group(0))
-    return seeds.with_mismatch("\n".join(blocks) + "\n", seed)
+    return seeds.with_mismatch(seeds.cells(netlist_text, CELLS), seed)
 
 
 def fixed_seed_offsets(workspace, load_ma, seed=seeds.SEEDS_CI[0]):

@@ -382,17 +382,6 @@ def offset_verdict(cases):
 # ------------------------------------------------------------------------------------------
 # Pump spread
 # ------------------------------------------------------------------------------------------
-def cell_text(netlist, names):
-    """The named subcircuits of a netlist, in the given order."""
-    found = []
-    for name in names:
-        match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", netlist)
-        if not match:
-            raise seeds.NetlistError(f"no subcircuit {name} in the netlist")
-        found.append(match.group(0))
-    return "\n".join(found) + "\n"
-
-
 def pump_spread(point, folder):
     """Icp and the UP/DN mismatch at the fixed seed, and their first-order sigmas.
 
@@ -402,7 +391,7 @@ def pump_spread(point, folder):
     workspace = spicelib.Workspace(folder, point, cells=["bias", "cp"])
     vpreset = plan.vpreset(point.vdd)
     window = plan.window(point.vdd)
-    text = cell_text(Path(workspace.netlist).read_text(), ["bias", "cp"])
+    text = seeds.cells(Path(workspace.netlist).read_text(), ["bias", "cp"])
     nominal = workspace.folder / "pump_cells.spice"
     nominal.write_text(text)
     workspace.netlist = nominal

@@ -98,12 +98,22 @@ def offsets(netlist_text):
 # common shift of the whole group. With S the output change per volt of common shift, the
 # output sigma is the unit sigma times the root of the sum of S^2 / k over the groups.
 
-def unit_groups(netlist_text, cell):
-    """{group label: (unit device names, representative line)} of one cell, in netlist order."""
+def subcircuit(netlist_text, cell):
+    """The text of one .subckt block, from its .subckt line to its .ends line."""
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", netlist_text)
     if not match:
         raise NetlistError(f"no subcircuit {cell} in the netlist")
-    block = match.group(0).split("\n")
+    return match.group(0)
+
+
+def cells(netlist_text, names):
+    """The named subcircuits of a netlist, in the given order."""
+    return "\n".join(subcircuit(netlist_text, name) for name in names) + "\n"
+
+
+def unit_groups(netlist_text, cell):
+    """{group label: (unit device names, representative line)} of one cell, in netlist order."""
+    block = subcircuit(netlist_text, cell).split("\n")
     groups = {}
     for index in _device_lines(block):
         line = block[index].strip()
@@ -123,11 +133,8 @@ def shifted_copies(netlist_text, cell, shift_v):
     Returns the copies' text and a list of (copy name, group label, unit count, shift).
     A merged copy is exact here, because all units of a group carry the same shift.
     """
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", netlist_text)
-    if not match:
-        raise NetlistError(f"no subcircuit {cell} in the netlist")
     groups = unit_groups(netlist_text, cell)
-    block = match.group(0)
+    block = subcircuit(netlist_text, cell)
     copies, index = [], []
     for number, (label, (units, _)) in enumerate(groups.items()):
         for sign, tag in ((1, "p"), (-1, "m")):

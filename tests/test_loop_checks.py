@@ -618,6 +618,17 @@ def test_held_cycles_after_the_gear_pass_and_fail_with_gear_high():
         loop_settling.check_held_after_gear(time, pulse, VDD / 2, held, 1089e-9)
 
 
+def test_held_cycles_fail_on_a_window_clock_edge_inside_them():
+    time, lock, gear = run_end_wave(985e-9, [1089e-9])
+    edges = 1e-9 + TREF * np.arange(int(time[-1] / TREF) + 1)
+    held = edges[-loop_common.HELD_CYCLES:]
+    stopped = np.where((time > 1000e-9) & (time < 1016e-9), VDD, 0.0)
+    loop_settling.check_held_after_gear(time, gear, VDD / 2, held, 1089e-9, stopped)
+    running = np.where((time > held[3]) & (time < held[3] + 16e-9), VDD, stopped)
+    with pytest.raises(MeasurementError, match="window clock has an edge"):
+        loop_settling.check_held_after_gear(time, gear, VDD / 2, held, 1089e-9, running)
+
+
 def stop_time(tmp_path, lock_at, gear_edges, stop=3e-6):
     """End of a run of the settling deck's stop lines, LOCK and GEAR from PWL sources."""
     def source(name, edges, start=0):

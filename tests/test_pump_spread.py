@@ -95,19 +95,19 @@ N2 A A 0 0 nmos_lvt l=20n nfin=2
 
 
 def test_cell_text_keeps_the_asked_order():
-    found = model_bench.cell_text(TEXT, ["bias", "cp"])
+    found = seeds.cells(TEXT, ["bias", "cp"])
     assert found.index(".subckt bias") < found.index(".subckt cp")
     assert "* cells" not in found
 
 
 def test_cell_text_refuses_a_missing_cell():
     with pytest.raises(seeds.NetlistError):
-        model_bench.cell_text(TEXT, ["bias", "ldo"])
+        seeds.cells(TEXT, ["bias", "ldo"])
 
 
 def test_fixed_seed_draws_are_the_first_of_a_longer_netlist():
-    short = model_bench.cell_text(TEXT, ["cp"])
-    longer = short + model_bench.cell_text(TEXT, ["bias"])
+    short = seeds.cells(TEXT, ["cp"])
+    longer = short + seeds.cells(TEXT, ["bias"])
     first = seeds.offsets(seeds.with_mismatch(short, 1))
     both = seeds.offsets(seeds.with_mismatch(longer, 1))
     assert first[("cp", "N1")] == both[("cp", "N1")]
