@@ -246,6 +246,20 @@ marked as model.
    and not the step size. Fix: kicks of 0.5 fC at 6.0 GHz, scaled with the period. The
    random jitter at ss 125 °C came out at 2.12 ps (noise bench, development run).
 
+1.36 Loop bench at -40 °C from make stopped by iverilog
+   make loop CORNER=ff TEMP=-40 failed before the settling run: make exported TEMP to the
+   recipe, and iverilog took it as its scratch folder ("Error opening temporary file
+   -40/..."). signoff calls the bench with --temp and never saw it. Fix: the Makefile
+   unexports TEMP.
+
+1.37 Model bench CPU from the far presets at Icp ±3 sigma
+   The first model bench with Icp at ±3 sigma ran every lock kind again at both Icp figures,
+   the far presets 6, 8 and 9 codes off included, and took 251 CPU-s at tt 27 °C against about
+   110 (development run, busy machine). Fix: the ±3 sigma cases run the row's ideal, one-off
+   and band-step kinds only, as the far presets are the row's own cases at the nominal Icp
+   (213 CPU-s in the next run; 183 to 209 CPU-s a point in the CI rehearsal of commit 9ce42af,
+   still over the aim, ci_cpu in signoff/pending).
+
 2 Oscillator and level restorer
 ===============================
 
